@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# make setup: check the machine's tools and kit, install what the flow needs and is missing.
+# Idempotent and quiet when everything is present. Exits non-zero naming what is missing.
+set -u
+cd "$(dirname "$0")/.."
+CACE_VERSION=2.13.0          # the CACE release this project's datasheets are written for
+missing=()
+for t in ngspice xschem magic netgen klayout tclsh python3; do
+  command -v "$t" >/dev/null 2>&1 || missing+=("$t (not on PATH)")
+done
+if [ -z "${PDK_ROOT:-}" ]; then
+  missing+=("PDK_ROOT (environment variable not set)")
+elif [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
+  missing+=("\$PDK_ROOT/sky130A (no libs.tech/combined/sky130.lib.spice under $PDK_ROOT)")
+fi
+if [ ${#missing[@]} -gt 0 ]; then
+  printf 'setup: missing: %s\n' "${missing[@]}" >&2
+  echo "setup: these come with the machine image; nothing here installs them." >&2
+  exit 1
+fi
+# tcllib (math::special for the Gaussian CDF fit, math::statistics) from Debian
+if ! echo 'package require math::special; package require math::statistics' | tclsh >/dev/null 2>&1; then
+  echo "setup: installing Debian package tcllib"
+  if [ "$(id -u)" -ne 0 ]; then echo "setup: tcllib is missing and needs root: apt-get install tcllib" >&2; exit 1; fi
+  { apt-get install -y -q tcllib >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q tcllib >/dev/null; }; } \
+    || { echo "setup: apt-get install tcllib failed" >&2; exit 1; }
+fi
+# CACE in a local venv: the only Python package the project imports
+if ! .venv/bin/cace --version 2>/dev/null | grep -q "$CACE_VERSION"; then
+  echo "setup: installing CACE $CACE_VERSION into .venv"
+  python3 -m venv .venv && .venv/bin/pip install -q "cace==$CACE_VERSION" \
+    || { echo "setup: pip install cace==$CACE_VERSION failed" >&2; exit 1; }
+fi
+exit 0

@@ -1,0 +1,77 @@
+# Reader of the specification table (spec/comparator.spec). Namespace spec.
+# The table file is data: it is evaluated in a safe interpreter that knows one command, `row`.
+namespace eval spec {
+    variable required {param unit scale sow limit kind cond corners temps bench revised}
+    variable default_file [file join [file dirname [file normalize [info script]]] comparator.spec]
+    variable acc
+}
+
+# Returns an ordered dict: row id -> row dict. Errors name the file and the row.
+proc spec::read {{file ""}} {
+    variable default_file
+    variable acc
+    if {$file eq ""} { set file $default_file }
+    if {![file readable $file]} { error "spec: cannot read $file" }
+    set fh [open $file]; set text [::read $fh]; close $fh
+    set acc [dict create]
+    set interp [interp create -safe]
+    interp alias $interp row {} spec::Row
+    try {
+        interp eval $interp $text
+    } on error msg {
+        error "spec: $file: $msg"
+    } finally {
+        interp delete $interp
+    }
+    if {[dict size $acc] == 0} { error "spec: $file holds no rows" }
+    return $acc
+}
+
+# One row: validated, then stored in the accumulator of spec::read.
+proc spec::Row {id body} {
+    variable required
+    variable acc
+    if {[dict exists $acc $id]} { error "row $id: defined twice" }
+    if {[catch {dict size $body}]} { error "row $id: body is not a key/value list" }
+    foreach k $required {
+        if {![dict exists $body $k]} { error "row $id: missing key '$k'" }
+    }
+    foreach k {scale sow limit} {
+        if {![string is double -strict [dict get $body $k]]} { error "row $id: $k is not a number" }
+    }
+    set kind [dict get $body kind]
+    if {$kind ni {max min equal}} { error "row $id: kind must be max, min or equal" }
+    if {$kind eq "equal" && !([dict exists $body tol] && [string is double -strict [dict get $body tol]])} {
+        error "row $id: kind equal needs a numeric tol"
+    }
+    set revised [expr {[dict get $body revised] ne "-"}]
+    set differs [expr {[dict get $body limit] != [dict get $body sow]}]
+    if {$revised && !$differs} { error "row $id: marked revised but its limit equals the statement's figure" }
+    if {!$revised && $differs} {
+        error "row $id: limit differs from the statement's figure without a written reason (revised)"
+    }
+    dict set acc $id $body
+}
+
+# Limit and original figure of a row in SI units.
+proc spec::limit_si {row} { expr {[dict get $row limit] * [dict get $row scale]} }
+proc spec::sow_si {row}   { expr {[dict get $row sow] * [dict get $row scale]} }
+
+# Does a row apply at this corner and temperature?
+proc spec::applies {row corner temp} {
+    expr {$corner in [dict get $row corners] && $temp in [dict get $row temps]}
+}
+
+# Check one measured SI value against a row: returns {status margin_percent}.
+# A missing or non-numeric (NaN) value is a FAIL with no margin.
+proc spec::judge {row value} {
+    # Tcl's "string is double" accepts NaN: reject it by name as well
+    if {![string is double -strict $value] || [string match -nocase *nan* $value]} { return {FAIL {}} }
+    set lim [limit_si $row]
+    switch [dict get $row kind] {
+        max   { set m [expr {($lim - $value) / abs($lim) * 100.0}] }
+        min   { set m [expr {($value - $lim) / abs($lim) * 100.0}] }
+        equal { set m [expr {([dict get $row tol] - abs($value - $lim) / abs($lim)) * 100.0}] }
+    }
+    list [expr {$m >= 0 ? "PASS" : "FAIL"}] $m
+}

@@ -1,0 +1,64 @@
+# UbTailSizer
+
+Equation-driven sizing of clocked dynamic comparators on SKY130 thick-oxide devices
+(`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` at 3.3 V), for a precision sensor front end.
+Three topologies: the single-tail StrongARM latch (ST), the conventional double-tail (DT) and the
+double-tail with the pMOS control pair Mc1/Mc2 (DTC). The client's requirements are in
+`../shared/reference/statement-of-work.txt`; the delay analysis follows the reference paper
+`../shared/reference/001_deab3ac3657941d6.txt` (see `../shared/reference/INDEX.md`).
+
+## Two commands
+
+On a fresh machine of this kind (ngspice, xschem, Magic, netgen, KLayout, tclsh on PATH and
+`$PDK_ROOT/sky130A` present), with nothing else installed by hand:
+
+```
+make          # set up, size the comparators, netlist, simulate at typical, print the datasheet
+make test     # the test suite that CI runs (.ci/run calls exactly this)
+```
+
+Both first run `make setup` (`scripts/setup.sh`): it checks the tools and the kit and names what is
+missing, installs Debian's `tcllib` if absent, and creates `.venv` with CACE. It is quiet when all is
+present. While later issues are open, `make` does what exists and says plainly what is not built yet.
+
+## Folders
+
+| folder | what |
+| --- | --- |
+| `spec/` | `comparator.spec`, the one specification table; `spec.tcl` reads it |
+| `sizer/` | the sizing tool (tclsh), pure procs, one file per concern |
+| `xschem/` | cells and benches |
+| `bench/` | ngspice control scripts |
+| `cace/` | CACE datasheets |
+| `mag/` | Magic layout, one cell per file |
+| `scripts/` | flow glue: set-up, the specification checker, status |
+| `docs/` | derivations, the specification review, reasons for any revised row |
+| `tests/` | tcltest suites; inputs written by the project in `tests/cases/`, taken ones in `tests/fixtures/` |
+
+## The specification checker
+
+`tclsh scripts/check_spec.tcl RESULTS` holds measured figures (SI units, one per line:
+`topology corner temp source row value [key=value ...]`, plus `expect topology corner temp source`
+for each point that must be fully measured) against `spec/comparator.spec`. It prints row, condition,
+measured, limit, the statement of work's figure, margin and PASS/FAIL, and exits 1 on any FAIL, any
+missing figure or NaN, and 2 on a malformed file (the message names file and line).
+
+## Status
+
+Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`), not by hand.
+
+<!-- status:begin (scripts/status.tcl writes this table) -->
+| cell | spec | sch | sim | lay | drc | lvs | pex |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| comparator_st | 10 rows, 0 revised | not built | not built | not built | not built | not built | not built |
+| comparator_dt | 10 rows, 0 revised | not built | not built | not built | not built | not built | not built |
+| comparator_dtc | 10 rows, 0 revised | not built | not built | not built | not built | not built | not built |
+<!-- status:end -->
+
+## Stand-ins for what the statement names
+
+| named in the statement | used here | why |
+| --- | --- | --- |
+| CACE (no version given) | CACE 2.13.0 from PyPI, in `.venv` | the newest release served by the registry here |
+| `sky130.lib.spice` | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` | the same kit models, loads about three times faster than `libs.tech/ngspice/sky130.lib.spice`; used everywhere, never mixed |
+| skew corners `sf` / `fs` | named `fnsp` (fast n, slow p) and `snfp` by what they measure | for g5v0d10v5 the kit's section names do not say which device is fast |
