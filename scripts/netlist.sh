@@ -1,0 +1,25 @@
+#!/bin/bash
+# Netlist one comparator cell headless as a .subckt (LVS-style device lines).
+# usage: scripts/netlist.sh CELL [OUTDIR]   e.g. scripts/netlist.sh comparator_st build/netlist
+#   -> OUTDIR/CELL.spice  (OUTDIR default: build/netlist, relative to the repository root)
+set -euo pipefail
+CELL=${1:?usage: netlist.sh CELL [OUTDIR]}
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+OUT=${2:-$ROOT/build/netlist}
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+SCH=$ROOT/xschem/$CELL.sch
+[ -f "$SCH" ] || { echo "netlist.sh: no $SCH" >&2; exit 1; }
+mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
+rm -f "$OUT/$CELL.spice"
+xschem -n -s -q -x --rcfile "$ROOT/xschem/xschemrc" \
+  --tcl "set lvs_netlist 1; set top_is_subckt 1" \
+  -o "$OUT" -N "$CELL.spice" "$SCH"
+NET=$OUT/$CELL.spice
+[ -s "$NET" ] || { echo "netlist.sh: $NET not written" >&2; exit 1; }
+# the .subckt line must carry the pins in the project's order
+WANT="VDD VSS CLK INP INN OUTP OUTN Q QB"
+GOT=$(awk -v c="$CELL" 'tolower($1)==".subckt" && $2==c {for(i=3;i<=NF;i++) printf "%s%s", $i, (i<NF?" ":""); exit}' "$NET")
+if [ "$GOT" != "$WANT" ]; then
+  echo "netlist.sh: $CELL pin order '$GOT', expected '$WANT'" >&2; exit 1
+fi
+echo "$NET"

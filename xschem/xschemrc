@@ -1,0 +1,8 @@
+# UbTailSizer project xschem rc: the sky130A kit's rc, plus this directory (the comparator cells).
+# Use: xschem --rcfile xschem/xschemrc ...   (PDK_ROOT must be set in the environment)
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
+  puts stderr {xschemrc: PDK_ROOT is not set}
+} else {
+  source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+}
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
