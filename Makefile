@@ -30,6 +30,13 @@ spec: setup | $(BUILD)/status
 $(BUILD)/status:
 	@mkdir -p $@
 
+# Device lookup tables for the sizer: one ngspice run per corner (models loaded once per corner).
+DEVTABLES := $(CORNERS:%=$(BUILD)/devtables/%.tcl)
+devtables: $(DEVTABLES)
+$(BUILD)/devtables/%.tcl: bench/char_devices.sp scripts/characterize.sh
+	@mkdir -p $(@D)
+	@bash scripts/characterize.sh $* $@
+
 status:
 	@$(TCLSH) scripts/status.tcl
 

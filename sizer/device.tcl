@@ -1,0 +1,50 @@
+# Device quantities for one transistor from the kit's lookup tables (sizer/devtable.tcl), taken
+# from a table slice at one corner and temperature (devtable::slice). W in um (total over fingers,
+# times m), L in um (0.5 or 1.0, the characterised lengths), voltages are magnitudes. SI out.
+namespace eval dev {}
+
+# Operating point in saturation at |Vgs| = vgs (tables are at |Vds| = VDD/2).
+proc dev::op {tab type L W vgs} {
+    set id [expr {$W * [devtable::sat $tab $type $L id_w $vgs]}]
+    set gmid [devtable::sat $tab $type $L gm_id $vgs]
+    dict create id $id gm [expr {$gmid * $id}] gm_id $gmid \
+        cgg [expr {$W * [devtable::sat $tab $type $L cgg_w $vgs]}] vth [devtable::sat $tab $type $L vth $vgs]
+}
+
+# Gate capacitance (with overlap) at |Vgs| = v (v = VDD: the device on).
+proc dev::cgg_on {tab type L W v} { expr {$W * [devtable::sat $tab $type $L cgg_w $v]}}
+
+# Drain junction capacitance, averaged over a 0..VDD/2 swing.
+proc dev::cdb {tab type L W} {
+    expr {$W * 0.5 * ([devtable::sscalar $tab $type $L cdb_w0] + [devtable::sscalar $tab $type $L cdb_w165])}
+}
+
+proc dev::id {tab type L W vgs} { expr {$W * [devtable::sat $tab $type $L id_w $vgs]} }
+proc dev::vth {tab type L} { devtable::sat $tab $type $L vth 1.65 }
+proc dev::ron {tab type L W} { expr {[devtable::sscalar $tab $type $L ron_w] / $W} }
+
+# Channel thermal-noise factor at |Vgs| (measured at a few bias points, linear in between;
+# outside them the nearest holds: weak inversion takes the 0.9 V value).
+proc dev::gamma {tab type L vgs} {
+    set xs [devtable::sscalar $tab $type $L gamma_vgs]
+    set ys [devtable::sscalar $tab $type $L gamma]
+    if {$vgs <= [lindex $xs 0]} { return [lindex $ys 0] }
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$vgs <= $x1} {
+            set x0 [lindex $xs $i-1]; set y0 [lindex $ys $i-1]
+            return [expr {$y0 + ([lindex $ys $i] - $y0) * ($vgs - $x0) / ($x1 - $x0)}]
+        }
+    }
+    lindex $ys end
+}
+
+# |Vgs| at which a device of width W carries current i (the id_w curve is monotonic).
+proc dev::vgs_for_id {tab type L W i} { devtable::sinv $tab $type $L id_w [expr {$i / $W}] }
+
+# Device footprint (um^2): each finger W/nf x L, plus source/drain diffusion and gate end caps as
+# drawn by the kit's generator (contacted diffusion 0.29+0.25 a side, poly end cap and spacing).
+proc dev::footprint {W L nf m} {
+    set wf [expr {double($W) / $nf}]
+    expr {$m * ($wf + 1.1) * ($nf * ($L + 0.8) + 0.8)}
+}

@@ -1,0 +1,77 @@
+# Pieces shared by the three topology models (see docs/sizer-derivation.md for every equation).
+# A "context" dict carries: tab (device table of one corner), temp (degC), vdd, vcm, dvin (V, the
+# differential overdrive), cload (F, external load on each output, 0 inside the cell).
+namespace eval model {
+    variable kB 1.380649e-23
+    variable cwire 1.0e-15   ;# wiring capacitance assumed on every internal node (F)
+}
+
+proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
+
+# Tail node voltage and tail current of a clocked nMOS tail under a differential pair at common
+# mode vcm: the pair (2 x Win) and the tail (Wt, gate at VDD) carry the same current. The tail is
+# modelled as min(saturation current, Vt/Ron); the pair at |Vds| = VDD/2, without body effect.
+proc model::tail_op {ctx Win Lin Wt} {
+    dict with ctx {}
+    set isat [dev::id $tab nfet 0.5 $Wt $vdd]
+    set ron [dev::ron $tab nfet 0.5 $Wt]
+    set lo 0.0; set hi [expr {max(0.0, $vcm - 0.40)}]
+    for {set k 0} {$k < 14} {incr k} {
+        set vt [expr {0.5 * ($lo + $hi)}]
+        set ipair [expr {2.0 * [dev::id $tab nfet $Lin $Win [expr {max(0.40, $vcm - $vt)}]]}]
+        set itail [expr {min($isat, $vt / $ron)}]
+        if {$ipair > $itail} { set lo $vt } else { set hi $vt }
+    }
+    set vt [expr {0.5 * ($lo + $hi)}]
+    set vgs [expr {max(0.40, $vcm - $vt)}]
+    set half [dev::op $tab nfet $Lin $Win $vgs]
+    dict create vtail $vt vgs $vgs itail [expr {2.0 * [dict get $half id]}] i1 [dict get $half id] \
+        gm1 [dict get $half gm] gm_id [dict get $half gm_id] cgg_in [dict get $half cgg]
+}
+
+# Regeneration time of a cross-coupled pair from dv0 to VDD/2: tlatch = CL/gm_eff * ln(VDD/2 / dv0).
+# dv0 >= VDD/2 means the stage hands over a decided output: no regeneration time.
+proc model::tlatch {cl gm_eff dv0 vdd} {
+    if {$dv0 <= 0} { return Inf }
+    set r [expr {0.5 * $vdd / $dv0}]
+    expr {$r <= 1.0 ? 0.0 : $cl / $gm_eff * log($r)}
+}
+
+# Clock buffer (two inverters): delay to CLKI and charge per cycle. Sizes: {Wn1 Wp1 Wn2 Wp2},
+# load on CLKB (cb) and on CLKI (ci). Each stage: t = C * VDD/2 / Ion (average of n and p).
+proc model::clkbuf {ctx sizes cb ci} {
+    dict with ctx {}
+    lassign $sizes wn1 wp1 wn2 wp2
+    set cin2 [expr {[dev::cgg_on $tab nfet 0.5 $wn2 $vdd] + [dev::cgg_on $tab pfet 0.5 $wp2 $vdd]}]
+    set c1 [expr {$cb + $cin2 + [dev::cdb $tab nfet 0.5 $wn1] + [dev::cdb $tab pfet 0.5 $wp1]}]
+    set c2 [expr {$ci + [dev::cdb $tab nfet 0.5 $wn2] + [dev::cdb $tab pfet 0.5 $wp2]}]
+    set i1 [expr {0.5 * ([dev::id $tab nfet 0.5 $wn1 $vdd] + [dev::id $tab pfet 0.5 $wp1 $vdd])}]
+    set i2 [expr {0.5 * ([dev::id $tab nfet 0.5 $wn2 $vdd] + [dev::id $tab pfet 0.5 $wp2 $vdd])}]
+    set cin1 [expr {[dev::cgg_on $tab nfet 0.5 $wn1 $vdd] + [dev::cgg_on $tab pfet 0.5 $wp1 $vdd]}]
+    dict create delay [expr {$c1 * 0.5 * $vdd / $i1 + $c2 * 0.5 * $vdd / $i2}] \
+        charge [expr {($cin1 + $c1 + $c2) * $vdd}] cin $cin1
+}
+
+# Load of the output inverters (MOIN/MOIP) on each latch output, and the charge that the inverters
+# and the SR hold latch move per decision (one inverter output and one latch side toggle).
+proc model::outstage {ctx} {
+    dict with ctx {}
+    set cinv [expr {[dev::cgg_on $tab nfet 0.5 0.84 $vdd] + [dev::cgg_on $tab pfet 0.5 1.68 $vdd]}]
+    set cnode [expr {2.0 * $cinv + [dev::cdb $tab nfet 0.5 0.84] + [dev::cdb $tab pfet 0.5 1.68]}]
+    dict create cin $cinv charge [expr {2.0 * $cnode * $vdd}]
+}
+
+# Input-referred noise variance of an integrating input stage (two devices, white drain noise
+# 4kT*gamma*gm each) integrating a swing dvint on capacitance c per side: 4kT*gamma/((gm/Id)*c*dvint).
+proc model::integ_noise_var {temp gamma gm_id c dvint} {
+    expr {4.0 * [kT $temp] * $gamma / ($gm_id * $c * $dvint)}
+}
+
+# Pelgrom: sigma of the Vth difference of a matched pair, each W x L x m (um), coefficient avt (V*um).
+proc model::pair_sigma {avt W L m} { expr {sqrt(2.0) * $avt / sqrt($W * $L * $m)} }
+
+# Kickback onto a source of capacitance csrc: a swing dv on a node coupled by c.
+proc model::kick {c dv csrc cin} { expr {$c * $dv / ($csrc + $cin)} }
+
+# dict getdef of Tcl 8.7, for 8.6.
+proc model::getdef {d key default} { expr {[dict exists $d $key] ? [dict get $d $key] : $default} }

@@ -1,0 +1,105 @@
+# Conventional double-tail comparator (DT) and, with the control pair, DTC (sizer/model_dtc.tcl).
+# Evaluation (CLK high): fn/fp fall from VDD at I1/Cfn each, an input-dependent difference builds
+# up; MR1/MR2 release the outputs when fn/fp fall to v_rel; the outputs then charge from the latch
+# tail to Vthn of M9/M10 (t0 ends); regeneration follows. docs/sizer-derivation.md gives each step.
+namespace eval dt {
+    variable knobs {Win Lin Wtail1 WR Wn Wp Wtail2}
+    variable knob_source {Win {M1 W} Lin {M1 L} Wtail1 {Mtail1 W} WR {MR1 W} Wn {M9 W} Wp {M7 W} Wtail2 {Mtail2 W}}
+}
+
+# Instance sizes {name {W L nf m}} from a design's knobs: the one map from knobs to the schematic.
+proc dt::instances {d} {
+    dict with d {}
+    set pair [list $Win $Lin [sizes::fingers $Win 1] 1]
+    set s [dict create M1 $pair M2 $pair \
+        Mtail1 [list $Wtail1 0.5 [sizes::fingers $Wtail1] 1] \
+        M3 {1 0.5 1 1} M4 {1 0.5 1 1} \
+        MR1 [list $WR 0.5 [sizes::fingers $WR] 1] MR2 [list $WR 0.5 [sizes::fingers $WR] 1] \
+        Mtail2 [list $Wtail2 0.5 [sizes::fingers $Wtail2] 1] \
+        M7 [list $Wp 0.5 [sizes::fingers $Wp] 1] M8 [list $Wp 0.5 [sizes::fingers $Wp] 1] \
+        M9 [list $Wn 0.5 [sizes::fingers $Wn] 1] M10 [list $Wn 0.5 [sizes::fingers $Wn] 1]]
+    # clock buffer: fan-out 4 on gate width; CLKI drives Mtail1, M3, M4; CLKB drives Mtail2
+    sizes::add_clkbuf s [expr {$Wtail1 + 2.0}] $Wtail2
+    sizes::add_outstage s
+}
+
+# Node capacitances of the core (F).
+proc dt::caps {ctx d} {
+    dict with ctx {}
+    dict with d {}
+    set cfn [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab pfet 0.5 1.0] \
+        + [dev::cgg_on $tab nfet 0.5 $WR $vdd] + $::model::cwire}]
+    set out [model::outstage $ctx]
+    set clout [expr {[dev::cdb $tab nfet 0.5 $WR] + [dev::cdb $tab nfet 0.5 $Wn] \
+        + [dev::cdb $tab pfet 0.5 $Wp] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
+        + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + [dict get $out cin] + $::model::cwire + $cload}]
+    dict create cfn $cfn clout $clout
+}
+
+# The figures of one design at one context. extra: the DTC additions (cfn_add, gm_c, vthp_c ...)
+# handed in by dtc::evaluate, empty for DT.
+proc dt::evaluate {ctx d {extra {}}} {
+    dict with ctx {}
+    set c [caps $ctx $d]
+    set cfn [expr {[dict get $c cfn] + [model::getdef $extra cfn_add 0.0]}]
+    set clout [dict get $c clout]
+    set in [model::tail_op $ctx [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1]]
+    set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
+    set vthn [dev::vth $tab nfet 0.5]
+    # latch tail current: Mtail2 in series with one latch pMOS, both at |Vgs| = VDD early on
+    set i2 [expr {min([dev::id $tab pfet 0.5 [dict get $d Wtail2] $vdd], \
+                      [dev::id $tab pfet 0.5 [dict get $d Wp] [expr {$vdd - $vthn}]])}]
+    # MR1/MR2 release the output when their current falls to the latch's half tail current
+    set v_rel [dev::vgs_for_id $tab nfet 0.5 [dict get $d WR] [expr {0.5 * $i2}]]
+    # the input pair integrates while fn is above v_rel and it stays in saturation (fn > vcm - vthn)
+    set v_end [expr {max($v_rel, $vcm - $vthn)}]
+    set dvint [expr {$vdd - $v_end}]
+    set ta [expr {$cfn * ($vdd - $v_rel) / $i1}]
+    set tb [expr {$clout * $vthn / (0.5 * $i2)}]
+    # difference on fn/fp: linear integration, amplified by the control pair in DTC
+    set dvf_lin [expr {$gm1 * $dvin / $cfn}]
+    set dvf [dtc::fn_difference $dvf_lin [expr {$ta + 0.5 * $tb}] $cfn $i1 $extra]
+    set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
+    set dv0 [expr {$gmr * $dvf * $tb / $clout}]
+    set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $vdd}]] gm] \
+        + [dict get [dev::op $tab pfet 0.5 [dict get $d Wp] [expr {0.5 * $vdd}]] gm]}]
+    set tl [model::tlatch $clout $gm_latch $dv0 $vdd]
+    set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {[dict get $d Wtail1] + 2.0}] [dict get $d Wtail2]] \
+        [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] \
+        [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd]}]]
+    set t0 [expr {$ta + $tb}]
+    set delay [expr {[dict get $buf delay] + $t0 + $tl}]
+    # noise: input pair integrating dvint on cfn, reset kT/C of fn/fp, MR+latch referred by A1*A2
+    set gm_id [dict get $in gm_id]
+    set gamma [dev::gamma $tab nfet [dict get $d Lin] [dict get $in vgs]]
+    set a1 [expr {$gm_id * $dvint}]
+    set a2 [expr {$gmr * $tb / $clout}]
+    set kt [model::kT $temp]
+    set n2 [expr {[model::integ_noise_var $temp $gamma $gm_id $cfn $dvint] + 2.0 * $kt / $cfn / ($a1 * $a1) \
+        + 2.0 * $gamma * $kt / $clout / pow($a1 * $a2, 2)}]
+    # offset: input pair, MR pair referred by A1, latch nMOS referred by A1*A2 (kit: Vth only)
+    set avn [dict get $tab nfet avt]; set avp [dict get $tab pfet avt]
+    set s_in [model::pair_sigma $avn [dict get $d Win] [dict get $d Lin] 1]
+    set s_r [expr {[model::pair_sigma $avn [dict get $d WR] 0.5 1] / $a1}]
+    set s_l [expr {[model::pair_sigma $avn [dict get $d Wn] 0.5 1] / ($a1 * $a2)}]
+    set s_c [expr {[model::getdef $extra avt_c 0] > 0 ? [model::pair_sigma [dict get $extra avt_c] [dict get $extra Wc] 0.5 1] \
+        * [dict get $extra gm_c] / $gm1 : 0.0}]
+    set offset [expr {sqrt($s_in**2 + $s_r**2 + $s_l**2 + $s_c**2)}]
+    # energy: fn and fp discharged (DT: both fully; DTC: the loser back from its dip), one output
+    # up, latch tail node, clock buffer and its loads, output inverters and hold latch
+    set q_fnfp [expr {$cfn * $vdd + $cfn * [model::getdef $extra loser_swing $vdd]}]
+    set q [expr {$q_fnfp + $clout * $vdd + [dict get $buf charge] + [dict get [model::outstage $ctx] charge]}]
+    set energy [expr {$q * $vdd}]
+    # kickback onto 200 fF: CM through Cgs of the tail-node step and Cgd of the fn/fp fall;
+    # differential through Cgd of the fn-fp difference (DT: both fall, DTC: the loser returns to VDD)
+    set cin [dict get $in cgg_in]
+    set cgd [expr {0.25 * $cin}]
+    set kick_cm [model::kick $cgd $vdd 200e-15 $cin]
+    set kick_diff [model::kick $cgd [model::getdef $extra diff_swing [expr {$vdd - $v_end}]] 200e-15 $cin]
+    # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
+    set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
+    dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
+        energy $energy kickback [expr {max($kick_cm, $kick_diff)}] kick_cm $kick_cm kick_diff $kick_diff \
+        fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
+        vtail [dict get $in vtail] tbuf [dict get $buf delay]
+}

@@ -1,0 +1,44 @@
+# Double-tail with the pMOS control pair Mc1/Mc2 (DTC) and the series switches Msw1/Msw2.
+# Mc1 (gate fn) pulls fp back to VDD once fn has fallen by |Vthp|: from then on the fn/fp
+# difference grows with positive feedback, time constant Cfn/gm_c, on top of the input pair's
+# integration (docs/sizer-derivation.md, section DTC). Msw1/Msw2 cut the loser's current.
+namespace eval dtc {
+    variable knobs {Win Lin Wtail1 WR Wn Wp Wtail2 Wc Wsw}
+    variable knob_source {Win {M1 W} Lin {M1 L} Wtail1 {Mtail1 W} WR {MR1 W} Wn {M9 W} Wp {M7 W} Wtail2 {Mtail2 W}
+        Wc {Mc1 W} Wsw {Msw1 W}}
+}
+
+proc dtc::instances {d} {
+    set s [dt::instances $d]
+    dict with d {}
+    foreach n {Mc1 Mc2} { dict set s $n [list $Wc 0.5 [sizes::fingers $Wc] 1] }
+    foreach n {Msw1 Msw2} { dict set s $n [list $Wsw 0.5 [sizes::fingers $Wsw] 1] }
+    return $s
+}
+
+proc dtc::evaluate {ctx d} {
+    dict with ctx {}
+    set Wc [dict get $d Wc]; set Wsw [dict get $d Wsw]
+    set cfn_add [expr {[dev::cdb $tab pfet 0.5 $Wc] + [dev::cgg_on $tab pfet 0.5 $Wc $vdd] \
+        + [dev::cdb $tab nfet 0.5 $Wsw] + [dev::cgg_on $tab nfet 0.5 $Wsw $vdd]}]
+    set vthp [dev::vth $tab pfet 0.5]
+    # gm of a control transistor over its active window, |Vgs| from |Vthp| to about VDD/2
+    set gm_c [dict get [dev::op $tab pfet 0.5 $Wc [expr {0.5 * ($vthp + 0.5 * $vdd)}]] gm]
+    set extra [dict create cfn_add $cfn_add Wc $Wc gm_c $gm_c vthp_c $vthp avt_c [dict get $tab pfet avt] \
+        diff_swing $vdd loser_swing $vthp]
+    # loser_swing: the loser dips with the winner by about |Vthp| until the control pair takes
+    # over, then returns to VDD; diff_swing: fn and fp end a full VDD apart
+    dt::evaluate $ctx $d $extra
+}
+
+# Difference between fn and fp after time t. rate: the input pair's dV/dt difference (gm1*dvin/Cfn).
+# DT (no extra): linear. DTC: linear until fn has fallen by |Vthp| (t_c = Cfn*|Vthp|/I1), then
+# dv/dt = rate + v*gm_c/Cfn, so v(t) = v_c*e^x + rate*tau*(e^x - 1), x = (t - t_c)/tau, tau = Cfn/gm_c.
+proc dtc::fn_difference {rate t cfn i1 extra} {
+    if {![dict exists $extra gm_c]} { return [expr {$rate * $t}] }
+    set tc [expr {$cfn * [dict get $extra vthp_c] / $i1}]
+    if {$t <= $tc} { return [expr {$rate * $t}] }
+    set tau [expr {$cfn / [dict get $extra gm_c]}]
+    set x [expr {min(50.0, ($t - $tc) / $tau)}]
+    expr {$rate * $tc * exp($x) + $rate * $tau * (exp($x) - 1.0)}
+}

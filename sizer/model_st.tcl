@@ -1,0 +1,78 @@
+# Single-tail StrongARM latch (ST). Evaluation: the X nodes (input pair drains, reset to VDD)
+# fall at I1/Cx until M3/M4 turn on (a fall of Vthn); then X and the outputs fall together at
+# I1/(Cx+Cout) until the outputs are |Vthp| below VDD and M5/M6 turn on: t0 ends, the latch
+# regenerates (docs/sizer-derivation.md, section ST).
+namespace eval st {
+    variable knobs {Win Lin Wtail Wn Wp}
+    # where each knob is read back from a schematic (instance, attribute)
+    variable knob_source {Win {M1 W} Lin {M1 L} Wtail {Mtail W} Wn {M3 W} Wp {M5 W}}
+}
+
+proc st::instances {d} {
+    dict with d {}
+    set pair [list $Win $Lin [sizes::fingers $Win 1] 1]
+    set s [dict create M1 $pair M2 $pair Mtail [list $Wtail 0.5 [sizes::fingers $Wtail] 1] \
+        M3 [list $Wn 0.5 [sizes::fingers $Wn] 1] M4 [list $Wn 0.5 [sizes::fingers $Wn] 1] \
+        M5 [list $Wp 0.5 [sizes::fingers $Wp] 1] M6 [list $Wp 0.5 [sizes::fingers $Wp] 1]]
+    foreach n {MR1 MR2 MR3 MR4} { dict set s $n {1 0.5 1 1} }
+    # CLKI drives Mtail and the four reset pMOS (W=1 each); CLKB nothing in the core
+    sizes::add_clkbuf s [expr {$Wtail + 4.0}] 0.0
+    sizes::add_outstage s
+}
+
+proc st::evaluate {ctx d} {
+    dict with ctx {}
+    dict with d {}
+    set out [model::outstage $ctx]
+    set cx [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
+        + [dev::cdb $tab pfet 0.5 1.0] + $::model::cwire}]
+    set cout [expr {[dev::cdb $tab nfet 0.5 $Wn] + [dev::cdb $tab pfet 0.5 $Wp] \
+        + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
+        + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + [dict get $out cin] + $::model::cwire + $cload}]
+    set in [model::tail_op $ctx $Win $Lin $Wtail]
+    set i1 [dict get $in i1]; set gm1 [dict get $in gm1]; set gm_id [dict get $in gm_id]
+    set vthn [dev::vth $tab nfet 0.5]
+    set vthp [dev::vth $tab pfet 0.5]
+    set ta [expr {$cx * $vthn / $i1}]
+    set tb [expr {($cx + $cout) * $vthp / $i1}]
+    set t0 [expr {$ta + $tb}]
+    # the output difference when M5/M6 turn on: (gm/Id)*|Vthp|*dvin (the first phase's difference
+    # on X is shared with Cout and adds (gm/Id)*Vthn*Cx/(Cx+Cout))
+    set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
+    set dv0 [expr {$a1 * $dvin}]
+    set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 $Wn [expr {0.5 * $vdd}]] gm] \
+        + [dict get [dev::op $tab pfet 0.5 $Wp [expr {0.5 * $vdd}]] gm]}]
+    set tl [model::tlatch $cout $gm_latch $dv0 $vdd]
+    set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0}] 0.0] 0.0 \
+        [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd]}]]
+    set delay [expr {[dict get $buf delay] + $t0 + $tl}]
+    # noise: the pair integrates Vthn on Cx, then |Vthp| on Cx+Cout; reset kT/C; latch referred by a1
+    set gamma [dev::gamma $tab nfet $Lin [dict get $in vgs]]
+    set kt [model::kT $temp]
+    set var_a [model::integ_noise_var $temp $gamma $gm_id $cx $vthn]
+    set var_b [model::integ_noise_var $temp $gamma $gm_id [expr {$cx + $cout}] $vthp]
+    # the first phase's noise reaches the output scaled like its signal, Cx/(Cx+Cout)
+    set w [expr {$cx / ($cx + $cout)}]
+    set n2 [expr {(($w * $w * $var_a * ($gm_id * $vthn)**2) + $var_b * ($gm_id * $vthp)**2) / ($a1 * $a1) \
+        + 2.0 * $kt / ($cx + $cout) / ($a1 * $a1) + 2.0 * $gamma * $kt / $cout / ($a1 * $a1)}]
+    # offset: input pair; M3/M4 referred by (gm/Id)*Vthn (they switch the X charge over);
+    # M5/M6 referred by a1
+    set avn [dict get $tab nfet avt]; set avp [dict get $tab pfet avt]
+    set s_in [model::pair_sigma $avn $Win $Lin 1]
+    set s_n [expr {[model::pair_sigma $avn $Wn 0.5 1] * $w}]
+    set s_p [expr {[model::pair_sigma $avp $Wp 0.5 1] / $a1}]
+    set offset [expr {sqrt($s_in**2 + $s_n**2 + $s_p**2)}]
+    # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,
+    # the loser output by |Vthp|) and are restored in reset; clock; output stage
+    set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
+    set cin [dict get $in cgg_in]
+    set cgd [expr {0.25 * $cin}]
+    # kickback: X falls a full VDD on both sides (CM); the X difference at most about Vthn (diff)
+    set kick_cm [model::kick $cgd $vdd 200e-15 $cin]
+    set kick_diff [model::kick $cgd $vthn 200e-15 $cin]
+    set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
+    dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
+        energy [expr {$q * $vdd}] kickback [expr {max($kick_cm, $kick_diff)}] kick_cm $kick_cm kick_diff $kick_diff \
+        fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cx clout $cout i1 $i1 gm_id $gm_id \
+        vtail [dict get $in vtail] tbuf [dict get $buf delay]
+}

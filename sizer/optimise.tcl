@@ -1,0 +1,140 @@
+# The optimiser: choose the knobs of a topology so that every row holds with margin at every
+# corner, temperature and common mode; minimise energy, then area.
+# Search: a grid over the knobs, each candidate first checked at the contexts that bound the seed
+# design (cheap rejection), the best survivors checked at every context.
+namespace eval opt {
+    variable margin 0.10   ;# design margin on every row (fraction of the limit)
+    # the knob grids (um); Lin in the two characterised lengths
+    variable grid {
+        Win {4 6 8 12 16 24 32 48} Lin {0.5 1.0} Wtail {1 2 3 4 6 8 12 16} Wtail1 {1 2 3 4 6 8 12 16}
+        WR {1 2 3 4 6} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4} Wsw {2 4 8 16}
+    }
+}
+
+# The rows a model predicts, with the context condition that applies.
+proc opt::targets {spec} {
+    variable margin
+    set t {}
+    foreach row {noise offset delay energy kickback fclk} {
+        set r [dict get $spec $row]
+        set lim [spec::limit_si $r]
+        set k [dict get $r kind]
+        lappend t $row $k [expr {$k eq "max" ? $lim * (1 - $margin) : $lim * (1 + $margin)}]
+    }
+    return $t
+}
+
+# 1 if figures f meet every target (with margin), else the name of the first failing row.
+proc opt::meets {f targets} {
+    foreach {row kind lim} $targets {
+        set v [dict get $f $row]
+        if {$kind eq "max" ? !($v <= $lim) : !($v >= $lim)} { return $row }
+    }
+    return 1
+}
+
+# All contexts: corners x temps x common modes of the table (cm_low, mid, cm_high).
+proc opt::contexts {tables spec dvin} {
+    set lo [spec::limit_si [dict get $spec cm_low]]
+    set hi [spec::limit_si [dict get $spec cm_high]]
+    set vdd [spec::limit_si [dict get $spec supply]]
+    set cx {}
+    dict for {corner table} $tables {
+        foreach temp {0 27 85} {
+            set tab [devtable::slice $table $temp]
+            foreach vcm [list $lo [expr {0.5 * ($lo + $hi)}] $hi] {
+                lappend cx [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0]
+            }
+        }
+    }
+    return $cx
+}
+
+# Cost of figures against targets: energy (pJ) plus a heavy penalty per unit of relative violation.
+proc opt::cost {f targets area area_lim} {
+    set c [expr {[dict get $f energy] * 1e12}]
+    foreach {row kind lim} $targets {
+        set v [dict get $f $row]
+        if {![string is double -strict $v] || $v != $v || $v == Inf} { return 1e9 }
+        set viol [expr {$kind eq "max" ? ($v - $lim) / $lim : ($lim - $v) / $lim}]
+        if {$viol > 0} { set c [expr {$c + 100.0 * (1.0 + $viol)}] }
+    }
+    if {$area > $area_lim} { set c [expr {$c + 100.0 * (1.0 + ($area - $area_lim) / $area_lim)}] }
+    # area breaks ties between equal energies
+    expr {$c + 1e-6 * $area * 1e12}
+}
+
+# Worst-case figures over a list of contexts (max of max-rows, min of fclk).
+proc opt::worst_over {topo d cx} {
+    set w {}
+    foreach c $cx {
+        dict for {k v} [${topo}::evaluate $c $d] {
+            if {![dict exists $w $k]} { dict set w $k $v; continue }
+            set old [dict get $w $k]
+            dict set w $k [expr {$k eq "fclk" ? min($old, $v) : max($old, $v)}]
+        }
+    }
+    return $w
+}
+
+# The context at which each row of targets is worst for design d: the binding contexts.
+proc opt::binding {topo d cx targets} {
+    set worst {}
+    foreach c $cx {
+        set f [${topo}::evaluate $c $d]
+        foreach {row kind lim} $targets {
+            set v [dict get $f $row]
+            set bad [expr {$kind eq "max" ? $v : -$v}]
+            if {![dict exists $worst $row] || $bad > [lindex [dict get $worst $row] 0]} {
+                dict set worst $row [list $bad $c]
+            }
+        }
+    }
+    set b {}
+    dict for {row v} $worst { set c [lindex $v 1]; if {$c ni $b} { lappend b $c } }
+    return $b
+}
+
+# Size one topology: coordinate descent over the knob grids at the binding contexts, then a
+# check at every context; a context that fails joins the binding set and the search repeats.
+# Returns {design worst-figures binding-rows}; errors naming the rows that cannot be met.
+proc opt::size {topo tables spec {dvin 1e-3}} {
+    variable grid
+    set targets [targets $spec]
+    set area_lim [expr {[spec::limit_si [dict get $spec area]] * (1 - $::opt::margin)}]
+    set cx [contexts $tables $spec $dvin]
+    set knobs [set ${topo}::knobs]
+    set d [dict create]
+    foreach k $knobs { set g [dict get $grid $k]; dict set d $k [lindex $g [expr {[llength $g] / 2}]] }
+    set bind [binding $topo $d $cx $targets]
+    for {set round 0} {$round < 6} {incr round} {
+        set best [cost [worst_over $topo $d $bind] $targets [area $topo $d] $area_lim]
+        for {set sweep 0} {$sweep < 6} {incr sweep} {
+            set moved 0
+            foreach k $knobs {
+                foreach v [dict get $grid $k] {
+                    if {$v == [dict get $d $k]} continue
+                    set t [dict replace $d $k $v]
+                    set c [cost [worst_over $topo $t $bind] $targets [area $topo $t] $area_lim]
+                    if {$c < $best - 1e-9} { set best $c; set d $t; set moved 1 }
+                }
+            }
+            if {!$moved} break
+        }
+        set w [worst_over $topo $d $cx]
+        dict set w area [area $topo $d]
+        set ok [meets $w $targets]
+        if {$ok eq "1" && [dict get $w area] <= $area_lim} { return [list $d $w] }
+        set more [binding $topo $d $cx $targets]
+        set added 0
+        foreach c $more { if {$c ni $bind} { lappend bind $c; set added 1 } }
+        if {!$added} break
+    }
+    set failing [lmap {row kind lim} $targets {if {[meets [dict create $row [dict get $w $row]] [list $row $kind $lim]] eq "1"} continue; set row}]
+    if {[dict get $w area] > $area_lim} { lappend failing area }
+    error "sizer: $topo cannot meet the table with [expr {int($::opt::margin * 100)}] % margin at every corner; failing rows: [join $failing {, }]" \
+        {} [list SIZER UNMET $topo $d $w]
+}
+
+proc opt::area {topo d} { expr {[sizes::area [${topo}::instances $d]] * 1e-12} }
+

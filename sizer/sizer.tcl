@@ -1,0 +1,215 @@
+#!/usr/bin/env tclsh
+# UbTailSizer: size the three clocked comparators from the specification table and the kit's
+# device tables, predict their figures, write the sizes into the xschem schematics.
+set usage {usage: tclsh sizer/sizer.tcl COMMAND [options]
+commands:
+  size     --topology ST|DT|DTC|all   choose sizes, print predictions per corner, write the schematics
+  predict  --topology ST|DT|DTC|all   figures of the sizes now in the schematics (or --sizes FILE)
+options:
+  --spec FILE        specification table (default spec/comparator.spec)
+  --tables DIR       device tables (default build/devtables, made by `make devtables`)
+  --corner LIST      corners to size/predict at, comma-separated (default tt,ff,ss,fnsp,snfp)
+  --overdrive LIST   predict: differential overdrives in V (default 1e-3)
+  --vcm LIST         predict: input common modes in V (default the table's cm_low, mid, cm_high)
+  --temp LIST        predict: temperatures in degC (default 0,27,85)
+  --dry-run          size: print, write nothing
+  --sizes FILE       predict: a sizes file written by `size` (default: read the schematic)
+  --help
+predict prints one line per point, fields separated by blanks, values in SI units:
+  predict TOPO CORNER TEMP VCM DVIN t0= tlatch= delay= noise= offset= energy= kickback= fclk= area=}
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root spec spec.tcl]
+foreach f {devtable device sizes model_common model_dt model_dtc model_st optimise xschem_writer} {
+    source [file join $here $f.tcl]
+}
+
+namespace eval sizer {
+    variable cells {ST comparator_st DT comparator_dt DTC comparator_dtc}
+}
+
+proc sizer::parse_args {argv} {
+    global root
+    set o [dict create topology "" spec "" tables [file join $root build devtables] corner {tt ff ss fnsp snfp} \
+        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 sizes "" cmd ""]
+    set rest $argv
+    if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
+        dict set o cmd [lindex $rest 0]; set rest [lrange $rest 1 end]
+    }
+    while {[llength $rest]} {
+        set rest [lassign $rest a]
+        switch -- $a {
+            --help - -h { dict set o cmd help }
+            --dry-run { dict set o dry-run 1 }
+            --topology - --spec - --tables - --sizes {
+                if {![llength $rest]} { error "option $a needs a value" }
+                set rest [lassign $rest v]; dict set o [string range $a 2 end] $v
+            }
+            --corner - --overdrive - --vcm - --temp {
+                if {![llength $rest]} { error "option $a needs a value" }
+                set rest [lassign $rest v]; dict set o [string range $a 2 end] [split $v ,]
+            }
+            default { error "unknown option '$a'" }
+        }
+    }
+    if {[dict get $o cmd] ni {size predict help}} { error "unknown command '[dict get $o cmd]'" }
+    foreach k {overdrive vcm temp} {
+        foreach v [dict get $o $k] { if {![string is double -strict $v]} { error "--$k: '$v' is not a number" } }
+    }
+    return $o
+}
+
+proc sizer::topologies {o} {
+    variable cells
+    set t [dict get $o topology]
+    if {$t eq "all"} { return {ST DT DTC} }
+    if {$t eq ""} { error "--topology is required (ST, DT, DTC or all)" }
+    if {$t ni {ST DT DTC}} { error "unknown topology '$t' (ST, DT, DTC or all)" }
+    return [list $t]
+}
+
+proc sizer::load_tables {o} {
+    set tables [dict create]
+    foreach c [dict get $o corner] {
+        set f [file join [dict get $o tables] $c.tcl]
+        if {![file exists $f]} { error "device table $f is missing (run: make devtables)" }
+        dict set tables $c [devtable::load $f]
+    }
+    return $tables
+}
+
+# Per-corner, per-temperature worst figures over common mode, printed beside the limits.
+proc sizer::report {topo d tables spec} {
+    set ns [string tolower $topo]
+    set rows {delay t0 tlatch noise offset energy kickback fclk}
+    puts [format "%-5s %-5s %5s  %-9s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" $topo corner temp \
+        delay/ns t0/ns tlatch/ns noise/uV offset/mV energy/pJ kick/mV fclk/MHz]
+    set scale {delay 1e-9 t0 1e-9 tlatch 1e-9 noise 1e-6 offset 1e-3 energy 1e-12 kickback 1e-3 fclk 1e6}
+    dict for {corner tab} $tables {
+        foreach temp {0 27 85} {
+            set cx [lmap c [opt::contexts [dict create $corner $tab] $spec 1e-3] {
+                if {[dict get $c temp] != $temp} continue; set c}]
+            set w [opt::worst_over $ns $d $cx]
+            puts [format "%-5s %-5s %5s  %s" "" $corner $temp [join [lmap r $rows {format %-9.4g [expr {[dict get $w $r] / [dict get $scale $r]}]}] " "]]
+        }
+    }
+    set lim [lmap r {delay {} {} noise offset energy kickback fclk} {
+        expr {$r eq "" ? "" : [dict get $spec $r limit]}}]
+    puts [format "%-5s %-11s  %s" "" "limit" [join [lmap v $lim {format %-9s $v}] " "]]
+    puts [format "%-5s %-11s  %s" "" "SoW" [join [lmap r {delay {} {} noise offset energy kickback fclk} {format %-9s [expr {$r eq "" ? "" : [dict get $spec $r sow]}]}] " "]]
+}
+
+proc sizer::cmd_size {o} {
+    global root
+    variable cells
+    set spec [spec::read [dict get $o spec]]
+    set tables [load_tables $o]
+    set results {}
+    # size every topology first: an unmet table or a bad input leaves every file untouched
+    foreach topo [topologies $o] {
+        set ns [string tolower $topo]
+        lassign [opt::size $ns $tables $spec] d w
+        dict set results $topo [list $d $w]
+    }
+    dict for {topo r} $results {
+        lassign $r d w
+        set ns [string tolower $topo]
+        puts "== $topo: knobs $d"
+        report $topo $d $tables $spec
+        set worst_rows [binding_row $w $spec]
+        puts "   area [format %.0f [expr {[dict get $w area] * 1e12}]] um2 (limit [dict get $spec area limit], SoW [dict get $spec area sow]); binding row: $worst_rows"
+        set sizes [${ns}::instances $d]
+        if {![dict get $o dry-run]} {
+            set sch [file join $root xschem [dict get $cells $topo].sch]
+            set upd [dict map {n v} $sizes { lassign $v W L nf m; dict create W $W L $L nf $nf mult $m }]
+            set changed [xschem_writer::write $sch $upd]
+            puts "   wrote [llength $changed] instances into [file tail $sch]"
+        }
+    }
+}
+
+# Knobs of a topology read back from its schematic (or from a sizes file written by `size`).
+proc sizer::knobs_of {topo o} {
+    global root
+    variable cells
+    set ns [string tolower $topo]
+    set src [set ${ns}::knob_source]
+    if {[dict get $o sizes] ne ""} {
+        set f [dict get $o sizes]
+        if {[catch {open $f} fh]} { error "cannot read sizes file $f" }
+        set text [read $fh]; close $fh
+        if {[catch {dict size $text}] || ![dict exists $text $topo]} { error "sizes file $f: no dict entry for $topo" }
+        set d [dict get $text $topo]
+    } else {
+        set sch [file join $root xschem [dict get $cells $topo].sch]
+        set names [lsort -unique [lmap {k v} $src {lindex $v 0}]]
+        set got [xschem_writer::read_sizes $sch $names]
+        set d [dict create]
+        dict for {k v} $src {
+            lassign $v inst attr
+            if {![dict exists $got $inst $attr]} { error "[file tail $sch]: $inst has no $attr" }
+            dict set d $k [string trim [dict get $got $inst $attr] {"'}]
+        }
+    }
+    foreach k [set ${ns}::knobs] {
+        if {![dict exists $d $k] || ![string is double -strict [dict get $d $k]] || [dict get $d $k] <= 0} {
+            error "sizes of $topo: knob $k missing or not a positive number"
+        }
+    }
+    return $d
+}
+
+proc sizer::cmd_predict {o} {
+    set spec [spec::read [dict get $o spec]]
+    set tables [load_tables $o]
+    set vcms [dict get $o vcm]
+    if {![llength $vcms]} {
+        set lo [spec::limit_si [dict get $spec cm_low]]; set hi [spec::limit_si [dict get $spec cm_high]]
+        set vcms [list $lo [expr {0.5 * ($lo + $hi)}] $hi]
+    }
+    set vdd [spec::limit_si [dict get $spec supply]]
+    foreach topo [topologies $o] {
+        set ns [string tolower $topo]
+        set d [knobs_of $topo $o]
+        set area [opt::area $ns $d]
+        dict for {corner table} $tables {
+            foreach temp [dict get $o temp] {
+                set tab [devtable::slice $table $temp]
+                foreach vcm $vcms {
+                    foreach dvin [dict get $o overdrive] {
+                        set c [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0]
+                        set f [${ns}::evaluate $c $d]
+                        set kv [lmap k {t0 tlatch delay noise offset energy kickback fclk} {format %s=%.5g $k [dict get $f $k]}]
+                        puts "predict $topo $corner $temp $vcm $dvin [join $kv] area=[format %.5g $area]"
+                    }
+                }
+            }
+        }
+    }
+}
+
+# The row with the least margin over all corners.
+proc sizer::binding_row {w spec} {
+    set best ""; set bm Inf
+    foreach row {noise offset delay energy kickback fclk area} {
+        lassign [spec::judge [dict get $spec $row] [dict get $w $row]] st m
+        if {$m ne "" && $m < $bm} { set bm $m; set best "$row ([format %+.1f $m] % margin)" }
+    }
+    return $best
+}
+
+proc sizer::main {argv} {
+    global usage
+    if {[catch {parse_args $argv} o]} { puts stderr "sizer: $o\n$usage"; return 2 }
+    switch [dict get $o cmd] {
+        help { puts $usage; return 0 }
+        size { set cmd cmd_size }
+        predict { set cmd cmd_predict }
+    }
+    if {[catch {$cmd $o} msg]} { puts stderr [expr {[string match sizer:* $msg] ? $msg : "sizer: $msg"}]; return 1 }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [sizer::main $argv]
+}
