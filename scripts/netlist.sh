@@ -1,18 +1,26 @@
 #!/bin/bash
-# Netlist one comparator cell headless as a .subckt (LVS-style device lines).
-# usage: scripts/netlist.sh CELL [OUTDIR]   e.g. scripts/netlist.sh comparator_st build/netlist
+# Netlist one comparator cell headless as a .subckt.
+# usage: scripts/netlist.sh CELL [OUTDIR] [sim|lvs]   e.g. scripts/netlist.sh comparator_st build/netlist
 #   -> OUTDIR/CELL.spice  (OUTDIR default: build/netlist, relative to the repository root)
+#   sim (default): full device lines with the junction areas (ad/as/pd/ps) for simulation;
+#   lvs: the kit's short LVS device lines (for netgen).
 set -euo pipefail
 CELL=${1:?usage: netlist.sh CELL [OUTDIR]}
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 OUT=${2:-$ROOT/build/netlist}
+MODE=${3:-sim}
+case $MODE in
+  sim) TCLSET="set top_is_subckt 1" ;;
+  lvs) TCLSET="set lvs_netlist 1; set top_is_subckt 1" ;;
+  *) echo "netlist.sh: mode '$MODE' is not sim or lvs" >&2; exit 1 ;;
+esac
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 SCH=$ROOT/xschem/$CELL.sch
 [ -f "$SCH" ] || { echo "netlist.sh: no $SCH" >&2; exit 1; }
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 rm -f "$OUT/$CELL.spice"
 xschem -n -s -q -x --rcfile "$ROOT/xschem/xschemrc" \
-  --tcl "set lvs_netlist 1; set top_is_subckt 1" \
+  --tcl "$TCLSET" \
   -o "$OUT" -N "$CELL.spice" "$SCH"
 NET=$OUT/$CELL.spice
 [ -s "$NET" ] || { echo "netlist.sh: $NET not written" >&2; exit 1; }

@@ -4,6 +4,9 @@
 namespace eval model {
     variable kB 1.380649e-23
     variable cwire 1.0e-15   ;# wiring capacitance assumed on every internal node (F)
+    variable cgd_ov_w 0.32e-15 ;# gate-drain overlap per um of W, g5v0d10v5 (kit: W*(cgdo+cgdl), tt)
+    variable csrc 200e-15    ;# the kickback row's source capacitance
+    variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
 }
 
 proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
@@ -70,8 +73,24 @@ proc model::integ_noise_var {temp gamma gm_id c dvint} {
 # Pelgrom: sigma of the Vth difference of a matched pair, each W x L x m (um), coefficient avt (V*um).
 proc model::pair_sigma {avt W L m} { expr {sqrt(2.0) * $avt / sqrt($W * $L * $m)} }
 
-# Kickback onto a source of capacitance csrc: a swing dv on a node coupled by c.
-proc model::kick {c dv csrc cin} { expr {$c * $dv / ($csrc + $cin)} }
+# Kickback of the input pair onto a source of capacitance csrc (docs/sizer-derivation.md):
+#  CM:   the drains (fn/fp, X, SN/SP) all fall by VDD through Cgd, and the tail node steps down
+#        from vcm - Vth (where reset left it) to vtail through Cgs;
+#  diff: the drains separate by up to VDD*(gm/Id)*dv/2 at an overdrive dv (the sweep's 100 mV end),
+#        at most VDD.
+# Cgd is the gate-drain overlap, per um of W from the kit's overlap terms (see the derivation).
+proc model::kickback {ctx in W vthn} {
+    variable cgd_ov_w
+    dict with ctx {}
+    set cgd [expr {$cgd_ov_w * $W}]
+    set cin [dict get $in cgg_in]
+    set cgs [expr {max(0.0, $cin - $cgd)}]
+    set dvtail [expr {max(0.0, $vcm - $vthn - [dict get $in vtail])}]
+    set kcm [expr {($cgd * $vdd + $cgs * $dvtail) / ($csrc + $cin)}]
+    set dd [expr {min($vdd, $vdd * [dict get $in gm_id] * $dv_kick / 2.0)}]
+    set kdiff [expr {$cgd * $dd / ($csrc + $cin)}]
+    dict create kickback [expr {max($kcm, $kdiff)}] kick_cm $kcm kick_diff $kdiff
+}
 
 # dict getdef of Tcl 8.7, for 8.6.
 proc model::getdef {d key default} { expr {[dict exists $d $key] ? [dict get $d $key] : $default} }

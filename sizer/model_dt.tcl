@@ -82,24 +82,21 @@ proc dt::evaluate {ctx d {extra {}}} {
     set s_in [model::pair_sigma $avn [dict get $d Win] [dict get $d Lin] 1]
     set s_r [expr {[model::pair_sigma $avn [dict get $d WR] 0.5 1] / $a1}]
     set s_l [expr {[model::pair_sigma $avn [dict get $d Wn] 0.5 1] / ($a1 * $a2)}]
-    set s_c [expr {[model::getdef $extra avt_c 0] > 0 ? [model::pair_sigma [dict get $extra avt_c] [dict get $extra Wc] 0.5 1] \
-        * [dict get $extra gm_c] / $gm1 : 0.0}]
+    # DTC: the control pair acts as a latch on fn/fp from t_c, when the input has built up a
+    # difference of (gm/Id)*|Vthp| per volt of input: its mismatch is referred by that gain
+    set s_c [expr {[dict exists $extra avt_c] ? [model::pair_sigma [dict get $extra avt_c] [dict get $extra Wc] 0.5 1] \
+        / ($gm_id * [dict get $extra vthp_c]) : 0.0}]
     set offset [expr {sqrt($s_in**2 + $s_r**2 + $s_l**2 + $s_c**2)}]
     # energy: fn and fp discharged (DT: both fully; DTC: the loser back from its dip), one output
     # up, latch tail node, clock buffer and its loads, output inverters and hold latch
     set q_fnfp [expr {$cfn * $vdd + $cfn * [model::getdef $extra loser_swing $vdd]}]
     set q [expr {$q_fnfp + $clout * $vdd + [dict get $buf charge] + [dict get [model::outstage $ctx] charge]}]
     set energy [expr {$q * $vdd}]
-    # kickback onto 200 fF: CM through Cgs of the tail-node step and Cgd of the fn/fp fall;
-    # differential through Cgd of the fn-fp difference (DT: both fall, DTC: the loser returns to VDD)
-    set cin [dict get $in cgg_in]
-    set cgd [expr {0.25 * $cin}]
-    set kick_cm [model::kick $cgd $vdd 200e-15 $cin]
-    set kick_diff [model::kick $cgd [model::getdef $extra diff_swing [expr {$vdd - $v_end}]] 200e-15 $cin]
+    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in [dict get $d Win] $vthn]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
     dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
-        energy $energy kickback [expr {max($kick_cm, $kick_diff)}] kick_cm $kick_cm kick_diff $kick_diff \
+        energy $energy {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
         vtail [dict get $in vtail] tbuf [dict get $buf delay]
 }

@@ -25,9 +25,10 @@ proc dtc::evaluate {ctx d} {
     # gm of a control transistor over its active window, |Vgs| from |Vthp| to about VDD/2
     set gm_c [dict get [dev::op $tab pfet 0.5 $Wc [expr {0.5 * ($vthp + 0.5 * $vdd)}]] gm]
     set extra [dict create cfn_add $cfn_add Wc $Wc gm_c $gm_c vthp_c $vthp avt_c [dict get $tab pfet avt] \
-        diff_swing $vdd loser_swing $vthp]
+        loser_swing $vthp]
     # loser_swing: the loser dips with the winner by about |Vthp| until the control pair takes
-    # over, then returns to VDD; diff_swing: fn and fp end a full VDD apart
+    # over, then returns to VDD. fn and fp end a full VDD apart, but Msw2 (gate fn) opens the
+    # loser's input drain, which M2 still discharges: the pair's drains both fall, as in DT.
     dt::evaluate $ctx $d $extra
 }
 

@@ -65,14 +65,10 @@ proc st::evaluate {ctx d} {
     # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,
     # the loser output by |Vthp|) and are restored in reset; clock; output stage
     set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
-    set cin [dict get $in cgg_in]
-    set cgd [expr {0.25 * $cin}]
-    # kickback: X falls a full VDD on both sides (CM); the X difference at most about Vthn (diff)
-    set kick_cm [model::kick $cgd $vdd 200e-15 $cin]
-    set kick_diff [model::kick $cgd $vthn 200e-15 $cin]
+    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in $Win $vthn]
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
     dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
-        energy [expr {$q * $vdd}] kickback [expr {max($kick_cm, $kick_diff)}] kick_cm $kick_cm kick_diff $kick_diff \
+        energy [expr {$q * $vdd}] {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cx clout $cout i1 $i1 gm_id $gm_id \
         vtail [dict get $in vtail] tbuf [dict get $buf delay]
 }

@@ -6,8 +6,8 @@ namespace eval opt {
     variable margin 0.10   ;# design margin on every row (fraction of the limit)
     # the knob grids (um); Lin in the two characterised lengths
     variable grid {
-        Win {4 6 8 12 16 24 32 48} Lin {0.5 1.0} Wtail {1 2 3 4 6 8 12 16} Wtail1 {1 2 3 4 6 8 12 16}
-        WR {1 2 3 4 6} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4} Wsw {2 4 8 16}
+        Win {4 6 8 12 16 24 32 48 64} Lin {0.5 1.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
+        WR {1 2 3 4 6 8 12 16} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4 8} Wsw {2 4 8 16}
     }
 }
 
@@ -104,8 +104,18 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     set area_lim [expr {[spec::limit_si [dict get $spec area]] * (1 - $::opt::margin)}]
     set cx [contexts $tables $spec $dvin]
     set knobs [set ${topo}::knobs]
-    set d [dict create]
-    foreach k $knobs { set g [dict get $grid $k]; dict set d $k [lindex $g [expr {[llength $g] / 2}]] }
+    # start from the best of a few seeds (grid middle, and the input pair at its two ends)
+    set best_seed ""; set best_c Inf
+    foreach pos {0.5 0.25 0.75} {
+        set d [dict create]
+        foreach k $knobs { set g [dict get $grid $k]; dict set d $k [lindex $g [expr {int([llength $g] * $pos)}]] }
+        foreach lin {0.5 1.0} {
+            dict set d Lin $lin
+            set c [cost [worst_over $topo $d $cx] $targets [area $topo $d] $area_lim]
+            if {$c < $best_c} { set best_c $c; set best_seed $d }
+        }
+    }
+    set d $best_seed
     set bind [binding $topo $d $cx $targets]
     for {set round 0} {$round < 6} {incr round} {
         set best [cost [worst_over $topo $d $bind] $targets [area $topo $d] $area_lim]
