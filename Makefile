@@ -6,7 +6,7 @@ CELLS    := comparator_st comparator_dt comparator_dtc
 CORNERS  := tt ff ss fnsp snfp
 TCLSH    := tclsh
 
-.PHONY: all setup spec devtables size netlist sim datasheet status test test-tcl clean help
+.PHONY: all setup spec devtables size predict netlist sim datasheet status test test-tcl bench-sizer clean help
 .DEFAULT_GOAL := all
 
 all: setup spec
@@ -40,10 +40,17 @@ $(BUILD)/devtables/%.tcl: bench/char_devices.sp scripts/characterize.sh
 status:
 	@$(TCLSH) scripts/status.tcl
 
+# The sizer: choose sizes for the three topologies and write them into the schematics.
+size: setup devtables
+	@$(TCLSH) sizer/sizer.tcl size --topology all
+
+predict: setup devtables
+	@$(TCLSH) sizer/sizer.tcl predict --topology all
+
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)
 
-test: setup
+test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory -k test-tcl; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc

@@ -4,6 +4,7 @@
 #   -> OUTDIR/CELL.spice  (OUTDIR default: build/netlist, relative to the repository root)
 #   sim (default): full device lines with the junction areas (ad/as/pd/ps) for simulation;
 #   lvs: the kit's short LVS device lines (for netgen).
+#   SCH_DIR (environment) netlists CELL.sch from another folder (default: xschem/).
 set -euo pipefail
 CELL=${1:?usage: netlist.sh CELL [OUTDIR]}
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -15,7 +16,7 @@ case $MODE in
   *) echo "netlist.sh: mode '$MODE' is not sim or lvs" >&2; exit 1 ;;
 esac
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-SCH=$ROOT/xschem/$CELL.sch
+SCH=${SCH_DIR:-$ROOT/xschem}/$CELL.sch
 [ -f "$SCH" ] || { echo "netlist.sh: no $SCH" >&2; exit 1; }
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 rm -f "$OUT/$CELL.spice"

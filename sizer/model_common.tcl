@@ -7,6 +7,7 @@ namespace eval model {
     variable cgd_ov_w 0.32e-15 ;# gate-drain overlap per um of W, g5v0d10v5 (kit: W*(cgdo+cgdl), tt)
     variable csrc 200e-15    ;# the kickback row's source capacitance
     variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
+    variable tail_memo       ;# array: tail_op results (pure function of its key)
 }
 
 proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
@@ -15,6 +16,15 @@ proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
 # mode vcm: the pair (2 x Win) and the tail (Wt, gate at VDD) carry the same current. The tail is
 # modelled as min(saturation current, Vt/Ron); the pair at |Vds| = VDD/2, without body effect.
 proc model::tail_op {ctx Win Lin Wt} {
+    variable tail_memo
+    dict with ctx {}
+    # the optimiser asks for the same bias many times: remember it per corner/temp/CM and sizes
+    set key "$corner $temp $vcm $Win $Lin $Wt"
+    if {[info exists tail_memo($key)]} { return $tail_memo($key) }
+    set tail_memo($key) [TailOp $ctx $Win $Lin $Wt]
+}
+
+proc model::TailOp {ctx Win Lin Wt} {
     dict with ctx {}
     set isat [dev::id $tab nfet 0.5 $Wt $vdd]
     set ron [dev::ron $tab nfet 0.5 $Wt]

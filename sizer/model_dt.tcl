@@ -54,6 +54,11 @@ proc dt::evaluate {ctx d {extra {}}} {
     # the input pair integrates while fn is above v_rel and it stays in saturation (fn > vcm - vthn)
     set v_end [expr {max($v_rel, $vcm - $vthn)}]
     set dvint [expr {$vdd - $v_end}]
+    # DTC: once the control pair regenerates (after fn falls by |Vthp|, time constant Cfn/gm_c)
+    # the input pair's further integration no longer adds to the decision: the window ends there
+    if {[dict exists $extra gm_c]} {
+        set dvint [expr {min($dvint, [dict get $extra vthp_c] + [dict get $in i1] / [dict get $extra gm_c])}]
+    }
     set ta [expr {$cfn * ($vdd - $v_rel) / $i1}]
     set tb [expr {$clout * $vthn / (0.5 * $i2)}]
     # difference on fn/fp: linear integration, amplified by the control pair in DTC

@@ -16,7 +16,11 @@ proc dtc::instances {d} {
     return $s
 }
 
-proc dtc::evaluate {ctx d} {
+proc dtc::evaluate {ctx d} { dt::evaluate $ctx $d [extra $ctx $d] }
+
+# What the control pair and the switches add to the DT model: the extra load on fn/fp, the
+# control pair's gm and threshold, its mismatch coefficient and the loser's swing.
+proc dtc::extra {ctx d} {
     dict with ctx {}
     set Wc [dict get $d Wc]; set Wsw [dict get $d Wsw]
     set cfn_add [expr {[dev::cdb $tab pfet 0.5 $Wc] + [dev::cgg_on $tab pfet 0.5 $Wc $vdd] \
@@ -29,7 +33,7 @@ proc dtc::evaluate {ctx d} {
     # loser_swing: the loser dips with the winner by about |Vthp| until the control pair takes
     # over, then returns to VDD. fn and fp end a full VDD apart, but Msw2 (gate fn) opens the
     # loser's input drain, which M2 still discharges: the pair's drains both fall, as in DT.
-    dt::evaluate $ctx $d $extra
+    return $extra
 }
 
 # Difference between fn and fp after time t. rate: the input pair's dV/dt difference (gm1*dvin/Cfn).

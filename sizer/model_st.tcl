@@ -55,11 +55,11 @@ proc st::evaluate {ctx d} {
     set w [expr {$cx / ($cx + $cout)}]
     set n2 [expr {(($w * $w * $var_a * ($gm_id * $vthn)**2) + $var_b * ($gm_id * $vthp)**2) / ($a1 * $a1) \
         + 2.0 * $kt / ($cx + $cout) / ($a1 * $a1) + 2.0 * $gamma * $kt / $cout / ($a1 * $a1)}]
-    # offset: input pair; M3/M4 referred by (gm/Id)*Vthn (they switch the X charge over);
-    # M5/M6 referred by a1
+    # offset: input pair; M3/M4 turn on early by their dVth, i.e. Cx*dVth/I1 sooner, which puts
+    # dVth*Cx/(Cx+Cout) on the output: referred by a1 with that weight; M5/M6 referred by a1
     set avn [dict get $tab nfet avt]; set avp [dict get $tab pfet avt]
     set s_in [model::pair_sigma $avn $Win $Lin 1]
-    set s_n [expr {[model::pair_sigma $avn $Wn 0.5 1] * $w}]
+    set s_n [expr {[model::pair_sigma $avn $Wn 0.5 1] * $w / $a1}]
     set s_p [expr {[model::pair_sigma $avp $Wp 0.5 1] / $a1}]
     set offset [expr {sqrt($s_in**2 + $s_n**2 + $s_p**2)}]
     # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,

@@ -6,7 +6,7 @@ namespace eval opt {
     variable margin 0.10   ;# design margin on every row (fraction of the limit)
     # the knob grids (um); Lin in the two characterised lengths
     variable grid {
-        Win {4 6 8 12 16 24 32 48 64} Lin {0.5 1.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
+        Win {4 6 8 12 16 24 32 48 64 96 128} Lin {0.5 1.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
         WR {1 2 3 4 6 8 12 16} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4 8} Wsw {2 4 8 16}
     }
 }
@@ -50,16 +50,17 @@ proc opt::contexts {tables spec dvin} {
     return $cx
 }
 
-# Cost of figures against targets: energy (pJ) plus a heavy penalty per unit of relative violation.
+# Cost of figures against targets: energy (pJ) plus, per violated row, 2 pJ and 50 pJ per unit of
+# relative violation: smooth enough for the descent to trade one violation against another.
 proc opt::cost {f targets area area_lim} {
     set c [expr {[dict get $f energy] * 1e12}]
     foreach {row kind lim} $targets {
         set v [dict get $f $row]
         if {![string is double -strict $v] || $v != $v || $v == Inf} { return 1e9 }
         set viol [expr {$kind eq "max" ? ($v - $lim) / $lim : ($lim - $v) / $lim}]
-        if {$viol > 0} { set c [expr {$c + 100.0 * (1.0 + $viol)}] }
+        if {$viol > 0} { set c [expr {$c + 2.0 + 50.0 * $viol}] }
     }
-    if {$area > $area_lim} { set c [expr {$c + 100.0 * (1.0 + ($area - $area_lim) / $area_lim)}] }
+    if {$area > $area_lim} { set c [expr {$c + 2.0 + 50.0 * ($area - $area_lim) / $area_lim}] }
     # area breaks ties between equal energies
     expr {$c + 1e-6 * $area * 1e12}
 }

@@ -4,7 +4,7 @@
 set usage {usage: tclsh sizer/sizer.tcl COMMAND [options]
 commands:
   size     --topology ST|DT|DTC|all   choose sizes, print predictions per corner, write the schematics
-  predict  --topology ST|DT|DTC|all   figures of the sizes now in the schematics (or --sizes FILE)
+  predict  --topology ST|DT|DTC|all   figures of the sizes now in the schematics
 options:
   --spec FILE        specification table (default spec/comparator.spec)
   --tables DIR       device tables (default build/devtables, made by `make devtables`)
@@ -13,7 +13,7 @@ options:
   --vcm LIST         predict: input common modes in V (default the table's cm_low, mid, cm_high)
   --temp LIST        predict: temperatures in degC (default 0,27,85)
   --dry-run          size: print, write nothing
-  --sizes FILE       predict: a sizes file written by `size` (default: read the schematic)
+  --xschem DIR       where the cells' schematics are (default xschem/)
   --help
 predict prints one line per point, fields separated by blanks, values in SI units:
   predict TOPO CORNER TEMP VCM DVIN t0= tlatch= delay= noise= offset= energy= kickback= fclk= area=}
@@ -31,7 +31,7 @@ namespace eval sizer {
 proc sizer::parse_args {argv} {
     global root
     set o [dict create topology "" spec "" tables [file join $root build devtables] corner {tt ff ss fnsp snfp} \
-        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 sizes "" cmd ""]
+        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] cmd ""]
     set rest $argv
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
         dict set o cmd [lindex $rest 0]; set rest [lrange $rest 1 end]
@@ -41,7 +41,7 @@ proc sizer::parse_args {argv} {
         switch -- $a {
             --help - -h { dict set o cmd help }
             --dry-run { dict set o dry-run 1 }
-            --topology - --spec - --tables - --sizes {
+            --topology - --spec - --tables - --xschem {
                 if {![llength $rest]} { error "option $a needs a value" }
                 set rest [lassign $rest v]; dict set o [string range $a 2 end] $v
             }
@@ -120,7 +120,7 @@ proc sizer::cmd_size {o} {
         puts "   area [format %.0f [expr {[dict get $w area] * 1e12}]] um2 (limit [dict get $spec area limit], SoW [dict get $spec area sow]); binding row: $worst_rows"
         set sizes [${ns}::instances $d]
         if {![dict get $o dry-run]} {
-            set sch [file join $root xschem [dict get $cells $topo].sch]
+            set sch [file join [dict get $o xschem] [dict get $cells $topo].sch]
             set upd [dict map {n v} $sizes { lassign $v W L nf m; dict create W $W L $L nf $nf mult $m }]
             set changed [xschem_writer::write $sch $upd]
             puts "   wrote [llength $changed] instances into [file tail $sch]"
@@ -128,34 +128,30 @@ proc sizer::cmd_size {o} {
     }
 }
 
-# Knobs of a topology read back from its schematic (or from a sizes file written by `size`).
+# Knobs of a topology read back from its schematic: the schematic is the one record of the sizes.
 proc sizer::knobs_of {topo o} {
     global root
     variable cells
     set ns [string tolower $topo]
     set src [set ${ns}::knob_source]
-    if {[dict get $o sizes] ne ""} {
-        set f [dict get $o sizes]
-        if {[catch {open $f} fh]} { error "cannot read sizes file $f" }
-        set text [read $fh]; close $fh
-        if {[catch {dict size $text}] || ![dict exists $text $topo]} { error "sizes file $f: no dict entry for $topo" }
-        set d [dict get $text $topo]
-    } else {
-        set sch [file join $root xschem [dict get $cells $topo].sch]
-        set names [lsort -unique [lmap {k v} $src {lindex $v 0}]]
-        set got [xschem_writer::read_sizes $sch $names]
-        set d [dict create]
-        dict for {k v} $src {
-            lassign $v inst attr
-            if {![dict exists $got $inst $attr]} { error "[file tail $sch]: $inst has no $attr" }
-            dict set d $k [string trim [dict get $got $inst $attr] {"'}]
-        }
+    set sch [file join [dict get $o xschem] [dict get $cells $topo].sch]
+    if {![file exists $sch]} { error "schematic $sch is missing" }
+    set names [lsort -unique [lmap {k v} $src {lindex $v 0}]]
+    set got [xschem_writer::read_sizes $sch $names]
+    set d [dict create]
+    dict for {k v} $src {
+        lassign $v inst attr
+        if {![dict exists $got $inst $attr]} { error "[file tail $sch]: $inst has no $attr" }
+        dict set d $k [string trim [dict get $got $inst $attr] {"'}]
     }
     foreach k [set ${ns}::knobs] {
         if {![dict exists $d $k] || ![string is double -strict [dict get $d $k]] || [dict get $d $k] <= 0} {
             error "sizes of $topo: knob $k missing or not a positive number"
         }
     }
+    # lengths are looked up on the characterised grid by their one-decimal name (0.5, 1.0)
+    dict set d Lin [format %.1f [dict get $d Lin]]
+    if {[dict get $d Lin] ni {0.5 1.0}} { error "$topo: input pair L=[dict get $d Lin] is not a characterised length (0.5, 1.0)" }
     return $d
 }
 

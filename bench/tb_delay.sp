@@ -1,0 +1,121 @@
+* tb_delay: decision delay of @CELL@ (@TOPO@) against input overdrive, @CORNER@ @TEMP@ C.
+* Rendered and run by scripts/run_bench.sh (docs/bench-conventions.md); own key:
+*   @SHORT@ = 1: only 1 mV, both polarities, at the three CMs (CI); 0: the full sweep.
+* Delay = CLK pin 50 % rising edge -> the FIRST of OUTP/OUTN to cross VDD/2:
+*   ST: outputs rest high, the falling one (OUTN when INP > INN);
+*   DT/DTC: outputs rest low, the rising one (OUTP when INP > INN).
+* Each point is one transient of two clock cycles: cycle 1 decides the opposite polarity
+* (start-up, and it leaves the latch and Q in the other state), cycle 2 is measured.
+* A decision is correct when, in cycle 2, the right output crosses VDD/2 first (the other never
+* does), the outputs end the evaluation at the rails (10 %/90 %) and Q/QB hold the right value
+* at the end of the cycle. A wrong decision gives delay NaN.
+* Outputs carry no extra load: only the cell's own output inverters and SR latch.
+* Results: row delay = worst (max) delay at 1 mV over both polarities and the three CMs.
+* Data: one line per point "cm dvin polarity delay_s correct" (polarity +1: INP > INN).
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @SECTION@
+.include @NETLIST@
+.temp @TEMP@
+.param vdd=@VDD@ tclk={1/@FCLK@} tdel=1n
+
+* IDEAL SOURCES: bench only (supply, clock, inputs); the cell holds none.
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+* clock @FCLK@ Hz, 50 % duty at the 50 % level, 50 ps edges; high = evaluation
+Vclk clk 0 pulse(0 {vdd} {tdel} 50p 50p {tclk/2-50p} {tclk})
+* inputs: INP/INN = CM +/- gain*sw; sw steps -1 -> +1 in the middle of cycle 1's reset phase.
+* The control loop sets the CM (Vcm dc) and gain = polarity*overdrive/2 with alter.
+Vcm cm 0 1.65
+Vsw sw 0 pulse(-1 1 {tdel+0.75*tclk} 50p 50p 1 2)
+Einp inp cm sw 0 0.5m
+Einn inn cm sw 0 -0.5m
+
+X1 vdd vss clk inp inn outp outn q qb @CELL@
+
+.control
+let vdd = @VDD@
+let vh = vdd/2
+let tclk = 1/@FCLK@
+let tstop = 1n + 2*tclk
+* ST outputs rest high and the winner falls; DT/DTC rest low and the winner rises
+strcmp notst "@TOPO@" "ST"
+if @SHORT@ = 1
+  set dvs = ( 1m )
+else
+  set dvs = ( 1m 2m 5m 10m 20m 50m 100m )
+end
+let cmmid = (@CM_LOW@ + @CM_HIGH@)/2
+set cmmid = "$&cmmid"
+* worst 1 mV point: delay, its CM and polarity; nbad = wrong 1 mV decisions
+set worst = -1
+set wcm = none
+set wpol = none
+set nbad = 0
+foreach cm @CM_LOW@ $cmmid @CM_HIGH@
+  alter vcm dc = $cm
+  foreach dv $dvs
+    foreach pol 1 -1
+      let g = $pol*$dv/2
+      let gn = -g
+      alter @einp[gain] = $&g
+      alter @einn[gain] = $&gn
+      * 20 ps max step: the 1 mV delay moved < 0.2 ps against a 5 ps max step
+      tran 5p $&tstop 0 20p
+      meas tran tc2 when v(clk)=$&vh rise=2
+      * win/lose: the output that should move / stay, seen as a falling signal
+      * (DT/DTC mirrored about VDD); qhi/qlo: the latch output that should be high / low
+      if $pol > 0
+        let win = v(outn)
+        let lose = v(outp)
+        let qhi = v(q)
+        let qlo = v(qb)
+      else
+        let win = v(outp)
+        let lose = v(outn)
+        let qhi = v(qb)
+        let qlo = v(q)
+      end
+      if $notst <> 0
+        let tmp = win
+        let win = vdd - lose
+        let lose = vdd - tmp
+      end
+      let tev = tc2 + tclk/2 - 1n
+      let tend = tc2 + tclk - 1n
+      meas tran wend find win at=$&tev
+      meas tran lend find lose at=$&tev
+      meas tran lmin min lose from=$&tc2 to=$&tev
+      meas tran qh find qhi at=$&tend
+      meas tran ql find qlo at=$&tend
+      if wend < 0.1*vdd & lend > 0.9*vdd & lmin > vh & qh > 0.9*vdd & ql < 0.1*vdd
+        meas tran tx when win=$&vh fall=1 td=$&tc2
+        let d = tx - tc2
+        echo "$cm $dv $pol $&d 1" >> @DATA@
+        if $dv = 0.001
+          if $&d > $worst
+            set worst = "$&d"
+            set wcm = $cm
+            set wpol = $pol
+          end
+        end
+      else
+        echo "$cm $dv $pol NaN 0" >> @DATA@
+        if $dv = 0.001
+          if $nbad = 0
+            set wcm = $cm
+            set wpol = $pol
+          end
+          let nb = $nbad + 1
+          set nbad = "$&nb"
+        end
+      end
+      destroy all
+    end
+  end
+end
+if $nbad = 0
+  echo "@TOPO@ @CORNER@ @TEMP@ schematic delay $worst cm=$wcm pol=$wpol dvin=1m" >> @OUT@
+else
+  echo "@TOPO@ @CORNER@ @TEMP@ schematic delay NaN cm=$wcm pol=$wpol dvin=1m wrong=$nbad" >> @OUT@
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+# tcltest suite: the sizing tool (sizer/). Needs the device tables (make devtables).
+package require tcltest
+namespace import ::tcltest::*
+set tdir [file dirname [file normalize [info script]]]
+set root [file dirname $tdir]
+set argv0 sizer-test   ;# load the tool without running its main
+source [file join $root sizer sizer.tcl]
+set tdir [file dirname [file normalize [info script]]]
+set tabdir [file join $root build devtables]
+set scratch [file join $root build tests sizer]
+file mkdir $scratch
+
+# Run the tool as CI would: returns {exit-code output}.
+proc run_sizer {args} {
+    global root
+    if {[catch {exec tclsh [file join $root sizer sizer.tcl] {*}$args 2>@1} out opts]} {
+        return [list [lindex [dict get $opts -errorcode] 2] [regsub {\nchild process exited abnormally$} $out ""]]
+    }
+    list 0 $out
+}
+proc close_to {a b tol} {
+    if {$tol == 0} { return [expr {$a == $b}] }
+    expr {abs($a - $b) <= $tol * abs($b)}
+}
+# A context at one corner/temperature/CM from the real tables.
+proc ctx {corner temp vcm dvin {cload 0.0}} {
+    global tabdir
+    set tab [devtable::slice [devtable::load [file join $tabdir $corner.tcl]] $temp]
+    dict create corner $corner tab $tab temp $temp vdd 3.3 vcm $vcm dvin $dvin cload $cload
+}
+set designs {
+    st  {Win 16 Lin 0.5 Wtail 1 Wn 2 Wp 4}
+    dt  {Win 16 Lin 0.5 Wtail1 1 WR 2 Wn 2 Wp 4 Wtail2 8}
+    dtc {Win 16 Lin 0.5 Wtail1 1 WR 2 Wn 2 Wp 4 Wtail2 8 Wc 1 Wsw 8}
+}
+
+# ---- the equations against hand-computed cases (tests/cases/sizer/equations.txt)
+set fh [open [file join $tdir cases sizer equations.txt]]; set lines [split [read $fh] \n]; close $fh
+set n 0
+foreach line $lines {
+    if {[string trim $line] eq "" || [string match #* $line]} continue
+    lassign [lmap p [split $line |] {string trim $p}] cmd expected tol
+    test eq-[incr n] "hand case: $cmd" -body {
+        set got [eval $cmd]
+        expr {[close_to $got $expected $tol] ? "ok" : "got $got, expected $expected"}
+    } -result ok
+}
+
+test tables-1 {the five corners' tables load, skew corners named by what they measure} -body {
+    lmap c {tt ff ss fnsp snfp} {dict get [devtable::load [file join $tabdir $c.tcl]] kit_section}
+} -result {tt ff ss sf fs}
+
+test tables-2 {fnsp really is fast n / slow p against tt} -body {
+    set tt [devtable::slice [devtable::load [file join $tabdir tt.tcl]] 27]
+    set sk [devtable::slice [devtable::load [file join $tabdir fnsp.tcl]] 27]
+    list [expr {[dev::vth $sk nfet 0.5] < [dev::vth $tt nfet 0.5]}] [expr {[dev::vth $sk pfet 0.5] > [dev::vth $tt pfet 0.5]}]
+} -result {1 1}
+
+# ---- limiting cases of the models
+foreach {topo d} $designs {
+    test limit-od-$topo "$topo: delay grows without bound, logarithmically, as the overdrive goes to 0" -body {
+        set t [lmap dv {1e-1 1e-3 1e-6 1e-9} {dict get [${topo}::evaluate [ctx tt 27 1.65 $dv] $d] tlatch}]
+        # each factor 1000 less overdrive adds the same regeneration time (ln 1000 * tau)
+        set s1 [expr {[lindex $t 2] - [lindex $t 1]}]; set s2 [expr {[lindex $t 3] - [lindex $t 2]}]
+        list [expr {[lindex $t 3] > [lindex $t 2] && [lindex $t 2] > [lindex $t 1]}] [close_to $s2 $s1 0.02]
+    } -result {1 1}
+    test limit-cl-$topo "$topo: load capacitance to 0 leaves t0 and tlatch finite and smaller than with load" -body {
+        set a [${topo}::evaluate [ctx tt 27 1.65 1e-3 0.0] $d]
+        set b [${topo}::evaluate [ctx tt 27 1.65 1e-3 50e-15] $d]
+        expr {[dict get $a delay] < [dict get $b delay] && [dict get $a tlatch] <= [dict get $b tlatch]}
+    } -result 1
+    test limit-cm-$topo "$topo: an nMOS pair at 0.8 V common mode, ss/0 C, is slower than at 1.65 V" -body {
+        expr {[dict get [${topo}::evaluate [ctx ss 0 0.8 1e-3] $d] delay] > 2 * [dict get [${topo}::evaluate [ctx ss 0 1.65 1e-3] $d] delay]}
+    } -result 1
+    test offset-$topo "$topo: offset is at least the input pair's Pelgrom term and shrinks with its area" -body {
+        set c [ctx tt 27 1.65 1e-3]
+        set o1 [dict get [${topo}::evaluate $c $d] offset]
+        set o4 [dict get [${topo}::evaluate $c [dict replace $d Win 64]] offset]
+        list [expr {$o1 >= [model::pair_sigma 0.0082 16 0.5 1]}] [expr {$o4 < $o1}]
+    } -result {1 1}
+}
+
+test dtc-1 {the control pair's feedback raises the hand-over and shortens the delay} -body {
+    set c [ctx tt 27 1.65 1e-3]
+    set d [dict get $designs dtc]
+    set x [dtc::extra $c $d]
+    set with [dt::evaluate $c $d $x]
+    # the same cell and loads with the control pair's gain taken away
+    set without [dt::evaluate $c $d [dict remove $x gm_c vthp_c avt_c]]
+    list [expr {[dict get $with dv0] > [dict get $without dv0]}] [expr {[dict get $with delay] < [dict get $without delay]}]
+} -result {1 1}
+
+# ---- the command line
+test cli-1 {--help prints the usage} -body { lindex [run_sizer --help] 0 } -result 0
+test cli-2 {an unknown topology is refused, naming it} -body { run_sizer size --topology XY } \
+    -result {1 {sizer: unknown topology 'XY' (ST, DT, DTC or all)}}
+test cli-3 {an unknown option is refused} -body { lindex [run_sizer size --topology ST --bogus] 0 } -result 2
+test cli-4 {a malformed spec is refused, naming the row and key} -body {
+    run_sizer size --topology ST --spec [file join $tdir cases spec missing_key.spec]
+} -match glob -result {1 {*row delay: missing key 'bench'*}}
+test cli-5 {a missing table is refused, naming the file} -body {
+    run_sizer size --topology ST --tables [file join $scratch none]
+} -match glob -result {1 {*none/tt.tcl is missing (run: make devtables)}}
+test cli-6 {a non-numeric overdrive is refused} -body { lindex [run_sizer predict --topology ST --overdrive x] 0 } -result 2
+
+testConstraint xschem [expr {[auto_execok xschem] ne "" && [info exists env(PDK_ROOT)]}]
+
+# write-back: size into copies of the schematics, then predict reads them back
+proc fresh_copies {} {
+    global root scratch
+    set dir [file join $scratch xschem]
+    file delete -force $dir; file mkdir $dir
+    foreach f [glob [file join $root xschem comparator_*.sch]] { file copy $f $dir }
+    return $dir
+}
+test write-1 {an unmeetable table: exit non-zero, names the rows, no schematic touched} -body {
+    set dir [fresh_copies]
+    set before [lmap f [lsort [glob $dir/*.sch]] {file mtime $f}]
+    lassign [run_sizer size --topology all --spec [file join $tdir cases sizer unmeetable.spec] --xschem $dir] rc out
+    list $rc [string match {*cannot meet the table*noise*} $out] [expr {[lmap f [lsort [glob $dir/*.sch]] {file mtime $f}] eq $before}] \
+        [llength [glob -nocomplain $dir/*.tmp]]
+} -result {1 1 1 0}
+test write-2 {size writes every topology's instances; predict reads back the same knobs} -body {
+    set dir [fresh_copies]
+    lassign [run_sizer size --topology all --spec [file join $tdir cases sizer relaxed.spec] --xschem $dir --corner tt] rc out
+    set ok $rc
+    foreach topo {ST DT DTC} {
+        regexp "== $topo: knobs (\[^\n\]*)" $out -> knobs
+        set o [dict create xschem $dir]
+        set back [sizer::knobs_of $topo $o]
+        dict for {k v} $knobs { if {$v != [dict get $back $k]} { append ok " $topo.$k:$v!=[dict get $back $k]" } }
+    }
+    set ok
+} -result 0
+test write-3 {only the device attributes change: the written schematic still netlists with the new W} -constraints xschem -body {
+    set dir [file join $scratch xschem]
+    set w [dict get [xschem_writer::read_sizes $dir/comparator_dtc.sch M1] M1 W]
+    exec env SCH_DIR=$dir bash [file join $root scripts netlist.sh] comparator_dtc $scratch sim
+    set fh [open $scratch/comparator_dtc.spice]; set net [read $fh]; close $fh
+    regexp -line "^XM1 .* W=$w " $net
+} -result 1
+
+test predict-1 {predict prints one stable line per point with every figure} -body {
+    lassign [run_sizer predict --topology DTC --corner tt --temp 27 --vcm 1.65 --overdrive 1e-3,1e-2] rc out
+    set lines [split [string trim $out] \n]
+    list $rc [llength $lines] [regexp {^predict DTC tt 27 1.65 1e-3 t0=\S+ tlatch=\S+ delay=\S+ noise=\S+ offset=\S+ energy=\S+ kickback=\S+ fclk=\S+ area=\S+$} [lindex $lines 0]]
+} -result {0 2 1}
+
+cleanupTests

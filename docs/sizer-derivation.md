@@ -1,0 +1,187 @@
+# The sizer's equations: derivation and assumptions
+
+The sizing tool (`sizer/`) predicts, for a set of device sizes, the delay, noise, offset, energy,
+kickback, area and usable common-mode range of three clocked comparators. The delay analysis
+follows the structure of the reference paper's (`../shared/reference/001_deab3ac3657941d6.txt`,
+sections 2 to 4: a capacitive phase t0 followed by latch regeneration tlatch; its equations were
+lost in the OCR, so every equation below is derived here). Noise follows the integrating-stage
+treatment of Nuzzo et al. (TCAS-I 2008), single-tail latch phases follow Razavi (SSC Magazine
+2015); both named in `../shared/reference/INDEX.md`.
+
+Symbols: VDD supply, Vcm input common mode, ΔVin differential input (the overdrive),
+T absolute temperature, k Boltzmann's constant. All device quantities come from the kit's tables,
+never from textbook constants (next section).
+
+## 1. Device data: the kit's tables (gm/Id method)
+
+`scripts/characterize.sh CORNER` runs one ngspice process per corner (`bench/char_devices.sp`,
+models from the combined `sky130.lib.spice`, loaded once) and writes `build/devtables/CORNER.tcl`
+for `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, L = 0.5 and 1.0 µm, at 0, 27 and 85 °C, as functions of
+|Vgs| (0.40 to 3.30 V, |Vds| = 1.65 V, W = 10 µm, values per µm of W):
+
+| quantity | how it is measured |
+| --- | --- |
+| `id_w` | \|Id\|/W from the operating point |
+| `gm_id` | gm/Id, gm from the real part of the drain current in a 10 MHz AC point |
+| `vth` | the model's Vth at the operating point |
+| `cgg_w` | total gate capacitance per µm **with overlap**, Im(Ig)/ω at 10 MHz (the op's `cgg` omits overlap) |
+| `gamma` | Sid/(4kT·gm), the channel and series-resistance thermal noise of the kit's model at 100 MHz, flicker excluded, at five |Vgs| points |
+| `cdb_w0`, `cdb_w165` | drain junction capacitance per µm at Vdb = 0 and 1.65 V (ad = 0.29·W, as xschem's symbols draw) |
+| `ron_w` | on-resistance × W at \|Vgs\| = 3.3 V, \|Vds\| = 50 mV |
+| `avt` | the kit's Pelgrom coefficient for Vth, read from the mismatch parameters of `models_global.spice` (8.2 mV·µm n, 12 mV·µm p) |
+
+The skew corners are named by what they measure: `fnsp` (the kit's `sf`: fast nfet, slow pfet)
+and `snfp` (`fs`). The sizer takes a *slice* of a table at one temperature (linear between the
+characterised temperatures) and interpolates linearly in |Vgs|.
+
+Assumptions: every device is taken in saturation at |Vds| = VDD/2 when its current is needed;
+body effect of the input pair is neglected (its source, the tail node, sits below 0.9 V in the
+cases that bind); the gate–drain overlap per µm, `cgd_ov_w` = 0.32 fF/µm, is the kit's
+W·(cgdo + cgdl) at tt (half of the measured overlap total, 6.41 fF for W = 10 µm).
+
+## 2. The input stage's bias: tail node and pair current
+
+At the clock edge the tail device (gate at VDD) and the pair carry the same current. The tail is
+modelled as min(I_sat, Vt/R_on) (saturated, or a resistor when its Vds is small); the pair at
+Vgs = Vcm − Vt. Bisection on Vt gives
+
+    2·W_in·id_w(Vcm − Vt) = min(W_t·id_w,tail(VDD), Vt·W_t/ron_w)
+
+and the half current I1, gm1 = (gm/Id)·I1 and Cgg of one input device. This single equation
+carries the common-mode dependence of every figure: at low Vcm the pair starves (weak
+inversion, high gm/Id, tiny I1, slow); at high Vcm the tail limits (strong inversion, low gm/Id,
+noisier).
+
+## 3. Double tail (DT)
+
+Nodes: fn, fp (input pair drains, precharged to VDD), outputs OUTP/OUTN (reset to 0 by MR1/MR2).
+
+Capacitances: `Cfn = Cdb(M1) + Cdb(M3) + Cgg(MR1) + C_wire`;
+`CLout = Cdb(MR1) + Cdb(M9) + Cdb(M7) + Cgg(M9) + Cgg(M7) + C_in(output inverter) + C_wire`.
+
+**t0.** fn and fp fall at I1/Cfn. The intermediate devices MR1/MR2 hold the outputs low until
+their current falls to half the latch tail current I2/2 (I2 = the lesser of Mtail2's and a latch
+pMOS's saturation current); that happens at fn = v_rel, where W_R·id_w(v_rel) = I2/2. Then the
+outputs charge at I2/2 to the nMOS threshold Vthn, where M9/M10 turn on and regeneration starts:
+
+    t_a = Cfn·(VDD − v_rel)/I1,    t_b = CLout·Vthn/(I2/2),    t0 = t_a + t_b
+
+(the paper's t0 is the second term, with the first folded into its current; here the input
+stage's discharge is kept, since at the low common modes that bind it dominates).
+
+**ΔV0, the regeneration's start.** The fn/fp difference grows as gm1·ΔVin·t/Cfn. During t_b the
+difference of the MR currents, gm_R·ΔV_fn, integrates on CLout:
+
+    ΔV0 = gm_R · ΔV_fn(t_a + t_b/2) · t_b / CLout
+
+**tlatch.** The cross-coupled inverters regenerate with gm_eff = gm(M9) + gm(M7) (each at
+|Vgs| = VDD/2):
+
+    tlatch = CLout/gm_eff · ln( (VDD/2) / ΔV0 ),   0 if ΔV0 ≥ VDD/2
+
+**Delay** = t_buf + t0 + tlatch, with t_buf the two clock-buffer stages (each C·(VDD/2)/I_on,
+I_on the mean of its n and p saturation currents, C its load including the next gates).
+Limits: ΔVin → 0 gives ΔV0 → 0 and tlatch → ∞ (logarithmically); CL → 0 gives t_b, tlatch → 0.
+
+## 4. Double tail with the control pair (DTC)
+
+Adds Mc1 (gate fn, drain fp) and Mc2 (gate fp, drain fn), and the series switches Msw1/Msw2
+(gates cross-coupled) between fn/fp and the pair. Cfn grows by Cdb(Mc) + Cgg(Mc) + Cdb(Msw) +
+Cgg(Msw). Until fn has fallen by |Vthp| (t_c = Cfn·|Vthp|/I1) the stage behaves as DT; from then
+on the control pair adds positive feedback on the fn/fp difference v:
+
+    dv/dt = gm1·ΔVin/Cfn + v·gm_c/Cfn,    τ_c = Cfn/gm_c
+
+    v(t) = v(t_c)·e^x + (gm1·ΔVin/gm_c)·(e^x − 1),   x = (t − t_c)/τ_c
+
+with gm_c of Mc at |Vgs| midway between |Vthp| and VDD/2. This v replaces the linear ΔV_fn of DT
+in ΔV0: the control pair's regeneration gain is what shortens tlatch. The loser returns to VDD
+after dipping by about |Vthp|, which saves energy; Msw2 then opens the loser's branch.
+
+## 5. Single tail (ST, StrongARM)
+
+Nodes X (input pair drains, reset to VDD) and the outputs (reset to VDD).
+`Cx = Cdb(M1) + Cdb(M3) + Cdb(reset) + C_wire`;
+`Cout = Cdb(M3) + Cdb(M5) + Cdb(reset) + Cgg(M3) + Cgg(M5) + C_in(output inverter) + C_wire`.
+Phase a: X falls by Vthn at I1/Cx until M3/M4 conduct, t_a = Cx·Vthn/I1. Phase b: X and the
+output fall together by |Vthp| at I1/(Cx + Cout) until M5/M6 conduct, t_b = (Cx + Cout)·|Vthp|/I1.
+t0 = t_a + t_b. The output difference when the pMOS turn on:
+
+    ΔV0 = (gm/Id)·( |Vthp| + Vthn·Cx/(Cx + Cout) )·ΔVin
+
+(the second term: phase a's difference on X, shared with Cout). tlatch as in §3 with
+gm_eff = gm(M3) + gm(M5) and Cout.
+
+## 6. Input-referred noise
+
+The input pair integrates its drain current on Cfn (or Cx, Cx + Cout for ST) for the time T the
+node takes to fall by the integration swing ΔV_int. Two devices, each with white drain-current
+noise 4kTγ·gm, integrated over T on C: the differential variance is 4kTγ·gm·T/C²; the signal is
+gm·ΔVin·T/C. With T = C·ΔV_int/I1:
+
+    σ²_pair = 4kTγ / ( (gm/Id) · C · ΔV_int )
+
+ΔV_int for DT is VDD − max(v_rel, Vcm − Vthn) (integration stops when MR releases the output, or
+earlier if the pair leaves saturation at a high common mode); for DTC it is further limited to
+|Vthp| + I1/gm_c (once the control pair regenerates, later input-pair noise no longer changes the
+decision). The reset (kT/C) noise of fn and fp, 2kT/C differential, is referred by the gain
+A1 = (gm/Id)·ΔV_int; the intermediate stage and latch, 2γkT/CLout, by A1·A2 with
+A2 = gm_R·t_b/CLout:
+
+    σ²_in = σ²_pair + 2kT/(C·A1²) + 2γkT/(CLout·(A1·A2)²)
+
+For ST the two phases' pair noise is weighted like their signal (phase a's by Cx/(Cx + Cout)), the
+reset and latch terms are referred by the ST gain of §5. γ is the table's value at the pair's Vgs
+(the 0.9 V value below it: weak inversion). Flicker noise is left out: it is sampled at the
+clock rate and appears as a slow offset drift, not as decision noise within one cycle.
+
+## 7. Offset
+
+The kit's mismatch is per-instance Vth only (σ_Vth = avt/√(W·L·m)). A matched pair contributes
+√2·σ_Vth; each is referred to the input by the gain in front of it:
+
+    σ²_os = 2σ²_Vth,in + 2σ²_Vth,R/A1² + 2σ²_Vth,latch/(A1·A2)² (+ 2σ²_Vth,c/((gm/Id)·|Vthp|)² for DTC)
+
+For ST: the pair, M3/M4 weighted by Cx/(Cx + Cout), M5/M6 referred by the ST gain.
+
+## 8. Energy per decision
+
+Every node that swings, times VDD, plus the clock load: E = VDD·ΣQ.
+DT: both fn and fp discharge fully each cycle (Q = 2·Cfn·VDD); DTC: the winner fully, the loser by
+|Vthp| (Q = Cfn·(VDD + |Vthp|)); ST: both X nodes fully, the winning output fully and the losing one
+by |Vthp|. Plus one output (CLout·VDD), the clock buffer's input and internal nodes and its loads
+(tails, precharge and reset devices), and the output inverters and hold latch (one side toggles).
+
+## 9. Kickback onto a 200 fF source
+
+The source capacitance C_src comes from the kickback row of the table. Common mode: all drains
+of the pair fall by VDD through Cgd, and the tail node steps from Vcm − Vthn (where reset left it)
+down to its evaluation value through Cgs:
+
+    ΔV_cm = (Cgd·VDD + Cgs·ΔV_tail) / (C_src + Cgg,in)
+
+Differential: the drains separate by up to VDD·(gm/Id)·ΔVin/2 at an overdrive of 100 mV (the top
+of the delay sweep), at most VDD: ΔV_diff = Cgd·ΔV_drains/(C_src + Cgg,in).
+
+## 10. Area
+
+Each device's footprint as the kit's generator draws it, (W/nf + 1.1)·(nf·(L + 0.8) + 0.8) µm²
+(contacted diffusion and gate end caps), summed and doubled for routing, wells and guard rings.
+This is an estimate; the layout's bounding box replaces it once the layout exists.
+
+## 11. Common-mode range
+
+The equations assume the pair conducts in saturation while fn integrates: the model's own
+Vt-bisection (§2) and ΔV_int (§6) carry that. The sizer evaluates every row at the table's
+lowest, middle and highest common mode, so a CM limit that the pair cannot hold shows up as the
+delay (low end) or noise (high end) row failing there.
+
+## 12. What the optimiser does
+
+Knobs per topology (ST: W_in, L_in, W_tail, W_n, W_p; DT: W_in, L_in, W_tail1, W_R, W_n, W_p,
+W_tail2; DTC adds W_c, W_sw) on fixed grids; precharge/reset devices, clock buffer (fan-out 4),
+output inverters and hold latch follow from them (`sizer/sizes.tcl`). Every row must hold with
+a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode.
+The cost is energy plus a penalty per violated row; a coordinate descent over the grids runs at
+the contexts that bind the current design, and any context that fails the full check joins
+them. Energy is minimised first, area breaks ties.
