@@ -4,6 +4,7 @@
 # design (cheap rejection), the best survivors checked at every context.
 namespace eval opt {
     variable margin 0.10   ;# design margin on every row (fraction of the limit)
+    variable memo          ;# array: figures per topology, context and design (opt::figures)
     # the knob grids (um); Lin in the two characterised lengths
     variable grid {
         Win {4 6 8 12 16 24 32 48 64 96 128} Lin {0.5 1.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
@@ -69,7 +70,7 @@ proc opt::cost {f targets area area_lim} {
 proc opt::worst_over {topo d cx} {
     set w {}
     foreach c $cx {
-        dict for {k v} [${topo}::evaluate $c $d] {
+        dict for {k v} [figures $topo $c $d] {
             if {![dict exists $w $k]} { dict set w $k $v; continue }
             set old [dict get $w $k]
             dict set w $k [expr {$k eq "fclk" ? min($old, $v) : max($old, $v)}]
@@ -78,11 +79,20 @@ proc opt::worst_over {topo d cx} {
     return $w
 }
 
+# Figures of design d at context c. The search revisits the same designs often: the figures are
+# remembered per topology, context (corner, temperature, CM, overdrive, load) and design.
+proc opt::figures {topo c d} {
+    variable memo
+    set key [list $topo [dict get $c corner] [dict get $c temp] [dict get $c vcm] [dict get $c dvin] [dict get $c cload] $d]
+    if {![info exists memo($key)]} { set memo($key) [${topo}::evaluate $c $d] }
+    return $memo($key)
+}
+
 # The context at which each row of targets is worst for design d: the binding contexts.
 proc opt::binding {topo d cx targets} {
     set worst {}
     foreach c $cx {
-        set f [${topo}::evaluate $c $d]
+        set f [figures $topo $c $d]
         foreach {row kind lim} $targets {
             set v [dict get $f $row]
             set bad [expr {$kind eq "max" ? $v : -$v}]
@@ -120,17 +130,17 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     set bind [binding $topo $d $cx $targets]
     for {set round 0} {$round < 6} {incr round} {
         set best [cost [worst_over $topo $d $bind] $targets [area $topo $d] $area_lim]
-        for {set sweep 0} {$sweep < 6} {incr sweep} {
+        # single-knob sweeps until none moves, then one sweep of paired steps; repeat while
+        # the paired steps still find something
+        set pairs 0
+        for {set sweep 0} {$sweep < 12} {incr sweep} {
             set moved 0
-            foreach k $knobs {
-                foreach v [dict get $grid $k] {
-                    if {$v == [dict get $d $k]} continue
-                    set t [dict replace $d $k $v]
-                    set c [cost [worst_over $topo $t $bind] $targets [area $topo $t] $area_lim]
-                    if {$c < $best - 1e-9} { set best $c; set d $t; set moved 1 }
-                }
+            foreach t [neighbours $d $knobs $pairs] {
+                set c [cost [worst_over $topo $t $bind] $targets [area $topo $t] $area_lim]
+                if {$c < $best - 1e-9} { set best $c; set d $t; set moved 1 }
             }
-            if {!$moved} break
+            if {$pairs && !$moved} break
+            set pairs [expr {!$moved}]
         }
         set w [worst_over $topo $d $cx]
         dict set w area [area $topo $d]
@@ -145,6 +155,35 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     if {[dict get $w area] > $area_lim} { lappend failing area }
     error "sizer: $topo cannot meet the table with [expr {int($::opt::margin * 100)}] % margin at every corner; failing rows: [join $failing {, }]" \
         {} [list SIZER UNMET $topo $d $w]
+}
+
+# Designs next to d: every other grid value of one knob (pairs 0), or one grid step of two knobs
+# at once (pairs 1: moves that trade one row against another, which single moves cannot).
+proc opt::neighbours {d knobs pairs} {
+    variable grid
+    set out {}
+    if {!$pairs} {
+        foreach k $knobs {
+            foreach v [dict get $grid $k] { if {$v != [dict get $d $k]} { lappend out [dict replace $d $k $v] } }
+        }
+        return $out
+    }
+    set steps {}
+    foreach k $knobs {
+        set g [dict get $grid $k]; set i [lsearch -real $g [dict get $d $k]]
+        set s {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] { if {$j >= 0 && $j < [llength $g]} { lappend s [lindex $g $j] } }
+        dict set steps $k $s
+    }
+    for {set a 0} {$a < [llength $knobs]} {incr a} {
+        for {set b [expr {$a + 1}]} {$b < [llength $knobs]} {incr b} {
+            set ka [lindex $knobs $a]; set kb [lindex $knobs $b]
+            foreach va [dict get $steps $ka] { foreach vb [dict get $steps $kb] {
+                lappend out [dict replace $d $ka $va $kb $vb]
+            }}
+        }
+    }
+    return $out
 }
 
 proc opt::area {topo d} { expr {[sizes::area [${topo}::instances $d]] * 1e-12} }
