@@ -1,6 +1,6 @@
 * gm/Id characterization of sky130_fd_pr__{n,p}fet_g5v0d10v5, one corner per run.
 * Rendered by scripts/characterize.sh (@PDK_ROOT@, @CORNER@ = the kit's lib section).
-* Reference devices W=10 nf=1, L=0.5 and 1.0 (um). pfets are biased with source=bulk=0
+* Reference devices W=10 nf=1, L=0.5, 1.0 and 2.0 (um). pfets are biased with source=bulk=0
 * and negative gate/drain voltages, so one swept node g (= |Vgs|) drives both types.
 * Output: tagged lines (PT, NZ, CDB, RON) on stdout, raw (not per W); the script converts.
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
@@ -29,29 +29,39 @@ VDN dn 0 {vds}
 VDP dp 0 {-vds}
 XN1 g  dn dutn L=0.5
 XN2 g  dn dutn L=1.0
+XN3 g  dn dutn L=2.0
 XP1 gp dp dutp L=0.5
 XP2 gp dp dutp L=1.0
+XP3 gp dp dutp L=2.0
 * copies for .noise, each with its own drain source sensed by a CCVS: v(hX) = i_d * 1 ohm
 HN1 hn1 0 VXN1 1
 HN2 hn2 0 VXN2 1
+HN3 hn3 0 VXN3 1
 HP1 hp1 0 VXP1 1
 HP2 hp2 0 VXP2 1
+HP3 hp3 0 VXP3 1
 VXN1 dn1 0 {vds}
 VXN2 dn2 0 {vds}
+VXN3 dn3 0 {vds}
 VXP1 dp1 0 {-vds}
 VXP2 dp2 0 {-vds}
+VXP3 dp3 0 {-vds}
 XQN1 g  dn1 dutn L=0.5
 XQN2 g  dn2 dutn L=1.0
+XQN3 g  dn3 dutn L=2.0
 XQP1 gp dp1 dutp L=0.5
 XQP2 gp dp2 dutp L=1.0
+XQP3 gp dp3 dutp L=2.0
 
 * --- gds copies: drain AC 1, gds = Re(i_d)
 VDNA dna 0 DC {vds} AC 1
 VDPA dpa 0 DC {-vds} AC 1
 XGN1 gd  dna dutn L=0.5
 XGN2 gd  dna dutn L=1.0
+XGN3 gd  dna dutn L=2.0
 XGP1 gdp dpa dutp L=0.5
 XGP2 gdp dpa dutp L=1.0
+XGP3 gdp dpa dutp L=2.0
 
 * --- Cdb: gate=source=0, drain AC 1 at DC 0 or |Vdb|; Cdb = Im(i_bulk)/w
 .subckt cdbn dvolt L=0.5
@@ -66,8 +76,10 @@ VCN cn 0 DC 0 AC 1
 VCP cp 0 DC 0 AC 1
 XCN1 cn cdbn L=0.5
 XCN2 cn cdbn L=1.0
+XCN3 cn cdbn L=2.0
 XCP1 cp cdbp L=0.5
 XCP2 cp cdbp L=1.0
+XCP3 cp cdbp L=2.0
 
 * --- Ron: |Vgs| = 3.3, |Vds| = 0.05
 VRG  rg  0 3.3
@@ -76,8 +88,10 @@ VRN rn 0 0.05
 VRP rp 0 -0.05
 XRN1 rg  rn dutn L=0.5
 XRN2 rg  rn dutn L=1.0
+XRN3 rg  rn dutn L=2.0
 XRP1 rgp rp dutp L=0.5
 XRP2 rgp rp dutp L=1.0
+XRP3 rgp rp dutp L=2.0
 
 .control
 * AC at 10 MHz: far below fT, quasi-static, so Re(i) = conductance, Im(i)/w = capacitance
@@ -91,8 +105,10 @@ foreach t 0 27 85
   let r2 = i(v.xrn2.vds)
   let r3 = i(v.xrp1.vds)
   let r4 = i(v.xrp2.vds)
+  let r5 = i(v.xrn3.vds)
+  let r6 = i(v.xrp3.vds)
   let vr = v(rn)
-  echo RON $t $&vr $&r1 $&r2 $&r3 $&r4
+  echo RON $t $&vr $&r1 $&r2 $&r3 $&r4 $&r5 $&r6
   destroy all
   * Cdb from the bulk current with the drain excited, |Vdb| = 0 and 1.65
   foreach vdb 0 1.65
@@ -104,7 +120,9 @@ foreach t 0 27 85
     let c2 = imag(i(v.xcn2.vb))/wf
     let c3 = imag(i(v.xcp1.vb))/wf
     let c4 = imag(i(v.xcp2.vb))/wf
-    echo CDB $t $vdb $&c1 $&c2 $&c3 $&c4
+    let c5 = imag(i(v.xcn3.vb))/wf
+    let c6 = imag(i(v.xcp3.vb))/wf
+    echo CDB $t $vdb $&c1 $&c2 $&c3 $&c4 $&c5 $&c6
     destroy all
   end
   * Vgs sweep 0.40 .. 3.30 step 0.05 (k = 0..58); one AC point per Vgs gives, for all
@@ -118,7 +136,7 @@ foreach t 0 27 85
     ac lin 1 $fac $fac
     let wf = 2*pi*real(frequency)
     foreach ty n p
-      foreach l 1 2
+      foreach l 1 2 3
         set m = m.x{$ty}{$l}.xm.msky130_fd_pr__{$ty}fet_g5v0d10v5
         let id = @{$m}[id]
         let vth = @{$m}[vth]
@@ -136,7 +154,7 @@ foreach t 0 27 85
     * v(h..) = drain current * 1 ohm.
     if k = 10 or k = 16 or k = 22 or k = 32 or k = 52
       foreach ty n p
-        foreach l 1 2
+        foreach l 1 2 3
           noise v(h{$ty}{$l}) VG lin 1 $fnz $fnz 1
           set nm = onoise.m.xq{$ty}{$l}.xm.msky130_fd_pr__{$ty}fet_g5v0d10v5
           let sid = "{$nm}.id"^2 + "{$nm}.rs"^2 + "{$nm}.rd"^2

@@ -60,7 +60,7 @@ set ngrid 59 ;# |Vgs| 0.40 .. 3.30 step 0.05
 set gvgs {0.90 1.20 1.50 2.00 3.00}
 set kB 1.380649e-23
 array set devname {n nfet p pfet}
-array set lname {1 L0.5 2 L1.0}
+array set lname {1 L0.5 2 L1.0 3 L2.0}
 
 set fh [open $log]
 while {[gets $fh line] >= 0} {
@@ -75,15 +75,15 @@ while {[gets $fh line] >= 0} {
         }
         NZ  { lassign $f - t dl vg sid; set NZ($t,$dl,[format %.2f $vg]) [num $sid "Sid $dl T$t"] }
         RON {
-            lassign $f - t vr i1 i2 i3 i4
-            foreach dl {n1 n2 p1 p2} i [list $i1 $i2 $i3 $i4] {
+            lassign $f - t vr i1 i2 i3 i4 i5 i6
+            foreach dl {n1 n2 p1 p2 n3 p3} i [list $i1 $i2 $i3 $i4 $i5 $i6] {
                 set RON($t,$dl) [expr {abs([num $vr ron])/abs([num $i "ron $dl T$t"])*$W}]
             }
         }
         CDB {
-            lassign $f - t vdb c1 c2 c3 c4
+            lassign $f - t vdb c1 c2 c3 c4 c5 c6
             set key [expr {$vdb == 0 ? "cdb_w0" : "cdb_w165"}]
-            foreach dl {n1 n2 p1 p2} c [list $c1 $c2 $c3 $c4] {
+            foreach dl {n1 n2 p1 p2 n3 p3} c [list $c1 $c2 $c3 $c4 $c5 $c6] {
                 set CDB($t,$dl,$key) [expr {abs([num $c "$key $dl T$t"])/$W}]
             }
         }
@@ -122,7 +122,7 @@ foreach ty {n p} {
     set d $devname($ty)
     puts $o "dict set ::devtable $d avt [fmt $AVT($d)]"
     puts $o "dict set ::devtable $d avt_source [list $AVTSRC($d)]"
-    foreach l {1 2} {
+    foreach l {1 2 3} {
         set dl $ty$l
         foreach t {0 27 85} {
             set pre "dict set ::devtable $d $lname($l) T$t"

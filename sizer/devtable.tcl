@@ -5,7 +5,6 @@ package require Tcl 8.6
 
 namespace eval devtable {
     variable devs    {nfet pfet}
-    variable Lkeys   {L0.5 L1.0}
     variable Tkeys   {T0 T27 T85}
     variable curves  {id_w gm_id gds_id vth vdsat cgg_w}   ;# lists on the vgs grid
     variable scalars {cdb_w0 cdb_w165 ron_w}
@@ -28,12 +27,15 @@ namespace eval devtable {
     }
 
     proc validate {t file} {
-        variable devs; variable Lkeys; variable Tkeys; variable curves; variable scalars
+        variable devs; variable Tkeys; variable curves; variable scalars
         set need {}
         foreach k {corner kit_section vds} { lappend need [list $k] }
+        # every length the file holds must be complete; L0.5 (the kit's minimum) must be there
         foreach d $devs {
             foreach k {avt avt_source} { lappend need [list $d $k] }
-            foreach L $Lkeys { foreach T $Tkeys {
+            set Ls($d) [expr {[dict exists $t $d] ? [lsearch -all -inline [dict keys [dict get $t $d]] L*] : {}}]
+            if {"L0.5" ni $Ls($d)} { lappend Ls($d) L0.5 }
+            foreach L $Ls($d) { foreach T $Tkeys {
                 foreach k [list vgs {*}$curves gamma_vgs gamma {*}$scalars] {
                     lappend need [list $d $L $T $k]
                 }
@@ -42,7 +44,7 @@ namespace eval devtable {
         foreach path $need {
             if {![dict exists $t {*}$path]} { error "devtable: $file: missing key '$path'" }
         }
-        foreach d $devs { foreach L $Lkeys { foreach T $Tkeys {
+        foreach d $devs { foreach L $Ls($d) { foreach T $Tkeys {
             set b [dict get $t $d $L $T]
             set n [llength [dict get $b vgs]]
             if {$n < 2} { error "devtable: $file: '$d $L $T vgs' has fewer than 2 points" }

@@ -151,7 +151,7 @@ proc sizer::knobs_of {topo o} {
     }
     # lengths are looked up on the characterised grid by their one-decimal name (0.5, 1.0)
     dict set d Lin [format %.1f [dict get $d Lin]]
-    if {[dict get $d Lin] ni {0.5 1.0}} { error "$topo: input pair L=[dict get $d Lin] is not a characterised length (0.5, 1.0)" }
+    if {[dict get $d Lin] ni {0.5 1.0 2.0}} { error "$topo: input pair L=[dict get $d Lin] is not a characterised length (0.5, 1.0, 2.0)" }
     return $d
 }
 
