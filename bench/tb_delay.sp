@@ -1,17 +1,20 @@
 * tb_delay: decision delay of @CELL@ (@TOPO@) against input overdrive, @CORNER@ @TEMP@ C.
 * Rendered and run by scripts/run_bench.sh (docs/bench-conventions.md); own key:
-*   @SHORT@ = 1: only 1 mV, both polarities, at the three CMs (CI); 0: the full sweep.
+*   SHORT=1: only 1 mV, both polarities, at the three CMs (CI); SHORT=0: the full sweep.
 * Delay = CLK pin 50 % rising edge -> the FIRST of OUTP/OUTN to cross VDD/2:
 *   ST: outputs rest high, the falling one (OUTN when INP > INN);
 *   DT/DTC: outputs rest low, the rising one (OUTP when INP > INN).
-* Each point is one transient of two clock cycles: cycle 1 decides the opposite polarity
-* (start-up, and it leaves the latch and Q in the other state), cycle 2 is measured.
-* A decision is correct when, in cycle 2, the right output crosses VDD/2 first (the other never
-* does), the outputs end the evaluation at the rails (10 %/90 %) and Q/QB hold the right value
-* at the end of the cycle. A wrong decision gives delay NaN.
+* Each point is one transient: cycle 1 decides the opposite polarity (start-up; it also leaves
+* the latch and Q in the other state), cycle 2 is measured.
+* A decision is correct when, in cycle 2: the right output crosses VDD/2 and the other has not
+* crossed it before; at the end of the evaluation phase the outputs sit at the rails (10 %/90 %);
+* Q/QB hold the right value 4 ns into the next reset phase (the outputs have reset by then; the
+* run stops there to save time, full reset before the next evaluation is checked by tb_energy).
+* A wrong decision gives delay NaN.
 * Outputs carry no extra load: only the cell's own output inverters and SR latch.
-* Results: row delay = worst (max) delay at 1 mV over both polarities and the three CMs.
-* Data: one line per point "cm dvin polarity delay_s correct" (polarity +1: INP > INN).
+* Results: row delay = worst (max) delay at 1 mV over both polarities and the three CMs
+*   (NaN if any 1 mV decision was wrong; the keys then name the first wrong point).
+* Data: one line per point "cm dvin polarity delay_s correct" (polarity 1: INP > INN, -1: INP < INN).
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @SECTION@
 .include @NETLIST@
 .temp @TEMP@
@@ -32,10 +35,11 @@ Einn inn cm sw 0 -0.5m
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 
 .control
-let vdd = @VDD@
-let vh = vdd/2
+* the supply as vsup, not vdd: after a tran, 'vdd' names the node voltage vector v(vdd)
+let vsup = @VDD@
+let vh = vsup/2
 let tclk = 1/@FCLK@
-let tstop = 1n + 2*tclk
+let tstop = 1n + 1.5*tclk + 4.5n
 * ST outputs rest high and the winner falls; DT/DTC rest low and the winner rises
 strcmp notst "@TOPO@" "ST"
 if @SHORT@ = 1
@@ -45,7 +49,7 @@ else
 end
 let cmmid = (@CM_LOW@ + @CM_HIGH@)/2
 set cmmid = "$&cmmid"
-* worst 1 mV point: delay, its CM and polarity; nbad = wrong 1 mV decisions
+* worst 1 mV point (delay, CM, polarity); nbad = number of wrong 1 mV decisions
 set worst = -1
 set wcm = none
 set wpol = none
@@ -58,10 +62,11 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
       let gn = -g
       alter @einp[gain] = $&g
       alter @einn[gain] = $&gn
-      * 20 ps max step: the 1 mV delay moved < 0.2 ps against a 5 ps max step
-      tran 5p $&tstop 0 20p
+      * 15 ps max step: delays within 1 ps of a 5 ps max step, 2.5x faster
+      * (25 ps was 6 ps off; 20 ps hit ngspice 45 "timestep too small" at a breakpoint)
+      tran 5p $&tstop 0 15p
       meas tran tc2 when v(clk)=$&vh rise=2
-      * win/lose: the output that should move / stay, seen as a falling signal
+      * win/lose: the output that should move / stay, seen as a signal that falls when it moves
       * (DT/DTC mirrored about VDD); qhi/qlo: the latch output that should be high / low
       if $pol > 0
         let win = v(outn)
@@ -76,21 +81,25 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
       end
       if $notst <> 0
         let tmp = win
-        let win = vdd - lose
-        let lose = vdd - tmp
+        let win = vsup - lose
+        let lose = vsup - tmp
       end
       let tev = tc2 + tclk/2 - 1n
-      let tend = tc2 + tclk - 1n
+      let tq = tc2 + tclk/2 + 4n
       meas tran wend find win at=$&tev
       meas tran lend find lose at=$&tev
-      meas tran lmin min lose from=$&tc2 to=$&tev
-      meas tran qh find qhi at=$&tend
-      meas tran ql find qlo at=$&tend
-      if wend < 0.1*vdd & lend > 0.9*vdd & lmin > vh & qh > 0.9*vdd & ql < 0.1*vdd
+      meas tran qh find qhi at=$&tq
+      meas tran ql find qlo at=$&tq
+      * a winner that ends low has crossed VDD/2 (no failing meas): did the loser cross first?
+      let lmin = 0
+      if wend < 0.1*vsup
         meas tran tx when win=$&vh fall=1 td=$&tc2
+        meas tran lmin min lose from=$&tc2 to=$&tx
+      end
+      if wend < 0.1*vsup & lend > 0.9*vsup & lmin > vh & qh > 0.9*vsup & ql < 0.1*vsup
         let d = tx - tc2
         echo "$cm $dv $pol $&d 1" >> @DATA@
-        if $dv = 0.001
+        if $dv = 0.001 & $nbad = 0
           if $&d > $worst
             set worst = "$&d"
             set wcm = $cm

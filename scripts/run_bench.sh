@@ -37,7 +37,8 @@ if grep -q '@[A-Z_]*@' "$RUN/deck.sp"; then
 fi
 ( cd "$RUN" && ngspice -b deck.sp > log.txt 2>&1 ) || { echo "run_bench: ngspice failed, see $RUN/log.txt" >&2; exit 1; }
 # ngspice -b returns 0 even when the control block fails: an error line or no results is a failure
-if grep -q -i -E '^(error|.*fatal)' "$RUN/log.txt" || [ ! -s "$RUN/results.txt" ]; then
+# (control-language errors print e.g. "PPerror: ..." or "set: too many args")
+if grep -q -i -E 'error:|fatal|too many args|no such vector' "$RUN/log.txt" || [ ! -s "$RUN/results.txt" ]; then
   echo "run_bench: $BENCH on $CELL $CORNER/$TEMP produced no results, see $RUN/log.txt" >&2; exit 1
 fi
 cat "$RUN/results.txt"

@@ -92,10 +92,14 @@ proc dt::evaluate {ctx d {extra {}}} {
     set s_c [expr {[dict exists $extra avt_c] ? [model::pair_sigma [dict get $extra avt_c] [dict get $extra Wc] 0.5 1] \
         / ($gm_id * [dict get $extra vthp_c]) : 0.0}]
     set offset [expr {sqrt($s_in**2 + $s_r**2 + $s_l**2 + $s_c**2)}]
-    # energy: fn and fp discharged (DT: both fully; DTC: the loser back from its dip), one output
-    # up, latch tail node, clock buffer and its loads, output inverters and hold latch
+    # energy: fn and fp discharged (DT: both fully; DTC: the loser back from its dip), the
+    # crowbar current of the latch stage, one output up, clock buffer and its loads, output
+    # inverters and hold latch
     set q_fnfp [expr {$cfn * $vdd + $cfn * [model::getdef $extra loser_swing $vdd]}]
-    set q [expr {$q_fnfp + $clout * $vdd + [dict get $buf charge] + [dict get [model::outstage $ctx] charge]}]
+    # crowbar: from the clock edge until MR1/MR2 release the outputs, the latch tail current I2
+    # flows from VDD through the latch pMOS and MR1/MR2 to ground
+    set q_crowbar [expr {$i2 * $ta}]
+    set q [expr {$q_fnfp + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get [model::outstage $ctx] charge]}]
     set energy [expr {$q * $vdd}]
     set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in [dict get $d Win] $vthn]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
