@@ -12,7 +12,10 @@
 * NSTEP = 10 halvings of the search interval [-VR, +VR] (VR = 30 mV) leave an interval of
 * 2 VR / 2^10 = 59 uV whose centre is reported (error <= 29 uV). If the result lands within one
 * final interval of either end, the search is repeated over a doubled range (up to 120 mV).
-* A Q that is not clearly high or low (metastable, or a failed step) makes that run NaN.
+* A Q that is still between VDD/4 and 3 VDD/4 at the read time means the cell has not resolved in
+* the half period: vd is then within far less than one interval of the trip point (metastable; seen
+* on the mismatch-free ST and DT at vd = 0 exactly), and that vd is taken as the offset. A run whose
+* offset lies beyond 120 mV is NaN. A failed transient leaves an error in the log (runner fails).
 * Why bisection and not a ramp: the simulated cell is noise-free and every step starts from a fully
 * reset operating point, so each step is an independent, hysteresis-free decision; bisection reaches
 * 59 uV in 10 decisions, while a ramp read cycle by cycle would need ~1000 cycles for the same
@@ -23,7 +26,10 @@
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @SECTION@
 .include @NETLIST@
 .temp @TEMP@
-.option method=gear
+* Accuracy: at the default reltol=1e-3 the found offset moved by up to 1.5 mV with the max step
+* (10p vs 50p, DT); at reltol=1e-5 it agrees within one final interval (59 uV) with reltol=1e-6 and
+* with 2 ps steps, whatever the max step, so the step is left free (1 ns cap) and reltol sets accuracy.
+.option method=gear reltol=1e-5 noinit
 
 * ---- bench-only ideal sources (never inside a cell): supply, clock, DC inputs ----
 .param vdd=@VDD@ fclk=@FCLK@ tper={1/fclk} td=2n tr=100p
@@ -40,7 +46,7 @@ let vdd   = @VDD@
 let cm    = (@CM_LOW@ + @CM_HIGH@) / 2
 let tper  = 1 / @FCLK@
 let tstop = 2e-9 + tper/2 + 1.5e-9
-let tmax  = 50e-12
+let tmax  = 1e-9
 let seed0 = @SEED0@
 let nruns = @NRUNS@
 let nstep = 10
@@ -72,14 +78,17 @@ while k < nruns
       destroy all
       setplot const
       if abs($qs - vdd/2) < vdd/4
-        let bad = 1
-      end
-      if $qs > vdd/2
-        let hi = vd
-      else
         let lo = vd
+        let hi = vd
+        let i = nstep
+      else
+        if $qs > vdd/2
+          let hi = vd
+        else
+          let lo = vd
+        end
+        let i = i + 1
       end
-      let i = i + 1
     end
     let off = (lo + hi) / 2
     let lsb = 2 * vr / 2^nstep
