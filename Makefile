@@ -6,13 +6,14 @@ CELLS    := comparator_st comparator_dt comparator_dtc
 CORNERS  := tt ff ss fnsp snfp
 TCLSH    := tclsh
 
-.PHONY: all setup spec devtables size predict netlist sim datasheet status test test-tcl bench-sizer clean help
+.PHONY: all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help
 .DEFAULT_GOAL := all
 
-all: setup spec
+all: setup spec size netlist
+	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: built so far: the specification table and its checker (see README status)."
-	@$(if $(wildcard sizer/sizer.tcl),,echo "make: not built yet: sizing tool (issue 3), schematics and benches (issue 4), layout (issue 5).")
+	@echo "make: not built yet: CACE datasheets, corner/MC sweeps in CI (issue 4), layout (issue 5), flash ADC."
+
 
 help:
 	@echo "make            set up, size, netlist, simulate at typical, print the datasheet"
@@ -46,6 +47,44 @@ size: setup devtables
 
 predict: setup devtables
 	@$(TCLSH) sizer/sizer.tcl predict --topology all
+
+# Netlists of the cells for simulation (scripts/netlist.sh).
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+netlist: $(NETLISTS)
+$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh
+	@bash scripts/netlist.sh $* $(BUILD)/netlist sim >/dev/null
+
+# The typical-corner benches (tt, 27 C; mismatch MC at tt_mm, 40 fixed seeds): one ngspice process
+# per bench and cell, run in parallel with make -j.
+DELAY_LIMIT = $(shell $(TCLSH) scripts/spec_env.tcl | sed -n 's/^SPEC_DELAY=//p')
+TYP_RUNS := $(foreach c,$(CELLS),$(foreach b,delay cm energy kickback noise offset_mc,$(BUILD)/sim/$(c)/$(b)/typ.stamp))
+sim-typical: $(TYP_RUNS)
+$(BUILD)/sim/%/delay/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_delay.sp
+	@bash scripts/run_bench.sh delay $* tt 27 SHORT=0 >/dev/null && touch $@
+$(BUILD)/sim/%/cm/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_cm.sp
+	@bash scripts/run_bench.sh cm $* tt 27 SHORT=0 DELAY_LIMIT=$(DELAY_LIMIT) >/dev/null && touch $@
+$(BUILD)/sim/%/energy/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_energy.sp
+	@bash scripts/run_bench.sh energy $* tt 27 >/dev/null && touch $@
+$(BUILD)/sim/%/kickback/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_kickback.sp
+	@bash scripts/run_bench.sh kickback $* tt 27 >/dev/null && touch $@
+$(BUILD)/sim/%/noise/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_noise.sp
+	@bash scripts/run_bench.sh noise $* tt 27 SHORT=1 >/dev/null && touch $@
+$(BUILD)/sim/%/offset_mc/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_offset_mc.sp
+	@bash scripts/run_bench.sh offset_mc $* tt_mm 27 SEED0=1 NRUNS=40 >/dev/null && touch $@
+
+# The datasheet at typical: every figure against the table, the statement's figure beside it.
+datasheet: | $(BUILD)/status
+	@mkdir -p $(BUILD)/results
+	@{ for c in ST DT DTC; do echo "expect $$c tt 27 schematic"; echo "expect $$c tt_mm 27 schematic"; done; \
+	   cat $(BUILD)/sim/*/*/tt_27/results.txt $(BUILD)/sim/*/offset_mc/tt_mm_27/results.txt 2>/dev/null; \
+	   for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
+	     sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done; \
+	 } > $(BUILD)/results/typical.txt
+	@$(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt; rc=$$?; \
+	  for c in st dt dtc; do C=$$(echo $$c | tr a-z A-Z); \
+	    n=$$(grep -c "^$$C .*PASS$$" <($(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt 2>/dev/null) || true); \
+	    f=$$(grep -c "^$$C .*FAIL" <($(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt 2>/dev/null) || true); \
+	    echo "tt/27: $$n PASS, $$f FAIL" > $(BUILD)/status/comparator_$$c.sim; done; exit 0
 
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)

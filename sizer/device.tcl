@@ -19,6 +19,11 @@ proc dev::cdb {tab type L W} {
     expr {$W * 0.5 * ([devtable::sscalar $tab $type $L cdb_w0] + [devtable::sscalar $tab $type $L cdb_w165])}
 }
 
+# Gate-drain overlap capacitance per um of W, the kit's cgdo+cgdl (measured at tt: the AC gate
+# capacitance less the op's intrinsic cgg, halved: 0.32 fF/um n, 0.20 fF/um p). A drain that swings
+# while its gate holds sees it once; against a gate swinging the other way, twice (Miller).
+proc dev::cgd {type W} { expr {$W * ($type eq "nfet" ? 0.32e-15 : 0.20e-15)} }
+
 proc dev::id {tab type L W vgs} { expr {$W * [devtable::sat $tab $type $L id_w $vgs]} }
 proc dev::vth {tab type L} { devtable::sat $tab $type $L vth 1.65 }
 proc dev::ron {tab type L W} { expr {[devtable::sscalar $tab $type $L ron_w] / $W} }

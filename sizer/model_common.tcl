@@ -4,7 +4,6 @@
 namespace eval model {
     variable kB 1.380649e-23
     variable cwire 1.0e-15   ;# wiring capacitance assumed on every internal node (F)
-    variable cgd_ov_w 0.32e-15 ;# gate-drain overlap per um of W, g5v0d10v5 (kit: W*(cgdo+cgdl), tt)
     variable csrc 200e-15    ;# the kickback row's source capacitance
     variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
     variable tail_memo       ;# array: tail_op results (pure function of its key)
@@ -13,21 +12,22 @@ namespace eval model {
 proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
 
 # Tail node voltage and tail current of a clocked nMOS tail under a differential pair at common
-# mode vcm: the pair (2 x Win) and the tail (Wt, gate at VDD) carry the same current. The tail is
+# mode vcm: the pair (2 x Win) and the tail (Wt x Lt, gate at VDD) carry the same current; a long
+# tail limits the current where the common mode is high. The tail is
 # modelled as min(saturation current, Vt/Ron); the pair at |Vds| = VDD/2, without body effect.
-proc model::tail_op {ctx Win Lin Wt} {
+proc model::tail_op {ctx Win Lin Wt Lt} {
     variable tail_memo
     dict with ctx {}
     # the optimiser asks for the same bias many times: remember it per corner/temp/CM and sizes
-    set key "$corner $temp $vcm $Win $Lin $Wt"
+    set key "$corner $temp $vcm $Win $Lin $Wt $Lt"
     if {[info exists tail_memo($key)]} { return $tail_memo($key) }
-    set tail_memo($key) [TailOp $ctx $Win $Lin $Wt]
+    set tail_memo($key) [TailOp $ctx $Win $Lin $Wt $Lt]
 }
 
-proc model::TailOp {ctx Win Lin Wt} {
+proc model::TailOp {ctx Win Lin Wt Lt} {
     dict with ctx {}
-    set isat [dev::id $tab nfet 0.5 $Wt $vdd]
-    set ron [dev::ron $tab nfet 0.5 $Wt]
+    set isat [dev::id $tab nfet $Lt $Wt $vdd]
+    set ron [dev::ron $tab nfet $Lt $Wt]
     set lo 0.0; set hi [expr {max(0.0, $vcm - 0.40)}]
     for {set k 0} {$k < 14} {incr k} {
         set vt [expr {0.5 * ($lo + $hi)}]
@@ -40,6 +40,23 @@ proc model::TailOp {ctx Win Lin Wt} {
     set half [dev::op $tab nfet $Lin $Win $vgs]
     dict create vtail $vt vgs $vgs itail [expr {2.0 * [dict get $half id]}] i1 [dict get $half id] \
         gm1 [dict get $half gm] gm_id [dict get $half gm_id] cgg_in [dict get $half cgg]
+}
+
+# Current of the winning input device at an overdrive dvin: I1*(1 + tanh(gm/Id*dvin/2)), the
+# pair's large-signal split (exact in weak inversion, gm*dvin/2 for small dvin).
+proc model::i_win {i1 gm_id dvin} { expr {$i1 * (1.0 + tanh(0.5 * $gm_id * $dvin))} }
+
+# gm of a device of width W that carries at most i (a regenerating device whose current is
+# limited by a tail): at the lesser of its |Vgs| = VDD/2 current and i.
+proc model::gm_limited {tab type W vdd i} {
+    set v [expr {min(0.5 * $vdd, [dev::vgs_for_id $tab $type 0.5 $W $i])}]
+    dict get [dev::op $tab $type 0.5 $W $v] gm
+}
+
+# Integration capacitor (MCAP, nMOS gate on the node, L = 2): its gate capacitance averaged over
+# the node's swing from VDD down to v_low (inverted all the way while the node stays above Vth).
+proc model::intcap {tab W vdd v_low} {
+    expr {$W * 0.5 * ([devtable::sat $tab nfet 2.0 cgg_w $vdd] + [devtable::sat $tab nfet 2.0 cgg_w $v_low])}
 }
 
 # Regeneration time of a cross-coupled pair from dv0 to VDD/2: tlatch = CL/gm_eff * ln(VDD/2 / dv0).
@@ -84,19 +101,25 @@ proc model::integ_noise_var {temp gamma gm_id c dvint} {
 proc model::pair_sigma {avt W L m} { expr {sqrt(2.0) * $avt / sqrt($W * $L * $m)} }
 
 # Kickback of the input pair onto a source of capacitance csrc (docs/sizer-derivation.md):
-#  CM:   the drains (fn/fp, X, SN/SP) all fall by VDD through Cgd, and the tail node steps down
-#        from vcm - Vth (where reset left it) to vtail through Cgs;
+#  CM:   the drains (fn/fp, X, SN/SP) all fall by VDD through Cgd, and the gate charge of the
+#        pair changes as its Vgs goes from the reset value (the tail node floats up to within a
+#        subthreshold Vgs of the CM, the table's lowest point) to its evaluation value:
+#        W * integral of cgg_w over that Vgs range;
 #  diff: the drains separate by up to VDD*(gm/Id)*dv/2 at an overdrive dv (the sweep's 100 mV end),
 #        at most VDD.
-# Cgd is the gate-drain overlap, per um of W from the kit's overlap terms (see the derivation).
-proc model::kickback {ctx in W vthn} {
-    variable cgd_ov_w
+proc model::kickback {ctx in W L vthn} {
     dict with ctx {}
-    set cgd [expr {$cgd_ov_w * $W}]
+    set cgd [dev::cgd nfet $W]
     set cin [dict get $in cgg_in]
-    set cgs [expr {max(0.0, $cin - $cgd)}]
-    set dvtail [expr {max(0.0, $vcm - $vthn - [dict get $in vtail])}]
-    set kcm [expr {($cgd * $vdd + $cgs * $dvtail) / ($csrc + $cin)}]
+    set v0 0.40
+    set v1 [dict get $in vgs]
+    set q 0.0
+    set n 8
+    for {set k 0} {$k < $n} {incr k} {
+        set v [expr {$v0 + ($k + 0.5) * ($v1 - $v0) / $n}]
+        set q [expr {$q + [devtable::sat $tab nfet $L cgg_w $v] * ($v1 - $v0) / $n}]
+    }
+    set kcm [expr {($cgd * $vdd + $W * max(0.0, $q)) / ($csrc + $cin)}]
     set dd [expr {min($vdd, $vdd * [dict get $in gm_id] * $dv_kick / 2.0)}]
     set kdiff [expr {$cgd * $dd / ($csrc + $cin)}]
     dict create kickback [expr {max($kcm, $kdiff)}] kick_cm $kcm kick_diff $kdiff

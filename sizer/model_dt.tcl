@@ -3,8 +3,9 @@
 # up; MR1/MR2 release the outputs when fn/fp fall to v_rel; the outputs then charge from the latch
 # tail to Vthn of M9/M10 (t0 ends); regeneration follows. docs/sizer-derivation.md gives each step.
 namespace eval dt {
-    variable knobs {Win Lin Wtail1 WR Wn Wp Wtail2}
-    variable knob_source {Win {M1 W} Lin {M1 L} Wtail1 {Mtail1 W} WR {MR1 W} Wn {M9 W} Wp {M7 W} Wtail2 {Mtail2 W}}
+    variable knobs {Win Lin Wtail1 Ltail WR Wn Wp Wtail2 Wcap}
+    variable knob_source {Win {M1 W} Lin {M1 L} Wtail1 {Mtail1 W} Ltail {Mtail1 L} WR {MR1 W} Wn {M9 W} Wp {M7 W} Wtail2 {Mtail2 W}
+        Wcap {MCAP1 W}}
 }
 
 # Instance sizes {name {W L nf m}} from a design's knobs: the one map from knobs to the schematic.
@@ -12,12 +13,13 @@ proc dt::instances {d} {
     dict with d {}
     set pair [list $Win $Lin [sizes::fingers $Win 1] 1]
     set s [dict create M1 $pair M2 $pair \
-        Mtail1 [list $Wtail1 0.5 [sizes::fingers $Wtail1] 1] \
+        Mtail1 [list $Wtail1 $Ltail [sizes::fingers $Wtail1] 1] \
         M3 {1 0.5 1 1} M4 {1 0.5 1 1} \
         MR1 [list $WR 0.5 [sizes::fingers $WR] 1] MR2 [list $WR 0.5 [sizes::fingers $WR] 1] \
         Mtail2 [list $Wtail2 0.5 [sizes::fingers $Wtail2] 1] \
         M7 [list $Wp 0.5 [sizes::fingers $Wp] 1] M8 [list $Wp 0.5 [sizes::fingers $Wp] 1] \
         M9 [list $Wn 0.5 [sizes::fingers $Wn] 1] M10 [list $Wn 0.5 [sizes::fingers $Wn] 1]]
+    sizes::add_intcap s $Wcap
     # clock buffer: fan-out 4 on gate width; CLKI drives Mtail1, M3, M4; CLKB drives Mtail2
     sizes::add_clkbuf s [expr {$Wtail1 + 2.0}] $Wtail2
     sizes::add_outstage s
@@ -27,12 +29,17 @@ proc dt::instances {d} {
 proc dt::caps {ctx d} {
     dict with ctx {}
     dict with d {}
-    set cfn [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab pfet 0.5 1.0] \
-        + [dev::cgg_on $tab nfet 0.5 $WR $vdd] + $::model::cwire}]
+    # fn: M1's junction and overlap (its gate holds while fn falls), M3's, MR1's gate
+    set cfn [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cgd nfet $Win] + [dev::cdb $tab pfet 0.5 1.0] \
+        + [dev::cgd pfet 1.0] + [dev::cgg_on $tab nfet 0.5 $WR $vdd] + [model::intcap $tab $Wcap $vdd 1.2] \
+        + $::model::cwire}]
     set out [model::outstage $ctx]
+    # output: junctions, the cross-coupled gates, overlaps of devices whose gates swing the
+    # other way (Miller, twice), the output inverter
     set clout [expr {[dev::cdb $tab nfet 0.5 $WR] + [dev::cdb $tab nfet 0.5 $Wn] \
         + [dev::cdb $tab pfet 0.5 $Wp] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
-        + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + [dict get $out cin] + $::model::cwire + $cload}]
+        + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + 2.0 * ([dev::cgd nfet $WR] + [dev::cgd nfet $Wn] + [dev::cgd pfet $Wp]) \
+        + [dict get $out cin] + $::model::cwire + $cload}]
     dict create cfn $cfn clout $clout
 }
 
@@ -43,7 +50,7 @@ proc dt::evaluate {ctx d {extra {}}} {
     set c [caps $ctx $d]
     set cfn [expr {[dict get $c cfn] + [model::getdef $extra cfn_add 0.0]}]
     set clout [dict get $c clout]
-    set in [model::tail_op $ctx [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1]]
+    set in [model::tail_op $ctx [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
     set vthn [dev::vth $tab nfet 0.5]
     # latch tail current: Mtail2 in series with one latch pMOS, both at |Vgs| = VDD early on
@@ -59,15 +66,17 @@ proc dt::evaluate {ctx d {extra {}}} {
     if {[dict exists $extra gm_c]} {
         set dvint [expr {min($dvint, [dict get $extra vthp_c] + [dict get $in i1] / [dict get $extra gm_c])}]
     }
-    set ta [expr {$cfn * ($vdd - $v_rel) / $i1}]
+    # the winner's side releases first; at large overdrive it carries most of the tail current
+    set ta [expr {$cfn * ($vdd - $v_rel) / [model::i_win $i1 [dict get $in gm_id] $dvin]}]
     set tb [expr {$clout * $vthn / (0.5 * $i2)}]
     # difference on fn/fp: linear integration, amplified by the control pair in DTC
     set dvf_lin [expr {$gm1 * $dvin / $cfn}]
     set dvf [dtc::fn_difference $dvf_lin [expr {$ta + 0.5 * $tb}] $cfn $i1 $extra]
     set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
     set dv0 [expr {$gmr * $dvf * $tb / $clout}]
+    # latch: the nMOS at VDD/2; the pMOS limited by the latch tail (I2/2 a side)
     set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $vdd}]] gm] \
-        + [dict get [dev::op $tab pfet 0.5 [dict get $d Wp] [expr {0.5 * $vdd}]] gm]}]
+        + [model::gm_limited $tab pfet [dict get $d Wp] $vdd [expr {0.5 * $i2}]]}]
     set tl [model::tlatch $clout $gm_latch $dv0 $vdd]
     set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {[dict get $d Wtail1] + 2.0}] [dict get $d Wtail2]] \
         [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] \
@@ -101,7 +110,7 @@ proc dt::evaluate {ctx d {extra {}}} {
     set q_crowbar [expr {$i2 * $ta}]
     set q [expr {$q_fnfp + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get [model::outstage $ctx] charge]}]
     set energy [expr {$q * $vdd}]
-    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in [dict get $d Win] $vthn]
+    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in [dict get $d Win] [dict get $d Lin] $vthn]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
     dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \

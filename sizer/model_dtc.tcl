@@ -3,9 +3,9 @@
 # difference grows with positive feedback, time constant Cfn/gm_c, on top of the input pair's
 # integration (docs/sizer-derivation.md, section DTC). Msw1/Msw2 cut the loser's current.
 namespace eval dtc {
-    variable knobs {Win Lin Wtail1 WR Wn Wp Wtail2 Wc Wsw}
-    variable knob_source {Win {M1 W} Lin {M1 L} Wtail1 {Mtail1 W} WR {MR1 W} Wn {M9 W} Wp {M7 W} Wtail2 {Mtail2 W}
-        Wc {Mc1 W} Wsw {Msw1 W}}
+    variable knobs {Win Lin Wtail1 Ltail WR Wn Wp Wtail2 Wcap Wc Wsw}
+    variable knob_source {Win {M1 W} Lin {M1 L} Wtail1 {Mtail1 W} Ltail {Mtail1 L} WR {MR1 W} Wn {M9 W} Wp {M7 W} Wtail2 {Mtail2 W}
+        Wcap {MCAP1 W} Wc {Mc1 W} Wsw {Msw1 W}}
 }
 
 proc dtc::instances {d} {
@@ -23,8 +23,11 @@ proc dtc::evaluate {ctx d} { dt::evaluate $ctx $d [extra $ctx $d] }
 proc dtc::extra {ctx d} {
     dict with ctx {}
     set Wc [dict get $d Wc]; set Wsw [dict get $d Wsw]
+    # on fn: Mc2's drain and Mc1's gate, Msw1's drain and Msw2's gate; the overlaps of Mc2 and
+    # Msw1 see their gates (fp) swing the other way
     set cfn_add [expr {[dev::cdb $tab pfet 0.5 $Wc] + [dev::cgg_on $tab pfet 0.5 $Wc $vdd] \
-        + [dev::cdb $tab nfet 0.5 $Wsw] + [dev::cgg_on $tab nfet 0.5 $Wsw $vdd]}]
+        + [dev::cdb $tab nfet 0.5 $Wsw] + [dev::cgg_on $tab nfet 0.5 $Wsw $vdd] \
+        + 2.0 * ([dev::cgd pfet $Wc] + [dev::cgd nfet $Wsw])}]
     set vthp [dev::vth $tab pfet 0.5]
     # gm of a control transistor over its active window, |Vgs| from |Vthp| to about VDD/2
     set gm_c [dict get [dev::op $tab pfet 0.5 $Wc [expr {0.5 * ($vthp + 0.5 * $vdd)}]] gm]

@@ -3,18 +3,19 @@
 # I1/(Cx+Cout) until the outputs are |Vthp| below VDD and M5/M6 turn on: t0 ends, the latch
 # regenerates (docs/sizer-derivation.md, section ST).
 namespace eval st {
-    variable knobs {Win Lin Wtail Wn Wp}
+    variable knobs {Win Lin Wtail Ltail Wn Wp Wcap}
     # where each knob is read back from a schematic (instance, attribute)
-    variable knob_source {Win {M1 W} Lin {M1 L} Wtail {Mtail W} Wn {M3 W} Wp {M5 W}}
+    variable knob_source {Win {M1 W} Lin {M1 L} Wtail {Mtail W} Ltail {Mtail L} Wn {M3 W} Wp {M5 W} Wcap {MCAP1 W}}
 }
 
 proc st::instances {d} {
     dict with d {}
     set pair [list $Win $Lin [sizes::fingers $Win 1] 1]
-    set s [dict create M1 $pair M2 $pair Mtail [list $Wtail 0.5 [sizes::fingers $Wtail] 1] \
+    set s [dict create M1 $pair M2 $pair Mtail [list $Wtail $Ltail [sizes::fingers $Wtail] 1] \
         M3 [list $Wn 0.5 [sizes::fingers $Wn] 1] M4 [list $Wn 0.5 [sizes::fingers $Wn] 1] \
         M5 [list $Wp 0.5 [sizes::fingers $Wp] 1] M6 [list $Wp 0.5 [sizes::fingers $Wp] 1]]
     foreach n {MR1 MR2 MR3 MR4} { dict set s $n {1 0.5 1 1} }
+    sizes::add_intcap s $Wcap
     # CLKI drives Mtail and the four reset pMOS (W=1 each); CLKB nothing in the core
     sizes::add_clkbuf s [expr {$Wtail + 4.0}] 0.0
     sizes::add_outstage s
@@ -24,24 +25,28 @@ proc st::evaluate {ctx d} {
     dict with ctx {}
     dict with d {}
     set out [model::outstage $ctx]
-    set cx [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
-        + [dev::cdb $tab pfet 0.5 1.0] + $::model::cwire}]
+    # X: junctions and overlaps of M1 (gate holds), M3 (source side) and the reset device
+    set cx [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cgd nfet $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
+        + [dev::cgd nfet $Wn] + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgd pfet 1.0] \
+        + [model::intcap $tab $Wcap $vdd [expr {$vdd - 0.5 * [dev::vth $tab nfet 0.5]}]] + $::model::cwire}]
+    # output: junctions, the cross-coupled gates, their overlaps twice (Miller), reset, inverter
     set cout [expr {[dev::cdb $tab nfet 0.5 $Wn] + [dev::cdb $tab pfet 0.5 $Wp] \
         + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
-        + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + [dict get $out cin] + $::model::cwire + $cload}]
-    set in [model::tail_op $ctx $Win $Lin $Wtail]
+        + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + 2.0 * ([dev::cgd nfet $Wn] + [dev::cgd pfet $Wp]) \
+        + [dev::cgd pfet 1.0] + [dict get $out cin] + $::model::cwire + $cload}]
+    set in [model::tail_op $ctx $Win $Lin $Wtail $Ltail]
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]; set gm_id [dict get $in gm_id]
     set vthn [dev::vth $tab nfet 0.5]
     set vthp [dev::vth $tab pfet 0.5]
-    set ta [expr {$cx * $vthn / $i1}]
+    set ta [expr {$cx * $vthn / [model::i_win $i1 $gm_id $dvin]}]
     set tb [expr {($cx + $cout) * $vthp / $i1}]
     set t0 [expr {$ta + $tb}]
     # the output difference when M5/M6 turn on: (gm/Id)*|Vthp|*dvin (the first phase's difference
     # on X is shared with Cout and adds (gm/Id)*Vthn*Cx/(Cx+Cout))
     set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
     set dv0 [expr {$a1 * $dvin}]
-    set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 $Wn [expr {0.5 * $vdd}]] gm] \
-        + [dict get [dev::op $tab pfet 0.5 $Wp [expr {0.5 * $vdd}]] gm]}]
+    # the latch regenerates on the tail's current: each side at most I1 (the tail splits)
+    set gm_latch [expr {[model::gm_limited $tab nfet $Wn $vdd $i1] + [model::gm_limited $tab pfet $Wp $vdd $i1]}]
     set tl [model::tlatch $cout $gm_latch $dv0 $vdd]
     set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0}] 0.0] 0.0 \
         [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd]}]]
@@ -65,7 +70,7 @@ proc st::evaluate {ctx d} {
     # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,
     # the loser output by |Vthp|) and are restored in reset; clock; output stage
     set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
-    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in $Win $vthn]
+    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in $Win $Lin $vthn]
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
     dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
         energy [expr {$q * $vdd}] {*}$kick \

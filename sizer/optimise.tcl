@@ -7,8 +7,8 @@ namespace eval opt {
     variable memo          ;# array: figures per topology, context and design (opt::figures)
     # the knob grids (um); Lin in the two characterised lengths
     variable grid {
-        Win {4 6 8 12 16 24 32 48 64 96 128} Lin {0.5 1.0 2.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
-        WR {1 2 3 4 6 8 12 16} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4 8} Wsw {2 4 8 16}
+        Win {4 6 8 12 16 24 32 48 64 96 128} Lin {0.5 1.0 2.0} Ltail {0.5 1.0 2.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
+        WR {1 2 3 4 6 8 12 16} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4 8} Wsw {2 4 8 16} Wcap {0.42 2 4 6 8 12 16 24}
     }
 }
 

@@ -150,8 +150,10 @@ proc sizer::knobs_of {topo o} {
         }
     }
     # lengths are looked up on the characterised grid by their one-decimal name (0.5, 1.0)
-    dict set d Lin [format %.1f [dict get $d Lin]]
-    if {[dict get $d Lin] ni {0.5 1.0 2.0}} { error "$topo: input pair L=[dict get $d Lin] is not a characterised length (0.5, 1.0, 2.0)" }
+    foreach k {Lin Ltail} {
+        dict set d $k [format %.1f [dict get $d $k]]
+        if {[dict get $d $k] ni {0.5 1.0 2.0}} { error "$topo: $k=[dict get $d $k] is not a characterised length (0.5, 1.0, 2.0)" }
+    }
     return $d
 }
 

@@ -40,6 +40,13 @@ proc sizes::add_outstage {sVar} {
     return $s
 }
 
+# Integration capacitors MCAP1/MCAP2: nMOS gate capacitance, L = 2 (dense, few fingers).
+proc sizes::add_intcap {sVar W} {
+    upvar 1 $sVar s
+    foreach n {MCAP1 MCAP2} { dict set s $n [list $W 2.0 [fingers $W] 1] }
+    return $s
+}
+
 # Area estimate (um^2): device footprints times a routing and well factor.
 proc sizes::area {s} {
     set a 0.0

@@ -29,9 +29,9 @@ proc ctx {corner temp vcm dvin {cload 0.0}} {
     dict create corner $corner tab $tab temp $temp vdd 3.3 vcm $vcm dvin $dvin cload $cload
 }
 set designs {
-    st  {Win 16 Lin 0.5 Wtail 1 Wn 2 Wp 4}
-    dt  {Win 16 Lin 0.5 Wtail1 1 WR 2 Wn 2 Wp 4 Wtail2 8}
-    dtc {Win 16 Lin 0.5 Wtail1 1 WR 2 Wn 2 Wp 4 Wtail2 8 Wc 1 Wsw 8}
+    st  {Win 16 Lin 0.5 Wtail 1 Ltail 0.5 Wn 2 Wp 4 Wcap 0.42}
+    dt  {Win 16 Lin 0.5 Wtail1 1 Ltail 0.5 WR 2 Wn 2 Wp 4 Wtail2 8 Wcap 0.42}
+    dtc {Win 16 Lin 0.5 Wtail1 1 Ltail 0.5 WR 2 Wn 2 Wp 4 Wtail2 8 Wcap 0.42 Wc 1 Wsw 8}
 }
 
 # ---- the equations against hand-computed cases (tests/cases/sizer/equations.txt)
