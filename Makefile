@@ -86,6 +86,14 @@ datasheet: | $(BUILD)/status
 	    f=$$(grep -c "^$$C .*FAIL" <($(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt 2>/dev/null) || true); \
 	    echo "tt/27: $$n PASS, $$f FAIL" > $(BUILD)/status/comparator_$$c.sim; done; exit 0
 
+# Speed of the sizer against ngspice: sizing all three topologies at every corner, temperature and
+# CM (tclsh time) beside ngspice's time for one design point (one transient of tb_delay).
+bench-sizer: setup devtables netlist
+	@s=$$(date +%s.%N); $(TCLSH) sizer/sizer.tcl size --topology all --dry-run >/dev/null; e=$$(date +%s.%N); \
+	  echo "sizer: all three topologies sized at 5 corners x 3 temperatures x 3 CMs in $$(echo "$$e - $$s" | bc) s (tclsh)"
+	@s=$$(date +%s.%N); bash scripts/run_bench.sh delay comparator_dtc tt 27 SHORT=1 >/dev/null; e=$$(date +%s.%N); \
+	  echo "ngspice: one tb_delay design point (6 transients incl. model load) in $$(echo "$$e - $$s" | bc) s"
+
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)
 

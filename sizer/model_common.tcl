@@ -101,10 +101,11 @@ proc model::integ_noise_var {temp gamma gm_id c dvint} {
 proc model::pair_sigma {avt W L m} { expr {sqrt(2.0) * $avt / sqrt($W * $L * $m)} }
 
 # Kickback of the input pair onto a source of capacitance csrc (docs/sizer-derivation.md):
-#  CM:   the drains (fn/fp, X, SN/SP) all fall by VDD through Cgd, and the gate charge of the
+#  CM:   the drains (fn/fp, X, SN/SP) all fall by VDD through Cgd; the gate charge of the
 #        pair changes as its Vgs goes from the reset value (the tail node floats up to within a
 #        subthreshold Vgs of the CM, the table's lowest point) to its evaluation value:
-#        W * integral of cgg_w over that Vgs range;
+#        W * integral of cgg_w over that Vgs range; and below vcm - Vth the drains pull half
+#        the channel charge along (triode);
 #  diff: the drains separate by up to VDD*(gm/Id)*dv/2 at an overdrive dv (the sweep's 100 mV end),
 #        at most VDD.
 proc model::kickback {ctx in W L vthn} {
@@ -119,7 +120,10 @@ proc model::kickback {ctx in W L vthn} {
         set v [expr {$v0 + ($k + 0.5) * ($v1 - $v0) / $n}]
         set q [expr {$q + [devtable::sat $tab nfet $L cgg_w $v] * ($v1 - $v0) / $n}]
     }
-    set kcm [expr {($cgd * $vdd + $W * max(0.0, $q)) / ($csrc + $cin)}]
+    # once the drain falls below vcm - Vth the device is in triode and half its channel
+    # (Cch = Cox*W*L: the on-state gate capacitance less both overlaps) couples to the drain
+    set cch [expr {$W * [devtable::sat $tab nfet $L cgg_w $vdd] - 2.0 * $cgd}]
+    set kcm [expr {($cgd * $vdd + $W * max(0.0, $q) + 0.5 * $cch * max(0.0, $vcm - $vthn)) / ($csrc + $cin)}]
     set dd [expr {min($vdd, $vdd * [dict get $in gm_id] * $dv_kick / 2.0)}]
     set kdiff [expr {$cgd * $dd / ($csrc + $cin)}]
     dict create kickback [expr {max($kcm, $kdiff)}] kick_cm $kcm kick_diff $kdiff

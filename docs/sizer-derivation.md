@@ -35,9 +35,9 @@ and `snfp` (`fs`). The sizer takes a *slice* of a table at one temperature (line
 characterised temperatures) and interpolates linearly in |Vgs|.
 
 Assumptions: every device is taken in saturation at |Vds| = VDD/2 when its current is needed;
-body effect of the input pair is neglected (its source, the tail node, sits below 0.9 V in the
-cases that bind); the gate–drain overlap per µm, `cgd_ov_w` = 0.32 fF/µm, is the kit's
-W·(cgdo + cgdl) at tt (half of the measured overlap total, 6.41 fF for W = 10 µm).
+body effect of the input pair is neglected; the gate–drain overlap per µm (`dev::cgd`: 0.32 fF/µm
+n, 0.20 fF/µm p) is the kit's W·(cgdo + cgdl) at tt, half of the measured overlap total (6.41 fF
+n, 4.08 fF p for W = 10 µm). Lengths 0.5, 1.0 and 2.0 µm are characterised.
 
 ## 2. The input stage's bias: tail node and pair current
 
@@ -56,15 +56,25 @@ noisier).
 
 Nodes: fn, fp (input pair drains, precharged to VDD), outputs OUTP/OUTN (reset to 0 by MR1/MR2).
 
-Capacitances: `Cfn = Cdb(M1) + Cdb(M3) + Cgg(MR1) + C_wire`;
-`CLout = Cdb(MR1) + Cdb(M9) + Cdb(M7) + Cgg(M9) + Cgg(M7) + C_in(output inverter) + C_wire`.
+Capacitances: `Cfn = Cdb(M1) + Cgd(M1) + Cdb(M3) + Cgd(M3) + Cgg(MR1) + C_MCAP + C_wire`;
+`CLout = Cdb(MR1) + Cdb(M9) + Cdb(M7) + Cgg(M9) + Cgg(M7) + 2·(Cgd(MR1) + Cgd(M9) + Cgd(M7)) + C_in(output inverter) + C_wire`.
+A drain that swings while its gate holds carries its gate–drain overlap Cgd once; against a gate
+that swings the other way (cross-coupled devices, MR1 whose gate fn falls while the output rises),
+twice (Miller). Cgd is the kit's overlap, 0.32 fF/µm (n) and 0.20 fF/µm (p). C_MCAP is the
+integration capacitor MCAP1/MCAP2 (an nMOS gate, L = 2 µm, on fn/fp; on X for ST), its gate
+capacitance averaged over the node's swing; the sizer adds it when the noise row asks for more
+capacitance than the devices bring.
 
 **t0.** fn and fp fall at I1/Cfn. The intermediate devices MR1/MR2 hold the outputs low until
 their current falls to half the latch tail current I2/2 (I2 = the lesser of Mtail2's and a latch
 pMOS's saturation current); that happens at fn = v_rel, where W_R·id_w(v_rel) = I2/2. Then the
 outputs charge at I2/2 to the nMOS threshold Vthn, where M9/M10 turn on and regeneration starts:
 
-    t_a = Cfn·(VDD − v_rel)/I1,    t_b = CLout·Vthn/(I2/2),    t0 = t_a + t_b
+    t_a = Cfn·(VDD − v_rel)/I_win,    t_b = CLout·Vthn/(I2/2),    t0 = t_a + t_b
+
+with I_win = I1·(1 + tanh((gm/Id)·ΔVin/2)) the winning side's current (the pair's large-signal
+split: gm·ΔVin/2 for small inputs, most of the tail current at 100 mV where the pair runs near
+weak inversion)
 
 (the paper's t0 is the second term, with the first folded into its current; here the input
 stage's discharge is kept, since at the low common modes that bind it dominates).
@@ -74,8 +84,9 @@ difference of the MR currents, gm_R·ΔV_fn, integrates on CLout:
 
     ΔV0 = gm_R · ΔV_fn(t_a + t_b/2) · t_b / CLout
 
-**tlatch.** The cross-coupled inverters regenerate with gm_eff = gm(M9) + gm(M7) (each at
-|Vgs| = VDD/2):
+**tlatch.** The cross-coupled inverters regenerate with gm_eff = gm(M9) + gm(M7): the nMOS at
+|Vgs| = VDD/2, the pMOS at the lesser of that and the latch tail's I2/2 (a tail-limited device
+regenerates on the current it is given):
 
     tlatch = CLout/gm_eff · ln( (VDD/2) / ΔV0 ),   0 if ΔV0 ≥ VDD/2
 
@@ -101,16 +112,18 @@ after dipping by about |Vthp|, which saves energy; Msw2 then opens the loser's b
 ## 5. Single tail (ST, StrongARM)
 
 Nodes X (input pair drains, reset to VDD) and the outputs (reset to VDD).
-`Cx = Cdb(M1) + Cdb(M3) + Cdb(reset) + C_wire`;
-`Cout = Cdb(M3) + Cdb(M5) + Cdb(reset) + Cgg(M3) + Cgg(M5) + C_in(output inverter) + C_wire`.
+`Cx = Cdb(M1) + Cgd(M1) + Cdb(M3) + Cgd(M3) + Cdb(reset) + Cgd(reset) + C_MCAP + C_wire`;
+`Cout = Cdb(M3) + Cdb(M5) + Cdb(reset) + Cgd(reset) + Cgg(M3) + Cgg(M5) + 2·(Cgd(M3) + Cgd(M5)) + C_in(output inverter) + C_wire`.
 Phase a: X falls by Vthn at I1/Cx until M3/M4 conduct, t_a = Cx·Vthn/I1. Phase b: X and the
 output fall together by |Vthp| at I1/(Cx + Cout) until M5/M6 conduct, t_b = (Cx + Cout)·|Vthp|/I1.
 t0 = t_a + t_b. The output difference when the pMOS turn on:
 
     ΔV0 = (gm/Id)·( |Vthp| + Vthn·Cx/(Cx + Cout) )·ΔVin
 
-(the second term: phase a's difference on X, shared with Cout). tlatch as in §3 with
-gm_eff = gm(M3) + gm(M5) and Cout.
+(the second term: phase a's difference on X, shared with Cout). tlatch as in §3 with Cout and
+gm_eff = gm(M3) + gm(M5), each at most the tail's half current I1 (the StrongARM regenerates on
+the tail current). The tail device (W_t × L_t, gate at VDD) is a knob: a long tail limits the
+current, and so raises gm/Id, at the top of the common-mode range.
 
 ## 6. Input-referred noise
 
@@ -149,16 +162,24 @@ For ST: the pair, M3/M4 weighted by Cx/(Cx + Cout), M5/M6 referred by the ST gai
 Every node that swings, times VDD, plus the clock load: E = VDD·ΣQ.
 DT: both fn and fp discharge fully each cycle (Q = 2·Cfn·VDD); DTC: the winner fully, the loser by
 |Vthp| (Q = Cfn·(VDD + |Vthp|)); ST: both X nodes fully, the winning output fully and the losing one
-by |Vthp|. Plus one output (CLout·VDD), the clock buffer's input and internal nodes and its loads
+by |Vthp|. DT and DTC add the latch stage's crowbar charge I2·t_a: from the clock edge until MR1/MR2
+release the outputs, the latch tail current flows from VDD through the latch pMOS and MR1/MR2 to
+ground (at low common mode, where t_a is long, this dominates). Plus one output (CLout·VDD), the clock buffer's input and internal nodes and its loads
 (tails, precharge and reset devices), and the output inverters and hold latch (one side toggles).
 
 ## 9. Kickback onto a 200 fF source
 
-The source capacitance C_src comes from the kickback row of the table. Common mode: all drains
-of the pair fall by VDD through Cgd, and the tail node steps from Vcm − Vthn (where reset left it)
-down to its evaluation value through Cgs:
+The source capacitance C_src comes from the kickback row of the table (`source_cap`). Common mode,
+the charge one input device pulls from its source when the comparator fires:
 
-    ΔV_cm = (Cgd·VDD + Cgs·ΔV_tail) / (C_src + Cgg,in)
+    Q = Cgd·VDD + W·∫ cgg_w dVgs  (from the reset Vgs to the evaluation Vgs)  + ½·C_ch·max(0, Vcm − Vthn)
+    ΔV_cm = Q / (C_src + Cgg,in)
+
+The drains fall by VDD through the overlap; the gate charge changes as the tail node steps from
+where reset left it (the pair barely conducting: Vgs at the table's lowest point, 0.4 V) to its
+evaluation value; and once a drain falls below Vcm − Vth the device is in triode and half its
+channel, C_ch = Cox·W·L (the on-state cgg less both overlaps), follows the drain. Measured against
+ngspice on 8–128 µm pairs: within 15 %.
 
 Differential: the drains separate by up to VDD·(gm/Id)·ΔVin/2 at an overdrive of 100 mV (the top
 of the delay sweep), at most VDD: ΔV_diff = Cgd·ΔV_drains/(C_src + Cgg,in).
@@ -178,8 +199,8 @@ delay (low end) or noise (high end) row failing there.
 
 ## 12. What the optimiser does
 
-Knobs per topology (ST: W_in, L_in, W_tail, W_n, W_p; DT: W_in, L_in, W_tail1, W_R, W_n, W_p,
-W_tail2; DTC adds W_c, W_sw) on fixed grids; precharge/reset devices, clock buffer (fan-out 4),
+Knobs per topology (ST: W_in, L_in, W_tail, L_tail, W_n, W_p, W_cap; DT: W_in, L_in, W_tail1,
+L_tail, W_R, W_n, W_p, W_tail2, W_cap; DTC adds W_c, W_sw) on fixed grids; precharge/reset devices, clock buffer (fan-out 4),
 output inverters and hold latch follow from them (`sizer/sizes.tcl`). Every row must hold with
 a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode.
 The cost is energy plus a penalty per violated row; a coordinate descent over the grids runs at

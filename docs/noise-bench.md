@@ -1,0 +1,165 @@
+# Noise bench (`bench/tb_noise.sp`)
+
+The statement of work asks for the input-referred noise "by error probability against input", with
+"noise modelled by trnoise sources sized from .noise on a static, unclocked bias point, and that
+sizing checked against .noise". This page says how the bench does each part and why. The deck's
+header comments give the same steps in more detail.
+
+    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=1   # CI: CM 1.65 V, 9 x 40 decisions
+    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0   # CM 1.65 V, CM_LOW, CM_HIGH; 9 x 200 each
+
+Results row `noise` = the fitted sigma (V), the largest over the common modes that were run. Its keys
+give that CM's figures: `sigma_noise_analysis` (the rms that .noise predicts), `n_decisions` (over all
+CMs), `seed`, `mu`, `se_sigma`, the sizing and its check, `memory_v`, and every CM's own
+`sigma_cm*`/`mu_cm*`. `data.txt` holds `vin fraction_of_ones n cm` a point, for plots.
+
+## 1. No device noise in a transient
+
+ngspice's transient analysis simulates no device noise. Only the bench's noise source is noisy.
+That source stands in for all the cell's devices. Its size comes from a `.noise` analysis of the
+devices, referred to the input.
+
+## 2. The static bias point and `.noise`
+
+A clocked comparator has no static operating point during evaluation. With CLK held high, the DC
+solution is the **end** of evaluation, not the moment the input is sampled:
+- DT: the first-stage nodes discharge to 0 V and the input pair carries no current (Id = 3 pA at
+  the DC point with CLK high).
+- ST and DTC: the latch is balanced and the pair sits in triode. ST has gm/Id 1.3, against 3.4
+  at the start of evaluation.
+
+That point says nothing about the noise that matters. The bench therefore freezes the **start of
+evaluation**:
+- CLK is held at VDD, so the tail is on.
+- INP = INN = CM.
+- The nodes the pair drives are held at their precharge level, VDD (ST: `x1.xn/x1.xp`; DT, DTC:
+  `x1.fn/x1.fp`). The bench reaches them by their hierarchical names.
+
+Each hold is 1 kH in series with a noiseless 1 mΩ. It is a short at DC and more than 6 GΩ above
+1 MHz. So the small-signal circuit is the one that integrates the pair's current on those nodes. A
+hold on a node that a cell does not have only adds a dangling bench node.
+
+The bench checks that the holds carry the pair's current, and prints that current in the log. If
+a cell's nodes are ever renamed, the current is 0 and the row comes out NaN (the fit fails).
+
+`.noise v(o) Vd` then gives the differential input-referred PSD of every device: the pair's thermal
+and flicker noise, loads and cascodes. Here o = v(xn,xp) + v(fn,fp), and Vd is the differential
+input. At this point the pair carries the most current it has in the evaluation (the current falls
+as the drains discharge), so this is the quietest bias. The thick-oxide devices have a high flicker
+corner: S(f) is still about 20 % above its thermal floor at 1 GHz.
+
+**Band.** The input matters for the integration window T_INT. It runs from the internal clock
+`x1.clki` crossing VDD/2 (the tail switches on) to the latch outputs' common mode having moved VDD/10.
+T_INT is measured in a noiseless clocked transient. A box window of length T has noise bandwidth
+F_HI = 1/(2 T). The bench takes:
+- S_EQ = the mean of the input PSD over FCLK..F_HI (flicker included in that band; noise slower than
+  the clock is a drifting offset, not decision noise);
+- SIGMA_NA = sqrt(S_EQ (F_HI − FCLK)), the key `sigma_noise_analysis`.
+
+## 3. The noise source and its sizing
+
+One differential source sits in series with the DC input. INP/INN = CM ± (Vd + Vnz + Vseq)/2, split
+by ideal E sources in the bench. The source gives Gaussian samples of rms NA every TS = 20 ps.
+- Its one-sided PSD is 2 NA² TS, white up to 1/(2 TS) = 25 GHz. Held samples add a sinc²(f TS)
+  shape, 0.97 at 5 GHz.
+- So **NA = sqrt(S_EQ / (2 TS))**.
+- TS must be well below T_INT (90–110 ps in the committed cells).
+
+**Why TRRANDOM and not TRNOISE.** In ngspice-45, TRNOISE draws from a Wallace pool that `initw()`
+seeds from the process id at start-up. `setseed` does not reseed that pool (later ngspice versions
+do). So a TRNOISE run cannot repeat: measured, two runs of one deck after `setseed 3` gave rms 1.005
+and 0.861 mV. TRRANDOM type 2 is ngspice's other transient-noise source: Gaussian, held for TS. It
+draws from the generator that `setseed` seeds, so the bench repeats bit for bit (checked: two runs,
+identical `data.txt` and results). The sizing rule is the same. TRNOISE interpolates linearly
+between samples, which makes its shape sinc⁴ instead of sinc². The bench needs a changed deck only
+if the lead wants literal TRNOISE. The comparison is in the report on the issue.
+
+**Where the noise runs.** The source starts at TD = 1/FCLK, just before the measured decision. Every
+transient runs two clock periods:
+- a **previous decision** at the first edge: ±10 mV on Vseq, noiseless;
+- the reset half-period 1/(2 FCLK);
+- the **measured decision** at the second edge, with Q read 2.3 ns later (Q = 1 means INP > INN).
+
+The source puts a breakpoint every TS. Confined to the measured evaluation, a decision costs about
+0.15 s instead of about 1.2 s for a noisy 50 ns period. Before TD, TRRANDOM holds one random value,
+a DC offset during the previous decision that the ±10 mV overrides. TD and TS are multiples of
+20 ps, and the clock edges fall on odd multiples of 10 ps. Coinciding breakpoints stop ngspice with
+"timestep too small".
+
+The previous decision is needed, and a start from a DC reset state is wrong. After a real decision
+and 25 ns of reset, the DTC's pair drains sit 0.33 V lower than at DC. Its integration window is
+9 % shorter (ST 4 %, DT 3 %).
+
+## 4. The check of the sizing
+
+At the end of the run, a separate bench-only circuit (built with `circbyline`) holds the sized
+source alone, for 2 µs.
+- (a) The rms of the source against NA: key `check_rms_pct`.
+- (b) Its PSD, through an ideal RC low-pass with fc = 500 MHz. For a held Gaussian sequence the
+  output variance is exactly NA² (1 − (τ/TS)(1 − e^(−TS/τ))). From the measured variance the check
+  infers the source's PSD and compares it with S_EQ from `.noise`: key `check_psd_pct`.
+
+Statistical error: about 0.2 % on (a) and 1–2 % on (b). Measured: −0.004 % and +2.1 %. The fixed
+seed gives the same normalised sequence in every cell, so these two figures barely change from cell
+to cell.
+
+## 5. Offset and memory
+
+Both are measured noiselessly, by bisection on the measured decision, using the same time grid as
+the noisy decisions:
+- TH0 = the threshold after a previous 0; TH1 = the threshold after a previous 1.
+- MU0 = (TH0 + TH1)/2 is the systematic offset (≈ 0 for these symmetric cells).
+- `memory_v` = (TH0 − TH1)/2. If > 0, the cell tends to repeat its last decision (hysteresis); if
+  < 0, it tends to alternate.
+
+Measured on the committed cells: DT −65 µV, DTC +67 µV in steady clocking, ST ±3 µV. These are
+deterministic errors, not noise, and are reported apart from sigma.
+
+The measured decisions alternate their previous decision: 1, 0, 1, … So memory only widens the
+fitted curve to sqrt(σ² + memory_v²) (+1 % here) and does not shift mu.
+
+A clocked run with a random history would instead follow a Markov chain. Its apparent sigma would
+be lower for hysteresis and higher for alternation (probit fit of the stationary curve):
+
+| memory_v / σ | −0.30 | −0.15 | −0.10 | 0 | +0.10 | +0.15 | +0.30 |
+|---|---|---|---|---|---|---|---|
+| apparent σ / σ | 1.20 | 1.10 | 1.06 | 1 | 0.94 | 0.92 | 0.84 |
+
+**Numerical offset.** With 100 ps steps, a noiseless DTC decision showed a 150 µV offset that is
+purely numerical. On the 20 ps grid, its offset agrees with a 2 ps fixed-step reference within
+4 µV. The noiseless runs therefore keep the noise source's breakpoints (rms 0).
+
+## 6. Error probability and the fit
+
+- Points: VIN = MU0 + k·SIGMA_NA, with k = −2 … 2 in steps of 0.5.
+- NDEC decisions each: 40 with SHORT=1, 200 otherwise.
+- `setseed 101 + CM index` is set before each CM's decisions.
+- A decision with |Q − QB| < 0.8 VDD at the read time is counted by its Q and reported
+  (`n_unresolved`).
+
+`scripts/fit_cdf.tcl` fits P(1) = Φ((vin − μ)/σ) per CM by maximum likelihood (binomial counts,
+probit IRLS). It gives standard errors from the Fisher information. Its tcltest suite is
+`tests/fit_cdf.test`, with cases in `tests/cases/fit_cdf/`.
+
+It refuses, with a reason:
+- all ones or all zeros;
+- perfectly separated data (σ below the point spacing);
+- a falling curve;
+- fewer than two levels;
+- malformed lines.
+
+A refused CM makes the row NaN with `fit=fail_<reason>`.
+
+**What sigma means, and how it differs from SIGMA_NA.** The fitted sigma is the measurement.
+SIGMA_NA is the box-window estimate from T_INT. Their ratio shows how well "integration until the
+outputs move by VDD/10" describes the cell's real noise bandwidth. Fitted ≈ SIGMA_NA means the box
+window fits. Fitted < SIGMA_NA means the cell integrates longer than T_INT, or its regeneration
+still filters. The source's full-band rms NA (2.2× SIGMA_NA) is not what a decision sees: the
+comparator filters the source just as it filters device noise.
+
+## 7. Cost
+
+Measured on a loaded shared machine, one process per run, OMP_NUM_THREADS=1:
+- SHORT=1: about 60–70 s for each (cell, corner, temp): 360 decisions plus 16 bisection runs, the
+  `.noise`, T_INT and the check.
+- SHORT=0: about 3 × 9 × 200 = 5400 decisions, about 15–25 min.
