@@ -90,9 +90,9 @@ datasheet: | $(BUILD)/status
 # CM (tclsh time) beside ngspice's time for one design point (one transient of tb_delay).
 bench-sizer: setup devtables netlist
 	@s=$$(date +%s.%N); $(TCLSH) sizer/sizer.tcl size --topology all --dry-run >/dev/null; e=$$(date +%s.%N); \
-	  echo "sizer: all three topologies sized at 5 corners x 3 temperatures x 3 CMs in $$(echo "$$e - $$s" | bc) s (tclsh)"
+	  echo "sizer: all three topologies sized at 5 corners x 3 temperatures x 3 CMs in $$(awk "BEGIN{print $$e - $$s}") s (tclsh)"
 	@s=$$(date +%s.%N); bash scripts/run_bench.sh delay comparator_dtc tt 27 SHORT=1 >/dev/null; e=$$(date +%s.%N); \
-	  echo "ngspice: one tb_delay design point (6 transients incl. model load) in $$(echo "$$e - $$s" | bc) s"
+	  echo "ngspice: one tb_delay design point (6 transients incl. model load) in $$(awk "BEGIN{print $$e - $$s}") s"
 
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)

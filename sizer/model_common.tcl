@@ -7,6 +7,7 @@ namespace eval model {
     variable csrc 200e-15    ;# the kickback row's source capacitance
     variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
     variable tail_memo       ;# array: tail_op results (pure function of its key)
+    variable out_memo        ;# array: outstage results per corner and temperature
 }
 
 proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
@@ -85,6 +86,13 @@ proc model::clkbuf {ctx sizes cb ci} {
 # Load of the output inverters (MOIN/MOIP) on each latch output, and the charge that the inverters
 # and the SR hold latch move per decision (one inverter output and one latch side toggle).
 proc model::outstage {ctx} {
+    variable out_memo
+    set key "[dict get $ctx corner] [dict get $ctx temp]"
+    if {![info exists out_memo($key)]} { set out_memo($key) [OutStage $ctx] }
+    return $out_memo($key)
+}
+
+proc model::OutStage {ctx} {
     dict with ctx {}
     set cinv [expr {[dev::cgg_on $tab nfet 0.5 0.84 $vdd] + [dev::cgg_on $tab pfet 0.5 1.68 $vdd]}]
     set cnode [expr {2.0 * $cinv + [dev::cdb $tab nfet 0.5 0.84] + [dev::cdb $tab pfet 0.5 1.68]}]
@@ -109,6 +117,8 @@ proc model::pair_sigma {avt W L m} { expr {sqrt(2.0) * $avt / sqrt($W * $L * $m)
 #  diff: the drains separate by up to VDD*(gm/Id)*dv/2 at an overdrive dv (the sweep's 100 mV end),
 #        at most VDD.
 proc model::kickback {ctx in W L vthn} {
+    variable csrc
+    variable dv_kick
     dict with ctx {}
     set cgd [dev::cgd nfet $W]
     set cin [dict get $in cgg_in]

@@ -48,6 +48,7 @@ proc dt::caps {ctx d} {
 proc dt::evaluate {ctx d {extra {}}} {
     dict with ctx {}
     set c [caps $ctx $d]
+    set c_out [model::outstage $ctx]
     set cfn [expr {[dict get $c cfn] + [model::getdef $extra cfn_add 0.0]}]
     set clout [dict get $c clout]
     set in [model::tail_op $ctx [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
@@ -108,9 +109,9 @@ proc dt::evaluate {ctx d {extra {}}} {
     # crowbar: from the clock edge until MR1/MR2 release the outputs, the latch tail current I2
     # flows from VDD through the latch pMOS and MR1/MR2 to ground
     set q_crowbar [expr {$i2 * $ta}]
-    set q [expr {$q_fnfp + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get [model::outstage $ctx] charge]}]
+    set q [expr {$q_fnfp + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get $c_out charge]}]
     set energy [expr {$q * $vdd}]
-    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in [dict get $d Win] [dict get $d Lin] $vthn]
+    set kick [model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
     dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \

@@ -70,7 +70,7 @@ proc st::evaluate {ctx d} {
     # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,
     # the loser output by |Vthp|) and are restored in reset; clock; output stage
     set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
-    set kick [model::kickback [dict merge $ctx [dict create csrc $::model::csrc dv_kick $::model::dv_kick]] $in $Win $Lin $vthn]
+    set kick [model::kickback $ctx $in $Win $Lin $vthn]
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
     dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
         energy [expr {$q * $vdd}] {*}$kick \

@@ -117,6 +117,8 @@ proc sizer::cmd_size {o} {
         puts "== $topo: knobs $d"
         report $topo $d $tables $spec
         set worst_rows [binding_row $w $spec]
+        lassign [cm_range $ns $d $tables $spec] lo hi
+        puts "   common-mode range where the delay row holds at every corner and temperature: $lo .. $hi V (table: [dict get $spec cm_low limit] .. [dict get $spec cm_high limit] V, SoW [dict get $spec cm_low sow] .. [dict get $spec cm_high sow] V)"
         puts "   area [format %.0f [expr {[dict get $w area] * 1e12}]] um2 (limit [dict get $spec area limit], SoW [dict get $spec area sow]); binding row: $worst_rows"
         set sizes [${ns}::instances $d]
         if {![dict get $o dry-run]} {
@@ -184,6 +186,35 @@ proc sizer::cmd_predict {o} {
             }
         }
     }
+}
+
+# The common-mode range over which the pair stays in the regime the delay row assumes: from the
+# table's mid CM, the lowest and highest CM (0.05 V steps, bisection) at which the delay limit holds
+# at every corner and temperature.
+proc sizer::cm_range {ns d tables spec} {
+    set lim [spec::limit_si [dict get $spec delay]]
+    set cx [opt::contexts $tables $spec 1e-3]
+    set mid [opt::mid_cm $cx]
+    set ok {{v} {
+        upvar 1 cx cx ns ns d d lim lim mid mid
+        foreach c $cx {
+            if {[dict get $c vcm] != $mid} continue
+            dict set c vcm $v
+            if {!([dict get [${ns}::evaluate $c $d] delay] <= $lim)} { return 0 }
+        }
+        return 1
+    }}
+    set edges {}
+    foreach far {0.5 3.3} {
+        set good $mid; set bad $far
+        while {abs($good - $bad) > 0.05} {
+            set v [expr {round(($good + $bad) / 2.0 * 20.0) / 20.0}]
+            if {$v == $good || $v == $bad} break
+            if {[apply $ok $v]} { set good $v } else { set bad $v }
+        }
+        lappend edges [format %.2f $good]
+    }
+    return $edges
 }
 
 # The row with the least margin over all corners.
