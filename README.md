@@ -35,6 +35,21 @@ present. While later issues are open, `make` does what exists and says plainly w
 | `docs/` | derivations, the specification review, reasons for any revised row |
 | `tests/` | tcltest suites; inputs written by the project in `tests/cases/`, taken ones in `tests/fixtures/` |
 
+## The sizing tool
+
+```
+tclsh sizer/sizer.tcl size --topology ST|DT|DTC|all     # size to spec/comparator.spec, write xschem/*.sch
+tclsh sizer/sizer.tcl predict --topology DTC            # figures of the sizes in the schematic
+tclsh sizer/sizer.tcl --help
+```
+
+It reads the kit's device tables (`make devtables`: one ngspice run per corner, gm/Id-style
+lookups), sizes every device to hold every row with 10 % margin at tt/ff/ss and the two skew
+corners (`fnsp`, `snfp`), 0/27/85 °C and the table's common-mode range, minimising energy then
+area, prints the predicted t0, tlatch, delay, noise, offset, energy, kickback and area per corner
+beside the limits, and names the binding row. Equations: `docs/sizer-derivation.md`.
+The table was reviewed once from its analysis (`docs/spec-review.md`) and is now fixed.
+
 ## The specification checker
 
 `tclsh scripts/check_spec.tcl RESULTS` holds measured figures (SI units, one per line:
