@@ -51,8 +51,9 @@ predict: setup devtables
 # Netlists of the cells for simulation (scripts/netlist.sh).
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 netlist: $(NETLISTS)
-$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh
+$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh | $(BUILD)/status
 	@bash scripts/netlist.sh $* $(BUILD)/netlist sim >/dev/null
+	@echo "netlisted, $$(grep -c '^XM' $@) devices" > $(BUILD)/status/$*.sch
 
 # The typical-corner benches (tt, 27 C; mismatch MC at tt_mm, 40 fixed seeds): one ngspice process
 # per bench and cell, run in parallel with make -j.
@@ -80,11 +81,11 @@ datasheet: | $(BUILD)/status
 	   for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
 	     sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done; \
 	 } > $(BUILD)/results/typical.txt
-	@$(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt; rc=$$?; \
+	@$(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt | tee $(BUILD)/results/typical.check; \
 	  for c in st dt dtc; do C=$$(echo $$c | tr a-z A-Z); \
-	    n=$$(grep -c "^$$C .*PASS$$" <($(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt 2>/dev/null) || true); \
-	    f=$$(grep -c "^$$C .*FAIL" <($(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt 2>/dev/null) || true); \
-	    echo "tt/27: $$n PASS, $$f FAIL" > $(BUILD)/status/comparator_$$c.sim; done; exit 0
+	    n=$$(grep -c "^$$C  .* PASS" $(BUILD)/results/typical.check || true); \
+	    f=$$(grep -c "^$$C  .* FAIL" $(BUILD)/results/typical.check || true); \
+	    echo "tt/27 schematic: $$n PASS, $$f FAIL" > $(BUILD)/status/comparator_$$c.sim; done
 
 # Speed of the sizer against ngspice: sizing all three topologies at every corner, temperature and
 # CM (tclsh time) beside ngspice's time for one design point (one transient of tb_delay).

@@ -6,7 +6,7 @@ sizing checked against .noise". This page says how the bench does each part and 
 header comments give the same steps in more detail.
 
     scripts/run_bench.sh noise CELL CORNER TEMP SHORT=1   # CI: CM 1.65 V, 9 x 40 decisions
-    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0   # CM 1.65 V, CM_LOW, CM_HIGH; 9 x 200 each
+    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0   # CM 1.65 V, CM_LOW, CM_HIGH; 9 x 100 each
 
 Results row `noise` = the fitted sigma (V), the largest over the common modes that were run. Its keys
 give that CM's figures: `sigma_noise_analysis` (the rms that .noise predicts), `n_decisions` (over all
@@ -132,7 +132,7 @@ purely numerical. On the 20 ps grid, its offset agrees with a 2 ps fixed-step re
 ## 6. Error probability and the fit
 
 - Points: VIN = MU0 + k·SIGMA_NA, with k = −2 … 2 in steps of 0.5.
-- NDEC decisions each: 40 with SHORT=1, 200 otherwise.
+- NDEC decisions each: 40 with SHORT=1, 100 otherwise.
 - `setseed 101 + CM index` is set before each CM's decisions.
 - A decision with |Q − QB| < 0.8 VDD at the read time is counted by its Q and reported
   (`n_unresolved`).
@@ -162,4 +162,5 @@ comparator filters the source just as it filters device noise.
 Measured on a loaded shared machine, one process per run, OMP_NUM_THREADS=1:
 - SHORT=1: about 60–70 s for each (cell, corner, temp): 360 decisions plus 16 bisection runs, the
   `.noise`, T_INT and the check.
-- SHORT=0: about 3 × 9 × 200 = 5400 decisions, about 15–25 min.
+- SHORT=0: 3 × 9 × 100 = 2700 decisions: about 7 min on an idle machine (0.15 s a decision);
+  1–2 h on the loaded shared machine (1.5–2.5 s a decision).
