@@ -116,19 +116,13 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     set cx [contexts $tables $spec $dvin]
     set knobs [set ${topo}::knobs]
     # start from the best of a few seeds (grid middle, and the input pair at its two ends)
-    # (judged at the corners' extremes: ss and ff, 0 and 85 C, both ends of the CM range)
-    set probe [lmap c $cx {
-        if {[dict get $c corner] ni {ss ff} || [dict get $c temp] == 27 || [dict get $c vcm] == [mid_cm $cx]} continue
-        set c
-    }]
-    if {![llength $probe]} { set probe $cx }
     set best_seed ""; set best_c Inf
     foreach pos {0.5 0.25 0.75} {
         set d [dict create]
         foreach k $knobs { set g [dict get $grid $k]; dict set d $k [lindex $g [expr {int([llength $g] * $pos)}]] }
         foreach lin {0.5 1.0} {
             dict set d Lin $lin
-            set c [cost [worst_over $topo $d $probe] $targets [area $topo $d] $area_lim]
+            set c [cost [worst_over $topo $d $cx] $targets [area $topo $d] $area_lim]
             if {$c < $best_c} { set best_c $c; set best_seed $d }
         }
     }
@@ -138,18 +132,15 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
         set best [cost [worst_over $topo $d $bind] $targets [area $topo $d] $area_lim]
         # single-knob sweeps until none moves, then one sweep of paired steps; repeat while
         # the paired steps still find something
-        # (the first sweep tries every grid value, later ones two steps either way; paired steps
-        # only while the design still violates a row at the binding contexts)
-        set mode full
+        set pairs 0
         for {set sweep 0} {$sweep < 12} {incr sweep} {
             set moved 0
-            foreach t [neighbours $d $knobs $mode] {
+            foreach t [neighbours $d $knobs $pairs] {
                 set c [cost [worst_over $topo $t $bind] $targets [area $topo $t] $area_lim]
                 if {$c < $best - 1e-9} { set best $c; set d $t; set moved 1 }
             }
-            if {$mode eq "pairs" && !$moved} break
-            set feasible [expr {[meets [worst_over $topo $d $bind] $targets] eq "1"}]
-            if {$moved} { set mode near } elseif {$feasible} { break } else { set mode pairs }
+            if {$pairs && !$moved} break
+            set pairs [expr {!$moved}]
         }
         set w [worst_over $topo $d $cx]
         dict set w area [area $topo $d]
@@ -166,19 +157,14 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
         {} [list SIZER UNMET $topo $d $w]
 }
 
-# Designs next to d. mode full: every other grid value of one knob; near: up to two grid steps
-# of one knob; pairs: one step of two knobs at once (moves that trade one row against another,
-# which single moves cannot).
-proc opt::neighbours {d knobs mode} {
+# Designs next to d: every other grid value of one knob (pairs 0), or one grid step of two knobs
+# at once (pairs 1: moves that trade one row against another, which single moves cannot).
+proc opt::neighbours {d knobs pairs} {
     variable grid
     set out {}
-    if {$mode ne "pairs"} {
+    if {!$pairs} {
         foreach k $knobs {
-            set g [dict get $grid $k]; set i [lsearch -real $g [dict get $d $k]]
-            for {set j 0} {$j < [llength $g]} {incr j} {
-                if {$j == $i || ($mode eq "near" && abs($j - $i) > 2)} continue
-                lappend out [dict replace $d $k [lindex $g $j]]
-            }
+            foreach v [dict get $grid $k] { if {$v != [dict get $d $k]} { lappend out [dict replace $d $k $v] } }
         }
         return $out
     }
@@ -200,11 +186,11 @@ proc opt::neighbours {d knobs mode} {
     return $out
 }
 
+proc opt::area {topo d} { expr {[sizes::area [${topo}::instances $d]] * 1e-12} }
+
+
 # The middle common mode of a context list.
 proc opt::mid_cm {cx} {
     set v [lsort -unique -real [lmap c $cx {dict get $c vcm}]]
     lindex $v [expr {[llength $v] / 2}]
 }
-
-proc opt::area {topo d} { expr {[sizes::area [${topo}::instances $d]] * 1e-12} }
-

@@ -22,7 +22,7 @@ C {opin.sym} -500 220 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -500 260 0 0 {name=p7 lab=OUTN}
 C {opin.sym} -500 300 0 0 {name=p8 lab=Q}
 C {opin.sym} -500 340 0 0 {name=p9 lab=QB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mtail2 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mtail2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -34,7 +34,7 @@ N 720 30 760 30 {lab=TL}
 C {lab_pin.sym} 760 30 0 1 {name=l_Mtail2_60 sig_type=std_logic lab=TL}
 N 680 0 640 0 {lab=CLKB}
 C {lab_pin.sym} 640 0 0 0 {name=l_Mtail2_g sig_type=std_logic lab=CLKB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 170 0 0 {name=M7 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 170 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -46,7 +46,7 @@ N 580 200 620 200 {lab=OUTP}
 C {lab_pin.sym} 620 200 0 1 {name=l_M7_60 sig_type=std_logic lab=OUTP}
 N 540 170 500 170 {lab=OUTN}
 C {lab_pin.sym} 500 170 0 0 {name=l_M7_g sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 170 0 0 {name=M8 L=0.5 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 170 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -58,7 +58,7 @@ N 860 200 900 200 {lab=OUTN}
 C {lab_pin.sym} 900 200 0 1 {name=l_M8_60 sig_type=std_logic lab=OUTN}
 N 820 170 780 170 {lab=OUTP}
 C {lab_pin.sym} 780 170 0 0 {name=l_M8_g sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 340 0 0 {name=M9 L=0.5 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 340 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -70,7 +70,7 @@ N 580 370 620 370 {lab=VSS}
 C {lab_pin.sym} 620 370 0 1 {name=l_M9_60 sig_type=std_logic lab=VSS}
 N 540 340 500 340 {lab=OUTN}
 C {lab_pin.sym} 500 340 0 0 {name=l_M9_g sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 340 0 0 {name=M10 L=0.5 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 340 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -82,7 +82,7 @@ N 860 370 900 370 {lab=VSS}
 C {lab_pin.sym} 900 370 0 1 {name=l_M10_60 sig_type=std_logic lab=VSS}
 N 820 340 780 340 {lab=OUTP}
 C {lab_pin.sym} 780 340 0 0 {name=l_M10_g sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 340 0 0 {name=MR1 L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 340 0 0 {name=MR1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -94,7 +94,7 @@ N 300 370 340 370 {lab=VSS}
 C {lab_pin.sym} 340 370 0 1 {name=l_MR1_60 sig_type=std_logic lab=VSS}
 N 260 340 220 340 {lab=FN}
 C {lab_pin.sym} 220 340 0 0 {name=l_MR1_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 340 0 0 {name=MR2 L=0.5 W=6 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 340 0 0 {name=MR2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -142,7 +142,7 @@ N 720 1120 760 1120 {lab=VSS}
 C {lab_pin.sym} 760 1120 0 1 {name=l_Mtail1_60 sig_type=std_logic lab=VSS}
 N 680 1090 640 1090 {lab=CLKI}
 C {lab_pin.sym} 640 1090 0 0 {name=l_Mtail1_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 580 0 0 {name=Mc1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 580 0 0 {name=Mc1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -154,7 +154,7 @@ N 580 610 620 610 {lab=FP}
 C {lab_pin.sym} 620 610 0 1 {name=l_Mc1_60 sig_type=std_logic lab=FP}
 N 540 580 500 580 {lab=FN}
 C {lab_pin.sym} 500 580 0 0 {name=l_Mc1_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 580 0 0 {name=Mc2 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 580 0 0 {name=Mc2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -166,7 +166,7 @@ N 860 610 900 610 {lab=FN}
 C {lab_pin.sym} 900 610 0 1 {name=l_Mc2_60 sig_type=std_logic lab=FN}
 N 820 580 780 580 {lab=FP}
 C {lab_pin.sym} 780 580 0 0 {name=l_Mc2_g sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 750 0 0 {name=Msw1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 750 0 0 {name=Msw1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -178,7 +178,7 @@ N 580 780 620 780 {lab=SN}
 C {lab_pin.sym} 620 780 0 1 {name=l_Msw1_60 sig_type=std_logic lab=SN}
 N 540 750 500 750 {lab=FP}
 C {lab_pin.sym} 500 750 0 0 {name=l_Msw1_g sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 750 0 0 {name=Msw2 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 750 0 0 {name=Msw2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -214,7 +214,7 @@ N 860 950 900 950 {lab=TAIL}
 C {lab_pin.sym} 900 950 0 1 {name=l_M2_60 sig_type=std_logic lab=TAIL}
 N 820 920 780 920 {lab=INN}
 C {lab_pin.sym} 780 920 0 0 {name=l_M2_g sig_type=std_logic lab=INN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 510 0 0 {name=MCKP1 L=0.5 W=1.76 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 510 0 0 {name=MCKP1 L=0.5 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -226,7 +226,7 @@ N 2120 540 2160 540 {lab=CLKB}
 C {lab_pin.sym} 2160 540 0 1 {name=l_MCKP1_60 sig_type=std_logic lab=CLKB}
 N 2080 510 2040 510 {lab=CLK}
 C {lab_pin.sym} 2040 510 0 0 {name=l_MCKP1_g sig_type=std_logic lab=CLK}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 680 0 0 {name=MCKN1 L=0.5 W=0.88 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 680 0 0 {name=MCKN1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
