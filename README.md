@@ -65,9 +65,9 @@ Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`bui
 <!-- status:begin (scripts/status.tcl writes this table) -->
 | cell | spec | sch | sim | lay | drc | lvs | pex |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator_st | 10 rows, 3 revised | netlisted, 29 devices | tt/27 schematic: 2 PASS, 8 FAIL | not built | not built | not built | not built |
-| comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | tt/27 schematic: 10 PASS, 0 FAIL | not built | not built | not built | not built |
-| comparator_dtc | 10 rows, 3 revised | netlisted, 34 devices | tt/27 schematic: 4 PASS, 6 FAIL | not built | not built | not built | not built |
+| comparator_st | 10 rows, 3 revised | netlisted, 29 devices | not built | not built | not built | not built | not built |
+| comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | not built | not built | not built | not built | not built |
+| comparator_dtc | 10 rows, 3 revised | netlisted, 34 devices | not built | not built | not built | not built | not built |
 <!-- status:end -->
 
 ## Stand-ins for what the statement names
