@@ -157,7 +157,7 @@ proc fitcdf::fit {points} {
         if {$conv} break
     }
     if {$it > 100} { throw {FITCDF no_convergence} "the fit did not converge in 100 iterations" }
-    if {$b <= 0} { throw {FITCDF falling} "the fraction of ones falls as vin rises (slope $b): check the input polarity or the decision readout" }
+    if {$b <= 0} { throw {FITCDF falling} "the fraction of ones falls as vin rises (slope $b): check the input polarity, the decision readout, or a memory larger than sigma (a cell that repeats its last decision)" }
     # covariance of (a, b) = inverse Fisher information at the optimum
     set Vaa [expr {$W11 / $det}]; set Vab [expr {-$W01 / $det}]; set Vbb [expr {$W00 / $det}]
     # vin = c + s x; mu = c - s a / b; sigma = s / b
@@ -204,7 +204,12 @@ proc fitcdf::result_line {parsed prefix} {
     }
     if {$fail ne ""} {
         lassign $fail cm msg code
-        return [list "$prefix noise NaN fit=fail_$code fit_cm=$cm n_decisions=$ntot [join $keys]" 0 "cm $cm: $msg"]
+        set extra {}
+        if {[dict exists $parsed meta $cm]} {
+            dict for {k v} [dict get $parsed meta $cm] { lappend extra "$k=$v" }
+        }
+        set line "$prefix noise NaN fit=fail_$code fit_cm=$cm n_decisions=$ntot [join $extra] [join $keys]"
+        return [list [regsub -all { +} [string trim $line] " "] 0 "cm $cm: $msg"]
     }
     set cm [dict get $worst cm]; set r [dict get $worst r]
     set head [format "%s noise %.4g" $prefix [dict get $r sigma]]

@@ -19,7 +19,8 @@ if [ ${#missing[@]} -gt 0 ]; then
   exit 1
 fi
 # tcllib (math::special for the Gaussian CDF fit, math::statistics) from Debian
-if ! echo 'package require math::special; package require math::statistics' | tclsh >/dev/null 2>&1; then
+# (tclsh reading a script from a pipe exits 0 after an error: the script exits 1 itself)
+if ! echo 'exit [catch {package require math::special; package require math::statistics}]' | tclsh >/dev/null 2>&1; then
   echo "setup: installing Debian package tcllib"
   if [ "$(id -u)" -ne 0 ]; then echo "setup: tcllib is missing and needs root: apt-get install tcllib" >&2; exit 1; fi
   { apt-get install -y -q tcllib >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q tcllib >/dev/null; }; } \

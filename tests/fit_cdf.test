@@ -109,10 +109,11 @@ test tool-1 {the results line: the worst common mode's sigma, its keys, per-CM s
         [lsearch -inline $out n_decisions=*] [llength [lsearch -all $out sigma_cm*]]
 } -result {0 {DT tt 27 schematic noise} cm=0.8 sigma_noise_analysis=3.2e-4 n_decisions=6000 2}
 
-test tool-2 {the results line is NaN with the reason when one common mode cannot be fitted; exit 1} -body {
+test tool-2 {the results line is NaN with the reason (and the failing CM's figures) when one common mode cannot be fitted; exit 1} -body {
     lassign [run_tool --prefix "DT tt 27 schematic" [file join $here cases fit_cdf multi_cm_one_bad.txt]] rc out err
-    list $rc [lrange $out 0 5] [lsearch -inline $out fit=*] [string match "*cm 2.5: no transition: all ones*" $err]
-} -result {1 {DT tt 27 schematic noise NaN} fit=fail_all_ones 1}
+    list $rc [lrange $out 0 5] [lsearch -inline $out fit=*] [string match "*cm 2.5: no transition: all ones*" $err] \
+        [lsearch -inline $out memory_v=*]
+} -result {1 {DT tt 27 schematic noise NaN} fit=fail_all_ones 1 memory_v=1e-3}
 
 test tool-3 {the results lines (fitted and NaN) pass the specification checker's parser} -body {
     global root here
