@@ -5,8 +5,9 @@ BUILD    := build
 CELLS    := comparator_st comparator_dt comparator_dtc
 CORNERS  := tt ff ss fnsp snfp
 TCLSH    := tclsh
+JOBS     ?= $(shell nproc)
 
-.PHONY: all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help
+.PHONY: all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -42,8 +43,12 @@ status:
 	@$(TCLSH) scripts/status.tcl
 
 # The sizer: choose sizes for the three topologies and write them into the schematics.
+# A topology the sizer cannot size with its margin (exit 3) keeps the sizes in its schematic, which
+# the benches then judge; any other sizer error stops make.
 size: setup devtables
-	@$(TCLSH) sizer/sizer.tcl size --topology all
+	@for t in ST DT DTC; do $(TCLSH) sizer/sizer.tcl size --topology $$t; rc=$$?; \
+	  if [ $$rc = 3 ]; then echo "make size: $$t keeps the sizes in its schematic (the sizer cannot hold every row with its margin)"; \
+	  elif [ $$rc != 0 ]; then exit $$rc; fi; done
 
 predict: setup devtables
 	@$(TCLSH) sizer/sizer.tcl predict --topology all
@@ -69,7 +74,7 @@ $(BUILD)/sim/%/energy/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_energy.sp
 $(BUILD)/sim/%/kickback/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_kickback.sp
 	@bash scripts/run_bench.sh kickback $* tt 27 >/dev/null && touch $@
 $(BUILD)/sim/%/noise/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_noise.sp
-	@bash scripts/run_bench.sh noise $* tt 27 SHORT=1 >/dev/null && touch $@
+	@bash scripts/sim_point.sh short $* noise tt 27 >/dev/null && touch $@
 $(BUILD)/sim/%/offset_mc/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_offset_mc.sp
 	@bash scripts/run_bench.sh offset_mc $* tt_mm 27 SEED0=1 NRUNS=40 >/dev/null && touch $@
 
@@ -95,12 +100,81 @@ bench-sizer: setup devtables netlist
 	@s=$$(date +%s.%N); bash scripts/run_bench.sh delay comparator_dtc tt 27 SHORT=1 >/dev/null; e=$$(date +%s.%N); \
 	  echo "ngspice: one tb_delay design point (6 transients incl. model load) in $$(awk "BEGIN{print $$e - $$s}") s"
 
+# ---- corners, temperatures, Monte Carlo ---------------------------------------------------------
+# A simulation point is named by its path: $(BUILD)/pts/MODE/CELL/BENCH/CORNER_TEMP.ok, MODE short
+# (CI: the benches' short forms, MC 40 seeds) or full (full sweeps, MC 500 seeds). One ngspice
+# process per point runs the bench's whole sweep (models loaded once). scripts/sim_point.sh.
+BENCHES := delay cm energy kickback noise
+$(BUILD)/pts/%.ok: $(NETLISTS) scripts/sim_point.sh scripts/run_bench.sh
+	@mkdir -p $(@D); IFS=/ read -r mode cell bench ct <<< "$*"; \
+	  bash scripts/sim_point.sh $$mode $$cell $$bench $${ct%_*} $${ct##*_} > $(BUILD)/pts/$*.txt 2> $(BUILD)/pts/$*.err \
+	  || { echo "sim: $* failed:"; cat $(BUILD)/pts/$*.err; exit 1; }; touch $@
+
+# CI points (issue 4, docs/ci-corners.md gives the reason for each): every bench at tt/27 and the
+# 40-seed MC at tt_mm/27 for the three cells, plus the corner/temperature that binds each row:
+# delay and the CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), noise at ss/85,
+# kickback at ff/0 (fast edges, cold), energy at ff/85.
+CI_PTS := $(foreach c,$(CELLS),$(foreach b,$(BENCHES),$(c)/$(b)/tt_27) $(c)/offset_mc/tt_mm_27 \
+            $(c)/delay/ss_85 $(c)/delay/snfp_85 $(c)/cm/ss_85 $(c)/noise/ss_85 $(c)/kickback/ff_0 $(c)/energy/ff_85)
+CI_OKS := $(CI_PTS:%=$(BUILD)/pts/short/%.ok)
+FULL_PTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(foreach b,$(BENCHES),$(c)/$(b)/$(k)_$(t)))))
+FULL_OKS := $(FULL_PTS:%=$(BUILD)/pts/full/%.ok)
+MC_OKS := $(foreach c,$(CELLS),$(foreach k,tt_mm ff_mm ss_mm,$(foreach t,0 27 85,$(BUILD)/pts/full/$(c)/offset_mc/$(k)_$(t).ok)))
+
+# the area row at the schematic stage: the sizer's device-area estimate (layout: bounding box)
+area_lines = for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
+	  sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done
+
+# every figure of a set of points against the table (expect lines: a point must be fully measured)
+define judge
+	@mkdir -p $(BUILD)/results
+	@{ for T in ST DT DTC; do echo "expect $$T tt 27 schematic"; echo "expect $$T tt_mm 27 schematic"; done; \
+	   cat $(foreach p,$(2),$(BUILD)/pts/$(1)/$(p).txt); $(area_lines); } > $(BUILD)/results/$(1).txt
+	@$(TCLSH) scripts/check_spec.tcl $(3) $(BUILD)/results/$(1).txt > $(BUILD)/results/$(1).check 2>&1; rc=$$?; \
+	  cat $(BUILD)/results/$(1).check; \
+	  n=$$(sed -n 's/^check_spec: \([0-9]*\) of \([0-9]*\) figures PASS, \([0-9]*\) FAIL$$/\1 \3/p' $(BUILD)/results/$(1).check); \
+	  echo "spec_$(1) $${n:-0 1}" >> $(BUILD)/test-results.txt; exit $$rc
+endef
+
+sim-ci: $(CI_OKS)
+check-ci: sim-ci
+	$(call judge,short,$(CI_PTS),--partial)
+full: $(FULL_OKS)
+	$(call judge,full,$(FULL_PTS),)
+mc-full: $(MC_OKS)
+	@cat $(foreach p,$(MC_OKS),$(p:.ok=.txt))
+
+# The sizer against ngspice (acceptance 1, docs/sizer-derivation.md#band): predicted delay and
+# noise beside the CI points' figures; a point outside the band (delay 15 %, noise 20 %) fails.
+band-ci: sim-ci
+	@rm -f $(BUILD)/band.txt; for c in $(CELLS); do \
+	  $(TCLSH) scripts/compare_predict.tcl $$c tt 27; \
+	  $(TCLSH) scripts/compare_predict.tcl $$c ss 85; \
+	  $(TCLSH) scripts/compare_predict.tcl $$c snfp 85 --delay-only; done 2>&1 | tee $(BUILD)/band.txt
+	@echo "band $$(grep -c ' IN$$' $(BUILD)/band.txt) $$(grep -vc ' IN$$' $(BUILD)/band.txt)" >> $(BUILD)/test-results.txt
+	@! grep -vq ' IN$$' $(BUILD)/band.txt
+
+# Layout sign-off of the DTC (mk/layout.mk): DRC (Magic and KLayout), LVS, the Magic layout check,
+# and the layout's planted faults (each must be caught); one test per check and per fault.
+test-layout: layout
+	@p=0; f=0; for t in drc lvs check-layout; do \
+	  if $(MAKE) --no-print-directory $$t; then p=$$((p+1)); else f=$$((f+1)); echo "test-layout: $$t FAILED"; fi; done; \
+	  $(MAKE) --no-print-directory layout-faults | tee $(BUILD)/layout_faults.txt; \
+	  p=$$((p + $$(grep -c '^PASS' $(BUILD)/layout_faults.txt))); f=$$((f + $$(grep -c '^FAIL' $(BUILD)/layout_faults.txt))); \
+	  [ $$(grep -c '^PASS' $(BUILD)/layout_faults.txt) -ge 5 ] || f=$$((f+1)); \
+	  echo "layout $$p $$f" >> $(BUILD)/test-results.txt; [ $$f = 0 ]
+
+# simulation-side planted faults (tests/cases/faults/): each must be caught by the checker
+sim-faults: $(NETLISTS)
+	@bash scripts/sim_faults.sh | tee $(BUILD)/faults.txt; rc=$${PIPESTATUS[0]}; \
+	  echo "sim_faults $$(grep -c '^PASS' $(BUILD)/faults.txt) $$(grep -c '^FAIL' $(BUILD)/faults.txt)" >> $(BUILD)/test-results.txt; exit $$rc
+
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)
 
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
-	@$(MAKE) --no-print-directory -k test-tcl; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) test-tcl test-layout check-ci sim-faults; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:
@@ -109,3 +183,5 @@ test-tcl:
 
 clean:
 	rm -rf $(BUILD)
+-include mk/layout.mk
+-include mk/cace.mk

@@ -142,18 +142,18 @@ end
 * the unsimulated gap and is not known (NaN, key window_failed=1)
 set keys = "dvin=1m delay_limit=@DELAY_LIMIT@ short=@SHORT@"
 if $midok = 0
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic cm_low NaN mid_failed=$&cmmid $keys" >> @OUT@
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic cm_high NaN mid_failed=$&cmmid $keys" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low NaN mid_failed=$&cmmid $keys" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_high NaN mid_failed=$&cmmid $keys" >> @OUT@
 else
   if @SHORT@ = 1 & $lo = $&cmmid
-    echo "@TOPO@ @CORNER@ @TEMP@ schematic cm_low NaN window_failed=1 $keys" >> @OUT@
+    echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low NaN window_failed=1 $keys" >> @OUT@
   else
-    echo "@TOPO@ @CORNER@ @TEMP@ schematic cm_low $lo $keys" >> @OUT@
+    echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low $lo $keys" >> @OUT@
   end
   if @SHORT@ = 1 & $hi = $&cmmid
-    echo "@TOPO@ @CORNER@ @TEMP@ schematic cm_high NaN window_failed=1 $keys" >> @OUT@
+    echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_high NaN window_failed=1 $keys" >> @OUT@
   else
-    echo "@TOPO@ @CORNER@ @TEMP@ schematic cm_high $hi $keys" >> @OUT@
+    echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_high $hi $keys" >> @OUT@
   end
 end
 .endc

@@ -122,9 +122,9 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
   end
 end
 if $nbad = 0
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic delay $worst cm=$wcm pol=$wpol dvin=1m" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay $worst cm=$wcm pol=$wpol dvin=1m" >> @OUT@
 else
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic delay NaN cm=$wcm pol=$wpol dvin=1m wrong=$nbad" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay NaN cm=$wcm pol=$wpol dvin=1m wrong=$nbad" >> @OUT@
 end
 .endc
 .end

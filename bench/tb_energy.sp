@@ -150,12 +150,12 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
     set wnet = "$&es"
   end
 end
-echo "@TOPO@ @CORNER@ @TEMP@ schematic energy $ework cm=$wcm e_max=$wmax e_vdd=$wvdd e_clk_drv=$wdrv e_clk_net=$wnet fclk=@FCLK@ dvin=1m" >> @OUT@
-echo "@TOPO@ @CORNER@ @TEMP@ schematic supply $vs" >> @OUT@
+echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ energy $ework cm=$wcm e_max=$wmax e_vdd=$wvdd e_clk_drv=$wdrv e_clk_net=$wnet fclk=@FCLK@ dvin=1m" >> @OUT@
+echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ supply $vs" >> @OUT@
 if $nbad = 0
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic fclk @FCLK@ checked=6 dvin=1m" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ fclk @FCLK@ checked=6 dvin=1m" >> @OUT@
 else
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic fclk NaN wrong=$nbad checked=6 dvin=1m" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ fclk NaN wrong=$nbad checked=6 dvin=1m" >> @OUT@
 end
 .endc
 .end

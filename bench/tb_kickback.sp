@@ -17,7 +17,7 @@
 * Measured in the window, relative to the values at the moment the switches open:
 *   diff = max |(v(INP)-v(INN)) - held|,  cm = max |(v(INP)+v(INN))/2 - held|,
 * at CM = CM_LOW, mid, CM_HIGH and overdrive +-1 mV and +-100 mV (INP = CM + od/2, INN = CM - od/2).
-* Results (@OUT@): `@TOPO@ @CORNER@ @TEMP@ schematic kickback <max(diff, cm) of the sampled node, V>
+* Results (@OUT@): `@TOPO@ @CORNER@ @TEMP@ @SOURCE@ kickback <max(diff, cm) of the sampled node, V>
 *   diff=<worst diff peak> cm=<worst CM peak> cm_at=<CM of the row's value> od_at=<its overdrive>
 *   thevenin=<max(diff, cm) of the Thevenin source>`.
 * Data (@DATA@): one line per point, columns in its header.
@@ -158,6 +158,6 @@ while ic < 3
   end
   let ic = ic + 1
 end
-echo "@TOPO@ @CORNER@ @TEMP@ schematic kickback $&wrow diff=$&wdiff cm=$&wcm cm_at=$&wcmat od_at=$&wodat thevenin=$&wthev" > @OUT@
+echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ kickback $&wrow diff=$&wdiff cm=$&wcm cm_at=$&wcmat od_at=$&wodat thevenin=$&wthev" > @OUT@
 .endc
 .end

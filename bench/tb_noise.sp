@@ -113,7 +113,8 @@ let td = 1 / fclk
 let pw = 0.5 / fclk - 100e-12
 let per = 1 / fclk
 let cms = vector(3)
-let cms[0] = vdd / 2
+* the first (SHORT: the only) CM: NOISE_CM, VDD/2 unless the runner asks for another
+let cms[0] = @NOISE_CM@
 let cms[1] = @CM_LOW@
 let cms[2] = @CM_HIGH@
 if short > 0
@@ -320,7 +321,7 @@ while icm < ncm
   let icm = icm + 1
 end
 * the run directory is build/sim/CELL/noise/CORNER_TEMP (docs/bench-conventions.md)
-shell tclsh ../../../../../scripts/fit_cdf.tcl --prefix "@TOPO@ @CORNER@ @TEMP@ schematic" --out @OUT@ @DATA@
+shell tclsh @ROOT@/scripts/fit_cdf.tcl --prefix "@TOPO@ @CORNER@ @TEMP@ @SOURCE@" --out @OUT@ @DATA@
 quit
 .endc
 .end

@@ -21,7 +21,7 @@
 * 59 uV in 10 decisions, while a ramp read cycle by cycle would need ~1000 cycles for the same
 * resolution and would carry the previous decision's memory into the next one.
 *
-* Results (@OUT@): `@TOPO@ @CORNER@ @TEMP@ schematic offset <sample sigma, V> mean=<V> n=<runs>
+* Results (@OUT@): `@TOPO@ @CORNER@ @TEMP@ @SOURCE@ offset <sample sigma, V> mean=<V> n=<runs>
 *   seeds=<first>-<last>` written once at the end; data (@DATA@): `seed offset_V` per run.
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @SECTION@
 .include @NETLIST@
@@ -116,11 +116,11 @@ end
 let seedl = seed0 + nruns - 1
 set dash = "-"
 if nbad > 0
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic offset NaN mean=NaN n=$&nruns seeds=$&seed0$dash$&seedl" > @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ offset NaN mean=NaN n=$&nruns seeds=$&seed0$dash$&seedl" > @OUT@
 else
   let mu = mean(offs)
   let sg = sqrt(mean((offs - mu)^2) * nruns / (nruns - 1))
-  echo "@TOPO@ @CORNER@ @TEMP@ schematic offset $&sg mean=$&mu n=$&nruns seeds=$&seed0$dash$&seedl" > @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ offset $&sg mean=$&mu n=$&nruns seeds=$&seed0$dash$&seedl" > @OUT@
 end
 .endc
 .end

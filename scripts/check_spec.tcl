@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The specification checker: holds measured figures against spec/comparator.spec.
 #
-#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE]
+#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial]
 #
 # RESULTS holds one record per line ('#' starts a comment); values in SI units:
 #   expect   <topology> <corner> <temp> <source>                 a point that must be fully measured
@@ -9,6 +9,8 @@
 # topology: ST | DT | DTC | any name of a cell; source: schematic | layout | pex | rcx.
 # Every row that applies at a point (its corners and temps) must have a figure there, whether the
 # point is declared by `expect` or only appears in a record. A missing figure or a NaN is a FAIL.
+# --partial: a point that only appears in records (no `expect`) is judged on the rows it has
+# figures for (CI runs only the rows that bind at an extreme corner); expected points stay whole.
 # Exit: 0 all PASS, 1 any FAIL or missing figure, 2 malformed input or usage.
 source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl]
 
@@ -21,6 +23,7 @@ namespace eval check {
 proc check::parse {text spec fname} {
     variable sources
     set points {}
+    set expected {}
     set figures [dict create]
     set n 0
     foreach line [split $text \n] {
@@ -34,6 +37,7 @@ proc check::parse {text spec fname} {
             if {$len != 5} { error "$where: 'expect' takes topology corner temp source, got: $line" }
             lassign $f - topo corner temp source
             set extras {}
+            lappend expected [list $topo $corner $temp $source]
         } else {
             if {$len < 6} { error "$where: expected 'topology corner temp source row value', got: $line" }
             lassign $f topo corner temp source row value
@@ -58,7 +62,7 @@ proc check::parse {text spec fname} {
         }
     }
     if {[llength $points] == 0} { error "$fname: no records" }
-    dict create points $points figures $figures
+    dict create points $points figures $figures expected $expected
 }
 
 # Format an SI value in a row's display unit.
@@ -68,7 +72,7 @@ proc check::show {row si} {
 }
 
 # Judge every applicable row at every point. Returns {lines nfail}.
-proc check::judge_all {spec parsed} {
+proc check::judge_all {spec parsed {partial 0}} {
     set out {}
     set nfail 0
     foreach pt [lsort -dictionary [dict get $parsed points]] {
@@ -80,6 +84,8 @@ proc check::judge_all {spec parsed} {
                 lassign [dict get $parsed figures $key] value extras
                 lassign [spec::judge $row $value] status margin
                 set measured [show $row $value]
+            } elseif {$partial && $pt ni [dict get $parsed expected]} {
+                continue
             } else {
                 lassign {FAIL {} missing {}} status margin measured extras
             }
@@ -112,11 +118,13 @@ proc check::print {lines} {
 
 proc check::main {argv} {
     set specfile ""
+    set partial 0
     set files {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
             --spec { set specfile [lindex $argv [incr i]] }
+            --partial { set partial 1 }
             -h - --help { usage; return 0 }
             default { lappend files $a }
         }
@@ -127,7 +135,7 @@ proc check::main {argv} {
     if {![file readable $file]} { puts stderr "check_spec: cannot read results file '$file'"; return 2 }
     set fh [open $file]; set text [read $fh]; close $fh
     if {[catch {parse $text $spec $file} parsed]} { puts stderr "check_spec: malformed: $parsed"; return 2 }
-    lassign [judge_all $spec $parsed] lines nfail
+    lassign [judge_all $spec $parsed $partial] lines nfail
     print $lines
     set n [llength $lines]
     puts "check_spec: [expr {$n - $nfail}] of $n figures PASS, $nfail FAIL"
@@ -140,7 +148,7 @@ proc check::main {argv} {
 }
 
 proc check::usage {} {
-    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\]"
+    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

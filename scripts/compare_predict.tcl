@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The sizer against ngspice: predicted delay (over the overdrive sweep and CMs) and noise beside
 # the benches' figures for one cell, corner and temperature, with the error in %.
-#   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20]
+#   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20] [--delay-only]
 # Reads build/sim/CELL/{delay,noise}/CORNER_TEMP/ (scripts/run_bench.sh) and runs
 # `sizer.tcl predict` on the sizes in the cell's schematic. Prints one line per point:
 #   compare TOPO CORNER TEMP QUANTITY CM DVIN predicted simulated error% IN|OUT
@@ -10,7 +10,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv cell corner temp
 if {$temp eq ""} { puts stderr "usage: compare_predict.tcl CELL CORNER TEMP \[--band-delay %\] \[--band-noise %\]"; exit 2 }
 set band [dict create delay 15.0 noise 20.0]
-foreach {k v} [lrange $argv 3 end] {
+set delay_only 0
+set opts [lrange $argv 3 end]
+for {set i 0} {$i < [llength $opts]} {incr i} {
+    set k [lindex $opts $i]; set v [lindex $opts [expr {$i + 1}]]
+    if {$k ne "--delay-only"} { incr i }
+    if {$k eq "--delay-only"} { set delay_only 1; continue }
     switch -- $k { --band-delay { dict set band delay $v } --band-noise { dict set band noise $v } default { puts stderr "unknown option $k"; exit 2 } }
 }
 set topo [dict get {comparator_st ST comparator_dt DT comparator_dtc DTC} $cell]
@@ -51,7 +56,8 @@ dict for {key ds} $pts {
 }
 # noise: the bench's row (at its CM) against the prediction at that CM, 1 mV
 set nf [file join $root build sim $cell noise ${corner}_$temp results.txt]
-if {[file exists $nf]} {
+if {$delay_only} {
+} elseif {[file exists $nf]} {
     foreach line [split [string trim [slurp $nf]] \n] {
         if {[lindex $line 4] ne "noise"} continue
         set cm 1.65

@@ -3,7 +3,10 @@
 # usage: scripts/run_bench.sh BENCH CELL CORNER TEMP [KEY=VALUE ...]
 #   BENCH: name of bench/tb_<BENCH>.sp; CELL: comparator_st|_dt|_dtc; CORNER: tt ff ss fnsp snfp
 #   or tt_mm ff_mm ss_mm; extra KEY=VALUE pairs fill @KEY@ in the deck.
-# Writes build/sim/CELL/BENCH/CORNER_TEMP/{deck.sp,log.txt,results.txt,data.txt}; prints results.
+# Writes build/sim/CELL/BENCH/CORNER_TEMP[_TAG]/{deck.sp,log.txt,results.txt,data.txt}; prints results.
+# Environment (all optional): NETLIST=file (another netlist of the cell: extracted, or a planted
+# fault), SOURCE=schematic|pex|rcx (the results' source column), TOPO_NAME=name (the results' topology
+# column, e.g. DTC.fault_mc1), TAG=word (keeps such a run apart from the schematic run).
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 BENCH=${1:?usage: run_bench.sh BENCH CELL CORNER TEMP [KEY=VALUE ...]}; CELL=${2:?cell}; CORNER=${3:?corner}; TEMP=${4:?temp}
@@ -13,20 +16,22 @@ DECK=$ROOT/bench/tb_$BENCH.sp
 [ -f "$DECK" ] || { echo "run_bench: no bench $DECK" >&2; exit 1; }
 case $CELL in comparator_st) TOPO=ST ;; comparator_dt) TOPO=DT ;; comparator_dtc) TOPO=DTC ;;
   *) echo "run_bench: unknown cell $CELL" >&2; exit 1 ;; esac
+TOPO=${TOPO_NAME:-$TOPO}; SOURCE=${SOURCE:-schematic}
 # project corner name -> the kit's section of the combined library (skew corners by what they measure)
 case $CORNER in
   tt|ff|ss|tt_mm|ff_mm|ss_mm) SECTION=$CORNER ;;
   fnsp) SECTION=sf ;; snfp) SECTION=fs ;;
   *) echo "run_bench: unknown corner $CORNER" >&2; exit 1 ;;
 esac
-NET=$ROOT/build/netlist/$CELL.spice
-[ -f "$NET" ] || bash "$ROOT/scripts/netlist.sh" "$CELL" "$ROOT/build/netlist" sim >/dev/null
-RUN=$ROOT/build/sim/$CELL/$BENCH/${CORNER}_$TEMP
+NET=${NETLIST:-$ROOT/build/netlist/$CELL.spice}
+[ -f "$NET" ] || [ -n "${NETLIST:-}" ] || bash "$ROOT/scripts/netlist.sh" "$CELL" "$ROOT/build/netlist" sim >/dev/null
+[ -f "$NET" ] || { echo "run_bench: no netlist $NET" >&2; exit 1; }
+RUN=$ROOT/build/sim/$CELL/$BENCH/${CORNER}_$TEMP${TAG:+_$TAG}
 mkdir -p "$RUN"; rm -f "$RUN/results.txt" "$RUN/data.txt"
 # the table's conditions, read from spec/comparator.spec (SI units)
 eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
 SED=(-e "s#@PDK_ROOT@#$PDK_ROOT#g" -e "s#@SECTION@#$SECTION#g" -e "s#@CORNER@#$CORNER#g"
-     -e "s#@TEMP@#$TEMP#g" -e "s#@CELL@#$CELL#g" -e "s#@TOPO@#$TOPO#g" -e "s#@NETLIST@#$NET#g"
+     -e "s#@TEMP@#$TEMP#g" -e "s#@CELL@#$CELL#g" -e "s#@SOURCE@#$SOURCE#g" -e "s#@ROOT@#$ROOT#g" -e "s#@TOPO@#$TOPO#g" -e "s#@NETLIST@#$NET#g"
      -e "s#@OUT@#$RUN/results.txt#g" -e "s#@DATA@#$RUN/data.txt#g"
      -e "s#@VDD@#$SPEC_VDD#g" -e "s#@FCLK@#$SPEC_FCLK#g" -e "s#@CM_LOW@#$SPEC_CM_LOW#g"
      -e "s#@CM_HIGH@#$SPEC_CM_HIGH#g" -e "s#@CSRC@#$SPEC_CSRC#g")

@@ -141,3 +141,33 @@ proc model::kickback {ctx in W L vthn} {
 
 # dict getdef of Tcl 8.7, for 8.6.
 proc model::getdef {d key default} { expr {[dict exists $d $key] ? [dict get $d $key] : $default} }
+
+# Common-source slew at the clock edge. In reset the tail is off and the pair's common source
+# floats up to about Vcm - Vth (the pair as a source follower with no current). At the edge the
+# tail, saturated (Vds high), first removes that node's charge down to its evaluation voltage;
+# by charge conservation the drains' discharge is late by Qs / Isat(tail). Cs: both devices' Cgs
+# (half their Cgg in saturation, gate held) and source junctions, and the tail's drain junction.
+proc model::t_source {ctx in Win Lin Wt Lt} {
+    dict with ctx {}
+    set vreset [expr {max([dict get $in vtail], $vcm - [dev::vth $tab nfet $Lin])}]
+    set cs [expr {[dict get $in cgg_in] + 2.0 * [dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet $Lt $Wt]}]
+    expr {$cs * ($vreset - [dict get $in vtail]) / [dev::id $tab nfet $Lt $Wt $vdd]}
+}
+
+# Clock-edge overhead that the phase equations above leave out, as a multiple of the clock
+# buffer's delay at the same corner: CLKI's finite slope (the tail's current ramps up with its
+# gate, and the buffer's second stage is slower than C*VDD/2/Ion because its input is itself a
+# ramp) and the common source's slew. Calibrated once against ngspice at tt/27 C (tb_delay, full
+# overdrive sweep, 3 CMs), checked at the other corners by scripts/compare_predict.tcl;
+# docs/sizer-derivation.md#edge gives the probe and the fit. The multiple carries the physics
+# of the edge across corners (a slow corner has a slow buffer and a slow tail alike).
+namespace eval model { variable edge_k {ST 3.44 DT 2.32 DTC 1.32} }
+proc model::t_edge {topo tbuf} { variable edge_k; expr {[dict get $edge_k $topo] * $tbuf} }
+
+# Noise: one multiple per topology on the modelled input-referred noise, fitted once against the
+# error-probability bench at tt/27 C, CM 1.65 V (ST model +20 %, DT +28 %, DTC -19 % before it),
+# checked at ss/85 C by scripts/compare_predict.tcl (docs/sizer-derivation.md#calibration). What it
+# stands for: the integration window (dvint) is set by where the pair leaves saturation or MR/Mc
+# take over, which the phase model places by thresholds only.
+namespace eval model { variable noise_k {ST 0.833 DT 0.781 DTC 1.232} }
+proc model::noise_cal {topo n} { variable noise_k; expr {[dict get $noise_k $topo] * $n} }

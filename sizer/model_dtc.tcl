@@ -13,6 +13,10 @@ proc dtc::instances {d} {
     dict with d {}
     foreach n {Mc1 Mc2} { dict set s $n [list $Wc 0.5 [sizes::fingers $Wc] 1] }
     foreach n {Msw1 Msw2} { dict set s $n [list $Wsw 0.5 [sizes::fingers $Wsw] 1] }
+    # the layout's end dummies of the input pair (D=G=S=B=VSS, in the schematic for LVS): one
+    # finger of the pair's width and length each
+    set nf [sizes::fingers $Win 1]
+    foreach n {MD1 MD2} { dict set s $n [list [expr {double($Win) / $nf}] $Lin 1 1] }
     return $s
 }
 

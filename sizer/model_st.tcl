@@ -40,7 +40,7 @@ proc st::evaluate {ctx d} {
     set vthp [dev::vth $tab pfet 0.5]
     set ta [expr {$cx * $vthn / [model::i_win $i1 $gm_id $dvin]}]
     set tb [expr {($cx + $cout) * $vthp / $i1}]
-    set t0 [expr {$ta + $tb}]
+    set t0 [expr {[model::t_source $ctx $in $Win $Lin $Wtail $Ltail] + $ta + $tb}]
     # the output difference when M5/M6 turn on: (gm/Id)*|Vthp|*dvin (the first phase's difference
     # on X is shared with Cout and adds (gm/Id)*Vthn*Cx/(Cx+Cout))
     set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
@@ -50,7 +50,7 @@ proc st::evaluate {ctx d} {
     set tl [model::tlatch $cout $gm_latch $dv0 $vdd]
     set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0}] 0.0] 0.0 \
         [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd]}]]
-    set delay [expr {[dict get $buf delay] + $t0 + $tl}]
+    set delay [expr {[dict get $buf delay] + [model::t_edge ST [dict get $buf delay]] + $t0 + $tl}]
     # noise: the pair integrates Vthn on Cx, then |Vthp| on Cx+Cout; reset kT/C; latch referred by a1
     set gamma [dev::gamma $tab nfet $Lin [dict get $in vgs]]
     set kt [model::kT $temp]
@@ -72,7 +72,7 @@ proc st::evaluate {ctx d} {
     set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
     set kick [model::kickback $ctx $in $Win $Lin $vthn]
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
-    dict create t0 $t0 tlatch $tl delay $delay noise [expr {sqrt($n2)}] offset $offset \
+    dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal ST [expr {sqrt($n2)}]] offset $offset \
         energy [expr {$q * $vdd}] {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cx clout $cout i1 $i1 gm_id $gm_id \
         vtail [dict get $in vtail] tbuf [dict get $buf delay]

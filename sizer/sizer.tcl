@@ -16,7 +16,9 @@ options:
   --xschem DIR       where the cells' schematics are (default xschem/)
   --help
 predict prints one line per point, fields separated by blanks, values in SI units:
-  predict TOPO CORNER TEMP VCM DVIN t0= tlatch= delay= noise= offset= energy= kickback= fclk= area=}
+  predict TOPO CORNER TEMP VCM DVIN t0= tlatch= delay= noise= offset= energy= kickback= fclk= area=
+exit: 0 done; 1 bad input (arguments, spec, sizes, tables); 2 usage; 3 size: the table cannot be
+  met with the margin at every corner (rows named; nothing written)}
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec spec.tcl]
@@ -235,7 +237,11 @@ proc sizer::main {argv} {
         size { set cmd cmd_size }
         predict { set cmd cmd_predict }
     }
-    if {[catch {$cmd $o} msg]} { puts stderr [expr {[string match sizer:* $msg] ? $msg : "sizer: $msg"}]; return 1 }
+    if {[catch {$cmd $o} msg opts]} {
+        puts stderr [expr {[string match sizer:* $msg] ? $msg : "sizer: $msg"}]
+        # 3: the table cannot be met with the margin (a design answer, not an input error)
+        return [expr {[lrange [dict get $opts -errorcode] 0 1] eq {SIZER UNMET} ? 3 : 1}]
+    }
     return 0
 }
 

@@ -113,4 +113,21 @@ test usage-1 {no argument: usage, exit 2} -body {
     list [lindex [dict get $opts -errorcode] 2] [string match *usage* $out]
 } -result {2 1}
 
+
+test partial-1 {--partial: an undeclared extreme point is judged on its own rows only, and a figure over its limit still fails} -body {
+    lassign [run_checker partial_extreme.txt --partial] rc out
+    list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ FAIL} $out] \
+        [regexp {FAIL row delay \(DTC schematic ss/85C\): measured 1.6 ns} $out] [regexp {kickback \(DTC schematic ss/85C\)} $out]
+} -result {1 {{10 of 11 figures PASS, 1 FAIL}} 1 0}
+
+test partial-2 {without --partial the same file fails every row missing at ss/85} -body {
+    lassign [run_checker partial_extreme.txt] rc out
+    list $rc [regexp {FAIL row kickback \(DTC schematic ss/85C\): measured missing} $out]
+} -result {1 1}
+
+test partial-3 {--partial keeps a declared point whole: a missing row still fails} -body {
+    lassign [run_checker missing_kickback.txt --partial] rc out
+    list $rc [regexp {FAIL row kickback \(DTC schematic ss/85C\): measured missing} $out]
+} -result {1 1}
+
 cleanupTests

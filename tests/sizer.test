@@ -113,13 +113,13 @@ proc fresh_copies {} {
     foreach f [glob [file join $root xschem comparator_*.sch]] { file copy $f $dir }
     return $dir
 }
-test write-1 {an unmeetable table: exit non-zero, names the rows, no schematic touched} -body {
+test write-1 {an unmeetable table: exit 3 (not 1, an input error), names the rows, no schematic touched} -body {
     set dir [fresh_copies]
     set before [lmap f [lsort [glob $dir/*.sch]] {file mtime $f}]
     lassign [run_sizer size --topology all --spec [file join $tdir cases sizer unmeetable.spec] --xschem $dir] rc out
     list $rc [string match {*cannot meet the table*noise*} $out] [expr {[lmap f [lsort [glob $dir/*.sch]] {file mtime $f}] eq $before}] \
         [llength [glob -nocomplain $dir/*.tmp]]
-} -result {1 1 1 0}
+} -result {3 1 1 0}
 test write-2 {size writes every topology's instances; predict reads back the same knobs} -body {
     set dir [fresh_copies]
     lassign [run_sizer size --topology all --spec [file join $tdir cases sizer relaxed.spec] --xschem $dir --corner tt] rc out

@@ -431,3 +431,28 @@ N -180 750 -140 750 {lab=VSS}
 C {lab_pin.sym} -140 750 0 1 {name=l_MCAP2_60 sig_type=std_logic lab=VSS}
 N -220 720 -260 720 {lab=FP}
 C {lab_pin.sym} -260 720 0 0 {name=l_MCAP2_g sig_type=std_logic lab=FP}
+T {input-pair dummies (layout ends of the common-centroid row; D=G=S=B=VSS, same L and finger W as M1/M2)} 480 1220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1300 0 0 {name=MD1 L=0.5 W=4.8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 580 1270 620 1270 {lab=VSS}
+C {lab_pin.sym} 620 1270 0 1 {name=l_MD1_0 sig_type=std_logic lab=VSS}
+N 580 1300 620 1300 {lab=VSS}
+C {lab_pin.sym} 620 1300 0 1 {name=l_MD1_30 sig_type=std_logic lab=VSS}
+N 580 1330 620 1330 {lab=VSS}
+C {lab_pin.sym} 620 1330 0 1 {name=l_MD1_60 sig_type=std_logic lab=VSS}
+N 540 1300 500 1300 {lab=VSS}
+C {lab_pin.sym} 500 1300 0 0 {name=l_MD1_g sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1300 0 0 {name=MD2 L=0.5 W=4.8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 860 1270 900 1270 {lab=VSS}
+C {lab_pin.sym} 900 1270 0 1 {name=l_MD2_0 sig_type=std_logic lab=VSS}
+N 860 1300 900 1300 {lab=VSS}
+C {lab_pin.sym} 900 1300 0 1 {name=l_MD2_30 sig_type=std_logic lab=VSS}
+N 860 1330 900 1330 {lab=VSS}
+C {lab_pin.sym} 900 1330 0 1 {name=l_MD2_60 sig_type=std_logic lab=VSS}
+N 820 1300 780 1300 {lab=VSS}
+C {lab_pin.sym} 780 1300 0 0 {name=l_MD2_g sig_type=std_logic lab=VSS}

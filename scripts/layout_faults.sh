@@ -1,0 +1,66 @@
+#!/bin/bash
+# Layout planted faults: each tests/cases/layout_faults/NAME.tcl edits a copy of mag/ (in Magic)
+# and names on its first "# check:" line the check that must catch it:
+#   lvs          scripts/lvs.sh must fail
+#   lvs-property scripts/lvs.sh must fail with property errors
+#   drc          scripts/drc.sh must fail
+#   layout       scripts/check_layout.tcl must fail
+# usage: scripts/layout_faults.sh [MAGDIR] [DEVDIR] [OUTDIR] [NAME ...]
+# Prints "PASS fault NAME caught by CHECK" or "FAIL ..." per fault; exit 1 if any fault escapes.
+set -uo pipefail
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
+DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
+OUT=${3:-$ROOT/build/layout_faults}
+shift 3 2>/dev/null || shift $#
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+CASES=$ROOT/tests/cases/layout_faults
+mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
+NAMES=("$@")
+[ ${#NAMES[@]} -gt 0 ] || for f in "$CASES"/*.tcl; do NAMES+=("$(basename "$f" .tcl)"); done
+
+# the unfaulted layout must pass every check, or a "caught" fault proves nothing
+bad=0
+for name in "${NAMES[@]}"; do
+  f=$CASES/$name.tcl
+  check=$(sed -n 's/^# check: *\([a-z-]*\).*/\1/p' "$f" | head -1)
+  d=$OUT/$name
+  rm -rf "$d"; mkdir -p "$d"; cp -r "$MAGDIR" "$d/mag"
+  # apply the fault in Magic; saved cells land in the copy
+  cat > "$d/apply.tcl" <<EOF
+addpath $DEVDIR
+addpath $d/mag
+cd $d/mag
+snap internal
+source $CASES/common.tcl.inc
+source $f
+quit -noprompt
+EOF
+  (cd "$d" && magic -dnull -noconsole -rcfile "$RC" apply.tcl > apply.log 2>&1)
+  if cmp -s <(cat "$MAGDIR"/*.mag) <(cat "$d"/mag/*.mag); then
+    echo "FAIL fault $name: the fault script changed nothing (see $d/apply.log)"; bad=1; continue
+  fi
+  case $check in
+    lvs|lvs-property)
+      res=$(bash "$ROOT/scripts/lvs.sh" "$d/mag" "$DEVDIR" "$d/lvs" 2>&1); rc=$?
+      caught=0
+      if [ $rc -ne 0 ]; then
+        if [ "$check" = lvs-property ]; then echo "$res" | grep -q "property errors" && caught=1; else caught=1; fi
+      fi ;;
+    drc)
+      res=$(bash "$ROOT/scripts/drc.sh" "$d/mag" "$DEVDIR" "$d/drc" 2>&1); rc=$?
+      caught=$([ $rc -ne 0 ] && echo 1 || echo 0) ;;
+    layout)
+      res=$(cd "$d" && MAGDIR=$d/mag DEVDIR=$DEVDIR OUT=$d/check magic -dnull -noconsole -rcfile "$RC" "$ROOT/scripts/check_layout.tcl" 2>&1 | grep '^CHECK'); rc=${PIPESTATUS[0]}
+      caught=$([ $rc -ne 0 ] && echo 1 || echo 0) ;;
+    *) echo "FAIL fault $name: unknown check '$check'"; bad=1; continue ;;
+  esac
+  why=$(echo "$res" | grep -E 'FAIL|DRC (magic|klayout) [1-9]' | head -2 | tr '\n' ' ')
+  if [ $caught = 1 ]; then
+    echo "PASS fault $name caught by $check: $why"
+  else
+    echo "FAIL fault $name escaped $check: $(echo "$res" | tail -2 | tr '\n' ' ')"; bad=1
+  fi
+done
+exit $bad

@@ -1,0 +1,53 @@
+#!/bin/bash
+# LVS of the DTC comparator: Magic extraction (ext2spice lvs) against the xschem LVS netlist, netgen
+# with the kit's setup. netgen exits 0 even on a mismatch, so the report is read here.
+# usage: scripts/lvs.sh [MAGDIR] [DEVDIR] [OUTDIR] [SCHEMATIC_NETLIST]
+#   defaults: mag build/layout/dev build/lvs build/layout/comparator_dtc.spice
+# Prints "LVS match uniquely" (exit 0) or "LVS FAIL: reason" (exit 1).
+set -uo pipefail
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
+DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
+OUT=${3:-$ROOT/build/lvs}
+SCH=${4:-$ROOT/build/layout/comparator_dtc.spice}
+CELL=comparator_dtc
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
+[ -s "$SCH" ] || { mkdir -p "$(dirname "$SCH")"; bash "$ROOT/scripts/netlist.sh" $CELL "$(dirname "$SCH")" lvs >/dev/null; }
+SCH=$(cd "$(dirname "$SCH")" && pwd)/$(basename "$SCH")   # netgen runs inside OUT
+rm -f "$OUT"/*.ext "$OUT/${CELL}_lvs.spice" "$OUT/lvs.out"
+
+# extract in a fresh Magic session; .ext files go to OUT (never beside the views)
+cat > "$OUT/ext.tcl" <<EOF
+addpath $DEVDIR
+addpath $MAGDIR
+load $CELL
+select top cell
+extract path $OUT
+extract do local
+extract all
+ext2spice lvs
+ext2spice -p $OUT -o $OUT/${CELL}_lvs.spice
+quit -noprompt
+EOF
+(cd "$OUT" && magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ext.tcl > ext.log 2>&1)
+[ -s "$OUT/${CELL}_lvs.spice" ] || { echo "LVS FAIL: extraction wrote no netlist (see $OUT/ext.log)"; exit 1; }
+
+# The kit's setup, unchanged: every device is compared, the input pair's dummies included (they
+# are the schematic's instances XMD1/XMD2, terminals all on VSS).
+cat > "$OUT/setup.tcl" <<EOF
+source $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
+EOF
+(cd "$OUT" && netgen -batch lvs "${CELL}_lvs.spice $CELL" "$SCH $CELL" setup.tcl lvs.out > netgen.log 2>&1)
+R=$OUT/lvs.out
+[ -s "$R" ] || { echo "LVS FAIL: netgen wrote no report (see $OUT/netgen.log)"; exit 1; }
+# the last (top-level) comparison decides
+fail=""
+tail -n 60 "$R" | grep -q "Circuits match uniquely" || fail="circuits do not match uniquely"
+grep -qi "property errors" "$R" && fail="${fail:+$fail; }property errors"
+grep -q "failed pin matching" "$R" && fail="${fail:+$fail; }pin mismatch"
+grep -qi "Netlists do not match" "$R" && fail="${fail:+$fail; }netlists do not match"
+if [ -n "$fail" ]; then
+  echo "LVS FAIL: $fail (report $R)"; exit 1
+fi
+echo "LVS match uniquely"

@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# Simulation-side planted faults (issue 4, acceptance 2): each tests/cases/faults/*.fault is built
+# into a copy of its cell's netlist (scripts/plant_fault.tcl), its benches run on that copy, and
+# the specification checker must FAIL every row the fault file expects. A fault that is not caught
+# fails this script. Prints one line per fault: "PASS fault NAME caught: ROWS" or "FAIL fault ...".
+# usage: scripts/sim_faults.sh [FAULT_FILE ...]   (default: all of tests/cases/faults/)
+set -uo pipefail
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+OUT=$ROOT/build/faults; mkdir -p "$OUT"
+files=("$@"); [ ${#files[@]} -gt 0 ] || files=("$ROOT"/tests/cases/faults/*.fault)
+export OMP_NUM_THREADS=1
+run_one() {   # FAULT_FILE -> 0 caught, 1 escaped or broken
+  local ff=$1 name cell topo
+  name=$(basename "$ff" .fault)
+  cell=$(sed -n 's/^cell[[:space:]]\+\([^[:space:]#]*\).*/\1/p' "$ff")
+  case $cell in comparator_st) topo=ST ;; comparator_dt) topo=DT ;; comparator_dtc) topo=DTC ;;
+    *) echo "FAIL fault $name: unknown cell '$cell'"; return 1 ;; esac
+  [ -f "$ROOT/build/netlist/$cell.spice" ] || bash "$ROOT/scripts/netlist.sh" "$cell" "$ROOT/build/netlist" sim >/dev/null
+  tclsh "$ROOT/scripts/plant_fault.tcl" "$ff" "$ROOT/build/netlist/$cell.spice" "$OUT/$name.spice" \
+    || { echo "FAIL fault $name: could not be planted"; return 1; }
+  local res=$OUT/$name.results; : > "$res"
+  local pids=()
+  while read -r bench corner temp; do
+    { echo "expect fault_$name $corner $temp schematic"
+      NETLIST=$OUT/$name.spice TAG=fault_$name TOPO_NAME=fault_$name \
+        bash "$ROOT/scripts/sim_point.sh" short "$cell" "$bench" "$corner" "$temp" 2>&1 \
+        | grep -v '^run_bench' ; } > "$OUT/$name.$bench.$corner.$temp.txt" &
+    pids+=($!)
+  done < <(sed -n 's/^run[[:space:]]\+//p' "$ff")
+  wait "${pids[@]}"
+  cat "$OUT/$name".*.txt > "$res"
+  # The checker judges every figure; the fault is caught when each expected row FAILs on a
+  # measured figure: a value over its limit, or NaN from wrong decisions (key wrong=N). A missing
+  # figure or a bench error is not a catch.
+  # (check_spec prints "check_spec: FAIL row R (T source point): measured V unit, limit ..." on stderr)
+  tclsh "$ROOT/scripts/check_spec.tcl" "$res" > "$OUT/$name.check" 2> "$OUT/$name.fails"
+  local caught=() missed=() line
+  for row in $(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff"); do
+    line=$(grep "FAIL row $row (fault_$name " "$OUT/$name.fails" | grep -v 'measured missing' | head -1)
+    if [ -n "$line" ] && { ! grep -q 'measured NaN' <<< "$line" || grep -q "^fault_$name .* $row .*wrong=[1-9]" "$OUT/$name.check"; }
+    then caught+=("$row: $(sed 's/.*: measured //' <<< "$line")"); else missed+=("$row"); fi
+  done
+  if [ ${#missed[@]} -eq 0 ]; then
+    printf 'PASS fault %s caught:' "$name"; printf ' [%s]' "${caught[@]}"; echo; return 0
+  fi
+  echo "FAIL fault $name NOT caught on: ${missed[*]} (see $OUT/$name.check)"; return 1
+}
+rc=0
+for ff in "${files[@]}"; do run_one "$ff" || rc=1; done
+exit $rc

@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# One bench at one corner/temperature with the bench keys of a flow mode, so that the Makefile
+# names a simulation point by path only: build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok
+# usage: scripts/sim_point.sh MODE CELL BENCH CORNER TEMP      (MODE: short = CI, full = make full)
+# The environment (NETLIST, SOURCE, TOPO_NAME, TAG) passes through to scripts/run_bench.sh.
+set -euo pipefail
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+MODE=${1:?mode}; CELL=${2:?cell}; BENCH=${3:?bench}; CORNER=${4:?corner}; TEMP=${5:?temp}
+case $MODE in short) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full" >&2; exit 1 ;; esac
+export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}
+case $BENCH in
+  delay) exec bash "$ROOT/scripts/run_bench.sh" delay "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT ;;
+  # noise: the CM of the short form is VDD/2 unless NOISE_CM is set (the model's worst CM, say)
+  noise) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
+         exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
+           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} ;;
+  cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
+      exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
+  energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;
+  # CI: 40 fixed seeds in one process; make mc-full: 500 seeds in parallel chunks
+  offset_mc) if [ "$MODE" = short ]; then
+               exec bash "$ROOT/scripts/run_bench.sh" offset_mc "$CELL" "$CORNER" "$TEMP" SEED0=1 NRUNS=40
+             else exec bash "$ROOT/scripts/mc_full.sh" "$CELL" "$CORNER" "$TEMP" 500 "${MC_CHUNKS:-4}" 1; fi ;;
+  *) echo "sim_point: unknown bench $BENCH" >&2; exit 1 ;;
+esac

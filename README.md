@@ -58,6 +58,21 @@ for each point that must be fully measured) against `spec/comparator.spec`. It p
 measured, limit, the statement of work's figure, margin and PASS/FAIL, and exits 1 on any FAIL, any
 missing figure or NaN, and 2 on a malformed file (the message names file and line).
 
+## Benches, corners and the checks in CI
+
+| command | what |
+| --- | --- |
+| `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
+| `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), held against the table |
+| `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`) |
+| `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
+| `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, judged (long: outside CI) |
+| `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
+
+A simulation point is a file, `build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok` (`scripts/sim_point.sh`),
+so `make -j` runs points in parallel and reruns only what changed. Benches: `bench/tb_*.sp`, run by
+`scripts/run_bench.sh` (`NETLIST=`, `SOURCE=pex|rcx`, `TAG=` run them on another netlist).
+
 ## Status
 
 Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`), not by hand.

@@ -206,3 +206,49 @@ a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) 
 The cost is energy plus a penalty per violated row; a coordinate descent over the grids runs at
 the contexts that bind the current design, and any context that fails the full check joins
 them. Energy is minimised first, area breaks ties.
+
+## 13. Against ngspice: the edge term, the noise calibration and the band {#edge}
+
+Measured with `scripts/compare_predict.tcl` (schematic, tb_delay full sweep 1–100 mV at CM 1.3 /
+1.9 / 2.5 V, tb_noise at CM 1.65 V). Before this section, the phase model (sections 3–5) was
+optimistic on delay at every corner: ST −23…−40 %, DT −18…−34 %, DTC −6…−31 %. The gap grows with
+overdrive, so it is an additive time the equations leave out, not a wrong gm or C.
+
+A probe of the DT at tt/27 °C, CM 1.9 V, 1 mV, after a real previous decision (ngspice):
+
+| event after CLK 50 % | ngspice | model |
+| --- | --- | --- |
+| CLKI 50 % (clock buffer) | 208 ps | 122 ps |
+| fn from 3.3 to 3.0 V | 240 ps after CLKI | 57 ps at I1 |
+| fn from 3.0 V to MR1's release (1.59 V) | 330 ps | 268 ps |
+| tail node | 1.19 V at the edge, 0.83 V 0.5 ns later | settled at 0.95 V |
+
+Two mechanisms: CLKI's finite slope (the buffer's second stage is driven by a ramp, and the tail's
+current ramps with its gate), and the common source's slew from Vcm − Vth (model::t_source, charge
+conservation: Qs / Isat(tail); it adds only ~20 ps at these sizes). The first is lumped as
+**t_edge = k_edge · t_buf**, a multiple of the modelled buffer delay at the same corner, so it scales
+like the edge (slow corner, slow buffer, slow tail ramp). k_edge is fitted once, at tt/27 °C over all
+21 points of each topology: ST 3.44, DT 2.32, DTC 1.32 (model::edge_k). The remaining error after
+the fit, at the corners not used in the fit (1 mV, three CMs each):
+
+| topology | ss/0 | ss/85 | ff/0 | ff/85 | fnsp/85 | snfp/85 | tt/0 | tt/85 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ST | −2.6…+1.9 | −10.3…−6.2 | −7.7…+1.3 | −13.9…−6.5 | −8.4…−1.4 | −14.4…−9.7 | −5.4…+1.7 | −12.1…−6.1 |
+| DT | −2.6…+12.9 | −6.3…+6.2 | | | −9.4…−2.3 | −6.0…+9.0 | | |
+| DTC | +3.9…+7.8 | −1.9…+1.6 | | | −3.9…−0.6 | −2.6…+0.3 | | |
+
+(%, model − ngspice, before the ST/DT re-size; empty: not simulated.) The ST keeps a temperature
+trend (−10 % at 85 °C): its StrongARM phases overlap more when hot, which the sequential phase model
+does not capture. That is the next model improvement, not a wider band.
+
+**Noise.** The model's noise (section 6) was ST +20 %, DT +28 %, DTC −19 % against the
+error-probability bench at tt/27 °C, CM 1.65 V. The integration window (dvint) is placed by
+thresholds only (pair leaving saturation, MR release, the control pair's take-over); the bench's
+measured t_int differs by those percentages. One factor per topology (model::noise_k: ST 0.833,
+DT 0.781, DTC 1.232) fitted at that one point; checked at ss/85 °C in CI (`make band-ci`):
+DTC model 186.8 µV against 179.4 µV measured, +4.1 %.
+
+**The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
+temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
+1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make full` the whole grid. A point outside fails the run.
+Calibration constants are re-fitted only with a new probe and this table updated.

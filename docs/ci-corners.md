@@ -1,0 +1,19 @@
+# What CI simulates, and why these corners
+
+`make test` runs the short form of every bench for ST, DT and DTC (schematic) and holds every figure
+against `spec/comparator.spec` with `scripts/check_spec.tcl --partial` (a point declared whole must
+have every row; an extreme point is judged on the rows run there). The full grid (5 corners × 0/27/85
+°C, full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is `make mc-full`.
+
+| row | CI point | why this one binds |
+| --- | --- | --- |
+| all rows | tt/27 °C | the typical datasheet; every row measured |
+| offset | tt_mm/27 °C, 40 seeds (1–40) | mismatch is per instance; the kit's tt_mm section |
+| delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot; measured worst (2026-12-16, old sizes: ST snfp/85 1.97 ns, ss/85 1.87; DT ss/85 1.73, snfp/85 1.71; DTC ss/85 1.45, snfp/85 1.45; all ss/0 and ff lower) |
+| kickback | ff/0 °C | fastest edges, largest gate charge swing: measured worst (ST 545, DT 547, DTC 490 mV) |
+| energy | ff/85 °C | largest currents and junction charge: measured worst (ST 2.33, DT 3.81, DTC 3.42 pJ) |
+| noise | tt/27 °C and ss/85 °C | kT/C grows with T, and the slow pair integrates longest at ss: measured at ss/85 (old ST/DT sizes, DTC as now) ST 127, DT 116, DTC 179 µV, against 113 / 103 / 162 µV at tt/27. Each run ~1.5 min |
+
+Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
+(noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
+measured figure (a wrong decision counts; a missing figure does not).
