@@ -6,6 +6,8 @@ CELLS    := comparator_st comparator_dt comparator_dtc
 CORNERS  := tt ff ss fnsp snfp
 TCLSH    := tclsh
 JOBS     ?= $(shell nproc)
+# ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
+export OMP_WAIT_POLICY := passive
 
 .PHONY: all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
@@ -133,7 +135,10 @@ define judge
 	@$(TCLSH) scripts/check_spec.tcl $(3) $(BUILD)/results/$(1).txt > $(BUILD)/results/$(1).check 2>&1; rc=$$?; \
 	  cat $(BUILD)/results/$(1).check; \
 	  n=$$(sed -n 's/^check_spec: \([0-9]*\) of \([0-9]*\) figures PASS, \([0-9]*\) FAIL$$/\1 \3/p' $(BUILD)/results/$(1).check); \
-	  echo "spec_$(1) $${n:-0 1}" >> $(BUILD)/test-results.txt; exit $$rc
+	  echo "spec_$(1) $${n:-0 1}" >> $(BUILD)/test-results.txt; \
+	  mkdir -p $(BUILD)/status; for c in st dt dtc; do C=$$(echo $$c | tr a-z A-Z); \
+	    echo "$(1) set, schematic: $$(grep -c "^$$C .* PASS" $(BUILD)/results/$(1).check) PASS, $$(grep -c "^$$C .* FAIL" $(BUILD)/results/$(1).check) FAIL" \
+	      > $(BUILD)/status/comparator_$$c.sim; done; exit $$rc
 endef
 
 sim-ci: $(CI_OKS)

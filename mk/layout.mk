@@ -42,7 +42,7 @@ lvs: layout
 pex: layout
 	@mkdir -p $(BUILD)/pex
 	@bash scripts/pex.sh mag $(LAY_DEV) $(BUILD)/pex | tee $(BUILD)/pex/summary.txt; \
-	  if [ $${PIPESTATUS[0]} = 0 ]; then echo "extracted C, RC" > $(BUILD)/status/comparator_dtc.pex; \
+	  if [ $${PIPESTATUS[0]} = 0 ]; then echo "extracted C, RC; figures: docs/layout.md" > $(BUILD)/status/comparator_dtc.pex; \
 	  else echo "FAIL" > $(BUILD)/status/comparator_dtc.pex; exit 1; fi
 
 check-layout: layout

@@ -29,7 +29,8 @@ trap 'rm -rf "$tmp"' EXIT
 
 sed -e "s#@PDK_ROOT@#$PDK_ROOT#g" -e "s#@CORNER@#$section#g" \
     "$root/bench/char_devices.sp" > "$tmp/deck.sp"
-if ! ngspice -b "$tmp/deck.sp" > "$tmp/ngspice.log" 2>&1; then
+# passive OpenMP wait: an idle spinning worker thread would starve parallel runs (run_bench.sh)
+if ! OMP_WAIT_POLICY=passive OMP_NUM_THREADS=1 ngspice -b "$tmp/deck.sp" > "$tmp/ngspice.log" 2>&1; then
   tail -20 "$tmp/ngspice.log" >&2
   die "ngspice failed for corner $corner (section $section)"
 fi

@@ -40,6 +40,10 @@ sed "${SED[@]}" "$DECK" > "$RUN/deck.sp"
 if grep -q '@[A-Z_]*@' "$RUN/deck.sp"; then
   echo "run_bench: unfilled placeholders in $RUN/deck.sp: $(grep -o '@[A-Z_]*@' "$RUN/deck.sp" | sort -u | tr '\n' ' ')" >&2; exit 1
 fi
+# ngspice's OpenMP worker thread spins at 100 % while idle (libgomp's default active wait); with
+# more simulations than cores the spinners starve the simulations (measured: a 25 s bench took
+# over 10 min on 2 busy cores). Passive wait lets it sleep; one thread per simulation.
+export OMP_WAIT_POLICY=passive OMP_NUM_THREADS=1
 ( cd "$RUN" && ngspice -b deck.sp > log.txt 2>&1 ) || { echo "run_bench: ngspice failed, see $RUN/log.txt" >&2; exit 1; }
 # ngspice -b returns 0 even when the control block fails: an error line or no results is a failure
 # (control-language errors print e.g. "PPerror: ..." or "set: too many args")

@@ -80,9 +80,9 @@ Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`bui
 <!-- status:begin (scripts/status.tcl writes this table) -->
 | cell | spec | sch | sim | lay | drc | lvs | pex |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator_st | 10 rows, 3 revised | netlisted, 29 devices | not built | not built | not built | not built | not built |
-| comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | not built | not built | not built | not built | not built |
-| comparator_dtc | 10 rows, 3 revised | netlisted, 34 devices | not built | not built | not built | not built | not built |
+| comparator_st | not built | netlisted, 29 devices | not built | not built | not built | not built | not built |
+| comparator_dt | not built | netlisted, 30 devices | not built | not built | not built | not built | not built |
+| comparator_dtc | not built | netlisted, 36 devices | not built | 1486 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC |
 <!-- status:end -->
 
 ## Stand-ins for what the statement names

@@ -29,3 +29,15 @@ specification checker (`scripts/check_spec.tcl`) and the sizer comparison can re
   A measurement that failed writes `NaN`, never a guess.
 - Limits and conditions (VDD, clock, CM range, overdrive, 200 fF) are read from the table by
   the runner (`tclsh` + `spec/spec.tcl`), never retyped in a deck.
+
+## ngspice compatibility mode (measured 2026-12-16)
+
+The benches run without a `.spiceinit`, so ngspice selects no compatibility mode ("No compatibility
+mode selected" in every log); the kit's `libs.tech/ngspice/spinit` (`ngbehavior=hsa`) is not read.
+It matters for mismatch: the DTC's 40-seed offset at tt_mm/27 is σ = 3.09 mV without it and
+1.82 mV with the kit's spinit as `.spiceinit` (same seeds; delay, energy and kickback move < 0.2 %).
+The Pelgrom estimate from the kit's own coefficient (8.2 mV·µm, the input pair alone, 48/0.5 µm)
+is 2.37 mV, so 1.82 mV for the whole cell is below what the pair's area allows; the figure without
+the mode is the one consistent with the area law, and the benches keep it. CACE is pointed at an
+empty `cace/spiceinit` for the same reason (docs/cace.md). Open: which multi-finger (nf = 10)
+mismatch handling the kit intends; to be settled against the kit's documentation.

@@ -17,3 +17,20 @@ have every row; an extreme point is judged on the rows run there). The full grid
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
 (noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
 measured figure (a wrong decision counts; a missing figure does not).
+
+## Known failures that CI does not yet hold (measured, 2026-12-16; the cells are not signed off)
+
+These are measured and open; they are not in `make test` only because a red CI lands nothing. The
+issue notes carry them, and each is a reason the issue stays open.
+
+| cell | row | point | measured | limit | note |
+| --- | --- | --- | --- | --- | --- |
+| DTC | noise | tt/27, CM 2.5 V | 240 µV (fit, 360 decisions; .noise-sized source 140 µV) | 200 µV | CI's short noise bench runs at CM VDD/2 (162 µV there) |
+| DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
+| DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
+| DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md` |
+| all | sizer band | tt/27, snfp/85 | ST +10…+22 %, DT +17…+33 % delay | ±15 % | `docs/sizer-derivation.md#edge`; `make band-ci` |
+
+The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore
+not enough, and the next CI change is the short noise bench at cm_high as well (one more minute a
+cell) once the DTC is re-sized to pass it.
