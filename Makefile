@@ -15,7 +15,7 @@ export OMP_WAIT_POLICY := passive
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: not built yet: CACE datasheets, corner/MC sweeps in CI (issue 4), layout (issue 5), flash ADC."
+	@echo "make: open: DTC noise at high CM, post-layout figures, the sizer band (docs/ci-corners.md, known failures); not built: flash ADC, hand-over views."
 
 
 help:

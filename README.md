@@ -76,13 +76,16 @@ so `make -j` runs points in parallel and reruns only what changed. Benches: `ben
 ## Status
 
 Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`), not by hand.
+No cell is signed off: the measured failures that CI does not yet hold (DTC noise at CM 2.5 V, the
+DTC's post-layout delay and energy, the sizer's prediction band) are listed in
+`docs/ci-corners.md#known-failures-that-ci-does-not-yet-hold-measured-2026-12-16-the-cells-are-not-signed-off`.
 
 <!-- status:begin (scripts/status.tcl writes this table) -->
 | cell | spec | sch | sim | lay | drc | lvs | pex |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator_st | not built | netlisted, 29 devices | not built | not built | not built | not built | not built |
-| comparator_dt | not built | netlisted, 30 devices | not built | not built | not built | not built | not built |
-| comparator_dtc | not built | netlisted, 36 devices | not built | 1486 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC |
+| comparator_st | 10 rows, 3 revised | netlisted, 29 devices | tt/27 schematic: 10 PASS, 0 FAIL | not built | not built | not built | not built |
+| comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | tt/27 schematic: 10 PASS, 0 FAIL | not built | not built | not built | not built |
+| comparator_dtc | 10 rows, 3 revised | netlisted, 36 devices | tt/27 schematic: 10 PASS, 0 FAIL | 1486 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC |
 <!-- status:end -->
 
 ## Stand-ins for what the statement names

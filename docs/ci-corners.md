@@ -34,3 +34,11 @@ issue notes carry them, and each is a reason the issue stays open.
 The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore
 not enough, and the next CI change is the short noise bench at cm_high as well (one more minute a
 cell) once the DTC is re-sized to pass it.
+
+## CI time (measured 2026-12-16)
+
+Clean clone, `CI=true bash .ci/run` pinned to 2 cores (`taskset -c 0,1`), with part of the time an
+orphaned simulation of an earlier run competing on the same cores: set-up 56 s, `make test` 1452 s
+(tcltest suites, layout sign-off and faults, 36 simulation points, 3 planted-fault simulations),
+total 1508 s (25 min), 201 passed, 0 failed. `make` (size, netlist, typical benches, datasheet) on
+2 cores: 13 min.
