@@ -28,6 +28,7 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC | noise | tt/27, CM 2.5 V | 240 µV (fit, 360 decisions; .noise-sized source 140 µV) | 200 µV | CI's short noise bench runs at CM VDD/2 (162 µV there) |
 | DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
 | DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
+| ST, DT | noise | tt/27 and ss/85, CM 2.5 V | ST 167.5 / 172.6 µV, DT 174.9 / 164.9 µV | 200 µV | pass: the high-CM failure is the DTC's |
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md` |
 | all | sizer band | tt/27, snfp/85 | ST +10…+22 %, DT +17…+33 % delay | ±15 % | `docs/sizer-derivation.md#edge`; `make band-ci` |
 
