@@ -38,8 +38,8 @@ cell) once the DTC is re-sized to pass it.
 
 ## CI time (measured 2026-12-16)
 
-Clean clone, `CI=true bash .ci/run` pinned to 2 cores (`taskset -c 0,1`), with part of the time an
-orphaned simulation of an earlier run competing on the same cores: set-up 56 s, `make test` 1452 s
-(tcltest suites, layout sign-off and faults, 36 simulation points, 3 planted-fault simulations),
-total 1508 s (25 min), 201 passed, 0 failed. `make` (size, netlist, typical benches, datasheet) on
-2 cores: 13 min.
+Clean clone, `CI=true bash .ci/run` pinned to 2 cores (`taskset -c 0,1`), nothing else on them:
+set-up 17 s (CACE already cached by pip), `make test` 729 s (tcltest suites, layout sign-off and
+faults, 36 simulation points, 3 planted-fault simulations), total 746 s (12.4 min): 201 passed,
+0 failed. An earlier run with a stray simulation competing for the same cores took 1508 s.
+`make` (size, netlist, typical benches, datasheet) on 2 cores: 13 min.
