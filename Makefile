@@ -83,11 +83,9 @@ $(BUILD)/sim/%/offset_mc/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_offset_mc.
 # The datasheet at typical: every figure against the table, the statement's figure beside it.
 datasheet: | $(BUILD)/status
 	@mkdir -p $(BUILD)/results
-	@{ for c in ST DT DTC; do echo "expect $$c tt 27 schematic"; echo "expect $$c tt_mm 27 schematic"; done; \
+	@{ $(expect_lines); \
 	   cat $(BUILD)/sim/*/*/tt_27/results.txt $(BUILD)/sim/*/offset_mc/tt_mm_27/results.txt 2>/dev/null; \
-	   for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
-	     sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done; \
-	 } > $(BUILD)/results/typical.txt
+	   $(area_lines); } > $(BUILD)/results/typical.txt
 	@$(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt | tee $(BUILD)/results/typical.check; \
 	  for c in st dt dtc; do C=$$(echo $$c | tr a-z A-Z); \
 	    n=$$(grep -c "^$$C  .* PASS" $(BUILD)/results/typical.check || true); \
@@ -123,6 +121,9 @@ FULL_PTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(fo
 FULL_OKS := $(FULL_PTS:%=$(BUILD)/pts/full/%.ok)
 MC_OKS := $(foreach c,$(CELLS),$(foreach k,tt_mm ff_mm ss_mm,$(foreach t,0 27 85,$(BUILD)/pts/full/$(c)/offset_mc/$(k)_$(t).ok)))
 
+# the typical points, which must be measured whole (the datasheet and every judged set)
+expect_lines = for c in ST DT DTC; do echo "expect $$c tt 27 schematic"; echo "expect $$c tt_mm 27 schematic"; done
+
 # the area row at the schematic stage: the sizer's device-area estimate (layout: bounding box)
 area_lines = for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
 	  sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done
@@ -130,7 +131,7 @@ area_lines = for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology 
 # every figure of a set of points against the table (expect lines: a point must be fully measured)
 define judge
 	@mkdir -p $(BUILD)/results
-	@{ for T in ST DT DTC; do echo "expect $$T tt 27 schematic"; echo "expect $$T tt_mm 27 schematic"; done; \
+	@{ $(expect_lines); \
 	   cat $(foreach p,$(2),$(BUILD)/pts/$(1)/$(p).txt); $(area_lines); } > $(BUILD)/results/$(1).txt
 	@$(TCLSH) scripts/check_spec.tcl $(3) $(BUILD)/results/$(1).txt > $(BUILD)/results/$(1).check 2>&1; rc=$$?; \
 	  cat $(BUILD)/results/$(1).check; \

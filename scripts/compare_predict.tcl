@@ -13,10 +13,12 @@ set band [dict create delay 15.0 noise 20.0]
 set delay_only 0
 set opts [lrange $argv 3 end]
 for {set i 0} {$i < [llength $opts]} {incr i} {
-    set k [lindex $opts $i]; set v [lindex $opts [expr {$i + 1}]]
-    if {$k ne "--delay-only"} { incr i }
-    if {$k eq "--delay-only"} { set delay_only 1; continue }
-    switch -- $k { --band-delay { dict set band delay $v } --band-noise { dict set band noise $v } default { puts stderr "unknown option $k"; exit 2 } }
+    switch -- [lindex $opts $i] {
+        --delay-only { set delay_only 1 }
+        --band-delay { dict set band delay [lindex $opts [incr i]] }
+        --band-noise { dict set band noise [lindex $opts [incr i]] }
+        default { puts stderr "unknown option [lindex $opts $i]"; exit 2 }
+    }
 }
 set topo [dict get {comparator_st ST comparator_dt DT comparator_dtc DTC} $cell]
 proc slurp {f} { set h [open $f]; set s [read $h]; close $h; return $s }

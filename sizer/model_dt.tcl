@@ -47,6 +47,8 @@ proc dt::caps {ctx d} {
 # handed in by dtc::evaluate, empty for DT.
 proc dt::evaluate {ctx d {extra {}}} {
     dict with ctx {}
+    # the calibration constants are per topology: the DTC hands in its control-pair extras
+    set topo [expr {[dict exists $extra gm_c] ? "DTC" : "DT"}]
     set c [caps $ctx $d]
     set c_out [model::outstage $ctx]
     set cfn [expr {[dict get $c cfn] + [model::getdef $extra cfn_add 0.0]}]
@@ -83,7 +85,7 @@ proc dt::evaluate {ctx d {extra {}}} {
         [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] \
         [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd]}]]
     set t0 [expr {[model::t_source $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]] + $ta + $tb}]
-    set delay [expr {[dict get $buf delay] + [model::t_edge [expr {[dict exists $extra gm_c] ? "DTC" : "DT"}] [dict get $buf delay]] + $t0 + $tl}]
+    set delay [expr {[dict get $buf delay] + [model::t_edge $topo [dict get $buf delay]] + $t0 + $tl}]
     # noise: input pair integrating dvint on cfn, reset kT/C of fn/fp, MR+latch referred by A1*A2
     set gm_id [dict get $in gm_id]
     set gamma [dev::gamma $tab nfet [dict get $d Lin] [dict get $in vgs]]
@@ -114,7 +116,7 @@ proc dt::evaluate {ctx d {extra {}}} {
     set kick [model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
-    dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal [expr {[dict exists $extra gm_c] ? "DTC" : "DT"}] [expr {sqrt($n2)}]] offset $offset \
+    dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal $topo [expr {sqrt($n2)}]] offset $offset \
         energy $energy {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
         vtail [dict get $in vtail] tbuf [dict get $buf delay]
