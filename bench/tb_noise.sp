@@ -8,7 +8,7 @@
 *
 * Every transient is clocked at FCLK and runs two clock periods: a PREVIOUS decision at the first
 * rising edge (input +-10 mV on Vseq, noiseless), the reset half-period 1/(2 FCLK), then the
-* MEASURED decision at the second edge (50.21 ns at 20 MHz), Q read 2.3 ns after that edge
+* MEASURED decision at the second edge (50.21 ns at 20 MHz), Q read 4.8 ns after that edge
 * (the SR latch's Q = 1 means INP > INN). Starting the measured decision from a DC reset state
 * instead is wrong for these cells: after a real decision and 25 ns of reset the DTC's pair drains
 * sit 0.33 V lower than at DC, and the integration window is 4-9 % shorter.
@@ -107,8 +107,9 @@ let vdd = @VDD@
 let fclk = @FCLK@
 let short = @SHORT@
 let ts = 20e-12
-* the measured decision: second rising edge; Q read 2.3 ns after it; noise from TD
-let tread = 2.51e-9 + 1 / fclk
+* the measured decision: second rising edge; Q read 4.8 ns after it (3.2 x the 1.5 ns delay
+* limit: near zero input a decision takes longer than at 1 mV); noise from TD
+let tread = 5.01e-9 + 1 / fclk
 let td = 1 / fclk
 let pw = 0.5 / fclk - 100e-12
 let per = 1 / fclk

@@ -78,7 +78,7 @@ if the lead wants literal TRNOISE. The comparison is in the report on the issue.
 transient runs two clock periods:
 - a **previous decision** at the first edge: ±10 mV on Vseq, noiseless;
 - the reset half-period 1/(2 FCLK);
-- the **measured decision** at the second edge, with Q read 2.3 ns later (Q = 1 means INP > INN).
+- the **measured decision** at the second edge, with Q read 4.8 ns later (Q = 1 means INP > INN; 2.3 ns until 2026-12-16, too short for the extracted DTC, whose decisions near zero input were still unresolved).
 
 The source puts a breakpoint every TS. Confined to the measured evaluation, a decision costs about
 0.15 s instead of about 1.2 s for a noisy 50 ns period. Before TD, TRRANDOM holds one random value,
