@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci full mc-full sim-faults test-layout
+.PHONY: dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -169,6 +169,10 @@ test-layout: layout
 	  p=$$((p + $$(grep -c '^PASS' $(BUILD)/layout_faults.txt))); f=$$((f + $$(grep -c '^FAIL' $(BUILD)/layout_faults.txt))); \
 	  [ $$(grep -c '^PASS' $(BUILD)/layout_faults.txt) -ge 5 ] || f=$$((f+1)); \
 	  echo "layout $$p $$f" >> $(BUILD)/test-results.txt; [ $$f = 0 ]
+
+# The DTC sizing study with the layout's wiring lumped on the nodes (docs/dtc-feasibility.md; long)
+dtc-study: $(NETLISTS) pex
+	@bash scripts/dtc_study.sh $(JOBS)
 
 # simulation-side planted faults (tests/cases/faults/): each must be caught by the checker
 sim-faults: $(NETLISTS)

@@ -26,10 +26,12 @@ issue notes carry them, and each is a reason the issue stays open.
 | cell | row | point | measured | limit | note |
 | --- | --- | --- | --- | --- | --- |
 | DTC | noise | tt/27, CM 2.5 V | 240 µV (fit, 360 decisions; .noise-sized source 140 µV) | 200 µV | CI's short noise bench runs at CM VDD/2 (162 µV there) |
+| DTC | noise | tt/27, CM 2.5 V, Q read 4.8 ns after the edge | 253 µV | 200 µV | the bench's read time was 2.3 ns until 2026-12-16; same cell |
+| DTC (pex) | noise | CM 2.5 V: tt/27, ss/85, fnsp/85 | 208 / 222 / 249 µV | 200 µV | CM 1.3 / 1.65 V at tt/27: 123 / 147 µV |
 | DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
 | DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
 | ST, DT | noise | tt/27 and ss/85, CM 2.5 V | ST 167.5 / 172.6 µV, DT 174.9 / 164.9 µV | 200 µV | pass: the high-CM failure is the DTC's |
-| DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md` |
+| DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
 | all | sizer band | tt/27, snfp/85 | ST +10…+22 %, DT +17…+33 % delay | ±15 % | `docs/sizer-derivation.md#edge`; `make band-ci` |
 
 The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore

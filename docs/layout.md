@@ -107,7 +107,8 @@ layout; results file `build/postlayout/results_pex.txt`, judged with
 | kickback | ff/0 | 490 mV | 498 mV | — | <= 600 mV | PASS |
 | energy | tt/27 | 3.19 pJ | 5.72 pJ | 7.29 pJ | <= 4 pJ | FAIL |
 | offset sigma | tt_mm/27 | 3.09 mV (mean -0.18) | 2.41 mV (mean -1.29) | 2.39 mV (mean -1.48) | <= 4 mV | PASS |
-| noise | tt/27 | 162 uV | 3.9 mV, fit not valid (16 unresolved decisions; .noise cross-check 106 uV) | — | <= 200 uV | FAIL |
+| noise (CM 1.65 V) | tt/27 | 154 uV | 147 uV (CM 1.3 V: 123 uV) | — | <= 200 uV | PASS |
+| noise (CM 2.5 V) | tt/27, ss/85, fnsp/85 | 253 uV (tt/27) | 208 / 222 / 249 uV | — | <= 200 uV | FAIL |
 | cm_low / cm_high | tt/27 | 1.1 / 2.7 V | NaN (delay > 1.5 ns at CM 1.9 V) | — | <= 1.3 / >= 2.5 V | FAIL |
 | supply, fclk | tt/27 | 3.3 V, 20 MHz | 3.3 V, 20 MHz (all 6 decisions right) | 3.3 V, 20 MHz | | PASS |
 | area | — | 739 um2 (estimate) | 1486 um2 (bounding box) | | <= 1500 um2 | PASS |
@@ -138,6 +139,8 @@ figures are pessimistic. Both extracted netlists carry the schematic's net and d
 probe x1.fn, x1.clki or x1.xm1 run on them (x1.xm1 is then one finger of M1).
 
 ## Open items
+- Whether any re-sizing can meet the table after layout: `docs/dtc-feasibility.md` (no: the
+  rows noise at cm_high, delay at cm_low and energy cannot be held together; a client decision).
 - Delay (2.13 ns tt/27, 2.67 ns ss/85), energy (5.7 pJ) and the CM rows fail after extraction:
   re-size with routing capacitance in the sizer's model (see above).
 - Noise bench: its time window and resolution check assume the schematic's speed; to be rerun
