@@ -8,6 +8,18 @@ namespace eval model {
     variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
     variable tail_memo       ;# array: tail_op results (pure function of its key)
     variable out_memo        ;# array: outstage results per corner and temperature
+    variable memo            ;# array: results of model::cached, per part and key
+}
+
+# The result of script (run in the caller) for a key that names everything it depends on: the
+# optimiser revisits the same part of a design (the latch, the tail, the clock buffer) at the
+# same context while it moves an unrelated knob. The key holds the context's corner, temperature
+# and the like by name, never the device table itself (a table as a key would be copied to a
+# string at every call).
+proc model::cached {key script} {
+    variable memo
+    if {[info exists memo($key)]} { return $memo($key) }
+    set memo($key) [uplevel 1 $script]
 }
 
 proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }

@@ -43,24 +43,38 @@ proc dt::caps {ctx d} {
     dict create cfn $cfn clout $clout
 }
 
+# The latch stage's currents and gains: {i2 v_rel gmr gm_latch}. i2: the latch tail current
+# (Mtail2 in series with one latch pMOS, both at |Vgs| = VDD early on); v_rel: the fn/fp level at
+# which MR1/MR2 release the output (their current down to I2/2); gmr: MR's gm there; gm_latch:
+# the nMOS at VDD/2 plus the pMOS limited by the latch tail (I2/2 a side).
+proc dt::latch {ctx d vthn} {
+    dict with ctx {}
+    set i2 [expr {min([dev::id $tab pfet 0.5 [dict get $d Wtail2] $vdd], \
+                      [dev::id $tab pfet 0.5 [dict get $d Wp] [expr {$vdd - $vthn}]])}]
+    set v_rel [dev::vgs_for_id $tab nfet 0.5 [dict get $d WR] [expr {0.5 * $i2}]]
+    set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
+    set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $vdd}]] gm] \
+        + [model::gm_limited $tab pfet [dict get $d Wp] $vdd [expr {0.5 * $i2}]]}]
+    list $i2 $v_rel $gmr $gm_latch
+}
+
 # The figures of one design at one context. extra: the DTC additions (cfn_add, gm_c, vthp_c ...)
 # handed in by dtc::evaluate, empty for DT.
 proc dt::evaluate {ctx d {extra {}}} {
     dict with ctx {}
     # the calibration constants are per topology: the DTC hands in its control-pair extras
     set topo [expr {[dict exists $extra gm_c] ? "DTC" : "DT"}]
-    set c [caps $ctx $d]
+    # parts that depend on a few knobs only are remembered per context and those knobs
+    set cxk [list [dict get $ctx corner] [dict get $ctx temp] $vdd]
+    set c [model::cached [list dt_caps {*}$cxk $cload [dict filter $d key Win Lin WR Wn Wp Wcap]] { caps $ctx $d }]
     set c_out [model::outstage $ctx]
     set cfn [expr {[dict get $c cfn] + [model::getdef $extra cfn_add 0.0]}]
     set clout [dict get $c clout]
     set in [model::tail_op $ctx [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
     set vthn [dev::vth $tab nfet 0.5]
-    # latch tail current: Mtail2 in series with one latch pMOS, both at |Vgs| = VDD early on
-    set i2 [expr {min([dev::id $tab pfet 0.5 [dict get $d Wtail2] $vdd], \
-                      [dev::id $tab pfet 0.5 [dict get $d Wp] [expr {$vdd - $vthn}]])}]
-    # MR1/MR2 release the output when their current falls to the latch's half tail current
-    set v_rel [dev::vgs_for_id $tab nfet 0.5 [dict get $d WR] [expr {0.5 * $i2}]]
+    lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
+        i2 v_rel gmr gm_latch
     # the input pair integrates while fn is above v_rel and it stays in saturation (fn > vcm - vthn)
     set v_end [expr {max($v_rel, $vcm - $vthn)}]
     set dvint [expr {$vdd - $v_end}]
@@ -75,16 +89,17 @@ proc dt::evaluate {ctx d {extra {}}} {
     # difference on fn/fp: linear integration, amplified by the control pair in DTC
     set dvf_lin [expr {$gm1 * $dvin / $cfn}]
     set dvf [dtc::fn_difference $dvf_lin [expr {$ta + 0.5 * $tb}] $cfn $i1 $extra]
-    set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
     set dv0 [expr {$gmr * $dvf * $tb / $clout}]
-    # latch: the nMOS at VDD/2; the pMOS limited by the latch tail (I2/2 a side)
-    set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $vdd}]] gm] \
-        + [model::gm_limited $tab pfet [dict get $d Wp] $vdd [expr {0.5 * $i2}]]}]
     set tl [model::tlatch $clout $gm_latch $dv0 $vdd]
-    set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {[dict get $d Wtail1] + 2.0}] [dict get $d Wtail2]] \
-        [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] \
-        [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd]}]]
-    set t0 [expr {[model::t_source $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]] + $ta + $tb}]
+    set buf [model::cached [list dt_buf {*}$cxk [dict get $d Wtail1] [dict get $d Wtail2]] {
+        model::clkbuf $ctx [sizes::clkbuf_widths [expr {[dict get $d Wtail1] + 2.0}] [dict get $d Wtail2]] \
+            [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] \
+            [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd]}] }]
+    # the input stage's parts: a function of the context's CM and the pair and tail sizes
+    set tailk [list {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
+    set tsrc [model::cached [list t_source {*}$tailk] {
+        model::t_source $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] }]
+    set t0 [expr {$tsrc + $ta + $tb}]
     set delay [expr {[dict get $buf delay] + [model::t_edge $topo [dict get $buf delay]] + $t0 + $tl}]
     # noise: input pair integrating dvint on cfn, reset kT/C of fn/fp, MR+latch referred by A1*A2
     set gm_id [dict get $in gm_id]
@@ -113,7 +128,7 @@ proc dt::evaluate {ctx d {extra {}}} {
     set q_crowbar [expr {$i2 * $ta}]
     set q [expr {$q_fnfp + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get $c_out charge]}]
     set energy [expr {$q * $vdd}]
-    set kick [model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn]
+    set kick [model::cached [list kick {*}$tailk] { model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn }]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
     dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal $topo [expr {sqrt($n2)}]] offset $offset \

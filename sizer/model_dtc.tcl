@@ -20,7 +20,11 @@ proc dtc::instances {d} {
     return $s
 }
 
-proc dtc::evaluate {ctx d} { dt::evaluate $ctx $d [extra $ctx $d] }
+proc dtc::evaluate {ctx d} {
+    set e [model::cached [list dtc_extra [dict get $ctx corner] [dict get $ctx temp] [dict get $ctx vdd] \
+        [dict get $d Wc] [dict get $d Wsw]] { extra $ctx $d }]
+    dt::evaluate $ctx $d $e
+}
 
 # What the control pair and the switches add to the DT model: the extra load on fn/fp, the
 # control pair's gm and threshold, its mismatch coefficient and the loser's swing.

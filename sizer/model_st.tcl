@@ -21,7 +21,8 @@ proc st::instances {d} {
     sizes::add_outstage s
 }
 
-proc st::evaluate {ctx d} {
+# Node capacitances (F): {Cx Cout}.
+proc st::caps {ctx d} {
     dict with ctx {}
     dict with d {}
     set out [model::outstage $ctx]
@@ -34,22 +35,35 @@ proc st::evaluate {ctx d} {
         + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
         + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + 2.0 * ([dev::cgd nfet $Wn] + [dev::cgd pfet $Wp]) \
         + [dev::cgd pfet 1.0] + [dict get $out cin] + $::model::cwire + $cload}]
+    list $cx $cout
+}
+
+proc st::evaluate {ctx d} {
+    dict with ctx {}
+    dict with d {}
+    set out [model::outstage $ctx]
+    # parts that depend on a few knobs only are remembered per context and those knobs
+    set cxk [list $corner $temp $vdd]
+    lassign [model::cached [list st_caps {*}$cxk $cload $Win $Lin $Wn $Wp $Wcap] { caps $ctx $d }] cx cout
     set in [model::tail_op $ctx $Win $Lin $Wtail $Ltail]
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]; set gm_id [dict get $in gm_id]
     set vthn [dev::vth $tab nfet 0.5]
     set vthp [dev::vth $tab pfet 0.5]
     set ta [expr {$cx * $vthn / [model::i_win $i1 $gm_id $dvin]}]
     set tb [expr {($cx + $cout) * $vthp / $i1}]
-    set t0 [expr {[model::t_source $ctx $in $Win $Lin $Wtail $Ltail] + $ta + $tb}]
+    set tailk [list {*}$cxk $vcm $Win $Lin $Wtail $Ltail]
+    set t0 [expr {[model::cached [list t_source {*}$tailk] { model::t_source $ctx $in $Win $Lin $Wtail $Ltail }] + $ta + $tb}]
     # the output difference when M5/M6 turn on: (gm/Id)*|Vthp|*dvin (the first phase's difference
     # on X is shared with Cout and adds (gm/Id)*Vthn*Cx/(Cx+Cout))
     set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
     set dv0 [expr {$a1 * $dvin}]
     # the latch regenerates on the tail's current: each side at most I1 (the tail splits)
-    set gm_latch [expr {[model::gm_limited $tab nfet $Wn $vdd $i1] + [model::gm_limited $tab pfet $Wp $vdd $i1]}]
+    set gm_latch [model::cached [list st_latch {*}$tailk $Wn $Wp] {
+        expr {[model::gm_limited $tab nfet $Wn $vdd $i1] + [model::gm_limited $tab pfet $Wp $vdd $i1]} }]
     set tl [model::tlatch $cout $gm_latch $dv0 $vdd]
-    set buf [model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0}] 0.0] 0.0 \
-        [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd]}]]
+    set buf [model::cached [list st_buf {*}$cxk $Wtail] {
+        model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0}] 0.0] 0.0 \
+            [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd]}] }]
     set delay [expr {[dict get $buf delay] + [model::t_edge ST [dict get $buf delay]] + $t0 + $tl}]
     # noise: the pair integrates Vthn on Cx, then |Vthp| on Cx+Cout; reset kT/C; latch referred by a1
     set gamma [dev::gamma $tab nfet $Lin [dict get $in vgs]]
@@ -70,7 +84,7 @@ proc st::evaluate {ctx d} {
     # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,
     # the loser output by |Vthp|) and are restored in reset; clock; output stage
     set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
-    set kick [model::kickback $ctx $in $Win $Lin $vthn]
+    set kick [model::cached [list kick {*}$tailk] { model::kickback $ctx $in $Win $Lin $vthn }]
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
     dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal ST [expr {sqrt($n2)}]] offset $offset \
         energy [expr {$q * $vdd}] {*}$kick \

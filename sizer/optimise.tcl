@@ -5,6 +5,7 @@
 namespace eval opt {
     variable margin 0.10   ;# design margin on every row (fraction of the limit)
     variable memo          ;# array: figures per topology, context and design (opt::figures)
+    variable killer 0      ;# position of the context at which opt::cost_below last stopped early
     # the knob grids (um); Lin in the two characterised lengths
     variable grid {
         Win {4 6 8 12 16 24 32 48 64 96 128} Lin {0.5 1.0 2.0} Ltail {0.5 1.0 2.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
@@ -65,6 +66,35 @@ proc opt::cost {f targets area area_lim} {
     # area breaks ties between equal energies
     expr {$c + 1e-6 * $area * 1e12}
 }
+
+# Cost of design d over the contexts cx or, as soon as the contexts seen so far put it at or
+# above `bound`, that partial cost (without the area term). The cost only grows as contexts are
+# added (worst figures only get worse) and with the area, so a candidate that cannot beat the
+# bound is known early; the descent's choices are the same as with the full cost.
+proc opt::cost_below {topo d cx targets area_lim bound} {
+    variable killer
+    # the context that stopped the last candidate is tried first: neighbours fail alike.
+    # (by position: the binding list only grows; a context compared as a string would copy its
+    # device table to a string)
+    set n [llength $cx]
+    set idx [expr {$killer < $n ? [concat $killer [lsearch -all -inline -not -integer [lseq_n $n] $killer]] : [lseq_n $n]}]
+    set w {}
+    foreach i $idx {
+        set c [lindex $cx $i]
+        dict for {k v} [figures $topo $c $d] {
+            if {![dict exists $w $k]} { dict set w $k $v; continue }
+            set old [dict get $w $k]
+            dict set w $k [expr {$k eq "fclk" ? min($old, $v) : max($old, $v)}]
+        }
+        # the area only adds to the cost: leave it out of the early test (its instances are slow)
+        set cst [cost $w $targets 0.0 $area_lim]
+        if {$cst >= $bound - 1e-9} { set killer $i; return $cst }
+    }
+    cost $w $targets [area $topo $d] $area_lim
+}
+
+# 0 .. n-1
+proc opt::lseq_n {n} { set r {}; for {set i 0} {$i < $n} {incr i} { lappend r $i }; return $r }
 
 # Worst-case figures over a list of contexts (max of max-rows, min of fclk).
 proc opt::worst_over {topo d cx} {
@@ -136,7 +166,7 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
         for {set sweep 0} {$sweep < 12} {incr sweep} {
             set moved 0
             foreach t [neighbours $d $knobs $pairs] {
-                set c [cost [worst_over $topo $t $bind] $targets [area $topo $t] $area_lim]
+                set c [cost_below $topo $t $bind $targets $area_lim $best]
                 if {$c < $best - 1e-9} { set best $c; set d $t; set moved 1 }
             }
             if {$pairs && !$moved} break
@@ -186,7 +216,9 @@ proc opt::neighbours {d knobs pairs} {
     return $out
 }
 
-proc opt::area {topo d} { expr {[sizes::area [${topo}::instances $d]] * 1e-12} }
+proc opt::area {topo d} {
+    model::cached [list area $topo $d] { expr {[sizes::area [${topo}::instances $d]] * 1e-12} }
+}
 
 
 # The middle common mode of a context list.

@@ -146,4 +146,26 @@ test predict-1 {predict prints one stable line per point with every figure} -bod
     list $rc [llength $lines] [regexp {^predict DTC tt 27 1.65 1e-3 t0=\S+ tlatch=\S+ delay=\S+ noise=\S+ offset=\S+ energy=\S+ kickback=\S+ fclk=\S+ area=\S+$} [lindex $lines 0]]
 } -result {0 2 1}
 
+# ---- the search's shortcuts change nothing (speed: make bench-sizer)
+test speed-1 {cost_below with no bound is the full cost of the worst figures} -body {
+    set cx [list [ctx ss 85 1.3 1e-3] [ctx tt 27 1.9 1e-3] [ctx ff 0 2.5 1e-3]]
+    set spec [spec::read]
+    set tg [opt::targets $spec]
+    set lim [expr {[spec::limit_si [dict get $spec area]] * 0.9}]
+    set d [dict get $designs dtc]
+    list [expr {[opt::cost_below dtc $d $cx $tg $lim Inf] == [opt::cost [opt::worst_over dtc $d $cx] $tg [opt::area dtc $d] $lim]}]
+} -result 1
+test speed-2 {cost_below stops at the bound with a partial cost that is not below it, and at most the full cost} -body {
+    set full [opt::cost [opt::worst_over dtc $d $cx] $tg [opt::area dtc $d] $lim]
+    set part [opt::cost_below dtc $d $cx $tg $lim [expr {0.5 * $full}]]
+    list [expr {$part >= 0.5 * $full}] [expr {$part <= $full}]
+} -result {1 1}
+test speed-3 {a remembered part is the part: the latch of dt at one context, cold and warm} -body {
+    set c [ctx tt 27 1.65 1e-3]
+    array unset model::memo
+    set cold [dt::evaluate $c [dict get $designs dt]]
+    set warm [dt::evaluate $c [dict get $designs dt]]
+    expr {$cold eq $warm}
+} -result 1
+
 cleanupTests

@@ -207,6 +207,19 @@ The cost is energy plus a penalty per violated row; a coordinate descent over th
 the contexts that bind the current design, and any context that fails the full check joins
 them. Energy is minimised first, area breaks ties.
 
+Speed (`make bench-sizer`). Two shortcuts that change no decision of the search (the printed
+sizes and figures are identical to the last digit, checked on all three topologies):
+- a candidate is dropped as soon as the contexts evaluated so far put its cost at or above the
+  best one (the cost only grows as contexts are added, and the area is added last); the context
+  that dropped the previous candidate is tried first;
+- the parts of a model that depend on a few knobs (the latch stage, the clock buffer, the tail's
+  common-source slew, the kickback, the node capacitances, the control pair's extras, the area)
+  are remembered per corner, temperature (and CM where it matters) and those knobs
+  (`model::cached`), keyed by name, never by the device table.
+Measured 2026-12-16 on this 8-core machine with 8 ngspice runs in the background:
+`size --topology all --dry-run` 0.58 s (before 2.8-4.4 s); one ngspice design point (tb_delay
+short form) 10.0 s.
+
 ## 13. Against ngspice: the edge term, the noise calibration and the band {#edge}
 
 Measured with `scripts/compare_predict.tcl` (schematic, tb_delay full sweep 1–100 mV at CM 1.3 /
