@@ -7,7 +7,7 @@ LAY_NET   = $(BUILD)/layout/comparator_dtc.spice
 LAY_DEV   = $(BUILD)/layout/dev
 LAY_STAMP = $(BUILD)/layout/.generated
 
-.PHONY: layout drc lvs pex check-layout layout-faults
+.PHONY: layout drc lvs pex check-layout layout-faults wiring
 
 layout: $(LAY_STAMP)
 
@@ -52,3 +52,9 @@ check-layout: layout
 
 layout-faults: layout
 	@bash scripts/layout_faults.sh mag $(LAY_DEV) $(BUILD)/layout_faults
+
+# The sizer's wiring file (committed, small): per-role wiring capacitance of this layout's C
+# extraction, for `tclsh sizer/sizer.tcl ... --wiring sizer/wiring_dtc.txt`.
+wiring: pex
+	@$(TCLSH) scripts/wiring_from_pex.tcl $(BUILD)/pex/caps_c.txt sizer/wiring_dtc.txt
+	@cat sizer/wiring_dtc.txt

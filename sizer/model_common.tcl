@@ -3,12 +3,30 @@
 # differential overdrive), cload (F, external load on each output, 0 inside the cell).
 namespace eval model {
     variable kB 1.380649e-23
-    variable cwire 1.0e-15   ;# wiring capacitance assumed on every internal node (F)
+    # wiring capacitance per node role (F, sizer/wiring.tcl): without a layout, 1 fF on each
+    # internal node; model::set_wiring takes an extraction's figures
+    variable wire_none {fn 1.0e-15 sn 0.0 out 1.0e-15 tail 0.0 clki 0.0 clkb 0.0}
+    variable wire {fn 1.0e-15 sn 0.0 out 1.0e-15 tail 0.0 clki 0.0 clkb 0.0}
+    variable cgg_wire 1.5e-15 ;# F/um: wiring as gate width for the clock buffer (nfet L 0.5, on, tt)
     variable csrc 200e-15    ;# the kickback row's source capacitance
     variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
     variable tail_memo       ;# array: tail_op results (pure function of its key)
     variable out_memo        ;# array: outstage results per corner and temperature
     variable memo            ;# array: results of model::cached, per part and key
+}
+
+proc model::wire {role} { variable wire; dict get $wire $role }
+
+# Wiring on the clock nets as the gate width (um) that would load the buffer alike.
+proc model::wire_gw {role} { variable cgg_wire; expr {[wire $role] / $cgg_wire} }
+
+# Take a wiring dict (wiring::read), or the schematic's default with {}; forgets every
+# remembered part, since they were computed with the old wiring.
+proc model::set_wiring {w} {
+    variable wire; variable wire_none; variable memo; variable tail_memo; variable out_memo
+    set wire [expr {[llength $w] ? $w : $wire_none}]
+    array unset memo; array unset tail_memo; array unset out_memo
+    array unset ::opt::memo
 }
 
 # The result of script (run in the caller) for a key that names everything it depends on: the
@@ -162,7 +180,7 @@ proc model::getdef {d key default} { expr {[dict exists $d $key] ? [dict get $d 
 proc model::t_source {ctx in Win Lin Wt Lt} {
     dict with ctx {}
     set vreset [expr {max([dict get $in vtail], $vcm - [dev::vth $tab nfet $Lin])}]
-    set cs [expr {[dict get $in cgg_in] + 2.0 * [dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet $Lt $Wt]}]
+    set cs [expr {[dict get $in cgg_in] + 2.0 * [dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
     expr {$cs * ($vreset - [dict get $in vtail]) / [dev::id $tab nfet $Lt $Wt $vdd]}
 }
 

@@ -20,10 +20,16 @@ proc dt::instances {d} {
         M7 [list $Wp 0.5 [sizes::fingers $Wp] 1] M8 [list $Wp 0.5 [sizes::fingers $Wp] 1] \
         M9 [list $Wn 0.5 [sizes::fingers $Wn] 1] M10 [list $Wn 0.5 [sizes::fingers $Wn] 1]]
     sizes::add_intcap s $Wcap
-    # clock buffer: fan-out 4 on gate width; CLKI drives Mtail1, M3, M4; CLKB drives Mtail2
-    sizes::add_clkbuf s [expr {$Wtail1 + 2.0}] $Wtail2
+    sizes::add_clkbuf s {*}[clkbuf_loads $d]
     sizes::add_outstage s
 }
+
+# Clock buffer loads as gate width (um): CLKI drives Mtail1, M3, M4; CLKB drives Mtail2; each
+# with its wiring. The buffer's widths follow (fan-out 4, sizes::clkbuf_widths).
+proc dt::clkbuf_loads {d} {
+    list [expr {[dict get $d Wtail1] + 2.0 + [model::wire_gw clki]}] [expr {[dict get $d Wtail2] + [model::wire_gw clkb]}]
+}
+proc dt::clkbuf_widths {d} { sizes::clkbuf_widths {*}[clkbuf_loads $d] }
 
 # Node capacitances of the core (F).
 proc dt::caps {ctx d} {
@@ -32,14 +38,14 @@ proc dt::caps {ctx d} {
     # fn: M1's junction and overlap (its gate holds while fn falls), M3's, MR1's gate
     set cfn [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cgd nfet $Win] + [dev::cdb $tab pfet 0.5 1.0] \
         + [dev::cgd pfet 1.0] + [dev::cgg_on $tab nfet 0.5 $WR $vdd] + [model::intcap $tab $Wcap $vdd 1.2] \
-        + $::model::cwire}]
+        + [model::wire fn]}]
     set out [model::outstage $ctx]
     # output: junctions, the cross-coupled gates, overlaps of devices whose gates swing the
     # other way (Miller, twice), the output inverter
     set clout [expr {[dev::cdb $tab nfet 0.5 $WR] + [dev::cdb $tab nfet 0.5 $Wn] \
         + [dev::cdb $tab pfet 0.5 $Wp] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
         + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + 2.0 * ([dev::cgd nfet $WR] + [dev::cgd nfet $Wn] + [dev::cgd pfet $Wp]) \
-        + [dict get $out cin] + $::model::cwire + $cload}]
+        + [dict get $out cin] + [model::wire out] + $cload}]
     dict create cfn $cfn clout $clout
 }
 
@@ -92,9 +98,9 @@ proc dt::evaluate {ctx d {extra {}}} {
     set dv0 [expr {$gmr * $dvf * $tb / $clout}]
     set tl [model::tlatch $clout $gm_latch $dv0 $vdd]
     set buf [model::cached [list dt_buf {*}$cxk [dict get $d Wtail1] [dict get $d Wtail2]] {
-        model::clkbuf $ctx [sizes::clkbuf_widths [expr {[dict get $d Wtail1] + 2.0}] [dict get $d Wtail2]] \
-            [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] \
-            [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd]}] }]
+        model::clkbuf $ctx [clkbuf_widths $d] \
+            [expr {[dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] + [model::wire clkb]}] \
+            [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd] + [model::wire clki]}] }]
     # the input stage's parts: a function of the context's CM and the pair and tail sizes
     set tailk [list {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
     set tsrc [model::cached [list t_source {*}$tailk] {

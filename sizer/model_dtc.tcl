@@ -32,10 +32,11 @@ proc dtc::extra {ctx d} {
     dict with ctx {}
     set Wc [dict get $d Wc]; set Wsw [dict get $d Wsw]
     # on fn: Mc2's drain and Mc1's gate, Msw1's drain and Msw2's gate; the overlaps of Mc2 and
-    # Msw1 see their gates (fp) swing the other way
+    # Msw1 see their gates (fp) swing the other way; the wiring of the pair's drain behind Msw1
+    # (it falls with fn)
     set cfn_add [expr {[dev::cdb $tab pfet 0.5 $Wc] + [dev::cgg_on $tab pfet 0.5 $Wc $vdd] \
         + [dev::cdb $tab nfet 0.5 $Wsw] + [dev::cgg_on $tab nfet 0.5 $Wsw $vdd] \
-        + 2.0 * ([dev::cgd pfet $Wc] + [dev::cgd nfet $Wsw])}]
+        + 2.0 * ([dev::cgd pfet $Wc] + [dev::cgd nfet $Wsw]) + [model::wire sn]}]
     set vthp [dev::vth $tab pfet 0.5]
     # gm of a control transistor over its active window, |Vgs| from |Vthp| to about VDD/2
     set gm_c [dict get [dev::op $tab pfet 0.5 $Wc [expr {0.5 * ($vthp + 0.5 * $vdd)}]] gm]

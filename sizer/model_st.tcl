@@ -17,7 +17,7 @@ proc st::instances {d} {
     foreach n {MR1 MR2 MR3 MR4} { dict set s $n {1 0.5 1 1} }
     sizes::add_intcap s $Wcap
     # CLKI drives Mtail and the four reset pMOS (W=1 each); CLKB nothing in the core
-    sizes::add_clkbuf s [expr {$Wtail + 4.0}] 0.0
+    sizes::add_clkbuf s [expr {$Wtail + 4.0 + [model::wire_gw clki]}] [model::wire_gw clkb]
     sizes::add_outstage s
 }
 
@@ -29,12 +29,12 @@ proc st::caps {ctx d} {
     # X: junctions and overlaps of M1 (gate holds), M3 (source side) and the reset device
     set cx [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cgd nfet $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
         + [dev::cgd nfet $Wn] + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgd pfet 1.0] \
-        + [model::intcap $tab $Wcap $vdd [expr {$vdd - 0.5 * [dev::vth $tab nfet 0.5]}]] + $::model::cwire}]
+        + [model::intcap $tab $Wcap $vdd [expr {$vdd - 0.5 * [dev::vth $tab nfet 0.5]}]] + [model::wire fn]}]
     # output: junctions, the cross-coupled gates, their overlaps twice (Miller), reset, inverter
     set cout [expr {[dev::cdb $tab nfet 0.5 $Wn] + [dev::cdb $tab pfet 0.5 $Wp] \
         + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgg_on $tab nfet 0.5 $Wn $vdd] \
         + [dev::cgg_on $tab pfet 0.5 $Wp $vdd] + 2.0 * ([dev::cgd nfet $Wn] + [dev::cgd pfet $Wp]) \
-        + [dev::cgd pfet 1.0] + [dict get $out cin] + $::model::cwire + $cload}]
+        + [dev::cgd pfet 1.0] + [dict get $out cin] + [model::wire out] + $cload}]
     list $cx $cout
 }
 
@@ -62,8 +62,8 @@ proc st::evaluate {ctx d} {
         expr {[model::gm_limited $tab nfet $Wn $vdd $i1] + [model::gm_limited $tab pfet $Wp $vdd $i1]} }]
     set tl [model::tlatch $cout $gm_latch $dv0 $vdd]
     set buf [model::cached [list st_buf {*}$cxk $Wtail] {
-        model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0}] 0.0] 0.0 \
-            [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd]}] }]
+        model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0 + [model::wire_gw clki]}] [model::wire_gw clkb]] \
+            [model::wire clkb] [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd] + [model::wire clki]}] }]
     set delay [expr {[dict get $buf delay] + [model::t_edge ST [dict get $buf delay]] + $t0 + $tl}]
     # noise: the pair integrates Vthn on Cx, then |Vthp| on Cx+Cout; reset kT/C; latch referred by a1
     set gamma [dev::gamma $tab nfet $Lin [dict get $in vgs]]

@@ -12,6 +12,8 @@ options:
   --overdrive LIST   predict: differential overdrives in V (default 1e-3)
   --vcm LIST         predict: input common modes in V (default the table's cm_low, mid, cm_high)
   --temp LIST        predict: temperatures in degC (default 0,27,85)
+  --wiring FILE      wiring capacitance per node role from a layout's extraction (sizer/wiring.tcl;
+                     sizer/wiring_dtc.txt, made by `make wiring`); default: 1 fF per internal node
   --dry-run          size: print, write nothing
   --xschem DIR       where the cells' schematics are (default xschem/)
   --help
@@ -22,7 +24,7 @@ exit: 0 done; 1 bad input (arguments, spec, sizes, tables); 2 usage; 3 size: the
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root spec spec.tcl]
-foreach f {devtable device sizes model_common model_dt model_dtc model_st optimise xschem_writer} {
+foreach f {devtable device sizes wiring model_common model_dt model_dtc model_st optimise xschem_writer} {
     source [file join $here $f.tcl]
 }
 
@@ -33,7 +35,7 @@ namespace eval sizer {
 proc sizer::parse_args {argv} {
     global root
     set o [dict create topology "" spec "" tables [file join $root build devtables] corner {tt ff ss fnsp snfp} \
-        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] cmd ""]
+        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] wiring "" cmd ""]
     set rest $argv
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
         dict set o cmd [lindex $rest 0]; set rest [lrange $rest 1 end]
@@ -43,7 +45,7 @@ proc sizer::parse_args {argv} {
         switch -- $a {
             --help - -h { dict set o cmd help }
             --dry-run { dict set o dry-run 1 }
-            --topology - --spec - --tables - --xschem {
+            --topology - --spec - --tables - --xschem - --wiring {
                 if {![llength $rest]} { error "option $a needs a value" }
                 set rest [lassign $rest v]; dict set o [string range $a 2 end] $v
             }
@@ -106,6 +108,7 @@ proc sizer::cmd_size {o} {
     variable cells
     set spec [spec::read [dict get $o spec]]
     set tables [load_tables $o]
+    model::set_wiring [expr {[dict get $o wiring] eq "" ? {} : [wiring::read [dict get $o wiring]]}]
     set results {}
     # size every topology first: an unmet table or a bad input leaves every file untouched
     foreach topo [topologies $o] {
@@ -164,6 +167,7 @@ proc sizer::knobs_of {topo o} {
 proc sizer::cmd_predict {o} {
     set spec [spec::read [dict get $o spec]]
     set tables [load_tables $o]
+    model::set_wiring [expr {[dict get $o wiring] eq "" ? {} : [wiring::read [dict get $o wiring]]}]
     set vcms [dict get $o vcm]
     if {![llength $vcms]} {
         set lo [spec::limit_si [dict get $spec cm_low]]; set hi [spec::limit_si [dict get $spec cm_high]]

@@ -168,4 +168,38 @@ test speed-3 {a remembered part is the part: the latch of dt at one context, col
     expr {$cold eq $warm}
 } -result 1
 
+# ---- wiring from a layout's extraction (--wiring, sizer/wiring.tcl)
+set wcase [file join $tdir cases sizer]
+test wiring-1 {a wiring file reads into F per role} -body {
+    dict map {k v} [wiring::read [file join $wcase wiring_ok.txt]] { format %.3g $v }
+} -result {fn 1e-14 sn 2e-14 out 5e-15 tail 4e-14 clki 2e-14 clkb 1e-14}
+test wiring-2 {a missing role, a bad value, an unknown role and a missing file are errors naming the cause} -body {
+    lmap f {wiring_missing_role.txt wiring_bad_value.txt wiring_unknown_role.txt no_such_file.txt} {
+        catch {wiring::read [file join $wcase $f]} m; set m }
+} -match glob -result {*role 'clkb' missing* *:2: expected 'ROLE fF'* *:7: unknown role 'TL'* *missing (run: make wiring)*}
+test wiring-3 {the wiring lands on its nodes: fn (and, in the DTC, the pair's drain) and the outputs, exactly} -body {
+    set c [ctx tt 27 1.65 1e-3]
+    set d [dict get $designs dtc]
+    model::set_wiring {}
+    set c0 [dt::caps $c $d]; set e0 [dict get [dtc::extra $c $d] cfn_add]
+    model::set_wiring [wiring::read [file join $wcase wiring_ok.txt]]
+    set c1 [dt::caps $c $d]; set e1 [dict get [dtc::extra $c $d] cfn_add]
+    model::set_wiring {}
+    list [format %.3g [expr {[dict get $c1 cfn] - [dict get $c0 cfn]}]] [format %.3g [expr {$e1 - $e0}]] \
+        [format %.3g [expr {[dict get $c1 clout] - [dict get $c0 clout]}]]
+} -result {9e-15 2e-14 4e-15}
+test wiring-4 {with wiring the DTC is slower and its clock buffer wider; without, the figures are back to the last digit} -body {
+    set c [ctx ss 85 1.3 1e-3]
+    set d [dict get $designs dtc]
+    model::set_wiring {}
+    set f0 [dtc::evaluate $c $d]; set b0 [dict get [dtc::instances $d] MCKN2]
+    model::set_wiring [wiring::read [file join $wcase wiring_ok.txt]]
+    set f1 [dtc::evaluate $c $d]; set b1 [dict get [dtc::instances $d] MCKN2]
+    model::set_wiring {}
+    list [expr {[dict get $f1 delay] > [dict get $f0 delay]}] [expr {[lindex $b1 0] > [lindex $b0 0]}] [expr {[dtc::evaluate $c $d] eq $f0}]
+} -result {1 1 1}
+test wiring-5 {predict with a bad wiring file: exit 1, the cause named} -body {
+    run_sizer predict --topology DT --wiring [file join $wcase wiring_bad_value.txt]
+} -match glob -result {1 *wiring_bad_value.txt:2: expected 'ROLE fF'*}
+
 cleanupTests

@@ -1,0 +1,32 @@
+# Wiring capacitance on the cells' nodes, from a layout's extraction: the sizer sizes for the
+# laid-out cell when given a wiring file (--wiring FILE; made by `make wiring` from the DTC's C
+# extraction, scripts/wiring_from_pex.tcl). Without one, 1 fF on each internal node (the
+# schematic's benches carry no wiring).
+# File: one "ROLE fF" per line, # comments. Roles: the nodes every topology has, by function:
+#   fn    integration node (DT/DTC fn/fp, ST X nodes)     sn    the pair's drains behind Msw (DTC)
+#   out   latch outputs                                   tail  the pair's common source
+#   clki  the internal clock (tail, precharge gates)      clkb  the inverted clock (latch tail)
+namespace eval wiring {
+    variable roles {fn sn out tail clki clkb}
+}
+
+proc wiring::read {fn} {
+    variable roles
+    if {![file readable $fn]} { error "wiring file $fn is missing (run: make wiring)" }
+    set f [open $fn]; set lines [split [::read $f] \n]; close $f
+    set w [dict create]
+    set n 0
+    foreach l $lines {
+        incr n
+        set l [string trim [regsub {#.*$} $l {}]]
+        if {$l eq ""} continue
+        if {[llength $l] != 2 || ![string is double -strict [lindex $l 1]] || [lindex $l 1] < 0} {
+            error "[file tail $fn]:$n: expected 'ROLE fF', got '$l'"
+        }
+        lassign $l role ff
+        if {$role ni $roles} { error "[file tail $fn]:$n: unknown role '$role' (roles: $roles)" }
+        dict set w $role [expr {$ff * 1e-15}]
+    }
+    foreach r $roles { if {![dict exists $w $r]} { error "[file tail $fn]: role '$r' missing" } }
+    return $w
+}

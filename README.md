@@ -40,6 +40,7 @@ present. While later issues are open, `make` does what exists and says plainly w
 ```
 tclsh sizer/sizer.tcl size --topology ST|DT|DTC|all     # size to spec/comparator.spec, write xschem/*.sch
 tclsh sizer/sizer.tcl predict --topology DTC            # figures of the sizes in the schematic
+tclsh sizer/sizer.tcl size --topology DTC --wiring sizer/wiring_dtc.txt --dry-run   # with the layout's wiring
 tclsh sizer/sizer.tcl --help
 ```
 
@@ -48,6 +49,8 @@ lookups), sizes every device to hold every row with 10 % margin at tt/ff/ss and 
 corners (`fnsp`, `snfp`), 0/27/85 °C and the table's common-mode range, minimising energy then
 area, prints the predicted t0, tlatch, delay, noise, offset, energy, kickback and area per corner
 beside the limits, and names the binding row. Equations: `docs/sizer-derivation.md`.
+`--wiring FILE` adds the wiring capacitance of a layout's extraction per node role (`make wiring`
+writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`).
 The table was reviewed once from its analysis (`docs/spec-review.md`) and is now fixed.
 
 ## The specification checker

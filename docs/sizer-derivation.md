@@ -262,6 +262,33 @@ DT 0.781, DTC 1.232) fitted at that one point; checked at ss/85 °C in CI (`make
 DTC model 186.8 µV against 179.4 µV measured, +4.1 %.
 
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
-temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
+temperature; noise within ±20 %. `make band-ci` (not yet in `make test`: it fails on the re-sized ST and DT, see the known failures in `docs/ci-corners.md`) checks tt/27 and ss/85 (delay at
 1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make full` the whole grid. A point outside fails the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
+
+## 14. Wiring from the layout (`--wiring`) {#wiring}
+
+Without a layout the model puts 1 fF of wiring on each internal node. The DTC's C extraction
+(`make pex`) carries 13.7 fF on fn/fp, 18.5 fF on the pair's drains SN/SP, 13.8 fF on the outputs,
+47 fF on the tail node, 24 fF on CLKI and 15 fF on CLKB. `make wiring` writes these, per node role,
+into `sizer/wiring_dtc.txt` (`scripts/wiring_from_pex.tcl`, `sizer/wiring.tcl`), and
+`--wiring sizer/wiring_dtc.txt` puts them into the model: on fn (DT, DTC; X for ST), on the pair's
+drains behind Msw (DTC: they fall with fn), on the outputs, on the common source (its slew,
+section 3), and on CLKI/CLKB (the buffer's load, and its fan-out-4 sizing, as 1.5 fF/um of gate).
+Without the option every figure is as before, to the last digit.
+
+What it says (2026-12-16, the sizes in the schematics): with this wiring, no topology can hold the
+table with the 10 % margin (`size --topology ST|DT|DTC --wiring sizer/wiring_dtc.txt --dry-run`:
+exit 3; ST and DT fail on delay, the DTC on delay and noise), which agrees with the measured study
+of `docs/dtc-feasibility.md`. The DTC at tt/27 °C, model with wiring against the C-extracted
+netlist (which keeps the schematic's small clock buffer, where the model assumes one sized for
+the wiring): delay at CM 1.3 V 1.93 ns against 2.13 ns; noise 116 / 134 / 137 µV at CM 1.3 / 1.9 /
+2.5 V against 123 / 147 (CM 1.65 V) / 208 µV; energy 3.47 pJ against 5.72 pJ.
+
+Two model errors that this shows and that are open (issue 3): (1) the noise at cm_high is
+optimistic, schematic DTC at CM 2.5 V 171 µV against 253 µV measured (the calibration point is
+CM 1.65 V; the pair's drain headroom under Msw, `docs/dtc-feasibility.md` mechanism 2, is not in
+the model); (2) the energy is optimistic by about a third already on the schematic (DTC 2.03 pJ
+against 3.19 pJ at tt/27): the latch stage's crowbar through M7/M8 and MR1/MR2 and the precharge
+of the pair's drains and tail node are larger than modelled (per-device supply energy in
+`docs/dtc-feasibility.md`). Energy is not in the acceptance band, but the sizer minimises it.
