@@ -184,6 +184,22 @@ proc model::t_source {ctx in Win Lin Wt Lt} {
     expr {$cs * ($vreset - [dict get $in vtail]) / [dev::id $tab nfet $Lt $Wt $vdd]}
 }
 
+# Charge the input stage draws from VDD in reset, besides its drains' own capacitance: at the end
+# of evaluation the pair's drains and common source sit near ground with the pair on (triode,
+# Vgs = Vcm), its channel charge Cch*(Vcm - Vth) on both devices; in reset the drains are pulled
+# back up, the channel empties through them and the common source floats up to Vcm - Vth. Both
+# come from VDD through the drains: Q = Cch*(Vcm - Vth) + Cs*(Vcm - Vth), Cch = 2*(W*cgg_w - 2*Cgd)
+# (the on-state gate capacitance less both overlaps, as in model::kickback), Cs the common
+# source's junctions and wiring. (Measured: the supply energy rises with the CM, ST 1.82 -> 2.13
+# pJ from CM 1.3 to 2.5 V at tt/27.)
+proc model::q_input_reset {ctx in Win Lin Wt Lt} {
+    dict with ctx {}
+    set dv [expr {max(0.0, $vcm - [dev::vth $tab nfet $Lin])}]
+    set cch [expr {2.0 * ($Win * [devtable::sat $tab nfet $Lin cgg_w $vdd] - 2.0 * [dev::cgd nfet $Win])}]
+    set cs [expr {2.0 * [dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
+    expr {($cch + $cs) * $dv}
+}
+
 # Clock-edge overhead that the phase equations above leave out, as a multiple of the clock
 # buffer's delay at the same corner: CLKI's finite slope (the tail's current ramps up with its
 # gate, and the buffer's second stage is slower than C*VDD/2/Ion because its input is itself a

@@ -129,10 +129,16 @@ proc dt::evaluate {ctx d {extra {}}} {
     # crowbar current of the latch stage, one output up, clock buffer and its loads, output
     # inverters and hold latch
     set q_fnfp [expr {$cfn * $vdd + $cfn * [model::getdef $extra loser_swing $vdd]}]
-    # crowbar: from the clock edge until MR1/MR2 release the outputs, the latch tail current I2
-    # flows from VDD through the latch pMOS and MR1/MR2 to ground
-    set q_crowbar [expr {$i2 * $ta}]
-    set q [expr {$q_fnfp + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get $c_out charge]}]
+    # crowbar: from the latch tail's turn-on until MR1/MR2 release the outputs, the latch tail
+    # current I2 flows from VDD through the latch pMOS and MR1/MR2 to ground. Mtail2's gate is
+    # CLKB, the buffer's first stage: it opens about half the buffer delay after CLK, while the
+    # first stage still has the rest of the buffer, the edge and the source slew ahead of t_a.
+    set q_crowbar [expr {$i2 * (0.5 * [dict get $buf delay] + [model::t_edge $topo [dict get $buf delay]] + $tsrc + $ta)}]
+    # DTC: the control pair holds the loser's fn/fp at VDD, so its MR never releases: its half of
+    # the latch tail current keeps flowing until the latch has decided (t_b + tlatch)
+    if {$topo eq "DTC"} { set q_crowbar [expr {$q_crowbar + 0.5 * $i2 * ($tb + $tl)}] }
+    set q_in [model::cached [list q_in {*}$tailk] { model::q_input_reset $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] }]
+    set q [expr {$q_fnfp + $q_in + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get $c_out charge]}]
     set energy [expr {$q * $vdd}]
     set kick [model::cached [list kick {*}$tailk] { model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn }]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period

@@ -83,7 +83,8 @@ proc st::evaluate {ctx d} {
     set offset [expr {sqrt($s_in**2 + $s_n**2 + $s_p**2)}]
     # energy: both X nodes and the losing... all four nodes fall (X fully, the winner output fully,
     # the loser output by |Vthp|) and are restored in reset; clock; output stage
-    set q [expr {2.0 * $cx * $vdd + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
+    set q_in [model::cached [list q_in {*}$tailk] { model::q_input_reset $ctx $in $Win $Lin $Wtail $Ltail }]
+    set q [expr {2.0 * $cx * $vdd + $q_in + $cout * $vdd + $cout * $vthp + [dict get $buf charge] + [dict get $out charge]}]
     set kick [model::cached [list kick {*}$tailk] { model::kickback $ctx $in $Win $Lin $vthn }]
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * ($cx + $cout)}]
     dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal ST [expr {sqrt($n2)}]] offset $offset \

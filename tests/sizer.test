@@ -202,4 +202,19 @@ test wiring-5 {predict with a bad wiring file: exit 1, the cause named} -body {
     run_sizer predict --topology DT --wiring [file join $wcase wiring_bad_value.txt]
 } -match glob -result {1 *wiring_bad_value.txt:2: expected 'ROLE fF'*}
 
+# ---- energy: the input stage's reset charge (docs/sizer-derivation.md section 8)
+test energy-1 {q_input_reset: none below Vth, then linear in Vcm - Vth with Cch + Cs as slope} -body {
+    model::set_wiring {}
+    set c [ctx tt 27 0.5 1e-3]
+    set tab [dict get $c tab]
+    set vth [dev::vth $tab nfet 0.5]
+    set in [model::tail_op $c 48 0.5 2 0.5]
+    set q0 [model::q_input_reset $c $in 48 0.5 2 0.5]
+    set c1 [dict replace $c vcm [expr {$vth + 1.0}]]
+    set q1 [model::q_input_reset $c1 $in 48 0.5 2 0.5]
+    set cch [expr {2.0 * (48 * [devtable::sat $tab nfet 0.5 cgg_w 3.3] - 2.0 * [dev::cgd nfet 48])}]
+    set cs [expr {2.0 * [dev::cdb $tab nfet 0.5 48] + [dev::cdb $tab nfet 0.5 2]}]
+    list $q0 [close_to $q1 [expr {$cch + $cs}] 1e-12]
+} -result {0.0 1}
+
 cleanupTests

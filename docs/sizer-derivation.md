@@ -167,6 +167,29 @@ release the outputs, the latch tail current flows from VDD through the latch pMO
 ground (at low common mode, where t_a is long, this dominates). Plus one output (CLout·VDD), the clock buffer's input and internal nodes and its loads
 (tails, precharge and reset devices), and the output inverters and hold latch (one side toggles).
 
+Revised 2026-12-16 (the model was 35-36 % low on all three schematics at tt/27 °C; per-device supply
+energy in `docs/dtc-feasibility.md` showed where):
+- **The input stage's reset charge** (`model::q_input_reset`): at the end of evaluation the pair is
+  on in triode with drains and common source near ground; in reset its channel charge
+  Cch·(Vcm − Vth) (both devices, Cch the on-state gate capacitance less the overlaps) and the common
+  source's junction and wiring charge Cs·(Vcm − Vth) come back from VDD through the drains. This is
+  what makes the energy rise with the common mode (ST measured 1.54 / 1.84 / 2.13 pJ at CM 1.3 /
+  1.9 / 2.5 V).
+- **The crowbar lasts longer**: Mtail2's gate is CLKB, the buffer's first stage, so the latch tail
+  opens about half the buffer delay after CLK, and the first stage still has the rest of the buffer,
+  the edge term (section 13) and the source slew before t_a: Q = I2·(t_buf/2 + t_edge + t_src + t_a).
+- **DTC**: the control pair holds the loser's node at VDD, its MR never releases, and half the
+  latch tail current flows until the latch has decided: + I2/2·(t_b + tlatch).
+
+| tt/27 °C, energy at CM 1.3 / 1.9 / 2.5 V | ngspice (tb_energy) | model before | model now |
+| --- | --- | --- | --- |
+| ST | 1.54 / 1.84 / 2.13 pJ | 1.37 / 1.37 / 1.37 | 1.55 / 1.79 / 2.02 (0 … −5 %) |
+| DT | 2.40 / 2.48 / 2.76 pJ | 1.78 / 1.63 / 1.63 | 2.29 / 2.38 / 2.62 (−4 … −5 %) |
+| DTC | 3.19 pJ at CM 2.5 V (worst) | 1.74 | 2.77 (−13 %) |
+
+The sizes the sizer chooses for ST and DT are unchanged by this; the DTC still cannot be sized
+with margin (noise).
+
 ## 9. Kickback onto a 200 fF source
 
 The source capacitance C_src comes from the kickback row of the table (`source_cap`). Common mode,
@@ -283,12 +306,12 @@ exit 3; ST and DT fail on delay, the DTC on delay and noise), which agrees with 
 of `docs/dtc-feasibility.md`. The DTC at tt/27 °C, model with wiring against the C-extracted
 netlist (which keeps the schematic's small clock buffer, where the model assumes one sized for
 the wiring): delay at CM 1.3 V 1.93 ns against 2.13 ns; noise 116 / 134 / 137 µV at CM 1.3 / 1.9 /
-2.5 V against 123 / 147 (CM 1.65 V) / 208 µV; energy 3.47 pJ against 5.72 pJ.
+2.5 V against 123 / 147 (CM 1.65 V) / 208 µV; energy 4.58 pJ (CM 2.5 V; 3.47 pJ before the energy
+revision of section 8) against 5.72 pJ.
 
 Two model errors that this shows and that are open (issue 3): (1) the noise at cm_high is
 optimistic, schematic DTC at CM 2.5 V 171 µV against 253 µV measured (the calibration point is
 CM 1.65 V; the pair's drain headroom under Msw, `docs/dtc-feasibility.md` mechanism 2, is not in
-the model); (2) the energy is optimistic by about a third already on the schematic (DTC 2.03 pJ
-against 3.19 pJ at tt/27): the latch stage's crowbar through M7/M8 and MR1/MR2 and the precharge
-of the pair's drains and tail node are larger than modelled (per-device supply energy in
-`docs/dtc-feasibility.md`). Energy is not in the acceptance band, but the sizer minimises it.
+the model); (2) the energy was optimistic by about a third on every schematic (DTC 2.03 pJ against 3.19 pJ
+at tt/27): revised the same day (section 8), now −13 % on the DTC and within 5 % on ST and DT.
+Energy is not in the acceptance band, but the sizer minimises it.
