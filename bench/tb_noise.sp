@@ -1,7 +1,10 @@
 * tb_noise: input-referred noise of one comparator cell by error probability against input.
 * Rendered and run by scripts/run_bench.sh (docs/bench-conventions.md); method in docs/noise-bench.md.
 *   scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0|1
-* SHORT=1 (CI): mid common mode VDD/2 only, 9 x 40 decisions. SHORT=0: VDD/2, CM_LOW and CM_HIGH, 9 x 100.
+* SHORT=1 (CI): mid common mode VDD/2 only. SHORT=0: VDD/2, CM_LOW and CM_HIGH.
+* NDEC decisions a point (scripts/sim_point.sh: 200; the fit's standard error is then about 4 % of
+* the sigma, where 40 gave 9 %, too coarse to judge a cell within 10 % of the limit;
+* docs/noise-bench.md, precision).
 *
 * Statement of work: "Noise is modelled by trnoise sources sized from .noise on a static, unclocked
 * bias point, and that sizing is checked against .noise" and "noise by error probability against input".
@@ -120,11 +123,11 @@ let cms[1] = @CM_LOW@
 let cms[2] = @CM_HIGH@
 if short > 0
   let ncm = 1
-  let ndec = 40
+  let ndec = @NDEC@
   let nbis = 8
 else
   let ncm = 3
-  let ndec = 100
+  let ndec = @NDEC@
   let nbis = 11
 end
 let ks = vector(9)

@@ -4,6 +4,7 @@
 # Each point = sizes changed from the schematic + the extraction's routing C x SCALE, lumped
 # (scripts/what_if.tcl), run on the CI benches: delay (short), energy, noise at CM 2.5 V.
 # usage: scripts/dtc_study.sh [JOBS]      (needs make netlist pex; writes build/what_if/study.txt)
+# Noise with 40 decisions a point (as when the study was made; se about 9 %).
 # Long (about 3 min per point on one core): outside CI, like make full.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -34,7 +35,7 @@ run_point() {
   local d e n
   d=$(bash "$ROOT/scripts/run_bench.sh" delay comparator_dtc "$corner" "$temp" SHORT=1 | awk '$5=="delay"{print $6, $7}')
   e=$(bash "$ROOT/scripts/run_bench.sh" energy comparator_dtc "$corner" "$temp" | awk '$5=="energy"{print $6, $7}')
-  n=$(bash "$ROOT/scripts/run_bench.sh" noise comparator_dtc "$corner" "$temp" SHORT=1 NOISE_CM=2.5 | awk '$5=="noise"{print $6}')
+  n=$(bash "$ROOT/scripts/run_bench.sh" noise comparator_dtc "$corner" "$temp" SHORT=1 NOISE_CM=2.5 NDEC=40 | awk '$5=="noise"{print $6}')
   printf "%-11s %-5s %3s %4s  delay %-22s energy %-22s noise(CM 2.5) %s  | %s\n" "$label" "$corner" "$temp" "$scale" "$d" "$e" "$n" "$*"
 }
 export -f run_point; export ROOT OUT CAPS

@@ -44,7 +44,7 @@ set BENCHES {
 }
 # rows not driven by CACE, and why (printed in the datasheet)
 set NOT_CACE {
-    noise "not driven by CACE: the bench shells out to tclsh (scripts/fit_cdf.tcl) for the Gaussian-CDF fit and runs long (9 x 100 decisions per CM, trnoise sizing from .noise); fallback: plain ngspice, bench/tb_noise.sp via scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0 (make full)."
+    noise "not driven by CACE: the bench shells out to tclsh (scripts/fit_cdf.tcl) for the Gaussian-CDF fit and runs long (9 x 200 decisions per CM, trnoise sizing from .noise); fallback: plain ngspice, bench/tb_noise.sp via scripts/sim_point.sh full CELL noise CORNER TEMP (make full)."
     area  "not a simulation: schematic stage = the sizer's device-area estimate (sizer/sizer.tcl predict), layout stage = bounding box (mk/layout.mk)."
 }
 

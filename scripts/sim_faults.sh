@@ -22,7 +22,8 @@ run_one() {   # FAULT_FILE -> 0 caught, 1 escaped or broken
   local pids=()
   while read -r bench corner temp; do
     { echo "expect fault_$name $corner $temp schematic"
-      NETLIST=$OUT/$name.spice TAG=fault_$name TOPO_NAME=fault_$name \
+      # a planted fault has to fail clearly, not be measured to 4 %: 40 decisions a noise point
+      NETLIST=$OUT/$name.spice TAG=fault_$name TOPO_NAME=fault_$name NDEC=40 \
         bash "$ROOT/scripts/sim_point.sh" short "$cell" "$bench" "$corner" "$temp" 2>&1 \
         | grep -v '^run_bench' ; } > "$OUT/$name.$bench.$corner.$temp.txt" &
     pids+=($!)

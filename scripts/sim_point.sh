@@ -10,10 +10,11 @@ case $MODE in short) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|
 export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}
 case $BENCH in
   delay) exec bash "$ROOT/scripts/run_bench.sh" delay "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT ;;
-  # noise: the CM of the short form is VDD/2 unless NOISE_CM is set (the model's worst CM, say)
+  # noise: the CM of the short form is VDD/2 unless NOISE_CM is set (the model's worst CM, say);
+  # NDEC decisions per input point, 200 unless set (docs/noise-bench.md, precision)
   noise) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} ;;
+           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-200} ;;
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;

@@ -12,7 +12,7 @@ have every row; an extreme point is judged on the rows run there). The full grid
 | delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot; measured worst (2026-12-16, old sizes: ST snfp/85 1.97 ns, ss/85 1.87; DT ss/85 1.73, snfp/85 1.71; DTC ss/85 1.45, snfp/85 1.45; all ss/0 and ff lower) |
 | kickback | ff/0 °C | fastest edges, largest gate charge swing: measured worst (ST 545, DT 547, DTC 490 mV) |
 | energy | ff/85 °C | largest currents and junction charge: measured worst (ST 2.33, DT 3.81, DTC 3.42 pJ) |
-| noise | tt/27 °C and ss/85 °C | kT/C grows with T, and the slow pair integrates longest at ss: measured at ss/85 (old ST/DT sizes, DTC as now) ST 127, DT 116, DTC 179 µV, against 113 / 103 / 162 µV at tt/27. Each run ~1.5 min |
+| noise | tt/27 °C and ss/85 °C | kT/C grows with T, and the slow pair integrates longest at ss: measured (2026-12-16, 9 x 200 decisions, these sizes) ss/85 ST 150, DT 158, DTC 190 µV, against 134 / 139 / 163 µV at tt/27. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
 (noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a

@@ -5,7 +5,7 @@ The statement of work asks for the input-referred noise "by error probability ag
 sizing checked against .noise". This page says how the bench does each part and why. The deck's
 header comments give the same steps in more detail.
 
-    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=1   # CI: CM 1.65 V, 9 x 40 decisions
+    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=1   # CI: CM 1.65 V, 9 x 200 decisions
     scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0   # CM 1.65 V, CM_LOW, CM_HIGH; 9 x 100 each
 
 Results row `noise` = the fitted sigma (V), the largest over the common modes that were run. Its keys
@@ -160,7 +160,20 @@ comparator filters the source just as it filters device noise.
 ## 7. Cost
 
 Measured on a loaded shared machine, one process per run, OMP_NUM_THREADS=1:
-- SHORT=1: about 60–70 s for each (cell, corner, temp): 360 decisions plus 16 bisection runs, the
+- SHORT=1: (before 2026-12-16, 40 a point) about 60–70 s for each (cell, corner, temp): 360 decisions plus 16 bisection runs, the
   `.noise`, T_INT and the check.
 - SHORT=0: 3 × 9 × 100 = 2700 decisions: about 7 min on an idle machine (0.15 s a decision);
   1–2 h on the loaded shared machine (1.5–2.5 s a decision).
+
+## Precision: 200 decisions a point (2026-12-16)
+
+The fit's standard error (key `se_sigma`) with 9 x 40 decisions was about 9 % of the sigma: 18 µV
+on the DTC at ss/85 °C. Two runs of that point that differ only in the transient's length (Q read
+at 2.3 or 4.8 ns after the edge, every decision resolved in both) gave 179.4 and 203.8 µV: the
+decisions near threshold follow the time steps, and 40 a point cannot tell 180 from 200 µV. The
+same point with 9 x 100 decisions: 206.4 ± 12 µV; with 9 x 200: 190.2 ± 7.5 µV; the three together
+(weighted by 1/se²) 195.5 ± 6 µV. The DTC there is within 2-3 % of the 200 µV limit, inside any
+40-decision run's scatter; the bench now takes 200 decisions a point in both forms (CI: about
+5x the time, 5-9 min a point on one core). This is the measurement's precision, not a limit:
+the table's 200 µV stands, and the DTC's lack of the 10 % design margin is written in
+`docs/dtc-feasibility.md`.
