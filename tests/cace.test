@@ -22,7 +22,7 @@ test cace-2 {every limit in the datasheets is the table's (not retyped)} -body {
 
 test cace-3 {rows CACE does not drive are named in the datasheet with their fallback} -body {
     set fh [open [file join $root cace comparator_st.yaml]]; set y [read $fh]; close $fh
-    list [string match "*#   noise (*bench/tb_noise.sp via scripts/run_bench.sh*" $y] \
+    list [string match "*#   noise (*bench/tb_noise.sp via scripts/sim_point.sh*" $y] \
          [string match "*#   area (*" $y]
 } -result {1 1}
 

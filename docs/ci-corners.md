@@ -40,6 +40,15 @@ cell) once the DTC is re-sized to pass it.
 
 ## CI time (measured 2026-12-16)
 
+After the noise bench went to 200 decisions a point: clean clone, `CI=true bash .ci/run` pinned to
+2 cores (`taskset -c 0,1`): set-up 21 s, `make test` 2537 s, total 2558 s (42.6 min); the checker
+57 of 57 figures PASS, all planted faults caught (one tcltest failed on a datasheet string, fixed
+after the run). The six noise points take most of the added 30 min; 17 min of headroom to the
+60 min limit remain for the layout checks and the ADC to come, so the next CI additions need
+the noise points' time back (fewer input points, or the ST/DT noise at one corner).
+
+Earlier (40 decisions a point):
+
 Clean clone, `CI=true bash .ci/run` pinned to 2 cores (`taskset -c 0,1`), nothing else on them:
 set-up 17 s (CACE already cached by pip), `make test` 729 s (tcltest suites, layout sign-off and
 faults, 36 simulation points, 3 planted-fault simulations), total 746 s (12.4 min): 201 passed,
