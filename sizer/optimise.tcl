@@ -76,16 +76,11 @@ proc opt::cost_below {topo d cx targets area_lim bound} {
     # the context that stopped the last candidate is tried first: neighbours fail alike.
     # (by position: the binding list only grows; a context compared as a string would copy its
     # device table to a string)
-    set n [llength $cx]
-    set idx [expr {$killer < $n ? [concat $killer [lsearch -all -inline -not -integer [lseq_n $n] $killer]] : [lseq_n $n]}]
+    set idx [expr {$killer < [llength $cx] ? [list $killer] : {}}]
+    for {set i 0} {$i < [llength $cx]} {incr i} { if {$i != $killer} { lappend idx $i } }
     set w {}
     foreach i $idx {
-        set c [lindex $cx $i]
-        dict for {k v} [figures $topo $c $d] {
-            if {![dict exists $w $k]} { dict set w $k $v; continue }
-            set old [dict get $w $k]
-            dict set w $k [expr {$k eq "fclk" ? min($old, $v) : max($old, $v)}]
-        }
+        set w [worse $w [figures $topo [lindex $cx $i] $d]]
         # the area only adds to the cost: leave it out of the early test (its instances are slow)
         set cst [cost $w $targets 0.0 $area_lim]
         if {$cst >= $bound - 1e-9} { set killer $i; return $cst }
@@ -93,19 +88,20 @@ proc opt::cost_below {topo d cx targets area_lim bound} {
     cost $w $targets [area $topo $d] $area_lim
 }
 
-# 0 .. n-1
-proc opt::lseq_n {n} { set r {}; for {set i 0} {$i < $n} {incr i} { lappend r $i }; return $r }
+# The worse of two sets of figures, row by row (max of max-rows, min of fclk); w may be empty.
+proc opt::worse {w f} {
+    dict for {k v} $f {
+        if {![dict exists $w $k]} { dict set w $k $v; continue }
+        set old [dict get $w $k]
+        dict set w $k [expr {$k eq "fclk" ? min($old, $v) : max($old, $v)}]
+    }
+    return $w
+}
 
-# Worst-case figures over a list of contexts (max of max-rows, min of fclk).
+# Worst-case figures over a list of contexts.
 proc opt::worst_over {topo d cx} {
     set w {}
-    foreach c $cx {
-        dict for {k v} [figures $topo $c $d] {
-            if {![dict exists $w $k]} { dict set w $k $v; continue }
-            set old [dict get $w $k]
-            dict set w $k [expr {$k eq "fclk" ? min($old, $v) : max($old, $v)}]
-        }
-    }
+    foreach c $cx { set w [worse $w [figures $topo $c $d]] }
     return $w
 }
 
