@@ -15,7 +15,7 @@ export OMP_WAIT_POLICY := passive
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: DTC noise at high CM, post-layout figures, the sizer band (docs/ci-corners.md, known failures); not built: flash ADC, hand-over views."
+	@echo "make: open: DTC noise at high CM, post-layout figures, one point of the sizer band (docs/ci-corners.md, known failures); not built: flash ADC, hand-over views."
 
 
 help:

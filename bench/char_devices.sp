@@ -93,6 +93,33 @@ XRP1 rgp rp dutp L=0.5
 XRP2 rgp rp dutp L=1.0
 XRP3 rgp rp dutp L=2.0
 
+* --- body effect: |Vgs| = |Vds| = 1.65 with the bulk 1 V and 2 V behind the source
+* (n: bulk below, p: bulk above); Vth from the op, against Vsb = 0 in the PT lines
+.subckt dutbn dvolt bvolt L=0.5
+XM dvolt dvolt 0 bvolt sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+.ends
+.subckt dutbp dvolt bvolt L=0.5
+XM dvolt dvolt 0 bvolt sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+.ends
+VBD  bd  0 1.65
+VBDP bdp 0 -1.65
+VBN1 bn1 0 -1
+VBN2 bn2 0 -2
+VBP1 bp1 0 1
+VBP2 bp2 0 2
+XBN11 bd bn1 dutbn L=0.5
+XBN21 bd bn1 dutbn L=1.0
+XBN31 bd bn1 dutbn L=2.0
+XBP11 bdp bp1 dutbp L=0.5
+XBP21 bdp bp1 dutbp L=1.0
+XBP31 bdp bp1 dutbp L=2.0
+XBN12 bd bn2 dutbn L=0.5
+XBN22 bd bn2 dutbn L=1.0
+XBN32 bd bn2 dutbn L=2.0
+XBP12 bdp bp2 dutbp L=0.5
+XBP22 bdp bp2 dutbp L=1.0
+XBP32 bdp bp2 dutbp L=2.0
+
 .control
 * AC at 10 MHz: far below fT, quasi-static, so Re(i) = conductance, Im(i)/w = capacitance
 set fac = 10e6
@@ -109,6 +136,14 @@ foreach t 0 27 85
   let r6 = i(v.xrp3.vds)
   let vr = v(rn)
   echo RON $t $&vr $&r1 $&r2 $&r3 $&r4 $&r5 $&r6
+  * body effect: BODY t device vth(Vsb=1) vth(Vsb=2)
+  foreach ty n p
+    foreach l 1 2 3
+      let b1 = @m.xb{$ty}{$l}1.xm.msky130_fd_pr__{$ty}fet_g5v0d10v5[vth]
+      let b2 = @m.xb{$ty}{$l}2.xm.msky130_fd_pr__{$ty}fet_g5v0d10v5[vth]
+      echo BODY $t $ty$l $&b1 $&b2
+    end
+  end
   destroy all
   * Cdb from the bulk current with the drain excited, |Vdb| = 0 and 1.65
   foreach vdb 0 1.65

@@ -1,7 +1,9 @@
 # Device quantities for one transistor from the kit's lookup tables (sizer/devtable.tcl), taken
 # from a table slice at one corner and temperature (devtable::slice). W in um (total over fingers,
 # times m), L in um (0.5 or 1.0, the characterised lengths), voltages are magnitudes. SI out.
-namespace eval dev {}
+namespace eval dev {
+    variable ron_vgs 3.3 ;# |Vgs| at which bench/char_devices.sp measures Ron
+}
 
 # Operating point in saturation at |Vgs| = vgs (tables are at |Vds| = VDD/2).
 proc dev::op {tab type L W vgs} {
@@ -14,9 +16,12 @@ proc dev::op {tab type L W vgs} {
 # Gate capacitance (with overlap) at |Vgs| = v (v = VDD: the device on).
 proc dev::cgg_on {tab type L W v} { expr {$W * [devtable::sat $tab $type $L cgg_w $v]}}
 
-# Drain junction capacitance, averaged over a 0..VDD/2 swing.
-proc dev::cdb {tab type L W} {
-    expr {$W * 0.5 * ([devtable::sscalar $tab $type $L cdb_w0] + [devtable::sscalar $tab $type $L cdb_w165])}
+# Drain junction capacitance, averaged over a 0..VDD/2 swing. The table is per um of a one-finger
+# device (drain = W x 0.29 um); with nf fingers the drain is int((nf+1)/2) of the nf stripes, as the
+# kit's symbols write ad/pd (the source side: side s, int((nf+2)/2) stripes).
+proc dev::cdb {tab type L W {nf 1} {side d}} {
+    set stripes [expr {$side eq "s" ? ($nf + 2) / 2 : ($nf + 1) / 2}]
+    expr {$W * double($stripes) / $nf * 0.5 * ([devtable::sscalar $tab $type $L cdb_w0] + [devtable::sscalar $tab $type $L cdb_w165])}
 }
 
 # Gate-drain overlap capacitance per um of W, the kit's cgdo+cgdl (measured at tt: the AC gate
@@ -26,6 +31,27 @@ proc dev::cgd {type W} { expr {$W * ($type eq "nfet" ? 0.32e-15 : 0.20e-15)} }
 
 proc dev::id {tab type L W vgs} { expr {$W * [devtable::sat $tab $type $L id_w $vgs]} }
 proc dev::vth {tab type L} { devtable::sat $tab $type $L vth 1.65 }
+# Threshold shift by body effect at |Vsb| = vsb (V): measured at 0, 1 and 2 V (the table's vth at
+# |Vgs| = 1.65 and vth_sb1/vth_sb2), linear in between and beyond 2 V.
+proc dev::dvth_body {tab type L vsb} {
+    if {$vsb <= 0} { return 0.0 }
+    set v0 [vth $tab $type $L]
+    set v1 [devtable::sscalar $tab $type $L vth_sb1]
+    set v2 [devtable::sscalar $tab $type $L vth_sb2]
+    expr {$vsb <= 1.0 ? $vsb * ($v1 - $v0) : ($v1 - $v0) + ($vsb - 1.0) * ($v2 - $v1)}
+}
+
+# Drain current of a device with its gate at |Vgs| = vgs and |Vds| = vds, from triode to
+# saturation: Isat*tanh(vds/(Isat*Ron)) (slope 1/Ron at small vds, Isat at large). Ron is measured
+# at |Vgs| = VDD; at a lower gate it scales with the overdrive.
+proc dev::id_vds {tab type L W vgs vds} {
+    variable ron_vgs
+    set isat [id $tab $type $L $W $vgs]
+    set vth [vth $tab $type $L]
+    set ron [expr {[ron $tab $type $L $W] * ($ron_vgs - $vth) / max(0.05, $vgs - $vth)}]
+    expr {$isat * tanh($vds / ($isat * $ron))}
+}
+
 proc dev::ron {tab type L W} { expr {[devtable::sscalar $tab $type $L ron_w] / $W} }
 
 # Channel thermal-noise factor at |Vgs| (measured at a few bias points, linear in between;

@@ -7,7 +7,7 @@ namespace eval devtable {
     variable devs    {nfet pfet}
     variable Tkeys   {T0 T27 T85}
     variable curves  {id_w gm_id gds_id vth vdsat cgg_w}   ;# lists on the vgs grid
-    variable scalars {cdb_w0 cdb_w165 ron_w}
+    variable scalars {cdb_w0 cdb_w165 ron_w vth_sb1 vth_sb2}
 
     # Source a table file in a safe child interpreter (it may only build ::devtable),
     # validate it, return the dict.
@@ -127,7 +127,7 @@ namespace eval devtable {
         return [lerp [lreverse [lrange $g $i end]] [lreverse [lrange $vs $i end]] $gmid]
     }
 
-    # Per-L/temp scalar (cdb_w0 cdb_w165 ron_w), linear in temp.
+    # Per-L/temp scalar (cdb_w0 cdb_w165 ron_w vth_sb1 vth_sb2), linear in temp.
     proc scalar {t dev L temp key} {
         set Lk [Lkey $t $dev $L]
         lassign [Tbracket $t $dev $Lk $temp] ta tb w
@@ -179,7 +179,7 @@ proc devtable::sat {s dev L quantity vgs} {
     expr {(1.0 - $f) * [lindex $ys $i] + $f * [lindex $ys $i+1]}
 }
 
-# Scalar of a slice (cdb_w0, cdb_w165, ron_w).
+# Scalar of a slice (cdb_w0, cdb_w165, ron_w, vth_sb1, vth_sb2).
 proc devtable::sscalar {s dev L key} { dict get $s $dev L$L $key }
 
 # Inverse of a monotonic increasing curve of a slice: the |Vgs| at which quantity equals y

@@ -43,9 +43,10 @@ proc model::cached {key script} {
 proc model::kT {temp} { variable kB; expr {$kB * ($temp + 273.15)} }
 
 # Tail node voltage and tail current of a clocked nMOS tail under a differential pair at common
-# mode vcm: the pair (2 x Win) and the tail (Wt x Lt, gate at VDD) carry the same current; a long
-# tail limits the current where the common mode is high. The tail is
-# modelled as min(saturation current, Vt/Ron); the pair at |Vds| = VDD/2, without body effect.
+# mode vcm: the pair (2 x Win) and the tail (Wt x Lt, gate at VDD) carry the same current. The
+# pair's sources sit at the tail node: its threshold rises by the body effect (0.2 V at 1 V
+# below the source, measured). The tail at Vds = vtail goes from triode to saturation
+# (dev::id_vds). The pair's op is read from the table at its effective Vgs (less the shift).
 proc model::tail_op {ctx Win Lin Wt Lt} {
     variable tail_memo
     dict with ctx {}
@@ -57,20 +58,45 @@ proc model::tail_op {ctx Win Lin Wt Lt} {
 
 proc model::TailOp {ctx Win Lin Wt Lt} {
     dict with ctx {}
+    # the tail's gate is at VDD throughout: its Isat and Ron once (dev::id_vds)
     set isat [dev::id $tab nfet $Lt $Wt $vdd]
-    set ron [dev::ron $tab nfet $Lt $Wt]
+    set irs [expr {$isat * [dev::ron $tab nfet $Lt $Wt] * ($dev::ron_vgs - [dev::vth $tab nfet $Lt]) / max(0.05, $vdd - [dev::vth $tab nfet $Lt])}]
+    # g(vt) = ln(pair current / tail current), falling in vt and nearly straight (the pair's
+    # current is near-exponential in its Vgs): regula falsi (Illinois) on [0, vcm - 0.4]
     set lo 0.0; set hi [expr {max(0.0, $vcm - 0.40)}]
-    for {set k 0} {$k < 14} {incr k} {
-        set vt [expr {0.5 * ($lo + $hi)}]
-        set ipair [expr {2.0 * [dev::id $tab nfet $Lin $Win [expr {max(0.40, $vcm - $vt)}]]}]
-        set itail [expr {min($isat, $vt / $ron)}]
-        if {$ipair > $itail} { set lo $vt } else { set hi $vt }
-    }
-    set vt [expr {0.5 * ($lo + $hi)}]
-    set vgs [expr {max(0.40, $vcm - $vt)}]
+    set flo [TailMismatch $tab $vcm $Win $Lin $isat $irs $lo]
+    set fhi [TailMismatch $tab $vcm $Win $Lin $isat $irs $hi]
+    set vt $hi
+    if {$flo > 0 && $fhi < 0} {
+        set side 0
+        set prev $hi
+        for {set k 0} {$k < 30 && $hi - $lo > 1e-3} {incr k} {
+            set vt [expr {$lo - $flo * ($hi - $lo) / ($fhi - $flo)}]
+            if {abs($vt - $prev) < 2e-4} break
+            set prev $vt
+            set f [TailMismatch $tab $vcm $Win $Lin $isat $irs $vt]
+            if {$f > 0} {
+                set lo $vt; set flo $f
+                if {$side == 1} { set fhi [expr {0.5 * $fhi}] }
+                set side 1
+            } else {
+                set hi $vt; set fhi $f
+                if {$side == -1} { set flo [expr {0.5 * $flo}] }
+                set side -1
+            }
+        }
+    } elseif {$flo <= 0} { set vt $lo }
+    set vgs [expr {max(0.40, $vcm - $vt - [dev::dvth_body $tab nfet $Lin $vt])}]
     set half [dev::op $tab nfet $Lin $Win $vgs]
     dict create vtail $vt vgs $vgs itail [expr {2.0 * [dict get $half id]}] i1 [dict get $half id] \
         gm1 [dict get $half gm] gm_id [dict get $half gm_id] cgg_in [dict get $half cgg]
+}
+
+# ln(pair current / tail current) at tail-node voltage vt (model::TailOp): the tail carries
+# isat*tanh(vt/irs), irs = Isat*Ron at its gate voltage (dev::id_vds).
+proc model::TailMismatch {tab vcm Win Lin isat irs vt} {
+    set vgs [expr {max(0.40, $vcm - $vt - [dev::dvth_body $tab nfet $Lin $vt])}]
+    expr {log(2.0 * [dev::id $tab nfet $Lin $Win $vgs]) - log(max(1e-15, $isat * tanh($vt / $irs)))}
 }
 
 # Current of the winning input device at an overdrive dvin: I1*(1 + tanh(gm/Id*dvin/2)), the
@@ -78,9 +104,9 @@ proc model::TailOp {ctx Win Lin Wt Lt} {
 proc model::i_win {i1 gm_id dvin} { expr {$i1 * (1.0 + tanh(0.5 * $gm_id * $dvin))} }
 
 # gm of a device of width W that carries at most i (a regenerating device whose current is
-# limited by a tail): at the lesser of its |Vgs| = VDD/2 current and i.
-proc model::gm_limited {tab type W vdd i} {
-    set v [expr {min(0.5 * $vdd, [dev::vgs_for_id $tab $type 0.5 $W $i])}]
+# limited by a tail), with |Vgs| at most vg: at the lesser of its current at vg and i.
+proc model::gm_limited {tab type W vg i} {
+    set v [expr {max(0.40, min($vg, [dev::vgs_for_id $tab $type 0.5 $W $i]))}]
     dict get [dev::op $tab $type 0.5 $W $v] gm
 }
 
@@ -90,26 +116,78 @@ proc model::intcap {tab W vdd v_low} {
     expr {$W * 0.5 * ([devtable::sat $tab nfet 2.0 cgg_w $vdd] + [devtable::sat $tab nfet 2.0 cgg_w $v_low])}
 }
 
-# Regeneration time of a cross-coupled pair from dv0 to VDD/2: tlatch = CL/gm_eff * ln(VDD/2 / dv0).
-# dv0 >= VDD/2 means the stage hands over a decided output: no regeneration time.
-proc model::tlatch {cl gm_eff dv0 vdd} {
+# Regeneration time of a cross-coupled pair from dv0 to a differential dv_end: tlatch = CL/gm_eff * ln(dv_end / dv0). dv0 >= dv_end: the
+# stage hands over a decided output, no regeneration time.
+proc model::tlatch {cl gm_eff dv0 dv_end} {
     if {$dv0 <= 0} { return Inf }
-    set r [expr {0.5 * $vdd / $dv0}]
+    set r [expr {$dv_end / $dv0}]
     expr {$r <= 1.0 ? 0.0 : $cl / $gm_eff * log($r)}
 }
 
-# Clock buffer (two inverters): delay to CLKI and charge per cycle. Sizes: {Wn1 Wp1 Wn2 Wp2},
-# load on CLKB (cb) and on CLKI (ci). Each stage: t = C * VDD/2 / Ion (average of n and p).
+# Regeneration of the DT/DTC latch to the benches' decision (the winning output crosses VDD/2).
+# The outputs leave t0 at v_start (Vthn) with a difference dv0; the difference grows as
+# exp(t/tau), and the latch tail keeps charging both outputs: their common mode rises towards
+# v_top (where the latch nMOS, gates at that level, sink I2/2 each; at most VDD/2) at the
+# initial rate i2/(2*cl), slowing as it nears it. Solved for the winner = v_top... VDD/2 by
+# bisection; without the common-mode rise (i2 = 0) this is model::tlatch to VDD - 2*v_start.
+# Measured (DT, tt/27, CM 1.9 V): the common mode rises from 0.8 to about 1.25 V while the
+# outputs regenerate, and the winner crosses 1.65 V at a difference of about 0.7 V.
+proc model::tlatch_rising {cl gm_eff dv0 v_start v_top i2 vdd} {
+    if {$dv0 <= 0} { return Inf }
+    set tau [expr {$cl / $gm_eff}]
+    set h [expr {0.5 * $vdd}]
+    set span [expr {max(0.0, $v_top - $v_start)}]
+    set tcm [expr {$i2 > 0 && $span > 0 ? $span * 2.0 * $cl / $i2 : 1.0}]
+    # the winner at time t: v_start + span*(1 - exp(-t/tcm)) + dv0/2*exp(t/tau), rising and convex
+    # where it crosses VDD/2 (the exponential dominates): Newton from the time without the
+    # common-mode rise, which lies above the root, converges from above
+    if {$v_start + 0.5 * $dv0 >= $h} { return 0.0 }
+    set a [expr {0.5 * $dv0}]
+    set t [expr {$tau * log(max(1.0001, ($h - $v_start) / $a))}]
+    for {set k 0} {$k < 8} {incr k} {
+        set e [expr {exp(min(50.0, $t / $tau))}]
+        set r [expr {exp(-$t / $tcm)}]
+        set f [expr {$v_start + $span * (1.0 - $r) + $a * $e - $h}]
+        set step [expr {$f / ($span * $r / $tcm + $a * $e / $tau)}]
+        set t [expr {max(0.0, $t - $step)}]
+        if {abs($step) < 1e-4 * $tau} break
+    }
+    return $t
+}
+
+# Charge that a reset pMOS (gate CLKI, W x 0.5) injects into its node when CLKI turns it off: its
+# gate-drain overlap over the full clock swing and half its channel charge (Cox*W*L*(VDD - |Vthp|),
+# the on-state gate capacitance less both overlaps). The node must lose it before it falls below
+# VDD (measured: fn, X and the ST's outputs start 0.15-0.19 V above VDD).
+proc model::q_reset_inject {tab W vdd} {
+    set cch [expr {$W * [devtable::sat $tab pfet 0.5 cgg_w $vdd] - 2.0 * [dev::cgd pfet $W]}]
+    expr {[dev::cgd pfet $W] * $vdd + 0.5 * $cch * ($vdd - [dev::vth $tab pfet 0.5])}
+}
+
+# Clock buffer (two inverters) on the evaluation edge: CLK rises (the bench's edge, clk_edge 0-100 %),
+# CLKB falls (the first stage's nMOS pulls), CLKI rises (the second stage's pMOS). Sizes:
+# {Wn1 Wp1 Wn2 Wp2}, load on CLKB (cb) and on CLKI (ci). A stage driven by a ramp of T_in (0-100 %)
+# reaches 50 % at t_step + ramp_k*T_in after its input's 50 % (alpha-power ramp law), t_step =
+# C*VDD/2/I of the pulling device; its own edge is T_out = slope_k*C*VDD/I. Returns the delay CLK
+# 50 % -> CLKB 50 % (t_clkb) and -> CLKI 50 % (delay), CLKI's edge (ramp), and the charge per cycle.
+namespace eval model {
+    variable clk_edge 50e-12 ;# the benches' CLK edge (bench/tb_*.sp: 50 ps)
+    variable ramp_k 0.35     ;# fitted, docs/sizer-derivation.md#edge
+    variable slope_k 1.4     ;# fitted, docs/sizer-derivation.md#edge
+}
 proc model::clkbuf {ctx sizes cb ci} {
+    variable clk_edge; variable ramp_k; variable slope_k
     dict with ctx {}
     lassign $sizes wn1 wp1 wn2 wp2
     set cin2 [expr {[dev::cgg_on $tab nfet 0.5 $wn2 $vdd] + [dev::cgg_on $tab pfet 0.5 $wp2 $vdd]}]
     set c1 [expr {$cb + $cin2 + [dev::cdb $tab nfet 0.5 $wn1] + [dev::cdb $tab pfet 0.5 $wp1]}]
     set c2 [expr {$ci + [dev::cdb $tab nfet 0.5 $wn2] + [dev::cdb $tab pfet 0.5 $wp2]}]
-    set i1 [expr {0.5 * ([dev::id $tab nfet 0.5 $wn1 $vdd] + [dev::id $tab pfet 0.5 $wp1 $vdd])}]
-    set i2 [expr {0.5 * ([dev::id $tab nfet 0.5 $wn2 $vdd] + [dev::id $tab pfet 0.5 $wp2 $vdd])}]
+    set t1 [expr {$c1 * 0.5 * $vdd / [dev::id $tab nfet 0.5 $wn1 $vdd]}]
+    set t2 [expr {$c2 * 0.5 * $vdd / [dev::id $tab pfet 0.5 $wp2 $vdd]}]
+    set e1 [expr {2.0 * $slope_k * $t1}]
+    set tclkb [expr {$t1 + $ramp_k * $clk_edge}]
     set cin1 [expr {[dev::cgg_on $tab nfet 0.5 $wn1 $vdd] + [dev::cgg_on $tab pfet 0.5 $wp1 $vdd]}]
-    dict create delay [expr {$c1 * 0.5 * $vdd / $i1 + $c2 * 0.5 * $vdd / $i2}] \
+    dict create t_clkb $tclkb delay [expr {$tclkb + $t2 + $ramp_k * $e1}] ramp [expr {2.0 * $slope_k * $t2}] \
         charge [expr {($cin1 + $c1 + $c2) * $vdd}] cin $cin1
 }
 
@@ -172,16 +250,48 @@ proc model::kickback {ctx in W L vthn} {
 # dict getdef of Tcl 8.7, for 8.6.
 proc model::getdef {d key default} { expr {[dict exists $d $key] ? [dict get $d $key] : $default} }
 
-# Common-source slew at the clock edge. In reset the tail is off and the pair's common source
-# floats up to about Vcm - Vth (the pair as a source follower with no current). At the edge the
-# tail, saturated (Vds high), first removes that node's charge down to its evaluation voltage;
-# by charge conservation the drains' discharge is late by Qs / Isat(tail). Cs: both devices' Cgs
-# (half their Cgg in saturation, gate held) and source junctions, and the tail's drain junction.
-proc model::t_source {ctx in Win Lin Wt Lt} {
+# When the input stage starts to integrate, from CLK's 50 % edge: the equivalent start of a
+# full-current discharge of the pair's drains (docs/sizer-derivation.md#edge). Two things come
+# before it, both measured in ngspice (DT, tt/27 C, CM 1.9 V):
+# - CLKI is a ramp (buf: its 50 % delay and 0-100 % edge); the tail's current follows its gate,
+#   Id(Vg) in saturation, at most the settled tail current;
+# - in reset the tail is off and the pair's common source floats up until the pair carries only
+#   leakage (about vcm - 0.4 V; measured 1.59 V at CM 1.9 V); the tail first removes that node's
+#   charge down to the evaluation vtail (0.83 V) before the pair's drains see current. The charge:
+#   the sources' junctions, the pair's gate-source overlaps, the tail's drain and the wiring over
+#   that swing, plus the pair's inversion charge (its gate charge above the weak-inversion level).
+# The tail has delivered Q(t) = Q_ramp + itail*(t - t_ramp_end) after the ramp; the drains' own
+# discharge starts once Qs is delivered: t = t_ramp_end + (Qs - Q_ramp)/itail (the discharge
+# then runs at the settled current; a ramp still under way is counted through Q_ramp).
+proc model::t_start {ctx in Win Lin Wt Lt buf} {
     dict with ctx {}
-    set vreset [expr {max([dict get $in vtail], $vcm - [dev::vth $tab nfet $Lin])}]
-    set cs [expr {[dict get $in cgg_in] + 2.0 * [dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
-    expr {$cs * ($vreset - [dict get $in vtail]) / [dev::id $tab nfet $Lt $Wt $vdd]}
+    set vtail [dict get $in vtail]
+    # in reset the source floats up until the pair carries only leakage: taken at vcm - 0.4 V
+    # (the table's lowest Vgs; measured, DT at tt/27: 1.11 / 1.60 / 2.10 V at CM 1.3 / 1.9 /
+    # 2.5 V, i.e. where Vgs less the body effect is about zero: docs/sizer-derivation.md#edge)
+    set vreset [expr {max($vtail, $vcm - 0.40)}]
+    set cj [expr {2.0 * [dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1] s] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail] \
+        + 2.0 * [dev::cgd nfet $Win]}]
+    set c0 [devtable::sat $tab nfet $Lin cgg_w 0.40]
+    set v1 [dict get $in vgs]
+    set qinv 0.0
+    set n 4
+    for {set k 0} {$k < $n} {incr k} {
+        set v [expr {0.40 + ($k + 0.5) * ($v1 - 0.40) / $n}]
+        set qinv [expr {$qinv + ([devtable::sat $tab nfet $Lin cgg_w $v] - $c0) * ($v1 - 0.40) / $n}]
+    }
+    set qs [expr {$cj * ($vreset - $vtail) + 2.0 * $Win * max(0.0, $qinv)}]
+    set itail [dict get $in itail]
+    set T [dict get $buf ramp]
+    set t_end [expr {[dict get $buf delay] + 0.5 * $T}]
+    set qramp 0.0
+    set m 8
+    for {set k 0} {$k < $m} {incr k} {
+        set vg [expr {($k + 0.5) * $vdd / $m}]
+        if {$vg < 0.40} continue
+        set qramp [expr {$qramp + min($itail, [dev::id $tab nfet $Lt $Wt $vg]) * $T / $m}]
+    }
+    expr {$t_end + ($qs - $qramp) / $itail}
 }
 
 # Charge the input stage draws from VDD in reset, besides its drains' own capacitance: at the end
@@ -196,19 +306,9 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
     dict with ctx {}
     set dv [expr {max(0.0, $vcm - [dev::vth $tab nfet $Lin])}]
     set cch [expr {2.0 * ($Win * [devtable::sat $tab nfet $Lin cgg_w $vdd] - 2.0 * [dev::cgd nfet $Win])}]
-    set cs [expr {2.0 * [dev::cdb $tab nfet $Lin $Win] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
+    set cs [expr {2.0 * [dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1] s] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
     expr {($cch + $cs) * $dv}
 }
-
-# Clock-edge overhead that the phase equations above leave out, as a multiple of the clock
-# buffer's delay at the same corner: CLKI's finite slope (the tail's current ramps up with its
-# gate, and the buffer's second stage is slower than C*VDD/2/Ion because its input is itself a
-# ramp) and the common source's slew. Calibrated once against ngspice at tt/27 C (tb_delay, full
-# overdrive sweep, 3 CMs), checked at the other corners by scripts/compare_predict.tcl;
-# docs/sizer-derivation.md#edge gives the probe and the fit. The multiple carries the physics
-# of the edge across corners (a slow corner has a slow buffer and a slow tail alike).
-namespace eval model { variable edge_k {ST 3.44 DT 2.32 DTC 1.32} }
-proc model::t_edge {topo tbuf} { variable edge_k; expr {[dict get $edge_k $topo] * $tbuf} }
 
 # Noise: one multiple per topology on the modelled input-referred noise, fitted once against the
 # error-probability bench at tt/27 C, CM 1.65 V (ST model +20 %, DT +28 %, DTC -19 % before it),

@@ -36,7 +36,7 @@ proc dt::caps {ctx d} {
     dict with ctx {}
     dict with d {}
     # fn: M1's junction and overlap (its gate holds while fn falls), M3's, MR1's gate
-    set cfn [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cgd nfet $Win] + [dev::cdb $tab pfet 0.5 1.0] \
+    set cfn [expr {[dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1]] + [dev::cgd nfet $Win] + [dev::cdb $tab pfet 0.5 1.0] \
         + [dev::cgd pfet 1.0] + [dev::cgg_on $tab nfet 0.5 $WR $vdd] + [model::intcap $tab $Wcap $vdd 1.2] \
         + [model::wire fn]}]
     set out [model::outstage $ctx]
@@ -49,10 +49,12 @@ proc dt::caps {ctx d} {
     dict create cfn $cfn clout $clout
 }
 
-# The latch stage's currents and gains: {i2 v_rel gmr gm_latch}. i2: the latch tail current
+# The latch stage's currents and gains: {i2 v_rel gmr gm_latch v_top}. i2: the latch tail current
 # (Mtail2 in series with one latch pMOS, both at |Vgs| = VDD early on); v_rel: the fn/fp level at
 # which MR1/MR2 release the output (their current down to I2/2); gmr: MR's gm there; gm_latch:
-# the nMOS at VDD/2 plus the pMOS limited by the latch tail (I2/2 a side).
+# the nMOS at VDD/2 plus the pMOS limited by the latch tail (I2/2 a side); v_top: the level
+# towards which the outputs' common mode rises while they regenerate (the latch nMOS, gates at
+# that level, sink I2/2 each; at most VDD/2; model::tlatch_rising).
 proc dt::latch {ctx d vthn} {
     dict with ctx {}
     set i2 [expr {min([dev::id $tab pfet 0.5 [dict get $d Wtail2] $vdd], \
@@ -60,8 +62,9 @@ proc dt::latch {ctx d vthn} {
     set v_rel [dev::vgs_for_id $tab nfet 0.5 [dict get $d WR] [expr {0.5 * $i2}]]
     set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
     set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $vdd}]] gm] \
-        + [model::gm_limited $tab pfet [dict get $d Wp] $vdd [expr {0.5 * $i2}]]}]
-    list $i2 $v_rel $gmr $gm_latch
+        + [model::gm_limited $tab pfet [dict get $d Wp] [expr {0.5 * $vdd}] [expr {0.5 * $i2}]]}]
+    set v_top [expr {min(0.5 * $vdd, max($vthn, [dev::vgs_for_id $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $i2}]]))}]
+    list $i2 $v_rel $gmr $gm_latch $v_top
 }
 
 # The figures of one design at one context. extra: the DTC additions (cfn_add, gm_c, vthp_c ...)
@@ -80,9 +83,16 @@ proc dt::evaluate {ctx d {extra {}}} {
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
     set vthn [dev::vth $tab nfet 0.5]
     lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
-        i2 v_rel gmr gm_latch
-    # the input pair integrates while fn is above v_rel and it stays in saturation (fn > vcm - vthn)
-    set v_end [expr {max($v_rel, $vcm - $vthn)}]
+        i2 v_rel gmr gm_latch v_top
+    # the input pair integrates while fn is above v_rel and the pair stays in saturation: its
+    # drain above vcm - Vth, its threshold raised by the body effect at the tail node. DTC: the
+    # drain is Msw's source, one (body-affected) Msw threshold below fn, so the pair leaves
+    # saturation that much earlier; at a high CM this, not MR or the control pair, ends the
+    # window (docs/dtc-feasibility.md, mechanism 2)
+    set v_sat [model::cached [list v_sat $topo {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]] {
+        set v [expr {$vcm - [dev::vth $tab nfet [dict get $d Lin]] - [dev::dvth_body $tab nfet [dict get $d Lin] [dict get $in vtail]]}]
+        expr {$topo eq "DTC" ? $v + $vthn + [dev::dvth_body $tab nfet 0.5 $v] : $v} }]
+    set v_end [expr {max($v_rel, $v_sat)}]
     set dvint [expr {$vdd - $v_end}]
     # DTC: once the control pair regenerates (after fn falls by |Vthp|, time constant Cfn/gm_c)
     # the input pair's further integration no longer adds to the decision: the window ends there
@@ -90,23 +100,27 @@ proc dt::evaluate {ctx d {extra {}}} {
         set dvint [expr {min($dvint, [dict get $extra vthp_c] + [dict get $in i1] / [dict get $extra gm_c])}]
     }
     # the winner's side releases first; at large overdrive it carries most of the tail current
-    set ta [expr {$cfn * ($vdd - $v_rel) / [model::i_win $i1 [dict get $in gm_id] $dvin]}]
+    # (fn starts above VDD by the reset pMOS M3's injected charge)
+    set qinj [model::cached [list qinj {*}$cxk] { model::q_reset_inject $tab 1.0 $vdd }]
+    set ta [expr {($cfn * ($vdd - $v_rel) + $qinj) / [model::i_win $i1 [dict get $in gm_id] $dvin]}]
     set tb [expr {$clout * $vthn / (0.5 * $i2)}]
     # difference on fn/fp: linear integration, amplified by the control pair in DTC
     set dvf_lin [expr {$gm1 * $dvin / $cfn}]
     set dvf [dtc::fn_difference $dvf_lin [expr {$ta + 0.5 * $tb}] $cfn $i1 $extra]
     set dv0 [expr {$gmr * $dvf * $tb / $clout}]
-    set tl [model::tlatch $clout $gm_latch $dv0 $vdd]
-    set buf [model::cached [list dt_buf {*}$cxk [dict get $d Wtail1] [dict get $d Wtail2]] {
+    # regeneration until the winner crosses VDD/2, the outputs' common mode rising meanwhile
+    set tl [model::tlatch_rising $clout $gm_latch $dv0 $vthn $v_top $i2 $vdd]
+    set buf [model::cached [list dt_buf {*}$cxk [dict get $d Wtail1] [dict get $d Ltail] [dict get $d Wtail2]] {
         model::clkbuf $ctx [clkbuf_widths $d] \
             [expr {[dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] + [model::wire clkb]}] \
-            [expr {[dev::cgg_on $tab nfet 0.5 [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd] + [model::wire clki]}] }]
+            [expr {[dev::cgg_on $tab nfet [dict get $d Ltail] [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd] + [model::wire clki]}] }]
     # the input stage's parts: a function of the context's CM and the pair and tail sizes
     set tailk [list {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
-    set tsrc [model::cached [list t_source {*}$tailk] {
-        model::t_source $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] }]
-    set t0 [expr {$tsrc + $ta + $tb}]
-    set delay [expr {[dict get $buf delay] + [model::t_edge $topo [dict get $buf delay]] + $t0 + $tl}]
+    set tstart [model::cached [list t_start {*}$tailk [dict get $d Wtail2]] {
+        model::t_start $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] $buf }]
+    # t0: from CLKI's 50 % to the latch's turn-on
+    set t0 [expr {$tstart - [dict get $buf delay] + $ta + $tb}]
+    set delay [expr {$tstart + $ta + $tb + $tl}]
     # noise: input pair integrating dvint on cfn, reset kT/C of fn/fp, MR+latch referred by A1*A2
     set gm_id [dict get $in gm_id]
     set gamma [dev::gamma $tab nfet [dict get $d Lin] [dict get $in vgs]]
@@ -131,9 +145,9 @@ proc dt::evaluate {ctx d {extra {}}} {
     set q_fnfp [expr {$cfn * $vdd + $cfn * [model::getdef $extra loser_swing $vdd]}]
     # crowbar: from the latch tail's turn-on until MR1/MR2 release the outputs, the latch tail
     # current I2 flows from VDD through the latch pMOS and MR1/MR2 to ground. Mtail2's gate is
-    # CLKB, the buffer's first stage: it opens about half the buffer delay after CLK, while the
-    # first stage still has the rest of the buffer, the edge and the source slew ahead of t_a.
-    set q_crowbar [expr {$i2 * (0.5 * [dict get $buf delay] + [model::t_edge $topo [dict get $buf delay]] + $tsrc + $ta)}]
+    # CLKB, the buffer's first stage: it opens at CLKB's 50 % (t_clkb), with the rest of the
+    # buffer, the input stage's start (model::t_start) and t_a still ahead.
+    set q_crowbar [expr {$i2 * ($tstart + $ta - [dict get $buf t_clkb])}]
     # DTC: the control pair holds the loser's fn/fp at VDD, so its MR never releases: its half of
     # the latch tail current keeps flowing until the latch has decided (t_b + tlatch)
     if {$topo eq "DTC"} { set q_crowbar [expr {$q_crowbar + 0.5 * $i2 * ($tb + $tl)}] }
@@ -146,5 +160,5 @@ proc dt::evaluate {ctx d {extra {}}} {
     dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal $topo [expr {sqrt($n2)}]] offset $offset \
         energy $energy {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
-        vtail [dict get $in vtail] tbuf [dict get $buf delay]
+        vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart
 }

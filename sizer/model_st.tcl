@@ -27,7 +27,7 @@ proc st::caps {ctx d} {
     dict with d {}
     set out [model::outstage $ctx]
     # X: junctions and overlaps of M1 (gate holds), M3 (source side) and the reset device
-    set cx [expr {[dev::cdb $tab nfet $Lin $Win] + [dev::cgd nfet $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
+    set cx [expr {[dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1]] + [dev::cgd nfet $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
         + [dev::cgd nfet $Wn] + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgd pfet 1.0] \
         + [model::intcap $tab $Wcap $vdd [expr {$vdd - 0.5 * [dev::vth $tab nfet 0.5]}]] + [model::wire fn]}]
     # output: junctions, the cross-coupled gates, their overlaps twice (Miller), reset, inverter
@@ -49,22 +49,32 @@ proc st::evaluate {ctx d} {
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]; set gm_id [dict get $in gm_id]
     set vthn [dev::vth $tab nfet 0.5]
     set vthp [dev::vth $tab pfet 0.5]
-    set ta [expr {$cx * $vthn / [model::i_win $i1 $gm_id $dvin]}]
-    set tb [expr {($cx + $cout) * $vthp / $i1}]
+    # X and the outputs start above VDD by the charge their reset pMOS inject (W = 1 each)
+    set qinj [model::cached [list qinj {*}$cxk] { model::q_reset_inject $tab 1.0 $vdd }]
+    set ta [expr {($cx * $vthn + $qinj) / [model::i_win $i1 $gm_id $dvin]}]
+    set tb [expr {(($cx + $cout) * $vthp + $qinj) / $i1}]
     set tailk [list {*}$cxk $vcm $Win $Lin $Wtail $Ltail]
-    set t0 [expr {[model::cached [list t_source {*}$tailk] { model::t_source $ctx $in $Win $Lin $Wtail $Ltail }] + $ta + $tb}]
     # the output difference when M5/M6 turn on: (gm/Id)*|Vthp|*dvin (the first phase's difference
     # on X is shared with Cout and adds (gm/Id)*Vthn*Cx/(Cx+Cout))
     set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
     set dv0 [expr {$a1 * $dvin}]
-    # the latch regenerates on the tail's current: each side at most I1 (the tail splits)
+    # the latch regenerates on the tail's current: each side at most I1 (the tail splits). Its
+    # devices are taken where the phase model starts the regeneration, the outputs at
+    # VDD - |Vthp|: the pMOS at |Vgs| = |Vthp|, and M3/M4 standing on X, which has come down to
+    # about the tail node (the pair in triode), body-affected (measured at tt/27: X 0.7-1.0 V at
+    # CM 1.9 V, 1.0-1.3 V at CM 2.5 V; the outputs 2.0-2.4 V while they regenerate)
     set gm_latch [model::cached [list st_latch {*}$tailk $Wn $Wp] {
-        expr {[model::gm_limited $tab nfet $Wn $vdd $i1] + [model::gm_limited $tab pfet $Wp $vdd $i1]} }]
-    set tl [model::tlatch $cout $gm_latch $dv0 $vdd]
-    set buf [model::cached [list st_buf {*}$cxk $Wtail] {
+        set vx [dict get $in vtail]
+        set vgn [expr {$vdd - 0.5 * $vthp - $vx - [dev::dvth_body $tab nfet 0.5 $vx]}]
+        expr {[model::gm_limited $tab nfet $Wn $vgn $i1] + [model::gm_limited $tab pfet $Wp $vthp $i1]} }]
+    set tl [model::tlatch $cout $gm_latch $dv0 [expr {0.5 * $vdd}]]
+    set buf [model::cached [list st_buf {*}$cxk $Wtail $Ltail] {
         model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0 + [model::wire_gw clki]}] [model::wire_gw clkb]] \
-            [model::wire clkb] [expr {[dev::cgg_on $tab nfet 0.5 $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd] + [model::wire clki]}] }]
-    set delay [expr {[dict get $buf delay] + [model::t_edge ST [dict get $buf delay]] + $t0 + $tl}]
+            [model::wire clkb] [expr {[dev::cgg_on $tab nfet $Ltail $Wtail $vdd] + [dev::cgg_on $tab pfet 0.5 4.0 $vdd] + [model::wire clki]}] }]
+    set tstart [model::cached [list t_start {*}$tailk] { model::t_start $ctx $in $Win $Lin $Wtail $Ltail $buf }]
+    # t0: from CLKI's 50 % to the latch's turn-on
+    set t0 [expr {$tstart - [dict get $buf delay] + $ta + $tb}]
+    set delay [expr {$tstart + $ta + $tb + $tl}]
     # noise: the pair integrates Vthn on Cx, then |Vthp| on Cx+Cout; reset kT/C; latch referred by a1
     set gamma [dev::gamma $tab nfet $Lin [dict get $in vgs]]
     set kt [model::kT $temp]
@@ -90,5 +100,5 @@ proc st::evaluate {ctx d} {
     dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal ST [expr {sqrt($n2)}]] offset $offset \
         energy [expr {$q * $vdd}] {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cx clout $cout i1 $i1 gm_id $gm_id \
-        vtail [dict get $in vtail] tbuf [dict get $buf delay]
+        vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart
 }

@@ -3,7 +3,11 @@
 # Search: a grid over the knobs, each candidate first checked at the contexts that bound the seed
 # design (cheap rejection), the best survivors checked at every context.
 namespace eval opt {
-    variable margin 0.10   ;# design margin on every row (fraction of the limit)
+    variable margin 0.10   ;# design margin on every row (fraction of the limit) ...
+    # ... and at least the model's checked error band where it has one (docs/sizer-derivation.md
+    # #edge: delay 15 %, noise 20 %): a design that the model puts inside its margin is then
+    # inside the limit wherever the model holds its band
+    variable row_margin {delay 0.15 noise 0.20}
     variable memo          ;# array: figures per topology, context and design (opt::figures)
     variable killer 0      ;# position of the context at which opt::cost_below last stopped early
     # the knob grids (um); Lin in the two characterised lengths
@@ -16,12 +20,14 @@ namespace eval opt {
 # The rows a model predicts, with the context condition that applies.
 proc opt::targets {spec} {
     variable margin
+    variable row_margin
     set t {}
     foreach row {noise offset delay energy kickback fclk} {
         set r [dict get $spec $row]
         set lim [spec::limit_si $r]
         set k [dict get $r kind]
-        lappend t $row $k [expr {$k eq "max" ? $lim * (1 - $margin) : $lim * (1 + $margin)}]
+        set m [expr {[dict exists $row_margin $row] ? max($margin, [dict get $row_margin $row]) : $margin}]
+        lappend t $row $k [expr {$k eq "max" ? $lim * (1 - $m) : $lim * (1 + $m)}]
     }
     return $t
 }
@@ -179,7 +185,7 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     }
     set failing [lmap {row kind lim} $targets {if {[meets [dict create $row [dict get $w $row]] [list $row $kind $lim]] eq "1"} continue; set row}]
     if {[dict get $w area] > $area_lim} { lappend failing area }
-    error "sizer: $topo cannot meet the table with [expr {int($::opt::margin * 100)}] % margin at every corner; failing rows: [join $failing {, }]" \
+    error "sizer: $topo cannot meet the table with its margins at every corner ([expr {int($::opt::margin * 100)}] %, delay and noise their model band: [join [lmap {k v} $::opt::row_margin {format "%s %d %%" $k [expr {int($v * 100)}]}] {, }]); failing rows: [join $failing {, }]" \
         {} [list SIZER UNMET $topo $d $w]
 }
 

@@ -59,8 +59,9 @@ test tables-2 {fnsp really is fast n / slow p against tt} -body {
 # ---- limiting cases of the models
 foreach {topo d} $designs {
     test limit-od-$topo "$topo: delay grows without bound, logarithmically, as the overdrive goes to 0" -body {
-        set t [lmap dv {1e-1 1e-3 1e-6 1e-9} {dict get [${topo}::evaluate [ctx tt 27 1.65 $dv] $d] tlatch}]
-        # each factor 1000 less overdrive adds the same regeneration time (ln 1000 * tau)
+        set t [lmap dv {1e-1 1e-12 1e-15 1e-18} {dict get [${topo}::evaluate [ctx tt 27 1.65 $dv] $d] tlatch}]
+        # each factor 1000 less overdrive adds the same regeneration time (ln 1000 * tau), once the
+        # regeneration outlasts the outputs' common-mode rise (DT/DTC, model::tlatch_rising)
         set s1 [expr {[lindex $t 2] - [lindex $t 1]}]; set s2 [expr {[lindex $t 3] - [lindex $t 2]}]
         list [expr {[lindex $t 3] > [lindex $t 2] && [lindex $t 2] > [lindex $t 1]}] [close_to $s2 $s1 0.02]
     } -result {1 1}
@@ -213,8 +214,48 @@ test energy-1 {q_input_reset: none below Vth, then linear in Vcm - Vth with Cch 
     set c1 [dict replace $c vcm [expr {$vth + 1.0}]]
     set q1 [model::q_input_reset $c1 $in 48 0.5 2 0.5]
     set cch [expr {2.0 * (48 * [devtable::sat $tab nfet 0.5 cgg_w 3.3] - 2.0 * [dev::cgd nfet 48])}]
-    set cs [expr {2.0 * [dev::cdb $tab nfet 0.5 48] + [dev::cdb $tab nfet 0.5 2]}]
+    set cs [expr {2.0 * [dev::cdb $tab nfet 0.5 48 [sizes::fingers 48 1] s] + [dev::cdb $tab nfet 0.5 2]}]
     list $q0 [close_to $q1 [expr {$cch + $cs}] 1e-12]
 } -result {0.0 1}
+
+# ---- the clock edge, the input stage's start and the latch's finish (docs/sizer-derivation.md#edge)
+test edge-1 {the tail's bias with body effect and triode: the DT probe at CM 1.9 V, tt/27 (ngspice 496 uA, tail node 0.83 V)} -body {
+    set in [model::tail_op [ctx tt 27 1.9 1e-3] 48 0.5 2 0.5]
+    list [close_to [dict get $in itail] 496e-6 0.10] [expr {abs([dict get $in vtail] - 0.83) < 0.05}]
+} -result {1 1}
+set fh [open [file join $tdir cases sizer probe_tt27.txt]]; set probe [split [read $fh] \n]; close $fh
+set n 0
+foreach line $probe {
+    if {[string trim $line] eq "" || [string match #* $line]} continue
+    lassign [lmap p [split $line |] {string trim $p}] topo knobs cm meas
+    test edge-probe-[incr n] "$topo at CM $cm V, tt/27, 1 mV: the model's delay within the band (15 %) of ngspice's $meas s" -body {
+        model::set_wiring {}
+        set f [[string tolower $topo]::evaluate [ctx tt 27 $cm 1e-3] $knobs]
+        set err [expr {([dict get $f delay] - $meas) / $meas}]
+        expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
+    } -result in
+}
+test edge-2 {the body effect: 0 at Vsb 0, the measured steps at 1 and 2 V, linear between and beyond} -body {
+    set tab [dict get [ctx tt 27 1.65 1e-3] tab]
+    set v0 [dev::vth $tab nfet 0.5]
+    set d1 [expr {[devtable::sscalar $tab nfet 0.5 vth_sb1] - $v0}]
+    set d2 [expr {[devtable::sscalar $tab nfet 0.5 vth_sb2] - $v0}]
+    list [dev::dvth_body $tab nfet 0.5 0.0] [close_to [dev::dvth_body $tab nfet 0.5 0.5] [expr {$d1 / 2}] 1e-9] \
+        [close_to [dev::dvth_body $tab nfet 0.5 2.0] $d2 1e-9] [close_to [dev::dvth_body $tab nfet 0.5 3.0] [expr {2 * $d2 - $d1}] 1e-9] \
+        [expr {$d1 > 0.1 && $d2 > $d1}]
+} -result {0.0 1 1 1 1}
+test edge-3 {the tail from triode to saturation: slope 1/Ron at small Vds, Isat at large} -body {
+    set tab [dict get [ctx tt 27 1.65 1e-3] tab]
+    set isat [dev::id $tab nfet 0.5 2 3.3]
+    set ron [dev::ron $tab nfet 0.5 2]
+    list [close_to [dev::id_vds $tab nfet 0.5 2 3.3 0.01] [expr {0.01 / $ron}] 0.01] \
+         [close_to [dev::id_vds $tab nfet 0.5 2 3.3 3.3] $isat 0.01]
+} -result {1 1}
+test edge-4 {the latch's finish: without a common-mode rise it is the plain regeneration to VDD - 2*v_start; a rise only shortens it} -body {
+    set plain [model::tlatch_rising 20e-15 200e-6 0.01 0.8 0.8 0.0 3.3]
+    set ref [model::tlatch 20e-15 200e-6 0.01 [expr {3.3 - 2 * 0.8}]]
+    set rise [model::tlatch_rising 20e-15 200e-6 0.01 0.8 1.3 300e-6 3.3]
+    list [close_to $plain $ref 1e-3] [expr {$rise < $plain}]
+} -result {1 1}
 
 cleanupTests

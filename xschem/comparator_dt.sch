@@ -34,7 +34,7 @@ N 720 30 760 30 {lab=TL}
 C {lab_pin.sym} 760 30 0 1 {name=l_Mtail2_60 sig_type=std_logic lab=TL}
 N 680 0 640 0 {lab=CLKB}
 C {lab_pin.sym} 640 0 0 0 {name=l_Mtail2_g sig_type=std_logic lab=CLKB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 170 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 170 0 0 {name=M7 L=0.5 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -46,7 +46,7 @@ N 580 200 620 200 {lab=OUTP}
 C {lab_pin.sym} 620 200 0 1 {name=l_M7_60 sig_type=std_logic lab=OUTP}
 N 540 170 500 170 {lab=OUTN}
 C {lab_pin.sym} 500 170 0 0 {name=l_M7_g sig_type=std_logic lab=OUTN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 170 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 170 0 0 {name=M8 L=0.5 W=6 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -82,7 +82,7 @@ N 860 370 900 370 {lab=VSS}
 C {lab_pin.sym} 900 370 0 1 {name=l_M10_60 sig_type=std_logic lab=VSS}
 N 820 340 780 340 {lab=OUTP}
 C {lab_pin.sym} 780 340 0 0 {name=l_M10_g sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 340 0 0 {name=MR1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 280 340 0 0 {name=MR1 L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -94,7 +94,7 @@ N 300 370 340 370 {lab=VSS}
 C {lab_pin.sym} 340 370 0 1 {name=l_MR1_60 sig_type=std_logic lab=VSS}
 N 260 340 220 340 {lab=FN}
 C {lab_pin.sym} 220 340 0 0 {name=l_MR1_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 340 0 0 {name=MR2 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 340 0 0 {name=MR2 L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -130,7 +130,7 @@ N 1140 610 1180 610 {lab=FP}
 C {lab_pin.sym} 1180 610 0 1 {name=l_M4_60 sig_type=std_logic lab=FP}
 N 1100 580 1060 580 {lab=CLKI}
 C {lab_pin.sym} 1060 580 0 0 {name=l_M4_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1090 0 0 {name=Mtail1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1090 0 0 {name=Mtail1 L=1.0 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -359,7 +359,7 @@ C {lab_pin.sym} 3420 370 0 1 {name=l_MSRN4_60 sig_type=std_logic lab=VSS}
 N 3340 340 3300 340 {lab=Q}
 C {lab_pin.sym} 3300 340 0 0 {name=l_MSRN4_g sig_type=std_logic lab=Q}
 T {integration capacitors: nMOS gate capacitance on FN/FP (sized by the sizer for the noise row)} -560 640 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 720 0 0 {name=MCAP1 L=2.0 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 720 0 0 {name=MCAP1 L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -371,7 +371,7 @@ N -380 750 -340 750 {lab=VSS}
 C {lab_pin.sym} -340 750 0 1 {name=l_MCAP1_60 sig_type=std_logic lab=VSS}
 N -420 720 -460 720 {lab=FN}
 C {lab_pin.sym} -460 720 0 0 {name=l_MCAP1_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 720 0 0 {name=MCAP2 L=2.0 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 720 0 0 {name=MCAP2 L=2.0 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -12,7 +12,7 @@ have every row; an extreme point is judged on the rows run there). The full grid
 | delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot; measured worst (2026-12-16, old sizes: ST snfp/85 1.97 ns, ss/85 1.87; DT ss/85 1.73, snfp/85 1.71; DTC ss/85 1.45, snfp/85 1.45; all ss/0 and ff lower) |
 | kickback | ff/0 °C | fastest edges, largest gate charge swing: measured worst (ST 545, DT 547, DTC 490 mV) |
 | energy | ff/85 °C | largest currents and junction charge: measured worst (ST 2.33, DT 3.81, DTC 3.42 pJ) |
-| noise | tt/27 °C and ss/85 °C | kT/C grows with T, and the slow pair integrates longest at ss: measured (2026-12-16, 9 x 200 decisions, these sizes) ss/85 ST 150, DT 158, DTC 190 µV, against 134 / 139 / 163 µV at tt/27. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
+| noise | tt/27 °C and ss/85 °C | kT/C grows with T, and the slow pair integrates longest at ss: measured (2026-12-16, 9 x 200 decisions, the sizes re-sized that day) ss/85 ST 120.7, DT 139.5, DTC 190.2 µV, against 110.8 / 120.4 / 163.3 µV at tt/27. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
 (noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
@@ -30,9 +30,9 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC (pex) | noise | CM 2.5 V: tt/27, ss/85, fnsp/85 | 208 / 222 / 249 µV | 200 µV | CM 1.3 / 1.65 V at tt/27: 123 / 147 µV |
 | DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
 | DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
-| ST, DT | noise | tt/27 and ss/85, CM 2.5 V | ST 167.5 / 172.6 µV, DT 174.9 / 164.9 µV | 200 µV | pass: the high-CM failure is the DTC's |
+| ST, DT | noise | tt/27 and ss/85, CM 2.5 V | ST 167.5 / 172.6 µV, DT 174.9 / 164.9 µV | 200 µV | pass (the sizes before the 2026-12-16 re-size; not re-measured on the new ST and DT) |
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
-| all | sizer band | tt/27, snfp/85 | ST +10…+22 %, DT +17…+33 % delay | ±15 % | `docs/sizer-derivation.md#edge`; `make band-ci` |
+| ST | sizer band | snfp/85, CM 1.3 V, 1 mV | −15.7 % delay (model 1.226 ns, ngspice 1.455 ns); the other 32 CI points of ST, DT, DTC within −13.1…+7.5 % (delay) and −3.1…+6.1 % (noise) | ±15 % | `docs/sizer-derivation.md#edge` (2026-12-16, after the model revision and re-size: was 17 of 33 points out, ST +10…+22 %, DT +17…+33 %); `make band-ci` |
 
 The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore
 not enough, and the next CI change is the short noise bench at cm_high as well (one more minute a

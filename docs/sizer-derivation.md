@@ -28,6 +28,7 @@ for `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, L = 0.5 and 1.0 µm, at 0, 27 and 85 
 | `gamma` | Sid/(4kT·gm), the channel and series-resistance thermal noise of the kit's model at 100 MHz, flicker excluded, at five |Vgs| points |
 | `cdb_w0`, `cdb_w165` | drain junction capacitance per µm at Vdb = 0 and 1.65 V (ad = 0.29·W, as xschem's symbols draw) |
 | `ron_w` | on-resistance × W at \|Vgs\| = 3.3 V, \|Vds\| = 50 mV |
+| `vth_sb1`, `vth_sb2` | Vth at \|Vgs\| = \|Vds\| = 1.65 V with the bulk 1 V and 2 V behind the source (body effect; added 2026-12-16) |
 | `avt` | the kit's Pelgrom coefficient for Vth, read from the mismatch parameters of `models_global.spice` (8.2 mV·µm n, 12 mV·µm p) |
 
 The skew corners are named by what they measure: `fnsp` (the kit's `sf`: fast nfet, slow pfet)
@@ -35,17 +36,21 @@ and `snfp` (`fs`). The sizer takes a *slice* of a table at one temperature (line
 characterised temperatures) and interpolates linearly in |Vgs|.
 
 Assumptions: every device is taken in saturation at |Vds| = VDD/2 when its current is needed;
-body effect of the input pair is neglected; the gate–drain overlap per µm (`dev::cgd`: 0.32 fF/µm
+body effect is taken where a source stands off its rail (the input pair on the tail node, the ST's
+latch nMOS on X; `dev::dvth_body`, linear between 0, 1 and 2 V); the gate–drain overlap per µm (`dev::cgd`: 0.32 fF/µm
 n, 0.20 fF/µm p) is the kit's W·(cgdo + cgdl) at tt, half of the measured overlap total (6.41 fF
 n, 4.08 fF p for W = 10 µm). Lengths 0.5, 1.0 and 2.0 µm are characterised.
 
 ## 2. The input stage's bias: tail node and pair current
 
 At the clock edge the tail device (gate at VDD) and the pair carry the same current. The tail is
-modelled as min(I_sat, Vt/R_on) (saturated, or a resistor when its Vds is small); the pair at
-Vgs = Vcm − Vt. Bisection on Vt gives
+modelled from triode to saturation as I_sat·tanh(Vt/(I_sat·R_on)); the pair at
+Vgs = Vcm − Vt less its body effect ΔVth(Vt). Bisection on Vt gives
 
-    2·W_in·id_w(Vcm − Vt) = min(W_t·id_w,tail(VDD), Vt·W_t/ron_w)
+    2·W_in·id_w(Vcm − Vt − ΔVth(Vt)) = I_sat,tail·tanh(Vt/(I_sat,tail·R_on,tail))
+
+(revised 2026-12-16: the earlier min(I_sat, Vt/R_on) without body effect gave 638 µA and
+Vt = 0.94 V for the DT at CM 1.9 V, tt/27; ngspice 496 µA and 0.83 V; now 525 µA and 0.80 V)
 
 and the half current I1, gm1 = (gm/Id)·I1 and Cgg of one input device. This single equation
 carries the common-mode dependence of every figure: at low Vcm the pair starves (weak
@@ -90,8 +95,12 @@ regenerates on the current it is given):
 
     tlatch = CLout/gm_eff · ln( (VDD/2) / ΔV0 ),   0 if ΔV0 ≥ VDD/2
 
-**Delay** = t_buf + t0 + tlatch, with t_buf the two clock-buffer stages (each C·(VDD/2)/I_on,
-I_on the mean of its n and p saturation currents, C its load including the next gates).
+refined (section 13, `model::tlatch_rising`) for the outputs' common mode, which keeps rising
+while they regenerate: the winner crosses VDD/2 when Vthn + ΔV_cm(t) + ΔV0/2·e^(t/τ) = VDD/2.
+
+**Delay** = t_start + t_a + t_b + tlatch, with t_start the clock buffer on a ramp and the input
+stage's start after CLKI (section 13; t_a also removes the charge the reset pMOS injects).
+The printed t0 is counted from CLKI's 50 %.
 Limits: ΔVin → 0 gives ΔV0 → 0 and tlatch → ∞ (logarithmically); CL → 0 gives t_b, tlatch → 0.
 
 ## 4. Double tail with the control pair (DTC)
@@ -122,7 +131,10 @@ t0 = t_a + t_b. The output difference when the pMOS turn on:
 
 (the second term: phase a's difference on X, shared with Cout). tlatch as in §3 with Cout and
 gm_eff = gm(M3) + gm(M5), each at most the tail's half current I1 (the StrongARM regenerates on
-the tail current). The tail device (W_t × L_t, gate at VDD) is a knob: a long tail limits the
+the tail current). The devices are taken where the regeneration starts (section 13): the pMOS
+at |Vgs| = |Vthp| (the outputs have just fallen by |Vthp|: that is what ends t0), and M3/M4
+standing on X, which has come down to about the tail node, their gates midway between VDD and
+VDD − |Vthp|, less X and its body effect. The tail device (W_t × L_t, gate at VDD) is a knob: a long tail limits the
 current, and so raises gm/Id, at the top of the common-mode range.
 
 ## 6. Input-referred noise
@@ -134,8 +146,12 @@ gm·ΔVin·T/C. With T = C·ΔV_int/I1:
 
     σ²_pair = 4kTγ / ( (gm/Id) · C · ΔV_int )
 
-ΔV_int for DT is VDD − max(v_rel, Vcm − Vthn) (integration stops when MR releases the output, or
-earlier if the pair leaves saturation at a high common mode); for DTC it is further limited to
+ΔV_int for DT is VDD − max(v_rel, Vcm − Vthn,eff) (integration stops when MR releases the output,
+or earlier if the pair leaves saturation at a high common mode; Vthn,eff with the body effect at
+the tail node). In the DTC the pair's drain is Msw's source, one body-affected Msw threshold
+below fn, so the pair leaves saturation when fn = Vcm − Vthn,eff + Vth,sw(Vsb) (revised
+2026-12-16: the model's DTC noise at CM 2.5 V, tt/27 was 171 µV against 253 µV measured; now
+269 µV, and 332 µV at fnsp/85 against 311 µV measured; at CM 1.65 V 166 against 163 µV). For DTC it is further limited to
 |Vthp| + I1/gm_c (once the control pair regenerates, later input-pair noise no longer changes the
 decision). The reset (kT/C) noise of fn and fp, 2kT/C differential, is referred by the gain
 A1 = (gm/Id)·ΔV_int; the intermediate stage and latch, 2γkT/CLout, by A1·A2 with
@@ -176,8 +192,8 @@ energy in `docs/dtc-feasibility.md` showed where):
   what makes the energy rise with the common mode (ST measured 1.54 / 1.84 / 2.13 pJ at CM 1.3 /
   1.9 / 2.5 V).
 - **The crowbar lasts longer**: Mtail2's gate is CLKB, the buffer's first stage, so the latch tail
-  opens about half the buffer delay after CLK, and the first stage still has the rest of the buffer,
-  the edge term (section 13) and the source slew before t_a: Q = I2·(t_buf/2 + t_edge + t_src + t_a).
+  opens at CLKB's 50 % (t_clkb), and the first stage still has the rest of the buffer and its own
+  start (section 13) before t_a: Q = I2·(t_start + t_a − t_clkb).
 - **DTC**: the control pair holds the loser's node at VDD, its MR never releases, and half the
   latch tail current flows until the latch has decided: + I2/2·(t_b + tlatch).
 
@@ -225,7 +241,12 @@ delay (low end) or noise (high end) row failing there.
 Knobs per topology (ST: W_in, L_in, W_tail, L_tail, W_n, W_p, W_cap; DT: W_in, L_in, W_tail1,
 L_tail, W_R, W_n, W_p, W_tail2, W_cap; DTC adds W_c, W_sw) on fixed grids; precharge/reset devices, clock buffer (fan-out 4),
 output inverters and hold latch follow from them (`sizer/sizes.tcl`). Every row must hold with
-a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode.
+a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode,
+and delay and noise with at least the model's checked band against ngspice (section 13: delay
+15 %, noise 20 %; `opt::row_margin`, since 2026-12-16). With 10 % on delay the sizer chose an ST
+that it predicted at +11 % margin and that ngspice measured at 1.533 ns at snfp/85 °C, CM 1.3 V,
+over the 1.5 ns limit (the model was −15.5 % there): a margin inside the model's error is no
+margin.
 The cost is energy plus a penalty per violated row; a coordinate descent over the grids runs at
 the contexts that bind the current design, and any context that fails the full check joins
 them. Energy is minimised first, area breaks ties.
@@ -243,39 +264,80 @@ Measured 2026-12-16 on this 8-core machine with 8 ngspice runs in the background
 `size --topology all --dry-run` 0.58 s (before 2.8-4.4 s); one ngspice design point (tb_delay
 short form) 10.0 s.
 
-## 13. Against ngspice: the edge term, the noise calibration and the band {#edge}
+## 13. Against ngspice: the clock edge, the input stage's start, the latch's finish {#edge}
 
 Measured with `scripts/compare_predict.tcl` (schematic, tb_delay full sweep 1–100 mV at CM 1.3 /
-1.9 / 2.5 V, tb_noise at CM 1.65 V). Before this section, the phase model (sections 3–5) was
-optimistic on delay at every corner: ST −23…−40 %, DT −18…−34 %, DTC −6…−31 %. The gap grows with
-overdrive, so it is an additive time the equations leave out, not a wrong gm or C.
+1.9 / 2.5 V, tb_noise at CM 1.65 V). The phase model of sections 3–5 alone was optimistic at
+every corner (ST −23…−40 %, DT −18…−34 %, DTC −6…−31 %). A first fix lumped the gap as
+t_edge = k_edge · t_buf with k_edge fitted per topology (ST 3.44, DT 2.32, DTC 1.32); it held
+for the sizes it was fitted on and failed as soon as the sizer re-sized ST and DT (+10…+33 %:
+the lumped term did not follow the integration capacitor and the tail). It is gone. Revised
+2026-12-16 from probes of the three cells at tt/27 °C, 1 mV, after a real previous decision:
 
-A probe of the DT at tt/27 °C, CM 1.9 V, 1 mV, after a real previous decision (ngspice):
+| at CM 1.9 V, after CLK 50 % | ngspice ST / DT / DTC | model before | model now |
+| --- | --- | --- | --- |
+| CLKB 50 % | 49 / 74 / 74 ps | – | 45 / 79 / 79 ps |
+| CLKI 50 % | 155 / 175 / 208 ps | 94 / 112 / 122 ps | 142 / 189 / 227 ps |
+| CLKI edge (10–90 % × 1.25) | 196 / 169 / 264 ps | – | 195 / 138 / 245 ps |
+| tail node at the edge → settled (DT) | 1.59 V → 0.83 V | 1.2 V → 0.94 V | 1.50 V → 0.80 V |
+| tail current, settled (DT) | 496 µA | 638 µA | 525 µA |
+| fn/X start (straight-line back to 3.3 V) | 278 / 294 / – ps | – | 247 / 288 / 355 ps |
 
-| event after CLK 50 % | ngspice | model |
-| --- | --- | --- |
-| CLKI 50 % (clock buffer) | 208 ps | 122 ps |
-| fn from 3.3 to 3.0 V | 240 ps after CLKI | 57 ps at I1 |
-| fn from 3.0 V to MR1's release (1.59 V) | 330 ps | 268 ps |
-| tail node | 1.19 V at the edge, 0.83 V 0.5 ns later | settled at 0.95 V |
+What the model now has, each from a measured mechanism, no per-topology constant:
 
-Two mechanisms: CLKI's finite slope (the buffer's second stage is driven by a ramp, and the tail's
-current ramps with its gate), and the common source's slew from Vcm − Vth (model::t_source, charge
-conservation: Qs / Isat(tail); it adds only ~20 ps at these sizes). The first is lumped as
-**t_edge = k_edge · t_buf**, a multiple of the modelled buffer delay at the same corner, so it scales
-like the edge (slow corner, slow buffer, slow tail ramp). k_edge is fitted once, at tt/27 °C over all
-21 points of each topology: ST 3.44, DT 2.32, DTC 1.32 (model::edge_k). The remaining error after
-the fit, at the corners not used in the fit (1 mV, three CMs each):
+- **Body effect** (`dev::dvth_body`): the device tables now hold Vth at |Vsb| = 1 and 2 V
+  (`bench/char_devices.sp`; nfet L 0.5 at tt/27: 0.84 → 1.04 → 1.18 V). The pair's sources sit
+  at the tail node, so its threshold rises by 0.17 V at CM 1.9 V; the pair's op is read at its
+  effective Vgs.
+- **The tail from triode to saturation** (`dev::id_vds`): Isat·tanh(Vds/(Isat·Ron)); at
+  Vds = 0.8 V the clocked tail is not saturated (the earlier min(Isat, Vds/Ron) was 30 % high).
+- **Finger-aware junctions** (`dev::cdb` with nf): a 10-finger pair has half the drain junction
+  of a one-finger device; the pair's drain capacitance was 8 fF too high (fn 38.5 → 30.3 fF,
+  ngspice's slope says 26 fF).
+- **The clock buffer on a ramp** (`model::clkbuf`): each stage reaches 50 % at
+  t_step + ramp_k·T_in after its input (t_step = C·VDD/2/I of the pulling device, the
+  alpha-power ramp law) and gives an edge T_out = slope_k·C·VDD/I; ramp_k 0.35 and slope_k 1.4
+  from the six stage delays and edges in the table (the benches' CLK edge 50 ps into the first).
+- **The input stage's start** (`model::t_start`): the tail's current follows CLKI's ramp, and
+  in reset the pair's common source floats up to about Vcm − 0.4 V (the table's lowest Vgs); the
+  tail first removes that
+  node's charge (source junctions with the fingers, the pair's gate–source overlaps, the tail's
+  drain, wiring, over the swing; plus the pair's inversion charge above its weak-inversion gate
+  capacitance). The drains' full-current discharge starts at t_ramp_end + (Qs − Q_ramp)/I_tail.
+- **Reset charge injection** (`model::q_reset_inject`): the reset pMOS turning off put fn, X and
+  the ST's outputs 0.15–0.19 V above VDD; that charge (overlap·VDD + half the channel) is
+  removed first.
+- **The DT/DTC latch finishes on a rising common mode** (`model::tlatch_rising`): the latch tail
+  keeps charging both outputs while they regenerate, so the winner crosses VDD/2 at a difference
+  of about 0.7 V, not 1.65 V (measured: the common mode rises from 0.8 to 1.25 V).
+- **The ST's latch where its regeneration starts**: the pMOS at |Vgs| = |Vthp| (the outputs have
+  fallen by |Vthp|: that ends t0), not at VDD/2; M3/M4 with their sources on X, which has come
+  down to about the tail node, body-affected. Measured τ of the re-sized ST (50 → 400 mV of
+  output difference, tt/27): 127 / 96 / 104 ps at CM 1.3 / 1.9 / 2.5 V; model 80 / 82 / 98 ps
+  (it was 48 / 49 / 54 ps with the pMOS at VDD/2).
 
-| topology | ss/0 | ss/85 | ff/0 | ff/85 | fnsp/85 | snfp/85 | tt/0 | tt/85 |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ST | −2.6…+1.9 | −10.3…−6.2 | −7.7…+1.3 | −13.9…−6.5 | −8.4…−1.4 | −14.4…−9.7 | −5.4…+1.7 | −12.1…−6.1 |
-| DT | −2.6…+12.9 | −6.3…+6.2 | | | −9.4…−2.3 | −6.0…+9.0 | | |
-| DTC | +3.9…+7.8 | −1.9…+1.6 | | | −3.9…−0.6 | −2.6…+0.3 | | |
+Seen and **not** modelled: the ST's outputs' common mode also falls while they regenerate (the
+DT's rise mirrored; measured 3.0 → 2.0 V at CM 1.9 V). Modelled with the DT's rule
+(`model::tlatch_rising`, the pMOS sourcing I1 at most VDD/2 away) it overshoots to −16…−33 %,
+since the measured level (2.0 V) is well above that rule's; without it the ST model is
+pessimistic by up to +11 %, which errs on the safe side for sizing.
 
-(%, model − ngspice, before the ST/DT re-size; empty: not simulated.) The ST keeps a temperature
-trend (−10 % at 85 °C): its StrongARM phases overlap more when hot, which the sequential phase model
-does not capture. That is the next model improvement, not a wider band.
+Error of the delay (model − ngspice, %, every overdrive 1–100 mV, both polarities averaged,
+CM 1.3 / 1.9 / 2.5 V; the sizes before the re-size below; ss/85 and snfp/85: 1 mV only), number
+of points outside ±15 % in brackets:
+
+| topology | tt/27 | tt/85 | ff/0 | ss/0 | ss/85 | fnsp/85 | snfp/85 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ST, k_edge | +10.1…+28.9 (15/21) | +6.8…+24.2 (12/21) | +11.6…+32.0 (16/21) | +13.0…+31.6 (19/21) | +6.7…+16.1 (1/3) | +15.7…+31.7 (21/21) | −0.6…+9.4 (0/3) |
+| ST, now | −15.0…−1.9 (1/21) | −20.6…−8.8 (2/21) | −15.6…−1.7 (1/21) | −8.3…+13.3 (0/21) | −12.1…−8.1 (0/3) | −21.1…−8.0 (2/21) | −14.7…−10.7 (0/3) |
+| DT, k_edge | +10.8…+28.6 (17/21) | +9.0…+26.5 (17/21) | +9.8…+29.0 (16/21) | +14.9…+33.3 (20/21) | +17.8…+26.2 (3/3) | +7.4…+22.6 (9/21) | +16.8…+32.6 (3/3) |
+| DT, now | −3.2…+4.3 (0/21) | −8.1…+0.0 (0/21) | −5.2…+3.5 (0/21) | +4.2…+12.8 (0/21) | −3.8…+0.4 (0/3) | −19.6…−6.6 (7/21) | +3.4…+6.0 (0/3) |
+| DTC, k_edge | −7.3…+3.3 (0/21) | −11.4…+0.3 (0/21) | −8.8…+2.8 (0/21) | −1.5…+10.0 (0/21) | −1.9…+1.6 (0/3) | −16.6…−0.6 (1/21) | −2.6…+0.3 (0/3) |
+| DTC, now | −3.4…+12.9 (0/21) | −7.6…+7.1 (0/21) | −3.3…+10.8 (0/21) | +1.9…+25.0 (9/21) | −5.9…+6.1 (0/3) | −14.6…+1.3 (0/21) | −4.7…+7.7 (0/3) |
+
+In all: 170 of 333 points outside the band before, 22 now. Outside still: the ST at 50–100 mV
+and CM 2.5 V, hot (−16…−21 %: the ST items above); the DT at fnsp/85 °C, CM 2.5 V (−16…−20 %);
+the DTC at ss/0 °C, CM 1.3 V (+17…+25 %). `make full` shows them; they are the open model work.
 
 **Noise.** The model's noise (section 6) was ST +20 %, DT +28 %, DTC −19 % against the
 error-probability bench at tt/27 °C, CM 1.65 V. The integration window (dvint) is placed by
@@ -285,7 +347,7 @@ DT 0.781, DTC 1.232) fitted at that one point; checked at ss/85 °C in CI (`make
 DTC model 186.8 µV against 179.4 µV measured, +4.1 %.
 
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
-temperature; noise within ±20 %. `make band-ci` (not yet in `make test`: it fails on the re-sized ST and DT, see the known failures in `docs/ci-corners.md`) checks tt/27 and ss/85 (delay at
+temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
 1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make full` the whole grid. A point outside fails the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
@@ -296,8 +358,8 @@ Without a layout the model puts 1 fF of wiring on each internal node. The DTC's 
 47 fF on the tail node, 24 fF on CLKI and 15 fF on CLKB. `make wiring` writes these, per node role,
 into `sizer/wiring_dtc.txt` (`scripts/wiring_from_pex.tcl`, `sizer/wiring.tcl`), and
 `--wiring sizer/wiring_dtc.txt` puts them into the model: on fn (DT, DTC; X for ST), on the pair's
-drains behind Msw (DTC: they fall with fn), on the outputs, on the common source (its slew,
-section 3), and on CLKI/CLKB (the buffer's load, and its fan-out-4 sizing, as 1.5 fF/um of gate).
+drains behind Msw (DTC: they fall with fn), on the outputs, on the common source (the charge the tail removes
+first, section 13), and on CLKI/CLKB (the buffer's load, and its fan-out-4 sizing, as 1.5 fF/um of gate).
 Without the option every figure is as before, to the last digit.
 
 What it says (2026-12-16, the sizes in the schematics): with this wiring, no topology can hold the
@@ -309,9 +371,8 @@ the wiring): delay at CM 1.3 V 1.93 ns against 2.13 ns; noise 116 / 134 / 137 µ
 2.5 V against 123 / 147 (CM 1.65 V) / 208 µV; energy 4.58 pJ (CM 2.5 V; 3.47 pJ before the energy
 revision of section 8) against 5.72 pJ.
 
-Two model errors that this shows and that are open (issue 3): (1) the noise at cm_high is
-optimistic, schematic DTC at CM 2.5 V 171 µV against 253 µV measured (the calibration point is
-CM 1.65 V; the pair's drain headroom under Msw, `docs/dtc-feasibility.md` mechanism 2, is not in
-the model); (2) the energy was optimistic by about a third on every schematic (DTC 2.03 pJ against 3.19 pJ
+Two model errors that this showed: (1) the noise at cm_high was optimistic, schematic DTC at CM
+2.5 V 171 µV against 253 µV measured: the pair's drain headroom under Msw
+(`docs/dtc-feasibility.md` mechanism 2) is now in the model (section 6: 269 µV); (2) the energy was optimistic by about a third on every schematic (DTC 2.03 pJ against 3.19 pJ
 at tt/27): revised the same day (section 8), now −13 % on the DTC and within 5 % on ST and DT.
 Energy is not in the acceptance band, but the sizer minimises it.
