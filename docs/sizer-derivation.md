@@ -260,9 +260,12 @@ sizes and figures are identical to the last digit, checked on all three topologi
   common-source slew, the kickback, the node capacitances, the control pair's extras, the area)
   are remembered per corner, temperature (and CM where it matters) and those knobs
   (`model::cached`), keyed by name, never by the device table.
-Measured 2026-12-16 on this 8-core machine with 8 ngspice runs in the background:
-`size --topology all --dry-run` 0.58 s (before 2.8-4.4 s); one ngspice design point (tb_delay
-short form) 10.0 s.
+Measured 2026-12-16 with 8 ngspice runs in the background: `size --topology all --dry-run`
+0.58 s (before 2.8-4.4 s); one ngspice design point (tb_delay short form) 10.0 s. The machine
+gives about 2 cores of CPU, whatever `nproc` says, and its speed varies: after the model revision
+of section 13 (body effect, the tail's bias by regula falsi in the log domain, the latch's finish
+by Newton) the same command measured 0.86-1.5 s of user time (median 0.95 s), the code before
+that revision 0.64-1.28 s on the same machine at the same hour. Under a second is borderline.
 
 ## 13. Against ngspice: the clock edge, the input stage's start, the latch's finish {#edge}
 
