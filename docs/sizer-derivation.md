@@ -344,7 +344,11 @@ In all: 170 of 333 points outside the band with k_edge (on the sizes it was fitt
 re-sized cells it was +10…+33 % at every CI point), 48 now. The k_edge model erred by the sizes;
 the remaining error of this one follows the temperature and the skew corner:
 - hot and fast-n/slow-p, the ST and DT model is fast: ST −20 % at tt/85 (50–100 mV), DT −23 % at
-  fnsp/85 (all overdrives, CM 2.5 V). Not found yet; the next probe is the DT at fnsp/85 °C;
+  fnsp/85 (all overdrives, CM 2.5 V). A first probe of the re-sized DT (1 mV): CLKI 50 % and fn's
+  start agree (fnsp/85, CM 2.5 V: 251 / about 405 ps measured, 273 / 386 ps model), but fn then
+  falls at 7.3 V/ns where the model's I1/Cfn says 10.9 V/ns (tt/27, CM 1.9 V: 6.6 against
+  7.6 V/ns). The pair's current under the re-sized tail (4 × 1.0 µm) is the suspect: the tail's
+  triode-to-saturation law was checked on the 2 × 0.5 µm tail only;
 - the DTC at ss/0 °C, CM 1.3 V is slow, +17…+25 %;
 - the input stage's reset level: measured 1.11 / 1.60 / 2.10 V at CM 1.3 / 1.9 / 2.5 V (DT,
   tt/27), where the pair's Vgs less its body effect is about zero, against the model's Vcm − 0.4 V.
