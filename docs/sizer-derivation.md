@@ -346,9 +346,11 @@ the remaining error of this one follows the temperature and the skew corner:
 - hot and fast-n/slow-p, the ST and DT model is fast: ST −20 % at tt/85 (50–100 mV), DT −23 % at
   fnsp/85 (all overdrives, CM 2.5 V). A first probe of the re-sized DT (1 mV): CLKI 50 % and fn's
   start agree (fnsp/85, CM 2.5 V: 251 / about 405 ps measured, 273 / 386 ps model), but fn then
-  falls at 7.3 V/ns where the model's I1/Cfn says 10.9 V/ns (tt/27, CM 1.9 V: 6.6 against
-  7.6 V/ns). The pair's current under the re-sized tail (4 × 1.0 µm) is the suspect: the tail's
-  triode-to-saturation law was checked on the 2 × 0.5 µm tail only;
+  falls at 7.3 V/ns where the model's I1/Cfn says 8.2 V/ns (tt/27, CM 1.9 V: 6.6 against
+  7.6 V/ns). At fn = 2.8 V the winner carries 286 µA (model 327) of a 610 µA tail (model 654;
+  tt/27, CM 1.9 V: 259 of 545 µA, model 300 of 600): the tail under the re-sized 4 × 1.0 µm
+  device is 7–10 % high and the pair another 5 % (part of the tail current still charges the
+  common source). That is about half of the −23 %; the rest is not found yet;
 - the DTC at ss/0 °C, CM 1.3 V is slow, +17…+25 %;
 - the input stage's reset level: measured 1.11 / 1.60 / 2.10 V at CM 1.3 / 1.9 / 2.5 V (DT,
   tt/27), where the pair's Vgs less its body effect is about zero, against the model's Vcm − 0.4 V.
