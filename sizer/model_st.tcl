@@ -59,14 +59,17 @@ proc st::evaluate {ctx d} {
     set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
     set dv0 [expr {$a1 * $dvin}]
     # the latch regenerates on the tail's current: each side at most I1 (the tail splits). Its
-    # devices are taken where the phase model starts the regeneration, the outputs at
-    # VDD - |Vthp|: the pMOS at |Vgs| = |Vthp|, and M3/M4 standing on X, which has come down to
-    # about the tail node (the pair in triode), body-affected (measured at tt/27: X 0.7-1.0 V at
-    # CM 1.9 V, 1.0-1.3 V at CM 2.5 V; the outputs 2.0-2.4 V while they regenerate)
+    # devices are taken where the phase model starts the regeneration, the outputs just at
+    # VDD - |Vthp|: the pMOS at |Vgs| = |Vthp|; M3/M4 standing on X, which has come down to
+    # about the tail node (the pair in triode), body-affected, their gates midway between VDD
+    # and VDD - |Vthp| (measured at tt/27: X 0.7-1.0 V at CM 1.9 V, 1.0-1.3 V at CM 2.5 V; the
+    # outputs 2.0-2.4 V while they regenerate)
     set gm_latch [model::cached [list st_latch {*}$tailk $Wn $Wp] {
         set vx [dict get $in vtail]
         set vgn [expr {$vdd - 0.5 * $vthp - $vx - [dev::dvth_body $tab nfet 0.5 $vx]}]
         expr {[model::gm_limited $tab nfet $Wn $vgn $i1] + [model::gm_limited $tab pfet $Wp $vthp $i1]} }]
+    # to a difference of VDD/2; the outputs' falling common mode, which helps the winner, is not
+    # modelled (docs/sizer-derivation.md#edge: with the DT's rule it overshoots)
     set tl [model::tlatch $cout $gm_latch $dv0 [expr {0.5 * $vdd}]]
     set buf [model::cached [list st_buf {*}$cxk $Wtail $Ltail] {
         model::clkbuf $ctx [sizes::clkbuf_widths [expr {$Wtail + 4.0 + [model::wire_gw clki]}] [model::wire_gw clkb]] \
