@@ -54,3 +54,18 @@ set-up 17 s (CACE already cached by pip), `make test` 729 s (tcltest suites, lay
 faults, 36 simulation points, 3 planted-fault simulations), total 746 s (12.4 min): 201 passed,
 0 failed. An earlier run with a stray simulation competing for the same cores took 1508 s.
 `make` (size, netlist, typical benches, datasheet) on 2 cores: 13 min.
+
+## Offset, 500 seeds (`make mc-full` points run so far; measured 2026-12-16)
+
+Schematic, CM 1.65 V, seeds 1–500 (the same seeds give the same numbers), σ and mean of the
+input-referred offset; limit 4 mV (statement of work: 4 mV). ST and DT at the sizes of
+2026-12-16's re-size, the DTC unchanged. The 40-seed CI figure at tt_mm/27 is beside it.
+
+| cell | tt_mm/27 | ss_mm/85 | ff_mm/0 | CI, 40 seeds, tt_mm/27 |
+| --- | --- | --- | --- | --- |
+| ST | 2.63 mV (−0.03) | 2.66 mV (−0.03) | 2.63 mV (−0.03) | 2.37 mV |
+| DT | 3.09 mV (0.00) | 3.22 mV (0.00) | 3.10 mV (0.00) | 2.80 mV |
+| DTC | 2.44 mV (−0.23) | 2.46 mV (−0.23) | 2.44 mV (−0.23) | 3.09 mV |
+
+Not run yet: the other 18 points (ff_mm/ss_mm/tt_mm at the remaining temperatures), about 5
+minutes a point on this machine.
