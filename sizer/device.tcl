@@ -45,11 +45,28 @@ proc dev::dvth_body {tab type L vsb} {
 # saturation: Isat*tanh(vds/(Isat*Ron)) (slope 1/Ron at small vds, Isat at large). Ron is measured
 # at |Vgs| = VDD; at a lower gate it scales with the overdrive.
 proc dev::id_vds {tab type L W vgs vds} {
+    lassign [isat_knee $tab $type $L $W $vgs] isat knee
+    expr {$isat * tanh($vds / $knee)}
+}
+
+# {Isat Isat*Ron} of dev::id_vds at |Vgs| = vgs: its saturation current and the |Vds| scale of
+# its knee (Ron measured at ron_vgs, scaled by the overdrive).
+proc dev::isat_knee {tab type L W vgs} {
     variable ron_vgs
     set isat [id $tab $type $L $W $vgs]
     set vth [vth $tab $type $L]
-    set ron [expr {[ron $tab $type $L $W] * ($ron_vgs - $vth) / max(0.05, $vgs - $vth)}]
-    expr {$isat * tanh($vds / ($isat * $ron))}
+    list $isat [expr {$isat * [ron $tab $type $L $W] * ($ron_vgs - $vth) / max(0.05, $vgs - $vth)}]
+}
+
+# Integral of a device's gate capacitance per um over |Vgs| from v0 to v1 (F*V/um = C/um), n
+# midpoint steps.
+proc dev::cgg_w_integral {tab type L v0 v1 n} {
+    set q 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set v [expr {$v0 + ($k + 0.5) * ($v1 - $v0) / $n}]
+        set q [expr {$q + [devtable::sat $tab $type $L cgg_w $v] * ($v1 - $v0) / $n}]
+    }
+    return $q
 }
 
 proc dev::ron {tab type L W} { expr {[devtable::sscalar $tab $type $L ron_w] / $W} }

@@ -59,8 +59,7 @@ proc model::tail_op {ctx Win Lin Wt Lt} {
 proc model::TailOp {ctx Win Lin Wt Lt} {
     dict with ctx {}
     # the tail's gate is at VDD throughout: its Isat and Ron once (dev::id_vds)
-    set isat [dev::id $tab nfet $Lt $Wt $vdd]
-    set irs [expr {$isat * [dev::ron $tab nfet $Lt $Wt] * ($dev::ron_vgs - [dev::vth $tab nfet $Lt]) / max(0.05, $vdd - [dev::vth $tab nfet $Lt])}]
+    lassign [dev::isat_knee $tab nfet $Lt $Wt $vdd] isat irs
     # g(vt) = ln(pair current / tail current), falling in vt and nearly straight (the pair's
     # current is near-exponential in its Vgs): regula falsi (Illinois) on [0, vcm - 0.4]
     set lo 0.0; set hi [expr {max(0.0, $vcm - 0.40)}]
@@ -86,16 +85,20 @@ proc model::TailOp {ctx Win Lin Wt Lt} {
             }
         }
     } elseif {$flo <= 0} { set vt $lo }
-    set vgs [expr {max(0.40, $vcm - $vt - [dev::dvth_body $tab nfet $Lin $vt])}]
+    set vgs [pair_vgs $tab $vcm $Lin $vt]
     set half [dev::op $tab nfet $Lin $Win $vgs]
     dict create vtail $vt vgs $vgs itail [expr {2.0 * [dict get $half id]}] i1 [dict get $half id] \
         gm1 [dict get $half gm] gm_id [dict get $half gm_id] cgg_in [dict get $half cgg]
 }
 
+# The pair's effective |Vgs| (for the table) with its sources at vt: less the body effect, at
+# least the table's lowest point.
+proc model::pair_vgs {tab vcm Lin vt} { expr {max(0.40, $vcm - $vt - [dev::dvth_body $tab nfet $Lin $vt])} }
+
 # ln(pair current / tail current) at tail-node voltage vt (model::TailOp): the tail carries
 # isat*tanh(vt/irs), irs = Isat*Ron at its gate voltage (dev::id_vds).
 proc model::TailMismatch {tab vcm Win Lin isat irs vt} {
-    set vgs [expr {max(0.40, $vcm - $vt - [dev::dvth_body $tab nfet $Lin $vt])}]
+    set vgs [pair_vgs $tab $vcm $Lin $vt]
     expr {log(2.0 * [dev::id $tab nfet $Lin $Win $vgs]) - log(max(1e-15, $isat * tanh($vt / $irs)))}
 }
 
@@ -232,12 +235,7 @@ proc model::kickback {ctx in W L vthn} {
     set cin [dict get $in cgg_in]
     set v0 0.40
     set v1 [dict get $in vgs]
-    set q 0.0
-    set n 8
-    for {set k 0} {$k < $n} {incr k} {
-        set v [expr {$v0 + ($k + 0.5) * ($v1 - $v0) / $n}]
-        set q [expr {$q + [devtable::sat $tab nfet $L cgg_w $v] * ($v1 - $v0) / $n}]
-    }
+    set q [dev::cgg_w_integral $tab nfet $L $v0 $v1 8]
     # once the drain falls below vcm - Vth the device is in triode and half its channel
     # (Cch = Cox*W*L: the on-state gate capacitance less both overlaps) couples to the drain
     set cch [expr {$W * [devtable::sat $tab nfet $L cgg_w $vdd] - 2.0 * $cgd}]
@@ -274,12 +272,7 @@ proc model::t_start {ctx in Win Lin Wt Lt buf} {
         + 2.0 * [dev::cgd nfet $Win]}]
     set c0 [devtable::sat $tab nfet $Lin cgg_w 0.40]
     set v1 [dict get $in vgs]
-    set qinv 0.0
-    set n 4
-    for {set k 0} {$k < $n} {incr k} {
-        set v [expr {0.40 + ($k + 0.5) * ($v1 - 0.40) / $n}]
-        set qinv [expr {$qinv + ([devtable::sat $tab nfet $Lin cgg_w $v] - $c0) * ($v1 - 0.40) / $n}]
-    }
+    set qinv [expr {[dev::cgg_w_integral $tab nfet $Lin 0.40 $v1 4] - $c0 * ($v1 - 0.40)}]
     set qs [expr {$cj * ($vreset - $vtail) + 2.0 * $Win * max(0.0, $qinv)}]
     set itail [dict get $in itail]
     set T [dict get $buf ramp]
