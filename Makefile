@@ -15,7 +15,7 @@ export OMP_WAIT_POLICY := passive
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: DTC noise at high CM, post-layout figures, one point of the sizer band (docs/ci-corners.md, known failures); not built: flash ADC, hand-over views."
+	@echo "make: open: DTC noise at high CM, post-layout figures (docs/ci-corners.md, known failures); the sizer band off the CI points, ST and DTC not sizable with the model-band margins (docs/sizer-derivation.md#edge); not built: flash ADC, hand-over views."
 
 
 help:
@@ -184,7 +184,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
-	@$(MAKE) --no-print-directory -k -j$(JOBS) test-tcl test-layout check-ci sim-faults; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) test-tcl test-layout check-ci band-ci sim-faults; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

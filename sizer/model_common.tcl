@@ -307,6 +307,8 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
 # error-probability bench at tt/27 C, CM 1.65 V (ST model +20 %, DT +28 %, DTC -19 % before it),
 # checked at ss/85 C by scripts/compare_predict.tcl (docs/sizer-derivation.md#calibration). What it
 # stands for: the integration window (dvint) is set by where the pair leaves saturation or MR/Mc
-# take over, which the phase model places by thresholds only.
-namespace eval model { variable noise_k {ST 0.833 DT 0.781 DTC 1.232} }
+# take over, which the phase model places by thresholds only. ST re-fitted 2026-12-16 at the same
+# point (110.8 uV measured, Win 48 / MCAP 8 um) when its first phase took M3/M4's body effect
+# (the model's raw noise fell 9 %: the longer first phase raises the gain to the latch).
+namespace eval model { variable noise_k {ST 0.941 DT 0.781 DTC 1.232} }
 proc model::noise_cal {topo n} { variable noise_k; expr {[dict get $noise_k $topo] * $n} }

@@ -38,6 +38,15 @@ proc st::caps {ctx d} {
     list $cx $cout
 }
 
+# The fall of X at which M3/M4 turn on: VDD - X = Vthn + its body effect at Vsb = X (a few
+# fixed-point steps; the body term changes slowly with X).
+proc st::x_turn_on {tab vdd} {
+    set vthn [dev::vth $tab nfet 0.5]
+    set vx [expr {$vdd - $vthn}]
+    for {set k 0} {$k < 4} {incr k} { set vx [expr {$vdd - $vthn - [dev::dvth_body $tab nfet 0.5 $vx]}] }
+    expr {$vdd - $vx}
+}
+
 proc st::evaluate {ctx d} {
     dict with ctx {}
     dict with d {}
@@ -51,12 +60,16 @@ proc st::evaluate {ctx d} {
     set vthp [dev::vth $tab pfet 0.5]
     # X and the outputs start above VDD by the charge their reset pMOS inject (W = 1 each)
     set qinj [model::cached [list qinj {*}$cxk] { model::q_reset_inject $tab 1.0 $vdd }]
-    set ta [expr {($cx * $vthn + $qinj) / [model::i_win $i1 $gm_id $dvin]}]
+    # X falls until M3/M4 turn on; their sources stand on X (body at VSS), so that is
+    # Vthn + its body effect below VDD, not Vthn (measured at CM 1.3 V: the outputs start to fall
+    # with X at 1.92 V at snfp/85 and 1.95 V at tt/27, against VDD - Vthn = 2.42 / 2.46 V)
+    set va [model::cached [list st_va {*}$cxk] { st::x_turn_on $tab $vdd }]
+    set ta [expr {($cx * $va + $qinj) / [model::i_win $i1 $gm_id $dvin]}]
     set tb [expr {(($cx + $cout) * $vthp + $qinj) / $i1}]
     set tailk [list {*}$cxk $vcm $Win $Lin $Wtail $Ltail]
     # the output difference when M5/M6 turn on: (gm/Id)*|Vthp|*dvin (the first phase's difference
     # on X is shared with Cout and adds (gm/Id)*Vthn*Cx/(Cx+Cout))
-    set a1 [expr {$gm_id * ($vthp + $vthn * $cx / ($cx + $cout))}]
+    set a1 [expr {$gm_id * ($vthp + $va * $cx / ($cx + $cout))}]
     set dv0 [expr {$a1 * $dvin}]
     # the latch regenerates on the tail's current: each side at most I1 (the tail splits). Its
     # devices are taken where the phase model starts the regeneration, the outputs just at
@@ -81,11 +94,11 @@ proc st::evaluate {ctx d} {
     # noise: the pair integrates Vthn on Cx, then |Vthp| on Cx+Cout; reset kT/C; latch referred by a1
     set gamma [dev::gamma $tab nfet $Lin [dict get $in vgs]]
     set kt [model::kT $temp]
-    set var_a [model::integ_noise_var $temp $gamma $gm_id $cx $vthn]
+    set var_a [model::integ_noise_var $temp $gamma $gm_id $cx $va]
     set var_b [model::integ_noise_var $temp $gamma $gm_id [expr {$cx + $cout}] $vthp]
     # the first phase's noise reaches the output scaled like its signal, Cx/(Cx+Cout)
     set w [expr {$cx / ($cx + $cout)}]
-    set n2 [expr {(($w * $w * $var_a * ($gm_id * $vthn)**2) + $var_b * ($gm_id * $vthp)**2) / ($a1 * $a1) \
+    set n2 [expr {(($w * $w * $var_a * ($gm_id * $va)**2) + $var_b * ($gm_id * $vthp)**2) / ($a1 * $a1) \
         + 2.0 * $kt / ($cx + $cout) / ($a1 * $a1) + 2.0 * $gamma * $kt / $cout / ($a1 * $a1)}]
     # offset: input pair; M3/M4 turn on early by their dVth, i.e. Cx*dVth/I1 sooner, which puts
     # dVth*Cx/(Cx+Cout) on the output: referred by a1 with that weight; M5/M6 referred by a1

@@ -235,6 +235,27 @@ foreach line $probe {
         expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
     } -result in
 }
+# the ST's first phase ends where M3/M4 turn on with their sources on X: Vthn plus its body
+# effect below VDD; measured X where the output has left VDD by 0.1 V, a little below that point
+set fh [open [file join $tdir cases sizer probe_st_turn_on.txt]]; set stprobe [split [read $fh] \n]; close $fh
+set n 0
+set st_probed {Win 48 Lin 0.5 Wtail 4 Ltail 0.5 Wn 4 Wp 4 Wcap 8}
+foreach line $stprobe {
+    if {[string trim $line] eq "" || [string match #* $line]} continue
+    lassign [lmap p [split $line |] {string trim $p}] corner temp cm xmeas meas
+    incr n
+    test st-turn-on-$n "ST at $corner/$temp, CM $cm V: M3/M4 turn on 0...0.25 V above the measured X ($xmeas V) where the output starts to fall" -body {
+        set tab [dict get [ctx $corner $temp $cm 1e-3] tab]
+        set vx [expr {3.3 - [st::x_turn_on $tab 3.3]}]
+        expr {$vx >= $xmeas && $vx <= $xmeas + 0.25 ? "in" : "X at turn-on [format %.3f $vx] V"}
+    } -result in
+    test st-probe-$n "ST at $corner/$temp, CM $cm V, 1 mV: the model's delay within the band (15 %) of ngspice's $meas s" -body {
+        model::set_wiring {}
+        set f [st::evaluate [ctx $corner $temp $cm 1e-3] $st_probed]
+        set err [expr {([dict get $f delay] - $meas) / $meas}]
+        expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
+    } -result in
+}
 test edge-2 {the body effect: 0 at Vsb 0, the measured steps at 1 and 2 V, linear between and beyond} -body {
     set tab [dict get [ctx tt 27 1.65 1e-3] tab]
     set v0 [dev::vth $tab nfet 0.5]

@@ -45,13 +45,16 @@ tclsh sizer/sizer.tcl --help
 ```
 
 It reads the kit's device tables (`make devtables`: one ngspice run per corner, gm/Id-style
-lookups), sizes every device to hold every row with 10 % margin at tt/ff/ss and the two skew
+lookups), sizes every device to hold every row with 10 % margin (delay 15 %, noise 20 %: the
+model's band against ngspice) at tt/ff/ss and the two skew
 corners (`fnsp`, `snfp`), 0/27/85 °C and the table's common-mode range, minimising energy then
 area, prints the predicted t0, tlatch, delay, noise, offset, energy, kickback and area per corner
 beside the limits, and names the binding row. Equations: `docs/sizer-derivation.md`.
 `--wiring FILE` adds the wiring capacitance of a layout's extraction per node role (`make wiring`
 writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`).
 The table was reviewed once from its analysis (`docs/spec-review.md`) and is now fixed.
+Where no design holds those margins (today the ST and the DTC: `docs/sizer-derivation.md#edge`),
+`size` exits 3, names the rows, writes nothing, and the schematic keeps the sizes the benches judge.
 
 ## The specification checker
 
@@ -67,7 +70,7 @@ missing figure or NaN, and 2 on a malformed file (the message names file and lin
 | --- | --- |
 | `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
 | `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), held against the table |
-| `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); not yet in `make test`: 32 of 33 points in, the ST at snfp/85 °C, CM 1.3 V −15.7 % |
+| `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); part of `make test` |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, judged (long: outside CI) |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
@@ -80,7 +83,7 @@ so `make -j` runs points in parallel and reruns only what changed. Benches: `ben
 
 Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`), not by hand.
 No cell is signed off: the measured failures that CI does not yet hold (DTC noise at CM 2.5 V, the
-DTC's post-layout delay and energy, one point of the sizer's prediction band) are listed in
+DTC's post-layout delay and energy) are listed in
 `docs/ci-corners.md#known-failures-that-ci-does-not-yet-hold-measured-2026-12-16-the-cells-are-not-signed-off`.
 
 <!-- status:begin (scripts/status.tcl writes this table) -->

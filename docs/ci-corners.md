@@ -32,7 +32,6 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
 | ST, DT | noise | tt/27, CM 2.5 V | ST 132.9 ± 7.2 µV, DT 149.0 ± 8.3 µV (9 x 100 decisions, the re-sized cells; sizer 121.7 / 132.0 µV, −8 / −11 %) | 200 µV | pass: the high-CM failure is the DTC's; not yet at ss/85 |
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
-| ST | sizer band | snfp/85, CM 1.3 V, 1 mV | −15.7 % delay (model 1.226 ns, ngspice 1.455 ns); the other 32 CI points of ST, DT, DTC within −13.1…+7.5 % (delay) and −3.1…+6.1 % (noise) | ±15 % | `docs/sizer-derivation.md#edge` (2026-12-16, after the model revision and re-size: was 17 of 33 points out, ST +10…+22 %, DT +17…+33 %); `make band-ci` |
 
 The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore
 not enough, and the next CI change is the short noise bench at cm_high as well (one more minute a

@@ -123,11 +123,14 @@ after dipping by about |Vthp|, which saves energy; Msw2 then opens the loser's b
 Nodes X (input pair drains, reset to VDD) and the outputs (reset to VDD).
 `Cx = Cdb(M1) + Cgd(M1) + Cdb(M3) + Cgd(M3) + Cdb(reset) + Cgd(reset) + C_MCAP + C_wire`;
 `Cout = Cdb(M3) + Cdb(M5) + Cdb(reset) + Cgd(reset) + Cgg(M3) + Cgg(M5) + 2·(Cgd(M3) + Cgd(M5)) + C_in(output inverter) + C_wire`.
-Phase a: X falls by Vthn at I1/Cx until M3/M4 conduct, t_a = Cx·Vthn/I1. Phase b: X and the
-output fall together by |Vthp| at I1/(Cx + Cout) until M5/M6 conduct, t_b = (Cx + Cout)·|Vthp|/I1.
+Phase a: X falls by V_a at I1/Cx until M3/M4 conduct, t_a = Cx·V_a/I1. M3/M4 have their sources
+on X and their body at VSS, so V_a is Vthn plus M3's body effect at Vsb = X, solved for X
+(`st::x_turn_on`: VDD − X = Vthn + ΔVth,body(X), a few fixed-point steps; 1.20 V at tt/27,
+against Vthn = 0.84 V; section 13 gives the measurement). Phase b: X and the output fall together
+by |Vthp| at I1/(Cx + Cout) until M5/M6 conduct, t_b = (Cx + Cout)·|Vthp|/I1.
 t0 = t_a + t_b. The output difference when the pMOS turn on:
 
-    ΔV0 = (gm/Id)·( |Vthp| + Vthn·Cx/(Cx + Cout) )·ΔVin
+    ΔV0 = (gm/Id)·( |Vthp| + V_a·Cx/(Cx + Cout) )·ΔVin
 
 (the second term: phase a's difference on X, shared with Cout). tlatch as in §3 with Cout and
 gm_eff = gm(M3) + gm(M5), each at most the tail's half current I1 (the StrongARM regenerates on
@@ -358,8 +361,44 @@ the remaining error of this one follows the temperature and the skew corner:
   the other way (+17 % at tt/27), and it changed the sizer's choice (ST Wn 6 / Wp 2, DT Wp 8),
   which would have needed another 80-minute re-simulation: left for the next revision.
 
-At the 33 CI points (`make band-ci`): 32 within the band, the ST at snfp/85, CM 1.3 V, 1 mV
-−15.7 % (model 1.226 ns, ngspice 1.455 ns); delay −13.1…+7.5 % elsewhere, noise −3.1…+6.1 %.
+At the 33 CI points (`make band-ci`), before the ST's turn-on level below: 32 within the band,
+the ST at snfp/85, CM 1.3 V, 1 mV −15.7 % (model 1.226 ns, ngspice 1.455 ns).
+
+**The ST's first phase ends lower than Vthn below VDD** (revised 2026-12-16, second probe). The
+phase model let the outputs start to fall when X had fallen by Vthn. Probed (ST at Win 48 / tail
+4 × 0.5 / Wn 4 / Wp 4 / MCAP 8 µm, 1 mV, cycle 2), X when the falling output has left VDD by 0.1 V:
+
+| corner/temp, CM | X measured | VDD − Vthn | model X at M3's turn-on (with body effect) |
+| --- | --- | --- | --- |
+| tt/27, 1.3 / 1.9 / 2.5 V | 1.95 / 1.93 / 1.92 V | 2.46 V | 2.10 V |
+| snfp/85, 1.3 / 1.9 / 2.5 V | 1.92 / 1.89 / 1.88 V | 2.42 V | 2.06 V |
+| snfp/0, snfp/27, ss/0, ss/85, tt/85 (CM 1.3 V); fnsp/85 (1.9 V) | 1.86…2.05 V | | |
+
+M3/M4 stand on X with their body at VSS: at Vsb ≈ 2 V their threshold is 0.35 V higher. The
+first phase therefore swings V_a = Vthn + ΔVth,body(X) (section 5) on Cx: 1.20 V against
+Vthn = 0.84 V at tt/27, 1.24 against 0.88 V at snfp/85. Measured at snfp/85, CM 1.3 V: X reaches VDD − Vthn at 690 ps and the output
+leaves VDD at 896 ps (model before: 606 ps to the end of phase a). The same V_a raises the gain
+to the latch (ΔV0) and so lowers the modelled noise by 9 %; the ST's noise factor was re-fitted at
+its one point (tt/27, CM 1.65 V, 110.8 µV measured): 0.833 → 0.941.
+
+Delay after it (model against ngspice, 1 mV; `tests/cases/sizer/probe_st_turn_on.txt` holds
+these as tcltests): tt/27 −2.7 / +0.8 / +2.3 % at CM 1.3 / 1.9 / 2.5 V; snfp/85 −7.4 / −6.0 /
+−4.0 %; ss/85 −4.8 / −3.1 / −0.3 %; snfp/0 +1.6 %, snfp/27 −1.8 %, ss/0 +3.2 %, tt/85 −7.3 %
+(CM 1.3 V); fnsp/85 −0.4 % (CM 1.9 V). At 100 mV, where the ST was −20 % at tt/85: tt/85 −12.0 /
+−13.5 / −16.1 %, fnsp/85 −14.6 % (CM 2.5 V), tt/0 −6.0 % (CM 1.9 V): the ST's large-overdrive
+end is still fast by up to 16 % hot (the ST rows of the table above are from before this change;
+the full sweep was not re-run). Noise at CM 1.65 V: tt/27 110.7 against 110.8 µV, ss/85 130.5
+against 120.7 µV (+8.1 %).
+
+The sizer with this model cannot size the ST with its margins: no design on the knob grids puts
+delay below 1.275 ns (15 % under the limit) and noise below 160 µV (20 %) at every corner,
+temperature and CM together (a scan over Win 24–96, tail 3–8 × 0.5/1.0, Wn 3–6, Wp 2–8,
+MCAP 4–16 µm: none). `size` exits 3 for the ST and the schematic keeps its sizes, whose model
+figures are delay 1.365 ns at snfp/0 (9.0 % under the limit; ngspice there 1.344 ns, and
+1.455 ns at snfp/85, 3.0 %) and noise 158.6 µV at ff/85, CM 2.5 V. The model said 16.5 % of delay
+margin for the same cell before; the measured margin was 3 % all along.
+
+At the 33 CI points after it: all 33 within the band; `make band-ci` is in `make test`.
 
 **Noise.** The model's noise (section 6) was ST +20 %, DT +28 %, DTC −19 % against the
 error-probability bench at tt/27 °C, CM 1.65 V. The integration window (dvint) is placed by
@@ -373,7 +412,7 @@ is −3.1…+6.1 % (ST 107.4 / 128.0 against 110.8 / 120.7 µV, DT 120.1 / 140.4
 139.5 µV, DTC 166.2 / 194.0 against 163.3 / 190.2 µV).
 
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
-temperature; noise within ±20 %. `make band-ci` (not yet in `make test`: one CI point out, above) checks tt/27 and ss/85 (delay at
+temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
 1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make full` the whole grid. A point outside fails the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
