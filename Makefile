@@ -9,7 +9,7 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci full mc-full sim-faults test-layout
+.PHONY: dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -159,6 +159,15 @@ band-ci: sim-ci
 	  $(TCLSH) scripts/compare_predict.tcl $$c snfp 85 --delay-only; done 2>&1 | tee $(BUILD)/band.txt
 	@echo "band $$(grep -c ' IN$$' $(BUILD)/band.txt) $$(grep -vc ' IN$$' $(BUILD)/band.txt)" >> $(BUILD)/test-results.txt
 	@! grep -vq ' IN$$' $(BUILD)/band.txt
+
+# The same band over the whole grid (long, outside CI): the full delay sweep (1-100 mV, both
+# polarities, three CMs) at every corner and temperature for the three cells, against the sizer.
+BAND_FULL_OKS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(BUILD)/pts/full/$(c)/delay/$(k)_$(t).ok)))
+band-full: $(BAND_FULL_OKS)
+	@rm -f $(BUILD)/band-full.txt; for c in $(CELLS); do for k in $(CORNERS); do for t in 0 27 85; do \
+	  $(TCLSH) scripts/compare_predict.tcl $$c $$k $$t --delay-only --tag full; done; done; done 2>&1 | tee $(BUILD)/band-full.txt | grep -v ' IN$$' || true
+	@echo "band-full: $$(grep -c ' IN$$' $(BUILD)/band-full.txt) points in, $$(grep -vc ' IN$$' $(BUILD)/band-full.txt) out"
+	@! grep -vq ' IN$$' $(BUILD)/band-full.txt
 
 # Layout sign-off of the DTC (mk/layout.mk): DRC (Magic and KLayout), LVS, the Magic layout check,
 # and the layout's planted faults (each must be caught); one test per check and per fault.

@@ -7,6 +7,9 @@
 .param wref=10 vds=1.65
 * junction geometry as xschem's symbols default it: ad=as=W*0.29, pd=ps=2*(W+0.29)
 .param ajn={wref*0.29} pjn={2*(wref+0.29)}
+* and its diffusion squares, nrd = nrs = 0.29/W: the series resistance lowers the triode current
+* by 11 % (Ron at W = 4, tt/27) and the saturation current by 2-3 %
+.param nrsq={0.29/wref}
 
 VG  g  0 DC 0.9 AC 1
 EGP gp 0 g 0 -1
@@ -18,12 +21,12 @@ EGDP gdp 0 gd 0 -1
 .subckt dutn g dvolt L=0.5
 Vgs g gi 0
 Vds dvolt di 0
-XM di gi 0 0 sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+XM di gi 0 0 sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn} nrd={nrsq} nrs={nrsq}
 .ends
 .subckt dutp g dvolt L=0.5
 Vgs g gi 0
 Vds dvolt di 0
-XM di gi 0 0 sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+XM di gi 0 0 sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn} nrd={nrsq} nrs={nrsq}
 .ends
 VDN dn 0 {vds}
 VDP dp 0 {-vds}
@@ -66,11 +69,11 @@ XGP3 gdp dpa dutp L=2.0
 * --- Cdb: gate=source=0, drain AC 1 at DC 0 or |Vdb|; Cdb = Im(i_bulk)/w
 .subckt cdbn dvolt L=0.5
 Vb 0 bi 0
-XM dvolt 0 0 bi sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+XM dvolt 0 0 bi sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn} nrd={nrsq} nrs={nrsq}
 .ends
 .subckt cdbp dvolt L=0.5
 Vb 0 bi 0
-XM dvolt 0 0 bi sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+XM dvolt 0 0 bi sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn} nrd={nrsq} nrs={nrsq}
 .ends
 VCN cn 0 DC 0 AC 1
 VCP cp 0 DC 0 AC 1
@@ -96,10 +99,10 @@ XRP3 rgp rp dutp L=2.0
 * --- body effect: |Vgs| = |Vds| = 1.65 with the bulk 1 V and 2 V behind the source
 * (n: bulk below, p: bulk above); Vth from the op, against Vsb = 0 in the PT lines
 .subckt dutbn dvolt bvolt L=0.5
-XM dvolt dvolt 0 bvolt sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+XM dvolt dvolt 0 bvolt sky130_fd_pr__nfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn} nrd={nrsq} nrs={nrsq}
 .ends
 .subckt dutbp dvolt bvolt L=0.5
-XM dvolt dvolt 0 bvolt sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn}
+XM dvolt dvolt 0 bvolt sky130_fd_pr__pfet_g5v0d10v5 L={L} W={wref} nf=1 ad={ajn} as={ajn} pd={pjn} ps={pjn} nrd={nrsq} nrs={nrsq}
 .ends
 VBD  bd  0 1.65
 VBDP bdp 0 -1.65

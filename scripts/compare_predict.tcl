@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # The sizer against ngspice: predicted delay (over the overdrive sweep and CMs) and noise beside
 # the benches' figures for one cell, corner and temperature, with the error in %.
-#   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20] [--delay-only]
-# Reads build/sim/CELL/{delay,noise}/CORNER_TEMP/ (scripts/run_bench.sh) and runs
+#   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20] [--delay-only] [--tag TAG]
+# Reads build/sim/CELL/{delay,noise}/CORNER_TEMP[_TAG]/ (scripts/run_bench.sh) and runs
 # `sizer.tcl predict` on the sizes in the cell's schematic. Prints one line per point:
 #   compare TOPO CORNER TEMP QUANTITY CM DVIN predicted simulated error% IN|OUT
 # Exit 1 if any point falls outside its band, or a bench figure is missing; 2 on usage.
@@ -11,10 +11,12 @@ lassign $argv cell corner temp
 if {$temp eq ""} { puts stderr "usage: compare_predict.tcl CELL CORNER TEMP \[--band-delay %\] \[--band-noise %\]"; exit 2 }
 set band [dict create delay 15.0 noise 20.0]
 set delay_only 0
+set tag ""
 set opts [lrange $argv 3 end]
 for {set i 0} {$i < [llength $opts]} {incr i} {
     switch -- [lindex $opts $i] {
         --delay-only { set delay_only 1 }
+        --tag { set tag _[lindex $opts [incr i]] }
         --band-delay { dict set band delay [lindex $opts [incr i]] }
         --band-noise { dict set band noise [lindex $opts [incr i]] }
         default { puts stderr "unknown option [lindex $opts $i]"; exit 2 }
@@ -38,7 +40,7 @@ proc predict {topo corner temp vcms dvins} {
 set bad 0
 set rows {}
 # delay: bench data "cm dvin polarity delay correct"; the model is symmetric: mean of both polarities
-set df [file join $root build sim $cell delay ${corner}_$temp data.txt]
+set df [file join $root build sim $cell delay ${corner}_$temp$tag data.txt]
 if {![file exists $df]} { puts stderr "compare: no delay data $df"; exit 1 }
 set pts {}
 foreach line [split [string trim [slurp $df]] \n] {
@@ -57,7 +59,7 @@ dict for {key ds} $pts {
     lappend rows [list delay $cm $dv $p $sim]
 }
 # noise: the bench's row (at its CM) against the prediction at that CM, 1 mV
-set nf [file join $root build sim $cell noise ${corner}_$temp results.txt]
+set nf [file join $root build sim $cell noise ${corner}_$temp$tag results.txt]
 if {$delay_only} {
 } elseif {[file exists $nf]} {
     foreach line [split [string trim [slurp $nf]] \n] {

@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 CELLS = {"comparator_st": "ST", "comparator_dt": "DT", "comparator_dtc": "DTC"}
-POINT = re.compile(r"^(tt|ff|ss|fnsp|snfp|tt_mm|ff_mm|ss_mm)_(-?\d+)$")
+POINT = re.compile(r"^(tt|ff|ss|fnsp|snfp|tt_mm|ff_mm|ss_mm)_(-?\d+)(_full)?$")
 BENCH_OF_ROW = {"supply": "energy", "fclk": "energy", "energy": "energy", "delay": "delay",
                 "noise": "noise", "offset": "offset_mc", "cm_low": "cm", "cm_high": "cm",
                 "kickback": "kickback"}
@@ -55,17 +55,20 @@ def num(s):
 
 
 def points(build, cell, bench):
-    """[(corner, temp, dir)] of the untagged runs of a bench, sorted."""
-    out = []
+    """[(corner, temp, dir)] of the runs of a bench, sorted: CI's (untagged) and make full's
+    (tagged _full, the full sweep), the full one where both exist."""
+    best = {}
     for d in sorted(glob.glob(os.path.join(build, "sim", cell, bench, "*"))):
         m = POINT.match(os.path.basename(d))
         if m and os.path.isdir(d):
-            out.append((m.group(1), m.group(2), d))
-    return out
+            key = (m.group(1), m.group(2))
+            if key not in best or m.group(3):
+                best[key] = d
+    return [(c, t, d) for (c, t), d in sorted(best.items())]
 
 
 def results(build, cell):
-    """[(row, corner, temp, value, keys)] from every untagged results.txt of the cell."""
+    """[(row, corner, temp, value, keys)] from every run's results.txt of the cell (points())."""
     out = []
     for bench in sorted(set(BENCH_OF_ROW.values())):
         for corner, temp, d in points(build, cell, bench):

@@ -7,6 +7,8 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 MODE=${1:?mode}; CELL=${2:?cell}; BENCH=${3:?bench}; CORNER=${4:?corner}; TEMP=${5:?temp}
 case $MODE in short) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full" >&2; exit 1 ;; esac
+# full runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full), apart from CI's
+[ "$MODE" = full ] && export TAG=${TAG:-full}
 export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}
 case $BENCH in
   delay) exec bash "$ROOT/scripts/run_bench.sh" delay "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT ;;

@@ -65,30 +65,36 @@ proc model::TailOp {ctx Win Lin Wt Lt} {
     set lo 0.0; set hi [expr {max(0.0, $vcm - 0.40)}]
     set flo [TailMismatch $tab $vcm $Win $Lin $isat $irs $lo]
     set fhi [TailMismatch $tab $vcm $Win $Lin $isat $irs $hi]
-    set vt $hi
-    if {$flo > 0 && $fhi < 0} {
-        set side 0
-        set prev $hi
-        for {set k 0} {$k < 30 && $hi - $lo > 1e-3} {incr k} {
-            set vt [expr {$lo - $flo * ($hi - $lo) / ($fhi - $flo)}]
-            if {abs($vt - $prev) < 2e-4} break
-            set prev $vt
-            set f [TailMismatch $tab $vcm $Win $Lin $isat $irs $vt]
-            if {$f > 0} {
-                set lo $vt; set flo $f
-                if {$side == 1} { set fhi [expr {0.5 * $fhi}] }
-                set side 1
-            } else {
-                set hi $vt; set fhi $f
-                if {$side == -1} { set flo [expr {0.5 * $flo}] }
-                set side -1
-            }
-        }
-    } elseif {$flo <= 0} { set vt $lo }
+    set vt [regula_falsi [list model::TailMismatch $tab $vcm $Win $Lin $isat $irs] $lo $hi $flo $fhi 1e-3]
     set vgs [pair_vgs $tab $vcm $Lin $vt]
     set half [dev::op $tab nfet $Lin $Win $vgs]
     dict create vtail $vt vgs $vgs itail [expr {2.0 * [dict get $half id]}] i1 [dict get $half id] \
         gm1 [dict get $half gm] gm_id [dict get $half gm_id] cgg_in [dict get $half cgg]
+}
+
+# Root of a falling function f (a command prefix, called with x) on [lo, hi], f(lo) = flo and
+# f(hi) = fhi given: regula falsi with the Illinois step, until the bracket is within xtol or a step
+# moves less than xtol/5. hi if f does not change sign (f <= 0 at lo: lo).
+proc model::regula_falsi {f lo hi flo fhi xtol} {
+    if {$flo <= 0} { return $lo }
+    if {$fhi >= 0} { return $hi }
+    set x $hi; set prev $hi; set side 0
+    for {set k 0} {$k < 30 && $hi - $lo > $xtol} {incr k} {
+        set x [expr {$lo - $flo * ($hi - $lo) / ($fhi - $flo)}]
+        if {abs($x - $prev) < 0.2 * $xtol} break
+        set prev $x
+        set fx [{*}$f $x]
+        if {$fx > 0} {
+            set lo $x; set flo $fx
+            if {$side == 1} { set fhi [expr {0.5 * $fhi}] }
+            set side 1
+        } else {
+            set hi $x; set fhi $fx
+            if {$side == -1} { set flo [expr {0.5 * $flo}] }
+            set side -1
+        }
+    }
+    return $x
 }
 
 # The pair's effective |Vgs| (for the table) with its sources at vt: less the body effect, at
@@ -147,13 +153,14 @@ proc model::tlatch_rising {cl gm_eff dv0 v_start v_top i2 vdd} {
     if {$v_start + 0.5 * $dv0 >= $h} { return 0.0 }
     set a [expr {0.5 * $dv0}]
     set t [expr {$tau * log(max(1.0001, ($h - $v_start) / $a))}]
+    # (to 1e-3 tau, far below the model's band; one expression per step, this runs per evaluation)
+    set tol [expr {1e-3 * $tau}]
     for {set k 0} {$k < 8} {incr k} {
-        set e [expr {exp(min(50.0, $t / $tau))}]
-        set r [expr {exp(-$t / $tcm)}]
-        set f [expr {$v_start + $span * (1.0 - $r) + $a * $e - $h}]
-        set step [expr {$f / ($span * $r / $tcm + $a * $e / $tau)}]
+        set ae [expr {$a * exp(min(50.0, $t / $tau))}]
+        set sr [expr {$span * exp(-$t / $tcm)}]
+        set step [expr {($v_start + $span - $sr + $ae - $h) / ($sr / $tcm + $ae / $tau)}]
         set t [expr {max(0.0, $t - $step)}]
-        if {abs($step) < 1e-4 * $tau} break
+        if {abs($step) < $tol} break
     }
     return $t
 }
@@ -307,8 +314,9 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
 # error-probability bench at tt/27 C, CM 1.65 V (ST model +20 %, DT +28 %, DTC -19 % before it),
 # checked at ss/85 C by scripts/compare_predict.tcl (docs/sizer-derivation.md#calibration). What it
 # stands for: the integration window (dvint) is set by where the pair leaves saturation or MR/Mc
-# take over, which the phase model places by thresholds only. ST re-fitted 2026-12-16 at the same
-# point (110.8 uV measured, Win 48 / MCAP 8 um) when its first phase took M3/M4's body effect
-# (the model's raw noise fell 9 %: the longer first phase raises the gain to the latch).
-namespace eval model { variable noise_k {ST 0.941 DT 0.781 DTC 1.232} }
+# take over, which the phase model places by thresholds only. Re-fitted 2026-12-16 at the same
+# point (ST 110.8, DT 120.4, DTC 163.3 uV measured on the present sizes) after the ST's first phase
+# took M3/M4's body effect, the DT/DTC latch tail its triode drop and the DTC's fn its bootstrapped
+# Msw gate (docs/sizer-derivation.md#edge).
+namespace eval model { variable noise_k {ST 0.954 DT 0.836 DTC 1.123} }
 proc model::noise_cal {topo n} { variable noise_k; expr {[dict get $noise_k $topo] * $n} }

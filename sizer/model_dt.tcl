@@ -50,21 +50,44 @@ proc dt::caps {ctx d} {
 }
 
 # The latch stage's currents and gains: {i2 v_rel gmr gm_latch v_top}. i2: the latch tail current
-# (Mtail2 in series with one latch pMOS, both at |Vgs| = VDD early on); v_rel: the fn/fp level at
-# which MR1/MR2 release the output (their current down to I2/2); gmr: MR's gm there; gm_latch:
-# the nMOS at VDD/2 plus the pMOS limited by the latch tail (I2/2 a side); v_top: the level
-# towards which the outputs' common mode rises while they regenerate (the latch nMOS, gates at
-# that level, sink I2/2 each; at most VDD/2; model::tlatch_rising).
+# where the regeneration starts (model::latch_tail: Mtail2 in series with the two latch pMOS, the
+# outputs at Vthn); v_rel: the fn/fp level at which MR1/MR2 release the output (their current down
+# to I2/2); gmr: MR's gm there; gm_latch: the pMOS at I2/2 each at their |Vgs| there, plus the nMOS
+# limited by the same current at the middle of the outputs' common-mode rise (their gates travel
+# from Vthn towards v_top); v_top: the level towards which the outputs' common mode rises while
+# they regenerate (the latch nMOS, gates at that level, sink I2/2 each; at most VDD/2;
+# model::tlatch_rising).
 proc dt::latch {ctx d vthn} {
     dict with ctx {}
-    set i2 [expr {min([dev::id $tab pfet 0.5 [dict get $d Wtail2] $vdd], \
-                      [dev::id $tab pfet 0.5 [dict get $d Wp] [expr {$vdd - $vthn}]])}]
+    lassign [model::cached [list latch_tail [dict get $ctx corner] $temp $vdd [dict get $d Wtail2] [dict get $d Wp]] {
+        latch_tail $tab $vdd [dict get $d Wtail2] [dict get $d Wp] $vthn }] i2 vgp
     set v_rel [dev::vgs_for_id $tab nfet 0.5 [dict get $d WR] [expr {0.5 * $i2}]]
     set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
-    set gm_latch [expr {[dict get [dev::op $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $vdd}]] gm] \
-        + [model::gm_limited $tab pfet [dict get $d Wp] [expr {0.5 * $vdd}] [expr {0.5 * $i2}]]}]
     set v_top [expr {min(0.5 * $vdd, max($vthn, [dev::vgs_for_id $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $i2}]]))}]
+    set gm_latch [expr {[model::gm_limited $tab nfet [dict get $d Wn] [expr {0.5 * ($vthn + $v_top)}] [expr {0.5 * $i2}]] \
+        + [model::gm_limited $tab pfet [dict get $d Wp] $vgp [expr {0.5 * $i2}]]}]
     list $i2 $v_rel $gmr $gm_latch $v_top
+}
+
+# The latch tail's current with the outputs at v_out: Mtail2 (gate at 0, |Vgs| = VDD) is not
+# saturated, its drain TL sits where it passes what the two latch pMOS take at |Vgs| = TL - v_out,
+# their threshold raised by the body effect (body at VDD, |Vsb| = VDD - TL), solved for TL. Returns {i2 |Vgs| of the latch pMOS}. (Measured, DT at fnsp/85, CM 2.5 V, the
+# outputs at 0.7 V: Mtail2 270 uA with TL at 2.57 V; its saturation current at |Vgs| = VDD is
+# 439 uA.)
+proc dt::latch_tail {tab vdd Wt Wp v_out} {
+    set lo [expr {$v_out + 0.40}]; set hi $vdd
+    set flo [LatchTailExcess $tab $vdd $Wt $Wp $v_out $lo]
+    set fhi [LatchTailExcess $tab $vdd $Wt $Wp $v_out $hi]
+    set tl [model::regula_falsi [list dt::LatchTailExcess $tab $vdd $Wt $Wp $v_out] $lo $hi $flo $fhi 1e-4]
+    set vgp [expr {$tl - $v_out - [dev::dvth_body $tab pfet 0.5 [expr {$vdd - $tl}]]}]
+    list [dev::id_vds $tab pfet 0.5 $Wt $vdd [expr {$vdd - $tl}]] [expr {max(0.40, $vgp)}]
+}
+
+# What Mtail2 passes at TL = tl less what the two latch pMOS take there (dt::latch_tail).
+proc dt::LatchTailExcess {tab vdd Wt Wp v_out tl} {
+    set vgp [expr {$tl - $v_out - [dev::dvth_body $tab pfet 0.5 [expr {$vdd - $tl}]]}]
+    set ip [expr {$vgp > 0.40 ? 2.0 * [dev::id $tab pfet 0.5 $Wp $vgp] : 0.0}]
+    expr {[dev::id_vds $tab pfet 0.5 $Wt $vdd [expr {$vdd - $tl}]] - $ip}
 }
 
 # The figures of one design at one context. extra: the DTC additions (cfn_add, gm_c, vthp_c ...)

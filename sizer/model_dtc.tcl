@@ -33,9 +33,14 @@ proc dtc::extra {ctx d} {
     set Wc [dict get $d Wc]; set Wsw [dict get $d Wsw]
     # on fn: Mc2's drain and Mc1's gate, Msw1's drain and Msw2's gate; the overlaps of Mc2 and
     # Msw1 see their gates (fp) swing the other way; the wiring of the pair's drain behind Msw1
-    # (it falls with fn)
-    set cfn_add [expr {[dev::cdb $tab pfet 0.5 $Wc] + [dev::cgg_on $tab pfet 0.5 $Wc $vdd] \
-        + [dev::cdb $tab nfet 0.5 $Wsw] + [dev::cgg_on $tab nfet 0.5 $Wsw $vdd] \
+    # (it falls with fn). Mc1's gate is off while fn is within |Vthp| of VDD: its capacitance
+    # averaged over |Vgs| 0 ... VDD/2 (off below the table's 0.4 V). Msw2's channel is not
+    # charged: its source SP follows its gate fn one threshold down (measured, tt/27, CM 1.3 V:
+    # the pair's drain falls 0.83 V per volt of fn), so only its overlaps count.
+    set h [expr {0.5 * $vdd}]
+    set cgg_c [expr {$Wc * (0.40 * [devtable::sat $tab pfet 0.5 cgg_w 0.40] + [dev::cgg_w_integral $tab pfet 0.5 0.40 $h 4]) / $h}]
+    set cfn_add [expr {[dev::cdb $tab pfet 0.5 $Wc] + $cgg_c \
+        + [dev::cdb $tab nfet 0.5 $Wsw] \
         + 2.0 * ([dev::cgd pfet $Wc] + [dev::cgd nfet $Wsw]) + [model::wire sn]}]
     set vthp [dev::vth $tab pfet 0.5]
     # gm of a control transistor over its active window, |Vgs| from |Vthp| to about VDD/2

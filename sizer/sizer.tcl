@@ -89,10 +89,11 @@ proc sizer::report {topo d tables spec} {
     puts [format "%-5s %-5s %5s  %-9s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" $topo corner temp \
         delay/ns t0/ns tlatch/ns noise/uV offset/mV energy/pJ kick/mV fclk/MHz]
     set scale {delay 1e-9 t0 1e-9 tlatch 1e-9 noise 1e-6 offset 1e-3 energy 1e-12 kickback 1e-3 fclk 1e6}
+    set all [opt::contexts $tables $spec 1e-3]
     dict for {corner tab} $tables {
         foreach temp {0 27 85} {
-            set cx [lmap c [opt::contexts [dict create $corner $tab] $spec 1e-3] {
-                if {[dict get $c temp] != $temp} continue; set c}]
+            set cx [lmap c $all {
+                if {[dict get $c corner] ne $corner || [dict get $c temp] != $temp} continue; set c}]
             set w [opt::worst_over $ns $d $cx]
             puts [format "%-5s %-5s %5s  %s" "" $corner $temp [join [lmap r $rows {format %-9.4g [expr {[dict get $w $r] / [dict get $scale $r]}]}] " "]]
         }
@@ -110,29 +111,37 @@ proc sizer::cmd_size {o} {
     set tables [load_tables $o]
     model::set_wiring [expr {[dict get $o wiring] eq "" ? {} : [wiring::read [dict get $o wiring]]}]
     set results {}
-    # size every topology first: an unmet table or a bad input leaves every file untouched
+    set unmet {}
+    # size every topology first: an unmet table or a bad input leaves every file untouched. A
+    # topology that cannot hold the margins is still reported, at the closest design found.
     foreach topo [topologies $o] {
         set ns [string tolower $topo]
-        lassign [opt::size $ns $tables $spec] d w
-        dict set results $topo [list $d $w]
+        if {[catch {opt::size $ns $tables $spec} r opts]} {
+            set ec [dict get $opts -errorcode]
+            if {[lrange $ec 0 1] ne {SIZER UNMET}} { return -options $opts $r }
+            lappend unmet $r
+            set r [lrange $ec 3 4]
+        }
+        dict set results $topo $r
     }
     dict for {topo r} $results {
         lassign $r d w
         set ns [string tolower $topo]
-        puts "== $topo: knobs $d"
+        puts "== $topo: knobs $d[expr {[llength $unmet] ? " (not written: the table is not held with the margins)" : ""}]"
         report $topo $d $tables $spec
         set worst_rows [binding_row $w $spec]
         lassign [cm_range $ns $d $tables $spec] lo hi
         puts "   common-mode range where the delay row holds at every corner and temperature: $lo .. $hi V (table: [dict get $spec cm_low limit] .. [dict get $spec cm_high limit] V, SoW [dict get $spec cm_low sow] .. [dict get $spec cm_high sow] V)"
         puts "   area [format %.0f [expr {[dict get $w area] * 1e12}]] um2 (limit [dict get $spec area limit], SoW [dict get $spec area sow]); binding row: $worst_rows"
         set sizes [${ns}::instances $d]
-        if {![dict get $o dry-run]} {
+        if {![dict get $o dry-run] && ![llength $unmet]} {
             set sch [file join [dict get $o xschem] [dict get $cells $topo].sch]
             set upd [dict map {n v} $sizes { lassign $v W L nf m; dict create W $W L $L nf $nf mult $m }]
             set changed [xschem_writer::write $sch $upd]
             puts "   wrote [llength $changed] instances into [file tail $sch]"
         }
     }
+    if {[llength $unmet]} { error [join $unmet \n] {} {SIZER UNMET} }
 }
 
 # Knobs of a topology read back from its schematic: the schematic is the one record of the sizes.

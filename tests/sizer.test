@@ -59,7 +59,7 @@ test tables-2 {fnsp really is fast n / slow p against tt} -body {
 # ---- limiting cases of the models
 foreach {topo d} $designs {
     test limit-od-$topo "$topo: delay grows without bound, logarithmically, as the overdrive goes to 0" -body {
-        set t [lmap dv {1e-1 1e-12 1e-15 1e-18} {dict get [${topo}::evaluate [ctx tt 27 1.65 $dv] $d] tlatch}]
+        set t [lmap dv {1e-1 1e-15 1e-18 1e-21} {dict get [${topo}::evaluate [ctx tt 27 1.65 $dv] $d] tlatch}]
         # each factor 1000 less overdrive adds the same regeneration time (ln 1000 * tau), once the
         # regeneration outlasts the outputs' common-mode rise (DT/DTC, model::tlatch_rising)
         set s1 [expr {[lindex $t 2] - [lindex $t 1]}]; set s2 [expr {[lindex $t 3] - [lindex $t 2]}]
@@ -256,6 +256,29 @@ foreach line $stprobe {
         expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
     } -result in
 }
+set fh [open [file join $tdir cases sizer probe_corners.txt]]; set cprobe [split [read $fh] \n]; close $fh
+set n 0
+foreach line $cprobe {
+    if {[string trim $line] eq "" || [string match #* $line]} continue
+    lassign [lmap p [split $line |] {string trim $p}] topo knobs corner temp cm meas
+    test corner-probe-[incr n] "$topo at $corner/$temp, CM $cm V, 1 mV: the model's delay within the band (15 %) of ngspice's $meas s" -body {
+        model::set_wiring {}
+        set f [[string tolower $topo]::evaluate [ctx $corner $temp $cm 1e-3] $knobs]
+        set err [expr {([dict get $f delay] - $meas) / $meas}]
+        expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
+    } -result in
+}
+# the DT's latch tail is not saturated when the regeneration starts: measured (DT, Wtail2 4,
+# Wp 6, the outputs at 0.7 V) 270 uA with TL at 2.57 V at fnsp/85, 299 uA at tt/27 (outputs at 0.8 V)
+test latch-tail-1 {the latch tail in series with the latch pMOS: within 10 % of the measured current, well below its saturation} -body {
+    set out {}
+    foreach {corner temp vout meas} {fnsp 85 0.7 270e-6 tt 27 0.8 299e-6} {
+        set tab [dict get [ctx $corner $temp 2.5 1e-3] tab]
+        lassign [dt::latch_tail $tab 3.3 4 6 $vout] i2 vgp
+        lappend out [close_to $i2 $meas 0.10] [expr {$i2 < 0.8 * [dev::id $tab pfet 0.5 4 3.3]}]
+    }
+    return $out
+} -result {1 1 1 1}
 test edge-2 {the body effect: 0 at Vsb 0, the measured steps at 1 and 2 V, linear between and beyond} -body {
     set tab [dict get [ctx tt 27 1.65 1e-3] tab]
     set v0 [dev::vth $tab nfet 0.5]

@@ -17,7 +17,11 @@ never from textbook constants (next section).
 `scripts/characterize.sh CORNER` runs one ngspice process per corner (`bench/char_devices.sp`,
 models from the combined `sky130.lib.spice`, loaded once) and writes `build/devtables/CORNER.tcl`
 for `nfet_g5v0d10v5` and `pfet_g5v0d10v5`, L = 0.5 and 1.0 µm, at 0, 27 and 85 °C, as functions of
-|Vgs| (0.40 to 3.30 V, |Vds| = 1.65 V, W = 10 µm, values per µm of W):
+|Vgs| (0.40 to 3.30 V, |Vds| = 1.65 V, W = 10 µm, values per µm of W). The reference devices
+carry the junction geometry and the diffusion squares that xschem's symbols give every device of
+the cells (ad = as = 0.29·W, nrd = nrs = 0.29/W): the squares' series resistance lowers the
+triode current by 11 % and the saturation current by 2–3 % (W = 4 µm, tt/27); without them (until
+2026-12-16) the tables' Ron was 11 % low and the clocked tails' current 12 % high at Vds = 0.3 V:
 
 | quantity | how it is measured |
 | --- | --- |
@@ -37,7 +41,7 @@ characterised temperatures) and interpolates linearly in |Vgs|.
 
 Assumptions: every device is taken in saturation at |Vds| = VDD/2 when its current is needed;
 body effect is taken where a source stands off its rail (the input pair on the tail node, the ST's
-latch nMOS on X; `dev::dvth_body`, linear between 0, 1 and 2 V); the gate–drain overlap per µm (`dev::cgd`: 0.32 fF/µm
+latch nMOS on X, the DT/DTC latch pMOS on TL; `dev::dvth_body`, linear between 0, 1 and 2 V); the gate–drain overlap per µm (`dev::cgd`: 0.32 fF/µm
 n, 0.20 fF/µm p) is the kit's W·(cgdo + cgdl) at tt, half of the measured overlap total (6.41 fF
 n, 4.08 fF p for W = 10 µm). Lengths 0.5, 1.0 and 2.0 µm are characterised.
 
@@ -71,8 +75,7 @@ capacitance averaged over the node's swing; the sizer adds it when the noise row
 capacitance than the devices bring.
 
 **t0.** fn and fp fall at I1/Cfn. The intermediate devices MR1/MR2 hold the outputs low until
-their current falls to half the latch tail current I2/2 (I2 = the lesser of Mtail2's and a latch
-pMOS's saturation current); that happens at fn = v_rel, where W_R·id_w(v_rel) = I2/2. Then the
+their current falls to half the latch tail current I2/2; that happens at fn = v_rel, where W_R·id_w(v_rel) = I2/2. Then the
 outputs charge at I2/2 to the nMOS threshold Vthn, where M9/M10 turn on and regeneration starts:
 
     t_a = Cfn·(VDD − v_rel)/I_win,    t_b = CLout·Vthn/(I2/2),    t0 = t_a + t_b
@@ -84,14 +87,23 @@ weak inversion)
 (the paper's t0 is the second term, with the first folded into its current; here the input
 stage's discharge is kept, since at the low common modes that bind it dominates).
 
+**I2, the latch tail.** Mtail2 (gate at 0, |Vgs| = VDD) is in series with the two latch pMOS,
+whose gates are the outputs, at Vthn when the regeneration starts. It is not saturated: its
+drain TL settles where Mtail2's triode current (`dev::id_vds`) equals what the two pMOS take at
+|Vgs| = TL − Vthn, their threshold raised by the body effect at |Vsb| = VDD − TL
+(`dt::latch_tail`, regula falsi on TL). Measured (DT, Wtail2 4 µm, Wp 6 µm, CM 2.5 V): 270 µA
+with TL at 2.57 V at fnsp/85 (model 278 µA; Mtail2's saturation current, which the model took
+before, 439 µA), 299 µA at tt/27 (model 302 µA).
+
 **ΔV0, the regeneration's start.** The fn/fp difference grows as gm1·ΔVin·t/Cfn. During t_b the
 difference of the MR currents, gm_R·ΔV_fn, integrates on CLout:
 
     ΔV0 = gm_R · ΔV_fn(t_a + t_b/2) · t_b / CLout
 
-**tlatch.** The cross-coupled inverters regenerate with gm_eff = gm(M9) + gm(M7): the nMOS at
-|Vgs| = VDD/2, the pMOS at the lesser of that and the latch tail's I2/2 (a tail-limited device
-regenerates on the current it is given):
+**tlatch.** The cross-coupled inverters regenerate with gm_eff = gm(M9) + gm(M7), each at most
+the latch tail's I2/2 (a tail-limited device regenerates on the current it is given): the pMOS
+at its |Vgs| from the latch-tail solution, the nMOS with its gate midway along the outputs' rise
+from Vthn to v_top (below):
 
     tlatch = CLout/gm_eff · ln( (VDD/2) / ΔV0 ),   0 if ΔV0 ≥ VDD/2
 
@@ -107,7 +119,12 @@ Limits: ΔVin → 0 gives ΔV0 → 0 and tlatch → ∞ (logarithmically); CL �
 
 Adds Mc1 (gate fn, drain fp) and Mc2 (gate fp, drain fn), and the series switches Msw1/Msw2
 (gates cross-coupled) between fn/fp and the pair. Cfn grows by Cdb(Mc) + Cgg(Mc) + Cdb(Msw) +
-Cgg(Msw). Until fn has fallen by |Vthp| (t_c = Cfn·|Vthp|/I1) the stage behaves as DT; from then
+the overlaps of Mc and Msw (twice: their gates swing the other way). Cgg(Mc) is averaged over
+|Vgs| from 0 to VDD/2: Mc1's gate is fn, and Mc1 is off until fn has fallen by |Vthp|. Msw2's
+channel is not charged by fn: its source (the pair's drain) follows its gate fn one threshold
+down (measured, tt/27, CM 1.3 V: 0.83 V per volt of fn), so only its overlaps count. (Both were
+counted at their on-state capacitance at VDD until 2026-12-16: Cfn 49 fF, now 41 fF; the fn
+slope measured there, 3.4 V/ns at 106 µA, says 31 fF with the pair's drain at 0.83.) Until fn has fallen by |Vthp| (t_c = Cfn·|Vthp|/I1) the stage behaves as DT; from then
 on the control pair adds positive feedback on the fn/fp difference v:
 
     dv/dt = gm1·ΔVin/Cfn + v·gm_c/Cfn,    τ_c = Cfn/gm_c
