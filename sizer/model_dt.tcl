@@ -49,7 +49,7 @@ proc dt::caps {ctx d} {
     dict create cfn $cfn clout $clout
 }
 
-# The latch stage's currents and gains: {i2 v_rel gmr gm_latch v_top}. i2: the latch tail current
+# The latch stage's currents and gains: {i2 v_rel gmr gm_latch v_top i2_cb}. i2: the latch tail current
 # where the regeneration starts (model::latch_tail: Mtail2 in series with the two latch pMOS, the
 # outputs at Vthn); v_rel: the fn/fp level at which MR1/MR2 release the output (their current down
 # to I2/2); gmr: MR's gm there; gm_latch: the pMOS at I2/2 each at their |Vgs| there, plus the nMOS
@@ -66,7 +66,12 @@ proc dt::latch {ctx d vthn} {
     set v_top [expr {min(0.5 * $vdd, max($vthn, [dev::vgs_for_id $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $i2}]]))}]
     set gm_latch [expr {[model::gm_limited $tab nfet [dict get $d Wn] [expr {0.5 * ($vthn + $v_top)}] [expr {0.5 * $i2}]] \
         + [model::gm_limited $tab pfet [dict get $d Wp] $vgp [expr {0.5 * $i2}]]}]
-    list $i2 $v_rel $gmr $gm_latch $v_top
+    # i2_cb: the latch tail's current while MR1/MR2 still hold the outputs low (the crowbar), the
+    # outputs at MR's on-resistance times I2/2 (measured, DT at tt/27: 411 uA, outputs at 0.16 V)
+    set i2_cb [model::cached [list latch_tail_cb [dict get $ctx corner] $temp $vdd [dict get $d Wtail2] [dict get $d Wp] [dict get $d WR]] {
+        set i [lindex [latch_tail $tab $vdd [dict get $d Wtail2] [dict get $d Wp] 0.0] 0]
+        lindex [latch_tail $tab $vdd [dict get $d Wtail2] [dict get $d Wp] [expr {0.5 * $i * [dev::ron $tab nfet 0.5 [dict get $d WR]]}]] 0 }]
+    list $i2 $v_rel $gmr $gm_latch $v_top $i2_cb
 }
 
 # The latch tail's current with the outputs at v_out: Mtail2 (gate at 0, |Vgs| = VDD) is not
@@ -106,7 +111,7 @@ proc dt::evaluate {ctx d {extra {}}} {
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
     set vthn [dev::vth $tab nfet 0.5]
     lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
-        i2 v_rel gmr gm_latch v_top
+        i2 v_rel gmr gm_latch v_top i2_cb
     # the input pair integrates while fn is above v_rel and the pair stays in saturation: its
     # drain above vcm - Vth, its threshold raised by the body effect at the tail node. DTC: the
     # drain is Msw's source, one (body-affected) Msw threshold below fn, so the pair leaves
@@ -170,7 +175,7 @@ proc dt::evaluate {ctx d {extra {}}} {
     # current I2 flows from VDD through the latch pMOS and MR1/MR2 to ground. Mtail2's gate is
     # CLKB, the buffer's first stage: it opens at CLKB's 50 % (t_clkb), with the rest of the
     # buffer, the input stage's start (model::t_start) and t_a still ahead.
-    set q_crowbar [expr {$i2 * ($tstart + $ta - [dict get $buf t_clkb])}]
+    set q_crowbar [expr {$i2_cb * ($tstart + $ta - [dict get $buf t_clkb])}]
     # DTC: the control pair holds the loser's fn/fp at VDD, so its MR never releases: its half of
     # the latch tail current keeps flowing until the latch has decided (t_b + tlatch)
     if {$topo eq "DTC"} { set q_crowbar [expr {$q_crowbar + 0.5 * $i2 * ($tb + $tl)}] }

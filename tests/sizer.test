@@ -279,6 +279,12 @@ test latch-tail-1 {the latch tail in series with the latch pMOS: within 10 % of 
     }
     return $out
 } -result {1 1 1 1}
+test latch-tail-2 {the crowbar: while MR holds the outputs low the latch tail carries more than at the regeneration start, as measured (DT tt/27: 411 uA)} -body {
+    set c [ctx tt 27 2.5 1e-3]
+    set d {Win 48 Lin 0.5 Wtail1 4 Ltail 1.0 WR 3 Wn 1 Wp 6 Wtail2 4 Wcap 2}
+    lassign [dt::latch $c $d [dev::vth [dict get $c tab] nfet 0.5]] i2 v_rel gmr gm_latch v_top i2_cb
+    list [close_to $i2_cb 411e-6 0.10] [expr {$i2_cb > $i2}]
+} -result {1 1}
 test edge-2 {the body effect: 0 at Vsb 0, the measured steps at 1 and 2 V, linear between and beyond} -body {
     set tab [dict get [ctx tt 27 1.65 1e-3] tab]
     set v0 [dev::vth $tab nfet 0.5]

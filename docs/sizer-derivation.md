@@ -223,6 +223,16 @@ energy in `docs/dtc-feasibility.md` showed where):
 | DT | 2.40 / 2.48 / 2.76 pJ | 1.78 / 1.63 / 1.63 | 2.29 / 2.38 / 2.62 (−4 … −5 %) |
 | DTC | 3.19 pJ at CM 2.5 V (worst) | 1.74 | 2.77 (−13 %) |
 
+(Those are the cells of that date.) Revised again with the latch tail (section 3, I2): the crowbar
+flows while MR1/MR2 hold the outputs near ground (at MR's on-resistance times I2/2), so it is the
+latch tail's current at that output level, I2_cb, not the regeneration's I2 (measured, DT at tt/27,
+CM 2.5 V: 411 µA with the outputs at 0.16 V; model 415 µA; I2 at the regeneration 299 µA).
+On the present cells the model is low at tt/27, CM 2.5 V: ST 2.80 against 3.25 pJ (−14 %), DT
+2.88 against 3.43 pJ (−16 %); the rest is not found yet. Energy is not in the acceptance band,
+but the sizer's 10 % margin on the energy row does not cover a model 16 % low: a design the
+sizer puts at 3.6 pJ may measure 4.2 pJ. The benches (tb_energy at ff/85 in CI), not the sizer,
+hold that row.
+
 The sizes the sizer chooses for ST and DT are unchanged by this; the DTC still cannot be sized
 with margin (noise).
 
