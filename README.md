@@ -53,8 +53,9 @@ beside the limits, and names the binding row. Equations: `docs/sizer-derivation.
 `--wiring FILE` adds the wiring capacitance of a layout's extraction per node role (`make wiring`
 writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`).
 The table was reviewed once from its analysis (`docs/spec-review.md`) and is now fixed.
-Where no design holds those margins (today the ST and the DTC: `docs/sizer-derivation.md#edge`),
-`size` exits 3, names the rows, writes nothing, and the schematic keeps the sizes the benches judge.
+Where no design holds those margins (today none of the three: `docs/sizer-derivation.md#edge`),
+`size` exits 3, reports each topology at the closest design it found, names the rows, writes
+nothing, and the schematics keep the sizes the benches judge.
 
 ## The specification checker
 
@@ -71,6 +72,7 @@ missing figure or NaN, and 2 on a malformed file (the message names file and lin
 | `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
 | `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), held against the table |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); part of `make test` |
+| `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 26 out on 2026-12-16) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, judged (long: outside CI) |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |

@@ -31,6 +31,7 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
 | DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
 | ST, DT | noise | tt/27, CM 2.5 V | ST 132.9 ± 7.2 µV, DT 149.0 ± 8.3 µV (9 x 100 decisions, the re-sized cells; sizer 121.7 / 132.0 µV, −8 / −11 %) | 200 µV | pass: the high-CM failure is the DTC's; not yet at ss/85 |
+| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points: every corner and temperature, 1–100 mV, CM 1.3 / 1.9 / 2.5 V | 26 out: the DTC at snfp/0, snfp/27, ss/0, ss/27, CM 1.3 V, 5–100 mV, model slow by up to +27.9 %; ST, DT, DTC at 100 mV hot, CM 2.5 V, model fast by up to −16.4 % | ±15 % | `docs/sizer-derivation.md#edge`; the 33 CI points are all in (`make band-ci`, in `make test`) |
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
 
 The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore

@@ -408,8 +408,8 @@ leaves VDD at 896 ps (model before: 606 ps to the end of phase a). The same V_a 
 to the latch (ΔV0) and so lowers the modelled noise by 9 %; the ST's noise factor was re-fitted at
 its one point (tt/27, CM 1.65 V, 110.8 µV measured): 0.833 → 0.941.
 
-Delay after it (model against ngspice, 1 mV; `tests/cases/sizer/probe_st_turn_on.txt` holds
-these as tcltests): tt/27 −2.7 / +0.8 / +2.3 % at CM 1.3 / 1.9 / 2.5 V; snfp/85 −7.4 / −6.0 /
+Delay after it, before the second revision below (model against ngspice, 1 mV;
+`tests/cases/sizer/probe_st_turn_on.txt` holds these as tcltests): tt/27 −2.7 / +0.8 / +2.3 % at CM 1.3 / 1.9 / 2.5 V; snfp/85 −7.4 / −6.0 /
 −4.0 %; ss/85 −4.8 / −3.1 / −0.3 %; snfp/0 +1.6 %, snfp/27 −1.8 %, ss/0 +3.2 %, tt/85 −7.3 %
 (CM 1.3 V); fnsp/85 −0.4 % (CM 1.9 V). At 100 mV, where the ST was −20 % at tt/85: tt/85 −12.0 /
 −13.5 / −16.1 %, fnsp/85 −14.6 % (CM 2.5 V), tt/0 −6.0 % (CM 1.9 V): the ST's large-overdrive
@@ -417,15 +417,55 @@ end is still fast by up to 16 % hot (the ST rows of the table above are from bef
 the full sweep was not re-run). Noise at CM 1.65 V: tt/27 110.7 against 110.8 µV, ss/85 130.5
 against 120.7 µV (+8.1 %).
 
-The sizer with this model cannot size the ST with its margins: no design on the knob grids puts
-delay below 1.275 ns (15 % under the limit) and noise below 160 µV (20 %) at every corner,
-temperature and CM together (a scan over Win 24–96, tail 3–8 × 0.5/1.0, Wn 3–6, Wp 2–8,
-MCAP 4–16 µm: none). `size` exits 3 for the ST and the schematic keeps its sizes, whose model
-figures are delay 1.365 ns at snfp/0 (9.0 % under the limit; ngspice there 1.344 ns, and
-1.455 ns at snfp/85, 3.0 %) and noise 158.6 µV at ff/85, CM 2.5 V. The model said 16.5 % of delay
-margin for the same cell before; the measured margin was 3 % all along.
+**Second revision, the same day: what the DT and DTC probes found.**
+- *The device tables lacked the cells' diffusion squares* (section 1): with nrd = nrs = 0.29/W, as
+  every device of the cells has, the clocked tails' current at Vds = 0.3 V fell 12 % in the model
+  (ngspice 466 µA for a 4 × 0.5 µm tail at tt/27; model 524 µA before, 496 µA now).
+- *The DT/DTC latch tail is not saturated* (section 3, I2): 278 µA in the model against 270 µA
+  measured at fnsp/85 (it was 439 µA); the latch's gm, the MR release level and t_b follow.
+  Probed at fnsp/85, CM 2.5 V: the regeneration's τ is 80 ps (the latch pMOS at 131 µA each,
+  gm 272 µS), the model's was 63 ps.
+- *The DTC's fn capacitance* (section 4): 49 → 41 fF.
+- The noise factors re-fitted at their one point (section 6).
 
-At the 33 CI points after it: all 33 within the band; `make band-ci` is in `make test`.
+Delay, model against ngspice, over the whole grid (`make band-full`: the full sweep 1–100 mV,
+both polarities averaged, CM 1.3 / 1.9 / 2.5 V, every corner and temperature; schematic, the
+present cells; 945 points), min…max in %, points outside ±15 % of 21 in brackets:
+
+| topology | tt/0 | tt/27 | tt/85 | ff/0 | ff/27 | ff/85 | ss/0 | ss/27 | ss/85 | fnsp/0 | fnsp/27 | fnsp/85 | snfp/0 | snfp/27 | snfp/85 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ST | −8.0…+6.3 (0) | −10.4…+4.1 (0) | −14.6…+0.2 (0) | −10.7…+4.8 (0) | −12.9…+2.5 (0) | −16.4…−0.7 (1) | −5.5…+12.3 (0) | −8.1…+5.9 (0) | −12.8…+1.2 (0) | −7.4…+8.7 (0) | −9.6…+6.7 (0) | −13.2…+3.4 (0) | −8.6…+10.9 (0) | −11.0…+4.3 (0) | −15.9…−2.4 (1) |
+| DT | −0.3…+6.6 (0) | −2.8…+4.7 (0) | −7.1…+2.0 (0) | −4.7…+4.1 (0) | −7.1…+2.4 (0) | −9.8…−0.1 (0) | +4.3…+10.3 (0) | +1.6…+6.9 (0) | −3.5…+4.0 (0) | −8.4…+0.2 (0) | −11.3…−1.4 (0) | −16.1…−3.7 (1) | +9.1…+14.8 (0) | +6.3…+11.8 (0) | +0.7…+7.7 (0) |
+| DTC | −2.2…+12.9 (0) | −4.7…+8.5 (0) | −8.4…+3.1 (0) | −4.9…+6.0 (0) | −7.0…+3.0 (0) | −11.0…−0.4 (0) | +0.3…+20.5 (5) | −2.4…+15.5 (1) | −6.7…+7.9 (0) | −7.7…+2.7 (0) | −10.7…+0.5 (0) | −15.3…−2.4 (1) | +2.4…+27.9 (11) | −0.1…+22.8 (5) | −5.2…+12.7 (0) |
+
+26 of 945 points are outside the band (48 of the 333 points of the first table were, on seven
+corner/temperatures). What is left:
+- ST, DT and DTC at 100 mV, hot, CM 2.5 V: the model is fast by 15–16 % (ST ff/85 and snfp/85, DT
+  and DTC fnsp/85). The large-overdrive end; not probed yet.
+- The DTC at slow-n and cold corners (snfp/0, snfp/27, ss/0, ss/27), CM 1.3 V, from 5 mV up: the
+  model is slow by up to 28 %. Probed at snfp/0, CM 1.3 V, 20 mV (ngspice 975 ps, model 1248 ps):
+  the winner fn falls at 4.0 V/ns on 100 µA, i.e. 25 fF, where the model takes 42.8 fF; the pair's
+  drain behind Msw falls only 0.37 V per volt of fn there (0.83 at 1 mV, tt/27), and the loser
+  fp dips to 2.92 V only: the control pair holds it early. The charge split between fn and the
+  pair's drain at larger overdrives is not modelled.
+At the 33 CI points (1 mV; noise at CM 1.65 V), `make band-ci`, in `make test`: delay
+−6.7…+7.7 %, noise −0.5…+8.6 % (at tt/27 the noise is the calibration point itself, so 0 there;
+ss/85 is the check: ST +8.6 %, DT +0.5 %, DTC −0.5 %).
+
+**The sizer against its margins.** With this model no design on the knob grids holds delay 15 %
+and noise 20 % under their limits at every corner, temperature and CM together, for any of the
+three topologies: `size` exits 3, reports each at the closest design it found, and writes
+nothing; the schematics keep the sizes the benches judge. For the ST a scan over Win 24–96, tail
+3–8 × 0.5/1.0, Wn 3–6, Wp 2–8, MCAP 4–16 µm found none; for the DT, 3000 random designs on the
+grids gave at best 8.7 % margin on delay and noise together (the other rows with theirs). The
+present cells' model figures: ST delay 1.41 ns at snfp/0 (ngspice 1.34 ns there, 1.455 ns at
+snfp/85: 3.0 % under the limit), noise 160 µV at ff/85, CM 2.5 V; DT delay 1.395 ns at snfp/85
+(ngspice 1.355 ns), noise 166 µV at fnsp/85, CM 2.5 V; DTC delay 1.51 ns at snfp/85 (ngspice
+1.447 ns), noise 320 µV at fnsp/85, CM 2.5 V (ngspice 311 µV: the known failure). The earlier
+model put the ST and DT 15–17 % under the delay limit; the measured margin was 3–10 % all along.
+What binds is the common-mode range: the pair's tail current follows the CM, so the delay row
+binds at CM 1.3 V on slow-n corners and the noise row at CM 2.5 V hot (docs/dtc-feasibility.md,
+mechanism 2; the same mechanism in ST and DT, less severe).
 
 **Noise.** The model's noise (section 6) was ST +20 %, DT +28 %, DTC −19 % against the
 error-probability bench at tt/27 °C, CM 1.65 V. The integration window (dvint) is placed by
@@ -437,10 +477,18 @@ revision (the window now ends where the pair under Msw leaves saturation; finger
 capacitances): at CM 1.65 V, tt/27 and ss/85, on the re-sized ST and DT and the DTC, the model
 is −3.1…+6.1 % (ST 107.4 / 128.0 against 110.8 / 120.7 µV, DT 120.1 / 140.4 against 120.4 /
 139.5 µV, DTC 166.2 / 194.0 against 163.3 / 190.2 µV).
+Re-fitted later that day at the same point, on the same cells, after the ST's first phase, the
+latch tail and the DTC's fn capacitance were revised (each moved the raw noise by 1–10 %):
+ST 0.954, DT 0.836, DTC 1.123. Check at ss/85: ST 131.1 against 120.7 µV (+8.6 %), DT 140.2
+against 139.5 (+0.5 %), DTC 189.3 against 190.2 (−0.5 %); at CM 2.5 V (not in CI), tt/27: ST
+125.9 against 132.9 µV (−5.3 %), DT 133.1 against 149.0 (−10.7 %), DTC 262 against 253 (+3.7 %);
+fnsp/85: DTC 320 against 311 µV (+2.8 %).
 
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
 temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
-1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make full` the whole grid. A point outside fails the run.
+1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make band-full` the delay over the
+whole grid (outside CI: 26 of 945 points out on 2026-12-16, so it fails). A point outside fails
+the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
 ## 14. Wiring from the layout (`--wiring`) {#wiring}
