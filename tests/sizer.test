@@ -114,13 +114,14 @@ proc fresh_copies {} {
     foreach f [glob [file join $root xschem comparator_*.sch]] { file copy $f $dir }
     return $dir
 }
-test write-1 {an unmeetable table: exit 3 (not 1, an input error), names the rows, no schematic touched} -body {
+test write-1 {an unmeetable table: exit 3 (not 1, an input error), names the rows, no schematic touched, each topology reported at its closest design} -body {
     set dir [fresh_copies]
     set before [lmap f [lsort [glob $dir/*.sch]] {file mtime $f}]
     lassign [run_sizer size --topology all --spec [file join $tdir cases sizer unmeetable.spec] --xschem $dir] rc out
     list $rc [string match {*cannot meet the table*noise*} $out] [expr {[lmap f [lsort [glob $dir/*.sch]] {file mtime $f}] eq $before}] \
-        [llength [glob -nocomplain $dir/*.tmp]]
-} -result {3 1 1 0}
+        [llength [glob -nocomplain $dir/*.tmp]] \
+        [llength [regexp -all -inline {== (?:ST|DT|DTC): knobs [^\n]*\(not written: the table is not held with the margins\)} $out]]
+} -result {3 1 1 0 3}
 test write-2 {size writes every topology's instances; predict reads back the same knobs} -body {
     set dir [fresh_copies]
     lassign [run_sizer size --topology all --spec [file join $tdir cases sizer relaxed.spec] --xschem $dir --corner tt] rc out
