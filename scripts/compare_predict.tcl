@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The sizer against ngspice: predicted delay (over the overdrive sweep and CMs) and noise beside
 # the benches' figures for one cell, corner and temperature, with the error in %.
-#   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20] [--delay-only] [--tag TAG]
+#   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20] [--delay-only|--noise-only] [--tag TAG]
 # Reads build/sim/CELL/{delay,noise}/CORNER_TEMP[_TAG]/ (scripts/run_bench.sh) and runs
 # `sizer.tcl predict` on the sizes in the cell's schematic. Prints one line per point:
 #   compare TOPO CORNER TEMP QUANTITY CM DVIN predicted simulated error% IN|OUT
@@ -11,11 +11,13 @@ lassign $argv cell corner temp
 if {$temp eq ""} { puts stderr "usage: compare_predict.tcl CELL CORNER TEMP \[--band-delay %\] \[--band-noise %\]"; exit 2 }
 set band [dict create delay 15.0 noise 20.0]
 set delay_only 0
+set noise_only 0
 set tag ""
 set opts [lrange $argv 3 end]
 for {set i 0} {$i < [llength $opts]} {incr i} {
     switch -- [lindex $opts $i] {
         --delay-only { set delay_only 1 }
+        --noise-only { set noise_only 1 }
         --tag { set tag _[lindex $opts [incr i]] }
         --band-delay { dict set band delay [lindex $opts [incr i]] }
         --band-noise { dict set band noise [lindex $opts [incr i]] }
@@ -41,9 +43,9 @@ set bad 0
 set rows {}
 # delay: bench data "cm dvin polarity delay correct"; the model is symmetric: mean of both polarities
 set df [file join $root build sim $cell delay ${corner}_$temp$tag data.txt]
-if {![file exists $df]} { puts stderr "compare: no delay data $df"; exit 1 }
+if {!$noise_only && ![file exists $df]} { puts stderr "compare: no delay data $df"; exit 1 }
 set pts {}
-foreach line [split [string trim [slurp $df]] \n] {
+foreach line [expr {$noise_only ? {} : [split [string trim [slurp $df]] \n]}] {
     lassign $line cm dv pol d ok
     set key [list [format %.4g $cm] [format %.4g [expr {abs($dv)}]]]
     if {!$ok || ![string is double -strict $d]} { dict lappend pts $key NaN; continue }
@@ -51,7 +53,7 @@ foreach line [split [string trim [slurp $df]] \n] {
 }
 set cms [lsort -unique -real [lmap k [dict keys $pts] {lindex $k 0}]]
 set dvs [lsort -unique -real [lmap k [dict keys $pts] {lindex $k 1}]]
-set pred [predict $topo $corner $temp $cms $dvs]
+if {[llength $cms]} { set pred [predict $topo $corner $temp $cms $dvs] }
 dict for {key ds} $pts {
     lassign $key cm dv
     set p [dict get $pred $cm $dv delay]

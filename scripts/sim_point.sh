@@ -17,6 +17,12 @@ case $BENCH in
   noise) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
            NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-200} ;;
+  # noise at the top of the CM range (the condition that binds the noise row for ST and DT:
+  # docs/ci-corners.md), in its own run folder beside the VDD/2 one
+  noise_cmhi) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
+         export TAG=${TAG:-cmhi}
+         exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
+           NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-200} ;;
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;

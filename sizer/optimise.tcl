@@ -4,10 +4,16 @@
 # design (cheap rejection), the best survivors checked at every context.
 namespace eval opt {
     variable margin 0.10   ;# design margin on every row (fraction of the limit) ...
-    # ... and at least the model's checked error band where it has one (docs/sizer-derivation.md
-    # #edge: delay 15 %, noise 20 %): a design that the model puts inside its margin is then
-    # inside the limit wherever the model holds its band
-    variable row_margin {delay 0.15 noise 0.20}
+    # ... and, per topology and row, at least the model's largest optimistic error measured at the
+    # row's own condition (docs/sizer-derivation.md#margins: delay at 1 mV over the full grid of
+    # `make band-full`; noise, energy, kickback and offset at every point measured), rounded up:
+    # a design that the model puts inside its margin is then inside the limit wherever the model
+    # errs as measured. Where the model errs on the slow or noisy side it needs no more than 10 %.
+    variable row_margin {
+        st  {delay 0.10 noise 0.10 energy 0.18 kickback 0.15 offset 0.10}
+        dt  {delay 0.13 noise 0.17 energy 0.20 kickback 0.13 offset 0.22}
+        dtc {delay 0.12 noise 0.10 energy 0.23 kickback 0.10 offset 0.10}
+    }
     variable memo          ;# array: figures per topology, context and design (opt::figures)
     variable killer 0      ;# position of the context at which opt::cost_below last stopped early
     # the knob grids (um); Lin in the two characterised lengths
@@ -18,18 +24,24 @@ namespace eval opt {
 }
 
 # The rows a model predicts, with the context condition that applies.
-proc opt::targets {spec} {
+proc opt::targets {spec {topo ""}} {
     variable margin
-    variable row_margin
     set t {}
     foreach row {noise offset delay energy kickback fclk} {
         set r [dict get $spec $row]
         set lim [spec::limit_si $r]
         set k [dict get $r kind]
-        set m [expr {[dict exists $row_margin $row] ? max($margin, [dict get $row_margin $row]) : $margin}]
+        set m [row_margin $topo $row]
         lappend t $row $k [expr {$k eq "max" ? $lim * (1 - $m) : $lim * (1 + $m)}]
     }
     return $t
+}
+
+# The margin of one row for one topology (fraction of the limit).
+proc opt::row_margin {topo row} {
+    variable margin
+    variable row_margin
+    expr {[dict exists $row_margin $topo $row] ? max($margin, [dict get $row_margin $topo $row]) : $margin}
 }
 
 # 1 if figures f meet every target (with margin), else the name of the first failing row.
@@ -143,7 +155,7 @@ proc opt::binding {topo d cx targets} {
 # Returns {design worst-figures binding-rows}; errors naming the rows that cannot be met.
 proc opt::size {topo tables spec {dvin 1e-3}} {
     variable grid
-    set targets [targets $spec]
+    set targets [targets $spec $topo]
     set area_lim [expr {[spec::limit_si [dict get $spec area]] * (1 - $::opt::margin)}]
     set cx [contexts $tables $spec $dvin]
     set knobs [set ${topo}::knobs]
@@ -185,7 +197,7 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     }
     set failing [lmap {row kind lim} $targets {if {[meets [dict create $row [dict get $w $row]] [list $row $kind $lim]] eq "1"} continue; set row}]
     if {[dict get $w area] > $area_lim} { lappend failing area }
-    error "sizer: $topo cannot meet the table with its margins at every corner ([expr {int($::opt::margin * 100)}] %, delay and noise their model band: [join [lmap {k v} $::opt::row_margin {format "%s %d %%" $k [expr {int($v * 100)}]}] {, }]); failing rows: [join $failing {, }]" \
+    error "sizer: $topo cannot meet the table with its margins at every corner ([join [lmap {row kind lim} $targets {format "%s %d %%" $row [expr {round([row_margin $topo $row] * 100)}]}] {, }]; docs/sizer-derivation.md#margins); failing rows: [join $failing {, }]" \
         {} [list SIZER UNMET $topo $d $w]
 }
 

@@ -46,7 +46,7 @@ N 300 30 340 30 {lab=OUTN}
 C {lab_pin.sym} 340 30 0 1 {name=l_MR1_60 sig_type=std_logic lab=OUTN}
 N 260 0 220 0 {lab=CLKI}
 C {lab_pin.sym} 220 0 0 0 {name=l_MR1_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 0 0 0 {name=M5 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 0 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -58,7 +58,7 @@ N 580 30 620 30 {lab=OUTN}
 C {lab_pin.sym} 620 30 0 1 {name=l_M5_60 sig_type=std_logic lab=OUTN}
 N 540 0 500 0 {lab=OUTP}
 C {lab_pin.sym} 500 0 0 0 {name=l_M5_g sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -94,7 +94,7 @@ N 1420 30 1460 30 {lab=XP}
 C {lab_pin.sym} 1460 30 0 1 {name=l_MR4_60 sig_type=std_logic lab=XP}
 N 1380 0 1340 0 {lab=CLKI}
 C {lab_pin.sym} 1340 0 0 0 {name=l_MR4_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 170 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 170 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -106,7 +106,7 @@ N 580 200 620 200 {lab=XN}
 C {lab_pin.sym} 620 200 0 1 {name=l_M3_60 sig_type=std_logic lab=XN}
 N 540 170 500 170 {lab=OUTP}
 C {lab_pin.sym} 500 170 0 0 {name=l_M3_g sig_type=std_logic lab=OUTP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 170 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 170 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -142,7 +142,7 @@ N 860 370 900 370 {lab=TAIL}
 C {lab_pin.sym} 900 370 0 1 {name=l_M2_60 sig_type=std_logic lab=TAIL}
 N 820 340 780 340 {lab=INN}
 C {lab_pin.sym} 780 340 0 0 {name=l_M2_g sig_type=std_logic lab=INN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 510 0 0 {name=Mtail L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 510 0 0 {name=Mtail L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -347,7 +347,7 @@ C {lab_pin.sym} 3700 370 0 1 {name=l_MSRN4_60 sig_type=std_logic lab=VSS}
 N 3620 340 3580 340 {lab=Q}
 C {lab_pin.sym} 3580 340 0 0 {name=l_MSRN4_g sig_type=std_logic lab=Q}
 T {integration capacitors: nMOS gate capacitance on XN/XP (sized by the sizer for the noise row)} -560 640 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 720 0 0 {name=MCAP1 L=2.0 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 720 0 0 {name=MCAP1 L=2.0 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -359,7 +359,7 @@ N -380 750 -340 750 {lab=VSS}
 C {lab_pin.sym} -340 750 0 1 {name=l_MCAP1_60 sig_type=std_logic lab=VSS}
 N -420 720 -460 720 {lab=XN}
 C {lab_pin.sym} -460 720 0 0 {name=l_MCAP1_g sig_type=std_logic lab=XN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 720 0 0 {name=MCAP2 L=2.0 W=8 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 720 0 0 {name=MCAP2 L=2.0 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -45,17 +45,19 @@ tclsh sizer/sizer.tcl --help
 ```
 
 It reads the kit's device tables (`make devtables`: one ngspice run per corner, gm/Id-style
-lookups), sizes every device to hold every row with 10 % margin (delay 15 %, noise 20 %: the
-model's band against ngspice) at tt/ff/ss and the two skew
+lookups), sizes every device to hold every row with a margin of at least 10 %, and at least the
+model's largest optimistic error measured against ngspice for that row and topology (for
+example energy 18 / 20 / 23 % for ST / DT / DTC; `docs/sizer-derivation.md#margins`) at tt/ff/ss and the two skew
 corners (`fnsp`, `snfp`), 0/27/85 °C and the table's common-mode range, minimising energy then
 area, prints the predicted t0, tlatch, delay, noise, offset, energy, kickback and area per corner
 beside the limits, and names the binding row. Equations: `docs/sizer-derivation.md`.
 `--wiring FILE` adds the wiring capacitance of a layout's extraction per node role (`make wiring`
 writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`).
 The table was reviewed once from its analysis (`docs/spec-review.md`) and is now fixed.
-Where no design holds those margins (today none of the three: `docs/sizer-derivation.md#edge`),
-`size` exits 3, reports each topology at the closest design it found, names the rows, writes
-nothing, and the schematics keep the sizes the benches judge.
+Where no design holds those margins (today the DT: noise with 17 %; the DTC: noise at CM 2.5 V
+and kickback, `docs/dtc-feasibility.md`), `size` exits 3, reports each topology at the closest
+design it found, names the rows, writes nothing, and the schematics keep the sizes the benches
+judge (`make size` sizes one topology at a time: the ST is written, DT and DTC keep their drawing).
 
 ## The specification checker
 

@@ -12,7 +12,7 @@ have every row; an extreme point is judged on the rows run there). The full grid
 | delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot; measured worst (2026-12-16, old sizes: ST snfp/85 1.97 ns, ss/85 1.87; DT ss/85 1.73, snfp/85 1.71; DTC ss/85 1.45, snfp/85 1.45; all ss/0 and ff lower) |
 | kickback | ff/0 °C | fastest edges, largest gate charge swing: measured worst (ST 545, DT 547, DTC 490 mV) |
 | energy | ff/85 °C | largest currents and junction charge: measured worst (ST 2.33, DT 3.81, DTC 3.42 pJ) |
-| noise | tt/27 °C and ss/85 °C | kT/C grows with T, and the slow pair integrates longest at ss: measured (2026-12-16, 9 x 200 decisions, the sizes re-sized that day) ss/85 ST 120.7, DT 139.5, DTC 190.2 µV, against 110.8 / 120.4 / 163.3 µV at tt/27. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
+| noise | tt/27 °C (CM VDD/2); ST and DT at ff/85 °C, CM cm_high (2.5 V); DTC at ss/85 °C, CM VDD/2 | the noise row's condition is the whole CM range, and it binds at the top of it, hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode. Measured on the cells before 2026-12-16's second session, CM 2.5 V, 85 °C, 9 x 200 decisions: ST ss / fnsp / ff 144.6 / 143.3 / 147.1 µV, DT 151.6 / 156.8 / 159.0 µV (ff worst for both; at CM 1.65 V ss/85 ST 120.7, DT 139.5). The DTC fails at cm_high (known failure, below), so CI holds it at VDD/2 (190.2 µV at ss/85) and the failure is listed, not hidden. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
 (noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
@@ -30,15 +30,20 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC (pex) | noise | CM 2.5 V: tt/27, ss/85, fnsp/85 | 208 / 222 / 249 µV | 200 µV | CM 1.3 / 1.65 V at tt/27: 123 / 147 µV |
 | DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
 | DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
-| ST, DT | noise | tt/27, CM 2.5 V | ST 132.9 ± 7.2 µV, DT 149.0 ± 8.3 µV (9 x 100 decisions, the re-sized cells; sizer 121.7 / 132.0 µV, −8 / −11 %) | 200 µV | pass: the high-CM failure is the DTC's; not yet at ss/85 |
-| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points: every corner and temperature, 1–100 mV, CM 1.3 / 1.9 / 2.5 V | 26 out: the DTC at snfp/0, snfp/27, ss/0, ss/27, CM 1.3 V, 5–100 mV, model slow by up to +27.9 %; ST, DT, DTC at 100 mV hot, CM 2.5 V, model fast by up to −16.4 % | ±15 % | `docs/sizer-derivation.md#edge`; the 33 CI points are all in (`make band-ci`, in `make test`) |
+| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points: every corner and temperature, 1–100 mV, CM 1.3 / 1.9 / 2.5 V | 29 out (2026-12-16, second session; ST re-sized): DTC 23 (snfp/0, snfp/27, ss/0, ss/27, CM 1.3 V, 5–100 mV, model slow by up to +27.9 %; fnsp/85 100 mV −15.3 %); ST 5 (100 mV, CM 2.5 V, hot: model fast, −15.6 … −18.1 %; ss/0 CM 1.3 V 100 mV +15.0 %); DT 1 (fnsp/85, 100 mV, −16.1 %). At 1 mV, the delay row's condition, every ST and DT point is inside (ST −2.0 … +13.2 %, DT −12.1 … +14.2 %), the DTC at +15.7 % once | ±15 % | `docs/sizer-derivation.md#edge`; the CI points are all in (`make band-ci`, in `make test`) |
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
 
-The noise row's condition is the whole CM range; the short bench's single CM (VDD/2) is therefore
-not enough, and the next CI change is the short noise bench at cm_high as well (one more minute a
-cell) once the DTC is re-sized to pass it.
+The noise row's condition is the whole CM range. Since 2026-12-16 (second session) CI holds the
+ST's and DT's noise where it binds (ff/85, CM 2.5 V; `noise_cmhi` points); the DTC's stays at
+VDD/2 in CI because it fails at the top of the range (rows above), and that failure keeps the
+DTC unsigned and issue 5 blocked.
 
 ## CI time (measured 2026-12-16)
+
+Second session, before the ST re-size and the noise points' move to cm_high: clean clone of
+4be278a, `CI=true taskset -c 0,1 bash .ci/run`, other simulations on the remaining cores: set-up
+24 s, `make test` 2550 s, total 2574 s (42.9 min); 304 passed, 0 failed; the checker 57 of 57
+figures PASS.
 
 After the noise bench went to 200 decisions a point: clean clone, `CI=true bash .ci/run` pinned to
 2 cores (`taskset -c 0,1`): set-up 21 s, `make test` 2537 s, total 2558 s (42.6 min); the checker
@@ -63,7 +68,8 @@ input-referred offset; limit 4 mV (statement of work: 4 mV). ST and DT at the si
 
 | cell | tt_mm/27 | ss_mm/85 | ff_mm/0 | CI, 40 seeds, tt_mm/27 |
 | --- | --- | --- | --- | --- |
-| ST | 2.63 mV (−0.03) | 2.66 mV (−0.03) | 2.63 mV (−0.03) | 2.37 mV |
+| ST (re-sized, second session) | 2.69 mV (−0.03) | not run | not run | 2.43 mV |
+| ST (before) | 2.63 mV (−0.03) | 2.66 mV (−0.03) | 2.63 mV (−0.03) | 2.37 mV |
 | DT | 3.09 mV (0.00) | 3.22 mV (0.00) | 3.10 mV (0.00) | 2.80 mV |
 | DTC | 2.44 mV (−0.23) | 2.46 mV (−0.23) | 2.44 mV (−0.23) | 3.09 mV |
 

@@ -272,11 +272,54 @@ Knobs per topology (ST: W_in, L_in, W_tail, L_tail, W_n, W_p, W_cap; DT: W_in, L
 L_tail, W_R, W_n, W_p, W_tail2, W_cap; DTC adds W_c, W_sw) on fixed grids; precharge/reset devices, clock buffer (fan-out 4),
 output inverters and hold latch follow from them (`sizer/sizes.tcl`). Every row must hold with
 a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode,
-and delay and noise with at least the model's checked band against ngspice (section 13: delay
-15 %, noise 20 %; `opt::row_margin`, since 2026-12-16). With 10 % on delay the sizer chose an ST
-that it predicted at +11 % margin and that ngspice measured at 1.533 ns at snfp/85 °C, CM 1.3 V,
-over the 1.5 ns limit (the model was −15.5 % there): a margin inside the model's error is no
-margin.
+and every row with at least the model's measured optimistic error there (below, #margins).
+With 10 % on delay an earlier model chose an ST that it predicted at +11 % margin and that
+ngspice measured at 1.533 ns at snfp/85 °C, CM 1.3 V, over the 1.5 ns limit (the model was
+−15.5 % there): a margin inside the model's error is no margin.
+
+### Margins per topology and row, from the measured error {#margins}
+
+From 2026-12-16 (second session) every row's margin is the model's largest *optimistic* error
+(model faster, quieter, cheaper, smaller than ngspice) measured at the row's own condition, per
+topology, rounded up to the next percent, and never below 10 % (`opt::row_margin`). Until then
+delay and noise took the symmetric acceptance band (15 % / 20 %), with which no design on the
+grids held the table for any topology, and energy, kickback and offset 10 %, inside the model's
+error on those rows (section 8: energy 14–16 % low). The band is a ceiling that the comparison
+must stay inside; what protects a limit is the error on the optimistic side at the point that
+binds, and an error on the slow or noisy side needs no margin.
+
+Measured on the cells as sized before this change (ST Win 48 / tail 4 × 0.5 / Wn 4 / Wp 4 /
+MCAP 8 µm; DT Win 48 / tail 4 × 1.0 / WR 3 / Wn 1 / Wp 6 / MCAP 2 µm; the DTC as now) and on the
+two re-sizes tried this session (ST as written below; DT "v2" Win 48 / tail 3 × 0.5 / WR 4 / Wn 1 /
+Wp 2 / MCAP 2 and "v3" Win 48 / tail 4 × 0.5 / WR 6 / Wn 1 / Wp 4 / MCAP 4 µm), model − ngspice:
+
+| row (condition) | ST | DT | DTC | margin ST / DT / DTC |
+| --- | --- | --- | --- | --- |
+| delay, 1 mV, every corner, temperature, CM 1.3/1.9/2.5 V (`make band-full`) | −6.4 … +8.7 % (new ST −2.0 … +13.2 %) | −12.1 … +14.2 % (fnsp/85, CM 2.5 V) | −11.6 … +15.7 % | 10 / 13 / 12 % |
+| noise, every CM and corner measured | −5.3 % (tt/27, CM 2.5 V) … +9.4 % | −15.9 % (v2, ff/85, CM 2.5 V) … +6.0 % | −0.5 … +3.7 % | 10 / 17 / 10 % |
+| energy, tt/27 and ff/85, CM 2.5 V | −16.1 / −17.9 % (new ST) | −16.7 / −19.8 % (v3) | −19.0 / −22.2 % | 18 / 20 / 23 % |
+| kickback, tt/27 and ff/0 | −12.4 / −14.3 % (new ST) | −10.6 / −12.5 % (v3) | −5.7 / −7.8 % | 15 / 13 / 10 % |
+| offset, tt_mm/27 | +7.7 % (new ST, 40 seeds) | −12.9 % (v3, 40 seeds); old DT 500 seeds 3.09 mV against 2.44 mV: −21 % | +12 % (500 seeds) | 10 / 22 / 10 % |
+
+Noise at CM 2.5 V, 85 °C, old cells (2026-12-16, 9 × 200 decisions, seed 101): ST ss / fnsp / ff
+144.6 / 143.3 / 147.1 µV against model 148.7 / 156.7 / 159.6; DT 151.6 / 156.8 / 159.0 µV against
+153.2 / 166.2 / 160.0. The DT v2 measured 199.7 µV at ff/85, CM 2.5 V against the model's 168.0 µV
+(−15.9 %). Its .noise-sized source and integration window were those of the old DT (σ from .noise
+139 against 141 µV, t_int 366 against 375 ps); what grew is the cell's memory, the shift of its
+threshold with the previous decision (bench key memory_v: −98 µV against −12 µV), which the
+bench's alternating previous decisions fold into the fitted σ (√(σ² + memory²): 174 µV without
+it, model −3.5 %). The model has no memory; it is part of the noise row as measured.
+
+What the sizer does with these margins (`make size`): it sizes the **ST** (Win 48 / tail 3 × 0.5 /
+Wn 2 / Wp 2 / MCAP 4 µm; binding row noise, 10.7 % predicted margin) and writes it; ngspice at
+every CI point: delay 1.005 / 1.248 / 1.320 ns at tt/27, ss/85, snfp/85 (old ST 1.112 / 1.372 /
+1.455), energy 2.60 / 2.73 pJ at tt/27, ff/85 (old 3.25 / 3.40), noise 119.0 µV at tt/27 (CM
+1.65 V) and 169.2 µV at ff/85, CM 2.5 V, kickback 530 / 543 mV, offset 2.43 mV (40 seeds) and
+2.69 mV (500 seeds). It cannot hold the **DT**'s noise with 17 % (closest: tail 4 × 1.0, WR 2,
+Wp 6, MCAP 2 µm, near the old DT), so the DT keeps its drawn sizes, which CI judges; nor the
+**DTC** (noise at CM 2.5 V, kickback; `docs/dtc-feasibility.md`). A margin is re-derived with the
+model and new measurements, never to pass a test.
+
 The cost is energy plus a penalty per violated row; a coordinate descent over the grids runs at
 the contexts that bind the current design, and any context that fails the full check joins
 them. Energy is minimised first, area breaks ties.
@@ -447,7 +490,17 @@ corner/temperatures). What is left:
   the winner fn falls at 4.0 V/ns on 100 µA, i.e. 25 fF, where the model takes 42.8 fF; the pair's
   drain behind Msw falls only 0.37 V per volt of fn there (0.83 at 1 mV, tt/27), and the loser
   fp dips to 2.92 V only: the control pair holds it early. The charge split between fn and the
-  pair's drain at larger overdrives is not modelled.
+  pair's drain at larger overdrives is not modelled. Tried and left out (2026-12-16, second
+  session): Msw1's gate is fp, so the winner's drain SN follows the *loser* with the follower
+  slope s = 1/(1 + dVth/dVsb) = 0.88 (snfp/0), and its charge is drawn from fn. Per side,
+  C_o·a + s·C_sn·b = I_w and C_o·b + s·C_sn·a = I_l (a, b the fall rates of fn, fp). At 1 mV this
+  gives a = I/(C_o + s·C_sn); once Msw2 cuts off (b would be negative) a = I_w/C_o. For the DTC
+  C_o = 17.9 fF and C_sn = 24.9 fF (pair junction and overlap): s·C_sn > C_o, so the
+  differential capacitance C_o − s·C_sn is negative and the cross-gated switches alone make the
+  first stage regenerative. The cut-off branch then puts fn at 17.9 fF where 25–27 fF is
+  measured (SN following fn at 0.37 V/V): Msw's finite gm sits between the two limits, and a
+  model of it was not found within the session; the model keeps the sum (pessimistic at large
+  overdrive, which is the safe side for sizing).
 At the 33 CI points (1 mV; noise at CM 1.65 V), `make band-ci`, in `make test`: delay
 −6.7…+7.7 %, noise −0.5…+8.6 % (at tt/27 the noise is the calibration point itself, so 0 there;
 ss/85 is the check: ST +8.6 %, DT +0.5 %, DTC −0.5 %).
