@@ -113,10 +113,10 @@ $(BUILD)/pts/%.ok: $(NETLISTS) scripts/sim_point.sh scripts/run_bench.sh
 # CI points (issue 4, docs/ci-corners.md gives the reason for each): every bench at tt/27 and the
 # 40-seed MC at tt_mm/27 for the three cells, plus the corner/temperature that binds each row:
 # delay and the CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), kickback at ff/0
-# (fast edges, cold), energy at ff/85; noise hot at the top of the CM range (ST, DT: ff/85, CM
-# cm_high, measured worst) or, for the DTC, whose noise at cm_high fails (a known failure,
-# docs/ci-corners.md), at ss/85, CM VDD/2.
-NOISE_XPT_comparator_st  := noise_cmhi/ff_85
+# (fast edges, cold), energy at ff/85; noise hot at the top of the CM range, where each cell
+# measured worst (ST fnsp/85, DT ff/85, CM cm_high) or, for the DTC, whose noise at cm_high fails
+# (a known failure, docs/ci-corners.md), at ss/85, CM VDD/2.
+NOISE_XPT_comparator_st  := noise_cmhi/fnsp_85
 NOISE_XPT_comparator_dt  := noise_cmhi/ff_85
 NOISE_XPT_comparator_dtc := noise/ss_85
 CI_PTS := $(foreach c,$(CELLS),$(foreach b,$(BENCHES),$(c)/$(b)/tt_27) $(c)/offset_mc/tt_mm_27 \

@@ -12,7 +12,7 @@ have every row; an extreme point is judged on the rows run there). The full grid
 | delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot; measured worst (2026-12-16, old sizes: ST snfp/85 1.97 ns, ss/85 1.87; DT ss/85 1.73, snfp/85 1.71; DTC ss/85 1.45, snfp/85 1.45; all ss/0 and ff lower) |
 | kickback | ff/0 °C | fastest edges, largest gate charge swing: measured worst (ST 545, DT 547, DTC 490 mV) |
 | energy | ff/85 °C | largest currents and junction charge: measured worst (ST 2.33, DT 3.81, DTC 3.42 pJ) |
-| noise | tt/27 °C (CM VDD/2); ST and DT at ff/85 °C, CM cm_high (2.5 V); DTC at ss/85 °C, CM VDD/2 | the noise row's condition is the whole CM range, and it binds at the top of it, hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode. Measured on the cells before 2026-12-16's second session, CM 2.5 V, 85 °C, 9 x 200 decisions: ST ss / fnsp / ff 144.6 / 143.3 / 147.1 µV, DT 151.6 / 156.8 / 159.0 µV (ff worst for both; at CM 1.65 V ss/85 ST 120.7, DT 139.5). The DTC fails at cm_high (known failure, below), so CI holds it at VDD/2 (190.2 µV at ss/85) and the failure is listed, not hidden. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
+| noise | tt/27 °C (CM VDD/2); ST at fnsp/85 °C and DT at ff/85 °C, CM cm_high (2.5 V); DTC at ss/85 °C, CM VDD/2 | the noise row's condition is the whole CM range, and it binds at the top of it, hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode. Measured at CM 2.5 V, 85 °C, 9 x 200 decisions, seed 101, ss / fnsp / ff: the re-sized ST 157.1 / 174.5 / 169.2 µV (the ST before 144.6 / 143.3 / 147.1), the DT 151.6 / 156.8 / 159.0 µV (at CM 1.65 V, ss/85: ST before 120.7, DT 139.5). The worst of each cell is its CI point; the three corners lie within about two standard errors (6-7 µV) of each other. The DTC fails at cm_high (known failure, below), so CI holds it at VDD/2 (190.2 µV at ss/85) and the failure is listed, not hidden. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
 (noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
@@ -34,7 +34,7 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
 
 The noise row's condition is the whole CM range. Since 2026-12-16 (second session) CI holds the
-ST's and DT's noise where it binds (ff/85, CM 2.5 V; `noise_cmhi` points); the DTC's stays at
+ST's and DT's noise where it binds (ST fnsp/85, DT ff/85, CM 2.5 V; `noise_cmhi` points); the DTC's stays at
 VDD/2 in CI because it fails at the top of the range (rows above), and that failure keeps the
 DTC unsigned and issue 5 blocked.
 
@@ -68,7 +68,7 @@ input-referred offset; limit 4 mV (statement of work: 4 mV). ST and DT at the si
 
 | cell | tt_mm/27 | ss_mm/85 | ff_mm/0 | CI, 40 seeds, tt_mm/27 |
 | --- | --- | --- | --- | --- |
-| ST (re-sized, second session) | 2.69 mV (−0.03) | not run | not run | 2.43 mV |
+| ST (re-sized, second session) | 2.69 mV (−0.03) | 2.72 mV (−0.04) | 2.69 mV (−0.03) | 2.43 mV |
 | ST (before) | 2.63 mV (−0.03) | 2.66 mV (−0.03) | 2.63 mV (−0.03) | 2.37 mV |
 | DT | 3.09 mV (0.00) | 3.22 mV (0.00) | 3.10 mV (0.00) | 2.80 mV |
 | DTC | 2.44 mV (−0.23) | 2.46 mV (−0.23) | 2.44 mV (−0.23) | 3.09 mV |

@@ -309,13 +309,26 @@ Noise at CM 2.5 V, 85 °C, old cells (2026-12-16, 9 × 200 decisions, seed 101):
 threshold with the previous decision (bench key memory_v: −98 µV against −12 µV), which the
 bench's alternating previous decisions fold into the fitted σ (√(σ² + memory²): 174 µV without
 it, model −3.5 %). The model has no memory; it is part of the noise row as measured.
+Where the memory lives (probe, bench-only sources, DT v2 and the old DT at ff/85, CM 2.5 V, a
+previous decision at ±10 mV, then 0 V): 10 ps before the measured edge the tail node, fn, fp and
+both latch outputs are the same to the microvolt after either history; only the hold latch (Q,
+QB and its inner nodes) differs, and the 0 V decision alternates. So the hold latch's state
+reaches the decision through the output inverters: the DT's outputs rise in common mode while
+they regenerate (towards v_top, section 3), and near zero input they reach the inverters'
+switching level before the difference has resolved; SP_B/SN_B then start to fall into a latch
+that loads them unequally, and the inverters' gate–drain overlap kicks that back onto OUTP/OUTN.
+The v2's weak latch (Wp 2 µm) resolves slowly against that rise (−98 µV), the old DT's (Wp 6 µm)
+fast (−12 µV). Two cures for the next revision: keep v_top below the output inverters'
+switching level in the sizer, or skew those inverters (threshold up) so that they switch only on
+a resolved output.
 
 What the sizer does with these margins (`make size`): it sizes the **ST** (Win 48 / tail 3 × 0.5 /
 Wn 2 / Wp 2 / MCAP 4 µm; binding row noise, 10.7 % predicted margin) and writes it; ngspice at
 every CI point: delay 1.005 / 1.248 / 1.320 ns at tt/27, ss/85, snfp/85 (old ST 1.112 / 1.372 /
 1.455), energy 2.60 / 2.73 pJ at tt/27, ff/85 (old 3.25 / 3.40), noise 119.0 µV at tt/27 (CM
-1.65 V) and 169.2 µV at ff/85, CM 2.5 V, kickback 530 / 543 mV, offset 2.43 mV (40 seeds) and
-2.69 mV (500 seeds). It cannot hold the **DT**'s noise with 17 % (closest: tail 4 × 1.0, WR 2,
+1.65 V) and 157.1 / 174.5 / 169.2 µV at ss / fnsp / ff 85 °C, CM 2.5 V (model +5.4 / +0.4 /
++5.5 %), kickback 530 / 543 mV, offset 2.43 mV (40 seeds) and 2.69 / 2.72 / 2.69 mV (500 seeds,
+tt_mm/27, ss_mm/85, ff_mm/0). It cannot hold the **DT**'s noise with 17 % (closest: tail 4 × 1.0, WR 2,
 Wp 6, MCAP 2 µm, near the old DT), so the DT keeps its drawn sizes, which CI judges; nor the
 **DTC** (noise at CM 2.5 V, kickback; `docs/dtc-feasibility.md`). A margin is re-derived with the
 model and new measurements, never to pass a test.
