@@ -112,15 +112,15 @@ $(BUILD)/pts/%.ok: $(NETLISTS) scripts/sim_point.sh scripts/run_bench.sh
 
 # CI points (issue 4, docs/ci-corners.md gives the reason for each): every bench at tt/27 and the
 # 40-seed MC at tt_mm/27 for the three cells, plus the corner/temperature that binds each row:
-# delay and the CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), kickback at ff/0
-# (fast edges, cold), energy at ff/85; noise hot at the top of the CM range, where each cell
+# delay and the CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), kickback at
+# fnsp/85 and energy at ff/85 (the full grid's measured worst); noise hot at the top of the CM range, where each cell
 # measured worst (ST fnsp/85, DT ff/85, CM cm_high) or, for the DTC, whose noise at cm_high fails
 # (a known failure, docs/ci-corners.md), at ss/85, CM VDD/2.
 NOISE_XPT_comparator_st  := noise_cmhi/fnsp_85
 NOISE_XPT_comparator_dt  := noise_cmhi/ff_85
 NOISE_XPT_comparator_dtc := noise/ss_85
 CI_PTS := $(foreach c,$(CELLS),$(foreach b,$(BENCHES),$(c)/$(b)/tt_27) $(c)/offset_mc/tt_mm_27 \
-            $(c)/delay/ss_85 $(c)/delay/snfp_85 $(c)/cm/ss_85 $(c)/$(NOISE_XPT_$(c)) $(c)/kickback/ff_0 $(c)/energy/ff_85)
+            $(c)/delay/ss_85 $(c)/delay/snfp_85 $(c)/cm/ss_85 $(c)/$(NOISE_XPT_$(c)) $(c)/kickback/fnsp_85 $(c)/energy/ff_85)
 CI_OKS := $(CI_PTS:%=$(BUILD)/pts/short/%.ok)
 FULL_PTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(foreach b,$(BENCHES),$(c)/$(b)/$(k)_$(t)))))
 FULL_OKS := $(FULL_PTS:%=$(BUILD)/pts/full/%.ok)

@@ -9,9 +9,9 @@ have every row; an extreme point is judged on the rows run there). The full grid
 | --- | --- | --- |
 | all rows | tt/27 °C | the typical datasheet; every row measured |
 | offset | tt_mm/27 °C, 40 seeds (1–40) | mismatch is per instance; the kit's tt_mm section |
-| delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot; measured worst (2026-12-16, old sizes: ST snfp/85 1.97 ns, ss/85 1.87; DT ss/85 1.73, snfp/85 1.71; DTC ss/85 1.45, snfp/85 1.45; all ss/0 and ff lower) |
-| kickback | ff/0 °C | fastest edges, largest gate charge swing: measured worst (ST 545, DT 547, DTC 490 mV) |
-| energy | ff/85 °C | largest currents and junction charge: measured worst (ST 2.33, DT 3.81, DTC 3.42 pJ) |
+| delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot: the full grid's worst at 1 mV, CM 1.3 V (`make band-full` points, second session): ST (re-sized) 1.320 ns at snfp/85, DT 1.369 ns and DTC 1.453 ns at ss/85; the CM sweep's cm_low is 1.3 V at snfp/85 and ss/85 (1.0-1.2 V elsewhere), cm_high 2.8 V at every corner |
+| kickback | fnsp/85 °C | measured worst over the full grid (`make full` points, 2026-12-16, second session): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV, DTC 522 / 516 / 490 mV. Until then CI held ff/0 (fastest edges, cold), which is 4-5 % below the worst |
+| energy | ff/85 °C | largest currents and junction charge: the full grid's measured worst (second session: ST 2.73, DT 3.67, DTC 3.42 pJ; at tt/27 2.60 / 3.43 / 3.19) |
 | noise | tt/27 °C (CM VDD/2); ST at fnsp/85 °C and DT at ff/85 °C, CM cm_high (2.5 V); DTC at ss/85 °C, CM VDD/2 | the noise row's condition is the whole CM range, and it binds at the top of it, hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode. Measured at CM 2.5 V, 85 °C, 9 x 200 decisions, seed 101, ss / fnsp / ff: the re-sized ST 157.1 / 174.5 / 169.2 µV (the ST before 144.6 / 143.3 / 147.1), the DT 151.6 / 156.8 / 159.0 µV (at CM 1.65 V, ss/85: ST before 120.7, DT 139.5). The worst of each cell is its CI point; the three corners lie within about two standard errors (6-7 µV) of each other. The DTC fails at cm_high (known failure, below), so CI holds it at VDD/2 (190.2 µV at ss/85) and the failure is listed, not hidden. Each run 5-10 min on one core (docs/noise-bench.md, precision; the planted fault's run takes 40 decisions a point) |
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
