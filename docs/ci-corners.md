@@ -29,7 +29,7 @@ issue notes carry them, and each is a reason the issue stays open.
 | DTC | noise | tt/27, CM 2.5 V, Q read 4.8 ns after the edge | 253 µV | 200 µV | the bench's read time was 2.3 ns until 2026-12-16; same cell |
 | DTC (pex) | noise | CM 2.5 V: tt/27, ss/85, fnsp/85 | 208 / 222 / 249 µV | 200 µV | CM 1.3 / 1.65 V at tt/27: 123 / 147 µV |
 | DTC | noise | fnsp/85, CM 2.5 V | 311 µV | 200 µV | the sizer predicts 221 µV there: it also flags this corner, and cannot size the DTC with 10 % margin |
-| DTC | noise | ss/85, CM 2.5 V | (run cut short; 8 of 9 points show the same spread) | 200 µV | |
+| DTC | noise | CM 2.5 V, 9 x 200 decisions, seed 101 (second session): tt/27, ss/85, fnsp/85 | 248.9 / 274.1 / 307.4 µV (se 12 / 13 / 16 µV) | 200 µV | the same cell as the rows above; the ST and DT at the same points: 119-175 µV |
 | ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points: every corner and temperature, 1–100 mV, CM 1.3 / 1.9 / 2.5 V | 29 out (2026-12-16, second session; ST re-sized): DTC 23 (snfp/0, snfp/27, ss/0, ss/27, CM 1.3 V, 5–100 mV, model slow by up to +27.9 %; fnsp/85 100 mV −15.3 %); ST 5 (100 mV, CM 2.5 V, hot: model fast, −15.6 … −18.1 %; ss/0 CM 1.3 V 100 mV +15.0 %); DT 1 (fnsp/85, 100 mV, −16.1 %). At 1 mV, the delay row's condition, every ST and DT point is inside (ST −2.0 … +13.2 %, DT −12.1 … +14.2 %), the DTC at +15.7 % once | ±15 % | `docs/sizer-derivation.md#edge`; the CI points are all in (`make band-ci`, in `make test`) |
 | DTC (pex) | delay, energy, CM range | tt/27, ss/85 | 2.13 / 2.67 ns, 5.72 pJ | 1.5 ns, 4 pJ | routing capacitance, `docs/layout.md`; no re-sizing holds these with the noise row: `docs/dtc-feasibility.md` |
 
@@ -43,7 +43,8 @@ DTC unsigned and issue 5 blocked.
 Second session, before the ST re-size and the noise points' move to cm_high: clean clone of
 4be278a, `CI=true taskset -c 0,1 bash .ci/run`, other simulations on the remaining cores: set-up
 24 s, `make test` 2550 s, total 2574 s (42.9 min); 304 passed, 0 failed; the checker 57 of 57
-figures PASS.
+figures PASS. After the ST re-size and the ST/DT noise at ff/85, CM 2.5 V (d8d1cda), the same way:
+total 2527 s (42.1 min), 306 passed, 0 failed, 57 of 57 figures PASS.
 
 After the noise bench went to 200 decisions a point: clean clone, `CI=true bash .ci/run` pinned to
 2 cores (`taskset -c 0,1`): set-up 21 s, `make test` 2537 s, total 2558 s (42.6 min); the checker
