@@ -15,7 +15,7 @@ export OMP_WAIT_POLICY := passive
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: DTC noise at high CM, post-layout figures (docs/ci-corners.md, known failures); the sizer band off the CI points (26 of 945), DT and DTC not sizable with their margins (docs/sizer-derivation.md#margins); not built: flash ADC, hand-over views."
+	@echo "make: open: DTC noise at high CM, post-layout figures (docs/ci-corners.md, known failures); the sizer band off the CI points (29 of 945), DT and DTC not sizable with their margins (docs/sizer-derivation.md#margins); not built: flash ADC, hand-over views."
 
 
 help:

@@ -74,7 +74,7 @@ missing figure or NaN, and 2 on a malformed file (the message names file and lin
 | `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
 | `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), held against the table |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); part of `make test` |
-| `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 26 out on 2026-12-16) |
+| `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 29 out on 2026-12-16 after the ST re-size, every ST and DT point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, judged (long: outside CI) |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |

@@ -553,7 +553,7 @@ fnsp/85: DTC 320 against 311 µV (+2.8 %).
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
 temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
 1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make band-full` the delay over the
-whole grid (outside CI: 26 of 945 points out on 2026-12-16, so it fails). A point outside fails
+whole grid (outside CI: 26 of 945 points out on 2026-12-16, 29 after the ST re-size of the second session, so it fails; docs/ci-corners.md). A point outside fails
 the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
