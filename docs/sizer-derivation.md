@@ -318,9 +318,13 @@ they regenerate (towards v_top, section 3), and near zero input they reach the i
 switching level before the difference has resolved; SP_B/SN_B then start to fall into a latch
 that loads them unequally, and the inverters' gate–drain overlap kicks that back onto OUTP/OUTN.
 The v2's weak latch (Wp 2 µm) resolves slowly against that rise (−98 µV), the old DT's (Wp 6 µm)
-fast (−12 µV). Two cures for the next revision: keep v_top below the output inverters'
-switching level in the sizer, or skew those inverters (threshold up) so that they switch only on
-a resolved output.
+fast (−12 µV). Checked: the same v2 with its output inverters' pMOS four times wider
+(MOIP1/MOIP2 1.68 → 6.72 µm, switching level up) measured memory −27 µV and 168.4 µV at ff/85,
+CM 2.5 V (se 6.7 µV), where the model says 168.0 µV. Two cures for the next revision, then: a
+sizer constraint that keeps v_top below the output inverters' switching level, or output
+inverters skewed to switch only on a resolved output (their sizes are fixed in
+`sizes::add_outstage` today); with either, the DT's noise margin can come back to its model
+error without the memory.
 
 What the sizer does with these margins (`make size`): it sizes the **ST** (Win 48 / tail 3 × 0.5 /
 Wn 2 / Wp 2 / MCAP 4 µm; binding row noise, 10.7 % predicted margin) and writes it; ngspice at
