@@ -44,7 +44,11 @@ Second session, before the ST re-size and the noise points' move to cm_high: cle
 4be278a, `CI=true taskset -c 0,1 bash .ci/run`, other simulations on the remaining cores: set-up
 24 s, `make test` 2550 s, total 2574 s (42.9 min); 304 passed, 0 failed; the checker 57 of 57
 figures PASS. After the ST re-size and the ST/DT noise at ff/85, CM 2.5 V (d8d1cda), the same way:
-total 2527 s (42.1 min), 306 passed, 0 failed, 57 of 57 figures PASS.
+total 2527 s (42.1 min), 306 passed, 0 failed, 57 of 57 figures PASS. With the ST's noise at
+fnsp/85 and kickback at fnsp/85 (042bea4): 306 passed, 0 failed, 57 of 57 PASS, but 3951 s,
+because this run shared the machine with a clean `make` and three noise runs (its first eight
+points took 6 min against 2.5 min in the run before; the two sets of points cost the same). The
+landed CI of the previous stop took 990 s where this machine measured 2221 s.
 
 After the noise bench went to 200 decisions a point: clean clone, `CI=true bash .ci/run` pinned to
 2 cores (`taskset -c 0,1`): set-up 21 s, `make test` 2537 s, total 2558 s (42.6 min); the checker
