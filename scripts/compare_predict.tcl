@@ -42,23 +42,25 @@ proc predict {topo corner temp vcms dvins} {
 set bad 0
 set rows {}
 # delay: bench data "cm dvin polarity delay correct"; the model is symmetric: mean of both polarities
-set df [file join $root build sim $cell delay ${corner}_$temp$tag data.txt]
-if {!$noise_only && ![file exists $df]} { puts stderr "compare: no delay data $df"; exit 1 }
-set pts {}
-foreach line [expr {$noise_only ? {} : [split [string trim [slurp $df]] \n]}] {
-    lassign $line cm dv pol d ok
-    set key [list [format %.4g $cm] [format %.4g [expr {abs($dv)}]]]
-    if {!$ok || ![string is double -strict $d]} { dict lappend pts $key NaN; continue }
-    dict lappend pts $key $d
-}
-set cms [lsort -unique -real [lmap k [dict keys $pts] {lindex $k 0}]]
-set dvs [lsort -unique -real [lmap k [dict keys $pts] {lindex $k 1}]]
-if {[llength $cms]} { set pred [predict $topo $corner $temp $cms $dvs] }
-dict for {key ds} $pts {
-    lassign $key cm dv
-    set p [dict get $pred $cm $dv delay]
-    if {"NaN" in $ds} { set sim NaN } else { set sim [expr {([tcl::mathop::+ {*}$ds]) / [llength $ds]}] }
-    lappend rows [list delay $cm $dv $p $sim]
+if {!$noise_only} {
+    set df [file join $root build sim $cell delay ${corner}_$temp$tag data.txt]
+    if {![file exists $df]} { puts stderr "compare: no delay data $df"; exit 1 }
+    set pts {}
+    foreach line [split [string trim [slurp $df]] \n] {
+        lassign $line cm dv pol d ok
+        set key [list [format %.4g $cm] [format %.4g [expr {abs($dv)}]]]
+        if {!$ok || ![string is double -strict $d]} { dict lappend pts $key NaN; continue }
+        dict lappend pts $key $d
+    }
+    set cms [lsort -unique -real [lmap k [dict keys $pts] {lindex $k 0}]]
+    set dvs [lsort -unique -real [lmap k [dict keys $pts] {lindex $k 1}]]
+    set pred [predict $topo $corner $temp $cms $dvs]
+    dict for {key ds} $pts {
+        lassign $key cm dv
+        set p [dict get $pred $cm $dv delay]
+        if {"NaN" in $ds} { set sim NaN } else { set sim [expr {([tcl::mathop::+ {*}$ds]) / [llength $ds]}] }
+        lappend rows [list delay $cm $dv $p $sim]
+    }
 }
 # noise: the bench's row (at its CM) against the prediction at that CM, 1 mV
 set nf [file join $root build sim $cell noise ${corner}_$temp$tag results.txt]
