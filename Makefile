@@ -5,17 +5,21 @@ BUILD    := build
 CELLS    := comparator_st comparator_dt comparator_dtc
 CORNERS  := tt ff ss fnsp snfp
 TCLSH    := tclsh
+# the DTC's C-extracted netlist (mk/layout.mk makes it; CI's pex points run on it)
+PEX_C    := $(BUILD)/pex/comparator_dtc_pex_c.spice
+# the one list of figures not yet met (scripts/check_spec.tcl --unmet)
+UNMET    := spec/unmet.txt
 JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci band-full full mc-full sim-faults test-layout
+.PHONY: check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: DTC noise at high CM, post-layout figures (docs/ci-corners.md, known failures); the sizer band off the CI points (29 of 945), DT and DTC not sizable with their margins (docs/sizer-derivation.md#margins); not built: flash ADC, hand-over views."
+	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\)' $(UNMET)) figures not yet met ($(UNMET), measured by make check-ci); all three topologies not sizable with their margins against the x2 table (docs/sizer-derivation.md#margins); not built: flash ADC, hand-over views."
 
 
 help:
@@ -86,11 +90,8 @@ datasheet: | $(BUILD)/status
 	@{ $(expect_lines); \
 	   cat $(BUILD)/sim/*/*/tt_27/results.txt $(BUILD)/sim/*/offset_mc/tt_mm_27/results.txt 2>/dev/null; \
 	   $(area_lines); } > $(BUILD)/results/typical.txt
-	@$(TCLSH) scripts/check_spec.tcl $(BUILD)/results/typical.txt | tee $(BUILD)/results/typical.check; \
-	  for c in st dt dtc; do C=$$(echo $$c | tr a-z A-Z); \
-	    n=$$(grep -c "^$$C  .* PASS" $(BUILD)/results/typical.check || true); \
-	    f=$$(grep -c "^$$C  .* FAIL" $(BUILD)/results/typical.check || true); \
-	    echo "tt/27 schematic: $$n PASS, $$f FAIL" > $(BUILD)/status/comparator_$$c.sim; done
+	@$(TCLSH) scripts/check_spec.tcl --unmet $(UNMET) --subset $(BUILD)/results/typical.txt 2>&1 | tee $(BUILD)/results/typical.check; \
+	  bash scripts/sim_status.sh tt/27 $(BUILD)/results/typical.check $(BUILD)/status
 
 # Speed of the sizer against ngspice: sizing all three topologies at every corner, temperature and
 # CM (tclsh time) beside ngspice's time for one design point (one transient of tb_delay).
@@ -102,56 +103,79 @@ bench-sizer: setup devtables netlist
 
 # ---- corners, temperatures, Monte Carlo ---------------------------------------------------------
 # A simulation point is named by its path: $(BUILD)/pts/MODE/CELL/BENCH/CORNER_TEMP.ok, MODE short
-# (CI: the benches' short forms, MC 40 seeds) or full (full sweeps, MC 500 seeds). One ngspice
-# process per point runs the bench's whole sweep (models loaded once). scripts/sim_point.sh.
+# (CI: the benches' short forms, MC 40 seeds), full (full sweeps, MC 500 seeds) or pex (CI's short
+# forms on the C-extracted netlist). One ngspice process per point runs the bench's whole sweep
+# (models loaded once). scripts/sim_point.sh.
 BENCHES := delay cm energy kickback noise
+define run_point
+	@mkdir -p $(@D); IFS=/ read -r mode cell bench ct <<< "$(patsubst $(BUILD)/pts/%.ok,%,$@)"; \
+	  bash scripts/sim_point.sh $$mode $$cell $$bench $${ct%_*} $${ct##*_} > $(@:.ok=.txt) 2> $(@:.ok=.err) \
+	  || { echo "sim: $(patsubst $(BUILD)/pts/%.ok,%,$@) failed:"; cat $(@:.ok=.err); exit 1; }; touch $@
+endef
 $(BUILD)/pts/%.ok: $(NETLISTS) scripts/sim_point.sh scripts/run_bench.sh
-	@mkdir -p $(@D); IFS=/ read -r mode cell bench ct <<< "$*"; \
-	  bash scripts/sim_point.sh $$mode $$cell $$bench $${ct%_*} $${ct##*_} > $(BUILD)/pts/$*.txt 2> $(BUILD)/pts/$*.err \
-	  || { echo "sim: $* failed:"; cat $(BUILD)/pts/$*.err; exit 1; }; touch $@
+	$(run_point)
+# an extracted point waits for its extraction (mk/layout.mk) and is rerun when it changes
+$(BUILD)/pts/pex/%.ok: $(PEX_C) scripts/sim_point.sh scripts/run_bench.sh
+	$(run_point)
 
-# CI points (issue 4, docs/ci-corners.md gives the reason for each): every bench at tt/27 and the
-# 40-seed MC at tt_mm/27 for the three cells, plus the corner/temperature that binds each row:
-# delay and the CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), kickback at
-# fnsp/85 and energy at ff/85 (the full grid's measured worst); noise hot at the top of the CM range, where each cell
-# measured worst (ST fnsp/85, DT ff/85, CM cm_high) or, for the DTC, whose noise at cm_high fails
-# (a known failure, docs/ci-corners.md), at ss/85, CM VDD/2.
+# CI points (docs/ci-corners.md gives the reason for each): every bench at tt/27 and the 40-seed MC
+# at tt_mm/27 for the three cells, plus the corner/temperature that binds each row: delay and the
+# CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), kickback at fnsp/85 and energy at
+# ff/85 (the full grid's measured worst); noise hot at the top of the CM range (cm_high), where each
+# cell measured worst (ST and DTC fnsp/85, DT ff/85). The DTC's extracted netlist (C) runs the same
+# points (source pex). A point that misses its row stands on spec/unmet.txt; none is dropped.
 NOISE_XPT_comparator_st  := noise_cmhi/fnsp_85
 NOISE_XPT_comparator_dt  := noise_cmhi/ff_85
-NOISE_XPT_comparator_dtc := noise/ss_85
-CI_PTS := $(foreach c,$(CELLS),$(foreach b,$(BENCHES),$(c)/$(b)/tt_27) $(c)/offset_mc/tt_mm_27 \
-            $(c)/delay/ss_85 $(c)/delay/snfp_85 $(c)/cm/ss_85 $(c)/$(NOISE_XPT_$(c)) $(c)/kickback/fnsp_85 $(c)/energy/ff_85)
-CI_OKS := $(CI_PTS:%=$(BUILD)/pts/short/%.ok)
-FULL_PTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(foreach b,$(BENCHES),$(c)/$(b)/$(k)_$(t)))))
-FULL_OKS := $(FULL_PTS:%=$(BUILD)/pts/full/%.ok)
+NOISE_XPT_comparator_dtc := noise_cmhi/fnsp_85
+# (the noise points, the longest by far, are listed first so that make -j starts them first)
+ci_noise_of = $(1)/noise/tt_27 $(1)/$(NOISE_XPT_$(1))
+ci_rest_of = $(foreach b,delay cm energy kickback,$(1)/$(b)/tt_27) $(1)/offset_mc/tt_mm_27 \
+            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/cm/ss_85 $(1)/kickback/fnsp_85 $(1)/energy/ff_85
+CI_PTS := $(addprefix pex/,$(call ci_noise_of,comparator_dtc)) \
+          $(foreach c,$(CELLS),$(addprefix short/,$(call ci_noise_of,$(c)))) \
+          $(foreach c,$(CELLS),$(addprefix short/,$(call ci_rest_of,$(c)))) $(addprefix pex/,$(call ci_rest_of,comparator_dtc))
+CI_OKS := $(CI_PTS:%=$(BUILD)/pts/%.ok)
+FULL_PTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(foreach b,$(BENCHES),full/$(c)/$(b)/$(k)_$(t)))))
+FULL_OKS := $(FULL_PTS:%=$(BUILD)/pts/%.ok)
 MC_OKS := $(foreach c,$(CELLS),$(foreach k,tt_mm ff_mm ss_mm,$(foreach t,0 27 85,$(BUILD)/pts/full/$(c)/offset_mc/$(k)_$(t).ok)))
 
-# the typical points, which must be measured whole (the datasheet and every judged set)
+# the typical points, which must be measured whole (the datasheet and every judged set); CI's set
+# also holds the extracted DTC's typical points whole
 expect_lines = for c in ST DT DTC; do echo "expect $$c tt 27 schematic"; echo "expect $$c tt_mm 27 schematic"; done
+expect_pex_lines = echo "expect DTC tt 27 pex"; echo "expect DTC tt_mm 27 pex"
 
 # the area row at the schematic stage: the sizer's device-area estimate (layout: bounding box)
 area_lines = for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
 	  sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done
+# the extracted DTC's area: the layout's bounding box (the generator's LAYOUT line), in m2
+area_pex_lines = sed -n 's/^LAYOUT comparator_dtc bbox \([0-9.]*\) x \([0-9.]*\) um.*/\1 \2/p' $(BUILD)/layout/gen.log | \
+	  awk '{printf "DTC tt 27 pex area %.6g source=bbox w_um=%s h_um=%s\n", $$1 * $$2 * 1e-12, $$1, $$2}'
 
-# every figure of a set of points against the table (expect lines: a point must be fully measured)
+# every figure of a set of points against the table and the unmet list (expect lines: a point must
+# be fully measured). $(1) the set's name, $(2) its points (MODE/CELL/BENCH/CT), $(3) checker flags,
+# $(4) commands that print further records (expect lines, area).
 define judge
 	@mkdir -p $(BUILD)/results
-	@{ $(expect_lines); \
-	   cat $(foreach p,$(2),$(BUILD)/pts/$(1)/$(p).txt); $(area_lines); } > $(BUILD)/results/$(1).txt
-	@$(TCLSH) scripts/check_spec.tcl $(3) $(BUILD)/results/$(1).txt > $(BUILD)/results/$(1).check 2>&1; rc=$$?; \
+	@{ $(expect_lines); $(4) \
+	   cat $(foreach p,$(2),$(BUILD)/pts/$(p).txt); $(area_lines); } > $(BUILD)/results/$(1).txt
+	@$(TCLSH) scripts/check_spec.tcl $(3) --unmet $(UNMET) $(BUILD)/results/$(1).txt > $(BUILD)/results/$(1).check 2>&1; rc=$$?; \
 	  cat $(BUILD)/results/$(1).check; \
-	  n=$$(sed -n 's/^check_spec: \([0-9]*\) of \([0-9]*\) figures PASS, \([0-9]*\) FAIL$$/\1 \3/p' $(BUILD)/results/$(1).check); \
+	  n=$$(sed -n 's/^check_spec: \([0-9]*\) of \([0-9]*\) figures PASS, \([0-9]*\) UNMET (listed), \([0-9]*\) FAIL$$/\1 \4/p' $(BUILD)/results/$(1).check); \
 	  echo "spec_$(1) $${n:-0 1}" >> $(BUILD)/test-results.txt; \
-	  mkdir -p $(BUILD)/status; for c in st dt dtc; do C=$$(echo $$c | tr a-z A-Z); \
-	    echo "$(1) set, schematic: $$(grep -c "^$$C .* PASS" $(BUILD)/results/$(1).check) PASS, $$(grep -c "^$$C .* FAIL" $(BUILD)/results/$(1).check) FAIL" \
-	      > $(BUILD)/status/comparator_$$c.sim; done; exit $$rc
+	  bash scripts/sim_status.sh $(1) $(BUILD)/results/$(1).check $(BUILD)/status; exit $$rc
 endef
 
 sim-ci: $(CI_OKS)
 check-ci: sim-ci
-	$(call judge,short,$(CI_PTS),--partial)
+	$(call judge,short,$(CI_PTS),--partial,$(expect_pex_lines); $(area_pex_lines);)
+# each row of the unmet list must matter: deleting any one of them fails CI's set
+check-unmet: check-ci
+	@bash scripts/unmet_each_row.sh $(BUILD)/results/short.txt $(UNMET) --partial > $(BUILD)/results/unmet_rows.txt; rc=$$?; \
+	  tail -1 $(BUILD)/results/unmet_rows.txt; grep '^FAIL' $(BUILD)/results/unmet_rows.txt; \
+	  echo "unmet_rows $$(grep -c '^PASS' $(BUILD)/results/unmet_rows.txt) $$(grep -c '^FAIL' $(BUILD)/results/unmet_rows.txt)" >> $(BUILD)/test-results.txt; exit $$rc
+# the full grid holds more points than CI's list names: its misses beyond CI's points fail here
 full: $(FULL_OKS)
-	$(call judge,full,$(FULL_PTS),)
+	$(call judge,full,$(FULL_PTS),--subset,)
 mc-full: $(MC_OKS)
 	@cat $(foreach p,$(MC_OKS),$(p:.ok=.txt))
 
@@ -201,7 +225,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
-	@$(MAKE) --no-print-directory -k -j$(JOBS) test-tcl test-layout check-ci band-ci sim-faults; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) test-tcl test-layout check-ci check-unmet band-ci sim-faults; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:
@@ -212,3 +236,9 @@ clean:
 	rm -rf $(BUILD)
 -include mk/layout.mk
 -include mk/cace.mk
+
+# A release (a tag and the datasheet bundle) is refused while spec/unmet.txt holds a row.
+# make release VERSION=x.y; RELEASE_FLAGS=--dry-run checks the gate only.
+.PHONY: release
+release:
+	@bash scripts/release.sh --unmet $(UNMET) $(RELEASE_FLAGS) $(VERSION)

@@ -58,7 +58,10 @@
 *     a previous 0 (-10 mV), TH1 after a previous 1 (+10 mV), over -1..1 mV (SHORT: 8 steps, 8 uV;
 *     full: 11 steps, 1 uV). MU0 = (TH0 + TH1)/2 the systematic offset; memory_v = (TH0 - TH1)/2:
 *     > 0 the cell tends to repeat its last decision (hysteresis), < 0 to alternate.
-*  6. Error probability: at VIN = MU0 + k SIGMA_NA, k = -2..2 step 0.5, NDEC decisions each, noise
+*  6. Error probability: at VIN = MU0 + k SIGMA_NA, NDEC decisions each (full: k = -2..2 step 0.5;
+*     SHORT: k = +-1, +-1.5, +-2, the points that carry 91 % of the nine points' information on sigma
+*     in two thirds of the decisions: a probit point at k informs sigma in proportion to
+*     phi(k)^2 k^2 / (Phi(k)(1-Phi(k))), zero at k = 0; docs/noise-bench.md, short form), noise
 *     on, the previous decision alternating 1, 0, 1, ... (so memory_v widens the curve only to
 *     sqrt(sigma^2 + memory_v^2) and does not bias mu). A decision with |Q - QB| < 0.8 VDD at the
 *     read time is counted as read and reported (n_unresolved).
@@ -130,8 +133,18 @@ else
   let ndec = @NDEC@
   let nbis = 11
 end
-let ks = vector(9)
-let ks = (ks - 4) / 2
+if short > 0
+  let ks = vector(6)
+  let ks[0] = -2
+  let ks[1] = -1.5
+  let ks[2] = -1
+  let ks[3] = 1
+  let ks[4] = 1.5
+  let ks[5] = 2
+else
+  let ks = vector(9)
+  let ks = (ks - 4) / 2
+end
 * per-CM figures, kept for the '#!' lines at the end
 * (length 3 in both modes: ngspice cannot index a length-1 vector)
 foreach rv r_tint r_fhi r_seq r_pfhi r_sna r_na r_mu0 r_mem r_unres r_seed r_gm r_id r_crms r_cpsd

@@ -39,11 +39,13 @@ lvs: layout
 	  > $(BUILD)/status/comparator_dtc.lvs
 	@grep -q '^LVS match uniquely' $(BUILD)/lvs/summary.txt
 
-pex: layout
+# C and R+C netlists (PEX_C, set in the Makefile, is what CI's pex points run on)
+pex: $(PEX_C)
+$(PEX_C): $(LAY_STAMP) scripts/pex.sh scripts/pex_names.tcl scripts/pex_rmerge.tcl scripts/pex_caps.tcl
 	@mkdir -p $(BUILD)/pex
 	@bash scripts/pex.sh mag $(LAY_DEV) $(BUILD)/pex | tee $(BUILD)/pex/summary.txt; \
 	  if [ $${PIPESTATUS[0]} = 0 ]; then echo "extracted C, RC; figures: docs/layout.md" > $(BUILD)/status/comparator_dtc.pex; \
-	  else echo "FAIL" > $(BUILD)/status/comparator_dtc.pex; exit 1; fi
+	  else echo "FAIL" > $(BUILD)/status/comparator_dtc.pex; rm -f $@; exit 1; fi
 
 check-layout: layout
 	@mkdir -p $(BUILD)/layout/check

@@ -20,8 +20,11 @@ SCH=${SCH_DIR:-$ROOT/xschem}/$CELL.sch
 [ -f "$SCH" ] || { echo "netlist.sh: no $SCH" >&2; exit 1; }
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 rm -f "$OUT/$CELL.spice"
+# xschem makes ~/.xschem at start-up: made here first, since parallel runs on a fresh HOME race
+# to create it; undo in memory keeps many runs started in one second from colliding on disk
+[ -n "${HOME:-}" ] && mkdir -p "$HOME/.xschem"
 xschem -n -s -q -x --rcfile "$ROOT/xschem/xschemrc" \
-  --tcl "$TCLSET" \
+  --tcl "$TCLSET; set undo_type memory" \
   -o "$OUT" -N "$CELL.spice" "$SCH"
 NET=$OUT/$CELL.spice
 [ -s "$NET" ] || { echo "netlist.sh: $NET not written" >&2; exit 1; }

@@ -5,9 +5,21 @@ set -u
 cd "$(dirname "$0")/.."
 CACE_VERSION=2.13.0          # the CACE release this project's datasheets are written for
 missing=()
+# the EDA tools and the kit come with the machine image: checked by name, never installed here
 for t in ngspice xschem magic netgen klayout tclsh python3; do
   command -v "$t" >/dev/null 2>&1 || missing+=("$t (not on PATH)")
 done
+# plain tools the flow calls (make's recipes, scripts, make release); Debian packages if missing
+need_apt=()
+for t in make:make awk:gawk sed:sed grep:grep git:git tar:tar gzip:gzip; do
+  command -v "${t%%:*}" >/dev/null 2>&1 || need_apt+=("${t#*:}")
+done
+if [ ${#need_apt[@]} -gt 0 ]; then
+  echo "setup: installing Debian packages ${need_apt[*]}"
+  if [ "$(id -u)" -ne 0 ]; then echo "setup: these need root: apt-get install ${need_apt[*]}" >&2; exit 1; fi
+  { apt-get install -y -q "${need_apt[@]}" >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q "${need_apt[@]}" >/dev/null; }; } \
+    || { echo "setup: apt-get install ${need_apt[*]} failed" >&2; exit 1; }
+fi
 if [ -z "${PDK_ROOT:-}" ]; then
   missing+=("PDK_ROOT (environment variable not set)")
 elif [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
@@ -26,6 +38,9 @@ if ! echo 'exit [catch {package require math::special; package require math::sta
   { apt-get install -y -q tcllib >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q tcllib >/dev/null; }; } \
     || { echo "setup: apt-get install tcllib failed" >&2; exit 1; }
 fi
+# xschem creates ~/.xschem at start-up; parallel netlist runs on a fresh HOME raced to create it
+# ("Tcl_AppInit(): failure creating .../.xschem"), so it is made once here, before any of them
+if [ -n "${HOME:-}" ]; then mkdir -p "$HOME/.xschem" || { echo "setup: cannot create $HOME/.xschem" >&2; exit 1; }; fi
 # CACE in a local venv: the only Python package the project imports
 if ! .venv/bin/cace --version 2>/dev/null | grep -q "$CACE_VERSION"; then
   echo "setup: installing CACE $CACE_VERSION into .venv"

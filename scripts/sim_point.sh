@@ -1,14 +1,20 @@
 #!/usr/bin/env bash
 # One bench at one corner/temperature with the bench keys of a flow mode, so that the Makefile
 # names a simulation point by path only: build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok
-# usage: scripts/sim_point.sh MODE CELL BENCH CORNER TEMP      (MODE: short = CI, full = make full)
+# usage: scripts/sim_point.sh MODE CELL BENCH CORNER TEMP
+#   MODE: short = CI's short forms on the schematic; full = make full; pex = CI's short forms on the
+#   cell's C-extracted netlist (build/pex/CELL_pex_c.spice, source column "pex", run folders *_pex).
 # The environment (NETLIST, SOURCE, TOPO_NAME, TAG) passes through to scripts/run_bench.sh.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 MODE=${1:?mode}; CELL=${2:?cell}; BENCH=${3:?bench}; CORNER=${4:?corner}; TEMP=${5:?temp}
-case $MODE in short) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full" >&2; exit 1 ;; esac
-# full runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full), apart from CI's
+case $MODE in short|pex) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full|pex" >&2; exit 1 ;; esac
+# full and pex runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full, ..._pex)
 [ "$MODE" = full ] && export TAG=${TAG:-full}
+if [ "$MODE" = pex ]; then
+  export NETLIST=${NETLIST:-$ROOT/build/pex/${CELL}_pex_c.spice} SOURCE=${SOURCE:-pex} TAG=${TAG:-pex}
+  [ -s "$NETLIST" ] || { echo "sim_point: no extracted netlist $NETLIST (make pex)" >&2; exit 1; }
+fi
 export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}
 case $BENCH in
   delay) exec bash "$ROOT/scripts/run_bench.sh" delay "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT ;;
@@ -17,17 +23,17 @@ case $BENCH in
   noise) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
            NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-200} ;;
-  # noise at the top of the CM range (the condition that binds the noise row for ST and DT:
-  # docs/ci-corners.md), in its own run folder beside the VDD/2 one
+  # noise at the top of the CM range (the condition that binds the noise row: docs/ci-corners.md),
+  # in its own run folder beside the VDD/2 one (tag cmhi, after the mode's tag: full_cmhi, pex_cmhi)
   noise_cmhi) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
-         export TAG=${TAG:-cmhi}
+         export TAG=${TAG:+${TAG}_}cmhi
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
            NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-200} ;;
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;
   # CI: 40 fixed seeds in one process; make mc-full: 500 seeds in parallel chunks
-  offset_mc) if [ "$MODE" = short ]; then
+  offset_mc) if [ "$MODE" != full ]; then
                exec bash "$ROOT/scripts/run_bench.sh" offset_mc "$CELL" "$CORNER" "$TEMP" SEED0=1 NRUNS=40
              else exec bash "$ROOT/scripts/mc_full.sh" "$CELL" "$CORNER" "$TEMP" 500 "${MC_CHUNKS:-4}" 1; fi ;;
   *) echo "sim_point: unknown bench $BENCH" >&2; exit 1 ;;

@@ -33,3 +33,48 @@ if {$new ne $text} {
     file rename -force $tmp $readme
 }
 puts -nonewline $table
+
+# Which rows are met and which stand on the unmet list, per cell and source, from CI's last checker
+# table (build/results/short.check: every CI point, judged with spec/unmet.txt). A row is met when
+# every figure of it PASSes; listed when any figure of it is UNMET (listed).
+proc rows_block {root} {
+    set f [file join $root build results short.check]
+    set list [file join $root spec unmet.txt]
+    set fh [open $list]; set n 0
+    foreach l [split [read $fh] \n] { if {[regexp {^\s*[^#\s]} $l]} { incr n } }
+    close $fh
+    set out "The one list of figures not yet met is \[`spec/unmet.txt`\](spec/unmet.txt) ($n rows; CI prints\
+        it measured beside limit and statement figure, and no release is cut while it holds a row).\n"
+    if {![file readable $f]} { return "$out\n(no CI checker table in build/results/: run `make check-ci`)\n" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set st [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^(\S+)\s+(schematic|pex|rcx)\s+\S+\s+(\S+)\s} $line -> cell src row]} continue
+        set k [list $cell $src]
+        set v [expr {[regexp {  PASS( |$)} $line] ? "met" : ([regexp {  UNMET \(listed} $line] ? "listed" : "FAIL")}]
+        if {![dict exists $st $k $row] || $v ne "met"} {
+            if {!([dict exists $st $k $row] && [dict get $st $k $row] eq "FAIL")} { dict set st $k $row $v }
+        }
+    }
+    append out "\n| cell | source | met at every CI point | on the unmet list | failing, not listed |\n| --- | --- | --- | --- | --- |\n"
+    dict for {k rows} $st {
+        set by [dict create met {} listed {} FAIL {}]
+        dict for {row v} $rows { dict lappend by $v $row }
+        append out "| [lindex $k 0] | [lindex $k 1] | [join [dict get $by met] {, }] | [join [dict get $by listed] {, }] | [join [dict get $by FAIL] {, }] |\n"
+    }
+    return $out
+}
+set begin "<!-- rows:begin (scripts/status.tcl writes this from build/results/short.check) -->"
+set end "<!-- rows:end -->"
+set fh [open $readme]; set text [read $fh]; close $fh
+set a [string first $begin $text]
+set b [string first $end $text]
+if {$a >= 0 && $b > $a} {
+    set block [rows_block $root]
+    set new "[string range $text 0 [expr {$a + [string length $begin] - 1}]]\n$block[string range $text $b end]"
+    if {$new ne $text} {
+        set fh [open $readme.tmp w]; puts -nonewline $fh $new; close $fh
+        file rename -force $readme.tmp $readme
+    }
+    puts -nonewline $block
+}

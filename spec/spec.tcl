@@ -4,6 +4,8 @@ namespace eval spec {
     variable required {param unit scale sow limit kind cond corners temps bench revised}
     variable default_file [file join [file dirname [file normalize [info script]]] comparator.spec]
     variable acc
+    # the most a revision may relax the statement's figure (the project's rule: once, x2 at most)
+    variable max_relax 2.0
 }
 
 # Returns an ordered dict: row id -> row dict. Errors name the file and the row.
@@ -24,7 +26,46 @@ proc spec::read {{file ""}} {
         interp delete $interp
     }
     if {[dict size $acc] == 0} { error "spec: $file holds no rows" }
+    if {[catch {check_ranges $acc} msg]} { error "spec: $file: $msg" }
     return $acc
+}
+
+# How far a limit relaxes the statement's figure (1 = not at all, < 1 = stricter than the statement):
+# max rows limit/sow, min rows sow/limit, equal rows the larger of the two ratios.
+proc spec::relaxation {kind sow limit} {
+    if {$sow == 0 || $limit == 0 || ($sow > 0) != ($limit > 0)} { return Inf }
+    switch $kind {
+        max   { expr {double($limit) / $sow} }
+        min   { expr {double($sow) / $limit} }
+        equal { expr {max(double($limit) / $sow, double($sow) / $limit)} }
+    }
+}
+
+# A range is two rows with the same `range` key, its low end a max row and its high end a min row
+# (cm_low, cm_high). Besides each end's own factor, the range's width may narrow by at most
+# max_relax: the width is what a user of the block gets.
+proc spec::check_ranges {acc} {
+    variable max_relax
+    set ends [dict create]
+    dict for {id row} $acc {
+        if {[dict exists $row range]} { dict lappend ends [dict get $row range] $id }
+    }
+    dict for {name ids} $ends {
+        if {[llength $ids] != 2} { error "range $name: needs exactly two rows (low and high end), has: $ids" }
+        lassign $ids a b
+        if {[dict get $acc $a kind] eq "min"} { lassign [list $b $a] a b }
+        if {[dict get $acc $a kind] ne "max" || [dict get $acc $b kind] ne "min"} {
+            error "range $name: its low end must be a max row and its high end a min row ($ids)"
+        }
+        set wsow [expr {[dict get $acc $b sow] - [dict get $acc $a sow]}]
+        set wlim [expr {[dict get $acc $b limit] - [dict get $acc $a limit]}]
+        set r [expr {$wlim > 0 && $wsow > 0 ? $wsow / $wlim : "Inf"}]
+        if {$r eq "Inf" || $r > $max_relax} {
+            error "rows $a..$b: the range [dict get $acc $a limit]..[dict get $acc $b limit] narrows the\
+                statement's [dict get $acc $a sow]..[dict get $acc $b sow] by more than the factor $max_relax a revision may take\
+                (x[expr {$r eq "Inf" ? $r : [format %.4g $r]}] in width)"
+        }
+    }
 }
 
 # One row: validated, then stored in the accumulator of spec::read.
@@ -49,6 +90,12 @@ proc spec::Row {id body} {
     if {$revised && !$differs} { error "row $id: marked revised but its limit equals the statement's figure" }
     if {!$revised && $differs} {
         error "row $id: limit differs from the statement's figure without a written reason (revised)"
+    }
+    variable max_relax
+    set r [relaxation $kind [dict get $body sow] [dict get $body limit]]
+    if {$r eq "Inf" || $r > $max_relax} {
+        error "row $id: limit [dict get $body limit] relaxes the statement's [dict get $body sow] by more than\
+            the factor $max_relax a revision may take (x[expr {$r eq "Inf" ? $r : [format %.4g $r]}])"
     }
     dict set acc $id $body
 }

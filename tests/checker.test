@@ -41,6 +41,45 @@ test table-6 {the table is data: no command but row runs} -body {
     spec::read [file join $here cases spec unsafe.spec]
 } -returnCodes error -match glob -result {*invalid command name "exec"*}
 
+# The project's rule: a limit relaxes its statement figure once, by a factor of 2 at most.
+test relax-1 {the project table holds every limit within x2 of the statement's figure} -body {
+    set s [spec::read]
+    lmap id [dict keys $s] {
+        set r [dict get $s $id]
+        expr {[spec::relaxation [dict get $r kind] [dict get $r sow] [dict get $r limit]] <= 2.0}
+    }
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test relax-2 {energy and kickback stand at twice the statement (2 pJ, 10 mV), cm_low at 1.3 V} -body {
+    set s [spec::read]
+    lmap id {energy kickback cm_low} {dict get $s $id limit}
+} -result {2 10 1.3}
+
+test relax-3 {a limit three times its statement figure is refused, naming the row} -body {
+    spec::read [file join $here cases spec relaxed_x3.spec]
+} -returnCodes error -match glob -result {*row energy: limit 3 relaxes the statement's 1 by more than the factor 2*(x3)*}
+
+test relax-4 {exactly twice the statement figure is accepted (the edge of the rule)} -body {
+    set s [spec::read [file join $here cases spec relaxed_x2.spec]]
+    lmap id {energy kickback} {dict get $s $id limit}
+} -result {2 10}
+
+test relax-5 {just past twice (10.01 mV against 5 mV) is refused} -body {
+    spec::read [file join $here cases spec relaxed_x2_just_past.spec]
+} -returnCodes error -match glob -result {*row kickback: limit 10.01 relaxes*(x2.002)*}
+
+test relax-6 {a min row relaxed past x2 (fclk 20 -> 9 MHz) is refused} -body {
+    spec::read [file join $here cases spec relaxed_min.spec]
+} -returnCodes error -match glob -result {*row fclk: limit 9 relaxes the statement's 20*(x2.222)*}
+
+test relax-7 {a range narrowed past x2 in width is refused even when each end is within x2} -body {
+    spec::read [file join $here cases spec range_narrowed.spec]
+} -returnCodes error -match glob -result {*rows cm_low..cm_high: the range 1.5..2.3 narrows the statement's 0.8..2.5*(x2.125 in width)*}
+
+test relax-8 {the project's CM range 1.3..2.5 V (x1.42 in width) is accepted} -body {
+    dict keys [spec::read [file join $here cases spec range_ok.spec]]
+} -result {cm_low cm_high}
+
 test judge-1 {max row: margin in percent of the limit} -body {
     lassign [spec::judge [dict get [spec::read] delay] 1.2e-9] st m
     list $st [format %.1f $m]
@@ -61,8 +100,8 @@ test judge-4 {a figure exactly at its limit passes with zero margin} -body {
 
 test check-1 {a passing set exits 0 and counts every applicable figure} -body {
     lassign [run_checker pass.txt] rc out
-    list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ FAIL} $out]
-} -result {0 {{18 of 18 figures PASS, 0 FAIL}}}
+    list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ UNMET \(listed\), \d+ FAIL} $out]
+} -result {0 {{18 of 18 figures PASS, 0 UNMET (listed), 0 FAIL}}}
 
 test check-2 {the statement's figure is printed beside the limit} -body {
     lassign [run_checker pass.txt] rc out
@@ -114,11 +153,97 @@ test usage-1 {no argument: usage, exit 2} -body {
 } -result {2 1}
 
 
+# ---- what cannot be a measurement is refused (exit 2, naming file and line) ----
+foreach {case line what} {
+    unnamed_corner.txt 2 {row 'delay' is not specified at xx/27}
+    unnamed_temp.txt 2 {row 'delay' is not specified at tt/50}
+    row_not_at_corner.txt 2 {row 'delay' is not specified at tt_mm/27}
+    negative_delay.txt 2 {delay -1.1e-9 is below 0}
+    negative_energy.txt 2 {energy -0.6e-12 is below 0}
+    negative_kickback.txt 2 {kickback -3.1e-3 is below 0}
+    negative_noise.txt 2 {noise -150e-6 is below 0}
+} {
+    test refuse-$case "refused: $what" -body {
+        lassign [run_checker $case] rc out
+        list $rc [string match "*$case:$line: $what*" $out]
+    } -result {2 1}
+}
+
+test refuse-spec-novalue {--spec without a value is a usage error} -body {
+    lassign [run_checker pass.txt --spec] rc out
+    list $rc [string match {*--spec needs a file*} $out]
+} -result {2 1}
+
+test refuse-unmet-novalue {--unmet without a value is a usage error} -body {
+    lassign [run_checker pass.txt --unmet] rc out
+    list $rc [string match {*--unmet needs a file*} $out]
+} -result {2 1}
+
+test refuse-none-judged {a set with figures but none judged is refused (the guard behind the record checks)} -body {
+    set parsed [dict create points {{DTC tt 27 schematic}} figures {} expected {}]
+    source [file join $root scripts check_spec.tcl]
+    llength [lindex [check::judge_all [spec::read] $parsed 1] 0]
+} -result 0
+
+# ---- the unmet list (spec/unmet.txt): listed misses pass as UNMET, everything else about them fails ----
+proc unmet_case {list args} {
+    global here
+    run_checker unmet_results.txt --partial --unmet [file join $here cases checker $list] {*}$args
+}
+
+test unmet-1 {every miss listed: exit 0, each printed as UNMET (listed) beside its limit and the statement's figure} -body {
+    lassign [unmet_case unmet_list.txt] rc out
+    list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ UNMET \(listed\), \d+ FAIL} $out] \
+        [regexp -line {^DTC\s+schematic\s+fnsp/85C\s+noise\s.*307.4\s+<= 200\s+200\s+uV\s+-53.7%\s+UNMET \(listed, issue 13} $out] \
+        [regexp -line {^DTC\s+schematic\s+tt/27C\s+energy\s.*3.19\s+<= 2\s+1\s+pJ\s+-59.5%\s+UNMET} $out]
+} -result {0 {{8 of 10 figures PASS, 2 UNMET (listed), 0 FAIL}} 1 1}
+
+test unmet-2 {a row deleted from the list: its miss fails} -body {
+    lassign [unmet_case unmet_list_one_deleted.txt] rc out
+    list $rc [regexp {FAIL row noise \(DTC schematic fnsp/85C\): measured 307.4 uV} $out]
+} -result {1 1}
+
+test unmet-3 {a listed row that now passes fails as stale} -body {
+    lassign [unmet_case unmet_list_stale.txt] rc out
+    list $rc [regexp {listed row delay \(DTC schematic tt/27C\) now PASSes \(stale\)} $out]
+} -result {1 1}
+
+test unmet-4 {a listed row that the set did not measure fails} -body {
+    lassign [unmet_case unmet_list_unmeasured.txt] rc out
+    list $rc [regexp {listed row energy \(DTC schematic ff/85C\) was not measured} $out]
+} -result {1 1}
+
+test unmet-5 {--subset (the typical datasheet, part of CI's points): an unmeasured listed row is noted, not failed} -body {
+    lassign [unmet_case unmet_list_unmeasured.txt --subset] rc out
+    list $rc [regexp {note: listed row energy \(DTC schematic ff/85C\) is not part of this set} $out]
+} -result {0 1}
+
+test unmet-6 {a miss measured at another condition (CM) than listed fails} -body {
+    lassign [unmet_case unmet_list_wrong_cm.txt] rc out
+    list $rc [regexp {listed at cm=1.65, but measured at cm=2.5} $out]
+} -result {1 1}
+
+test unmet-7 {a listed figure that moved more than 10 % fails until the list is updated} -body {
+    lassign [unmet_case unmet_list_drifted.txt] rc out
+    list $rc [regexp {listed as 250 uV, measured 307.4: moved more than 10 %} $out]
+} -result {1 1}
+
+test unmet-8 {a malformed list is refused naming file and line} -body {
+    lassign [unmet_case unmet_list_malformed.txt] rc out
+    list $rc [string match {*unmet_list_malformed.txt:2: expected 'cell row source*} $out]
+} -result {2 1}
+
+test unmet-9 {the project's own list reads, and every row names cell, row, source, point, condition, figure, date, issue} -body {
+    source [file join $root scripts check_spec.tcl]
+    set u [check::read_unmet [file join $root spec unmet.txt] [spec::read]]
+    expr {[dict size $u] > 0}
+} -result 1
+
 test partial-1 {--partial: an undeclared extreme point is judged on its own rows only, and a figure over its limit still fails} -body {
     lassign [run_checker partial_extreme.txt --partial] rc out
-    list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ FAIL} $out] \
+    list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ UNMET \(listed\), \d+ FAIL} $out] \
         [regexp {FAIL row delay \(DTC schematic ss/85C\): measured 1.6 ns} $out] [regexp {kickback \(DTC schematic ss/85C\)} $out]
-} -result {1 {{10 of 11 figures PASS, 1 FAIL}} 1 0}
+} -result {1 {{10 of 11 figures PASS, 0 UNMET (listed), 1 FAIL}} 1 0}
 
 test partial-2 {without --partial the same file fails every row missing at ss/85} -body {
     lassign [run_checker partial_extreme.txt] rc out

@@ -147,12 +147,12 @@ test margin-1 {a row's margin is the topology's measured optimistic error where 
     list [opt::row_margin st delay] [opt::row_margin dt delay] [opt::row_margin dt noise] \
         [opt::row_margin dtc energy] [opt::row_margin st fclk] [opt::row_margin xx delay]
 } -result {0.1 0.13 0.17 0.23 0.1 0.1}
-test margin-2 {the targets carry them: the DT's delay target is 1.5 ns less 13 %, its energy 4 pJ less 20 %} -body {
+test margin-2 {the targets carry them: the DT's delay target is 1.5 ns less 13 %, its energy 2 pJ less 20 %} -body {
     set t [opt::targets [spec::read] dt]
     set out {}
     foreach {row kind lim} $t { if {$row in {delay energy}} { lappend out $row [format %.4g $lim] } }
     set out
-} -result {delay 1.305e-09 energy 3.2e-12}
+} -result {delay 1.305e-09 energy 1.6e-12}
 
 test predict-1 {predict prints one stable line per point with every figure} -body {
     lassign [run_sizer predict --topology DTC --corner tt --temp 27 --vcm 1.65 --overdrive 1e-3,1e-2] rc out

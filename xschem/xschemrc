@@ -5,4 +5,7 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
 } else {
   source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 }
+# the kit's rc opens a TCP listener for bespice (port 2022); batch netlisting needs none, and
+# parallel runs would compete for the port
+if {[info exists bespice_listen_port]} { unset bespice_listen_port }
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]

@@ -53,31 +53,41 @@ area, prints the predicted t0, tlatch, delay, noise, offset, energy, kickback an
 beside the limits, and names the binding row. Equations: `docs/sizer-derivation.md`.
 `--wiring FILE` adds the wiring capacitance of a layout's extraction per node role (`make wiring`
 writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`).
-The table was reviewed once from its analysis (`docs/spec-review.md`) and is now fixed.
-Where no design holds those margins (today the DT: noise with 17 %; the DTC: noise at CM 2.5 V
-and kickback, `docs/dtc-feasibility.md`), `size` exits 3, reports each topology at the closest
-design it found, names the rows, writes nothing, and the schematics keep the sizes the benches
-judge (`make size` sizes one topology at a time: the ST is written, DT and DTC keep their drawing).
+The table was reviewed once from its analysis (`docs/spec-review.md`); every limit is within a factor
+of 2 of the statement's figure (energy 2 pJ, kickback 10 mV, cm_low 1.3 V) and fixed.
+Where no design holds those margins, `size` exits 3, reports each topology at the closest design it
+found, names the rows, writes nothing, and the schematics keep the sizes the benches judge. Since the
+table holds kickback at 10 mV and energy at 2 pJ (twice the statement's figures, the most a revision
+may take; `docs/spec-review.md#energy-and-kickback-at-twice-the-statement`), that is every topology:
+no input pair that holds the noise and offset rows kicks back less than about 0.4 V onto 200 fF, so
+the sizer's closest designs shrink the pair and fail noise and offset. The cells keep the sizes last
+written (the ST by the sizer on 2026-12-16 against the earlier 4 pJ / 600 mV table, the DT and DTC
+their drawing); their misses stand on `spec/unmet.txt`.
 
 ## The specification checker
 
-`tclsh scripts/check_spec.tcl RESULTS` holds measured figures (SI units, one per line:
-`topology corner temp source row value [key=value ...]`, plus `expect topology corner temp source`
-for each point that must be fully measured) against `spec/comparator.spec`. It prints row, condition,
-measured, limit, the statement of work's figure, margin and PASS/FAIL, and exits 1 on any FAIL, any
-missing figure or NaN, and 2 on a malformed file (the message names file and line).
+`tclsh scripts/check_spec.tcl RESULTS [--unmet spec/unmet.txt]` holds measured figures (SI units, one
+per line: `topology corner temp source row value [key=value ...]`, plus `expect topology corner temp
+source` for each point that must be fully measured) against `spec/comparator.spec`. It prints row,
+condition, measured, limit, the statement of work's figure, margin and PASS / FAIL / UNMET (listed),
+and exits 1 on any FAIL, any missing figure or NaN not on the list, and 2 on what cannot be a
+measurement (a record at a corner or temperature where the table does not name its row, a negative
+delay, energy, kickback or noise, a set with no figure judged) or a malformed file (the message names
+file and line). `spec/spec.tcl` refuses a table whose limit relaxes the statement's figure by more
+than a factor of 2 (a range's width likewise), naming the row.
 
 ## Benches, corners and the checks in CI
 
 | command | what |
 | --- | --- |
 | `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
-| `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), held against the table |
+| `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), for the three cells' schematics and the DTC's C-extracted netlist, held against the table and the unmet list |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 29 out on 2026-12-16 after the ST re-size, every ST and DT point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, judged (long: outside CI) |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
+| `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row |
 
 A simulation point is a file, `build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok` (`scripts/sim_point.sh`),
 so `make -j` runs points in parallel and reruns only what changed. Benches: `bench/tb_*.sp`, run by
@@ -85,17 +95,31 @@ so `make -j` runs points in parallel and reruns only what changed. Benches: `ben
 
 ## Status
 
-Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`), not by hand.
-No cell is signed off: the measured failures that CI does not yet hold (DTC noise at CM 2.5 V, the
-DTC's post-layout delay and energy) are listed in
-`docs/ci-corners.md#known-failures-that-ci-does-not-yet-hold-measured-2026-12-16-the-cells-are-not-signed-off`.
+Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`,
+`build/results/short.check`), not by hand. No cell is signed off: every row that misses its limit at
+a point CI measures (schematic, and the DTC's C-extracted netlist) stands on the one unmet list,
+[`spec/unmet.txt`](spec/unmet.txt), which the checker holds against every run: a listed miss prints
+`UNMET (listed)`, an unlisted miss, a listed row that now passes (stale) or one that was not measured
+fails CI. `.ci/run` prints the list, measured, before its last line; `make release` refuses while it
+holds a row.
+
+<!-- rows:begin (scripts/status.tcl writes this from build/results/short.check) -->
+The one list of figures not yet met is [`spec/unmet.txt`](spec/unmet.txt) (25 rows; CI prints it measured beside limit and statement figure, and no release is cut while it holds a row).
+
+| cell | source | met at every CI point | on the unmet list | failing, not listed |
+| --- | --- | --- | --- | --- |
+| DT | schematic | supply, fclk, noise, delay, cm_low, cm_high, area, offset | energy, kickback |  |
+| DTC | pex | supply, fclk, area, offset | energy, noise, kickback, delay, cm_low, cm_high |  |
+| DTC | schematic | supply, fclk, delay, cm_low, cm_high, area, offset | energy, noise, kickback |  |
+| ST | schematic | supply, fclk, noise, delay, cm_low, cm_high, area, offset | energy, kickback |  |
+<!-- rows:end -->
 
 <!-- status:begin (scripts/status.tcl writes this table) -->
 | cell | spec | sch | sim | lay | drc | lvs | pex |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator_st | 10 rows, 3 revised | netlisted, 29 devices | tt/27 schematic: 10 PASS, 0 FAIL | not built | not built | not built | not built |
-| comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | tt/27 schematic: 10 PASS, 0 FAIL | not built | not built | not built | not built |
-| comparator_dtc | 10 rows, 3 revised | netlisted, 36 devices | tt/27 schematic: 10 PASS, 0 FAIL | 1486 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC |
+| comparator_st | 10 rows, 3 revised | netlisted, 29 devices | short set, schematic: 15 PASS, 4 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
+| comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | short set, schematic: 15 PASS, 4 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
+| comparator_dtc | 10 rows, 3 revised | netlisted, 36 devices | short set, schematic: 14 PASS, 5 UNMET (listed), 0 FAIL; short set, pex: 7 PASS, 12 UNMET (listed), 0 FAIL | 1486 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC; figures: docs/layout.md |
 <!-- status:end -->
 
 ## Stand-ins for what the statement names

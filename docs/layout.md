@@ -94,23 +94,24 @@ SN (outer units) and SP (inner units) couple differently to TAIL (6.6 vs 7.0 fF)
 - Area 1486 um2 (bounding box) against the 1500 um2 row.
 
 ## Post-layout figures
-Schematic: the schematic runs in build/sim (datasheet build/datasheet/comparator_dtc.md).
-Post-layout: the CI bench keys (`scripts/sim_point.sh short`, offset 40 seeds), netlists of this
-layout; results file `build/postlayout/results_pex.txt`, judged with
-`tclsh scripts/check_spec.tcl build/postlayout/results_pex.txt --partial`.
+Since 2026-12-16 (third session) CI runs the C-extracted netlist at tt/27 and at each row's binding
+corner (`make check-ci`, points `build/pts/pex/...`, source `pex`, judged with the schematic's
+points against the table and `spec/unmet.txt`; `docs/ci-corners.md`). The R+C column is from the
+second session's runs outside CI. Limits as in `spec/comparator.spec` (energy 2 pJ, kickback 10 mV).
 
-| row | corner/temp | schematic | pex (C) | rcx (R+C) | limit | pex |
+| row | corner/temp | schematic | pex (C), CI | rcx (R+C) | limit | pex |
 |---|---|---|---|---|---|---|
-| delay (1 mV) | tt/27 | 1.159 ns | 2.130 ns | 2.874 ns | <= 1.5 ns | FAIL |
-| delay (1 mV) | ss/85 | 1.453 ns | 2.671 ns | — | <= 1.5 ns | FAIL |
-| kickback | tt/27 | 477 mV | 485 mV | 469 mV | <= 600 mV | PASS |
-| kickback | ff/0 | 490 mV | 498 mV | — | <= 600 mV | PASS |
-| energy | tt/27 | 3.19 pJ | 5.72 pJ | 7.29 pJ | <= 4 pJ | FAIL |
-| offset sigma | tt_mm/27 | 3.09 mV (mean -0.18) | 2.41 mV (mean -1.29) | 2.39 mV (mean -1.48) | <= 4 mV | PASS |
-| noise (CM 1.65 V) | tt/27 | 154 uV | 147 uV (CM 1.3 V: 123 uV) | — | <= 200 uV | PASS |
-| noise (CM 2.5 V) | tt/27, ss/85, fnsp/85 | 253 uV (tt/27) | 208 / 222 / 249 uV | — | <= 200 uV | FAIL |
-| cm_low / cm_high | tt/27 | 1.1 / 2.7 V | NaN (delay > 1.5 ns at CM 1.9 V) | — | <= 1.3 / >= 2.5 V | FAIL |
-| supply, fclk | tt/27 | 3.3 V, 20 MHz | 3.3 V, 20 MHz (all 6 decisions right) | 3.3 V, 20 MHz | | PASS |
+| delay (1 mV) | tt/27 | 1.159 ns | 2.130 ns | 2.874 ns | <= 1.5 ns | UNMET (listed) |
+| delay (1 mV) | ss/85, snfp/85 | 1.453 ns (ss) | 2.671 / 2.605 ns | — | <= 1.5 ns | UNMET (listed) |
+| kickback | tt/27, fnsp/85 | 477 / 522 mV | 485 / 531 mV | 469 mV (tt/27) | <= 10 mV | UNMET (listed) |
+| energy | tt/27, ff/85 | 3.19 / 3.43 pJ | 5.72 / 6.06 pJ | 7.29 pJ (tt/27) | <= 2 pJ | UNMET (listed) |
+| offset sigma | tt_mm/27, CM 1.9 V | 3.09 mV | 2.41 mV (40 seeds) | 2.39 mV | <= 4 mV | PASS |
+| systematic offset | tt/27, CM 1.9 V, no mismatch | +0.03 mV | −0.38 mV | −0.56 mV | — | (bisection, below) |
+| noise (CM 1.65 V) | tt/27 | 175 µV | 144 µV | — | <= 200 µV | PASS |
+| noise (CM 2.5 V) | fnsp/85 | 322 µV | 260 µV | — | <= 200 µV | UNMET (listed) |
+| noise (CM 2.5 V) | tt/27, ss/85 (outside CI) | 249 / 274 µV | 208 / 222 µV | — | <= 200 µV | FAIL |
+| cm_low / cm_high | tt/27, ss/85 | 1.1 / 2.7 V (tt) | NaN (delay > 1.5 ns at CM 1.9 V) | — | <= 1.3 / >= 2.5 V | UNMET (listed) |
+| supply, fclk | tt/27, ff/85 | 3.3 V, 20 MHz | 3.3 V, 20 MHz (all 6 decisions right) | 3.3 V, 20 MHz | | PASS |
 | area | — | 739 um2 (estimate) | 1486 um2 (bounding box) | | <= 1500 um2 | PASS |
 
 Every decision at 1 mV is right after extraction (both polarities, CM 1.3/1.9/2.5 V, at tt/27
@@ -120,8 +121,14 @@ capacitance gives 1.52/1.71 ns. The devices of this sizing are small (nodes of a
 and junction capacitance); the 13-18 fF of routing per internal node and 47 fF on TAIL dominate
 delay and energy. The noise bench's error-probability fit assumes the schematic's resolution
 time; with the slower comparator 16 of 360 decisions are unresolved and the fit is not valid.
-The systematic offset after extraction is about -1.3 mV (MC mean; its standard error is 0.4 mV):
-the A B B A row leaves SN and SP with different coupling to TAIL (6.6 vs 7.0 fF).
+The systematic offset after extraction, measured directly (2026-12-16, third session): a
+bisection without mismatch (`tb_offset_mc` at section tt, one run, CM 1.9 V = the offset row's
+(cm_low + cm_high)/2, resolution 59 µV, error ≤ 29 µV), tt/27: schematic +0.03 mV, C-extracted
+−0.38 mV, R+C −0.56 mV; the noise bench's noiseless bisection on the C netlist at CM 1.65 V gives
+−0.39 mV. The −1.3 mV quoted here before was the mean of the 40-seed MC, whose standard error is
+0.38 mV (σ 2.41 mV / √40) and which carries the seeds' own mean (−0.23 mV on the schematic over 500
+seeds): not a measurement of the systematic part. What remains (−0.4 mV) fits the one asymmetry the
+A B B A row leaves: SN and SP couple differently to TAIL (6.6 vs 7.0 fF).
 Meeting the delay, energy and CM rows after layout needs the sizer to include the routing
 capacitance (about 15 fF on FN/FP and OUTP/OUTN, 20 fF on SN/SP, 50 fF on TAIL) and re-size;
 the layout follows any new sizes with `make layout`.
@@ -145,8 +152,8 @@ probe x1.fn, x1.clki or x1.xm1 run on them (x1.xm1 is then one finger of M1).
   re-size with routing capacitance in the sizer's model (see above).
 - Noise bench: its time window and resolution check assume the schematic's speed; to be rerun
   after re-sizing (or the bench widened for slower cells).
-- Residual systematic offset (about -1 mV) from the A B B A row; a 2-D cross-quad pair (A B / B A
-  in two rows) would make SN and SP exact mirror images.
+- Residual systematic offset (−0.38 mV C, −0.56 mV R+C, direct bisection at CM 1.9 V) from the
+  A B B A row; a 2-D cross-quad pair (A B / B A in two rows) would make SN and SP exact mirror images.
 - The R+C netlist's capacitance total (1.8x the C netlist's): check for double counting in
   Magic's extresist + ext2spice flow before using its figures.
 - Area 1486 um2 leaves 1 % margin; tiers 2-4 use about half the width of the pair.

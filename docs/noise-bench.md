@@ -5,7 +5,7 @@ The statement of work asks for the input-referred noise "by error probability ag
 sizing checked against .noise". This page says how the bench does each part and why. The deck's
 header comments give the same steps in more detail.
 
-    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=1   # CI: CM 1.65 V, 9 x 200 decisions
+    scripts/run_bench.sh noise CELL CORNER TEMP SHORT=1   # CI: one CM (NOISE_CM), 6 x 200 decisions
     scripts/run_bench.sh noise CELL CORNER TEMP SHORT=0   # CM 1.65 V, CM_LOW, CM_HIGH; 9 x 100 each
 
 Results row `noise` = the fitted sigma (V), the largest over the common modes that were run. Its keys
@@ -177,3 +177,23 @@ same point with 9 x 100 decisions: 206.4 ± 12 µV; with 9 x 200: 190.2 ± 7.5 �
 5x the time, 5-9 min a point on one core). This is the measurement's precision, not a limit:
 the table's 200 µV stands, and the DTC's lack of the 10 % design margin is written in
 `docs/dtc-feasibility.md`.
+
+## Short form: six input points (2026-12-16, third session)
+
+CI now also runs the DTC's extracted netlist, whose noise points cost about 2.5 times the
+schematic's (686 s for 9 x 200 decisions at tt/27 on one idle core, against about 270 s for the
+schematic's 6 x 200). To stay inside the 60-minute budget the short form (SHORT=1) places its
+200-decision points at k = ±1, ±1.5, ±2 (in units of the `.noise`-sized sigma) and leaves out
+k = 0 and ±0.5. For a probit fit a point at k carries information on sigma in proportion to
+φ(k)² k² / (Φ(k)(1 − Φ(k))): 0 at k = 0, 0.15 at ±0.5, 0.44 at ±1, 0.61 at ±1.5, 0.52 at ±2. The six
+points keep 91 % of the nine points' information in two thirds of the decisions, so the fit's
+standard error grows by about 5 % (4.0 → 4.2 % of sigma), where halving the decisions of all nine
+would have grown it by 41 %.
+
+What the short form loses: the centre of the curve (k = 0, ±0.5), which carries the offset mu but
+almost nothing on sigma; mu is measured separately by the noiseless bisection (step 5). Where the
+`.noise`-sized sigma is far below the true one (the DTC at CM 2.5 V: 140 against about 250 µV), the
+points sit at about ±0.6 … ±1.1 true sigma, still inside the curve's informative part. The full form
+(SHORT=0, `make full`) keeps the nine points. Check at one point (DTC schematic, tt/27, CM 1.65 V,
+seed 101): short form 175.3 ± 7.4 µV, the nine-point figure of the same cell 163.3 µV (second
+session): 1.6 standard errors apart, two different draws of the same source.

@@ -56,7 +56,7 @@ the range. Only a complementary input stage (nMOS and pMOS pairs both feeding fn
 the row to 1.3 V, the lowest CM at which all three hold the delay row at ss 0 °C with margin.
 A complementary-input variant that restores 0.8 V is proposed as a separate issue.
 
-### kickback
+### kickback (first review; replaced by 10 mV, see [below](#energy-and-kickback-at-twice-the-statement))
 **5 mV → 600 mV** (the worse of the CM and differential peak on a 200 fF sampled node, as before).
 The charge that an input device pulls from its source when the comparator fires is
 (`docs/sizer-derivation.md` §9):
@@ -79,7 +79,7 @@ designer: what the comparator takes per decision is about 120 fC; to see 5 mV, a
 about 24 pF or a buffer that settles within the evaluation phase, or the input stage needs a
 cascode or a cancelling dummy pair — both design changes left to a separate issue.
 
-### energy
+### energy (first review; replaced by 2 pJ, see [below](#energy-and-kickback-at-twice-the-statement))
 **1 pJ → 4 pJ.** Noise bounds the integrating capacitance: σ² = 4kTγ/((gm/Id)·C·ΔV_int) needs
 C·(gm/Id)·ΔV_int ≥ 4kTγ/σ² = 7.9·10⁻¹³ F·V at 85 °C, γ ≈ 1.3 and σ = 180 µV (10 % margin).
 With gm/Id ≈ 8–12 (the tail sets the current density at the top of the CM range) and
@@ -92,12 +92,53 @@ tool's energy was up to 1.6× low. 1 pJ cannot hold with the noise row at 3.3 V;
 at 4 pJ (80 µW per comparator at 20 MHz), covering DT, the least efficient topology, with the
 model's known error. DTC and ST stay well inside it.
 
+## Energy and kickback at twice the statement
+
+*Third session, 2026-12-16.* The two revisions above broke the project's rule that a limit changes
+once, for a written reason, by a factor of 2 at most: energy 1 → 4 pJ (×4) and kickback
+5 → 600 mV (×120). They are replaced by **energy 2 pJ** and **kickback 10 mV**, the statement's
+figures times 2; cm_low stays at 1.3 V (×1.63 of 0.8 V; the range 1.3–2.5 V is 1.2 V wide against
+the statement's 1.7 V, ×1.42). `spec/spec.tcl` now refuses any limit that relaxes its statement
+figure by more than 2 (and a range narrowed by more than 2 in width), naming the row
+(`tests/cases/spec/relaxed_x3.spec`, `range_narrowed.spec`). The reasons given above still hold,
+and they say that the cells as drawn cannot meet these rows: they are not met, and they stand on
+the unmet list (`spec/unmet.txt`) for all three cells, with the figures below, until a circuit
+change meets them. The measured physics:
+
+**Energy: the noise × energy product of the integrating stage.** The stage that sets the noise
+integrates the pair's current on C (fn/fp, or the ST's X nodes) over ΔV_int:
+σ² ≈ 4kTγ / ((gm/Id)·C·ΔV_int), and each decision swings that C by about VDD on both sides,
+E ≥ 2·C·VDD². So σ²·E ≥ 8kTγ·VDD² / ((gm/Id)·ΔV_int), a product the sizes do not change: scaling C
+trades noise for energy one for one. Measured in CI's run (schematic, tt/27, CM 1.65 V for noise,
+worst CM for energy): ST 133.6 µV × 2.60 pJ → σ²E = 4.6·10⁻²⁰ V²J; DT 124.4 µV × 3.43 pJ → 5.3·10⁻²⁰;
+DTC 175.3 µV × 3.19 pJ → 9.8·10⁻²⁰. Held at exactly 200 µV, these products need 1.16 (ST), 1.33 (DT)
+and 2.45 pJ (DTC) at tt/27 and mid CM, before any margin. The noise row binds hot at the top of the
+CM range (ST 175.3 µV at fnsp/85, CM 2.5 V: σ² × 1.72 against tt/27) and energy at ff/85 (× 1.05),
+so the most efficient cell, the ST, needs about 2.1 pJ at its worst corner to hold 200 µV, 2.6 pJ
+with the 10 % design margin. The statement's 1 pJ is out of reach by more than 2 with these
+topologies at 3.3 V; 2 pJ is at the edge for the ST and beyond the DT and DTC as drawn (measured
+worst: ST 2.73, DT 3.67, DTC 3.43 pJ schematic, DTC 6.06 pJ after extraction, all at ff/85).
+
+**Kickback: charge per µm of pair width.** Every cell has a 48/0.5 µm pair per side. The CM peak on
+the 200 fF sampled node, measured in CI's run at tt/27 (worst CM 2.5 V): ST 530 mV, DT 536 mV, DTC
+477 mV, i.e. 106 / 107 / 95 fC left on each source, 2.0–2.2 fC per µm of pair width (the model's
+2.4 fC/µm: overlap, gate charge and, once fn/fp fall, half the channel). 10 mV on 200 fF is 2 fC: a
+pair of about 1 µm. The offset row alone needs W·L ≥ 10.4 µm² (W ≥ 21 µm at L = 0.5 µm; a longer L
+keeps the channel charge, which scales with W·L), i.e. about 0.2 V of kickback, twenty times the
+limit; the noise row needs about 48 µm. No sizing of these three topologies meets 10 mV: it takes a
+circuit change that keeps the pair's charge off the source (a cascode or an isolating preamplifier,
+or a cross-coupled neutralising dummy pair), which issue [2]'s redesign may weigh. The worst
+measured figures: ST 565, DT 571, DTC 522 mV (schematic), 531 mV (extracted), all at fnsp/85.
+
 ## Which topology keeps the table
 
 All three are sized to the revised table with 10 % margin at every corner (tool: binding row
 noise for all three). ST is the most economical (1.5 pJ, 626 µm²) but its delay model is the
 least accurate so far (−33 %). DTC, the block to be laid out, saves 20 % of DT's energy through
 its control pair (the loser returns to VDD after dipping by |Vthp|) and is the recommended cell.
+
+(Third session: with energy at 2 pJ and kickback at 10 mV no topology can be sized with its
+margins; the cells keep their last sizes and their misses stand on `spec/unmet.txt`.)
 
 ## After this review
 
