@@ -234,10 +234,11 @@ proc check::apply_unmet {lines unmet spec subset} {
         }
         lappend out $l
     }
+    set elsewhere {}
     dict for {key u} $unmet {
         if {[dict exists $seen $key]} continue
         if {$subset} {
-            lappend problems "check_spec: note: listed row [lindex $key 1] ([lindex $key 0] [lindex $key 2] [lindex $key 3]/[lindex $key 4]C) is not part of this set"
+            lappend elsewhere "[lindex $key 0] [lindex $key 1] [lindex $key 2] [lindex $key 3]/[lindex $key 4]C"
             continue
         }
         lassign $key cell id source corner temp
@@ -246,6 +247,9 @@ proc check::apply_unmet {lines unmet spec subset} {
         lappend out [list $cell $source "$corner/${temp}C" $id [dict get $row cond] missing \
             "$sign [dict get $row limit]" [dict get $row sow] [dict get $row unit] - "FAIL (listed, not measured)" "" $key ""]
         lappend problems "check_spec: listed row $id ($cell $source $corner/${temp}C) was not measured: nothing leaves CI by not being run ([dict get $u where])"
+    }
+    if {[llength $elsewhere]} {
+        lappend problems "check_spec: note: [llength $elsewhere] listed rows are not part of this set: [join $elsewhere {; }]"
     }
     list $out $problems
 }

@@ -2,17 +2,19 @@
 # One bench at one corner/temperature with the bench keys of a flow mode, so that the Makefile
 # names a simulation point by path only: build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok
 # usage: scripts/sim_point.sh MODE CELL BENCH CORNER TEMP
-#   MODE: short = CI's short forms on the schematic; full = make full; pex = CI's short forms on the
-#   cell's C-extracted netlist (build/pex/CELL_pex_c.spice, source column "pex", run folders *_pex).
+#   MODE: short = CI's short forms on the schematic; full = make full; pex / rcx = CI's short forms on
+#   the cell's C / R+C extracted netlist (build/pex/CELL_pex_c.spice / _pex_rc.spice, source column
+#   "pex" / "rcx", run folders *_pex / *_rcx).
 # The environment (NETLIST, SOURCE, TOPO_NAME, TAG) passes through to scripts/run_bench.sh.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 MODE=${1:?mode}; CELL=${2:?cell}; BENCH=${3:?bench}; CORNER=${4:?corner}; TEMP=${5:?temp}
-case $MODE in short|pex) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full|pex" >&2; exit 1 ;; esac
-# full and pex runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full, ..._pex)
+case $MODE in short|pex|rcx) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full|pex|rcx" >&2; exit 1 ;; esac
+# full and extracted runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full, ..._pex)
 [ "$MODE" = full ] && export TAG=${TAG:-full}
-if [ "$MODE" = pex ]; then
-  export NETLIST=${NETLIST:-$ROOT/build/pex/${CELL}_pex_c.spice} SOURCE=${SOURCE:-pex} TAG=${TAG:-pex}
+if [ "$MODE" = pex ] || [ "$MODE" = rcx ]; then
+  kind=$([ "$MODE" = pex ] && echo c || echo rc)
+  export NETLIST=${NETLIST:-$ROOT/build/pex/${CELL}_pex_$kind.spice} SOURCE=${SOURCE:-$MODE} TAG=${TAG:-$MODE}
   [ -s "$NETLIST" ] || { echo "sim_point: no extracted netlist $NETLIST (make pex)" >&2; exit 1; }
 fi
 export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}

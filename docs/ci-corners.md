@@ -20,7 +20,7 @@ full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is 
 the schematic DTC: every bench at tt/27, the 40-seed MC at tt_mm/27, delay at ss/85 and snfp/85, CM
 range at ss/85, noise at fnsp/85 CM 2.5 V, kickback at fnsp/85, energy at ff/85; its area row is
 the layout's bounding box (the generator's `LAYOUT` line, 24.85 × 59.80 µm). The R+C netlist is not
-in CI (time; its figures are in `docs/layout.md`).
+in CI: it counts the ground capacitance twice (the C netlist's lumped capacitors plus extresist's distributed ones; `docs/layout.md`, open items), which makes its delay and energy pessimistic and its noise optimistic.
 
 **The noise short form** takes 6 × 200 decisions (k = ±1, ±1.5, ±2 sigma of the `.noise` sizing;
 `docs/noise-bench.md`, short form): about 4 % standard error on sigma; a noise point of the
@@ -51,6 +51,14 @@ Measured outside CI and not on the list (the list holds CI's points only):
 | ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points | 29 out (second session; `docs/sizer-derivation.md#edge`) | ±15 % | the CI points are all in (`make band-ci`, in `make test`) |
 
 ## CI time (measured 2026-12-16)
+
+Third session, with the DTC's C-extracted netlist in CI (15 points, 2 of them noise) and the noise
+short form at 6 x 200 decisions: clean clone of 298705a, `HOME=$(mktemp -d) CI=true taskset -c 6,7
+bash .ci/run` (other simulations on other cores): set-up 16 s, `make test` 1538 s, total 1554 s
+(25.9 min); 356 passed, 0 failed; the checker 51 of 76 figures PASS, 25 UNMET (listed), 0 FAIL;
+each of the 25 listed rows, deleted alone, fails the set. The same machine ran the previous main
+(d350501, 306 passed) in 1487 s the same hour: the extracted points cost about what the three
+dropped noise input points saved, plus about one minute.
 
 Second session, before the ST re-size and the noise points' move to cm_high: clean clone of
 4be278a, `CI=true taskset -c 0,1 bash .ci/run`, other simulations on the remaining cores: set-up

@@ -99,7 +99,7 @@ corner (`make check-ci`, points `build/pts/pex/...`, source `pex`, judged with t
 points against the table and `spec/unmet.txt`; `docs/ci-corners.md`). The R+C column is from the
 second session's runs outside CI. Limits as in `spec/comparator.spec` (energy 2 pJ, kickback 10 mV).
 
-| row | corner/temp | schematic | pex (C), CI | rcx (R+C) | limit | pex |
+| row | corner/temp | schematic | pex (C), CI | rcx (R+C; its ground C counted twice, open items) | limit | pex |
 |---|---|---|---|---|---|---|
 | delay (1 mV) | tt/27 | 1.159 ns | 2.130 ns | 2.874 ns | <= 1.5 ns | UNMET (listed) |
 | delay (1 mV) | ss/85, snfp/85 | 1.453 ns (ss) | 2.671 / 2.605 ns | — | <= 1.5 ns | UNMET (listed) |
@@ -154,8 +154,12 @@ probe x1.fn, x1.clki or x1.xm1 run on them (x1.xm1 is then one finger of M1).
   after re-sizing (or the bench widened for slower cells).
 - Residual systematic offset (−0.38 mV C, −0.56 mV R+C, direct bisection at CM 1.9 V) from the
   A B B A row; a 2-D cross-quad pair (A B / B A in two rows) would make SN and SP exact mirror images.
-- The R+C netlist's capacitance total (1.8x the C netlist's): check for double counting in
-  Magic's extresist + ext2spice flow before using its figures.
+- The R+C netlist's capacitance total (1.8x the C netlist's): confirmed double counting (third
+  session). The R+C netlist keeps every lumped capacitor of the C netlist (e.g. FN–VSS 6.58 fF,
+  FN–SN 1.89 fF, identical in both) and adds extresist's distributed node capacitors on the split
+  nodes (FN.t0 … FN.t6 to VSS, 0.04–0.56 fF each): 496 capacitors against 156. Its delay and energy
+  are pessimistic and its noise optimistic (more C on fn/fp: 201 µV at fnsp/85, CM 2.5 V, against
+  260 µV on the C netlist). It is therefore not in CI until the extraction flow is mended (issue [3]).
 - Area 1486 um2 leaves 1 % margin; tiers 2-4 use about half the width of the pair.
 - The sizer must keep XMD1/XMD2 (W = M1's W/nf, L = M1's L, nf=1) in step with M1/M2;
   `gen_layout.tcl` stops if they differ.
