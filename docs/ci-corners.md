@@ -58,7 +58,9 @@ bash .ci/run` (other simulations on other cores): set-up 16 s, `make test` 1538 
 (25.9 min); 356 passed, 0 failed; the checker 51 of 76 figures PASS, 25 UNMET (listed), 0 FAIL;
 each of the 25 listed rows, deleted alone, fails the set. The same machine ran the previous main
 (d350501, 306 passed) in 1487 s the same hour: the extracted points cost about what the three
-dropped noise input points saved, plus about one minute.
+dropped noise input points saved, plus about one minute. The final code (582b2ae), the same way
+pinned to `taskset -c 0,1`: set-up 17 s, `make test` 1836 s, total 1853 s (30.9 min); 356 passed,
+0 failed; 51 of 76 PASS, 25 UNMET (listed), 0 FAIL; the list printed before the last line.
 
 Second session, before the ST re-size and the noise points' move to cm_high: clean clone of
 4be278a, `CI=true taskset -c 0,1 bash .ci/run`, other simulations on the remaining cores: set-up
