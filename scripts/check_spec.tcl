@@ -116,15 +116,13 @@ proc check::judge_all {spec parsed {partial 0}} {
             } elseif {$partial && $pt ni [dict get $parsed expected]} {
                 continue
             } else {
-                lassign {FAIL {} missing {}} status margin measured extras
+                lassign {FAIL {} missing {} {}} status margin measured extras value
             }
             set sign [dict get {max <= min >= equal ==} [dict get $row kind]]
-            if {![info exists value]} { set value "" }
             lappend out [list $topo $source "$corner/${temp}C" $id [dict get $row cond] \
                 $measured "$sign [dict get $row limit]" [dict get $row sow] [dict get $row unit] \
                 [expr {$margin eq "" ? "-" : [format %+.1f%% $margin]}] $status [join $extras] \
                 [list $topo $id $source $corner $temp] $value]
-            unset -nocomplain value
         }
         # figures that no row applies to at this point are reported, not judged
     }
@@ -186,6 +184,12 @@ proc check::cond_holds {conds extras} {
     return ""
 }
 
+# A listed point's name in messages: "row (cell source corner/tempC)".
+proc check::point_name {key} {
+    lassign $key cell id source corner temp
+    return "$id ($cell $source $corner/${temp}C)"
+}
+
 # Apply the unmet list to the judged lines. Returns {lines problems}: a listed FAIL becomes
 # "UNMET (listed)"; the problems are lines for the listed rows that are stale, drifted or unmeasured.
 proc check::apply_unmet {lines unmet spec subset} {
@@ -229,7 +233,7 @@ proc check::apply_unmet {lines unmet spec subset} {
                 lset l 10 "UNMET (listed, issue [dict get $u issue], [dict get $u date])"
             } else {
                 lset l 10 $tag
-                lappend problems "check_spec: listed row [lindex $key 1] ([join [lrange $key 0 0]] [lindex $key 2] [lindex $key 3]/[lindex $key 4]C) $why"
+                lappend problems "check_spec: listed row [point_name $key] $why"
             }
         }
         lappend out $l
@@ -238,7 +242,7 @@ proc check::apply_unmet {lines unmet spec subset} {
     dict for {key u} $unmet {
         if {[dict exists $seen $key]} continue
         if {$subset} {
-            lappend elsewhere "[lindex $key 0] [lindex $key 1] [lindex $key 2] [lindex $key 3]/[lindex $key 4]C"
+            lappend elsewhere [point_name $key]
             continue
         }
         lassign $key cell id source corner temp
@@ -246,7 +250,7 @@ proc check::apply_unmet {lines unmet spec subset} {
         set sign [dict get {max <= min >= equal ==} [dict get $row kind]]
         lappend out [list $cell $source "$corner/${temp}C" $id [dict get $row cond] missing \
             "$sign [dict get $row limit]" [dict get $row sow] [dict get $row unit] - "FAIL (listed, not measured)" "" $key ""]
-        lappend problems "check_spec: listed row $id ($cell $source $corner/${temp}C) was not measured: nothing leaves CI by not being run ([dict get $u where])"
+        lappend problems "check_spec: listed row [point_name $key] was not measured: nothing leaves CI by not being run ([dict get $u where])"
     }
     if {[llength $elsewhere]} {
         lappend problems "check_spec: note: [llength $elsewhere] listed rows are not part of this set: [join $elsewhere {; }]"

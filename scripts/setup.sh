@@ -5,6 +5,13 @@ set -u
 cd "$(dirname "$0")/.."
 CACE_VERSION=2.13.0          # the CACE release this project's datasheets are written for
 missing=()
+# Debian packages: install quietly, refreshing the package lists only if the first try fails
+apt_install() {
+  if [ "$(id -u)" -ne 0 ]; then echo "setup: $* missing and need root: apt-get install $*" >&2; exit 1; fi
+  echo "setup: installing Debian packages $*"
+  { apt-get install -y -q "$@" >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q "$@" >/dev/null; }; } \
+    || { echo "setup: apt-get install $* failed" >&2; exit 1; }
+}
 # the EDA tools and the kit come with the machine image: checked by name, never installed here
 for t in ngspice xschem magic netgen klayout tclsh python3; do
   command -v "$t" >/dev/null 2>&1 || missing+=("$t (not on PATH)")
@@ -14,12 +21,7 @@ need_apt=()
 for t in make:make awk:gawk sed:sed grep:grep git:git tar:tar gzip:gzip; do
   command -v "${t%%:*}" >/dev/null 2>&1 || need_apt+=("${t#*:}")
 done
-if [ ${#need_apt[@]} -gt 0 ]; then
-  echo "setup: installing Debian packages ${need_apt[*]}"
-  if [ "$(id -u)" -ne 0 ]; then echo "setup: these need root: apt-get install ${need_apt[*]}" >&2; exit 1; fi
-  { apt-get install -y -q "${need_apt[@]}" >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q "${need_apt[@]}" >/dev/null; }; } \
-    || { echo "setup: apt-get install ${need_apt[*]} failed" >&2; exit 1; }
-fi
+[ ${#need_apt[@]} -gt 0 ] && apt_install "${need_apt[@]}"
 if [ -z "${PDK_ROOT:-}" ]; then
   missing+=("PDK_ROOT (environment variable not set)")
 elif [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
@@ -33,10 +35,7 @@ fi
 # tcllib (math::special for the Gaussian CDF fit, math::statistics) from Debian
 # (tclsh reading a script from a pipe exits 0 after an error: the script exits 1 itself)
 if ! echo 'exit [catch {package require math::special; package require math::statistics}]' | tclsh >/dev/null 2>&1; then
-  echo "setup: installing Debian package tcllib"
-  if [ "$(id -u)" -ne 0 ]; then echo "setup: tcllib is missing and needs root: apt-get install tcllib" >&2; exit 1; fi
-  { apt-get install -y -q tcllib >/dev/null 2>&1 || { apt-get update -q >/dev/null 2>&1 && apt-get install -y -q tcllib >/dev/null; }; } \
-    || { echo "setup: apt-get install tcllib failed" >&2; exit 1; }
+  apt_install tcllib
 fi
 # xschem creates ~/.xschem at start-up; parallel netlist runs on a fresh HOME raced to create it
 # ("Tcl_AppInit(): failure creating .../.xschem"), so it is made once here, before any of them

@@ -37,12 +37,10 @@ puts -nonewline $table
 # Which rows are met and which stand on the unmet list, per cell and source, from CI's last checker
 # table (build/results/short.check: every CI point, judged with spec/unmet.txt). A row is met when
 # every figure of it PASSes; listed when any figure of it is UNMET (listed).
+source [file join $root scripts check_spec.tcl]
 proc rows_block {root} {
     set f [file join $root build results short.check]
-    set list [file join $root spec unmet.txt]
-    set fh [open $list]; set n 0
-    foreach l [split [read $fh] \n] { if {[regexp {^\s*[^#\s]} $l]} { incr n } }
-    close $fh
+    set n [dict size [check::read_unmet [file join $root spec unmet.txt] [spec::read]]]
     set out "The one list of figures not yet met is \[`spec/unmet.txt`\](spec/unmet.txt) ($n rows; CI prints\
         it measured beside limit and statement figure, and no release is cut while it holds a row).\n"
     if {![file readable $f]} { return "$out\n(no CI checker table in build/results/: run `make check-ci`)\n" }

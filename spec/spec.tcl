@@ -59,11 +59,11 @@ proc spec::check_ranges {acc} {
         }
         set wsow [expr {[dict get $acc $b sow] - [dict get $acc $a sow]}]
         set wlim [expr {[dict get $acc $b limit] - [dict get $acc $a limit]}]
-        set r [expr {$wlim > 0 && $wsow > 0 ? $wsow / $wlim : "Inf"}]
-        if {$r eq "Inf" || $r > $max_relax} {
+        set r [expr {$wlim > 0 && $wsow > 0 ? $wsow / $wlim : Inf}]
+        if {$r > $max_relax} {
             error "rows $a..$b: the range [dict get $acc $a limit]..[dict get $acc $b limit] narrows the\
                 statement's [dict get $acc $a sow]..[dict get $acc $b sow] by more than the factor $max_relax a revision may take\
-                (x[expr {$r eq "Inf" ? $r : [format %.4g $r]}] in width)"
+                (x[format %.4g $r] in width)"
         }
     }
 }
@@ -93,9 +93,9 @@ proc spec::Row {id body} {
     }
     variable max_relax
     set r [relaxation $kind [dict get $body sow] [dict get $body limit]]
-    if {$r eq "Inf" || $r > $max_relax} {
+    if {$r > $max_relax} {
         error "row $id: limit [dict get $body limit] relaxes the statement's [dict get $body sow] by more than\
-            the factor $max_relax a revision may take (x[expr {$r eq "Inf" ? $r : [format %.4g $r]}])"
+            the factor $max_relax a revision may take (x[format %.4g $r])"
     }
     dict set acc $id $body
 }

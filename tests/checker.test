@@ -215,7 +215,7 @@ test unmet-4 {a listed row that the set did not measure fails} -body {
 
 test unmet-5 {--subset (the typical datasheet, part of CI's points): an unmeasured listed row is noted, not failed} -body {
     lassign [unmet_case unmet_list_unmeasured.txt --subset] rc out
-    list $rc [regexp {note: 1 listed rows are not part of this set: DTC energy schematic ff/85C} $out]
+    list $rc [regexp {note: 1 listed rows are not part of this set: energy \(DTC schematic ff/85C\)} $out]
 } -result {0 1}
 
 test unmet-6 {a miss measured at another condition (CM) than listed fails} -body {
