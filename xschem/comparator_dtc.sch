@@ -32,8 +32,20 @@ N 720 0 760 0 {lab=VDD}
 C {lab_pin.sym} 760 0 0 1 {name=l_Mtail2_30 sig_type=std_logic lab=VDD}
 N 720 30 760 30 {lab=TL}
 C {lab_pin.sym} 760 30 0 1 {name=l_Mtail2_60 sig_type=std_logic lab=TL}
-N 680 0 640 0 {lab=CLKB}
-C {lab_pin.sym} 640 0 0 0 {name=l_Mtail2_g sig_type=std_logic lab=CLKB}
+N 680 0 640 0 {lab=FN}
+C {lab_pin.sym} 640 0 0 0 {name=l_Mtail2_g sig_type=std_logic lab=FN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 0 0 0 {name=Mtail3 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1000 -30 1040 -30 {lab=VDD}
+C {lab_pin.sym} 1040 -30 0 1 {name=l_Mtail3_0 sig_type=std_logic lab=VDD}
+N 1000 0 1040 0 {lab=VDD}
+C {lab_pin.sym} 1040 0 0 1 {name=l_Mtail3_30 sig_type=std_logic lab=VDD}
+N 1000 30 1040 30 {lab=TL}
+C {lab_pin.sym} 1040 30 0 1 {name=l_Mtail3_60 sig_type=std_logic lab=TL}
+N 960 0 920 0 {lab=FP}
+C {lab_pin.sym} 920 0 0 0 {name=l_Mtail3_g sig_type=std_logic lab=FP}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 170 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,7 +142,7 @@ N 1140 610 1180 610 {lab=FP}
 C {lab_pin.sym} 1180 610 0 1 {name=l_M4_60 sig_type=std_logic lab=FP}
 N 1100 580 1060 580 {lab=CLKI}
 C {lab_pin.sym} 1060 580 0 0 {name=l_M4_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1090 0 0 {name=Mtail1 L=1.0 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1090 0 0 {name=Mtail1 L=0.5 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -142,7 +154,7 @@ N 720 1120 760 1120 {lab=VSS}
 C {lab_pin.sym} 760 1120 0 1 {name=l_Mtail1_60 sig_type=std_logic lab=VSS}
 N 680 1090 640 1090 {lab=CLKI}
 C {lab_pin.sym} 640 1090 0 0 {name=l_Mtail1_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 580 0 0 {name=Mc1 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 580 0 0 {name=Mc1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -154,7 +166,7 @@ N 580 610 620 610 {lab=FP}
 C {lab_pin.sym} 620 610 0 1 {name=l_Mc1_60 sig_type=std_logic lab=FP}
 N 540 580 500 580 {lab=FN}
 C {lab_pin.sym} 500 580 0 0 {name=l_Mc1_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 580 0 0 {name=Mc2 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 580 0 0 {name=Mc2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -166,31 +178,31 @@ N 860 610 900 610 {lab=FN}
 C {lab_pin.sym} 900 610 0 1 {name=l_Mc2_60 sig_type=std_logic lab=FN}
 N 820 580 780 580 {lab=FP}
 C {lab_pin.sym} 780 580 0 0 {name=l_Mc2_g sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 750 0 0 {name=Msw1 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 750 0 0 {name=Msw1 L=0.5 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 580 720 620 720 {lab=FN}
 C {lab_pin.sym} 620 720 0 1 {name=l_Msw1_0 sig_type=std_logic lab=FN}
-N 580 750 620 750 {lab=VSS}
-C {lab_pin.sym} 620 750 0 1 {name=l_Msw1_30 sig_type=std_logic lab=VSS}
+N 580 750 620 750 {lab=SN}
+C {lab_pin.sym} 620 750 0 1 {name=l_Msw1_30 sig_type=std_logic lab=SN}
 N 580 780 620 780 {lab=SN}
 C {lab_pin.sym} 620 780 0 1 {name=l_Msw1_60 sig_type=std_logic lab=SN}
 N 540 750 500 750 {lab=FP}
 C {lab_pin.sym} 500 750 0 0 {name=l_Msw1_g sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 750 0 0 {name=Msw2 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 750 0 0 {name=Msw2 L=0.5 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 720 900 720 {lab=FP}
 C {lab_pin.sym} 900 720 0 1 {name=l_Msw2_0 sig_type=std_logic lab=FP}
-N 860 750 900 750 {lab=VSS}
-C {lab_pin.sym} 900 750 0 1 {name=l_Msw2_30 sig_type=std_logic lab=VSS}
+N 860 750 900 750 {lab=SP}
+C {lab_pin.sym} 900 750 0 1 {name=l_Msw2_30 sig_type=std_logic lab=SP}
 N 860 780 900 780 {lab=SP}
 C {lab_pin.sym} 900 780 0 1 {name=l_Msw2_60 sig_type=std_logic lab=SP}
 N 820 750 780 750 {lab=FN}
 C {lab_pin.sym} 780 750 0 0 {name=l_Msw2_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 920 0 0 {name=M1 L=0.5 W=48 nf=10 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 920 0 0 {name=M1 L=0.5 W=112 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -202,7 +214,7 @@ N 580 950 620 950 {lab=TAIL}
 C {lab_pin.sym} 620 950 0 1 {name=l_M1_60 sig_type=std_logic lab=TAIL}
 N 540 920 500 920 {lab=INP}
 C {lab_pin.sym} 500 920 0 0 {name=l_M1_g sig_type=std_logic lab=INP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 920 0 0 {name=M2 L=0.5 W=48 nf=10 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 920 0 0 {name=M2 L=0.5 W=112 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -238,7 +250,7 @@ N 2120 710 2160 710 {lab=VSS}
 C {lab_pin.sym} 2160 710 0 1 {name=l_MCKN1_60 sig_type=std_logic lab=VSS}
 N 2080 680 2040 680 {lab=CLK}
 C {lab_pin.sym} 2040 680 0 0 {name=l_MCKN1_g sig_type=std_logic lab=CLK}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2380 510 0 0 {name=MCKP2 L=0.5 W=1.68 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2380 510 0 0 {name=MCKP2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -250,7 +262,7 @@ N 2400 540 2440 540 {lab=CLKI}
 C {lab_pin.sym} 2440 540 0 1 {name=l_MCKP2_60 sig_type=std_logic lab=CLKI}
 N 2360 510 2320 510 {lab=CLKB}
 C {lab_pin.sym} 2320 510 0 0 {name=l_MCKP2_g sig_type=std_logic lab=CLKB}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 680 0 0 {name=MCKN2 L=0.5 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2380 680 0 0 {name=MCKN2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -432,7 +444,7 @@ C {lab_pin.sym} -140 750 0 1 {name=l_MCAP2_60 sig_type=std_logic lab=VSS}
 N -220 720 -260 720 {lab=FP}
 C {lab_pin.sym} -260 720 0 0 {name=l_MCAP2_g sig_type=std_logic lab=FP}
 T {input-pair dummies (layout ends of the common-centroid row; D=G=S=B=VSS, same L and finger W as M1/M2)} 480 1220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1300 0 0 {name=MD1 L=0.5 W=4.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1300 0 0 {name=MD1 L=0.5 W=4.67 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -444,7 +456,7 @@ N 580 1330 620 1330 {lab=VSS}
 C {lab_pin.sym} 620 1330 0 1 {name=l_MD1_60 sig_type=std_logic lab=VSS}
 N 540 1300 500 1300 {lab=VSS}
 C {lab_pin.sym} 500 1300 0 0 {name=l_MD1_g sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1300 0 0 {name=MD2 L=0.5 W=4.8 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1300 0 0 {name=MD2 L=0.5 W=4.67 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
