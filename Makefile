@@ -62,7 +62,7 @@ predict: setup devtables
 # Netlists of the cells for simulation (scripts/netlist.sh).
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 netlist: $(NETLISTS)
-$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh | $(BUILD)/status
+$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh scripts/wire_netlist.tcl sizer/wiring.tcl $(wildcard sizer/wiring_*_target.txt) | $(BUILD)/status
 	@bash scripts/netlist.sh $* $(BUILD)/netlist sim >/dev/null
 	@echo "netlisted, $$(grep -c '^XM' $@) devices" > $(BUILD)/status/$*.sch
 

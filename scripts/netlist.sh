@@ -4,6 +4,9 @@
 #   -> OUTDIR/CELL.spice  (OUTDIR default: build/netlist, relative to the repository root)
 #   sim (default): full device lines with the junction areas (ad/as/pd/ps) for simulation;
 #   lvs: the kit's short LVS device lines (for netgen).
+#   sim, for a cell with a target wiring file sizer/wiring_<cell without comparator_>_target.txt
+#   (the DTC): that wiring on its nodes (scripts/wire_netlist.tcl), the view its benches judge;
+#   WIRING=none (environment) leaves it bare, for a study.
 #   SCH_DIR (environment) netlists CELL.sch from another folder (default: xschem/).
 set -euo pipefail
 CELL=${1:?usage: netlist.sh CELL [OUTDIR]}
@@ -33,5 +36,9 @@ WANT="VDD VSS CLK INP INN OUTP OUTN Q QB"
 GOT=$(awk -v c="$CELL" 'tolower($1)==".subckt" && $2==c {for(i=3;i<=NF;i++) printf "%s%s", $i, (i<NF?" ":""); exit}' "$NET")
 if [ "$GOT" != "$WANT" ]; then
   echo "netlist.sh: $CELL pin order '$GOT', expected '$WANT'" >&2; exit 1
+fi
+WFILE=$ROOT/sizer/wiring_${CELL#comparator_}_target.txt
+if [ "$MODE" = sim ] && [ -f "$WFILE" ] && [ "${WIRING:-}" != none ]; then
+  tclsh "$ROOT/scripts/wire_netlist.tcl" "$NET" "$WFILE" "$NET"
 fi
 echo "$NET"

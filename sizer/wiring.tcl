@@ -5,9 +5,15 @@
 # File: one "ROLE fF" per line, # comments. Roles: the nodes every topology has, by function:
 #   fn    integration node (DT/DTC fn/fp, ST X nodes)     sn    the pair's drains behind Msw (DTC)
 #   out   latch outputs                                   tail  the pair's common source
-#   clki  the internal clock (tail, precharge gates)      clkb  the inverted clock (latch tail)
+#   clki  the internal clock (tail, precharge gates)      clkb  the inverted clock (clock buffer)
+#   tl    the latch tail's drain (DT/DTC)                 in    the input pins (the pair's gates)
+#   clk   the clock pin                                   logic each node of the output stage
+# wiring::nets names the DTC's nets of each role (a role's figure is per net, the mean of a pair),
+# for scripts/wire_netlist.tcl and scripts/wiring_from_pex.tcl.
 namespace eval wiring {
-    variable roles {fn sn out tail clki clkb}
+    variable roles {fn sn out tail clki clkb tl in clk logic}
+    variable nets {fn {FN FP} sn {SN SP} out {OUTP OUTN} tail {TAIL} clki {CLKI} clkb {CLKB} tl {TL}
+        in {INP INN} clk {CLK} logic {SP_B SN_B Q QB SRX1 SRX2}}
 }
 
 proc wiring::read {fn} {
