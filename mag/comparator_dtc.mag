@@ -3,850 +3,726 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -677 13200 5933 13220
-rect -1200 11138 5933 13200
-rect -1200 8670 6290 11138
-rect -1034 6824 6290 8670
-rect -357 5669 5613 6824
-rect -197 4250 5453 5669
-rect -1019 -1248 6275 4250
-rect 283 -1253 4973 -1248
-rect 923 -1260 4333 -1253
+rect -920 11632 6316 11644
+rect -1030 11361 6316 11632
+rect -1080 6650 6476 11361
+rect -1227 6411 6623 6650
+rect -1240 -1253 6636 6411
+rect 993 -1260 4403 -1253
+<< nwell >>
+rect 1842 5380 3554 5852
 << metal2 >>
-rect 1223 11936 1313 11940
-rect 1223 11880 1240 11936
-rect 1296 11880 1313 11936
-rect 1223 11876 1313 11880
-rect 2068 11876 3188 11940
-rect 3943 11936 4033 11940
-rect 3943 11880 3960 11936
-rect 4016 11880 4033 11936
-rect 3943 11876 4033 11880
-rect 1063 11816 1153 11820
-rect 1063 11760 1080 11816
-rect 1136 11760 1153 11816
-rect 1063 11756 1153 11760
-rect 2068 11756 3188 11820
-rect 4103 11816 4193 11820
-rect 4103 11760 4120 11816
-rect 4176 11760 4193 11816
-rect 4103 11756 4193 11760
-rect 1383 11696 1473 11700
-rect 1383 11640 1400 11696
-rect 1456 11640 1473 11696
-rect 1383 11636 1473 11640
-rect 2068 11636 3188 11700
-rect 3783 11696 3873 11700
-rect 3783 11640 3800 11696
-rect 3856 11640 3873 11696
-rect 3783 11636 3873 11640
-rect 1543 11576 1633 11580
-rect 1543 11520 1560 11576
-rect 1616 11520 1633 11576
-rect 1543 11516 1633 11520
-rect 2068 11516 3188 11580
-rect 3623 11576 3713 11580
-rect 3623 11520 3640 11576
-rect 3696 11520 3713 11576
-rect 3623 11516 3713 11520
-rect 903 11456 993 11460
-rect 903 11400 920 11456
-rect 976 11400 993 11456
-rect 903 11396 993 11400
-rect 2068 11396 3188 11460
-rect 4263 11456 4353 11460
-rect 4263 11400 4280 11456
-rect 4336 11400 4353 11456
-rect 4263 11396 4353 11400
-rect 743 11336 833 11340
-rect 743 11280 760 11336
-rect 816 11280 833 11336
-rect 743 11276 833 11280
-rect 2068 11276 3188 11340
-rect 4423 11336 4513 11340
-rect 4423 11280 4440 11336
-rect 4496 11280 4513 11336
-rect 4423 11276 4513 11280
-rect 583 10230 673 10234
-rect 583 10174 600 10230
-rect 656 10174 673 10230
-rect 583 10170 673 10174
-rect 2068 10170 3188 10234
-rect 4583 10230 4673 10234
-rect 4583 10174 4600 10230
-rect 4656 10174 4673 10230
-rect 4583 10170 4673 10174
-rect 743 10110 833 10114
-rect 743 10054 760 10110
-rect 816 10054 833 10110
-rect 743 10050 833 10054
-rect 2068 10050 3188 10114
-rect 4423 10110 4513 10114
-rect 4423 10054 4440 10110
-rect 4496 10054 4513 10110
-rect 4423 10050 4513 10054
-rect 903 9990 993 9994
-rect 903 9934 920 9990
-rect 976 9934 993 9990
-rect 903 9930 993 9934
-rect 2068 9930 3188 9994
-rect 4263 9990 4353 9994
-rect 4263 9934 4280 9990
-rect 4336 9934 4353 9990
-rect 4263 9930 4353 9934
-rect 1543 9866 1633 9870
-rect 1543 9810 1560 9866
-rect 1616 9810 1633 9866
-rect 1543 9806 1633 9810
-rect 3623 9866 3713 9870
-rect 3623 9810 3640 9866
-rect 3696 9810 3713 9866
-rect 3623 9806 3713 9810
-rect 1383 9746 1473 9750
-rect 1383 9690 1400 9746
-rect 1456 9690 1473 9746
-rect 1383 9686 1473 9690
-rect 3783 9746 3873 9750
-rect 3783 9690 3800 9746
-rect 3856 9690 3873 9746
-rect 3783 9686 3873 9690
-rect 2503 9506 2593 9510
-rect 2503 9450 2520 9506
-rect 2576 9450 2593 9506
-rect 2503 9446 2593 9450
-rect 2663 9506 2753 9510
-rect 2663 9450 2680 9506
-rect 2736 9450 2753 9506
-rect 2663 9446 2753 9450
-rect 2023 9386 2113 9390
-rect 2023 9330 2040 9386
-rect 2096 9330 2113 9386
-rect 2023 9326 2113 9330
-rect 3143 9386 3233 9390
-rect 3143 9330 3160 9386
-rect 3216 9330 3233 9386
-rect 3143 9326 3233 9330
-rect 2343 8744 2433 8748
-rect 2343 8688 2360 8744
-rect 2416 8688 2433 8744
-rect 2343 8684 2433 8688
-rect 2823 8744 2913 8748
-rect 2823 8688 2840 8744
-rect 2896 8688 2913 8744
-rect 2823 8684 2913 8688
-rect 2023 8624 2113 8628
-rect 2023 8568 2040 8624
-rect 2096 8568 2113 8624
-rect 2023 8564 2113 8568
-rect 3143 8624 3233 8628
-rect 3143 8568 3160 8624
-rect 3216 8568 3233 8624
-rect 3143 8564 3233 8568
-rect 1543 8504 1633 8508
-rect 1543 8448 1560 8504
-rect 1616 8448 1633 8504
-rect 1543 8444 1633 8448
-rect 3623 8504 3713 8508
-rect 3623 8448 3640 8504
-rect 3696 8448 3713 8504
-rect 3623 8444 3713 8448
-rect 2503 8384 2593 8388
-rect 2503 8328 2520 8384
-rect 2576 8328 2593 8384
-rect 2503 8324 2593 8328
-rect 2663 8264 2753 8268
-rect 2663 8208 2680 8264
-rect 2736 8208 2753 8264
-rect 2663 8204 2753 8208
-rect 1543 8144 1633 8148
-rect 1543 8088 1560 8144
-rect 1616 8088 1633 8144
-rect 1543 8084 1633 8088
-rect 3623 8144 3713 8148
-rect 3623 8088 3640 8144
-rect 3696 8088 3713 8144
-rect 3623 8084 3713 8088
-rect 1543 8020 1633 8024
-rect 1543 7964 1560 8020
-rect 1616 7964 1633 8020
-rect 1543 7960 1633 7964
-rect 3623 8020 3713 8024
-rect 3623 7964 3640 8020
-rect 3696 7964 3713 8020
-rect 3623 7960 3713 7964
-rect 1383 7900 1473 7904
-rect 1383 7844 1400 7900
-rect 1456 7844 1473 7900
-rect 1383 7840 1473 7844
-rect 3783 7900 3873 7904
-rect 3783 7844 3800 7900
-rect 3856 7844 3873 7900
-rect 3783 7840 3873 7844
-rect 1703 7780 1793 7784
-rect 1703 7724 1720 7780
-rect 1776 7724 1793 7780
-rect 1703 7720 1793 7724
-rect 2343 7780 2433 7784
-rect 2343 7724 2360 7780
-rect 2416 7724 2433 7780
-rect 2343 7720 2433 7724
-rect 2823 7780 2913 7784
-rect 2823 7724 2840 7780
-rect 2896 7724 2913 7780
-rect 2823 7720 2913 7724
-rect 3463 7780 3553 7784
-rect 3463 7724 3480 7780
-rect 3536 7724 3553 7780
-rect 3463 7720 3553 7724
-rect 1703 7122 1793 7126
-rect 1703 7066 1720 7122
-rect 1776 7066 1793 7122
-rect 1703 7062 1793 7066
-rect 3463 7122 3553 7126
-rect 3463 7066 3480 7122
-rect 3536 7066 3553 7122
-rect 3463 7062 3553 7066
-rect 903 7002 993 7006
-rect 903 6946 920 7002
-rect 976 6946 993 7002
-rect 903 6942 993 6946
-rect 4263 7002 4353 7006
-rect 4263 6946 4280 7002
-rect 4336 6946 4353 7002
-rect 4263 6942 4353 6946
-rect 1543 6878 1633 6882
-rect 1543 6822 1560 6878
-rect 1616 6822 1633 6878
-rect 1543 6818 1633 6822
-rect 3623 6878 3713 6882
-rect 3623 6822 3640 6878
-rect 3696 6822 3713 6878
-rect 3623 6818 3713 6822
-rect 1383 6758 1473 6762
-rect 1383 6702 1400 6758
-rect 1456 6702 1473 6758
-rect 1383 6698 1473 6702
-rect 3783 6758 3873 6762
-rect 3783 6702 3800 6758
-rect 3856 6702 3873 6758
-rect 3783 6698 3873 6702
-rect 1223 6638 1314 6642
-rect 1223 6582 1240 6638
-rect 1296 6582 1314 6638
-rect 1223 6578 1314 6582
-rect 3942 6638 4033 6642
-rect 3942 6582 3960 6638
-rect 4016 6582 4033 6638
-rect 3942 6578 4033 6582
-rect 2343 6518 2433 6522
-rect 2343 6462 2360 6518
-rect 2416 6462 2433 6518
-rect 2343 6458 2433 6462
-rect 2823 6518 2913 6522
-rect 2823 6462 2840 6518
-rect 2896 6462 2913 6518
-rect 2823 6458 2913 6462
-rect 1543 5412 1633 5416
-rect 1543 5356 1560 5412
-rect 1616 5356 1633 5412
-rect 1543 5352 1633 5356
-rect 3623 5412 3713 5416
-rect 3623 5356 3640 5412
-rect 3696 5356 3713 5412
-rect 3623 5352 3713 5356
-rect 2343 5292 2433 5296
-rect 2343 5236 2360 5292
-rect 2416 5236 2433 5292
-rect 2343 5232 2433 5236
-rect 2823 5172 2913 5176
-rect 2823 5116 2840 5172
-rect 2896 5116 2913 5172
-rect 2823 5112 2913 5116
-rect 1543 5052 1633 5056
-rect 1543 4996 1560 5052
-rect 1616 4996 1633 5052
-rect 1543 4992 1633 4996
-rect 3623 5052 3713 5056
-rect 3623 4996 3640 5052
-rect 3696 4996 3713 5052
-rect 3623 4992 3713 4996
-rect 1543 4928 1633 4932
-rect 1543 4872 1560 4928
-rect 1616 4872 1633 4928
-rect 1543 4868 1633 4872
-rect 3623 4928 3713 4932
-rect 3623 4872 3640 4928
-rect 3696 4872 3713 4928
-rect 3623 4868 3713 4872
-rect 1383 4808 1473 4812
-rect 1383 4752 1400 4808
-rect 1456 4752 1473 4808
-rect 1383 4748 1473 4752
-rect 3783 4808 3873 4812
-rect 3783 4752 3800 4808
-rect 3856 4752 3873 4808
-rect 3783 4748 3873 4752
-rect 1863 4688 1953 4692
-rect 1863 4632 1880 4688
-rect 1936 4632 1953 4688
-rect 1863 4628 1953 4632
-rect 3303 4688 3393 4692
-rect 3303 4632 3320 4688
-rect 3376 4632 3393 4688
-rect 3303 4628 3393 4632
-rect 1703 4568 1793 4572
-rect 1703 4512 1720 4568
-rect 1776 4512 1793 4568
-rect 1703 4508 1793 4512
-rect 3463 4568 3553 4572
-rect 3463 4512 3480 4568
-rect 3536 4512 3553 4568
-rect 3463 4508 3553 4512
-rect 1543 3462 1633 3466
-rect 1543 3406 1560 3462
-rect 1616 3406 1633 3462
-rect 1543 3402 1633 3406
-rect 3623 3462 3713 3466
-rect 3623 3406 3640 3462
-rect 3696 3406 3713 3462
-rect 3623 3402 3713 3406
-rect 1703 3342 1793 3346
-rect 1703 3286 1720 3342
-rect 1776 3286 1793 3342
-rect 1703 3282 1793 3286
-rect 3463 3222 3553 3226
-rect 3463 3166 3480 3222
-rect 3536 3166 3553 3222
-rect 3463 3162 3553 3166
-rect 1543 3102 1633 3106
-rect 1543 3046 1560 3102
-rect 1616 3046 1633 3102
-rect 1543 3042 1633 3046
-rect 3623 3102 3713 3106
-rect 3623 3046 3640 3102
-rect 3696 3046 3713 3102
-rect 3623 3042 3713 3046
-rect 1063 2978 1153 2982
-rect 1063 2922 1080 2978
-rect 1136 2922 1153 2978
-rect 1063 2918 1153 2922
-rect 4103 2978 4193 2982
-rect 4103 2922 4120 2978
-rect 4176 2922 4193 2978
-rect 4103 2918 4193 2922
-rect 1543 2858 1633 2862
-rect 1543 2802 1560 2858
-rect 1616 2802 1633 2858
-rect 1543 2798 1633 2802
-rect 3623 2858 3713 2862
-rect 3623 2802 3640 2858
-rect 3696 2802 3713 2858
-rect 3623 2798 3713 2802
-rect 1543 2738 1633 2742
-rect 1543 2682 1560 2738
-rect 1616 2682 1633 2738
-rect 1543 2678 1633 2682
-rect 3623 2738 3713 2742
-rect 3623 2682 3640 2738
-rect 3696 2682 3713 2738
-rect 3623 2678 3713 2682
-rect 3303 2618 3393 2622
-rect 3303 2562 3320 2618
-rect 3376 2562 3393 2618
-rect 3303 2558 3393 2562
-rect 1863 2498 1953 2502
-rect 1863 2442 1880 2498
-rect 1936 2442 1953 2498
-rect 1863 2438 1953 2442
-rect 1543 2378 1633 2382
-rect 1543 2322 1560 2378
-rect 1616 2322 1633 2378
-rect 1543 2318 1633 2322
-rect 3623 2378 3713 2382
-rect 3623 2322 3640 2378
-rect 3696 2322 3713 2378
-rect 3623 2318 3713 2322
-rect 1543 560 1633 564
-rect 1543 504 1560 560
-rect 1616 504 1633 560
-rect 1543 500 1633 504
-rect 3623 560 3713 564
-rect 3623 504 3640 560
-rect 3696 504 3713 560
-rect 3623 500 3713 504
-rect 2183 440 2273 444
-rect 2183 384 2200 440
-rect 2256 384 2273 440
-rect 2183 380 2273 384
-rect 2983 320 3073 324
-rect 2983 264 3000 320
-rect 3056 264 3073 320
-rect 2983 260 3073 264
-rect 1543 200 1633 204
-rect 1543 144 1560 200
-rect 1616 144 1633 200
-rect 1543 140 1633 144
-rect 3623 200 3713 204
-rect 3623 144 3640 200
-rect 3696 144 3713 200
-rect 3623 140 3713 144
-rect 1543 80 1633 84
-rect 1543 24 1560 80
-rect 1616 24 1633 80
-rect 1543 20 1633 24
-rect 3623 80 3713 84
-rect 3623 24 3640 80
-rect 3696 24 3713 80
-rect 3623 20 3713 24
+rect 500 10360 590 10364
+rect 500 10304 517 10360
+rect 573 10304 590 10360
+rect 500 10300 590 10304
+rect 1613 10268 1703 10272
+rect 1613 10212 1630 10268
+rect 1686 10212 1703 10268
+rect 1613 10208 1703 10212
+rect 340 10176 430 10180
+rect 340 10120 357 10176
+rect 413 10120 430 10176
+rect 340 10116 430 10120
+rect 180 10084 270 10088
+rect 180 10028 197 10084
+rect 253 10028 270 10084
+rect 180 10024 270 10028
+rect 2138 10084 5216 10088
+rect 2138 10028 5143 10084
+rect 5199 10028 5216 10084
+rect 2138 10024 5216 10028
+rect 500 8978 590 8982
+rect 500 8922 517 8978
+rect 573 8922 590 8978
+rect 500 8918 590 8922
+rect 2138 8978 4896 8982
+rect 2138 8922 4823 8978
+rect 4879 8922 4896 8978
+rect 2138 8918 4896 8922
+rect 660 8886 750 8890
+rect 660 8830 677 8886
+rect 733 8830 750 8886
+rect 660 8826 750 8830
+rect 2138 8886 4850 8890
+rect 2138 8830 4663 8886
+rect 4719 8830 4850 8886
+rect 2138 8826 4850 8830
+rect 1613 8762 1703 8766
+rect 1613 8706 1630 8762
+rect 1686 8706 1703 8762
+rect 1613 8702 1703 8706
+rect 3693 8762 3783 8766
+rect 3693 8706 3710 8762
+rect 3766 8706 3783 8762
+rect 3693 8702 3783 8706
+rect 340 8670 430 8674
+rect 340 8614 357 8670
+rect 413 8614 430 8670
+rect 340 8610 430 8614
+rect 4966 8670 5056 8674
+rect 4966 8614 4983 8670
+rect 5039 8614 5056 8670
+rect 4966 8610 5056 8614
+rect 2573 8578 2663 8582
+rect 2573 8522 2590 8578
+rect 2646 8522 2663 8578
+rect 2573 8518 2663 8522
+rect 2733 8578 2823 8582
+rect 2733 8522 2750 8578
+rect 2806 8522 2823 8578
+rect 2733 8518 2823 8522
+rect 2093 8486 2183 8490
+rect 2093 8430 2110 8486
+rect 2166 8430 2183 8486
+rect 2093 8426 2183 8430
+rect 3213 8486 3303 8490
+rect 3213 8430 3230 8486
+rect 3286 8430 3303 8486
+rect 3213 8426 3303 8430
+rect 2413 7844 2503 7848
+rect 2413 7788 2430 7844
+rect 2486 7788 2503 7844
+rect 2413 7784 2503 7788
+rect 2893 7844 2983 7848
+rect 2893 7788 2910 7844
+rect 2966 7788 2983 7844
+rect 2893 7784 2983 7788
+rect 2093 7752 2183 7756
+rect 2093 7696 2110 7752
+rect 2166 7696 2183 7752
+rect 2093 7692 2183 7696
+rect 3213 7752 3303 7756
+rect 3213 7696 3230 7752
+rect 3286 7696 3303 7752
+rect 3213 7692 3303 7696
+rect 1613 7660 1703 7664
+rect 1613 7604 1630 7660
+rect 1686 7604 1703 7660
+rect 1613 7600 1703 7604
+rect 3693 7660 3783 7664
+rect 3693 7604 3710 7660
+rect 3766 7604 3783 7660
+rect 3693 7600 3783 7604
+rect 2573 7568 2663 7572
+rect 2573 7512 2590 7568
+rect 2646 7512 2663 7568
+rect 2573 7508 2663 7512
+rect 2733 7476 2823 7480
+rect 2733 7420 2750 7476
+rect 2806 7420 2823 7476
+rect 2733 7416 2823 7420
+rect 1613 7384 1703 7388
+rect 1613 7328 1630 7384
+rect 1686 7328 1703 7384
+rect 1613 7324 1703 7328
+rect 3693 7384 3783 7388
+rect 3693 7328 3710 7384
+rect 3766 7328 3783 7384
+rect 3693 7324 3783 7328
+rect 1613 7168 1703 7172
+rect 1613 7112 1630 7168
+rect 1686 7112 1703 7168
+rect 1613 7108 1703 7112
+rect 3693 7168 3783 7172
+rect 3693 7112 3710 7168
+rect 3766 7112 3783 7168
+rect 3693 7108 3783 7112
+rect 340 7076 430 7080
+rect 340 7020 357 7076
+rect 413 7020 430 7076
+rect 340 7016 430 7020
+rect 4966 7076 5056 7080
+rect 4966 7020 4983 7076
+rect 5039 7020 5056 7076
+rect 4966 7016 5056 7020
+rect 2413 6984 2503 6988
+rect 2413 6928 2430 6984
+rect 2486 6928 2503 6984
+rect 2413 6924 2503 6928
+rect 2893 6984 2983 6988
+rect 2893 6928 2910 6984
+rect 2966 6928 2983 6984
+rect 2893 6924 2983 6928
+rect 1773 5878 1863 5882
+rect 1773 5822 1790 5878
+rect 1846 5822 1863 5878
+rect 1773 5818 1863 5822
+rect 3533 5878 3623 5882
+rect 3533 5822 3550 5878
+rect 3606 5822 3623 5878
+rect 3533 5818 3623 5822
+rect 1613 5786 1703 5790
+rect 1613 5730 1630 5786
+rect 1686 5730 1703 5786
+rect 1613 5726 1703 5730
+rect 3693 5786 3783 5790
+rect 3693 5730 3710 5786
+rect 3766 5730 3783 5786
+rect 3693 5726 3783 5730
+rect 2413 5694 2503 5698
+rect 2413 5638 2430 5694
+rect 2486 5638 2503 5694
+rect 2413 5634 2503 5638
+rect 2893 5602 2983 5606
+rect 2893 5546 2910 5602
+rect 2966 5546 2983 5602
+rect 2893 5542 2983 5546
+rect 1613 5510 1703 5514
+rect 1613 5454 1630 5510
+rect 1686 5454 1703 5510
+rect 1613 5450 1703 5454
+rect 3693 5510 3783 5514
+rect 3693 5454 3710 5510
+rect 3766 5454 3783 5510
+rect 3693 5450 3783 5454
+rect 1613 5318 1703 5322
+rect 1613 5262 1630 5318
+rect 1686 5262 1703 5318
+rect 1613 5258 1703 5262
+rect 3693 5318 3783 5322
+rect 3693 5262 3710 5318
+rect 3766 5262 3783 5318
+rect 3693 5258 3783 5262
+rect 340 5226 430 5230
+rect 340 5170 357 5226
+rect 413 5170 430 5226
+rect 340 5166 430 5170
+rect 1933 5226 2023 5230
+rect 1933 5170 1950 5226
+rect 2006 5170 2023 5226
+rect 1933 5166 2023 5170
+rect 3373 5226 3463 5230
+rect 3373 5170 3390 5226
+rect 3446 5170 3463 5226
+rect 3373 5166 3463 5170
+rect 4966 5226 5056 5230
+rect 4966 5170 4983 5226
+rect 5039 5170 5056 5226
+rect 4966 5166 5056 5170
+rect 20 5134 110 5138
+rect 20 5078 37 5134
+rect 93 5078 110 5134
+rect 20 5074 110 5078
+rect 1773 5134 1863 5138
+rect 1773 5078 1790 5134
+rect 1846 5078 1863 5134
+rect 1773 5074 1863 5078
+rect 3533 5134 3623 5138
+rect 3533 5078 3550 5134
+rect 3606 5078 3623 5134
+rect 3533 5074 3623 5078
+rect 5286 5134 5376 5138
+rect 5286 5078 5303 5134
+rect 5359 5078 5376 5134
+rect 5286 5074 5376 5078
+rect 180 3876 270 3880
+rect 180 3820 197 3876
+rect 253 3820 270 3876
+rect 180 3816 270 3820
+rect 1613 3876 1703 3880
+rect 1613 3820 1630 3876
+rect 1686 3820 1703 3876
+rect 1613 3816 1703 3820
+rect 3693 3876 3783 3880
+rect 3693 3820 3710 3876
+rect 3766 3820 3783 3876
+rect 3693 3816 3783 3820
+rect 5126 3876 5216 3880
+rect 5126 3820 5143 3876
+rect 5199 3820 5216 3876
+rect 5126 3816 5216 3820
+rect 1773 3784 1863 3788
+rect 1773 3728 1790 3784
+rect 1846 3728 1863 3784
+rect 1773 3724 1863 3728
+rect 3533 3692 3623 3696
+rect 3533 3636 3550 3692
+rect 3606 3636 3623 3692
+rect 3533 3632 3623 3636
+rect 1613 3600 1703 3604
+rect 1613 3544 1630 3600
+rect 1686 3544 1703 3600
+rect 1613 3540 1703 3544
+rect 3693 3600 3783 3604
+rect 3693 3544 3710 3600
+rect 3766 3544 3783 3600
+rect 3693 3540 3783 3544
+rect 20 3476 227 3480
+rect 20 3420 37 3476
+rect 93 3420 227 3476
+rect 20 3416 227 3420
+rect 5169 3476 5376 3480
+rect 5169 3420 5303 3476
+rect 5359 3420 5376 3476
+rect 5169 3416 5376 3420
+rect 1613 3384 1703 3388
+rect 1613 3328 1630 3384
+rect 1686 3328 1703 3384
+rect 1613 3324 1703 3328
+rect 3693 3384 3783 3388
+rect 3693 3328 3710 3384
+rect 3766 3328 3783 3384
+rect 3693 3324 3783 3328
+rect 1933 3292 2023 3296
+rect 1933 3236 1950 3292
+rect 2006 3236 2023 3292
+rect 1933 3232 2023 3236
+rect 3373 3200 3463 3204
+rect 3373 3144 3390 3200
+rect 3446 3144 3463 3200
+rect 3373 3140 3463 3144
+rect 1613 3108 1703 3112
+rect 1613 3052 1630 3108
+rect 1686 3052 1703 3108
+rect 1613 3048 1703 3052
+rect 3693 3108 3783 3112
+rect 3693 3052 3710 3108
+rect 3766 3052 3783 3108
+rect 3693 3048 3783 3052
+rect 1613 1916 1703 1920
+rect 1613 1860 1630 1916
+rect 1686 1860 1703 1916
+rect 1613 1856 1703 1860
+rect 3693 1916 3783 1920
+rect 3693 1860 3710 1916
+rect 3766 1860 3783 1916
+rect 3693 1856 3783 1860
+rect 3053 1824 3143 1828
+rect 3053 1768 3070 1824
+rect 3126 1768 3143 1824
+rect 3053 1764 3143 1768
+rect 2253 1732 2343 1736
+rect 2253 1676 2270 1732
+rect 2326 1676 2343 1732
+rect 2253 1672 2343 1676
+rect 1613 1640 1703 1644
+rect 1613 1584 1630 1640
+rect 1686 1584 1703 1640
+rect 1613 1580 1703 1584
+rect 3693 1640 3783 1644
+rect 3693 1584 3710 1640
+rect 3766 1584 3783 1640
+rect 3693 1580 3783 1584
+rect 1613 448 1703 452
+rect 1613 392 1630 448
+rect 1686 392 1703 448
+rect 1613 388 1703 392
+rect 3693 448 3783 452
+rect 3693 392 3710 448
+rect 3766 392 3783 448
+rect 3693 388 3783 392
+rect 1933 356 2023 360
+rect 1933 300 1950 356
+rect 2006 300 2023 356
+rect 1933 296 2023 300
+rect 3373 264 3463 268
+rect 3373 208 3390 264
+rect 3446 208 3463 264
+rect 3373 204 3463 208
+rect 1613 172 1703 176
+rect 1613 116 1630 172
+rect 1686 116 1703 172
+rect 1613 112 1703 116
+rect 3693 172 3783 176
+rect 3693 116 3710 172
+rect 3766 116 3783 172
+rect 3693 112 3783 116
+rect 20 80 227 84
+rect 20 24 37 80
+rect 93 24 227 80
+rect 20 20 227 24
+rect 5169 80 5376 84
+rect 5169 24 5303 80
+rect 5359 24 5376 80
+rect 5169 20 5376 24
 << via2 >>
-rect 1240 11880 1296 11936
-rect 3960 11880 4016 11936
-rect 1080 11760 1136 11816
-rect 4120 11760 4176 11816
-rect 1400 11640 1456 11696
-rect 3800 11640 3856 11696
-rect 1560 11520 1616 11576
-rect 3640 11520 3696 11576
-rect 920 11400 976 11456
-rect 4280 11400 4336 11456
-rect 760 11280 816 11336
-rect 4440 11280 4496 11336
-rect 600 10174 656 10230
-rect 4600 10174 4656 10230
-rect 760 10054 816 10110
-rect 4440 10054 4496 10110
-rect 920 9934 976 9990
-rect 4280 9934 4336 9990
-rect 1560 9810 1616 9866
-rect 3640 9810 3696 9866
-rect 1400 9690 1456 9746
-rect 3800 9690 3856 9746
-rect 2520 9450 2576 9506
-rect 2680 9450 2736 9506
-rect 2040 9330 2096 9386
-rect 3160 9330 3216 9386
-rect 2360 8688 2416 8744
-rect 2840 8688 2896 8744
-rect 2040 8568 2096 8624
-rect 3160 8568 3216 8624
-rect 1560 8448 1616 8504
-rect 3640 8448 3696 8504
-rect 2520 8328 2576 8384
-rect 2680 8208 2736 8264
-rect 1560 8088 1616 8144
-rect 3640 8088 3696 8144
-rect 1560 7964 1616 8020
-rect 3640 7964 3696 8020
-rect 1400 7844 1456 7900
-rect 3800 7844 3856 7900
-rect 1720 7724 1776 7780
-rect 2360 7724 2416 7780
-rect 2840 7724 2896 7780
-rect 3480 7724 3536 7780
-rect 1720 7066 1776 7122
-rect 3480 7066 3536 7122
-rect 920 6946 976 7002
-rect 4280 6946 4336 7002
-rect 1560 6822 1616 6878
-rect 3640 6822 3696 6878
-rect 1400 6702 1456 6758
-rect 3800 6702 3856 6758
-rect 1240 6582 1296 6638
-rect 3960 6582 4016 6638
-rect 2360 6462 2416 6518
-rect 2840 6462 2896 6518
-rect 1560 5356 1616 5412
-rect 3640 5356 3696 5412
-rect 2360 5236 2416 5292
-rect 2840 5116 2896 5172
-rect 1560 4996 1616 5052
-rect 3640 4996 3696 5052
-rect 1560 4872 1616 4928
-rect 3640 4872 3696 4928
-rect 1400 4752 1456 4808
-rect 3800 4752 3856 4808
-rect 1880 4632 1936 4688
-rect 3320 4632 3376 4688
-rect 1720 4512 1776 4568
-rect 3480 4512 3536 4568
-rect 1560 3406 1616 3462
-rect 3640 3406 3696 3462
-rect 1720 3286 1776 3342
-rect 3480 3166 3536 3222
-rect 1560 3046 1616 3102
-rect 3640 3046 3696 3102
-rect 1080 2922 1136 2978
-rect 4120 2922 4176 2978
-rect 1560 2802 1616 2858
-rect 3640 2802 3696 2858
-rect 1560 2682 1616 2738
-rect 3640 2682 3696 2738
-rect 3320 2562 3376 2618
-rect 1880 2442 1936 2498
-rect 1560 2322 1616 2378
-rect 3640 2322 3696 2378
-rect 1560 504 1616 560
-rect 3640 504 3696 560
-rect 2200 384 2256 440
-rect 3000 264 3056 320
-rect 1560 144 1616 200
-rect 3640 144 3696 200
-rect 1560 24 1616 80
-rect 3640 24 3696 80
+rect 517 10304 573 10360
+rect 1630 10212 1686 10268
+rect 357 10120 413 10176
+rect 197 10028 253 10084
+rect 5143 10028 5199 10084
+rect 517 8922 573 8978
+rect 4823 8922 4879 8978
+rect 677 8830 733 8886
+rect 4663 8830 4719 8886
+rect 1630 8706 1686 8762
+rect 3710 8706 3766 8762
+rect 357 8614 413 8670
+rect 4983 8614 5039 8670
+rect 2590 8522 2646 8578
+rect 2750 8522 2806 8578
+rect 2110 8430 2166 8486
+rect 3230 8430 3286 8486
+rect 2430 7788 2486 7844
+rect 2910 7788 2966 7844
+rect 2110 7696 2166 7752
+rect 3230 7696 3286 7752
+rect 1630 7604 1686 7660
+rect 3710 7604 3766 7660
+rect 2590 7512 2646 7568
+rect 2750 7420 2806 7476
+rect 1630 7328 1686 7384
+rect 3710 7328 3766 7384
+rect 1630 7112 1686 7168
+rect 3710 7112 3766 7168
+rect 357 7020 413 7076
+rect 4983 7020 5039 7076
+rect 2430 6928 2486 6984
+rect 2910 6928 2966 6984
+rect 1790 5822 1846 5878
+rect 3550 5822 3606 5878
+rect 1630 5730 1686 5786
+rect 3710 5730 3766 5786
+rect 2430 5638 2486 5694
+rect 2910 5546 2966 5602
+rect 1630 5454 1686 5510
+rect 3710 5454 3766 5510
+rect 1630 5262 1686 5318
+rect 3710 5262 3766 5318
+rect 357 5170 413 5226
+rect 1950 5170 2006 5226
+rect 3390 5170 3446 5226
+rect 4983 5170 5039 5226
+rect 37 5078 93 5134
+rect 1790 5078 1846 5134
+rect 3550 5078 3606 5134
+rect 5303 5078 5359 5134
+rect 197 3820 253 3876
+rect 1630 3820 1686 3876
+rect 3710 3820 3766 3876
+rect 5143 3820 5199 3876
+rect 1790 3728 1846 3784
+rect 3550 3636 3606 3692
+rect 1630 3544 1686 3600
+rect 3710 3544 3766 3600
+rect 37 3420 93 3476
+rect 5303 3420 5359 3476
+rect 1630 3328 1686 3384
+rect 3710 3328 3766 3384
+rect 1950 3236 2006 3292
+rect 3390 3144 3446 3200
+rect 1630 3052 1686 3108
+rect 3710 3052 3766 3108
+rect 1630 1860 1686 1916
+rect 3710 1860 3766 1916
+rect 3070 1768 3126 1824
+rect 2270 1676 2326 1732
+rect 1630 1584 1686 1640
+rect 3710 1584 3766 1640
+rect 1630 392 1686 448
+rect 3710 392 3766 448
+rect 1950 300 2006 356
+rect 3390 208 3446 264
+rect 1630 116 1686 172
+rect 3710 116 3766 172
+rect 37 24 93 80
+rect 5303 24 5359 80
 << metal3 >>
-rect 583 10230 673 11960
-rect 1223 11936 1313 11953
-rect 1223 11880 1240 11936
-rect 1296 11880 1313 11936
-rect 1063 11816 1153 11833
-rect 1063 11760 1080 11816
-rect 1136 11760 1153 11816
-rect 903 11456 993 11473
-rect 903 11400 920 11456
-rect 976 11400 993 11456
-rect 583 10174 600 10230
-rect 656 10174 673 10230
-rect 583 10157 673 10174
-rect 743 11336 833 11353
-rect 743 11280 760 11336
-rect 816 11280 833 11336
-rect 743 10110 833 11280
-rect 743 10054 760 10110
-rect 816 10054 833 10110
-rect 743 10037 833 10054
-rect 903 9990 993 11400
-rect 903 9934 920 9990
-rect 976 9934 993 9990
-rect 903 7002 993 9934
-rect 903 6946 920 7002
-rect 976 6946 993 7002
-rect 903 6929 993 6946
-rect 1063 2978 1153 11760
-rect 1223 6638 1313 11880
-rect 1223 6582 1240 6638
-rect 1296 6582 1313 6638
-rect 1223 6565 1313 6582
-rect 1383 11696 1473 11960
-rect 1383 11640 1400 11696
-rect 1456 11640 1473 11696
-rect 1383 9746 1473 11640
-rect 1383 9690 1400 9746
-rect 1456 9690 1473 9746
-rect 1383 7900 1473 9690
-rect 1383 7844 1400 7900
-rect 1456 7844 1473 7900
-rect 1383 6758 1473 7844
-rect 1383 6702 1400 6758
-rect 1456 6702 1473 6758
-rect 1383 4808 1473 6702
-rect 1383 4752 1400 4808
-rect 1456 4752 1473 4808
-rect 1383 4735 1473 4752
-rect 1543 11576 1633 11960
-rect 1543 11520 1560 11576
-rect 1616 11520 1633 11576
-rect 1543 9866 1633 11520
-rect 1543 9810 1560 9866
-rect 1616 9810 1633 9866
-rect 1543 8504 1633 9810
-rect 2023 9386 2113 9403
-rect 2023 9330 2040 9386
-rect 2096 9330 2113 9386
-rect 2023 8624 2113 9330
-rect 2023 8568 2040 8624
-rect 2096 8568 2113 8624
-rect 2023 8551 2113 8568
-rect 2343 8744 2433 11960
-rect 2343 8688 2360 8744
-rect 2416 8688 2433 8744
-rect 1543 8448 1560 8504
-rect 1616 8448 1633 8504
-rect 1543 8144 1633 8448
-rect 1543 8088 1560 8144
-rect 1616 8088 1633 8144
-rect 1543 8020 1633 8088
-rect 1543 7964 1560 8020
-rect 1616 7964 1633 8020
-rect 1543 6878 1633 7964
-rect 1543 6822 1560 6878
-rect 1616 6822 1633 6878
-rect 1543 5412 1633 6822
-rect 1543 5356 1560 5412
-rect 1616 5356 1633 5412
-rect 1543 5052 1633 5356
-rect 1543 4996 1560 5052
-rect 1616 4996 1633 5052
-rect 1543 4928 1633 4996
-rect 1543 4872 1560 4928
-rect 1616 4872 1633 4928
-rect 1063 2922 1080 2978
-rect 1136 2922 1153 2978
-rect 1063 2905 1153 2922
-rect 1543 3462 1633 4872
-rect 1543 3406 1560 3462
-rect 1616 3406 1633 3462
-rect 1543 3102 1633 3406
-rect 1703 7780 1793 7797
-rect 1703 7724 1720 7780
-rect 1776 7724 1793 7780
-rect 1703 7122 1793 7724
-rect 1703 7066 1720 7122
-rect 1776 7066 1793 7122
-rect 1703 4568 1793 7066
-rect 2343 7780 2433 8688
-rect 2503 9506 2593 11960
-rect 2503 9450 2520 9506
-rect 2576 9450 2593 9506
-rect 2503 8384 2593 9450
-rect 2503 8328 2520 8384
-rect 2576 8328 2593 8384
-rect 2503 8191 2593 8328
-rect 2663 9506 2753 11960
-rect 2663 9450 2680 9506
-rect 2736 9450 2753 9506
-rect 2663 8264 2753 9450
-rect 2663 8208 2680 8264
-rect 2736 8208 2753 8264
-rect 2663 8191 2753 8208
-rect 2823 8744 2913 11960
-rect 3623 11576 3713 11960
-rect 3623 11520 3640 11576
-rect 3696 11520 3713 11576
-rect 3623 9866 3713 11520
-rect 3623 9810 3640 9866
-rect 3696 9810 3713 9866
-rect 2823 8688 2840 8744
-rect 2896 8688 2913 8744
-rect 2343 7724 2360 7780
-rect 2416 7724 2433 7780
-rect 2343 6518 2433 7724
-rect 2343 6462 2360 6518
-rect 2416 6462 2433 6518
-rect 2343 5292 2433 6462
-rect 2343 5236 2360 5292
-rect 2416 5236 2433 5292
-rect 2343 5099 2433 5236
-rect 2823 7780 2913 8688
-rect 3143 9386 3233 9403
-rect 3143 9330 3160 9386
-rect 3216 9330 3233 9386
-rect 3143 8624 3233 9330
-rect 3143 8568 3160 8624
-rect 3216 8568 3233 8624
-rect 3143 8551 3233 8568
-rect 3623 8504 3713 9810
-rect 3623 8448 3640 8504
-rect 3696 8448 3713 8504
-rect 3623 8144 3713 8448
-rect 3623 8088 3640 8144
-rect 3696 8088 3713 8144
-rect 3623 8020 3713 8088
-rect 3623 7964 3640 8020
-rect 3696 7964 3713 8020
-rect 2823 7724 2840 7780
-rect 2896 7724 2913 7780
-rect 2823 6518 2913 7724
-rect 2823 6462 2840 6518
-rect 2896 6462 2913 6518
-rect 2823 5172 2913 6462
-rect 2823 5116 2840 5172
-rect 2896 5116 2913 5172
-rect 2823 5099 2913 5116
-rect 3463 7780 3553 7797
-rect 3463 7724 3480 7780
-rect 3536 7724 3553 7780
-rect 3463 7122 3553 7724
-rect 3463 7066 3480 7122
-rect 3536 7066 3553 7122
-rect 1703 4512 1720 4568
-rect 1776 4512 1793 4568
-rect 1703 3342 1793 4512
-rect 1703 3286 1720 3342
-rect 1776 3286 1793 3342
-rect 1703 3149 1793 3286
-rect 1863 4688 1953 4705
-rect 1863 4632 1880 4688
-rect 1936 4632 1953 4688
-rect 1543 3046 1560 3102
-rect 1616 3046 1633 3102
-rect 1543 2858 1633 3046
-rect 1543 2802 1560 2858
-rect 1616 2802 1633 2858
-rect 1543 2738 1633 2802
-rect 1543 2682 1560 2738
-rect 1616 2682 1633 2738
-rect 1543 2378 1633 2682
-rect 1863 2498 1953 4632
-rect 1863 2442 1880 2498
-rect 1936 2442 1953 2498
-rect 1863 2425 1953 2442
-rect 3303 4688 3393 4705
-rect 3303 4632 3320 4688
-rect 3376 4632 3393 4688
-rect 3303 2618 3393 4632
-rect 3463 4568 3553 7066
-rect 3463 4512 3480 4568
-rect 3536 4512 3553 4568
-rect 3463 3222 3553 4512
-rect 3463 3166 3480 3222
-rect 3536 3166 3553 3222
-rect 3463 3149 3553 3166
-rect 3623 6878 3713 7964
-rect 3623 6822 3640 6878
-rect 3696 6822 3713 6878
-rect 3623 5412 3713 6822
-rect 3623 5356 3640 5412
-rect 3696 5356 3713 5412
-rect 3623 5052 3713 5356
-rect 3623 4996 3640 5052
-rect 3696 4996 3713 5052
-rect 3623 4928 3713 4996
-rect 3623 4872 3640 4928
-rect 3696 4872 3713 4928
-rect 3623 3462 3713 4872
-rect 3783 11696 3873 11960
-rect 3783 11640 3800 11696
-rect 3856 11640 3873 11696
-rect 3783 9746 3873 11640
-rect 3783 9690 3800 9746
-rect 3856 9690 3873 9746
-rect 3783 7900 3873 9690
-rect 3783 7844 3800 7900
-rect 3856 7844 3873 7900
-rect 3783 6758 3873 7844
-rect 3783 6702 3800 6758
-rect 3856 6702 3873 6758
-rect 3783 4808 3873 6702
-rect 3943 11936 4033 11953
-rect 3943 11880 3960 11936
-rect 4016 11880 4033 11936
-rect 3943 6638 4033 11880
-rect 3943 6582 3960 6638
-rect 4016 6582 4033 6638
-rect 3943 6565 4033 6582
-rect 4103 11816 4193 11833
-rect 4103 11760 4120 11816
-rect 4176 11760 4193 11816
-rect 3783 4752 3800 4808
-rect 3856 4752 3873 4808
-rect 3783 4735 3873 4752
-rect 3623 3406 3640 3462
-rect 3696 3406 3713 3462
-rect 3303 2562 3320 2618
-rect 3376 2562 3393 2618
-rect 3303 2425 3393 2562
-rect 3623 3102 3713 3406
-rect 3623 3046 3640 3102
-rect 3696 3046 3713 3102
-rect 3623 2858 3713 3046
-rect 4103 2978 4193 11760
-rect 4263 11456 4353 11473
-rect 4263 11400 4280 11456
-rect 4336 11400 4353 11456
-rect 4263 9990 4353 11400
-rect 4423 11336 4513 11353
-rect 4423 11280 4440 11336
-rect 4496 11280 4513 11336
-rect 4423 10110 4513 11280
-rect 4583 10230 4673 11960
-rect 4583 10174 4600 10230
-rect 4656 10174 4673 10230
-rect 4583 10157 4673 10174
-rect 4423 10054 4440 10110
-rect 4496 10054 4513 10110
-rect 4423 10037 4513 10054
-rect 4263 9934 4280 9990
-rect 4336 9934 4353 9990
-rect 4263 7002 4353 9934
-rect 4263 6946 4280 7002
-rect 4336 6946 4353 7002
-rect 4263 6929 4353 6946
-rect 4103 2922 4120 2978
-rect 4176 2922 4193 2978
-rect 4103 2905 4193 2922
-rect 3623 2802 3640 2858
-rect 3696 2802 3713 2858
-rect 3623 2738 3713 2802
-rect 3623 2682 3640 2738
-rect 3696 2682 3713 2738
-rect 1543 2322 1560 2378
-rect 1616 2322 1633 2378
-rect 1543 560 1633 2322
-rect 1543 504 1560 560
-rect 1616 504 1633 560
-rect 1543 200 1633 504
-rect 3623 2378 3713 2682
-rect 3623 2322 3640 2378
-rect 3696 2322 3713 2378
-rect 3623 560 3713 2322
-rect 3623 504 3640 560
-rect 3696 504 3713 560
-rect 1543 144 1560 200
-rect 1616 144 1633 200
-rect 1543 80 1633 144
-rect 1543 24 1560 80
-rect 1616 24 1633 80
-rect 1543 7 1633 24
-rect 2183 440 2273 457
-rect 2183 384 2200 440
-rect 2256 384 2273 440
-rect 2183 0 2273 384
-rect 2983 320 3073 457
-rect 2983 264 3000 320
-rect 3056 264 3073 320
-rect 2983 0 3073 264
-rect 3623 200 3713 504
-rect 3623 144 3640 200
-rect 3696 144 3713 200
-rect 3623 80 3713 144
-rect 3623 24 3640 80
-rect 3696 24 3713 80
-rect 3623 7 3713 24
+rect 340 10176 430 10384
+rect 340 10120 357 10176
+rect 413 10120 430 10176
+rect 180 10084 270 10101
+rect 180 10028 197 10084
+rect 253 10028 270 10084
+rect 20 5134 110 5151
+rect 20 5078 37 5134
+rect 93 5078 110 5134
+rect 20 3476 110 5078
+rect 180 3876 270 10028
+rect 340 8670 430 10120
+rect 500 10360 590 10377
+rect 500 10304 517 10360
+rect 573 10304 590 10360
+rect 500 8978 590 10304
+rect 500 8922 517 8978
+rect 573 8922 590 8978
+rect 500 8905 590 8922
+rect 660 8886 750 10384
+rect 660 8830 677 8886
+rect 733 8830 750 8886
+rect 660 8813 750 8830
+rect 1613 10268 1703 10384
+rect 1613 10212 1630 10268
+rect 1686 10212 1703 10268
+rect 340 8614 357 8670
+rect 413 8614 430 8670
+rect 340 7076 430 8614
+rect 340 7020 357 7076
+rect 413 7020 430 7076
+rect 340 5226 430 7020
+rect 340 5170 357 5226
+rect 413 5170 430 5226
+rect 340 5153 430 5170
+rect 1613 8762 1703 10212
+rect 1613 8706 1630 8762
+rect 1686 8706 1703 8762
+rect 1613 7660 1703 8706
+rect 2093 8486 2183 8503
+rect 2093 8430 2110 8486
+rect 2166 8430 2183 8486
+rect 2093 7752 2183 8430
+rect 2093 7696 2110 7752
+rect 2166 7696 2183 7752
+rect 2093 7679 2183 7696
+rect 2413 7844 2503 10384
+rect 2413 7788 2430 7844
+rect 2486 7788 2503 7844
+rect 1613 7604 1630 7660
+rect 1686 7604 1703 7660
+rect 1613 7384 1703 7604
+rect 1613 7328 1630 7384
+rect 1686 7328 1703 7384
+rect 1613 7168 1703 7328
+rect 1613 7112 1630 7168
+rect 1686 7112 1703 7168
+rect 1613 5786 1703 7112
+rect 2413 6984 2503 7788
+rect 2573 8578 2663 10384
+rect 2573 8522 2590 8578
+rect 2646 8522 2663 8578
+rect 2573 7568 2663 8522
+rect 2573 7512 2590 7568
+rect 2646 7512 2663 7568
+rect 2573 7403 2663 7512
+rect 2733 8578 2823 10384
+rect 2733 8522 2750 8578
+rect 2806 8522 2823 8578
+rect 2733 7476 2823 8522
+rect 2733 7420 2750 7476
+rect 2806 7420 2823 7476
+rect 2733 7403 2823 7420
+rect 2893 7844 2983 10384
+rect 3693 8762 3783 10384
+rect 4646 8886 4736 10384
+rect 4806 8978 4896 10377
+rect 4806 8922 4823 8978
+rect 4879 8922 4896 8978
+rect 4806 8905 4896 8922
+rect 4646 8830 4663 8886
+rect 4719 8830 4736 8886
+rect 4646 8813 4736 8830
+rect 3693 8706 3710 8762
+rect 3766 8706 3783 8762
+rect 2893 7788 2910 7844
+rect 2966 7788 2983 7844
+rect 2413 6928 2430 6984
+rect 2486 6928 2503 6984
+rect 1613 5730 1630 5786
+rect 1686 5730 1703 5786
+rect 1613 5510 1703 5730
+rect 1613 5454 1630 5510
+rect 1686 5454 1703 5510
+rect 1613 5318 1703 5454
+rect 1613 5262 1630 5318
+rect 1686 5262 1703 5318
+rect 180 3820 197 3876
+rect 253 3820 270 3876
+rect 180 3803 270 3820
+rect 1613 3876 1703 5262
+rect 1613 3820 1630 3876
+rect 1686 3820 1703 3876
+rect 20 3420 37 3476
+rect 93 3420 110 3476
+rect 20 80 110 3420
+rect 1613 3600 1703 3820
+rect 1773 5878 1863 5895
+rect 1773 5822 1790 5878
+rect 1846 5822 1863 5878
+rect 1773 5134 1863 5822
+rect 2413 5694 2503 6928
+rect 2413 5638 2430 5694
+rect 2486 5638 2503 5694
+rect 2413 5529 2503 5638
+rect 2893 6984 2983 7788
+rect 3213 8486 3303 8503
+rect 3213 8430 3230 8486
+rect 3286 8430 3303 8486
+rect 3213 7752 3303 8430
+rect 3213 7696 3230 7752
+rect 3286 7696 3303 7752
+rect 3213 7679 3303 7696
+rect 2893 6928 2910 6984
+rect 2966 6928 2983 6984
+rect 2893 5602 2983 6928
+rect 3693 7660 3783 8706
+rect 3693 7604 3710 7660
+rect 3766 7604 3783 7660
+rect 3693 7384 3783 7604
+rect 3693 7328 3710 7384
+rect 3766 7328 3783 7384
+rect 3693 7168 3783 7328
+rect 3693 7112 3710 7168
+rect 3766 7112 3783 7168
+rect 2893 5546 2910 5602
+rect 2966 5546 2983 5602
+rect 2893 5529 2983 5546
+rect 3533 5878 3623 5895
+rect 3533 5822 3550 5878
+rect 3606 5822 3623 5878
+rect 1773 5078 1790 5134
+rect 1846 5078 1863 5134
+rect 1773 3784 1863 5078
+rect 1773 3728 1790 3784
+rect 1846 3728 1863 3784
+rect 1773 3619 1863 3728
+rect 1933 5226 2023 5243
+rect 1933 5170 1950 5226
+rect 2006 5170 2023 5226
+rect 1613 3544 1630 3600
+rect 1686 3544 1703 3600
+rect 1613 3384 1703 3544
+rect 1613 3328 1630 3384
+rect 1686 3328 1703 3384
+rect 1613 3108 1703 3328
+rect 1613 3052 1630 3108
+rect 1686 3052 1703 3108
+rect 1613 1916 1703 3052
+rect 1613 1860 1630 1916
+rect 1686 1860 1703 1916
+rect 1613 1640 1703 1860
+rect 1613 1584 1630 1640
+rect 1686 1584 1703 1640
+rect 1613 448 1703 1584
+rect 1613 392 1630 448
+rect 1686 392 1703 448
+rect 1613 172 1703 392
+rect 1933 3292 2023 5170
+rect 1933 3236 1950 3292
+rect 2006 3236 2023 3292
+rect 1933 356 2023 3236
+rect 3373 5226 3463 5243
+rect 3373 5170 3390 5226
+rect 3446 5170 3463 5226
+rect 3373 3200 3463 5170
+rect 3533 5134 3623 5822
+rect 3533 5078 3550 5134
+rect 3606 5078 3623 5134
+rect 3533 3692 3623 5078
+rect 3533 3636 3550 3692
+rect 3606 3636 3623 3692
+rect 3533 3619 3623 3636
+rect 3693 5786 3783 7112
+rect 3693 5730 3710 5786
+rect 3766 5730 3783 5786
+rect 3693 5510 3783 5730
+rect 3693 5454 3710 5510
+rect 3766 5454 3783 5510
+rect 3693 5318 3783 5454
+rect 3693 5262 3710 5318
+rect 3766 5262 3783 5318
+rect 3693 3876 3783 5262
+rect 4966 8670 5056 10384
+rect 4966 8614 4983 8670
+rect 5039 8614 5056 8670
+rect 4966 7076 5056 8614
+rect 4966 7020 4983 7076
+rect 5039 7020 5056 7076
+rect 4966 5226 5056 7020
+rect 4966 5170 4983 5226
+rect 5039 5170 5056 5226
+rect 4966 5153 5056 5170
+rect 5126 10084 5216 10101
+rect 5126 10028 5143 10084
+rect 5199 10028 5216 10084
+rect 3693 3820 3710 3876
+rect 3766 3820 3783 3876
+rect 3373 3144 3390 3200
+rect 3446 3144 3463 3200
+rect 1933 300 1950 356
+rect 2006 300 2023 356
+rect 1933 191 2023 300
+rect 2253 1732 2343 1841
+rect 2253 1676 2270 1732
+rect 2326 1676 2343 1732
+rect 1613 116 1630 172
+rect 1686 116 1703 172
+rect 1613 99 1703 116
+rect 20 24 37 80
+rect 93 24 110 80
+rect 20 7 110 24
+rect 2253 0 2343 1676
+rect 3053 1824 3143 1841
+rect 3053 1768 3070 1824
+rect 3126 1768 3143 1824
+rect 3053 0 3143 1768
+rect 3373 264 3463 3144
+rect 3373 208 3390 264
+rect 3446 208 3463 264
+rect 3373 191 3463 208
+rect 3693 3600 3783 3820
+rect 5126 3876 5216 10028
+rect 5126 3820 5143 3876
+rect 5199 3820 5216 3876
+rect 5126 3803 5216 3820
+rect 5286 5134 5376 5151
+rect 5286 5078 5303 5134
+rect 5359 5078 5376 5134
+rect 3693 3544 3710 3600
+rect 3766 3544 3783 3600
+rect 3693 3384 3783 3544
+rect 3693 3328 3710 3384
+rect 3766 3328 3783 3384
+rect 3693 3108 3783 3328
+rect 3693 3052 3710 3108
+rect 3766 3052 3783 3108
+rect 3693 1916 3783 3052
+rect 3693 1860 3710 1916
+rect 3766 1860 3783 1916
+rect 3693 1640 3783 1860
+rect 3693 1584 3710 1640
+rect 3766 1584 3783 1640
+rect 3693 448 3783 1584
+rect 3693 392 3710 448
+rect 3766 392 3783 448
+rect 3693 172 3783 392
+rect 3693 116 3710 172
+rect 3766 116 3783 172
+rect 3693 99 3783 116
+rect 5286 3476 5376 5078
+rect 5286 3420 5303 3476
+rect 5359 3420 5376 3476
+rect 5286 80 5376 3420
+rect 5286 24 5303 80
+rect 5359 24 5376 80
+rect 5286 7 5376 24
 use dtc_clkbuf  Xclkbuf
 timestamp 0
-transform 1 0 0 0 1 9910
-box 60 20 2068 2030
+transform 1 0 230 0 1 8806
+box 0 12 1908 1566
 use dtc_ctrlpair  Xctrlpair
 timestamp 0
-transform 1 0 1314 0 1 3022
-box 82 20 2546 1918
+transform 1 0 0 0 1 3520
+box 33 20 5363 1870
 use dtc_inpair  Xinpair
 timestamp 0
-transform 1 0 121 0 1 0
-box 120 12 4894 2990
+transform 1 0 227 0 1 0
+box 0 12 4942 3488
 use dtc_latch  Xlatch
 timestamp 0
-transform 1 0 1314 0 1 4972
-box 0 20 2628 1918
+transform 1 0 374 0 1 5430
+box 0 20 4648 1842
 use dtc_outsr  Xoutsr
 timestamp 0
-transform 1 0 26 0 1 8064
-box 200 20 5004 1814
-use dtc_reset  Xreset
-timestamp 0
-transform 1 0 728 0 1 6922
-box 188 12 3612 1110
-use dtc_tails  Xtails
-timestamp 0
-transform 1 0 3188 0 1 9910
-box 0 12 1472 2038
+transform 1 0 256 0 1 7304
+box 40 20 4844 1470
 << labels >>
-rlabel metal3 583 11870 673 11960 1 CLK
-port 3 n
-rlabel metal3 1383 11870 1473 11960 1 VDD
+rlabel metal3 340 10294 430 10384 1 VDD
 port 1 n
-rlabel metal3 1543 11870 1633 11960 1 VSS
+rlabel metal3 660 10294 750 10384 1 CLK
+port 3 n
+rlabel metal3 1613 10294 1703 10384 1 VSS
 port 2 n
-rlabel metal3 2183 0 2273 90 5 INP
+rlabel metal3 2253 0 2343 90 5 INP
 port 4 s
-rlabel metal3 2343 11870 2433 11960 1 OUTP
+rlabel metal3 2413 10294 2503 10384 1 OUTP
 port 6 n
-rlabel metal3 2503 11870 2593 11960 1 Q
+rlabel metal3 2573 10294 2663 10384 1 Q
 port 8 n
-rlabel metal3 2663 11870 2753 11960 1 QB
+rlabel metal3 2733 10294 2823 10384 1 QB
 port 9 n
-rlabel metal3 2823 11870 2913 11960 1 OUTN
+rlabel metal3 2893 10294 2983 10384 1 OUTN
 port 7 n
-rlabel metal3 2983 0 3073 90 5 INN
+rlabel metal3 3053 0 3143 90 5 INN
 port 5 s
 << end >>

@@ -3,493 +3,596 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -565 4130 5579 4250
-rect -1140 -656 6154 4130
-rect -772 -1240 5786 -656
-rect -772 -1248 1828 -1240
-rect 3186 -1248 5786 -1240
+rect -725 4740 5667 4748
+rect -1260 2156 6202 4740
+rect -1200 1344 6142 2156
+rect -1260 -1240 6202 1344
+rect -725 -1248 5667 -1240
 << mvpsubdiff >>
-rect 120 2253 4894 2278
-rect 120 629 145 2253
-rect 195 2203 280 2253
-rect 4734 2203 4819 2253
-rect 195 2178 4819 2203
-rect 195 704 220 2178
-rect 4794 704 4819 2178
-rect 195 679 4819 704
-rect 195 629 280 679
-rect 4734 629 4819 679
-rect 4869 629 4894 2253
-rect 120 604 4894 629
+rect 60 3143 4882 3168
+rect 60 357 85 3143
+rect 135 3093 220 3143
+rect 4722 3093 4807 3143
+rect 135 3068 4807 3093
+rect 135 432 160 3068
+rect 4782 432 4807 3068
+rect 135 407 4807 432
+rect 135 357 220 407
+rect 4722 357 4807 407
+rect 4857 357 4882 3143
+rect 60 332 4882 357
 << mvpsubdiffcont >>
-rect 145 629 195 2253
-rect 280 2203 4734 2253
-rect 280 629 4734 679
-rect 4819 629 4869 2253
+rect 85 357 135 3143
+rect 220 3093 4722 3143
+rect 220 357 4722 407
+rect 4807 357 4857 3143
 << locali >>
-rect 120 2253 4894 2278
-rect 120 2248 145 2253
-rect 195 2248 280 2253
-rect 120 634 140 2248
-rect 200 2203 280 2248
-rect 4734 2248 4819 2253
-rect 4869 2248 4894 2253
-rect 4734 2203 4814 2248
-rect 200 2178 4814 2203
-rect 200 704 220 2178
-rect 4794 704 4814 2178
-rect 200 679 4814 704
-rect 200 634 280 679
-rect 120 629 145 634
-rect 195 629 280 634
-rect 4734 634 4814 679
-rect 4874 634 4894 2248
-rect 4734 629 4819 634
-rect 4869 629 4894 634
-rect 120 604 4894 629
+rect 60 3143 4882 3168
+rect 60 3138 85 3143
+rect 135 3138 220 3143
+rect 60 362 80 3138
+rect 140 3093 220 3138
+rect 4722 3138 4807 3143
+rect 4857 3138 4882 3143
+rect 4722 3093 4802 3138
+rect 140 3068 4802 3093
+rect 140 432 160 3068
+rect 4782 432 4802 3068
+rect 140 407 4802 432
+rect 140 362 220 407
+rect 60 357 85 362
+rect 135 357 220 362
+rect 4722 362 4802 407
+rect 4862 362 4882 3138
+rect 4722 357 4807 362
+rect 4857 357 4882 362
+rect 60 332 4882 357
 << viali >>
-rect 140 634 145 2248
-rect 145 634 195 2248
-rect 195 634 200 2248
-rect 4814 634 4819 2248
-rect 4819 634 4869 2248
-rect 4869 634 4874 2248
+rect 80 362 85 3138
+rect 85 362 135 3138
+rect 135 362 140 3138
+rect 4802 362 4807 3138
+rect 4807 362 4857 3138
+rect 4857 362 4862 3138
 << metal1 >>
-rect 695 2976 775 2990
-rect 695 2924 709 2976
-rect 761 2924 775 2976
-rect 695 2910 775 2924
-rect 1011 2976 1091 2990
-rect 1011 2924 1025 2976
-rect 1077 2924 1091 2976
-rect 1011 2910 1091 2924
-rect 1327 2976 1407 2990
-rect 1327 2924 1341 2976
-rect 1393 2924 1407 2976
-rect 1327 2910 1407 2924
-rect 1771 2976 1851 2990
-rect 1771 2924 1785 2976
-rect 1837 2924 1851 2976
-rect 1771 2910 1851 2924
-rect 2087 2976 2167 2990
-rect 2087 2924 2101 2976
-rect 2153 2924 2167 2976
-rect 2087 2910 2167 2924
-rect 2403 2976 2483 2990
-rect 2403 2924 2417 2976
-rect 2469 2924 2483 2976
-rect 2403 2910 2483 2924
-rect 2531 2976 2611 2990
-rect 2531 2924 2545 2976
-rect 2597 2924 2611 2976
-rect 2531 2910 2611 2924
-rect 2847 2976 2927 2990
-rect 2847 2924 2861 2976
-rect 2913 2924 2927 2976
-rect 2847 2910 2927 2924
-rect 3163 2976 3243 2990
-rect 3163 2924 3177 2976
-rect 3229 2924 3243 2976
-rect 3163 2910 3243 2924
-rect 3607 2976 3687 2990
-rect 3607 2924 3621 2976
-rect 3673 2924 3687 2976
-rect 3607 2910 3687 2924
-rect 3923 2976 4003 2990
-rect 3923 2924 3937 2976
-rect 3989 2924 4003 2976
-rect 3923 2910 4003 2924
-rect 4239 2976 4319 2990
-rect 4239 2924 4253 2976
-rect 4305 2924 4319 2976
-rect 4239 2910 4319 2924
-rect 120 2856 220 2870
-rect 120 2804 144 2856
-rect 196 2804 220 2856
-rect 120 2248 220 2804
-rect 409 2856 489 2870
-rect 409 2804 423 2856
-rect 475 2804 489 2856
-rect 409 2790 489 2804
-rect 567 2856 647 2870
-rect 567 2804 581 2856
-rect 633 2804 647 2856
-rect 567 2790 647 2804
-rect 120 634 140 2248
-rect 200 634 220 2248
-rect 426 1004 472 2790
-rect 584 1004 630 2790
-rect 712 1004 758 2910
-rect 853 2496 933 2510
-rect 853 2444 867 2496
-rect 919 2444 933 2496
-rect 853 2430 933 2444
-rect 870 1004 916 2430
-rect 1028 1004 1074 2910
-rect 1169 2496 1249 2510
-rect 1169 2444 1183 2496
-rect 1235 2444 1249 2496
-rect 1169 2430 1249 2444
-rect 1186 1004 1232 2430
-rect 1344 1004 1390 2910
-rect 1613 2616 1693 2630
-rect 1613 2564 1627 2616
-rect 1679 2564 1693 2616
-rect 1613 2550 1693 2564
-rect 1485 2496 1565 2510
-rect 1485 2444 1499 2496
-rect 1551 2444 1565 2496
-rect 1485 2430 1565 2444
-rect 1502 1004 1548 2430
-rect 1630 1004 1676 2550
-rect 1788 1004 1834 2910
-rect 1929 2616 2009 2630
-rect 1929 2564 1943 2616
-rect 1995 2564 2009 2616
-rect 1929 2550 2009 2564
-rect 1946 1004 1992 2550
-rect 2104 1004 2150 2910
-rect 2245 2616 2325 2630
-rect 2245 2564 2259 2616
-rect 2311 2564 2325 2616
-rect 2245 2550 2325 2564
-rect 2262 1004 2308 2550
-rect 2420 1004 2466 2910
-rect 2548 1004 2594 2910
-rect 2689 2616 2769 2630
-rect 2689 2564 2703 2616
-rect 2755 2564 2769 2616
-rect 2689 2550 2769 2564
-rect 2706 1004 2752 2550
-rect 2864 1004 2910 2910
-rect 3005 2616 3085 2630
-rect 3005 2564 3019 2616
-rect 3071 2564 3085 2616
-rect 3005 2550 3085 2564
-rect 3022 1004 3068 2550
-rect 3180 1004 3226 2910
-rect 3321 2616 3401 2630
-rect 3321 2564 3335 2616
-rect 3387 2564 3401 2616
-rect 3321 2550 3401 2564
-rect 3338 1004 3384 2550
-rect 3449 2496 3529 2510
-rect 3449 2444 3463 2496
-rect 3515 2444 3529 2496
-rect 3449 2430 3529 2444
-rect 3466 1004 3512 2430
-rect 3624 1004 3670 2910
-rect 3765 2496 3845 2510
-rect 3765 2444 3779 2496
-rect 3831 2444 3845 2496
-rect 3765 2430 3845 2444
-rect 3782 1004 3828 2430
-rect 3940 1004 3986 2910
-rect 4081 2496 4161 2510
-rect 4081 2444 4095 2496
-rect 4147 2444 4161 2496
-rect 4081 2430 4161 2444
-rect 4098 1004 4144 2430
-rect 4256 1004 4302 2910
-rect 4367 2856 4447 2870
-rect 4367 2804 4381 2856
-rect 4433 2804 4447 2856
-rect 4367 2790 4447 2804
-rect 4525 2856 4605 2870
-rect 4525 2804 4539 2856
-rect 4591 2804 4605 2856
-rect 4525 2790 4605 2804
-rect 4794 2856 4894 2870
-rect 4794 2804 4818 2856
-rect 4870 2804 4894 2856
-rect 4384 1004 4430 2790
-rect 4542 1004 4588 2790
-rect 4794 2248 4894 2804
-rect 120 604 220 634
-rect 505 92 551 954
-rect 791 452 837 954
-rect 949 452 995 954
-rect 1107 452 1153 954
-rect 1265 452 1311 954
-rect 1423 452 1469 954
-rect 774 438 854 452
-rect 774 386 788 438
-rect 840 386 854 438
-rect 774 372 854 386
-rect 932 438 1012 452
-rect 932 386 946 438
-rect 998 386 1012 438
-rect 932 372 1012 386
-rect 1090 438 1170 452
-rect 1090 386 1104 438
-rect 1156 386 1170 438
-rect 1090 372 1170 386
-rect 1248 438 1328 452
-rect 1248 386 1262 438
-rect 1314 386 1328 438
-rect 1248 372 1328 386
-rect 1406 438 1486 452
-rect 1406 386 1420 438
-rect 1472 386 1486 438
-rect 1406 372 1486 386
-rect 1709 332 1755 954
-rect 1867 332 1913 954
-rect 2025 332 2071 954
-rect 2183 332 2229 954
-rect 2341 332 2387 954
-rect 2627 332 2673 954
-rect 2785 332 2831 954
-rect 2943 332 2989 954
-rect 3101 332 3147 954
-rect 3259 332 3305 954
-rect 3545 452 3591 954
-rect 3703 452 3749 954
-rect 3861 452 3907 954
-rect 4019 452 4065 954
-rect 4177 452 4223 954
-rect 3528 438 3608 452
-rect 3528 386 3542 438
-rect 3594 386 3608 438
-rect 3528 372 3608 386
-rect 3686 438 3766 452
-rect 3686 386 3700 438
-rect 3752 386 3766 438
-rect 3686 372 3766 386
-rect 3844 438 3924 452
-rect 3844 386 3858 438
-rect 3910 386 3924 438
-rect 3844 372 3924 386
-rect 4002 438 4082 452
-rect 4002 386 4016 438
-rect 4068 386 4082 438
-rect 4002 372 4082 386
-rect 4160 438 4240 452
-rect 4160 386 4174 438
-rect 4226 386 4240 438
-rect 4160 372 4240 386
-rect 1692 318 1772 332
-rect 1692 266 1706 318
-rect 1758 266 1772 318
-rect 1692 252 1772 266
-rect 1850 318 1930 332
-rect 1850 266 1864 318
-rect 1916 266 1930 318
-rect 1850 252 1930 266
-rect 2008 318 2088 332
-rect 2008 266 2022 318
-rect 2074 266 2088 318
-rect 2008 252 2088 266
-rect 2166 318 2246 332
-rect 2166 266 2180 318
-rect 2232 266 2246 318
-rect 2166 252 2246 266
-rect 2324 318 2404 332
-rect 2324 266 2338 318
-rect 2390 266 2404 318
-rect 2324 252 2404 266
-rect 2610 318 2690 332
-rect 2610 266 2624 318
-rect 2676 266 2690 318
-rect 2610 252 2690 266
-rect 2768 318 2848 332
-rect 2768 266 2782 318
-rect 2834 266 2848 318
-rect 2768 252 2848 266
-rect 2926 318 3006 332
-rect 2926 266 2940 318
-rect 2992 266 3006 318
-rect 2926 252 3006 266
-rect 3084 318 3164 332
-rect 3084 266 3098 318
-rect 3150 266 3164 318
-rect 3084 252 3164 266
-rect 3242 318 3322 332
-rect 3242 266 3256 318
-rect 3308 266 3322 318
-rect 3242 252 3322 266
-rect 4463 92 4509 954
-rect 4794 634 4814 2248
-rect 4874 634 4894 2248
-rect 4794 604 4894 634
-rect 488 78 568 92
-rect 488 26 502 78
-rect 554 26 568 78
-rect 488 12 568 26
-rect 4446 78 4526 92
-rect 4446 26 4460 78
-rect 4512 26 4526 78
-rect 4446 12 4526 26
+rect 535 3474 615 3488
+rect 535 3422 549 3474
+rect 601 3422 615 3474
+rect 535 3408 615 3422
+rect 851 3474 931 3488
+rect 851 3422 865 3474
+rect 917 3422 931 3474
+rect 851 3408 931 3422
+rect 1167 3474 1247 3488
+rect 1167 3422 1181 3474
+rect 1233 3422 1247 3474
+rect 1167 3408 1247 3422
+rect 1483 3474 1563 3488
+rect 1483 3422 1497 3474
+rect 1549 3422 1563 3474
+rect 1483 3408 1563 3422
+rect 1799 3474 1879 3488
+rect 1799 3422 1813 3474
+rect 1865 3422 1879 3474
+rect 1799 3408 1879 3422
+rect 2115 3474 2195 3488
+rect 2115 3422 2129 3474
+rect 2181 3422 2195 3474
+rect 2115 3408 2195 3422
+rect 2431 3474 2511 3488
+rect 2431 3422 2445 3474
+rect 2497 3422 2511 3474
+rect 2431 3408 2511 3422
+rect 2747 3474 2827 3488
+rect 2747 3422 2761 3474
+rect 2813 3422 2827 3474
+rect 2747 3408 2827 3422
+rect 3063 3474 3143 3488
+rect 3063 3422 3077 3474
+rect 3129 3422 3143 3474
+rect 3063 3408 3143 3422
+rect 3379 3474 3459 3488
+rect 3379 3422 3393 3474
+rect 3445 3422 3459 3474
+rect 3379 3408 3459 3422
+rect 3695 3474 3775 3488
+rect 3695 3422 3709 3474
+rect 3761 3422 3775 3474
+rect 3695 3408 3775 3422
+rect 4011 3474 4091 3488
+rect 4011 3422 4025 3474
+rect 4077 3422 4091 3474
+rect 4011 3408 4091 3422
+rect 4327 3474 4407 3488
+rect 4327 3422 4341 3474
+rect 4393 3422 4407 3474
+rect 4327 3408 4407 3422
+rect 60 3138 160 3168
+rect 60 362 80 3138
+rect 140 2016 160 3138
+rect 552 2060 598 3408
+rect 693 3198 773 3212
+rect 693 3146 707 3198
+rect 759 3146 773 3198
+rect 693 3132 773 3146
+rect 710 2060 756 3132
+rect 868 2060 914 3408
+rect 1009 3198 1089 3212
+rect 1009 3146 1023 3198
+rect 1075 3146 1089 3198
+rect 1009 3132 1089 3146
+rect 1026 2060 1072 3132
+rect 1184 2060 1230 3408
+rect 1325 3198 1405 3212
+rect 1325 3146 1339 3198
+rect 1391 3146 1405 3198
+rect 1325 3132 1405 3146
+rect 1342 2060 1388 3132
+rect 1500 2060 1546 3408
+rect 1641 3290 1721 3304
+rect 1641 3238 1655 3290
+rect 1707 3238 1721 3290
+rect 1641 3224 1721 3238
+rect 1658 2060 1704 3224
+rect 1816 2060 1862 3408
+rect 1957 3290 2037 3304
+rect 1957 3238 1971 3290
+rect 2023 3238 2037 3290
+rect 1957 3224 2037 3238
+rect 1974 2060 2020 3224
+rect 2132 2060 2178 3408
+rect 2273 3290 2353 3304
+rect 2273 3238 2287 3290
+rect 2339 3238 2353 3290
+rect 2273 3224 2353 3238
+rect 2290 2060 2336 3224
+rect 2448 2060 2494 3408
+rect 2589 3198 2669 3212
+rect 2589 3146 2603 3198
+rect 2655 3146 2669 3198
+rect 2589 3132 2669 3146
+rect 2606 2060 2652 3132
+rect 2764 2060 2810 3408
+rect 2905 3198 2985 3212
+rect 2905 3146 2919 3198
+rect 2971 3146 2985 3198
+rect 2905 3132 2985 3146
+rect 2922 2060 2968 3132
+rect 3080 2060 3126 3408
+rect 3221 3198 3301 3212
+rect 3221 3146 3235 3198
+rect 3287 3146 3301 3198
+rect 3221 3132 3301 3146
+rect 3238 2060 3284 3132
+rect 3396 2060 3442 3408
+rect 3537 3290 3617 3304
+rect 3537 3238 3551 3290
+rect 3603 3238 3617 3290
+rect 3537 3224 3617 3238
+rect 3554 2060 3600 3224
+rect 3712 2060 3758 3408
+rect 3853 3290 3933 3304
+rect 3853 3238 3867 3290
+rect 3919 3238 3933 3290
+rect 3853 3224 3933 3238
+rect 3870 2060 3916 3224
+rect 4028 2060 4074 3408
+rect 4169 3290 4249 3304
+rect 4169 3238 4183 3290
+rect 4235 3238 4249 3290
+rect 4169 3224 4249 3238
+rect 4186 2060 4232 3224
+rect 4344 2060 4390 3408
+rect 4782 3138 4882 3168
+rect 266 2016 312 2060
+rect 424 2016 470 2060
+rect 4472 2016 4518 2060
+rect 4630 2016 4676 2060
+rect 4782 2016 4802 3138
+rect 140 1970 470 2016
+rect 608 1970 1490 2016
+rect 1556 1970 2438 2016
+rect 2504 1970 3386 2016
+rect 3452 1970 4334 2016
+rect 4472 1970 4802 2016
+rect 140 1064 160 1970
+rect 1105 1836 1151 1970
+rect 1088 1822 1168 1836
+rect 1088 1770 1102 1822
+rect 1154 1770 1168 1822
+rect 1088 1756 1168 1770
+rect 1878 1822 1958 1836
+rect 1878 1770 1892 1822
+rect 1944 1770 1958 1822
+rect 1878 1756 1958 1770
+rect 930 1730 1010 1744
+rect 930 1678 944 1730
+rect 996 1678 1010 1730
+rect 930 1664 1010 1678
+rect 947 1530 993 1664
+rect 1895 1530 1941 1756
+rect 2053 1744 2099 1970
+rect 2843 1836 2889 1970
+rect 2826 1822 2906 1836
+rect 2826 1770 2840 1822
+rect 2892 1770 2906 1822
+rect 2826 1756 2906 1770
+rect 3791 1744 3837 1970
+rect 3932 1822 4012 1836
+rect 3932 1770 3946 1822
+rect 3998 1770 4012 1822
+rect 3932 1756 4012 1770
+rect 2036 1730 2116 1744
+rect 2036 1678 2050 1730
+rect 2102 1678 2116 1730
+rect 2036 1664 2116 1678
+rect 2984 1730 3064 1744
+rect 2984 1678 2998 1730
+rect 3050 1678 3064 1730
+rect 2984 1664 3064 1678
+rect 3774 1730 3854 1744
+rect 3774 1678 3788 1730
+rect 3840 1678 3854 1730
+rect 3774 1664 3854 1678
+rect 3001 1530 3047 1664
+rect 3949 1530 3995 1756
+rect 608 1484 1490 1530
+rect 1556 1484 2438 1530
+rect 2504 1484 3386 1530
+rect 3452 1484 4334 1530
+rect 140 1018 470 1064
+rect 140 362 160 1018
+rect 266 974 312 1018
+rect 424 974 470 1018
+rect 60 332 160 362
+rect 552 92 598 1440
+rect 710 368 756 1440
+rect 693 354 773 368
+rect 693 302 707 354
+rect 759 302 773 354
+rect 693 288 773 302
+rect 868 92 914 1440
+rect 1026 368 1072 1440
+rect 1009 354 1089 368
+rect 1009 302 1023 354
+rect 1075 302 1089 354
+rect 1009 288 1089 302
+rect 1184 92 1230 1440
+rect 1342 368 1388 1440
+rect 1325 354 1405 368
+rect 1325 302 1339 354
+rect 1391 302 1405 354
+rect 1325 288 1405 302
+rect 1500 92 1546 1440
+rect 1658 276 1704 1440
+rect 1641 262 1721 276
+rect 1641 210 1655 262
+rect 1707 210 1721 262
+rect 1641 196 1721 210
+rect 1816 92 1862 1440
+rect 1974 276 2020 1440
+rect 1957 262 2037 276
+rect 1957 210 1971 262
+rect 2023 210 2037 262
+rect 1957 196 2037 210
+rect 2132 92 2178 1440
+rect 2290 276 2336 1440
+rect 2273 262 2353 276
+rect 2273 210 2287 262
+rect 2339 210 2353 262
+rect 2273 196 2353 210
+rect 2448 92 2494 1440
+rect 2606 368 2652 1440
+rect 2589 354 2669 368
+rect 2589 302 2603 354
+rect 2655 302 2669 354
+rect 2589 288 2669 302
+rect 2764 92 2810 1440
+rect 2922 368 2968 1440
+rect 2905 354 2985 368
+rect 2905 302 2919 354
+rect 2971 302 2985 354
+rect 2905 288 2985 302
+rect 3080 92 3126 1440
+rect 3238 368 3284 1440
+rect 3221 354 3301 368
+rect 3221 302 3235 354
+rect 3287 302 3301 354
+rect 3221 288 3301 302
+rect 3396 92 3442 1440
+rect 3554 276 3600 1440
+rect 3537 262 3617 276
+rect 3537 210 3551 262
+rect 3603 210 3617 262
+rect 3537 196 3617 210
+rect 3712 92 3758 1440
+rect 3870 276 3916 1440
+rect 3853 262 3933 276
+rect 3853 210 3867 262
+rect 3919 210 3933 262
+rect 3853 196 3933 210
+rect 4028 92 4074 1440
+rect 4186 276 4232 1440
+rect 4169 262 4249 276
+rect 4169 210 4183 262
+rect 4235 210 4249 262
+rect 4169 196 4249 210
+rect 4344 92 4390 1440
+rect 4782 1064 4802 1970
+rect 4472 1018 4802 1064
+rect 4472 974 4518 1018
+rect 4630 974 4676 1018
+rect 4782 362 4802 1018
+rect 4862 362 4882 3138
+rect 4782 332 4882 362
+rect 535 78 615 92
+rect 535 26 549 78
+rect 601 26 615 78
+rect 535 12 615 26
+rect 851 78 931 92
+rect 851 26 865 78
+rect 917 26 931 78
+rect 851 12 931 26
+rect 1167 78 1247 92
+rect 1167 26 1181 78
+rect 1233 26 1247 78
+rect 1167 12 1247 26
+rect 1483 78 1563 92
+rect 1483 26 1497 78
+rect 1549 26 1563 78
+rect 1483 12 1563 26
+rect 1799 78 1879 92
+rect 1799 26 1813 78
+rect 1865 26 1879 78
+rect 1799 12 1879 26
+rect 2115 78 2195 92
+rect 2115 26 2129 78
+rect 2181 26 2195 78
+rect 2115 12 2195 26
+rect 2431 78 2511 92
+rect 2431 26 2445 78
+rect 2497 26 2511 78
+rect 2431 12 2511 26
+rect 2747 78 2827 92
+rect 2747 26 2761 78
+rect 2813 26 2827 78
+rect 2747 12 2827 26
+rect 3063 78 3143 92
+rect 3063 26 3077 78
+rect 3129 26 3143 78
+rect 3063 12 3143 26
+rect 3379 78 3459 92
+rect 3379 26 3393 78
+rect 3445 26 3459 78
+rect 3379 12 3459 26
+rect 3695 78 3775 92
+rect 3695 26 3709 78
+rect 3761 26 3775 78
+rect 3695 12 3775 26
+rect 4011 78 4091 92
+rect 4011 26 4025 78
+rect 4077 26 4091 78
+rect 4011 12 4091 26
+rect 4327 78 4407 92
+rect 4327 26 4341 78
+rect 4393 26 4407 78
+rect 4327 12 4407 26
 << via1 >>
-rect 709 2924 761 2976
-rect 1025 2924 1077 2976
-rect 1341 2924 1393 2976
-rect 1785 2924 1837 2976
-rect 2101 2924 2153 2976
-rect 2417 2924 2469 2976
-rect 2545 2924 2597 2976
-rect 2861 2924 2913 2976
-rect 3177 2924 3229 2976
-rect 3621 2924 3673 2976
-rect 3937 2924 3989 2976
-rect 4253 2924 4305 2976
-rect 144 2804 196 2856
-rect 423 2804 475 2856
-rect 581 2804 633 2856
-rect 867 2444 919 2496
-rect 1183 2444 1235 2496
-rect 1627 2564 1679 2616
-rect 1499 2444 1551 2496
-rect 1943 2564 1995 2616
-rect 2259 2564 2311 2616
-rect 2703 2564 2755 2616
-rect 3019 2564 3071 2616
-rect 3335 2564 3387 2616
-rect 3463 2444 3515 2496
-rect 3779 2444 3831 2496
-rect 4095 2444 4147 2496
-rect 4381 2804 4433 2856
-rect 4539 2804 4591 2856
-rect 4818 2804 4870 2856
-rect 788 386 840 438
-rect 946 386 998 438
-rect 1104 386 1156 438
-rect 1262 386 1314 438
-rect 1420 386 1472 438
-rect 3542 386 3594 438
-rect 3700 386 3752 438
-rect 3858 386 3910 438
-rect 4016 386 4068 438
-rect 4174 386 4226 438
-rect 1706 266 1758 318
-rect 1864 266 1916 318
-rect 2022 266 2074 318
-rect 2180 266 2232 318
-rect 2338 266 2390 318
-rect 2624 266 2676 318
-rect 2782 266 2834 318
-rect 2940 266 2992 318
-rect 3098 266 3150 318
-rect 3256 266 3308 318
-rect 502 26 554 78
-rect 4460 26 4512 78
+rect 549 3422 601 3474
+rect 865 3422 917 3474
+rect 1181 3422 1233 3474
+rect 1497 3422 1549 3474
+rect 1813 3422 1865 3474
+rect 2129 3422 2181 3474
+rect 2445 3422 2497 3474
+rect 2761 3422 2813 3474
+rect 3077 3422 3129 3474
+rect 3393 3422 3445 3474
+rect 3709 3422 3761 3474
+rect 4025 3422 4077 3474
+rect 4341 3422 4393 3474
+rect 707 3146 759 3198
+rect 1023 3146 1075 3198
+rect 1339 3146 1391 3198
+rect 1655 3238 1707 3290
+rect 1971 3238 2023 3290
+rect 2287 3238 2339 3290
+rect 2603 3146 2655 3198
+rect 2919 3146 2971 3198
+rect 3235 3146 3287 3198
+rect 3551 3238 3603 3290
+rect 3867 3238 3919 3290
+rect 4183 3238 4235 3290
+rect 1102 1770 1154 1822
+rect 1892 1770 1944 1822
+rect 944 1678 996 1730
+rect 2840 1770 2892 1822
+rect 3946 1770 3998 1822
+rect 2050 1678 2102 1730
+rect 2998 1678 3050 1730
+rect 3788 1678 3840 1730
+rect 707 302 759 354
+rect 1023 302 1075 354
+rect 1339 302 1391 354
+rect 1655 210 1707 262
+rect 1971 210 2023 262
+rect 2287 210 2339 262
+rect 2603 302 2655 354
+rect 2919 302 2971 354
+rect 3235 302 3287 354
+rect 3551 210 3603 262
+rect 3867 210 3919 262
+rect 4183 210 4235 262
+rect 549 26 601 78
+rect 865 26 917 78
+rect 1181 26 1233 78
+rect 1497 26 1549 78
+rect 1813 26 1865 78
+rect 2129 26 2181 78
+rect 2445 26 2497 78
+rect 2761 26 2813 78
+rect 3077 26 3129 78
+rect 3393 26 3445 78
+rect 3709 26 3761 78
+rect 4025 26 4077 78
+rect 4341 26 4393 78
 << metal2 >>
-rect 695 2976 4319 2982
-rect 695 2924 709 2976
-rect 761 2924 1025 2976
-rect 1077 2924 1341 2976
-rect 1393 2924 1785 2976
-rect 1837 2924 2101 2976
-rect 2153 2924 2417 2976
-rect 2469 2924 2545 2976
-rect 2597 2924 2861 2976
-rect 2913 2924 3177 2976
-rect 3229 2924 3621 2976
-rect 3673 2924 3937 2976
-rect 3989 2924 4253 2976
-rect 4305 2924 4319 2976
-rect 695 2918 4319 2924
-rect 130 2856 4884 2862
-rect 130 2804 144 2856
-rect 196 2804 423 2856
-rect 475 2804 581 2856
-rect 633 2804 4381 2856
-rect 4433 2804 4539 2856
-rect 4591 2804 4818 2856
-rect 4870 2804 4884 2856
-rect 130 2798 4884 2804
-rect 829 2678 4185 2742
-rect 861 2616 4153 2622
-rect 861 2564 1627 2616
-rect 1679 2564 1943 2616
-rect 1995 2564 2259 2616
-rect 2311 2564 2703 2616
-rect 2755 2564 3019 2616
-rect 3071 2564 3335 2616
-rect 3387 2564 4153 2616
-rect 861 2558 4153 2564
-rect 853 2496 4161 2502
-rect 853 2444 867 2496
-rect 919 2444 1183 2496
-rect 1235 2444 1499 2496
-rect 1551 2444 3463 2496
-rect 3515 2444 3779 2496
-rect 3831 2444 4095 2496
-rect 4147 2444 4161 2496
-rect 853 2438 4161 2444
-rect 829 2318 4185 2382
-rect 750 500 4264 564
-rect 774 438 4240 444
-rect 774 386 788 438
-rect 840 386 946 438
-rect 998 386 1104 438
-rect 1156 386 1262 438
-rect 1314 386 1420 438
-rect 1472 386 3542 438
-rect 3594 386 3700 438
-rect 3752 386 3858 438
-rect 3910 386 4016 438
-rect 4068 386 4174 438
-rect 4226 386 4240 438
-rect 774 380 4240 386
-rect 782 318 4232 324
-rect 782 266 1706 318
-rect 1758 266 1864 318
-rect 1916 266 2022 318
-rect 2074 266 2180 318
-rect 2232 266 2338 318
-rect 2390 266 2624 318
-rect 2676 266 2782 318
-rect 2834 266 2940 318
-rect 2992 266 3098 318
-rect 3150 266 3256 318
-rect 3308 266 4232 318
-rect 782 260 4232 266
-rect 750 140 4264 204
-rect 488 78 4526 84
-rect 488 26 502 78
-rect 554 26 4460 78
-rect 4512 26 4526 78
-rect 488 20 4526 26
-use dtcdev_n_w4p8_l0p5_f5  XM1_0
+rect 0 3474 4942 3480
+rect 0 3422 549 3474
+rect 601 3422 865 3474
+rect 917 3422 1181 3474
+rect 1233 3422 1497 3474
+rect 1549 3422 1813 3474
+rect 1865 3422 2129 3474
+rect 2181 3422 2445 3474
+rect 2497 3422 2761 3474
+rect 2813 3422 3077 3474
+rect 3129 3422 3393 3474
+rect 3445 3422 3709 3474
+rect 3761 3422 4025 3474
+rect 4077 3422 4341 3474
+rect 4393 3422 4942 3474
+rect 0 3416 4942 3422
+rect 669 3324 4273 3388
+rect 1641 3290 4249 3296
+rect 1641 3238 1655 3290
+rect 1707 3238 1971 3290
+rect 2023 3238 2287 3290
+rect 2339 3238 3551 3290
+rect 3603 3238 3867 3290
+rect 3919 3238 4183 3290
+rect 4235 3238 4249 3290
+rect 1641 3232 4249 3238
+rect 693 3198 3301 3204
+rect 693 3146 707 3198
+rect 759 3146 1023 3198
+rect 1075 3146 1339 3198
+rect 1391 3146 2603 3198
+rect 2655 3146 2919 3198
+rect 2971 3146 3235 3198
+rect 3287 3146 3301 3198
+rect 693 3140 3301 3146
+rect 669 3048 4273 3112
+rect 78 1856 4864 1920
+rect 1088 1822 4012 1828
+rect 1088 1770 1102 1822
+rect 1154 1770 1892 1822
+rect 1944 1770 2840 1822
+rect 2892 1770 3946 1822
+rect 3998 1770 4012 1822
+rect 1088 1764 4012 1770
+rect 930 1730 3854 1736
+rect 930 1678 944 1730
+rect 996 1678 2050 1730
+rect 2102 1678 2998 1730
+rect 3050 1678 3788 1730
+rect 3840 1678 3854 1730
+rect 930 1672 3854 1678
+rect 78 1580 4864 1644
+rect 669 388 4273 452
+rect 693 354 3301 360
+rect 693 302 707 354
+rect 759 302 1023 354
+rect 1075 302 1339 354
+rect 1391 302 2603 354
+rect 2655 302 2919 354
+rect 2971 302 3235 354
+rect 3287 302 3301 354
+rect 693 296 3301 302
+rect 1641 262 4249 268
+rect 1641 210 1655 262
+rect 1707 210 1971 262
+rect 2023 210 2287 262
+rect 2339 210 3551 262
+rect 3603 210 3867 262
+rect 3919 210 4183 262
+rect 4235 210 4249 262
+rect 1641 204 4249 210
+rect 669 112 4273 176
+rect 0 78 4942 84
+rect 0 26 549 78
+rect 601 26 865 78
+rect 917 26 1181 78
+rect 1233 26 1497 78
+rect 1549 26 1813 78
+rect 1865 26 2129 78
+rect 2181 26 2445 78
+rect 2497 26 2761 78
+rect 2813 26 3077 78
+rect 3129 26 3393 78
+rect 3445 26 3709 78
+rect 3761 26 4025 78
+rect 4077 26 4341 78
+rect 4393 26 4942 78
+rect 0 20 4942 26
+use dtcdev_n_w4p66667_l0p5_f6_t  XM1_0
 timestamp 0
-transform 1 0 1130 0 1 1441
-box -424 -537 424 537
-use dtcdev_n_w4p8_l0p5_f5  XM1_1
+transform 1 0 1049 0 1 1016
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6_t  XM1_1
 timestamp 0
-transform 1 0 3884 0 1 1441
-box -424 -537 424 537
-use dtcdev_n_w4p8_l0p5_f5  XM2_0
+transform 1 0 2945 0 1 1016
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6  XM1_2
 timestamp 0
-transform 1 0 2966 0 1 1441
-box -424 -537 424 537
-use dtcdev_n_w4p8_l0p5_f5  XM2_1
+transform 1 0 1997 0 1 2484
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6  XM1_3
 timestamp 0
-transform 1 0 2048 0 1 1441
-box -424 -537 424 537
-use dtcdev_n_w4p8_l0p5_f1  XMD1_0
+transform 1 0 3893 0 1 2484
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6_t  XM2_0
 timestamp 0
-transform 1 0 528 0 1 1441
-box -108 -537 108 537
-use dtcdev_n_w4p8_l0p5_f1  XMD2_0
+transform 1 0 1997 0 1 1016
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6_t  XM2_1
 timestamp 0
-transform 1 0 4486 0 1 1441
-box -108 -537 108 537
+transform 1 0 3893 0 1 1016
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6  XM2_2
+timestamp 0
+transform 1 0 1049 0 1 2484
+box -503 -524 503 524
+use dtcdev_n_w4p66667_l0p5_f6  XM2_3
+timestamp 0
+transform 1 0 2945 0 1 2484
+box -503 -524 503 524
+use dtcdev_n_w2p335_l0p5_f1_t  XMD1_0
+timestamp 0
+transform 1 0 368 0 1 783
+box -108 -291 108 291
+use dtcdev_n_w2p335_l0p5_f1  XMD1_1
+timestamp 0
+transform 1 0 368 0 1 2251
+box -108 -291 108 291
+use dtcdev_n_w2p335_l0p5_f1_t  XMD2_0
+timestamp 0
+transform 1 0 4574 0 1 783
+box -108 -291 108 291
+use dtcdev_n_w2p335_l0p5_f1  XMD2_1
+timestamp 0
+transform 1 0 4574 0 1 2251
+box -108 -291 108 291
 << labels >>
-rlabel metal2 787 272 827 312 7 INN
+rlabel metal2 706 308 746 348 7 SN
 port 1 w
-rlabel metal2 787 392 827 432 7 INP
+rlabel metal2 1654 216 1694 256 7 SP
 port 2 w
-rlabel metal2 501 32 541 72 7 VSS
+rlabel metal2 5 32 45 72 7 TAIL
 port 3 w
-rlabel metal2 755 512 795 552 7 VSS
-rlabel metal2 755 152 795 192 7 VSS
-rlabel metal2 866 2450 906 2490 7 SN
+rlabel metal2 674 400 714 440 7 VSS
 port 4 w
-rlabel metal2 866 2570 906 2610 7 SP
+rlabel metal2 674 124 714 164 7 VSS
+rlabel metal2 1101 1776 1141 1816 7 INN
 port 5 w
-rlabel metal2 708 2930 748 2970 7 TAIL
+rlabel metal2 943 1684 983 1724 7 INP
 port 6 w
-rlabel metal2 143 2810 183 2850 7 VSS
-rlabel metal2 834 2330 874 2370 7 VSS
-rlabel metal2 834 2690 874 2730 7 VSS
+rlabel metal2 83 1592 123 1632 7 VSS
+rlabel metal2 83 1868 123 1908 7 VSS
+rlabel metal2 1654 3244 1694 3284 7 SN
+rlabel metal2 706 3152 746 3192 7 SP
+rlabel metal2 5 3428 45 3468 7 TAIL
+rlabel metal2 2444 3428 2484 3468 7 TAIL
+rlabel metal2 674 3060 714 3100 7 VSS
+rlabel metal2 674 3336 714 3376 7 VSS
 << end >>

@@ -3,235 +3,394 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -303 3170 2931 3178
-rect -1018 3050 3646 3170
-rect -1178 2930 3806 3050
-rect -1260 346 3888 2930
-rect -1060 -856 3688 346
-rect -1018 -1240 3646 -856
+rect 293 3010 4355 3102
+rect -1200 2910 5848 3010
+rect -1260 326 5908 2910
+rect -1200 -768 5848 326
+rect -802 -880 5450 -768
+rect -104 -1240 4752 -880
 << nwell >>
-rect 200 404 828 1526
-rect 1800 404 2428 1526
+rect 1468 412 3180 1534
 << mvpsubdiff >>
-rect 1264 1421 1364 1446
-rect 1264 509 1289 1421
-rect 1339 509 1364 1421
-rect 1264 484 1364 509
+rect 60 1429 160 1454
+rect 60 517 85 1429
+rect 135 517 160 1429
+rect 60 492 160 517
+rect 4488 1429 4588 1454
+rect 4488 517 4513 1429
+rect 4563 517 4588 1429
+rect 4488 492 4588 517
 << mvnsubdiff >>
-rect 280 1421 380 1446
-rect 280 509 305 1421
-rect 355 509 380 1421
-rect 280 484 380 509
-rect 2248 1421 2348 1446
-rect 2248 509 2273 1421
-rect 2323 509 2348 1421
-rect 2248 484 2348 509
+rect 2274 1429 2374 1454
+rect 2274 517 2299 1429
+rect 2349 517 2374 1429
+rect 2274 492 2374 517
 << mvpsubdiffcont >>
-rect 1289 509 1339 1421
+rect 85 517 135 1429
+rect 4513 517 4563 1429
 << mvnsubdiffcont >>
-rect 305 509 355 1421
-rect 2273 509 2323 1421
+rect 2299 517 2349 1429
 << locali >>
-rect 280 1421 380 1446
-rect 280 1416 305 1421
-rect 355 1416 380 1421
-rect 280 514 300 1416
-rect 360 514 380 1416
-rect 280 509 305 514
-rect 355 509 380 514
-rect 280 484 380 509
-rect 1264 1421 1364 1446
-rect 1264 1416 1289 1421
-rect 1339 1416 1364 1421
-rect 1264 514 1284 1416
-rect 1344 514 1364 1416
-rect 1264 509 1289 514
-rect 1339 509 1364 514
-rect 1264 484 1364 509
-rect 2248 1421 2348 1446
-rect 2248 1416 2273 1421
-rect 2323 1416 2348 1421
-rect 2248 514 2268 1416
-rect 2328 514 2348 1416
-rect 2248 509 2273 514
-rect 2323 509 2348 514
-rect 2248 484 2348 509
+rect 60 1429 160 1454
+rect 60 1424 85 1429
+rect 135 1424 160 1429
+rect 60 522 80 1424
+rect 140 522 160 1424
+rect 60 517 85 522
+rect 135 517 160 522
+rect 60 492 160 517
+rect 2274 1429 2374 1454
+rect 2274 1424 2299 1429
+rect 2349 1424 2374 1429
+rect 2274 522 2294 1424
+rect 2354 522 2374 1424
+rect 2274 517 2299 522
+rect 2349 517 2374 522
+rect 2274 492 2374 517
+rect 4488 1429 4588 1454
+rect 4488 1424 4513 1429
+rect 4563 1424 4588 1429
+rect 4488 522 4508 1424
+rect 4568 522 4588 1424
+rect 4488 517 4513 522
+rect 4563 517 4588 522
+rect 4488 492 4588 517
 << viali >>
-rect 300 514 305 1416
-rect 305 514 355 1416
-rect 355 514 360 1416
-rect 1284 514 1289 1416
-rect 1289 514 1339 1416
-rect 1339 514 1344 1416
-rect 2268 514 2273 1416
-rect 2273 514 2323 1416
-rect 2323 514 2328 1416
+rect 80 522 85 1424
+rect 85 522 135 1424
+rect 135 522 140 1424
+rect 2294 522 2299 1424
+rect 2299 522 2349 1424
+rect 2349 522 2354 1424
+rect 4508 522 4513 1424
+rect 4513 522 4563 1424
+rect 4563 522 4568 1424
 << metal1 >>
-rect 957 1904 1037 1918
-rect 957 1852 971 1904
-rect 1023 1852 1037 1904
-rect 957 1838 1037 1852
-rect 1264 1904 1364 1918
-rect 1264 1852 1288 1904
-rect 1340 1852 1364 1904
-rect 280 1784 380 1798
-rect 280 1732 304 1784
-rect 356 1732 380 1784
-rect 280 1416 380 1732
-rect 505 1664 585 1678
-rect 505 1612 519 1664
-rect 571 1612 585 1664
-rect 505 1598 585 1612
-rect 280 514 300 1416
-rect 360 514 380 1416
-rect 522 596 568 1598
-rect 663 1544 743 1558
-rect 663 1492 677 1544
-rect 729 1492 743 1544
-rect 663 1478 743 1492
-rect 680 596 726 1478
-rect 974 584 1020 1838
-rect 1115 1544 1195 1558
-rect 1115 1492 1129 1544
-rect 1181 1492 1195 1544
-rect 1115 1478 1195 1492
-rect 1132 584 1178 1478
-rect 1264 1416 1364 1852
-rect 1591 1904 1671 1918
-rect 1591 1852 1605 1904
-rect 1657 1852 1671 1904
-rect 1591 1838 1671 1852
-rect 1433 1544 1513 1558
-rect 1433 1492 1447 1544
-rect 1499 1492 1513 1544
-rect 1433 1478 1513 1492
-rect 280 494 380 514
-rect 601 212 647 537
-rect 1053 212 1099 534
-rect 1264 514 1284 1416
-rect 1344 514 1364 1416
-rect 1450 584 1496 1478
-rect 1608 584 1654 1838
-rect 2248 1784 2348 1798
-rect 2248 1732 2272 1784
-rect 2324 1732 2348 1784
-rect 2043 1664 2123 1678
-rect 2043 1612 2057 1664
-rect 2109 1612 2123 1664
-rect 2043 1598 2123 1612
-rect 1885 1544 1965 1558
-rect 1885 1492 1899 1544
-rect 1951 1492 1965 1544
-rect 1885 1478 1965 1492
-rect 1902 596 1948 1478
-rect 2060 596 2106 1598
-rect 2248 1416 2348 1732
-rect 1264 494 1364 514
-rect 1529 332 1575 534
-rect 1981 332 2027 537
-rect 2248 514 2268 1416
-rect 2328 514 2348 1416
-rect 2248 494 2348 514
-rect 1512 318 1592 332
-rect 1512 266 1526 318
-rect 1578 266 1592 318
-rect 1512 252 1592 266
-rect 1964 318 2044 332
-rect 1964 266 1978 318
-rect 2030 266 2044 318
-rect 1964 252 2044 266
-rect 584 198 664 212
-rect 584 146 598 198
-rect 650 146 664 198
-rect 584 132 664 146
-rect 1036 198 1116 212
-rect 1036 146 1050 198
-rect 1102 146 1116 198
-rect 1036 132 1116 146
+rect 1553 1828 1633 1842
+rect 1553 1776 1567 1828
+rect 1619 1776 1633 1828
+rect 1553 1762 1633 1776
+rect 2069 1828 2149 1842
+rect 2069 1776 2083 1828
+rect 2135 1776 2149 1828
+rect 2069 1762 2149 1776
+rect 2499 1828 2579 1842
+rect 2499 1776 2513 1828
+rect 2565 1776 2579 1828
+rect 2499 1762 2579 1776
+rect 3015 1828 3095 1842
+rect 3015 1776 3029 1828
+rect 3081 1776 3095 1828
+rect 3015 1762 3095 1776
+rect 60 1736 160 1750
+rect 60 1684 84 1736
+rect 136 1684 160 1736
+rect 60 1424 160 1684
+rect 229 1736 309 1750
+rect 229 1684 243 1736
+rect 295 1684 309 1736
+rect 229 1670 309 1684
+rect 687 1736 767 1750
+rect 687 1684 701 1736
+rect 753 1684 767 1736
+rect 687 1670 767 1684
+rect 815 1736 895 1750
+rect 815 1684 829 1736
+rect 881 1684 895 1736
+rect 815 1670 895 1684
+rect 1101 1736 1181 1750
+rect 1101 1684 1115 1736
+rect 1167 1684 1181 1736
+rect 1101 1670 1181 1684
+rect 60 522 80 1424
+rect 140 522 160 1424
+rect 246 592 292 1670
+rect 704 592 750 1670
+rect 832 592 878 1670
+rect 973 1552 1053 1566
+rect 973 1500 987 1552
+rect 1039 1500 1053 1552
+rect 973 1486 1053 1500
+rect 990 592 1036 1486
+rect 1118 592 1164 1670
+rect 1259 1552 1339 1566
+rect 1259 1500 1273 1552
+rect 1325 1500 1339 1552
+rect 1259 1486 1339 1500
+rect 1276 592 1322 1486
+rect 1570 604 1616 1762
+rect 1911 1644 1991 1658
+rect 1911 1592 1925 1644
+rect 1977 1592 1991 1644
+rect 1911 1578 1991 1592
+rect 1711 1552 1791 1566
+rect 1711 1500 1725 1552
+rect 1777 1500 1791 1552
+rect 1711 1486 1791 1500
+rect 1728 604 1774 1486
+rect 1928 604 1974 1578
+rect 2086 604 2132 1762
+rect 2274 1644 2374 1658
+rect 2274 1592 2298 1644
+rect 2350 1592 2374 1644
+rect 2274 1424 2374 1592
+rect 60 502 160 522
+rect 475 460 521 542
+rect 911 460 957 542
+rect 458 446 538 460
+rect 458 394 472 446
+rect 524 394 538 446
+rect 458 380 538 394
+rect 894 446 974 460
+rect 894 394 908 446
+rect 960 394 974 446
+rect 894 380 974 394
+rect 1197 184 1243 542
+rect 1649 184 1695 545
+rect 2007 460 2053 545
+rect 2274 522 2294 1424
+rect 2354 522 2374 1424
+rect 2516 604 2562 1762
+rect 2657 1644 2737 1658
+rect 2657 1592 2671 1644
+rect 2723 1592 2737 1644
+rect 2657 1578 2737 1592
+rect 2674 604 2720 1578
+rect 2857 1552 2937 1566
+rect 2857 1500 2871 1552
+rect 2923 1500 2937 1552
+rect 2857 1486 2937 1500
+rect 2874 604 2920 1486
+rect 3032 604 3078 1762
+rect 3467 1736 3547 1750
+rect 3467 1684 3481 1736
+rect 3533 1684 3547 1736
+rect 3467 1670 3547 1684
+rect 3753 1736 3833 1750
+rect 3753 1684 3767 1736
+rect 3819 1684 3833 1736
+rect 3753 1670 3833 1684
+rect 3881 1736 3961 1750
+rect 3881 1684 3895 1736
+rect 3947 1684 3961 1736
+rect 3881 1670 3961 1684
+rect 4339 1736 4419 1750
+rect 4339 1684 4353 1736
+rect 4405 1684 4419 1736
+rect 4339 1670 4419 1684
+rect 4488 1736 4588 1750
+rect 4488 1684 4512 1736
+rect 4564 1684 4588 1736
+rect 3309 1552 3389 1566
+rect 3309 1500 3323 1552
+rect 3375 1500 3389 1552
+rect 3309 1486 3389 1500
+rect 3326 592 3372 1486
+rect 3484 592 3530 1670
+rect 3595 1552 3675 1566
+rect 3595 1500 3609 1552
+rect 3661 1500 3675 1552
+rect 3595 1486 3675 1500
+rect 3612 592 3658 1486
+rect 3770 592 3816 1670
+rect 3898 592 3944 1670
+rect 4356 592 4402 1670
+rect 4488 1424 4588 1684
+rect 2274 502 2374 522
+rect 2595 460 2641 545
+rect 1990 446 2070 460
+rect 1990 394 2004 446
+rect 2056 394 2070 446
+rect 1990 380 2070 394
+rect 2578 446 2658 460
+rect 2578 394 2592 446
+rect 2644 394 2658 446
+rect 2578 380 2658 394
+rect 2953 276 2999 545
+rect 3405 276 3451 542
+rect 3691 460 3737 542
+rect 4127 460 4173 542
+rect 4488 522 4508 1424
+rect 4568 522 4588 1424
+rect 4488 502 4588 522
+rect 3674 446 3754 460
+rect 3674 394 3688 446
+rect 3740 394 3754 446
+rect 3674 380 3754 394
+rect 4110 446 4190 460
+rect 4110 394 4124 446
+rect 4176 394 4190 446
+rect 4110 380 4190 394
+rect 2936 262 3016 276
+rect 2936 210 2950 262
+rect 3002 210 3016 262
+rect 2936 196 3016 210
+rect 3388 262 3468 276
+rect 3388 210 3402 262
+rect 3454 210 3468 262
+rect 3388 196 3468 210
+rect 1180 170 1260 184
+rect 1180 118 1194 170
+rect 1246 118 1260 170
+rect 1180 104 1260 118
+rect 1632 170 1712 184
+rect 1632 118 1646 170
+rect 1698 118 1712 170
+rect 1632 104 1712 118
 << via1 >>
-rect 971 1852 1023 1904
-rect 1288 1852 1340 1904
-rect 304 1732 356 1784
-rect 519 1612 571 1664
-rect 677 1492 729 1544
-rect 1129 1492 1181 1544
-rect 1605 1852 1657 1904
-rect 1447 1492 1499 1544
-rect 2272 1732 2324 1784
-rect 2057 1612 2109 1664
-rect 1899 1492 1951 1544
-rect 1526 266 1578 318
-rect 1978 266 2030 318
-rect 598 146 650 198
-rect 1050 146 1102 198
+rect 1567 1776 1619 1828
+rect 2083 1776 2135 1828
+rect 2513 1776 2565 1828
+rect 3029 1776 3081 1828
+rect 84 1684 136 1736
+rect 243 1684 295 1736
+rect 701 1684 753 1736
+rect 829 1684 881 1736
+rect 1115 1684 1167 1736
+rect 987 1500 1039 1552
+rect 1273 1500 1325 1552
+rect 1925 1592 1977 1644
+rect 1725 1500 1777 1552
+rect 2298 1592 2350 1644
+rect 472 394 524 446
+rect 908 394 960 446
+rect 2671 1592 2723 1644
+rect 2871 1500 2923 1552
+rect 3481 1684 3533 1736
+rect 3767 1684 3819 1736
+rect 3895 1684 3947 1736
+rect 4353 1684 4405 1736
+rect 4512 1684 4564 1736
+rect 3323 1500 3375 1552
+rect 3609 1500 3661 1552
+rect 2004 394 2056 446
+rect 2592 394 2644 446
+rect 3688 394 3740 446
+rect 4124 394 4176 446
+rect 2950 210 3002 262
+rect 3402 210 3454 262
+rect 1194 118 1246 170
+rect 1646 118 1698 170
 << metal2 >>
-rect 242 1904 2386 1910
-rect 242 1852 971 1904
-rect 1023 1852 1288 1904
-rect 1340 1852 1605 1904
-rect 1657 1852 2386 1904
-rect 242 1846 2386 1852
-rect 82 1784 2546 1790
-rect 82 1732 304 1784
-rect 356 1732 2272 1784
-rect 2324 1732 2546 1784
-rect 82 1726 2546 1732
-rect 0 1664 2628 1670
-rect 0 1612 519 1664
-rect 571 1612 2057 1664
-rect 2109 1612 2628 1664
-rect 0 1606 2628 1612
-rect 663 1544 1195 1550
-rect 663 1492 677 1544
-rect 729 1492 1129 1544
-rect 1181 1492 1195 1544
-rect 663 1486 1195 1492
-rect 1433 1544 1965 1550
-rect 1433 1492 1447 1544
-rect 1499 1492 1899 1544
-rect 1951 1492 1965 1544
-rect 1433 1486 1965 1492
-rect 242 380 2386 444
-rect 1042 318 2044 324
-rect 1042 266 1526 318
-rect 1578 266 1978 318
-rect 2030 266 2044 318
-rect 1042 260 2044 266
-rect 584 198 1586 204
-rect 584 146 598 198
-rect 650 146 1050 198
-rect 1102 146 1586 198
-rect 584 140 1586 146
-rect 242 20 2386 84
+rect 1553 1828 3095 1834
+rect 1553 1776 1567 1828
+rect 1619 1776 2083 1828
+rect 2135 1776 2513 1828
+rect 2565 1776 3029 1828
+rect 3081 1776 3095 1828
+rect 1553 1770 3095 1776
+rect 70 1736 4578 1742
+rect 70 1684 84 1736
+rect 136 1684 243 1736
+rect 295 1684 701 1736
+rect 753 1684 829 1736
+rect 881 1684 1115 1736
+rect 1167 1684 3481 1736
+rect 3533 1684 3767 1736
+rect 3819 1684 3895 1736
+rect 3947 1684 4353 1736
+rect 4405 1684 4512 1736
+rect 4564 1684 4578 1736
+rect 70 1678 4578 1684
+rect 0 1644 4648 1650
+rect 0 1592 1925 1644
+rect 1977 1592 2298 1644
+rect 2350 1592 2671 1644
+rect 2723 1592 4648 1644
+rect 0 1586 4648 1592
+rect 973 1552 2116 1558
+rect 973 1500 987 1552
+rect 1039 1500 1273 1552
+rect 1325 1500 1725 1552
+rect 1777 1500 2116 1552
+rect 973 1494 2116 1500
+rect 2532 1552 3675 1558
+rect 2532 1500 2871 1552
+rect 2923 1500 3323 1552
+rect 3375 1500 3609 1552
+rect 3661 1500 3675 1552
+rect 2532 1494 3675 1500
+rect 458 446 2070 452
+rect 458 394 472 446
+rect 524 394 908 446
+rect 960 394 2004 446
+rect 2056 394 2070 446
+rect 458 388 2070 394
+rect 2578 446 4190 452
+rect 2578 394 2592 446
+rect 2644 394 3688 446
+rect 3740 394 4124 446
+rect 4176 394 4190 446
+rect 2578 388 4190 394
+rect 1156 296 3492 360
+rect 2052 262 3468 268
+rect 2052 210 2950 262
+rect 3002 210 3402 262
+rect 3454 210 3468 262
+rect 2052 204 3468 210
+rect 1180 170 2596 176
+rect 1180 118 1194 170
+rect 1246 118 1646 170
+rect 1698 118 2596 170
+rect 1180 112 2596 118
+rect 1156 20 3492 84
 use dtcdev_p_w4_l0p5_f1  XM7_0
 timestamp 0
-transform 1 0 624 0 1 948
+transform 1 0 1672 0 1 956
 box -144 -464 144 498
 use dtcdev_p_w4_l0p5_f1  XM8_0
 timestamp 0
-transform 1 0 2004 0 1 948
+transform 1 0 2976 0 1 956
 box -144 -464 144 498
 use dtcdev_n_w1_l0p5_f1  XM9_0
 timestamp 0
-transform 1 0 1076 0 1 641
+transform 1 0 1220 0 1 649
 box -108 -157 108 157
 use dtcdev_n_w1_l0p5_f1  XM10_0
 timestamp 0
-transform 1 0 1552 0 1 641
+transform 1 0 3428 0 1 649
 box -108 -157 108 157
+use dtcdev_n_w0p42_l2_f1  XMCAP1_0
+timestamp 0
+transform 1 0 498 0 1 591
+box -258 -99 258 99
+use dtcdev_n_w0p42_l2_f1  XMCAP2_0
+timestamp 0
+transform 1 0 4150 0 1 591
+box -258 -99 258 99
+use dtcdev_n_w2_l0p5_f1  XMR1_0
+timestamp 0
+transform 1 0 934 0 1 749
+box -108 -257 108 257
+use dtcdev_n_w2_l0p5_f1  XMR2_0
+timestamp 0
+transform 1 0 3714 0 1 749
+box -108 -257 108 257
+use dtcdev_p_w4_l0p5_f1  XMtail2_0
+timestamp 0
+transform 1 0 2030 0 1 956
+box -144 -464 144 498
+use dtcdev_p_w4_l0p5_f1  XMtail3_0
+timestamp 0
+transform 1 0 2618 0 1 956
+box -144 -464 144 498
 << labels >>
-rlabel metal2 597 152 637 192 7 OUTN
+rlabel metal2 471 400 511 440 7 FN
 port 1 w
-rlabel metal2 1047 272 1087 312 7 OUTP
+rlabel metal2 2591 400 2631 440 7 FP
 port 2 w
-rlabel metal2 247 392 287 432 7 VSS
+rlabel metal2 1193 124 1233 164 7 OUTN
 port 3 w
-rlabel metal2 247 32 287 72 7 VSS
-rlabel metal2 1446 1498 1486 1538 7 OUTN
-rlabel metal2 676 1498 716 1538 7 OUTP
-rlabel metal2 5 1618 45 1658 7 TL
+rlabel metal2 2057 216 2097 256 7 OUTP
 port 4 w
-rlabel metal2 87 1738 127 1778 7 VDD
+rlabel metal2 1161 308 1201 348 7 VSS
 port 5 w
-rlabel metal2 247 1858 287 1898 7 VSS
+rlabel metal2 1161 32 1201 72 7 VSS
+rlabel metal2 2537 1506 2577 1546 7 OUTN
+rlabel metal2 986 1506 1026 1546 7 OUTP
+rlabel metal2 1566 1782 1606 1822 7 TL
+port 6 w
+rlabel metal2 5 1598 45 1638 7 VDD
+port 7 w
+rlabel metal2 83 1690 123 1730 7 VSS
 << end >>
