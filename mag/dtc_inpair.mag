@@ -403,6 +403,8 @@ rect 3235 3146 3287 3198
 rect 3551 3238 3603 3290
 rect 3867 3238 3919 3290
 rect 4183 3238 4235 3290
+rect 84 1862 136 1914
+rect 84 1586 136 1638
 rect 1102 1770 1154 1822
 rect 1892 1770 1944 1822
 rect 944 1678 996 1730
@@ -423,6 +425,8 @@ rect 3235 302 3287 354
 rect 3551 210 3603 262
 rect 3867 210 3919 262
 rect 4183 210 4235 262
+rect 4806 1862 4858 1914
+rect 4806 1586 4858 1638
 rect 549 26 601 78
 rect 865 26 917 78
 rect 1181 26 1233 78
@@ -473,7 +477,11 @@ rect 2971 3146 3235 3198
 rect 3287 3146 3301 3198
 rect 693 3140 3301 3146
 rect 669 3048 4273 3112
-rect 78 1856 4864 1920
+rect 70 1914 4872 1920
+rect 70 1862 84 1914
+rect 136 1862 4806 1914
+rect 4858 1862 4872 1914
+rect 70 1856 4872 1862
 rect 1088 1822 4012 1828
 rect 1088 1770 1102 1822
 rect 1154 1770 1892 1822
@@ -488,7 +496,11 @@ rect 2102 1678 2998 1730
 rect 3050 1678 3788 1730
 rect 3840 1678 3854 1730
 rect 930 1672 3854 1678
-rect 78 1580 4864 1644
+rect 70 1638 4872 1644
+rect 70 1586 84 1638
+rect 136 1586 4806 1638
+rect 4858 1586 4872 1638
+rect 70 1580 4872 1586
 rect 669 388 4273 452
 rect 693 354 3301 360
 rect 693 302 707 354

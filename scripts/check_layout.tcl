@@ -1,20 +1,30 @@
-# Layout check of the DTC input pair, read from the layout itself (not from the generator):
+# Layout check of the DTC, read from the layout itself (not from the generator).
+# The input pair (cell PAIRCELL, default dtc_inpair):
 #   1. a p+ substrate guard ring (tap diffusion with contacts) closes around every transistor of
 #      the pair cell;
 #   2. the active units form two groups (by gate net) of equal count and width whose centroids
-#      coincide (common centroid, both axes, to 5 nm);
-#   3. both ends of the row are dummies: transistors with gate, source and drain on VSS;
+#      coincide (common centroid, both axes, to 5 nm), in one or more rows;
+#   3. both ends of every row are dummies: transistors with gate, source and drain on VSS;
 #   4. the ring is tied to VSS (its contacts, li, metal1 and via1 reach a metal2 track labelled VSS).
-# Connectivity comes from Magic's extraction of the cell, positions from the placed instances,
-# the ring from the cell's paint.
+# The isolated p-wells (cell ISOCELL, default dtc_ctrlpair): every nfet of the schematic (NETLIST,
+# default build/layout/comparator_dtc.spice) whose body is not VSS
+#   5. is drawn (gate and source/drain nets as in the schematic), inside deep n-well and outside
+#      n-well, and its body (the p-well it sits in) is extracted on the schematic's body net,
+#      which is its source: the p-well's tap is on that net, and not on the substrate;
+#   6. each deep n-well has its n-well ring: n-well over the band from 0.4 um outside to 1.03 um
+#      inside its edge, closed all round, with n-taps that reach a metal2 track labelled VDD.
+# Connectivity comes from Magic's extraction of the cells, positions from the placed instances
+# and the extracted devices, wells and rings from the cells' paint.
 # run: MAGDIR=mag DEVDIR=build/layout/dev OUT=build/layout/check \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/check_layout.tcl
-# Prints "CHECK PASS ..." and exits 0, or "CHECK FAIL: reason" and exits 1.
+# Prints "CHECK PASS ..." per part and exits 0, or "CHECK FAIL: reason" and exits 1.
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set MAGDIR [file normalize [expr {[info exists env(MAGDIR)] ? $env(MAGDIR) : "$ROOT/mag"}]]
 set DEVDIR [file normalize [expr {[info exists env(DEVDIR)] ? $env(DEVDIR) : "$ROOT/build/layout/dev"}]]
 set OUT    [file normalize [expr {[info exists env(OUT)] ? $env(OUT) : "$ROOT/build/layout/check"}]]
 set CELL   [expr {[info exists env(PAIRCELL)] ? $env(PAIRCELL) : "dtc_inpair"}]
+set ISOCELL [expr {[info exists env(ISOCELL)] ? $env(ISOCELL) : "dtc_ctrlpair"}]
+set NETLIST [expr {[info exists env(NETLIST)] ? $env(NETLIST) : "$ROOT/build/layout/comparator_dtc.spice"}]
 file mkdir $OUT
 addpath $DEVDIR
 addpath $MAGDIR
@@ -89,13 +99,25 @@ foreach line $body($CELL) {
   lappend units [list $inst $dd [lindex $gs 0] $ss $wsum $l {*}$bb [llength $devs]]
 }
 if {[llength $units] < 4} { fail "found [llength $units] transistors in $CELL, expected an input pair" }
-set units [lsort -integer -index 6 $units]
 
-# ---- 3. dummies at both ends
+# ---- 3. rows (units whose vertical centres are within half a unit's height), dummies at both ends
 proc isdummy {u} { lassign $u inst d g s; expr {$d eq "VSS" && $g eq "VSS" && $s eq "VSS"} }
-foreach end {0 end} side {left right} {
-  set u [lindex $units $end]
-  if {![isdummy $u]} { fail "no dummy at the $side end of $CELL ([lindex $u 0]: d=[lindex $u 1] g=[lindex $u 2] s=[lindex $u 3])" }
+set rows {}
+foreach u [lsort -real -index 0 [lmap u $units { list [expr {([lindex $u 7] + [lindex $u 9]) / 2.0}] $u }]] {
+  lassign $u yc uu
+  set h [expr {[lindex $uu 9] - [lindex $uu 7]}]
+  if {[llength $rows] && abs($yc - [lindex $rows end 0]) < $h / 2.0} {
+    lset rows end 1 [concat [lindex $rows end 1] [list $uu]]
+  } else { lappend rows [list $yc [list $uu]] }
+}
+set nrow 0
+foreach r $rows {
+  set us [lsort -integer -index 6 [lindex $r 1]]
+  incr nrow
+  foreach end {0 end} side {left right} {
+    set u [lindex $us $end]
+    if {![isdummy $u]} { fail "no dummy at the $side end of row $nrow of $CELL ([lindex $u 0]: d=[lindex $u 1] g=[lindex $u 2] s=[lindex $u 3])" }
+  }
 }
 
 # ---- 2. common centroid of the two active groups
@@ -176,24 +198,98 @@ proc component {rects seeds} {
   }
   return $in
 }
-array set LR {}; set labs {}
-foreach line [split $mag \n] {
-  if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-  if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} { lappend LR($layer) [list $a $b $c $e] }
-  if {[regexp {^[fr]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> ly a b c e n]} { lappend labs [list $ly $a $b $c $e $n] }
+# a cell's paint: dict layer -> rects, and its labels {layer x1 y1 x2 y2 text}
+proc read_paint {fn} {
+  set f [open $fn]; set mag [read $f]; close $f
+  set LR {}; set labs {}; set layer ""
+  foreach line [split $mag \n] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} { dict lappend LR $layer [list $a $b $c $e] }
+    if {[regexp {^[fr]label (\S+) (?:\S+ )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> ly a b c e n]} { lappend labs [list $ly $a $b $c $e $n] }
+  }
+  foreach ly {locali viali metal1 via1 metal2 nwell dnwell mvnsubdiffcont} { if {![dict exists $LR $ly]} { dict set LR $ly {} } }
+  return [list $LR $labs]
 }
-foreach ly {locali viali metal1 via1 metal2} { if {![info exists LR($ly)]} { set LR($ly) {} } }
-set li [component $LR(locali) $conts]
-set m1 [component $LR(metal1) [component $LR(viali) $li]]
-set v1 {}; foreach r $LR(via1) { foreach q $m1 { if {[touch $r $q]} { lappend v1 $r; break } } }
-set m2 [component $LR(metal2) $v1]
-set vssok 0
-foreach lb $labs { lassign $lb ly a b c e n
-  if {$ly eq "metal2" && $n eq "VSS"} { foreach q $m2 { if {[touch [list $a $b $c $e] $q]} { set vssok 1 } } } }
-if {!$vssok} { fail "guard ring of $CELL is not connected to VSS" }
+# the metal2 labels that tap contacts reach: contact -> li -> viali -> metal1 -> via1 -> metal2
+# (a contact layer holds both its metals: Magic stores the contact in place of them)
+proc among {rs of} { set out {}; foreach r $rs { if {$r in $of} { lappend out $r } }; return $out }
+proc tap_labels {LR labs conts} {
+  set vli [dict get $LR viali]; set v1 [dict get $LR via1]
+  set li [component [concat [dict get $LR locali] $vli] $conts]
+  set m1 [component [concat [dict get $LR metal1] $vli $v1] [among $li $vli]]
+  set m2 [component [concat [dict get $LR metal2] $v1] [among $m1 $v1]]
+  set names {}
+  foreach lb $labs { lassign $lb ly a b c e n
+    if {$ly eq "metal2" && $n ni $names} { foreach q $m2 { if {[touch [list $a $b $c $e] $q]} { lappend names $n; break } } } }
+  return $names
+}
+lassign [read_paint $MAGDIR/$CELL.mag] LR labs
+if {"VSS" ni [tap_labels $LR $labs $conts]} { fail "guard ring of $CELL is not connected to VSS" }
 
 set na [llength $grp($ga)]
 set nfa 0; foreach u $grp($ga) { incr nfa [lindex $u end] }
-puts [format "CHECK PASS %s: guard ring closed and on VSS, %d+%d units (%d+%d fingers) common-centroid (%s/%s at x=%.3f um), dummies at both ends" \
-  $CELL $na $na $nfa $nfa $ga $gb [expr {$CX($ga)/200}]]
+puts [format "CHECK PASS %s: guard ring closed and on VSS, %d+%d units (%d+%d fingers) in %d rows, common centroid (%s/%s at x=%.3f y=%.3f um), dummies at both ends of every row" \
+  $CELL $na $na $nfa $nfa $nrow $ga $gb [expr {$CX($ga)/200}] [expr {$CY($ga)/200}]]
+
+# ---- 5, 6. isolated p-wells
+if {![file exists $NETLIST]} { fail "no schematic netlist $NETLIST" }
+set f [open $NETLIST]; set sch [read $f]; close $f
+set isol {}
+foreach line [split $sch \n] {
+  if {![regexp {^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__nfet\S+)} $line -> name d g s b model]} continue
+  if {$b ne "VSS"} { lappend isol [list $name $d $g $s $b $model] }
+}
+if {![llength $isol]} { puts "CHECK PASS isolated wells: none in the schematic"; quit -noprompt }
+if {![file exists $MAGDIR/$ISOCELL.mag]} { fail "no $ISOCELL.mag in $MAGDIR" }
+load $ISOCELL
+select top cell
+extract path $OUT
+extract all
+# extracted devices: model, a point of the gate, body (substrate terminal), gate, sources/drains
+set f [open $OUT/$ISOCELL.ext]; set ext [read $f]; close $f
+set ldev {}
+foreach line [split $ext \n] {
+  if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ (.*)$} $line -> model x y rest]} continue
+  set q {}; foreach {- n} [regexp -all -inline {"([^"]*)"} $rest] { lappend q $n }
+  lappend ldev [list $model $x $y [lindex $q 0] [lindex $q 1] [lsort [lrange $q 2 end]]]
+}
+lassign [read_paint $MAGDIR/$ISOCELL.mag] ILR ilabs
+proc inside {x y rects} { foreach r $rects { lassign $r a b c e; if {$a <= $x && $x < $c && $b <= $y && $y < $e} { return 1 } }; return 0 }
+set dnw [dict get $ILR dnwell]; set nw [dict get $ILR nwell]
+if {![llength $dnw]} { fail "$ISOCELL has no deep n-well" }
+set found {}
+foreach sd $isol {
+  lassign $sd name d g s b model
+  if {$b ne $s} { fail "X$name: body $b is not its source $s" }
+  set n 0
+  foreach ld $ldev {
+    lassign $ld m x y lb lg lsd
+    if {$m ne $model || $lg ne $g || $lsd ne [lsort [list $d $s]]} continue
+    incr n
+    if {![inside $x $y $dnw]} { fail "X$name (finger at [expr {$x/200.0}], [expr {$y/200.0}] um) is not inside deep n-well" }
+    if {[inside $x $y $nw]} { fail "X$name (finger at [expr {$x/200.0}], [expr {$y/200.0}] um) lies in n-well, not in a p-well" }
+    if {$lb ne $b} { fail "X$name: its p-well is extracted on $lb, not on its source $s (no tap on $s, or not isolated)" }
+  }
+  if {!$n} { fail "X$name (d=$d g=$g s=$s) not found in $ISOCELL" }
+  lappend found "$name ($n fingers, p-well on $b)"
+}
+# every deep n-well: its n-well ring (0.4 um outside to 1.03 um inside the edge) closed, on VDD
+foreach r $dnw {
+  lassign $r x1 y1 x2 y2
+  set X1 [expr {$x1 - 80}]; set Y1 [expr {$y1 - 80}]; set X2 [expr {$x2 + 80}]; set Y2 [expr {$y2 + 80}]
+  foreach o {0 103 205} {
+    foreach {side axis at lo hi} [list left x [expr {$X1 + $o}] $Y1 $Y2 right x [expr {$X2 - 1 - $o}] $Y1 $Y2 \
+                                       bottom y [expr {$Y1 + $o}] $X1 $X2 top y [expr {$Y2 - 1 - $o}] $X1 $X2] {
+      set c [covered $nw $axis $at $lo $hi]
+      if {$c ne "ok"} { fail [format "n-well ring of the deep n-well at (%.2f, %.2f) um open on the %s side at %.3f um" [expr {$x1/200.0}] [expr {$y1/200.0}] $side [expr {$c/200.0}]] }
+    }
+  }
+  set conts {}
+  foreach t [dict get $ILR mvnsubdiffcont] { lassign $t a b c e
+    set cx [expr {($a + $c) / 2}]; set cy [expr {($b + $e) / 2}]
+    if {$cx >= $X1 && $cx < $X2 && $cy >= $Y1 && $cy < $Y2 && [inside $cx $cy $nw]} { lappend conts $t } }
+  if {![llength $conts]} { fail "the n-well ring of the deep n-well at ([expr {$x1/200.0}], [expr {$y1/200.0}]) um has no n-tap" }
+  if {"VDD" ni [tap_labels $ILR $ilabs $conts]} { fail "the n-well ring of the deep n-well at ([expr {$x1/200.0}], [expr {$y1/200.0}]) um is not tied to VDD" }
+}
+puts "CHECK PASS isolated wells ($ISOCELL): [join $found {, }] inside deep n-well; n-well ring closed and on VDD"
 quit -noprompt

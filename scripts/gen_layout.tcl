@@ -995,7 +995,7 @@ proc draw_cell {c ti} {
         dict for {tr v} [dict get $TR $ti $ch] {
           lassign $v r lo hi
           set ty [expr {[track_y $ti $ch $r] - $oy}]
-          if {[net_of $tr] eq "VSS" && $ty - $P1/2 > $y1 && $ty + $P1/2 < $y2 && $lo - $ox <= $xa && $hi - $ox >= $xa + $RW} { via1 [expr {$xa + $RW/2}] $ty }
+          if {[net_of $tr] eq "VSS" && $ty - $P1/2 > $y1 && $ty + $P1/2 < $y2 && $lo - $ox <= $xa + $RW/2 && $hi - $ox >= $xa + $RW/2} { via1 [expr {$xa + $RW/2}] $ty }
         }
       }
     }
