@@ -195,7 +195,7 @@ rect 1556 1970 2438 2016
 rect 2504 1970 3386 2016
 rect 3452 1970 4334 2016
 rect 4472 1970 4802 2016
-rect 140 1064 160 1970
+rect 140 1530 160 1970
 rect 1105 1836 1151 1970
 rect 1088 1822 1168 1836
 rect 1088 1770 1102 1822
@@ -236,14 +236,18 @@ rect 3840 1678 3854 1730
 rect 3774 1664 3854 1678
 rect 3001 1530 3047 1664
 rect 3949 1530 3995 1756
+rect 4782 1530 4802 1970
+rect 140 1484 470 1530
 rect 608 1484 1490 1530
 rect 1556 1484 2438 1530
 rect 2504 1484 3386 1530
 rect 3452 1484 4334 1530
-rect 140 1018 470 1064
-rect 140 362 160 1018
-rect 266 974 312 1018
-rect 424 974 470 1018
+rect 4472 1484 4802 1530
+rect 140 362 160 1484
+rect 266 1440 312 1484
+rect 424 1440 470 1484
+rect 4472 1440 4518 1484
+rect 4630 1440 4676 1484
 rect 60 332 160 362
 rect 552 92 598 1440
 rect 710 368 756 1440
@@ -318,11 +322,7 @@ rect 4169 210 4183 262
 rect 4235 210 4249 262
 rect 4169 196 4249 210
 rect 4344 92 4390 1440
-rect 4782 1064 4802 1970
-rect 4472 1018 4802 1064
-rect 4472 974 4518 1018
-rect 4630 974 4676 1018
-rect 4782 362 4802 1018
+rect 4782 362 4802 1484
 rect 4862 362 4882 3138
 rect 4782 332 4882 362
 rect 535 78 615 92
@@ -413,6 +413,8 @@ rect 3946 1770 3998 1822
 rect 2050 1678 2102 1730
 rect 2998 1678 3050 1730
 rect 3788 1678 3840 1730
+rect 4806 1862 4858 1914
+rect 4806 1586 4858 1638
 rect 707 302 759 354
 rect 1023 302 1075 354
 rect 1339 302 1391 354
@@ -425,8 +427,6 @@ rect 3235 302 3287 354
 rect 3551 210 3603 262
 rect 3867 210 3919 262
 rect 4183 210 4235 262
-rect 4806 1862 4858 1914
-rect 4806 1586 4858 1638
 rect 549 26 601 78
 rect 865 26 917 78
 rect 1181 26 1233 78
@@ -571,7 +571,7 @@ transform 1 0 2945 0 1 2484
 box -503 -524 503 524
 use dtcdev_n_w2p335_l0p5_f1_t  XMD1_0
 timestamp 0
-transform 1 0 368 0 1 783
+transform 1 0 368 0 1 1249
 box -108 -291 108 291
 use dtcdev_n_w2p335_l0p5_f1  XMD1_1
 timestamp 0
@@ -579,7 +579,7 @@ transform 1 0 368 0 1 2251
 box -108 -291 108 291
 use dtcdev_n_w2p335_l0p5_f1_t  XMD2_0
 timestamp 0
-transform 1 0 4574 0 1 783
+transform 1 0 4574 0 1 1249
 box -108 -291 108 291
 use dtcdev_n_w2p335_l0p5_f1  XMD2_1
 timestamp 0

@@ -100,15 +100,15 @@ foreach line $body($CELL) {
 }
 if {[llength $units] < 4} { fail "found [llength $units] transistors in $CELL, expected an input pair" }
 
-# ---- 3. rows (units whose vertical centres are within half a unit's height), dummies at both ends
+# ---- 3. rows (units whose vertical extents overlap), dummies at both ends
 proc isdummy {u} { lassign $u inst d g s; expr {$d eq "VSS" && $g eq "VSS" && $s eq "VSS"} }
 set rows {}
-foreach u [lsort -real -index 0 [lmap u $units { list [expr {([lindex $u 7] + [lindex $u 9]) / 2.0}] $u }]] {
-  lassign $u yc uu
-  set h [expr {[lindex $uu 9] - [lindex $uu 7]}]
-  if {[llength $rows] && abs($yc - [lindex $rows end 0]) < $h / 2.0} {
-    lset rows end 1 [concat [lindex $rows end 1] [list $uu]]
-  } else { lappend rows [list $yc [list $uu]] }
+foreach u [lsort -integer -index 7 $units] {
+  lassign $u - - - - - - x1 y1 x2 y2
+  if {[llength $rows] && $y1 < [lindex $rows end 0]} {
+    lset rows end 0 [expr {max([lindex $rows end 0], $y2)}]
+    lset rows end 1 [concat [lindex $rows end 1] [list $u]]
+  } else { lappend rows [list $y2 [list $u]] }
 }
 set nrow 0
 foreach r $rows {

@@ -200,9 +200,12 @@ proc mkunit {dname inst fpu sd {top 0} {w ""}} {
   set nf [dv $dname nf]
   if {$w eq ""} { set w [expr {double([dv $dname W]) / $nf}] }
   set ci [devcell [dv $dname model] $w [dv $dname L] $fpu $top]
-  dict create inst $inst ci $ci g [dv $dname g] sd $sd src [dv $dname s] iso 0 \
+  dict create inst $inst ci $ci g [dv $dname g] sd $sd src [dv $dname s] iso 0 top $top \
       type [expr {[string match *pfet* [dv $dname model]] ? "p" : "n"}]
 }
+# a unit's bounding box above its row's base: cells with gate contacts at the top are aligned on
+# the row's top edge, the others on its base
+proc unit_off {u rowh} { expr {[dict get $u top] ? $rowh - [ci_h [dict get $u ci]] : 0} }
 proc alt_sd {a b n} { set sd {}; for {set k 0} {$k <= $n} {incr k} { lappend sd [expr {$k % 2 ? $b : $a}] }; return $sd }
 proc unit_list {dname fpu} {
   set tot [expr {[dv $dname nf] * [dv $dname m]}]
@@ -456,6 +459,7 @@ proc cell_stubs {pc} {
     if {$pair && [dict get $u slot] in {-1 4}} continue   ;# dummies: tied to the ring in the cell
     set ci [dict get $u ci]; lassign [dict get $ci bbox] bx1 by1
     set dx [expr {$x - $bx1}]
+    set by1 [expr {$by1 - [unit_off $u [dict get $pc rowh$row]]}]
     set gs [dict get $ci gates]
     if {$pair} {
       dict set u row1 $row
@@ -916,8 +920,9 @@ proc draw_cell {c ti} {
     lassign $e k x u row
     if {$k ni {n p i}} continue
     set ci [dict get $u ci]; lassign [dict get $ci bbox] bx1 by1
-    set dx [expr {$x - $bx1}]; set dy [expr {$yb($row) - $by1}]
-    bx $x $yb($row) $x $yb($row)
+    set off [unit_off $u [dict get $pc rowh$row]]
+    set dx [expr {$x - $bx1}]; set dy [expr {$yb($row) + $off - $by1}]
+    bx $x [expr {$yb($row) + $off}] $x [expr {$yb($row) + $off}]
     getcell [dict get $ci name]
     identify [dict get $u inst]
     if {$k eq "i"} { select cell [dict get $u inst]; flatten -doinplace; set ih [expr {max($ih, [ci_h $ci])}] }
