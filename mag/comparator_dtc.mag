@@ -6,11 +6,11 @@ timestamp 0
 rect -920 11632 6316 11644
 rect -1030 11361 6316 11632
 rect -1080 6650 6476 11361
-rect -1227 6411 6623 6650
-rect -1240 -1253 6636 6411
+rect -1227 5129 6623 6650
+rect -1240 -1253 6636 5129
 rect 993 -1260 4403 -1253
 << nwell >>
-rect 1842 5380 3554 5852
+rect 1842 5356 3554 5852
 << metal2 >>
 rect 500 10360 590 10364
 rect 500 10304 517 10360
@@ -176,78 +176,78 @@ rect 3693 5510 3783 5514
 rect 3693 5454 3710 5510
 rect 3766 5454 3783 5510
 rect 3693 5450 3783 5454
-rect 1613 5318 1703 5322
-rect 1613 5262 1630 5318
-rect 1686 5262 1703 5318
-rect 1613 5258 1703 5262
-rect 3693 5318 3783 5322
-rect 3693 5262 3710 5318
-rect 3766 5262 3783 5318
-rect 3693 5258 3783 5262
-rect 340 5226 430 5230
-rect 340 5170 357 5226
-rect 413 5170 430 5226
-rect 340 5166 430 5170
-rect 1933 5226 2023 5230
-rect 1933 5170 1950 5226
-rect 2006 5170 2023 5226
-rect 1933 5166 2023 5170
-rect 3373 5226 3463 5230
-rect 3373 5170 3390 5226
-rect 3446 5170 3463 5226
-rect 3373 5166 3463 5170
-rect 4966 5226 5056 5230
-rect 4966 5170 4983 5226
-rect 5039 5170 5056 5226
-rect 4966 5166 5056 5170
-rect 20 5134 110 5138
-rect 20 5078 37 5134
-rect 93 5078 110 5134
-rect 20 5074 110 5078
-rect 1773 5134 1863 5138
-rect 1773 5078 1790 5134
-rect 1846 5078 1863 5134
-rect 1773 5074 1863 5078
-rect 3533 5134 3623 5138
-rect 3533 5078 3550 5134
-rect 3606 5078 3623 5134
-rect 3533 5074 3623 5078
-rect 5286 5134 5376 5138
-rect 5286 5078 5303 5134
-rect 5359 5078 5376 5134
-rect 5286 5074 5376 5078
-rect 180 3876 270 3880
-rect 180 3820 197 3876
-rect 253 3820 270 3876
-rect 180 3816 270 3820
-rect 1613 3876 1703 3880
-rect 1613 3820 1630 3876
-rect 1686 3820 1703 3876
-rect 1613 3816 1703 3820
-rect 3693 3876 3783 3880
-rect 3693 3820 3710 3876
-rect 3766 3820 3783 3876
-rect 3693 3816 3783 3820
-rect 5126 3876 5216 3880
-rect 5126 3820 5143 3876
-rect 5199 3820 5216 3876
-rect 5126 3816 5216 3820
-rect 1773 3784 1863 3788
-rect 1773 3728 1790 3784
-rect 1846 3728 1863 3784
-rect 1773 3724 1863 3728
-rect 3533 3692 3623 3696
-rect 3533 3636 3550 3692
-rect 3606 3636 3623 3692
-rect 3533 3632 3623 3636
-rect 1613 3600 1703 3604
-rect 1613 3544 1630 3600
-rect 1686 3544 1703 3600
-rect 1613 3540 1703 3544
-rect 3693 3600 3783 3604
-rect 3693 3544 3710 3600
-rect 3766 3544 3783 3600
-rect 3693 3540 3783 3544
+rect 1613 5386 1703 5390
+rect 1613 5330 1630 5386
+rect 1686 5330 1703 5386
+rect 1613 5326 1703 5330
+rect 3693 5386 3783 5390
+rect 3693 5330 3710 5386
+rect 3766 5330 3783 5386
+rect 3693 5326 3783 5330
+rect 3533 5294 3623 5298
+rect 3533 5238 3550 5294
+rect 3606 5238 3623 5294
+rect 3533 5234 3623 5238
+rect 1773 5202 1863 5206
+rect 1773 5146 1790 5202
+rect 1846 5146 1863 5202
+rect 1773 5142 1863 5146
+rect 180 5110 270 5114
+rect 180 5054 197 5110
+rect 253 5054 270 5110
+rect 180 5050 270 5054
+rect 1613 5110 1703 5114
+rect 1613 5054 1630 5110
+rect 1686 5054 1703 5110
+rect 1613 5050 1703 5054
+rect 3693 5110 3783 5114
+rect 3693 5054 3710 5110
+rect 3766 5054 3783 5110
+rect 3693 5050 3783 5054
+rect 5126 5110 5216 5114
+rect 5126 5054 5143 5110
+rect 5199 5054 5216 5110
+rect 5126 5050 5216 5054
+rect 20 3852 110 3856
+rect 20 3796 37 3852
+rect 93 3796 110 3852
+rect 20 3792 110 3796
+rect 1773 3852 1863 3856
+rect 1773 3796 1790 3852
+rect 1846 3796 1863 3852
+rect 1773 3792 1863 3796
+rect 3533 3852 3623 3856
+rect 3533 3796 3550 3852
+rect 3606 3796 3623 3852
+rect 3533 3792 3623 3796
+rect 5286 3852 5376 3856
+rect 5286 3796 5303 3852
+rect 5359 3796 5376 3852
+rect 5286 3792 5376 3796
+rect 340 3760 430 3764
+rect 340 3704 357 3760
+rect 413 3704 430 3760
+rect 340 3700 430 3704
+rect 1933 3760 2023 3764
+rect 1933 3704 1950 3760
+rect 2006 3704 2023 3760
+rect 1933 3700 2023 3704
+rect 3373 3760 3463 3764
+rect 3373 3704 3390 3760
+rect 3446 3704 3463 3760
+rect 3373 3700 3463 3704
+rect 4966 3760 5056 3764
+rect 4966 3704 4983 3760
+rect 5039 3704 5056 3760
+rect 4966 3700 5056 3704
+rect 1613 3668 1703 3672
+rect 1613 3612 1630 3668
+rect 1686 3612 1703 3668
+rect 1613 3608 1703 3612
+rect 3693 3668 3783 3672
+rect 3693 3612 3710 3668
+rect 3766 3612 3783 3668
+rect 3693 3608 3783 3612
 rect 20 3476 227 3480
 rect 20 3420 37 3476
 rect 93 3420 227 3476
@@ -378,24 +378,24 @@ rect 2430 5638 2486 5694
 rect 2910 5546 2966 5602
 rect 1630 5454 1686 5510
 rect 3710 5454 3766 5510
-rect 1630 5262 1686 5318
-rect 3710 5262 3766 5318
-rect 357 5170 413 5226
-rect 1950 5170 2006 5226
-rect 3390 5170 3446 5226
-rect 4983 5170 5039 5226
-rect 37 5078 93 5134
-rect 1790 5078 1846 5134
-rect 3550 5078 3606 5134
-rect 5303 5078 5359 5134
-rect 197 3820 253 3876
-rect 1630 3820 1686 3876
-rect 3710 3820 3766 3876
-rect 5143 3820 5199 3876
-rect 1790 3728 1846 3784
-rect 3550 3636 3606 3692
-rect 1630 3544 1686 3600
-rect 3710 3544 3766 3600
+rect 1630 5330 1686 5386
+rect 3710 5330 3766 5386
+rect 3550 5238 3606 5294
+rect 1790 5146 1846 5202
+rect 197 5054 253 5110
+rect 1630 5054 1686 5110
+rect 3710 5054 3766 5110
+rect 5143 5054 5199 5110
+rect 37 3796 93 3852
+rect 1790 3796 1846 3852
+rect 3550 3796 3606 3852
+rect 5303 3796 5359 3852
+rect 357 3704 413 3760
+rect 1950 3704 2006 3760
+rect 3390 3704 3446 3760
+rect 4983 3704 5039 3760
+rect 1630 3612 1686 3668
+rect 3710 3612 3766 3668
 rect 37 3420 93 3476
 rect 5303 3420 5359 3476
 rect 1630 3328 1686 3384
@@ -425,11 +425,10 @@ rect 413 10120 430 10176
 rect 180 10084 270 10101
 rect 180 10028 197 10084
 rect 253 10028 270 10084
-rect 20 5134 110 5151
-rect 20 5078 37 5134
-rect 93 5078 110 5134
-rect 20 3476 110 5078
-rect 180 3876 270 10028
+rect 180 5110 270 10028
+rect 180 5054 197 5110
+rect 253 5054 270 5110
+rect 180 5037 270 5054
 rect 340 8670 430 10120
 rect 500 10360 590 10377
 rect 500 10304 517 10360
@@ -450,10 +449,14 @@ rect 413 8614 430 8670
 rect 340 7076 430 8614
 rect 340 7020 357 7076
 rect 413 7020 430 7076
-rect 340 5226 430 7020
-rect 340 5170 357 5226
-rect 413 5170 430 5226
-rect 340 5153 430 5170
+rect 20 3852 110 3869
+rect 20 3796 37 3852
+rect 93 3796 110 3852
+rect 20 3476 110 3796
+rect 340 3760 430 7020
+rect 340 3704 357 3760
+rect 413 3704 430 3760
+rect 340 3687 430 3704
 rect 1613 8762 1703 10212
 rect 1613 8706 1630 8762
 rect 1686 8706 1703 8762
@@ -513,23 +516,20 @@ rect 1686 5730 1703 5786
 rect 1613 5510 1703 5730
 rect 1613 5454 1630 5510
 rect 1686 5454 1703 5510
-rect 1613 5318 1703 5454
-rect 1613 5262 1630 5318
-rect 1686 5262 1703 5318
-rect 180 3820 197 3876
-rect 253 3820 270 3876
-rect 180 3803 270 3820
-rect 1613 3876 1703 5262
-rect 1613 3820 1630 3876
-rect 1686 3820 1703 3876
+rect 1613 5386 1703 5454
+rect 1613 5330 1630 5386
+rect 1686 5330 1703 5386
+rect 1613 5110 1703 5330
+rect 1613 5054 1630 5110
+rect 1686 5054 1703 5110
 rect 20 3420 37 3476
 rect 93 3420 110 3476
 rect 20 80 110 3420
-rect 1613 3600 1703 3820
+rect 1613 3668 1703 5054
 rect 1773 5878 1863 5895
 rect 1773 5822 1790 5878
 rect 1846 5822 1863 5878
-rect 1773 5134 1863 5822
+rect 1773 5202 1863 5822
 rect 2413 5694 2503 6928
 rect 2413 5638 2430 5694
 rect 2486 5638 2503 5694
@@ -560,18 +560,34 @@ rect 2893 5529 2983 5546
 rect 3533 5878 3623 5895
 rect 3533 5822 3550 5878
 rect 3606 5822 3623 5878
-rect 1773 5078 1790 5134
-rect 1846 5078 1863 5134
-rect 1773 3784 1863 5078
-rect 1773 3728 1790 3784
-rect 1846 3728 1863 3784
-rect 1773 3619 1863 3728
-rect 1933 5226 2023 5243
-rect 1933 5170 1950 5226
-rect 2006 5170 2023 5226
-rect 1613 3544 1630 3600
-rect 1686 3544 1703 3600
-rect 1613 3384 1703 3544
+rect 1773 5146 1790 5202
+rect 1846 5146 1863 5202
+rect 1773 3852 1863 5146
+rect 1773 3796 1790 3852
+rect 1846 3796 1863 3852
+rect 1773 3779 1863 3796
+rect 3533 5294 3623 5822
+rect 3533 5238 3550 5294
+rect 3606 5238 3623 5294
+rect 3533 3852 3623 5238
+rect 3533 3796 3550 3852
+rect 3606 3796 3623 3852
+rect 3533 3779 3623 3796
+rect 3693 5786 3783 7112
+rect 3693 5730 3710 5786
+rect 3766 5730 3783 5786
+rect 3693 5510 3783 5730
+rect 3693 5454 3710 5510
+rect 3766 5454 3783 5510
+rect 3693 5386 3783 5454
+rect 3693 5330 3710 5386
+rect 3766 5330 3783 5386
+rect 3693 5110 3783 5330
+rect 3693 5054 3710 5110
+rect 3766 5054 3783 5110
+rect 1613 3612 1630 3668
+rect 1686 3612 1703 3668
+rect 1613 3384 1703 3612
 rect 1613 3328 1630 3384
 rect 1686 3328 1703 3384
 rect 1613 3108 1703 3328
@@ -587,46 +603,17 @@ rect 1613 448 1703 1584
 rect 1613 392 1630 448
 rect 1686 392 1703 448
 rect 1613 172 1703 392
-rect 1933 3292 2023 5170
+rect 1933 3760 2023 3777
+rect 1933 3704 1950 3760
+rect 2006 3704 2023 3760
+rect 1933 3292 2023 3704
 rect 1933 3236 1950 3292
 rect 2006 3236 2023 3292
 rect 1933 356 2023 3236
-rect 3373 5226 3463 5243
-rect 3373 5170 3390 5226
-rect 3446 5170 3463 5226
-rect 3373 3200 3463 5170
-rect 3533 5134 3623 5822
-rect 3533 5078 3550 5134
-rect 3606 5078 3623 5134
-rect 3533 3692 3623 5078
-rect 3533 3636 3550 3692
-rect 3606 3636 3623 3692
-rect 3533 3619 3623 3636
-rect 3693 5786 3783 7112
-rect 3693 5730 3710 5786
-rect 3766 5730 3783 5786
-rect 3693 5510 3783 5730
-rect 3693 5454 3710 5510
-rect 3766 5454 3783 5510
-rect 3693 5318 3783 5454
-rect 3693 5262 3710 5318
-rect 3766 5262 3783 5318
-rect 3693 3876 3783 5262
-rect 4966 8670 5056 10384
-rect 4966 8614 4983 8670
-rect 5039 8614 5056 8670
-rect 4966 7076 5056 8614
-rect 4966 7020 4983 7076
-rect 5039 7020 5056 7076
-rect 4966 5226 5056 7020
-rect 4966 5170 4983 5226
-rect 5039 5170 5056 5226
-rect 4966 5153 5056 5170
-rect 5126 10084 5216 10101
-rect 5126 10028 5143 10084
-rect 5199 10028 5216 10084
-rect 3693 3820 3710 3876
-rect 3766 3820 3783 3876
+rect 3373 3760 3463 3777
+rect 3373 3704 3390 3760
+rect 3446 3704 3463 3760
+rect 3373 3200 3463 3704
 rect 3373 3144 3390 3200
 rect 3446 3144 3463 3200
 rect 1933 300 1950 356
@@ -650,17 +637,30 @@ rect 3373 264 3463 3144
 rect 3373 208 3390 264
 rect 3446 208 3463 264
 rect 3373 191 3463 208
-rect 3693 3600 3783 3820
-rect 5126 3876 5216 10028
-rect 5126 3820 5143 3876
-rect 5199 3820 5216 3876
-rect 5126 3803 5216 3820
-rect 5286 5134 5376 5151
-rect 5286 5078 5303 5134
-rect 5359 5078 5376 5134
-rect 3693 3544 3710 3600
-rect 3766 3544 3783 3600
-rect 3693 3384 3783 3544
+rect 3693 3668 3783 5054
+rect 4966 8670 5056 10384
+rect 4966 8614 4983 8670
+rect 5039 8614 5056 8670
+rect 4966 7076 5056 8614
+rect 4966 7020 4983 7076
+rect 5039 7020 5056 7076
+rect 4966 3760 5056 7020
+rect 5126 10084 5216 10101
+rect 5126 10028 5143 10084
+rect 5199 10028 5216 10084
+rect 5126 5110 5216 10028
+rect 5126 5054 5143 5110
+rect 5199 5054 5216 5110
+rect 5126 5037 5216 5054
+rect 4966 3704 4983 3760
+rect 5039 3704 5056 3760
+rect 4966 3687 5056 3704
+rect 5286 3852 5376 3869
+rect 5286 3796 5303 3852
+rect 5359 3796 5376 3852
+rect 3693 3612 3710 3668
+rect 3766 3612 3783 3668
+rect 3693 3384 3783 3612
 rect 3693 3328 3710 3384
 rect 3766 3328 3783 3384
 rect 3693 3108 3783 3328
@@ -679,7 +679,7 @@ rect 3693 172 3783 392
 rect 3693 116 3710 172
 rect 3766 116 3783 172
 rect 3693 99 3783 116
-rect 5286 3476 5376 5078
+rect 5286 3476 5376 3796
 rect 5286 3420 5303 3476
 rect 5359 3420 5376 3476
 rect 5286 80 5376 3420

@@ -3,747 +3,747 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -664 3070 6060 3130
-rect -1200 2878 6596 3070
-rect -1227 294 6623 2878
-rect -1200 -860 6596 294
-rect -1067 -964 6463 -860
-rect -952 -972 6348 -964
-rect -664 -1216 6060 -972
-rect -166 -1240 5562 -1216
+rect -166 3106 5562 3130
+rect -664 2862 6060 3106
+rect -952 2854 6348 2862
+rect -1067 2750 6463 2854
+rect -1200 1596 6596 2750
+rect -1227 -988 6623 1596
+rect -1200 -1180 6596 -988
+rect -664 -1240 6060 -1180
 << dnwell >>
-rect 1422 124 3974 1790
+rect 1422 100 3974 1766
 << nwell >>
-rect 596 1584 4800 1870
-rect 596 330 1628 1584
-rect 2598 330 2798 1584
-rect 3768 330 4800 1584
-rect 596 44 4800 330
+rect 596 1560 4800 1846
+rect 596 306 1628 1560
+rect 2598 306 2798 1560
+rect 3768 306 4800 1560
+rect 596 20 4800 306
 << mvnmos >>
-rect 1756 488 1856 1488
-rect 1914 488 2014 1488
-rect 2072 488 2172 1488
-rect 2230 488 2330 1488
-rect 3066 488 3166 1488
-rect 3224 488 3324 1488
-rect 3382 488 3482 1488
-rect 3540 488 3640 1488
+rect 1756 402 1856 1402
+rect 1914 402 2014 1402
+rect 2072 402 2172 1402
+rect 2230 402 2330 1402
+rect 3066 402 3166 1402
+rect 3224 402 3324 1402
+rect 3382 402 3482 1402
+rect 3540 402 3640 1402
 << mvndiff >>
-rect 1698 1476 1756 1488
-rect 1698 500 1710 1476
-rect 1744 500 1756 1476
-rect 1698 488 1756 500
-rect 1856 1476 1914 1488
-rect 1856 500 1868 1476
-rect 1902 500 1914 1476
-rect 1856 488 1914 500
-rect 2014 1476 2072 1488
-rect 2014 500 2026 1476
-rect 2060 500 2072 1476
-rect 2014 488 2072 500
-rect 2172 1476 2230 1488
-rect 2172 500 2184 1476
-rect 2218 500 2230 1476
-rect 2172 488 2230 500
-rect 2330 1476 2388 1488
-rect 2330 500 2342 1476
-rect 2376 500 2388 1476
-rect 2330 488 2388 500
-rect 3008 1476 3066 1488
-rect 3008 500 3020 1476
-rect 3054 500 3066 1476
-rect 3008 488 3066 500
-rect 3166 1476 3224 1488
-rect 3166 500 3178 1476
-rect 3212 500 3224 1476
-rect 3166 488 3224 500
-rect 3324 1476 3382 1488
-rect 3324 500 3336 1476
-rect 3370 500 3382 1476
-rect 3324 488 3382 500
-rect 3482 1476 3540 1488
-rect 3482 500 3494 1476
-rect 3528 500 3540 1476
-rect 3482 488 3540 500
-rect 3640 1476 3698 1488
-rect 3640 500 3652 1476
-rect 3686 500 3698 1476
-rect 3640 488 3698 500
+rect 1698 1390 1756 1402
+rect 1698 414 1710 1390
+rect 1744 414 1756 1390
+rect 1698 402 1756 414
+rect 1856 1390 1914 1402
+rect 1856 414 1868 1390
+rect 1902 414 1914 1390
+rect 1856 402 1914 414
+rect 2014 1390 2072 1402
+rect 2014 414 2026 1390
+rect 2060 414 2072 1390
+rect 2014 402 2072 414
+rect 2172 1390 2230 1402
+rect 2172 414 2184 1390
+rect 2218 414 2230 1390
+rect 2172 402 2230 414
+rect 2330 1390 2388 1402
+rect 2330 414 2342 1390
+rect 2376 414 2388 1390
+rect 2330 402 2388 414
+rect 3008 1390 3066 1402
+rect 3008 414 3020 1390
+rect 3054 414 3066 1390
+rect 3008 402 3066 414
+rect 3166 1390 3224 1402
+rect 3166 414 3178 1390
+rect 3212 414 3224 1390
+rect 3166 402 3224 414
+rect 3324 1390 3382 1402
+rect 3324 414 3336 1390
+rect 3370 414 3382 1390
+rect 3324 402 3382 414
+rect 3482 1390 3540 1402
+rect 3482 414 3494 1390
+rect 3528 414 3540 1390
+rect 3482 402 3540 414
+rect 3640 1390 3698 1402
+rect 3640 414 3652 1390
+rect 3686 414 3698 1390
+rect 3640 402 3698 414
 << mvndiffc >>
-rect 1710 500 1744 1476
-rect 1868 500 1902 1476
-rect 2026 500 2060 1476
-rect 2184 500 2218 1476
-rect 2342 500 2376 1476
-rect 3020 500 3054 1476
-rect 3178 500 3212 1476
-rect 3336 500 3370 1476
-rect 3494 500 3528 1476
-rect 3652 500 3686 1476
+rect 1710 414 1744 1390
+rect 1868 414 1902 1390
+rect 2026 414 2060 1390
+rect 2184 414 2218 1390
+rect 2342 414 2376 1390
+rect 3020 414 3054 1390
+rect 3178 414 3212 1390
+rect 3336 414 3370 1390
+rect 3494 414 3528 1390
+rect 3652 414 3686 1390
 << mvpsubdiff >>
-rect 60 1489 160 1514
-rect 60 425 85 1489
-rect 135 425 160 1489
-rect 60 400 160 425
-rect 2468 1489 2568 1514
-rect 2468 425 2493 1489
-rect 2543 425 2568 1489
-rect 2468 400 2568 425
-rect 2828 1489 2928 1514
-rect 2828 425 2853 1489
-rect 2903 425 2928 1489
-rect 2828 400 2928 425
-rect 5236 1489 5336 1514
-rect 5236 425 5261 1489
-rect 5311 425 5336 1489
-rect 5236 400 5336 425
+rect 60 1465 160 1490
+rect 60 401 85 1465
+rect 135 401 160 1465
+rect 60 376 160 401
+rect 2468 1465 2568 1490
+rect 2468 401 2493 1465
+rect 2543 401 2568 1465
+rect 2468 376 2568 401
+rect 2828 1465 2928 1490
+rect 2828 401 2853 1465
+rect 2903 401 2928 1465
+rect 2828 376 2928 401
+rect 5236 1465 5336 1490
+rect 5236 401 5261 1465
+rect 5311 401 5336 1465
+rect 5236 376 5336 401
 << mvnsubdiff >>
-rect 1462 1489 1562 1514
-rect 1462 425 1487 1489
-rect 1537 425 1562 1489
-rect 1462 400 1562 425
-rect 3834 1489 3934 1514
-rect 3834 425 3859 1489
-rect 3909 425 3934 1489
-rect 3834 400 3934 425
+rect 1462 1465 1562 1490
+rect 1462 401 1487 1465
+rect 1537 401 1562 1465
+rect 1462 376 1562 401
+rect 3834 1465 3934 1490
+rect 3834 401 3859 1465
+rect 3909 401 3934 1465
+rect 3834 376 3934 401
 << mvpsubdiffcont >>
-rect 85 425 135 1489
-rect 2493 425 2543 1489
-rect 2853 425 2903 1489
-rect 5261 425 5311 1489
+rect 85 401 135 1465
+rect 2493 401 2543 1465
+rect 2853 401 2903 1465
+rect 5261 401 5311 1465
 << mvnsubdiffcont >>
-rect 1487 425 1537 1489
-rect 3859 425 3909 1489
+rect 1487 401 1537 1465
+rect 3859 401 3909 1465
 << poly >>
-rect 1756 1488 1856 1514
-rect 1914 1488 2014 1514
-rect 2072 1488 2172 1514
-rect 2230 1488 2330 1514
-rect 1756 450 1856 488
-rect 1756 416 1772 450
-rect 1840 416 1856 450
-rect 1756 400 1856 416
-rect 1914 450 2014 488
-rect 1914 416 1930 450
-rect 1998 416 2014 450
-rect 1914 400 2014 416
-rect 2072 450 2172 488
-rect 2072 416 2088 450
-rect 2156 416 2172 450
-rect 2072 400 2172 416
-rect 2230 450 2330 488
-rect 2230 416 2246 450
-rect 2314 416 2330 450
-rect 2230 400 2330 416
-rect 3066 1488 3166 1514
-rect 3224 1488 3324 1514
-rect 3382 1488 3482 1514
-rect 3540 1488 3640 1514
-rect 3066 450 3166 488
-rect 3066 416 3082 450
-rect 3150 416 3166 450
-rect 3066 400 3166 416
-rect 3224 450 3324 488
-rect 3224 416 3240 450
-rect 3308 416 3324 450
-rect 3224 400 3324 416
-rect 3382 450 3482 488
-rect 3382 416 3398 450
-rect 3466 416 3482 450
-rect 3382 400 3482 416
-rect 3540 450 3640 488
-rect 3540 416 3556 450
-rect 3624 416 3640 450
-rect 3540 400 3640 416
+rect 1756 1474 1856 1490
+rect 1756 1440 1772 1474
+rect 1840 1440 1856 1474
+rect 1756 1402 1856 1440
+rect 1914 1474 2014 1490
+rect 1914 1440 1930 1474
+rect 1998 1440 2014 1474
+rect 1914 1402 2014 1440
+rect 2072 1474 2172 1490
+rect 2072 1440 2088 1474
+rect 2156 1440 2172 1474
+rect 2072 1402 2172 1440
+rect 2230 1474 2330 1490
+rect 2230 1440 2246 1474
+rect 2314 1440 2330 1474
+rect 2230 1402 2330 1440
+rect 1756 376 1856 402
+rect 1914 376 2014 402
+rect 2072 376 2172 402
+rect 2230 376 2330 402
+rect 3066 1474 3166 1490
+rect 3066 1440 3082 1474
+rect 3150 1440 3166 1474
+rect 3066 1402 3166 1440
+rect 3224 1474 3324 1490
+rect 3224 1440 3240 1474
+rect 3308 1440 3324 1474
+rect 3224 1402 3324 1440
+rect 3382 1474 3482 1490
+rect 3382 1440 3398 1474
+rect 3466 1440 3482 1474
+rect 3382 1402 3482 1440
+rect 3540 1474 3640 1490
+rect 3540 1440 3556 1474
+rect 3624 1440 3640 1474
+rect 3540 1402 3640 1440
+rect 3066 376 3166 402
+rect 3224 376 3324 402
+rect 3382 376 3482 402
+rect 3540 376 3640 402
 << polycont >>
-rect 1772 416 1840 450
-rect 1930 416 1998 450
-rect 2088 416 2156 450
-rect 2246 416 2314 450
-rect 3082 416 3150 450
-rect 3240 416 3308 450
-rect 3398 416 3466 450
-rect 3556 416 3624 450
+rect 1772 1440 1840 1474
+rect 1930 1440 1998 1474
+rect 2088 1440 2156 1474
+rect 2246 1440 2314 1474
+rect 3082 1440 3150 1474
+rect 3240 1440 3308 1474
+rect 3398 1440 3466 1474
+rect 3556 1440 3624 1474
 << locali >>
-rect 60 1489 160 1514
-rect 60 1484 85 1489
-rect 135 1484 160 1489
-rect 60 430 80 1484
-rect 140 430 160 1484
-rect 60 425 85 430
-rect 135 425 160 430
-rect 60 400 160 425
-rect 1462 1489 1562 1514
-rect 1462 1484 1487 1489
-rect 1537 1484 1562 1489
-rect 1462 430 1482 1484
-rect 1542 430 1562 1484
-rect 1710 1476 1744 1492
-rect 1710 484 1744 500
-rect 1868 1476 1902 1492
-rect 1868 484 1902 500
-rect 2026 1476 2060 1492
-rect 2026 484 2060 500
-rect 2184 1476 2218 1492
-rect 2184 484 2218 500
-rect 2342 1476 2376 1492
-rect 2342 484 2376 500
-rect 2468 1489 2568 1514
-rect 2468 1484 2493 1489
-rect 2543 1484 2568 1489
-rect 1462 425 1487 430
-rect 1537 425 1562 430
-rect 1462 400 1562 425
-rect 1756 416 1772 450
-rect 1840 416 1856 450
-rect 1914 416 1930 450
-rect 1998 416 2014 450
-rect 2072 416 2088 450
-rect 2156 416 2172 450
-rect 2230 416 2246 450
-rect 2314 416 2330 450
-rect 2468 430 2488 1484
-rect 2548 430 2568 1484
-rect 2468 425 2493 430
-rect 2543 425 2568 430
-rect 2468 400 2568 425
-rect 2828 1489 2928 1514
-rect 2828 1484 2853 1489
-rect 2903 1484 2928 1489
-rect 2828 430 2848 1484
-rect 2908 430 2928 1484
-rect 3020 1476 3054 1492
-rect 3020 484 3054 500
-rect 3178 1476 3212 1492
-rect 3178 484 3212 500
-rect 3336 1476 3370 1492
-rect 3336 484 3370 500
-rect 3494 1476 3528 1492
-rect 3494 484 3528 500
-rect 3652 1476 3686 1492
-rect 3652 484 3686 500
-rect 3834 1489 3934 1514
-rect 3834 1484 3859 1489
-rect 3909 1484 3934 1489
-rect 2828 425 2853 430
-rect 2903 425 2928 430
-rect 2828 400 2928 425
-rect 3066 416 3082 450
-rect 3150 416 3166 450
-rect 3224 416 3240 450
-rect 3308 416 3324 450
-rect 3382 416 3398 450
-rect 3466 416 3482 450
-rect 3540 416 3556 450
-rect 3624 416 3640 450
-rect 3834 430 3854 1484
-rect 3914 430 3934 1484
-rect 3834 425 3859 430
-rect 3909 425 3934 430
-rect 3834 400 3934 425
-rect 5236 1489 5336 1514
-rect 5236 1484 5261 1489
-rect 5311 1484 5336 1489
-rect 5236 430 5256 1484
-rect 5316 430 5336 1484
-rect 5236 425 5261 430
-rect 5311 425 5336 430
-rect 5236 400 5336 425
+rect 60 1465 160 1490
+rect 60 1460 85 1465
+rect 135 1460 160 1465
+rect 60 406 80 1460
+rect 140 406 160 1460
+rect 60 401 85 406
+rect 135 401 160 406
+rect 60 376 160 401
+rect 1462 1465 1562 1490
+rect 1462 1460 1487 1465
+rect 1537 1460 1562 1465
+rect 1462 406 1482 1460
+rect 1542 406 1562 1460
+rect 1756 1440 1772 1474
+rect 1840 1440 1856 1474
+rect 1914 1440 1930 1474
+rect 1998 1440 2014 1474
+rect 2072 1440 2088 1474
+rect 2156 1440 2172 1474
+rect 2230 1440 2246 1474
+rect 2314 1440 2330 1474
+rect 2468 1465 2568 1490
+rect 2468 1460 2493 1465
+rect 2543 1460 2568 1465
+rect 1462 401 1487 406
+rect 1537 401 1562 406
+rect 1462 376 1562 401
+rect 1710 1390 1744 1406
+rect 1710 398 1744 414
+rect 1868 1390 1902 1406
+rect 1868 398 1902 414
+rect 2026 1390 2060 1406
+rect 2026 398 2060 414
+rect 2184 1390 2218 1406
+rect 2184 398 2218 414
+rect 2342 1390 2376 1406
+rect 2342 398 2376 414
+rect 2468 406 2488 1460
+rect 2548 406 2568 1460
+rect 2468 401 2493 406
+rect 2543 401 2568 406
+rect 2468 376 2568 401
+rect 2828 1465 2928 1490
+rect 2828 1460 2853 1465
+rect 2903 1460 2928 1465
+rect 2828 406 2848 1460
+rect 2908 406 2928 1460
+rect 3066 1440 3082 1474
+rect 3150 1440 3166 1474
+rect 3224 1440 3240 1474
+rect 3308 1440 3324 1474
+rect 3382 1440 3398 1474
+rect 3466 1440 3482 1474
+rect 3540 1440 3556 1474
+rect 3624 1440 3640 1474
+rect 3834 1465 3934 1490
+rect 3834 1460 3859 1465
+rect 3909 1460 3934 1465
+rect 2828 401 2853 406
+rect 2903 401 2928 406
+rect 2828 376 2928 401
+rect 3020 1390 3054 1406
+rect 3020 398 3054 414
+rect 3178 1390 3212 1406
+rect 3178 398 3212 414
+rect 3336 1390 3370 1406
+rect 3336 398 3370 414
+rect 3494 1390 3528 1406
+rect 3494 398 3528 414
+rect 3652 1390 3686 1406
+rect 3652 398 3686 414
+rect 3834 406 3854 1460
+rect 3914 406 3934 1460
+rect 3834 401 3859 406
+rect 3909 401 3934 406
+rect 3834 376 3934 401
+rect 5236 1465 5336 1490
+rect 5236 1460 5261 1465
+rect 5311 1460 5336 1465
+rect 5236 406 5256 1460
+rect 5316 406 5336 1460
+rect 5236 401 5261 406
+rect 5311 401 5336 406
+rect 5236 376 5336 401
 << viali >>
-rect 80 430 85 1484
-rect 85 430 135 1484
-rect 135 430 140 1484
-rect 1482 430 1487 1484
-rect 1487 430 1537 1484
-rect 1537 430 1542 1484
-rect 1710 500 1744 1476
-rect 1868 500 1902 1476
-rect 2026 500 2060 1476
-rect 2184 500 2218 1476
-rect 2342 500 2376 1476
-rect 1772 416 1840 450
-rect 1930 416 1998 450
-rect 2088 416 2156 450
-rect 2246 416 2314 450
-rect 2488 430 2493 1484
-rect 2493 430 2543 1484
-rect 2543 430 2548 1484
-rect 2848 430 2853 1484
-rect 2853 430 2903 1484
-rect 2903 430 2908 1484
-rect 3020 500 3054 1476
-rect 3178 500 3212 1476
-rect 3336 500 3370 1476
-rect 3494 500 3528 1476
-rect 3652 500 3686 1476
-rect 3082 416 3150 450
-rect 3240 416 3308 450
-rect 3398 416 3466 450
-rect 3556 416 3624 450
-rect 3854 430 3859 1484
-rect 3859 430 3909 1484
-rect 3909 430 3914 1484
-rect 5256 430 5261 1484
-rect 5261 430 5311 1484
-rect 5311 430 5316 1484
+rect 80 406 85 1460
+rect 85 406 135 1460
+rect 135 406 140 1460
+rect 1482 406 1487 1460
+rect 1487 406 1537 1460
+rect 1537 406 1542 1460
+rect 1772 1440 1840 1474
+rect 1930 1440 1998 1474
+rect 2088 1440 2156 1474
+rect 2246 1440 2314 1474
+rect 1710 414 1744 1390
+rect 1868 414 1902 1390
+rect 2026 414 2060 1390
+rect 2184 414 2218 1390
+rect 2342 414 2376 1390
+rect 2488 406 2493 1460
+rect 2493 406 2543 1460
+rect 2543 406 2548 1460
+rect 2848 406 2853 1460
+rect 2853 406 2903 1460
+rect 2903 406 2908 1460
+rect 3082 1440 3150 1474
+rect 3240 1440 3308 1474
+rect 3398 1440 3466 1474
+rect 3556 1440 3624 1474
+rect 3020 414 3054 1390
+rect 3178 414 3212 1390
+rect 3336 414 3370 1390
+rect 3494 414 3528 1390
+rect 3652 414 3686 1390
+rect 3854 406 3859 1460
+rect 3859 406 3909 1460
+rect 3909 406 3914 1460
+rect 5256 406 5261 1460
+rect 5261 406 5311 1460
+rect 5311 406 5316 1460
 << metal1 >>
-rect 60 1796 160 1810
-rect 60 1744 84 1796
-rect 136 1744 160 1796
-rect 60 1484 160 1744
-rect 229 1796 309 1810
-rect 229 1744 243 1796
-rect 295 1744 309 1796
-rect 229 1730 309 1744
-rect 5087 1796 5167 1810
-rect 5087 1744 5101 1796
-rect 5153 1744 5167 1796
-rect 5087 1730 5167 1744
-rect 5236 1796 5336 1810
-rect 5236 1744 5260 1796
-rect 5312 1744 5336 1796
-rect 60 430 80 1484
-rect 140 430 160 1484
-rect 246 500 292 1730
-rect 681 1704 761 1718
-rect 681 1652 695 1704
-rect 747 1652 761 1704
-rect 681 1638 761 1652
-rect 1039 1704 1119 1718
-rect 1039 1652 1053 1704
-rect 1105 1652 1119 1704
-rect 1039 1638 1119 1652
-rect 1462 1704 1562 1718
-rect 1462 1652 1486 1704
-rect 1538 1652 1562 1704
-rect 387 1612 467 1626
-rect 387 1560 401 1612
-rect 453 1560 467 1612
-rect 387 1546 467 1560
-rect 404 500 450 1546
-rect 698 512 744 1638
-rect 839 1612 919 1626
-rect 839 1560 853 1612
-rect 905 1560 919 1612
-rect 839 1546 919 1560
-rect 856 512 902 1546
-rect 1056 512 1102 1638
-rect 1197 1612 1277 1626
-rect 1197 1560 1211 1612
-rect 1263 1560 1277 1612
-rect 1197 1546 1277 1560
-rect 1214 512 1260 1546
-rect 1462 1484 1562 1652
-rect 1687 1704 1767 1718
-rect 1687 1652 1701 1704
-rect 1753 1652 1767 1704
-rect 1687 1638 1767 1652
-rect 2003 1704 2083 1718
-rect 2003 1652 2017 1704
-rect 2069 1652 2083 1704
-rect 2003 1638 2083 1652
-rect 2319 1704 2399 1718
-rect 2319 1652 2333 1704
-rect 2385 1652 2399 1704
-rect 2319 1638 2399 1652
-rect 2468 1704 2568 1718
-rect 2468 1652 2492 1704
-rect 2544 1652 2568 1704
-rect 60 410 160 430
-rect 325 368 371 450
-rect 777 368 823 453
-rect 308 354 388 368
-rect 308 302 322 354
-rect 374 302 388 354
-rect 308 288 388 302
-rect 760 354 840 368
-rect 760 302 774 354
-rect 826 302 840 354
-rect 760 288 840 302
-rect 1135 184 1181 453
-rect 1462 430 1482 1484
-rect 1542 430 1562 1484
-rect 1704 1476 1750 1638
-rect 1845 1612 1925 1626
-rect 1845 1560 1859 1612
-rect 1911 1560 1925 1612
-rect 1845 1546 1925 1560
-rect 1704 500 1710 1476
-rect 1744 500 1750 1476
-rect 1704 488 1750 500
-rect 1862 1476 1908 1546
-rect 1862 500 1868 1476
-rect 1902 500 1908 1476
-rect 1862 488 1908 500
-rect 2020 1476 2066 1638
-rect 2161 1612 2241 1626
-rect 2161 1560 2175 1612
-rect 2227 1560 2241 1612
-rect 2161 1546 2241 1560
-rect 2020 500 2026 1476
-rect 2060 500 2066 1476
-rect 2020 488 2066 500
-rect 2178 1476 2224 1546
-rect 2178 500 2184 1476
-rect 2218 500 2224 1476
-rect 2178 488 2224 500
-rect 2336 1476 2382 1638
-rect 2336 500 2342 1476
-rect 2376 500 2382 1476
-rect 2336 488 2382 500
-rect 2468 1484 2568 1652
-rect 1462 410 1562 430
-rect 1760 450 1852 456
-rect 1760 416 1772 450
-rect 1840 416 1852 450
-rect 1760 410 1852 416
-rect 1918 450 2010 456
-rect 1918 416 1930 450
-rect 1998 416 2010 450
-rect 1918 410 2010 416
-rect 2076 450 2168 456
-rect 2076 416 2088 450
-rect 2156 416 2168 450
-rect 2076 410 2168 416
-rect 2234 450 2326 456
-rect 2234 416 2246 450
-rect 2314 416 2326 450
-rect 2234 410 2326 416
-rect 2468 430 2488 1484
-rect 2548 430 2568 1484
-rect 2468 410 2568 430
-rect 2828 1704 2928 1718
-rect 2828 1652 2852 1704
-rect 2904 1652 2928 1704
-rect 2828 1484 2928 1652
-rect 2997 1704 3077 1718
-rect 2997 1652 3011 1704
-rect 3063 1652 3077 1704
-rect 2997 1638 3077 1652
-rect 3313 1704 3393 1718
-rect 3313 1652 3327 1704
-rect 3379 1652 3393 1704
-rect 3313 1638 3393 1652
-rect 3629 1704 3709 1718
-rect 3629 1652 3643 1704
-rect 3695 1652 3709 1704
-rect 3629 1638 3709 1652
-rect 3834 1704 3934 1718
-rect 3834 1652 3858 1704
-rect 3910 1652 3934 1704
-rect 2828 430 2848 1484
-rect 2908 430 2928 1484
-rect 3014 1476 3060 1638
-rect 3155 1612 3235 1626
-rect 3155 1560 3169 1612
-rect 3221 1560 3235 1612
-rect 3155 1546 3235 1560
-rect 3014 500 3020 1476
-rect 3054 500 3060 1476
-rect 3014 488 3060 500
-rect 3172 1476 3218 1546
-rect 3172 500 3178 1476
-rect 3212 500 3218 1476
-rect 3172 488 3218 500
-rect 3330 1476 3376 1638
-rect 3471 1612 3551 1626
-rect 3471 1560 3485 1612
-rect 3537 1560 3551 1612
-rect 3471 1546 3551 1560
-rect 3330 500 3336 1476
-rect 3370 500 3376 1476
-rect 3330 488 3376 500
-rect 3488 1476 3534 1546
-rect 3488 500 3494 1476
-rect 3528 500 3534 1476
-rect 3488 488 3534 500
-rect 3646 1476 3692 1638
-rect 3646 500 3652 1476
-rect 3686 500 3692 1476
-rect 3646 488 3692 500
-rect 3834 1484 3934 1652
-rect 4277 1704 4357 1718
-rect 4277 1652 4291 1704
-rect 4343 1652 4357 1704
-rect 4277 1638 4357 1652
-rect 4635 1704 4715 1718
-rect 4635 1652 4649 1704
-rect 4701 1652 4715 1704
-rect 4635 1638 4715 1652
-rect 4119 1612 4199 1626
-rect 4119 1560 4133 1612
-rect 4185 1560 4199 1612
-rect 4119 1546 4199 1560
-rect 2828 410 2928 430
-rect 3070 450 3162 456
-rect 3070 416 3082 450
-rect 3150 416 3162 450
-rect 3070 410 3162 416
-rect 3228 450 3320 456
-rect 3228 416 3240 450
-rect 3308 416 3320 450
-rect 3228 410 3320 416
-rect 3386 450 3478 456
-rect 3386 416 3398 450
-rect 3466 416 3478 450
-rect 3386 410 3478 416
-rect 3544 450 3636 456
-rect 3544 416 3556 450
-rect 3624 416 3636 450
-rect 3544 410 3636 416
-rect 3834 430 3854 1484
-rect 3914 430 3934 1484
-rect 4136 512 4182 1546
-rect 4294 512 4340 1638
-rect 4477 1612 4557 1626
-rect 4477 1560 4491 1612
-rect 4543 1560 4557 1612
-rect 4477 1546 4557 1560
-rect 4494 512 4540 1546
-rect 4652 512 4698 1638
-rect 4929 1612 5009 1626
-rect 4929 1560 4943 1612
-rect 4995 1560 5009 1612
-rect 4929 1546 5009 1560
-rect 4946 500 4992 1546
-rect 5104 500 5150 1730
-rect 5236 1484 5336 1744
-rect 3834 410 3934 430
-rect 1783 184 1829 410
-rect 1941 184 1987 410
-rect 2099 184 2145 410
-rect 2257 184 2303 410
-rect 3093 276 3139 410
-rect 3251 276 3297 410
-rect 3409 276 3455 410
-rect 3567 276 3613 410
-rect 4215 276 4261 453
-rect 4573 368 4619 453
-rect 5025 368 5071 450
-rect 5236 430 5256 1484
-rect 5316 430 5336 1484
-rect 5236 410 5336 430
-rect 4556 354 4636 368
-rect 4556 302 4570 354
-rect 4622 302 4636 354
-rect 4556 288 4636 302
-rect 5008 354 5088 368
-rect 5008 302 5022 354
-rect 5074 302 5088 354
-rect 5008 288 5088 302
-rect 3076 262 3156 276
-rect 3076 210 3090 262
-rect 3142 210 3156 262
-rect 3076 196 3156 210
-rect 3234 262 3314 276
-rect 3234 210 3248 262
-rect 3300 210 3314 262
-rect 3234 196 3314 210
-rect 3392 262 3472 276
-rect 3392 210 3406 262
-rect 3458 210 3472 262
-rect 3392 196 3472 210
-rect 3550 262 3630 276
-rect 3550 210 3564 262
-rect 3616 210 3630 262
-rect 3550 196 3630 210
-rect 4198 262 4278 276
-rect 4198 210 4212 262
-rect 4264 210 4278 262
-rect 4198 196 4278 210
-rect 1118 170 1198 184
-rect 1118 118 1132 170
-rect 1184 118 1198 170
-rect 1118 104 1198 118
-rect 1766 170 1846 184
-rect 1766 118 1780 170
-rect 1832 118 1846 170
-rect 1766 104 1846 118
-rect 1924 170 2004 184
-rect 1924 118 1938 170
-rect 1990 118 2004 170
-rect 1924 104 2004 118
-rect 2082 170 2162 184
-rect 2082 118 2096 170
-rect 2148 118 2162 170
-rect 2082 104 2162 118
-rect 2240 170 2320 184
-rect 2240 118 2254 170
-rect 2306 118 2320 170
-rect 2240 104 2320 118
+rect 1118 1772 1198 1786
+rect 1118 1720 1132 1772
+rect 1184 1720 1198 1772
+rect 1118 1706 1198 1720
+rect 1766 1772 1846 1786
+rect 1766 1720 1780 1772
+rect 1832 1720 1846 1772
+rect 1766 1706 1846 1720
+rect 1924 1772 2004 1786
+rect 1924 1720 1938 1772
+rect 1990 1720 2004 1772
+rect 1924 1706 2004 1720
+rect 2082 1772 2162 1786
+rect 2082 1720 2096 1772
+rect 2148 1720 2162 1772
+rect 2082 1706 2162 1720
+rect 2240 1772 2320 1786
+rect 2240 1720 2254 1772
+rect 2306 1720 2320 1772
+rect 2240 1706 2320 1720
+rect 308 1588 388 1602
+rect 308 1536 322 1588
+rect 374 1536 388 1588
+rect 308 1522 388 1536
+rect 760 1588 840 1602
+rect 760 1536 774 1588
+rect 826 1536 840 1588
+rect 760 1522 840 1536
+rect 60 1460 160 1480
+rect 60 406 80 1460
+rect 140 406 160 1460
+rect 325 1440 371 1522
+rect 777 1437 823 1522
+rect 1135 1437 1181 1706
+rect 1783 1480 1829 1706
+rect 1941 1480 1987 1706
+rect 2099 1480 2145 1706
+rect 2257 1480 2303 1706
+rect 3076 1680 3156 1694
+rect 3076 1628 3090 1680
+rect 3142 1628 3156 1680
+rect 3076 1614 3156 1628
+rect 3234 1680 3314 1694
+rect 3234 1628 3248 1680
+rect 3300 1628 3314 1680
+rect 3234 1614 3314 1628
+rect 3392 1680 3472 1694
+rect 3392 1628 3406 1680
+rect 3458 1628 3472 1680
+rect 3392 1614 3472 1628
+rect 3550 1680 3630 1694
+rect 3550 1628 3564 1680
+rect 3616 1628 3630 1680
+rect 3550 1614 3630 1628
+rect 4198 1680 4278 1694
+rect 4198 1628 4212 1680
+rect 4264 1628 4278 1680
+rect 4198 1614 4278 1628
+rect 3093 1480 3139 1614
+rect 3251 1480 3297 1614
+rect 3409 1480 3455 1614
+rect 3567 1480 3613 1614
+rect 1462 1460 1562 1480
+rect 60 146 160 406
+rect 246 160 292 1390
+rect 404 344 450 1390
+rect 387 330 467 344
+rect 387 278 401 330
+rect 453 278 467 330
+rect 387 264 467 278
+rect 698 252 744 1378
+rect 856 344 902 1378
+rect 839 330 919 344
+rect 839 278 853 330
+rect 905 278 919 330
+rect 839 264 919 278
+rect 1056 252 1102 1378
+rect 1214 344 1260 1378
+rect 1462 406 1482 1460
+rect 1542 406 1562 1460
+rect 1760 1474 1852 1480
+rect 1760 1440 1772 1474
+rect 1840 1440 1852 1474
+rect 1760 1434 1852 1440
+rect 1918 1474 2010 1480
+rect 1918 1440 1930 1474
+rect 1998 1440 2010 1474
+rect 1918 1434 2010 1440
+rect 2076 1474 2168 1480
+rect 2076 1440 2088 1474
+rect 2156 1440 2168 1474
+rect 2076 1434 2168 1440
+rect 2234 1474 2326 1480
+rect 2234 1440 2246 1474
+rect 2314 1440 2326 1474
+rect 2234 1434 2326 1440
+rect 2468 1460 2568 1480
+rect 1197 330 1277 344
+rect 1197 278 1211 330
+rect 1263 278 1277 330
+rect 1197 264 1277 278
+rect 681 238 761 252
+rect 681 186 695 238
+rect 747 186 761 238
+rect 681 172 761 186
+rect 1039 238 1119 252
+rect 1039 186 1053 238
+rect 1105 186 1119 238
+rect 1039 172 1119 186
+rect 1462 238 1562 406
+rect 1704 1390 1750 1402
+rect 1704 414 1710 1390
+rect 1744 414 1750 1390
+rect 1704 252 1750 414
+rect 1862 1390 1908 1402
+rect 1862 414 1868 1390
+rect 1902 414 1908 1390
+rect 1862 344 1908 414
+rect 2020 1390 2066 1402
+rect 2020 414 2026 1390
+rect 2060 414 2066 1390
+rect 1845 330 1925 344
+rect 1845 278 1859 330
+rect 1911 278 1925 330
+rect 1845 264 1925 278
+rect 2020 252 2066 414
+rect 2178 1390 2224 1402
+rect 2178 414 2184 1390
+rect 2218 414 2224 1390
+rect 2178 344 2224 414
+rect 2336 1390 2382 1402
+rect 2336 414 2342 1390
+rect 2376 414 2382 1390
+rect 2161 330 2241 344
+rect 2161 278 2175 330
+rect 2227 278 2241 330
+rect 2161 264 2241 278
+rect 2336 252 2382 414
+rect 2468 406 2488 1460
+rect 2548 406 2568 1460
+rect 1462 186 1486 238
+rect 1538 186 1562 238
+rect 1462 172 1562 186
+rect 1687 238 1767 252
+rect 1687 186 1701 238
+rect 1753 186 1767 238
+rect 1687 172 1767 186
+rect 2003 238 2083 252
+rect 2003 186 2017 238
+rect 2069 186 2083 238
+rect 2003 172 2083 186
+rect 2319 238 2399 252
+rect 2319 186 2333 238
+rect 2385 186 2399 238
+rect 2319 172 2399 186
+rect 2468 238 2568 406
+rect 2468 186 2492 238
+rect 2544 186 2568 238
+rect 2468 172 2568 186
+rect 2828 1460 2928 1480
+rect 2828 406 2848 1460
+rect 2908 406 2928 1460
+rect 3070 1474 3162 1480
+rect 3070 1440 3082 1474
+rect 3150 1440 3162 1474
+rect 3070 1434 3162 1440
+rect 3228 1474 3320 1480
+rect 3228 1440 3240 1474
+rect 3308 1440 3320 1474
+rect 3228 1434 3320 1440
+rect 3386 1474 3478 1480
+rect 3386 1440 3398 1474
+rect 3466 1440 3478 1474
+rect 3386 1434 3478 1440
+rect 3544 1474 3636 1480
+rect 3544 1440 3556 1474
+rect 3624 1440 3636 1474
+rect 3544 1434 3636 1440
+rect 3834 1460 3934 1480
+rect 2828 238 2928 406
+rect 3014 1390 3060 1402
+rect 3014 414 3020 1390
+rect 3054 414 3060 1390
+rect 3014 252 3060 414
+rect 3172 1390 3218 1402
+rect 3172 414 3178 1390
+rect 3212 414 3218 1390
+rect 3172 344 3218 414
+rect 3330 1390 3376 1402
+rect 3330 414 3336 1390
+rect 3370 414 3376 1390
+rect 3155 330 3235 344
+rect 3155 278 3169 330
+rect 3221 278 3235 330
+rect 3155 264 3235 278
+rect 3330 252 3376 414
+rect 3488 1390 3534 1402
+rect 3488 414 3494 1390
+rect 3528 414 3534 1390
+rect 3488 344 3534 414
+rect 3646 1390 3692 1402
+rect 3646 414 3652 1390
+rect 3686 414 3692 1390
+rect 3471 330 3551 344
+rect 3471 278 3485 330
+rect 3537 278 3551 330
+rect 3471 264 3551 278
+rect 3646 252 3692 414
+rect 3834 406 3854 1460
+rect 3914 406 3934 1460
+rect 4215 1437 4261 1614
+rect 4556 1588 4636 1602
+rect 4556 1536 4570 1588
+rect 4622 1536 4636 1588
+rect 4556 1522 4636 1536
+rect 5008 1588 5088 1602
+rect 5008 1536 5022 1588
+rect 5074 1536 5088 1588
+rect 5008 1522 5088 1536
+rect 4573 1437 4619 1522
+rect 5025 1440 5071 1522
+rect 5236 1460 5336 1480
+rect 2828 186 2852 238
+rect 2904 186 2928 238
+rect 2828 172 2928 186
+rect 2997 238 3077 252
+rect 2997 186 3011 238
+rect 3063 186 3077 238
+rect 2997 172 3077 186
+rect 3313 238 3393 252
+rect 3313 186 3327 238
+rect 3379 186 3393 238
+rect 3313 172 3393 186
+rect 3629 238 3709 252
+rect 3629 186 3643 238
+rect 3695 186 3709 238
+rect 3629 172 3709 186
+rect 3834 238 3934 406
+rect 4136 344 4182 1378
+rect 4119 330 4199 344
+rect 4119 278 4133 330
+rect 4185 278 4199 330
+rect 4119 264 4199 278
+rect 4294 252 4340 1378
+rect 4494 344 4540 1378
+rect 4477 330 4557 344
+rect 4477 278 4491 330
+rect 4543 278 4557 330
+rect 4477 264 4557 278
+rect 4652 252 4698 1378
+rect 4946 344 4992 1390
+rect 4929 330 5009 344
+rect 4929 278 4943 330
+rect 4995 278 5009 330
+rect 4929 264 5009 278
+rect 3834 186 3858 238
+rect 3910 186 3934 238
+rect 3834 172 3934 186
+rect 4277 238 4357 252
+rect 4277 186 4291 238
+rect 4343 186 4357 238
+rect 4277 172 4357 186
+rect 4635 238 4715 252
+rect 4635 186 4649 238
+rect 4701 186 4715 238
+rect 4635 172 4715 186
+rect 5104 160 5150 1390
+rect 5236 406 5256 1460
+rect 5316 406 5336 1460
+rect 60 94 84 146
+rect 136 94 160 146
+rect 60 80 160 94
+rect 229 146 309 160
+rect 229 94 243 146
+rect 295 94 309 146
+rect 229 80 309 94
+rect 5087 146 5167 160
+rect 5087 94 5101 146
+rect 5153 94 5167 146
+rect 5087 80 5167 94
+rect 5236 146 5336 406
+rect 5236 94 5260 146
+rect 5312 94 5336 146
+rect 5236 80 5336 94
 << via1 >>
-rect 84 1744 136 1796
-rect 243 1744 295 1796
-rect 5101 1744 5153 1796
-rect 5260 1744 5312 1796
-rect 695 1652 747 1704
-rect 1053 1652 1105 1704
-rect 1486 1652 1538 1704
-rect 401 1560 453 1612
-rect 853 1560 905 1612
-rect 1211 1560 1263 1612
-rect 1701 1652 1753 1704
-rect 2017 1652 2069 1704
-rect 2333 1652 2385 1704
-rect 2492 1652 2544 1704
-rect 322 302 374 354
-rect 774 302 826 354
-rect 1859 1560 1911 1612
-rect 2175 1560 2227 1612
-rect 2852 1652 2904 1704
-rect 3011 1652 3063 1704
-rect 3327 1652 3379 1704
-rect 3643 1652 3695 1704
-rect 3858 1652 3910 1704
-rect 3169 1560 3221 1612
-rect 3485 1560 3537 1612
-rect 4291 1652 4343 1704
-rect 4649 1652 4701 1704
-rect 4133 1560 4185 1612
-rect 4491 1560 4543 1612
-rect 4943 1560 4995 1612
-rect 4570 302 4622 354
-rect 5022 302 5074 354
-rect 3090 210 3142 262
-rect 3248 210 3300 262
-rect 3406 210 3458 262
-rect 3564 210 3616 262
-rect 4212 210 4264 262
-rect 1132 118 1184 170
-rect 1780 118 1832 170
-rect 1938 118 1990 170
-rect 2096 118 2148 170
-rect 2254 118 2306 170
+rect 1132 1720 1184 1772
+rect 1780 1720 1832 1772
+rect 1938 1720 1990 1772
+rect 2096 1720 2148 1772
+rect 2254 1720 2306 1772
+rect 322 1536 374 1588
+rect 774 1536 826 1588
+rect 3090 1628 3142 1680
+rect 3248 1628 3300 1680
+rect 3406 1628 3458 1680
+rect 3564 1628 3616 1680
+rect 4212 1628 4264 1680
+rect 401 278 453 330
+rect 853 278 905 330
+rect 1211 278 1263 330
+rect 695 186 747 238
+rect 1053 186 1105 238
+rect 1859 278 1911 330
+rect 2175 278 2227 330
+rect 1486 186 1538 238
+rect 1701 186 1753 238
+rect 2017 186 2069 238
+rect 2333 186 2385 238
+rect 2492 186 2544 238
+rect 3169 278 3221 330
+rect 3485 278 3537 330
+rect 4570 1536 4622 1588
+rect 5022 1536 5074 1588
+rect 2852 186 2904 238
+rect 3011 186 3063 238
+rect 3327 186 3379 238
+rect 3643 186 3695 238
+rect 4133 278 4185 330
+rect 4491 278 4543 330
+rect 4943 278 4995 330
+rect 3858 186 3910 238
+rect 4291 186 4343 238
+rect 4649 186 4701 238
+rect 84 94 136 146
+rect 243 94 295 146
+rect 5101 94 5153 146
+rect 5260 94 5312 146
 << metal2 >>
-rect 70 1796 5326 1802
-rect 70 1744 84 1796
-rect 136 1744 243 1796
-rect 295 1744 5101 1796
-rect 5153 1744 5260 1796
-rect 5312 1744 5326 1796
-rect 70 1738 5326 1744
-rect 353 1704 1552 1710
-rect 353 1652 695 1704
-rect 747 1652 1053 1704
-rect 1105 1652 1486 1704
-rect 1538 1652 1552 1704
-rect 353 1646 1552 1652
-rect 1687 1704 2558 1710
-rect 1687 1652 1701 1704
-rect 1753 1652 2017 1704
-rect 2069 1652 2333 1704
-rect 2385 1652 2492 1704
-rect 2544 1652 2558 1704
-rect 1687 1646 2558 1652
-rect 2838 1704 3709 1710
-rect 2838 1652 2852 1704
-rect 2904 1652 3011 1704
-rect 3063 1652 3327 1704
-rect 3379 1652 3643 1704
-rect 3695 1652 3709 1704
-rect 2838 1646 3709 1652
-rect 3844 1704 5043 1710
-rect 3844 1652 3858 1704
-rect 3910 1652 4291 1704
-rect 4343 1652 4649 1704
-rect 4701 1652 5043 1704
-rect 3844 1646 5043 1652
-rect 33 1612 467 1618
-rect 33 1560 401 1612
-rect 453 1560 467 1612
-rect 33 1554 467 1560
-rect 839 1612 2241 1618
-rect 839 1560 853 1612
-rect 905 1560 1211 1612
-rect 1263 1560 1859 1612
-rect 1911 1560 2175 1612
-rect 2227 1560 2241 1612
-rect 839 1554 2241 1560
-rect 3155 1612 4557 1618
-rect 3155 1560 3169 1612
-rect 3221 1560 3485 1612
-rect 3537 1560 4133 1612
-rect 4185 1560 4491 1612
-rect 4543 1560 4557 1612
-rect 3155 1554 4557 1560
-rect 4929 1612 5363 1618
-rect 4929 1560 4943 1612
-rect 4995 1560 5363 1612
-rect 4929 1554 5363 1560
-rect 193 354 840 360
-rect 193 302 322 354
-rect 374 302 774 354
-rect 826 302 840 354
-rect 193 296 840 302
-rect 1094 296 4302 360
-rect 4556 354 5203 360
-rect 4556 302 4570 354
-rect 4622 302 5022 354
-rect 5074 302 5203 354
-rect 4556 296 5203 302
-rect 1786 262 4278 268
-rect 1786 210 3090 262
-rect 3142 210 3248 262
-rect 3300 210 3406 262
-rect 3458 210 3564 262
-rect 3616 210 4212 262
-rect 4264 210 4278 262
-rect 1786 204 4278 210
-rect 1118 170 3610 176
-rect 1118 118 1132 170
-rect 1184 118 1780 170
-rect 1832 118 1938 170
-rect 1990 118 2096 170
-rect 2148 118 2254 170
-rect 2306 118 3610 170
-rect 1118 112 3610 118
-rect 1094 20 4302 84
-use dtcdev_p_w1_l0p5_f1  XM3_0
+rect 1094 1806 4302 1870
+rect 1118 1772 3610 1778
+rect 1118 1720 1132 1772
+rect 1184 1720 1780 1772
+rect 1832 1720 1938 1772
+rect 1990 1720 2096 1772
+rect 2148 1720 2254 1772
+rect 2306 1720 3610 1772
+rect 1118 1714 3610 1720
+rect 1786 1680 4278 1686
+rect 1786 1628 3090 1680
+rect 3142 1628 3248 1680
+rect 3300 1628 3406 1680
+rect 3458 1628 3564 1680
+rect 3616 1628 4212 1680
+rect 4264 1628 4278 1680
+rect 1786 1622 4278 1628
+rect 193 1588 840 1594
+rect 193 1536 322 1588
+rect 374 1536 774 1588
+rect 826 1536 840 1588
+rect 193 1530 840 1536
+rect 1094 1530 4302 1594
+rect 4556 1588 5203 1594
+rect 4556 1536 4570 1588
+rect 4622 1536 5022 1588
+rect 5074 1536 5203 1588
+rect 4556 1530 5203 1536
+rect 33 330 467 336
+rect 33 278 401 330
+rect 453 278 467 330
+rect 33 272 467 278
+rect 839 330 2241 336
+rect 839 278 853 330
+rect 905 278 1211 330
+rect 1263 278 1859 330
+rect 1911 278 2175 330
+rect 2227 278 2241 330
+rect 839 272 2241 278
+rect 3155 330 4557 336
+rect 3155 278 3169 330
+rect 3221 278 3485 330
+rect 3537 278 4133 330
+rect 4185 278 4491 330
+rect 4543 278 4557 330
+rect 3155 272 4557 278
+rect 4929 330 5363 336
+rect 4929 278 4943 330
+rect 4995 278 5363 330
+rect 4929 272 5363 278
+rect 353 238 1552 244
+rect 353 186 695 238
+rect 747 186 1053 238
+rect 1105 186 1486 238
+rect 1538 186 1552 238
+rect 353 180 1552 186
+rect 1687 238 2558 244
+rect 1687 186 1701 238
+rect 1753 186 2017 238
+rect 2069 186 2333 238
+rect 2385 186 2492 238
+rect 2544 186 2558 238
+rect 1687 180 2558 186
+rect 2838 238 3709 244
+rect 2838 186 2852 238
+rect 2904 186 3011 238
+rect 3063 186 3327 238
+rect 3379 186 3643 238
+rect 3695 186 3709 238
+rect 2838 180 3709 186
+rect 3844 238 5043 244
+rect 3844 186 3858 238
+rect 3910 186 4291 238
+rect 4343 186 4649 238
+rect 4701 186 5043 238
+rect 3844 180 5043 186
+rect 70 146 5326 152
+rect 70 94 84 146
+rect 136 94 243 146
+rect 295 94 5101 146
+rect 5153 94 5260 146
+rect 5312 94 5326 146
+rect 70 88 5326 94
+use dtcdev_p_w1_l0p5_f1_t  XM3_0
 timestamp 0
-transform 1 0 800 0 1 564
-box -144 -164 144 198
-use dtcdev_p_w1_l0p5_f1  XM4_0
+transform 1 0 800 0 1 1326
+box -144 -198 144 164
+use dtcdev_p_w1_l0p5_f1_t  XM4_0
 timestamp 0
-transform 1 0 4596 0 1 564
-box -144 -164 144 198
-use dtcdev_p_w2_l0p5_f1  XMc1_0
+transform 1 0 4596 0 1 1326
+box -144 -198 144 164
+use dtcdev_p_w2_l0p5_f1_t  XMc1_0
 timestamp 0
-transform 1 0 4238 0 1 664
-box -144 -264 144 298
-use dtcdev_p_w2_l0p5_f1  XMc2_0
+transform 1 0 4238 0 1 1226
+box -144 -298 144 264
+use dtcdev_p_w2_l0p5_f1_t  XMc2_0
 timestamp 0
-transform 1 0 1158 0 1 664
-box -144 -264 144 298
-use dtcdev_n_w5_l0p5_f1  XMtail1_0
+transform 1 0 1158 0 1 1226
+box -144 -298 144 264
+use dtcdev_n_w5_l0p5_f1_t  XMtail1_0
 timestamp 0
-transform 1 0 348 0 1 957
+transform 1 0 348 0 1 933
 box -108 -557 108 557
-use dtcdev_n_w5_l0p5_f1  XMtail1_1
+use dtcdev_n_w5_l0p5_f1_t  XMtail1_1
 timestamp 0
-transform 1 0 5048 0 1 957
+transform 1 0 5048 0 1 933
 box -108 -557 108 557
 << labels >>
-rlabel metal2 198 308 238 348 7 CLKI
+rlabel metal2 852 284 892 324 7 FN
 port 1 w
-rlabel metal2 4569 308 4609 348 7 CLKI
-rlabel metal2 1791 216 1831 256 7 FN
+rlabel metal2 3168 284 3208 324 7 FP
 port 2 w
-rlabel metal2 1131 124 1171 164 7 FP
+rlabel metal2 1700 192 1740 232 7 SN
 port 3 w
-rlabel metal2 1099 308 1139 348 7 VSS
+rlabel metal2 2851 192 2891 232 7 SP
 port 4 w
-rlabel metal2 1099 32 1139 72 7 VSS
-rlabel metal2 852 1566 892 1606 7 FN
-rlabel metal2 3168 1566 3208 1606 7 FP
-rlabel metal2 1700 1658 1740 1698 7 SN
+rlabel metal2 38 284 78 324 7 TAIL
 port 5 w
-rlabel metal2 2851 1658 2891 1698 7 SP
+rlabel metal2 4942 284 4982 324 7 TAIL
+rlabel metal2 358 192 398 232 7 VDD
 port 6 w
-rlabel metal2 38 1566 78 1606 7 TAIL
+rlabel metal2 3857 192 3897 232 7 VDD
+rlabel metal2 83 100 123 140 7 VSS
 port 7 w
-rlabel metal2 4942 1566 4982 1606 7 TAIL
-rlabel metal2 358 1658 398 1698 7 VDD
+rlabel metal2 198 1542 238 1582 7 CLKI
 port 8 w
-rlabel metal2 3857 1658 3897 1698 7 VDD
-rlabel metal2 83 1750 123 1790 7 VSS
+rlabel metal2 4569 1542 4609 1582 7 CLKI
+rlabel metal2 1791 1634 1831 1674 7 FN
+rlabel metal2 1131 1726 1171 1766 7 FP
+rlabel metal2 1099 1542 1139 1582 7 VSS
+rlabel metal2 1099 1818 1139 1858 7 VSS
 << end >>

@@ -105,7 +105,7 @@ proc dv {d k} { global DEVS; dict get [dict get $DEVS $d] $k }
 # that sit in isolated p-wells (the innermost ones). row: left to right, no symmetry.
 set CELLS {
   dtc_inpair   {pair {M1 M2} dummies {MD1 MD2}}
-  dtc_ctrlpair {sym {Mtail1 M3 Mc2 Msw1} iso {Msw1}}
+  dtc_ctrlpair {sym {Mtail1 M3 Mc2 Msw1} iso {Msw1} flip 1}
   dtc_latch    {sym {MCAP1 MR1 M9 M7 Mtail2}}
   dtc_outsr    {sym {MOIP1 MSRP1 MSRP2 MOIN1 MSRN1 MSRN2}}
   dtc_clkbuf   {row {MCKN1 MCKN2 MCKP1 MCKP2}}
@@ -123,7 +123,7 @@ foreach c [concat [dict keys $CELLS] comparator_dtc] { file delete $MAGDIR/$c.ma
 set placed {}
 dict for {c spec} $CELLS {
   dict for {k lst} $spec {
-    if {$k eq "iso"} continue
+    if {$k ni {sym row pair dummies}} continue
     foreach d $lst { lappend placed $d; if {$k eq "sym" && [info exists MIRD($d)]} { lappend placed $MIRD($d) } }
   }
 }
@@ -207,14 +207,14 @@ proc mkunit {dname inst fpu sd {top 0} {w ""}} {
 # the row's top edge, the others on its base
 proc unit_off {u rowh} { expr {[dict get $u top] ? $rowh - [ci_h [dict get $u ci]] : 0} }
 proc alt_sd {a b n} { set sd {}; for {set k 0} {$k <= $n} {incr k} { lappend sd [expr {$k % 2 ? $b : $a}] }; return $sd }
-proc unit_list {dname fpu} {
+proc unit_list {dname fpu {top 0}} {
   set tot [expr {[dv $dname nf] * [dv $dname m]}]
   if {$tot % $fpu} { die "X$dname: $tot fingers do not split into units of $fpu" }
   set out {}
   for {set i 0} {$i < $tot / $fpu} {incr i} {
     set a [dv $dname s]; set b [dv $dname d]
     if {$i % 2} { lassign [list $b $a] a b }
-    lappend out [mkunit $dname "X${dname}_$i" $fpu [alt_sd $a $b $fpu]]
+    lappend out [mkunit $dname "X${dname}_$i" $fpu [alt_sd $a $b $fpu] $top]
   }
   return $out
 }
@@ -316,11 +316,12 @@ proc row_seq {units} {
 proc sym_units {spec} {
   global MIRD
   set iso [expr {[dict exists $spec iso] ? [dict get $spec iso] : {}}]
+  set top [expr {[dict exists $spec flip] && [dict get $spec flip]}]
   set L {}; set R {}
   foreach d [dict get $spec sym] {
     if {[info exists MIRD($d)]} {
       set k 0
-      foreach u [unit_list $d [dv $d nf]] {
+      foreach u [unit_list $d [dv $d nf] $top] {
         dict set u iso [expr {$d in $iso}]
         lappend L $u; lappend R [mirror_of $u $d "X$MIRD($d)_$k" $MIRD($d)]; incr k
       }
@@ -328,7 +329,7 @@ proc sym_units {spec} {
       # a device without a mirror: its two halves, mirror images of each other
       set tot [expr {[dv $d nf] * [dv $d m]}]
       if {$tot % 2} { die "X$d has no mirror and an odd finger count ($tot): it cannot be split over both halves" }
-      set u [lindex [unit_list $d [expr {$tot / 2}]] 0]
+      set u [lindex [unit_list $d [expr {$tot / 2}] $top] 0]
       dict set u iso [expr {$d in $iso}]
       lappend L $u; lappend R [mirror_of $u $d "X${d}_1" $d]
     }
@@ -538,11 +539,13 @@ dict for {c spec} $CELLS {
     set pc [dict create width $w elems $elems nrow 1]
   } else {
     set us {}
-    foreach d [dict get $spec row] { set us [concat $us [unit_list $d [dv $d nf]]] }
+    set top [expr {[dict exists $spec flip] && [dict get $spec flip]}]
+    foreach d [dict get $spec row] { set us [concat $us [unit_list $d [dv $d nf] $top]] }
     foreach u $us { dict set u iso 0 }
     lassign [lay_seq [row_seq $us]] w elems
     set pc [dict create width $w elems $elems nrow 1]
   }
+  dict set pc flip [expr {[dict exists $spec flip] && [dict get $spec flip]}]
   dict set pc rowh0 [row_height $pc 0]
   dict set pc rowh1 [row_height $pc 1]
   dict set pc stubs [cell_stubs $pc]
@@ -575,6 +578,7 @@ proc tier_bands {t} {
   set pair 0
   foreach c $t { if {$c ne "-" && [dict exists $::PC($c) ringx1]} { set pair 1 } }
   if {$pair} { return {{ch s down} {row 0} {ch g up} {row 1} {ch t up}} }
+  foreach c $t { if {$c ne "-" && [dict get $::PC($c) flip]} { return {{ch s down} {row 0} {ch g up}} } }
   return {{ch g down} {row 0} {ch s up}}
 }
 proc tier_chans {t} { set l {}; foreach b [tier_bands $t] { if {[lindex $b 0] eq "ch"} { lappend l [lindex $b 1] } }; return $l }
@@ -952,7 +956,9 @@ proc draw_cell {c ti} {
     if {$kind eq "ring"} continue
     set tr [stub_track $ti $ch $n [expr {$x + $ox}]]
     set ty [expr {[track_y $ti $ch [lindex [dict get $TR $ti $ch $tr] 0]] - $oy}]
-    if {$kind eq "tap"} {
+    if {$kind eq "tap" && $ty < $yb(0)} {
+      pnt metal1 [expr {$x - $TAPW / 2}] [expr {$ty - $P1/2}] [expr {$x + $TAPW / 2}] [expr {$yt(0) - 10}]
+    } elseif {$kind eq "tap"} {
       pnt metal1 [expr {$x - $TAPW / 2}] [expr {$yb(0) + 10}] [expr {$x + $TAPW / 2}] [expr {$ty + $P1/2}]
     } elseif {$ty > $yb($row) + $y2} {
       pnt metal1 [expr {$x - 23}] [expr {$yb($row) + $y1}] [expr {$x + 23}] [expr {$ty + $P1/2}]
