@@ -552,7 +552,6 @@ dict for {c spec} $CELLS {
   dict set pc wells [cell_wells $pc]
   set PC($c) $pc
   puts [format "cell %s: %.2f um wide, row %.2f um" $c [expr {[dict get $pc width]/200.0}] [expr {[dict get $pc rowh0]/200.0}]]
-  if {[info exists env(GENDEBUG)]} { foreach e [dict get $pc elems] { lassign $e k x u r; puts "  ELEM $c $k $x [expr {$u ne {} ? [dict get $u inst] : {}}] [expr {$k in {n p i} ? [ci_w [dict get $u ci]] : {}}] $r" } }
 }
 # tier x positions: centre cells on the axis, side cells beside them
 set half 0

@@ -7,7 +7,7 @@ make drc             # Magic drc(full) + KLayout sky130A_mr.drc (feol beol offgr
 make lvs             # Magic ext2spice lvs vs the xschem netlist, netgen with the kit setup (unchanged)
 make pex             # build/pex/comparator_dtc_pex_{c,rc}.spice (flat, same pins as the schematic)
                      # + per-net capacitance of the differential pairs (build/pex/caps_{c,rc}.txt)
-make check-layout    # scripts/check_layout.tcl on dtc_inpair
+make check-layout    # scripts/check_layout.tcl: dtc_inpair (ring, centroid, dummies), isolated wells
 make layout-faults   # tests/cases/layout_faults/*.tcl, each on a copy of mag/
 ```
 (`mk/layout.mk`, included from the Makefile.) Status lines: `build/status/comparator_dtc.{lay,drc,lvs,pex}`.
@@ -22,78 +22,109 @@ tclsh scripts/pex_caps.tcl build/pex/comparator_dtc_pex_c.spice        # per-net
 ## Generator
 `scripts/gen_layout.tcl` (Magic Tcl) reads device sizes only from the LVS netlist that
 `scripts/netlist.sh` writes from `xschem/comparator_dtc.sch`. Every transistor is drawn by
-`magic::gencell sky130::sky130_fd_pr__{n,p}fet_g5v0d10v5` (guard 0, gate contacts at the bottom).
-The input pair is drawn in units of nf/2 fingers with shared diffusion (M1, M2: nf=10 -> 2 units
-of 5 fingers each); every other device is one nf=1 unit. The device cells (`dtcdev_*`) are
-written to `build/layout/dev` at every run and found through `addpath`; `mag/` holds only our
-cells, with no cell paths or timestamps, so a re-run with the same sizes leaves `mag/`
-byte-identical. A device of the schematic without a place in the floorplan, or a floorplan
-entry missing from the schematic, stops the generator.
+`magic::gencell sky130::sky130_fd_pr__{n,p}fet_g5v0d10v5` (guard 0, one gate contact per finger at
+the bottom, or at the top for a flipped row). A device and its mirror are one generated cell each
+(all their fingers: Msw 4, the others 1); a device without a mirror in a symmetric cell is split
+into two halves, one per side (Mtail1: 2 x 1 finger). The input pair is drawn in units (below).
+The device cells (`dtcdev_*`, `_t` = gate contacts at the top) are written to `build/layout/dev`
+at every run and found through `addpath`; the isolated switches are flattened into their cell
+(their body is the p-well drawn there, which a subcell's substrate terminal would not see).
+`mag/` holds only our cells, with no cell paths or timestamps, so a re-run with the same sizes
+leaves `mag/` byte-identical. A device of the schematic without a place in the floorplan, a
+floorplan entry missing from the schematic, a body on another net than VSS/VDD outside an
+isolated well, or dummies that are not one finger of the pair stop the generator. Tried with
+the sizes announced as likely (pair 128/nf 26, Mtail2/3 6, MCAP 1.5) and with nf 20 and 22:
+DRC 0/0, LVS unique, layout check PASS (nf 26: 26.78 x 54.42 um = 1457 um2).
 
-## Floorplan (bottom to top, 24.85 x 59.80 um = 1486 um2, bounding box)
-| tier | cell(s) | devices, left to right (the right half is the mirror image of the left) |
+## Floorplan (bottom to top, 26.78 x 51.92 um = 1390 um2, bounding box)
+| tier (y0, um) | cell | devices, left to right (the right half is the mirror image of the left) |
 |---|---|---|
-| 1 | dtc_inpair | p+ guard ring; MD1, M1(5f) M2(5f) \| M2(5f) M1(5f), MD2 (A B B A, dummies at both ends) |
-| 2 | dtc_ctrlpair | n-tap, Mc2, Msw1, p-tap \| Msw2, Mc1, n-tap |
-| 3 | dtc_latch | n-tap, M7, M9, p-tap \| M10, M8, n-tap |
-| 4 | dtc_reset | n-tap, M3, MCAP1, MR1, p-tap \| MR2, MCAP2, M4, n-tap |
-| 5 | dtc_outsr | n-tap, MOIP1 MSRP1 MSRP2, MOIN1 MSRN1 MSRN2, p-tap \| mirror (MSRx3/4, MOIx2) |
-| 6 | dtc_clkbuf (left), dtc_tails (right) | clock buffer and tails, beside a 5.6 um gap on the axis |
+| 1 (0) | dtc_inpair | p+ guard ring round two rows: MD1, A B A B, MD2 over MD1, B A B A, MD2 (A = M1, B = M2, 6 fingers a unit) |
+| 2 (17.60, flipped) | dtc_ctrlpair | p-tap, Mtail1 (one finger), M3, Mc2, [n-well ring, p-well: Msw1, p-tap SN] \| n-well strip \| mirror (Msw2 on SP, Mc1, M4) |
+| 3 (27.15) | dtc_latch | p-tap, MCAP1, MR1, M9, M7, Mtail2, n-tap \| Mtail3, M8, M10, MR2, MCAP2, p-tap |
+| 4 (36.52) | dtc_outsr | n-tap, MOIP1 MSRP1 MSRP2, MOIN1 MSRN1 MSRN2, p-tap \| mirror (MSRx3/4, MOIx2) |
+| 5 (44.03) | dtc_clkbuf (left of a 5.6 um gap on the axis) | p-tap, MCKN1, MCKN2, MCKP1, MCKP2, n-tap |
+
+- Input pair: each row is A_p B_q A_q B_p (row 1 the same with A and B swapped), p + q = nf/2
+  fingers per row and device, every inner unit even (nf 24: 6+6; nf 26: 7+6, the odd unit at the
+  row ends with its drain towards the dummy). The centroids of M1 and M2 coincide on both axes and
+  the x-mirror maps M1's units onto M2's, so SN and SP are exact mirror images. The units of a row
+  abut on their shared tail contacts; each unit's gate contacts are joined in metal1 and take one
+  stub (the two rows' units use contacts one finger apart). The lower row has its gate contacts at
+  the top, the upper row at the bottom: one gate channel (VSS INP INN VSS) between the rows, a
+  source/drain channel (VSS SN SP VSS, TAIL) below and above. The dummies (all terminals VSS) are
+  tied to the ring's metal1 sides in the cell. A schematic dummy of one finger (MD1, MD2: W = the
+  pair's finger width) covers both row ends on its side with half its width each, so LVS compares
+  4 x 2.335 um against 2 x 4.67 um (parallel devices add); with MD1/MD2 at m=2 (or nf=2) the
+  generator draws full-width dummies instead.
+- Isolated p-wells: one deep n-well under Msw1 and Msw2; n-well 0.4 um outside to 1.03 um inside
+  its edge (the ring, with an n-tap column on each side, tied to VDD) and a 1.0 um n-well strip
+  on the axis splitting it into two p-wells; a p-tap in each p-well on SN (SP). Magic extracts
+  each p-well as its own node: the switches' bodies come out on SN and SP. The p-MOS beside the
+  ring (Mc, M3) share its n-well. The latch's centre p-MOS well lies over the ring and is joined
+  to it by an n-well slab (drawn in the top cell): an unrelated n-well would have to keep 4.5 um
+  from the deep n-well (nwell.7). Tiers keep HV n-wells 2.0 um apart (nwell.8).
+- The control tier is flipped (sources/drains below, gates above), so its source/drain channel
+  meets the pair's upper one (SN, SP, TAIL) and its gate channel the latch's (FN, FP).
 
 Symmetry, for the differential nets (FN/FP, SN/SP, OUTP/OUTN, INP/INN, SP_B/SN_B, Q/QB, SRX1/SRX2):
-- Every cell of tiers 1-5 is mirror-symmetric about the layout's vertical axis: the left half
+- Every cell of tiers 1-4 is mirror-symmetric about the layout's vertical axis: the left half
   holds one side of the circuit, the right half its mirror devices with source and drain
   swapped; each group of same-type transistors has its tap column on its outer side, or in the
   middle when it straddles the axis.
-- Each tier has a gate channel below its row and a source/drain channel above (metal2 tracks,
-  metal1 stubs). A net's track runs only as far as its contacts and trunks; tracks share a row
-  where they do not overlap. The two nets of a pair get mirror-image tracks (the hull of each
-  one's extent and the mirror of the other's), in one row when they do not overlap; where they
-  overlap (cross-coupled gates, the pair's drains) they take two adjacent rows between two VSS
-  shield tracks, so both see the same neighbours. Nets without a mirror get tracks symmetric
-  about the axis.
-- Vertical metal3 trunks: a pair's two trunks sit mirrored about the axis and span the same
-  height (the union of their extents). Every net without a mirror (VDD, VSS, CLK, CLKB, CLKI,
-  TAIL, TL) has two trunks mirrored about the axis, so that a clock couples to both nets of a
-  pair alike. Order from the axis outwards: Q, OUTP, INP, SP_B, SN, FN (the internal nodes
-  outermost, not beside their own mirror), then the VSS shield trunk, then the single nets.
-- The input pair: A's tail contact faces outwards and B's inwards, so the drains of A and B face
-  each other (SN|SP) and the tails meet at the centre. No clock or tail trunk passes over the
-  pair's device row.
-- The asymmetric cells (clock buffer, tails) share the top tier, left and right of a gap on the
-  axis through which only the output pins' trunks pass. Pins: INP, INN at the bottom edge; VDD,
-  VSS, CLK, OUTP, OUTN, Q, QB at the top edge (metal3 ports numbered in the schematic's order).
+- Each tier has a metal2 channel on each side of its row (the pair: three channels). Track pitch
+  0.46 um (width 0.32, space 0.14). A net's track runs only as far as its contacts and trunk; tracks
+  share a row where they do not overlap. The two nets of a pair get mirror-image tracks; where they
+  overlap they take two adjacent rows between two VSS shield tracks, and successive stacks of the
+  same pair alternate which net is next to the row (the pair's two source/drain channels: SN once,
+  SP once). A net without a mirror but with two trunks (VDD, CLKI, TAIL, CLKB, CLK) is joined
+  trunk to trunk in the one channel where that costs least wire and split into two mirror-image
+  parts elsewhere.
+- Vertical metal3 trunks: a pair's two trunks sit mirrored about the axis and span the same height.
+  Every net without a mirror has two trunks mirrored about the axis, from the layout's edges inwards
+  (TAIL, CLKI, VDD, CLKB, CLK), so that a clock couples to both nets of a pair alike and no tail or
+  clock trunk passes over the pair's rows. Pair trunks from the axis outwards: Q, OUTP, INP, SP_B,
+  SN, FN, then the VSS shield trunk.
+- The clock buffer sits left of a gap on the axis through which only the output pins' trunks pass.
+  Pins: INP, INN at the bottom edge; VDD, VSS, CLK, OUTP, OUTN, Q, QB at the top edge (metal3 ports
+  numbered in the schematic's order).
 
 ### Per-net parasitic capacitance (C extraction, total on the net, fF)
-| pair | before (colleague's layout) | after | mismatch after |
+| net | previous layout (nf 10 pair, 1486 um2) | this layout | mismatch |
 |---|---|---|---|
-| FN / FP | 26.85 / 25.76 (4.1 %) | 13.66 / 13.77 | 0.75 % |
-| SN / SP | 38.08 / 37.68 (1.1 %) | 18.27 / 18.64 | 1.96 % |
-| OUTP / OUTN | 50.76 / 43.66 (14.0 %) | 13.74 / 13.87 | 0.96 % |
-| INP / INN | 28.60 / 25.63 (10.4 %) | 12.21 / 12.14 | 0.57 % |
-| SP_B / SN_B | 25.64 / 23.50 (8.3 %) | 5.51 / 5.51 | 0.06 % |
-| Q / QB | 30.45 / 30.19 (0.9 %) | 11.24 / 11.39 | 1.24 % |
+| FN / FP | 13.66 / 13.77 | 17.90 / 18.05 | 0.78 % |
+| SN / SP | 18.27 / 18.64 | 38.33 / 38.33 | 0.01 % |
+| OUTP / OUTN | 13.74 / 13.87 | 13.59 / 13.67 | 0.58 % |
+| INP / INN | 12.21 / 12.14 | 22.28 / 22.29 | 0.06 % |
+| SP_B / SN_B | 5.51 / 5.51 | 5.51 / 5.51 | 0.02 % |
+| Q / QB | 11.24 / 11.39 | 10.29 / 10.39 | 0.92 % |
+| TAIL | 47 | 58.74 | |
+| CLKI / CLKB / CLK / TL | | 16.39 / 11.72 / 8.33 / 7.13 | |
 
-Relative to the node capacitance (parasitic plus device junction and gate capacitance) the
-mismatch is well below 1 %. What mattered more than the totals was the coupling to switching
-single nets: with CLK and CLKI trunks on one side only, SN had 0.17/0.14 fF to CLK/CLKI against
-SP's 0.06/0.06 fF, and the comparator decided wrongly at 1 mV; with mirrored trunks for every
-single net they match to < 0.01 fF. The one asymmetry left by construction is the A B B A row:
-SN (outer units) and SP (inner units) couple differently to TAIL (6.6 vs 7.0 fF).
-`scripts/pex_caps.tcl` prints these (also called from `scripts/pex.sh`).
+The pair is 2.3x wider (112 um, 24 fingers, against 48 um): most of SN/SP's and TAIL's
+capacitance lies inside the pair cell (its contact columns: SN–TAIL and SP–TAIL 12.9 fF each,
+TAIL–VSS 14.7 fF in the cell alone). SN/SP also carry the p-well junction of the isolated switches
+(about 4.6 fF to VDD each). The coupling from TAIL to SN and SP is now equal (12.92 / 12.92 fF in
+the pair cell; the A B B A row had 6.6 / 7.0). `scripts/pex_caps.tcl` prints these (also called
+from `scripts/pex.sh`).
 
 ## Sign-off results (these sizes)
 - DRC: 0 (Magic drc(full)), 0 (KLayout sky130A_mr.drc, feol beol offgrid floating_met).
-- LVS: "Circuits match uniquely", pins match, no property errors. The kit's netgen setup is used
-  unchanged: the pair's dummies are schematic instances (XMD1, XMD2: nfet_g5v0d10v5, L=0.5,
-  W=4.8 = the pair's finger width, nf=1, D=G=S=B=VSS) and are compared device by device.
-- Layout check: ring closed and tied to VSS (contacts -> li -> metal1 -> via1 -> metal2 labelled
-  VSS), 2+2 units (10+10 fingers) common-centroid, dummies at both ends.
+- LVS: "Circuits match uniquely", pins match, no property errors (kit's netgen setup unchanged;
+  the dummies compared as parallel devices: 4 x 2.335 against XMD1 + XMD2 = 2 x 4.67 um).
+- Layout check (`scripts/check_layout.tcl`): the pair's ring closed and tied to VSS, 4+4 units
+  (24+24 fingers) in 2 rows, centroids coincide on both axes, dummies at both ends of every row;
+  Msw1/Msw2 (the schematic's nfets whose body is not VSS) inside deep n-well and outside n-well,
+  their p-wells extracted on SN/SP (their sources), the deep n-well's n-well ring closed and
+  tied to VDD.
 - Faults: fn_fp_short (LVS), ring_spacing (DRC), ring_deleted (layout check), pair_missized
-  (LVS property: finger W 4.2 vs 4.8), net_open (LVS: INP trunk's vias removed): all caught.
-- Area 1486 um2 (bounding box) against the 1500 um2 row.
+  (LVS property: finger W 4.2 vs 4.67), net_open (LVS: INP trunk's vias removed), dnw_removed
+  (layout check: deep n-well deleted): all caught.
+- Area 1390 um2 (bounding box) against the 1500 um2 row.
 
 ## Post-layout figures
+The figures below are those of the previous design (before the redesign of 09f55fe: pair 48/nf 10,
+no isolated wells, 1486 um2 layout); they have not been re-run on this layout.
 Since 2026-12-16 (third session) CI runs the C-extracted netlist at tt/27 and at each row's binding
 corner (`make check-ci`, points `build/pts/pex/...`, source `pex`, judged with the schematic's
 points against the table and `spec/unmet.txt`; `docs/ci-corners.md`). The R+C column is from the
@@ -152,14 +183,20 @@ probe x1.fn, x1.clki or x1.xm1 run on them (x1.xm1 is then one finger of M1).
   re-size with routing capacitance in the sizer's model (see above).
 - Noise bench: its time window and resolution check assume the schematic's speed; to be rerun
   after re-sizing (or the bench widened for slower cells).
-- Residual systematic offset (−0.38 mV C, −0.56 mV R+C, direct bisection at CM 1.9 V) from the
-  A B B A row; a 2-D cross-quad pair (A B / B A in two rows) would make SN and SP exact mirror images.
+- Residual systematic offset (−0.38 mV C, −0.56 mV R+C, previous design) from the A B B A row:
+  the two-row A B A B / B A B A pair makes SN and SP exact mirror images; to be re-measured.
 - The R+C netlist's capacitance total (1.8x the C netlist's): confirmed double counting (third
   session). The R+C netlist keeps every lumped capacitor of the C netlist (e.g. FN–VSS 6.58 fF,
   FN–SN 1.89 fF, identical in both) and adds extresist's distributed node capacitors on the split
   nodes (FN.t0 … FN.t6 to VSS, 0.04–0.56 fF each): 496 capacitors against 156. Its delay and energy
   are pessimistic and its noise optimistic (more C on fn/fp: 201 µV at fnsp/85, CM 2.5 V, against
   260 µV on the C netlist). It is therefore not in CI until the extraction flow is mended (issue [3]).
-- Area 1486 um2 leaves 1 % margin; tiers 2-4 use about half the width of the pair.
-- The sizer must keep XMD1/XMD2 (W = M1's W/nf, L = M1's L, nf=1) in step with M1/M2;
-  `gen_layout.tcl` stops if they differ.
+- Area 1390 um2 leaves 7 % margin (1457 um2 with pair 128/nf 26); the top tier holds only the
+  clock buffer (about 12 x 8 um empty right of the gap).
+- The sizer must keep XMD1/XMD2 (W = M1's W/nf, L = M1's L) in step with M1/M2; `gen_layout.tcl`
+  stops if they differ. With one finger each they are drawn half-width at the four row ends; to
+  draw full-width dummies, the schematic (and `sizer/model_dtc.tcl`) would give them m=2.
+- `sizer/wiring_dtc.txt` (`make wiring`) still holds the previous layout's wiring capacitance.
+- Wiring of the internal nodes (SN/SP, TAIL, CLKI) to be minimised (next issue): most of SN/SP's
+  and TAIL's capacitance is inside the pair cell (full-metal contact columns, tracks beside the
+  VSS shields).
