@@ -277,7 +277,7 @@ proc tapkind {k} { expr {$k eq "n" ? "N" : "P"} }
 # ring's taps. The isolated group: [R] devices [I] ... [S] on the axis ... [I] devices [R].
 proc sym_seq {L R} {
   set gs [groups_of $L]
-  set seq {}; set centre {}; set ng [llength $gs]; set k 0; set idx {}
+  set seq {}; set centre {}; set ng [llength $gs]; set k 0
   for {set gi 0} {$gi < $ng} {incr gi} {
     lassign [lindex $gs $gi] kind us
     set last [expr {$gi == $ng - 1}]
@@ -487,18 +487,26 @@ proc row_height {pc r} {
 }
 # n-well / deep n-well of a cell, relative to (cell x, row-0 base): list of {layer x1 y1 x2 y2 tag}
 # tag: run (a run of p elements), ring (the isolated wells' n-well), dnw, hole (a p-well)
+# vertical extent of a cell's isolated devices above its row's base
+proc iso_y {pc} {
+  set y1 1e9; set y2 -1e9
+  foreach e [dict get $pc elems] { lassign $e k x u
+    if {$k ne "i"} continue
+    set off [unit_off $u [dict get $pc rowh0]]
+    set y1 [expr {min($y1, $off)}]; set y2 [expr {max($y2, $off + [ci_h [dict get $u ci]])}] }
+  return [list $y1 $y2]
+}
 proc cell_wells {pc} {
   global WELLX WELLT RING DNWI DNWO HOLE
   set rowh [dict get $pc rowh0]
   set out {}
   # the isolated block: from the left R to the right R
-  set rs {}; set holes {}; set hx {}
+  set rs {}
   foreach e [dict get $pc elems] { lassign $e k x; if {$k eq "R"} { lappend rs $x } }
   if {[llength $rs] == 2} {
     lassign $rs r1 r2
-    set ih 0
-    foreach e [dict get $pc elems] { lassign $e k x u; if {$k eq "i"} { set ih [expr {max($ih, [ci_h [dict get $u ci]])}] } }
-    set hy1 [expr {-$HOLE}]; set hy2 [expr {$ih + $HOLE}]
+    lassign [iso_y $pc] iy1 iy2
+    set hy1 [expr {$iy1 - $HOLE}]; set hy2 [expr {$iy2 + $HOLE}]
     set sx {}
     foreach e [dict get $pc elems] { lassign $e k x; if {$k eq "S"} { set sx $x } }
     set sw [elem_w S {}]
@@ -799,7 +807,8 @@ proc stub_track {ti ch n x} {
 # (the lower row for the channel between the input pair's rows). A tier is raised where its wells
 # would come closer than the kit allows to the wells of the tiers below (HV n-wells 2.0 um,
 # deep n-well to another n-well 4.5 um), except where an n-well run lies over the isolated wells'
-# n-well ring: there the two are joined by an n-well slab (drawn in the top cell).
+# n-well ring of the tier just below: there the two are joined by an n-well slab (drawn in the
+# top cell; it crosses only the two tiers' channels).
 proc tier_layout {ti t} {
   global TR TP TW CH PC
   set bands [tier_bands $t]
@@ -849,7 +858,7 @@ proc tier_wells {t lay} {
 }
 set y 0
 array set TY {}
-set WELLS {}    ;# placed wells, global: {tag x1 y1 x2 y2}
+set WELLS {}    ;# placed wells, global: {tag x1 y1 x2 y2 tier}
 set SLABS {}    ;# n-well slabs joining a run to the isolated wells' ring
 set ti 0
 foreach t $TIERS {
@@ -862,8 +871,8 @@ foreach t $TIERS {
     lassign $b tb bx1 by1 bx2 by2
     if {$tb ni {run ring}} continue
     set br {}
-    foreach a $WELLS { lassign $a ta ax1 ay1 ax2 ay2
-      if {$ta eq "ring" && $tb eq "run" && $bx1 >= $ax1 && $bx2 <= $ax2} { set br $a } }
+    foreach a $WELLS { lassign $a ta ax1 ay1 ax2 ay2 wt
+      if {$ta eq "ring" && $wt == $ti - 1 && $tb eq "run" && $bx1 >= $ax1 && $bx2 <= $ax2} { set br $a } }
     foreach a $WELLS {
       lassign $a ta ax1 ay1 ax2 ay2
       if {$ta ni {run ring dnwell}} continue
@@ -875,7 +884,7 @@ foreach t $TIERS {
     if {$br ne ""} { lappend bridges [list $bx1 [lindex $br 4] $bx2 $by1] }
   }
   foreach s $bridges { lassign $s x1 ya x2 yb; lappend SLABS [list $x1 $ya $x2 [expr {$yb + $y0}]] }
-  foreach w $tw { lassign $w tag x1 y1 x2 y2; lappend WELLS [list $tag $x1 [expr {$y1 + $y0}] $x2 [expr {$y2 + $y0}]] }
+  foreach w $tw { lassign $w tag x1 y1 x2 y2; lappend WELLS [list $tag $x1 [expr {$y1 + $y0}] $x2 [expr {$y2 + $y0}] $ti] }
   set TY($ti) [dict create y0 $y0]
   foreach k [dict keys $lay] {
     set v [dict get $lay $k]
@@ -918,7 +927,6 @@ proc draw_cell {c ti} {
   load $c -force
   # devices, bottoms aligned on their row; isolated ones flattened into this cell (their body is
   # the p-well drawn here, which a subcell's substrate terminal would not see)
-  set ih 0
   foreach e [dict get $pc elems] {
     lassign $e k x u row
     if {$k ni {n p i}} continue
@@ -928,7 +936,7 @@ proc draw_cell {c ti} {
     bx $x [expr {$yb($row) + $off}] $x [expr {$yb($row) + $off}]
     getcell [dict get $ci name]
     identify [dict get $u inst]
-    if {$k eq "i"} { select cell [dict get $u inst]; flatten -doinplace; set ih [expr {max($ih, [ci_h $ci])}] }
+    if {$k eq "i"} { select cell [dict get $u inst]; flatten -doinplace }
     if {$pair} {
       set gs [dict get $ci gates]
       lassign [lindex $gs 0] a1 b1; lassign [lindex $gs end] - - c2 d2
@@ -972,8 +980,8 @@ proc draw_cell {c ti} {
     switch -- $k {
       N { tapcol mvpsc $x $yb(0) $yt(0) }
       P { tapcol mvnsc $x $yb(0) $yt(0) }
-      R { tapcol mvnsc [rtap_x $x $u] $yb(0) $yt(0) }
-      I { tapcol mvpsc $x $yb(0) [expr {$yb(0) + $ih}] }
+      R { lassign [iso_y $pc] iy1 iy2; tapcol mvnsc [rtap_x $x $u] [expr {$yb(0) + $iy1}] [expr {$yb(0) + $iy2}] }
+      I { lassign [iso_y $pc] iy1 iy2; tapcol mvpsc $x [expr {$yb(0) + $iy1}] [expr {$yb(0) + $iy2}] }
     }
   }
   # wells: n-well runs and the isolated block (n-well ring and strip, p-wells, deep n-well)
