@@ -135,17 +135,26 @@ CI_PTS := $(addprefix pex/,$(call ci_noise_of,comparator_dtc)) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_noise_of,$(c)))) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_rest_of,$(c)))) $(addprefix pex/,$(call ci_rest_of,comparator_dtc))
 CI_OKS := $(CI_PTS:%=$(BUILD)/pts/%.ok)
-FULL_PTS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(foreach b,$(BENCHES),full/$(c)/$(b)/$(k)_$(t)))))
+# make full / mc-full FULL_CELLS=comparator_dtc: one cell's grid (the set is judged on its cells only)
+FULL_CELLS ?= $(CELLS)
+MC_PTS := $(foreach c,$(FULL_CELLS),$(foreach k,tt_mm ff_mm ss_mm,$(foreach t,0 27 85,full/$(c)/offset_mc/$(k)_$(t))))
+FULL_PTS := $(foreach c,$(FULL_CELLS),$(foreach k,$(CORNERS),$(foreach t,0 27 85,$(foreach b,$(BENCHES),full/$(c)/$(b)/$(k)_$(t))))) $(MC_PTS)
 FULL_OKS := $(FULL_PTS:%=$(BUILD)/pts/%.ok)
-MC_OKS := $(foreach c,$(CELLS),$(foreach k,tt_mm ff_mm ss_mm,$(foreach t,0 27 85,$(BUILD)/pts/full/$(c)/offset_mc/$(k)_$(t).ok)))
+MC_OKS := $(MC_PTS:%=$(BUILD)/pts/%.ok)
+TOPO_comparator_st := ST
+TOPO_comparator_dt := DT
+TOPO_comparator_dtc := DTC
+# the topologies of a judged set (every set but make full's holds all three)
+SET_TOPOS = ST DT DTC
+full: SET_TOPOS = $(foreach c,$(FULL_CELLS),$(TOPO_$(c)))
 
 # the typical points, which must be measured whole (the datasheet and every judged set); CI's set
 # also holds the extracted DTC's typical points whole
-expect_lines = for c in ST DT DTC; do echo "expect $$c tt 27 schematic"; echo "expect $$c tt_mm 27 schematic"; done
+expect_lines = for c in $(SET_TOPOS); do echo "expect $$c tt 27 schematic"; echo "expect $$c tt_mm 27 schematic"; done
 expect_pex_lines = echo "expect DTC tt 27 pex"; echo "expect DTC tt_mm 27 pex"
 
 # the area row at the schematic stage: the sizer's device-area estimate (layout: bounding box)
-area_lines = for c in ST DT DTC; do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
+area_lines = for c in $(SET_TOPOS); do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
 	  sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done
 # the extracted DTC's area: the layout's bounding box (the generator's LAYOUT line), in m2
 area_pex_lines = sed -n 's/^LAYOUT comparator_dtc bbox \([0-9.]*\) x \([0-9.]*\) um.*/\1 \2/p' $(BUILD)/layout/gen.log | \
@@ -173,7 +182,8 @@ check-unmet: check-ci
 	@bash scripts/unmet_each_row.sh $(BUILD)/results/short.txt $(UNMET) --partial > $(BUILD)/results/unmet_rows.txt; rc=$$?; \
 	  tail -1 $(BUILD)/results/unmet_rows.txt; grep '^FAIL' $(BUILD)/results/unmet_rows.txt; \
 	  echo "unmet_rows $$(grep -c '^PASS' $(BUILD)/results/unmet_rows.txt) $$(grep -c '^FAIL' $(BUILD)/results/unmet_rows.txt)" >> $(BUILD)/test-results.txt; exit $$rc
-# the full grid holds more points than CI's list names: its misses beyond CI's points fail here
+# the full grid (and the 500-seed MC) holds more points than CI's list names: its misses beyond
+# CI's points fail here
 full: $(FULL_OKS)
 	$(call judge,full,$(FULL_PTS),--subset,)
 mc-full: $(MC_OKS)

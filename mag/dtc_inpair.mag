@@ -4,9 +4,9 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect -725 4740 5667 4748
-rect -1260 2156 6202 4740
+rect -1227 2156 6169 4740
 rect -1200 1344 6142 2156
-rect -1260 -1240 6202 1344
+rect -1227 -1240 6169 1344
 rect -725 -1248 5667 -1240
 << mvpsubdiff >>
 rect 60 3143 4882 3168
@@ -441,8 +441,8 @@ rect 3709 26 3761 78
 rect 4025 26 4077 78
 rect 4341 26 4393 78
 << metal2 >>
-rect 0 3474 4942 3480
-rect 0 3422 549 3474
+rect 33 3474 4909 3480
+rect 33 3422 549 3474
 rect 601 3422 865 3474
 rect 917 3422 1181 3474
 rect 1233 3422 1497 3474
@@ -455,8 +455,8 @@ rect 3129 3422 3393 3474
 rect 3445 3422 3709 3474
 rect 3761 3422 4025 3474
 rect 4077 3422 4341 3474
-rect 4393 3422 4942 3474
-rect 0 3416 4942 3422
+rect 4393 3422 4909 3474
+rect 33 3416 4909 3422
 rect 669 3324 4273 3388
 rect 1641 3290 4249 3296
 rect 1641 3238 1655 3290
@@ -521,8 +521,8 @@ rect 3919 210 4183 262
 rect 4235 210 4249 262
 rect 1641 204 4249 210
 rect 669 112 4273 176
-rect 0 78 4942 84
-rect 0 26 549 78
+rect 33 78 4909 84
+rect 33 26 549 78
 rect 601 26 865 78
 rect 917 26 1181 78
 rect 1233 26 1497 78
@@ -535,8 +535,8 @@ rect 3129 26 3393 78
 rect 3445 26 3709 78
 rect 3761 26 4025 78
 rect 4077 26 4341 78
-rect 4393 26 4942 78
-rect 0 20 4942 26
+rect 4393 26 4909 78
+rect 33 20 4909 26
 use dtcdev_n_w4p66667_l0p5_f6_t  XM1_0
 timestamp 0
 transform 1 0 1049 0 1 1016
@@ -590,7 +590,7 @@ rlabel metal2 706 308 746 348 7 SN
 port 1 w
 rlabel metal2 1654 216 1694 256 7 SP
 port 2 w
-rlabel metal2 5 32 45 72 7 TAIL
+rlabel metal2 38 32 78 72 7 TAIL
 port 3 w
 rlabel metal2 674 400 714 440 7 VSS
 port 4 w
@@ -603,7 +603,7 @@ rlabel metal2 83 1592 123 1632 7 VSS
 rlabel metal2 83 1868 123 1908 7 VSS
 rlabel metal2 1654 3244 1694 3284 7 SN
 rlabel metal2 706 3152 746 3192 7 SP
-rlabel metal2 5 3428 45 3468 7 TAIL
+rlabel metal2 38 3428 78 3468 7 TAIL
 rlabel metal2 2444 3428 2484 3468 7 TAIL
 rlabel metal2 674 3060 714 3100 7 VSS
 rlabel metal2 674 3336 714 3376 7 VSS

@@ -5,8 +5,7 @@ timestamp 0
 << checkpaint >>
 rect 253 2722 4631 2730
 rect 110 2638 4774 2722
-rect -1140 2630 6024 2638
-rect -1163 2422 6047 2630
+rect -1140 2422 6024 2638
 rect -1220 -756 6104 2422
 rect -836 -788 5720 -756
 rect -478 -880 5362 -788
@@ -319,13 +318,13 @@ rect 2468 1404 2733 1456
 rect 2785 1404 3305 1456
 rect 3357 1404 3514 1456
 rect 1370 1398 3514 1404
-rect 97 1364 1141 1370
-rect 97 1312 144 1364
+rect 130 1364 1141 1370
+rect 130 1312 144 1364
 rect 196 1312 359 1364
 rect 411 1312 717 1364
 rect 769 1312 1075 1364
 rect 1127 1312 1141 1364
-rect 97 1306 1141 1312
+rect 130 1306 1141 1312
 rect 1799 1364 2323 1370
 rect 1799 1312 1813 1364
 rect 1865 1312 2257 1364
@@ -336,13 +335,13 @@ rect 2561 1312 2575 1364
 rect 2627 1312 3019 1364
 rect 3071 1312 3085 1364
 rect 2561 1306 3085 1312
-rect 3743 1364 4787 1370
+rect 3743 1364 4754 1370
 rect 3743 1312 3757 1364
 rect 3809 1312 4115 1364
 rect 4167 1312 4473 1364
 rect 4525 1312 4688 1364
-rect 4740 1312 4787 1364
-rect 3743 1306 4787 1312
+rect 4740 1312 4754 1364
+rect 3743 1306 4754 1312
 rect 861 1272 2394 1278
 rect 861 1220 875 1272
 rect 927 1220 1233 1272
@@ -469,7 +468,7 @@ rlabel metal2 1812 1318 1852 1358 7 SRX1
 port 8 w
 rlabel metal2 2574 1318 2614 1358 7 SRX2
 port 9 w
-rlabel metal2 102 1318 142 1358 7 VDD
+rlabel metal2 143 1318 183 1358 7 VDD
 port 10 w
 rlabel metal2 3756 1318 3796 1358 7 VDD
 rlabel metal2 1375 1410 1415 1450 7 VSS

@@ -71,7 +71,7 @@ set PINS_BOT {INP INN}
 set MIDGAP 560  ;# half-width of that gap: the innermost four trunks (two pairs) and 1 um
 # differential pairs of nets (left-half net first) and of devices (mirror images)
 set NETPAIRS {FN FP SN SP OUTP OUTN INP INN SP_B SN_B Q QB SRX1 SRX2}
-set DEVPAIRS {M1 M2 MD1 MD2 Msw1 Msw2 Mc2 Mc1 M3 M4 MCAP1 MCAP2 MR1 MR2 M7 M8 M9 M10 Mtail2 Mtail3
+set DEVPAIRS {M1 M2 MD1 MD2 Msw1 Msw2 Mc2 Mc1 M3 M4 MCAP1 MCAP2 MR1 MR2 M7 M8 M9 M10
               MOIP1 MOIP2 MOIN1 MOIN2 MSRP1 MSRP3 MSRP2 MSRP4 MSRN1 MSRN3 MSRN2 MSRN4}
 array set MIRN {}; foreach {a b} $NETPAIRS { set MIRN($a) $b; set MIRN($b) $a }
 array set MIRD {}; foreach {a b} $DEVPAIRS { set MIRD($a) $b; set MIRD($b) $a }

@@ -22,7 +22,7 @@ C {opin.sym} -500 220 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -500 260 0 0 {name=p7 lab=OUTN}
 C {opin.sym} -500 300 0 0 {name=p8 lab=Q}
 C {opin.sym} -500 340 0 0 {name=p9 lab=QB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mtail2 L=0.5 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mtail2 L=0.5 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -32,20 +32,8 @@ N 720 0 760 0 {lab=VDD}
 C {lab_pin.sym} 760 0 0 1 {name=l_Mtail2_30 sig_type=std_logic lab=VDD}
 N 720 30 760 30 {lab=TL}
 C {lab_pin.sym} 760 30 0 1 {name=l_Mtail2_60 sig_type=std_logic lab=TL}
-N 680 0 640 0 {lab=FN}
-C {lab_pin.sym} 640 0 0 0 {name=l_Mtail2_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 0 0 0 {name=Mtail3 L=0.5 W=6 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 1000 -30 1040 -30 {lab=VDD}
-C {lab_pin.sym} 1040 -30 0 1 {name=l_Mtail3_0 sig_type=std_logic lab=VDD}
-N 1000 0 1040 0 {lab=VDD}
-C {lab_pin.sym} 1040 0 0 1 {name=l_Mtail3_30 sig_type=std_logic lab=VDD}
-N 1000 30 1040 30 {lab=TL}
-C {lab_pin.sym} 1040 30 0 1 {name=l_Mtail3_60 sig_type=std_logic lab=TL}
-N 960 0 920 0 {lab=FP}
-C {lab_pin.sym} 920 0 0 0 {name=l_Mtail3_g sig_type=std_logic lab=FP}
+N 680 0 640 0 {lab=CLKB}
+C {lab_pin.sym} 640 0 0 0 {name=l_Mtail2_g sig_type=std_logic lab=CLKB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 170 0 0 {name=M7 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -419,7 +407,7 @@ C {lab_pin.sym} 3420 370 0 1 {name=l_MSRN4_60 sig_type=std_logic lab=VSS}
 N 3340 340 3300 340 {lab=Q}
 C {lab_pin.sym} 3300 340 0 0 {name=l_MSRN4_g sig_type=std_logic lab=Q}
 T {integration capacitors: nMOS gate capacitance on FN/FP (sized by the sizer for the noise row)} -560 640 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 720 0 0 {name=MCAP1 L=2.0 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -400 720 0 0 {name=MCAP1 L=2.0 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -431,7 +419,7 @@ N -380 750 -340 750 {lab=VSS}
 C {lab_pin.sym} -340 750 0 1 {name=l_MCAP1_60 sig_type=std_logic lab=VSS}
 N -420 720 -460 720 {lab=FN}
 C {lab_pin.sym} -460 720 0 0 {name=l_MCAP1_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 720 0 0 {name=MCAP2 L=2.0 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 720 0 0 {name=MCAP2 L=2.0 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
