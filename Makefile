@@ -62,8 +62,9 @@ predict: setup devtables
 # Netlists of the cells for simulation (scripts/netlist.sh).
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 netlist: $(NETLISTS)
-$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh scripts/wire_netlist.tcl sizer/wiring.tcl $(wildcard sizer/wiring_*_target.txt) | $(BUILD)/status
+$(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh scripts/check_models.sh scripts/wire_netlist.tcl sizer/wiring.tcl $(wildcard sizer/wiring_*_target.txt) | $(BUILD)/status
 	@bash scripts/netlist.sh $* $(BUILD)/netlist sim >/dev/null
+	@bash scripts/check_models.sh $@ $* || { rm -f $@; exit 1; }
 	@echo "netlisted, $$(grep -c '^XM' $@) devices" > $(BUILD)/status/$*.sch
 
 # The typical-corner benches (tt, 27 C; mismatch MC at tt_mm, 40 fixed seeds): one ngspice process
