@@ -3,7 +3,9 @@
 # the benches' figures for one cell, corner and temperature, with the error in %.
 #   tclsh scripts/compare_predict.tcl CELL CORNER TEMP [--band-delay 15] [--band-noise 20] [--delay-only|--noise-only] [--tag TAG]
 # Reads build/sim/CELL/{delay,noise}/CORNER_TEMP[_TAG]/ (scripts/run_bench.sh) and runs
-# `sizer.tcl predict` on the sizes in the cell's schematic. Prints one line per point:
+# `sizer.tcl predict` on the sizes in the cell's schematic, with the cell's target wiring
+# (sizer/wiring_<cell less comparator_>_target.txt, the DTC's) where its schematic view carries
+# one: scripts/netlist.sh puts that wiring on the nodes the benches simulate. Prints one line per point:
 #   compare TOPO CORNER TEMP QUANTITY CM DVIN predicted simulated error% IN|OUT
 # Exit 1 if any point falls outside its band, or a bench figure is missing; 2 on usage.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -26,10 +28,13 @@ for {set i 0} {$i < [llength $opts]} {incr i} {
 }
 set topo [dict get {comparator_st ST comparator_dt DT comparator_dtc DTC} $cell]
 proc slurp {f} { set h [open $f]; set s [read $h]; close $h; return $s }
+# the wiring the cell's simulated view carries (scripts/netlist.sh, sim mode), if any
+set wfile [file join $root sizer wiring_[string map {comparator_ ""} $cell]_target.txt]
+set wiring [expr {[file exists $wfile] ? [list --wiring $wfile] : {}}]
 proc predict {topo corner temp vcms dvins} {
-    global root
+    global root wiring
     set out [exec tclsh [file join $root sizer sizer.tcl] predict --topology $topo --corner $corner \
-        --temp $temp --vcm [join $vcms ,] --overdrive [join $dvins ,]]
+        --temp $temp --vcm [join $vcms ,] --overdrive [join $dvins ,] {*}$wiring]
     set p {}
     foreach line [split [string trim $out] \n] {
         set f [split $line " "]
