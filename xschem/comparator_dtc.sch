@@ -178,7 +178,7 @@ N 860 610 900 610 {lab=FN}
 C {lab_pin.sym} 900 610 0 1 {name=l_Mc2_60 sig_type=std_logic lab=FN}
 N 820 580 780 580 {lab=FP}
 C {lab_pin.sym} 780 580 0 0 {name=l_Mc2_g sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 750 0 0 {name=Msw1 L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 750 0 0 {name=Msw1 L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -190,7 +190,7 @@ N 580 780 620 780 {lab=SN}
 C {lab_pin.sym} 620 780 0 1 {name=l_Msw1_60 sig_type=std_logic lab=SN}
 N 540 750 500 750 {lab=FP}
 C {lab_pin.sym} 500 750 0 0 {name=l_Msw1_g sig_type=std_logic lab=FP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 750 0 0 {name=Msw2 L=0.5 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 750 0 0 {name=Msw2 L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
