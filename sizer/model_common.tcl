@@ -5,8 +5,8 @@ namespace eval model {
     variable kB 1.380649e-23
     # wiring capacitance per node role (F, sizer/wiring.tcl): without a layout, 1 fF on each
     # internal node; model::set_wiring takes an extraction's figures
-    variable wire_none {fn 1.0e-15 sn 0.0 out 1.0e-15 tail 0.0 clki 0.0 clkb 0.0}
-    variable wire {fn 1.0e-15 sn 0.0 out 1.0e-15 tail 0.0 clki 0.0 clkb 0.0}
+    variable wire_none {fn 1.0e-15 sn 0.0 out 1.0e-15 tail 0.0 clki 0.0 clkb 0.0 tl 0.0 in 0.0 clk 0.0 logic 0.0}
+    variable wire {fn 1.0e-15 sn 0.0 out 1.0e-15 tail 0.0 clki 0.0 clkb 0.0 tl 0.0 in 0.0 clk 0.0 logic 0.0}
     variable cgg_wire 1.5e-15 ;# F/um: wiring as gate width for the clock buffer (nfet L 0.5, on, tt)
     variable csrc 200e-15    ;# the kickback row's source capacitance
     variable dv_kick 0.1     ;# overdrive at which the differential kickback is evaluated
@@ -234,6 +234,7 @@ proc model::pair_sigma {avt W L m} { expr {sqrt(2.0) * $avt / sqrt($W * $L * $m)
 #        the channel charge along (triode);
 #  diff: the drains separate by up to VDD*(gm/Id)*dv/2 at an overdrive dv (the sweep's 100 mV end),
 #        at most VDD.
+# The charge divides over the source, the pair's gate and the input pin's wiring (role `in`).
 proc model::kickback {ctx in W L vthn} {
     variable csrc
     variable dv_kick
@@ -246,9 +247,10 @@ proc model::kickback {ctx in W L vthn} {
     # once the drain falls below vcm - Vth the device is in triode and half its channel
     # (Cch = Cox*W*L: the on-state gate capacitance less both overlaps) couples to the drain
     set cch [expr {$W * [devtable::sat $tab nfet $L cgg_w $vdd] - 2.0 * $cgd}]
-    set kcm [expr {($cgd * $vdd + $W * max(0.0, $q) + 0.5 * $cch * max(0.0, $vcm - $vthn)) / ($csrc + $cin)}]
+    set cnode [expr {$csrc + $cin + [wire in]}]
+    set kcm [expr {($cgd * $vdd + $W * max(0.0, $q) + 0.5 * $cch * max(0.0, $vcm - $vthn)) / $cnode}]
     set dd [expr {min($vdd, $vdd * [dict get $in gm_id] * $dv_kick / 2.0)}]
-    set kdiff [expr {$cgd * $dd / ($csrc + $cin)}]
+    set kdiff [expr {$cgd * $dd / $cnode}]
     dict create kickback [expr {max($kcm, $kdiff)}] kick_cm $kcm kick_diff $kdiff
 }
 
@@ -275,7 +277,7 @@ proc model::t_start {ctx in Win Lin Wt Lt buf} {
     # (the table's lowest Vgs; measured, DT at tt/27: 1.11 / 1.60 / 2.10 V at CM 1.3 / 1.9 /
     # 2.5 V, i.e. where Vgs less the body effect is about zero: docs/sizer-derivation.md#edge)
     set vreset [expr {max($vtail, $vcm - 0.40)}]
-    set cj [expr {2.0 * [dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1] s] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail] \
+    set cj [expr {2.0 * [dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1 nfet $Lin] s] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail] \
         + 2.0 * [dev::cgd nfet $Win]}]
     set c0 [devtable::sat $tab nfet $Lin cgg_w 0.40]
     set v1 [dict get $in vgs]
@@ -306,7 +308,7 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
     dict with ctx {}
     set dv [expr {max(0.0, $vcm - [dev::vth $tab nfet $Lin])}]
     set cch [expr {2.0 * ($Win * [devtable::sat $tab nfet $Lin cgg_w $vdd] - 2.0 * [dev::cgd nfet $Win])}]
-    set cs [expr {2.0 * [dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1] s] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
+    set cs [expr {2.0 * [dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1 nfet $Lin] s] + [dev::cdb $tab nfet $Lt $Wt] + [wire tail]}]
     expr {($cch + $cs) * $dv}
 }
 
@@ -317,6 +319,8 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
 # take over, which the phase model places by thresholds only. Re-fitted 2026-12-16 at the same
 # point (ST 110.8, DT 120.4, DTC 163.3 uV measured on the present sizes) after the ST's first phase
 # took M3/M4's body effect, the DT/DTC latch tail its triode drop and the DTC's fn its bootstrapped
-# Msw gate (docs/sizer-derivation.md#edge).
-namespace eval model { variable noise_k {ST 0.954 DT 0.836 DTC 1.123} }
+# Msw gate (docs/sizer-derivation.md#edge). The DTC's re-fitted 2026-12-17 on the redesign
+# (isolated-well Msw, self-timed latch tail, with its target wiring) at ss/85 C, CM 2.5 V (187.7 uV
+# measured), outside the CI points that check it (tt/27 CM 1.65 V, fnsp/85 CM 2.5 V).
+namespace eval model { variable noise_k {ST 0.954 DT 0.836 DTC 1.000} }
 proc model::noise_cal {topo n} { variable noise_k; expr {[dict get $noise_k $topo] * $n} }

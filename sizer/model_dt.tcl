@@ -11,16 +11,12 @@ namespace eval dt {
 # Instance sizes {name {W L nf m}} from a design's knobs: the one map from knobs to the schematic.
 proc dt::instances {d} {
     dict with d {}
-    set pair [list $Win $Lin [sizes::fingers $Win 1] 1]
-    set s [dict create M1 $pair M2 $pair \
-        Mtail1 [list $Wtail1 $Ltail [sizes::fingers $Wtail1] 1] \
-        M3 {1 0.5 1 1} M4 {1 0.5 1 1} \
-        MR1 [list $WR 0.5 [sizes::fingers $WR] 1] MR2 [list $WR 0.5 [sizes::fingers $WR] 1] \
-        Mtail2 [list $Wtail2 0.5 [sizes::fingers $Wtail2] 1] \
-        M7 [list $Wp 0.5 [sizes::fingers $Wp] 1] M8 [list $Wp 0.5 [sizes::fingers $Wp] 1] \
-        M9 [list $Wn 0.5 [sizes::fingers $Wn] 1] M10 [list $Wn 0.5 [sizes::fingers $Wn] 1]]
+    set pair [sizes::dev nfet $Win $Lin 1]
+    set s [dict create M1 $pair M2 $pair Mtail1 [sizes::dev nfet $Wtail1 $Ltail] M3 {1 0.5 1 1} M4 {1 0.5 1 1} \
+        MR1 [sizes::dev nfet $WR 0.5] MR2 [sizes::dev nfet $WR 0.5] Mtail2 [sizes::dev pfet $Wtail2 0.5] \
+        M7 [sizes::dev pfet $Wp 0.5] M8 [sizes::dev pfet $Wp 0.5] M9 [sizes::dev nfet $Wn 0.5] M10 [sizes::dev nfet $Wn 0.5]]
     sizes::add_intcap s $Wcap
-    sizes::add_clkbuf s {*}[clkbuf_loads $d]
+    sizes::add_clkbuf s [clkbuf_widths $d]
     sizes::add_outstage s
 }
 
@@ -36,7 +32,7 @@ proc dt::caps {ctx d} {
     dict with ctx {}
     dict with d {}
     # fn: M1's junction and overlap (its gate holds while fn falls), M3's, MR1's gate
-    set cfn [expr {[dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1]] + [dev::cgd nfet $Win] + [dev::cdb $tab pfet 0.5 1.0] \
+    set cfn [expr {[dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1 nfet $Lin]] + [dev::cgd nfet $Win] + [dev::cdb $tab pfet 0.5 1.0] \
         + [dev::cgd pfet 1.0] + [dev::cgg_on $tab nfet 0.5 $WR $vdd] + [model::intcap $tab $Wcap $vdd 1.2] \
         + [model::wire fn]}]
     set out [model::outstage $ctx]
@@ -59,40 +55,69 @@ proc dt::caps {ctx d} {
 # model::tlatch_rising).
 proc dt::latch {ctx d vthn} {
     dict with ctx {}
+    set tails [list [list [dict get $d Wtail2] $vdd]]
     lassign [model::cached [list latch_tail [dict get $ctx corner] $temp $vdd [dict get $d Wtail2] [dict get $d Wp]] {
-        latch_tail $tab $vdd [dict get $d Wtail2] [dict get $d Wp] $vthn }] i2 vgp
+        latch_tail $tab $vdd $tails [dict get $d Wp] $vthn }] i2 vgp
     set v_rel [dev::vgs_for_id $tab nfet 0.5 [dict get $d WR] [expr {0.5 * $i2}]]
     set gmr [dict get [dev::op $tab nfet 0.5 [dict get $d WR] $v_rel] gm]
-    set v_top [expr {min(0.5 * $vdd, max($vthn, [dev::vgs_for_id $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $i2}]]))}]
-    set gm_latch [expr {[model::gm_limited $tab nfet [dict get $d Wn] [expr {0.5 * ($vthn + $v_top)}] [expr {0.5 * $i2}]] \
-        + [model::gm_limited $tab pfet [dict get $d Wp] $vgp [expr {0.5 * $i2}]]}]
+    lassign [regeneration $tab $vdd $d $vthn $i2 $vgp] v_top gm_latch
     # i2_cb: the latch tail's current while MR1/MR2 still hold the outputs low (the crowbar), the
     # outputs at MR's on-resistance times I2/2 (measured, DT at tt/27: 411 uA, outputs at 0.16 V)
     set i2_cb [model::cached [list latch_tail_cb [dict get $ctx corner] $temp $vdd [dict get $d Wtail2] [dict get $d Wp] [dict get $d WR]] {
-        set i [lindex [latch_tail $tab $vdd [dict get $d Wtail2] [dict get $d Wp] 0.0] 0]
-        lindex [latch_tail $tab $vdd [dict get $d Wtail2] [dict get $d Wp] [expr {0.5 * $i * [dev::ron $tab nfet 0.5 [dict get $d WR]]}]] 0 }]
+        latch_tail_held $tab $vdd $tails [dict get $d Wp] [dict get $d WR] $vdd }]
     list $i2 $v_rel $gmr $gm_latch $v_top $i2_cb
 }
 
-# The latch tail's current with the outputs at v_out: Mtail2 (gate at 0, |Vgs| = VDD) is not
-# saturated, its drain TL sits where it passes what the two latch pMOS take at |Vgs| = TL - v_out,
-# their threshold raised by the body effect (body at VDD, |Vsb| = VDD - TL), solved for TL. Returns {i2 |Vgs| of the latch pMOS}. (Measured, DT at fnsp/85, CM 2.5 V, the
-# outputs at 0.7 V: Mtail2 270 uA with TL at 2.57 V; its saturation current at |Vgs| = VDD is
-# 439 uA.)
-proc dt::latch_tail {tab vdd Wt Wp v_out} {
-    set lo [expr {$v_out + 0.40}]; set hi $vdd
-    set flo [LatchTailExcess $tab $vdd $Wt $Wp $v_out $lo]
-    set fhi [LatchTailExcess $tab $vdd $Wt $Wp $v_out $hi]
-    set tl [model::regula_falsi [list dt::LatchTailExcess $tab $vdd $Wt $Wp $v_out] $lo $hi $flo $fhi 1e-4]
-    set vgp [expr {$tl - $v_out - [dev::dvth_body $tab pfet 0.5 [expr {$vdd - $tl}]]}]
-    list [dev::id_vds $tab pfet 0.5 $Wt $vdd [expr {$vdd - $tl}]] [expr {max(0.40, $vgp)}]
+# The latch's regeneration on a tail current i2, the latch pMOS at |Vgs| = vgp: {v_top gm_latch}
+# (dt::latch: the nMOS limited by I2/2 midway along the outputs' rise from Vthn to v_top).
+proc dt::regeneration {tab vdd d vthn i2 vgp} {
+    set v_top [expr {min(0.5 * $vdd, max($vthn, [dev::vgs_for_id $tab nfet 0.5 [dict get $d Wn] [expr {0.5 * $i2}]]))}]
+    list $v_top [expr {[model::gm_limited $tab nfet [dict get $d Wn] [expr {0.5 * ($vthn + $v_top)}] [expr {0.5 * $i2}]] \
+        + [model::gm_limited $tab pfet [dict get $d Wp] $vgp [expr {0.5 * $i2}]]}]
 }
 
-# What Mtail2 passes at TL = tl less what the two latch pMOS take there (dt::latch_tail).
-proc dt::LatchTailExcess {tab vdd Wt Wp v_out tl} {
+# The latch tail's current while MR1/MR2 (gates at v_mr) still hold the outputs low: the outputs
+# at MR's on-resistance (scaled by its gate overdrive, as dev::isat_knee) times I2/2 (measured,
+# DT at tt/27: 411 uA with the outputs at 0.16 V).
+proc dt::latch_tail_held {tab vdd tails Wp WR v_mr} {
+    set i [lindex [latch_tail $tab $vdd $tails $Wp 0.0] 0]
+    set vth [dev::vth $tab nfet 0.5]
+    set ron [expr {[dev::ron $tab nfet 0.5 $WR] * ($dev::ron_vgs - $vth) / max(0.05, $v_mr - $vth)}]
+    lindex [latch_tail $tab $vdd $tails $Wp [expr {0.5 * $i * $ron}]] 0
+}
+
+# The latch tail's current with the outputs at v_out: the tail devices (tails: {W |Vgs|} each,
+# in parallel; the DT's Mtail2 with its gate at 0, |Vgs| = VDD; the DTC's Mtail2/Mtail3 with their
+# gates on fn/fp) are not saturated, their drain TL sits where they pass what the two latch pMOS
+# take at |Vgs| = TL - v_out, their threshold raised by the body effect (body at VDD, |Vsb| =
+# VDD - TL), solved for TL. Returns {i2 |Vgs| of the latch pMOS}. (Measured, DT at fnsp/85, CM
+# 2.5 V, the outputs at 0.7 V: Mtail2 270 uA with TL at 2.57 V; its saturation current at |Vgs| =
+# VDD is 439 uA.)
+proc dt::latch_tail {tab vdd tails Wp v_out} {
+    set lo [expr {$v_out + 0.40}]; set hi $vdd
+    set flo [LatchTailExcess $tab $vdd $tails $Wp $v_out $lo]
+    set fhi [LatchTailExcess $tab $vdd $tails $Wp $v_out $hi]
+    set tl [model::regula_falsi [list dt::LatchTailExcess $tab $vdd $tails $Wp $v_out] $lo $hi $flo $fhi 1e-4]
+    set vgp [expr {$tl - $v_out - [dev::dvth_body $tab pfet 0.5 [expr {$vdd - $tl}]]}]
+    list [TailCurrent $tab $vdd $tails $tl] [expr {max(0.40, $vgp)}]
+}
+
+# What the tail devices pass with their drain at tl; a device below the table's lowest |Vgs|
+# (0.4 V: off, its gate within a threshold of VDD) passes nothing.
+proc dt::TailCurrent {tab vdd tails tl} {
+    set i 0.0
+    foreach t $tails {
+        lassign $t W vg
+        if {$vg > 0.40} { set i [expr {$i + [dev::id_vds $tab pfet 0.5 $W $vg [expr {$vdd - $tl}]]}] }
+    }
+    return $i
+}
+
+# What the tail devices pass at TL = tl less what the two latch pMOS take there (dt::latch_tail).
+proc dt::LatchTailExcess {tab vdd tails Wp v_out tl} {
     set vgp [expr {$tl - $v_out - [dev::dvth_body $tab pfet 0.5 [expr {$vdd - $tl}]]}]
     set ip [expr {$vgp > 0.40 ? 2.0 * [dev::id $tab pfet 0.5 $Wp $vgp] : 0.0}]
-    expr {[dev::id_vds $tab pfet 0.5 $Wt $vdd [expr {$vdd - $tl}]] - $ip}
+    expr {[TailCurrent $tab $vdd $tails $tl] - $ip}
 }
 
 # The figures of one design at one context. extra: the DTC additions (cfn_add, gm_c, vthp_c ...)
@@ -100,7 +125,7 @@ proc dt::LatchTailExcess {tab vdd Wt Wp v_out tl} {
 proc dt::evaluate {ctx d {extra {}}} {
     dict with ctx {}
     # the calibration constants are per topology: the DTC hands in its control-pair extras
-    set topo [expr {[dict exists $extra gm_c] ? "DTC" : "DT"}]
+    set topo [model::getdef $extra topo DT]
     # parts that depend on a few knobs only are remembered per context and those knobs
     set cxk [list [dict get $ctx corner] [dict get $ctx temp] $vdd]
     set c [model::cached [list dt_caps {*}$cxk $cload [dict filter $d key Win Lin WR Wn Wp Wcap]] { caps $ctx $d }]
@@ -110,18 +135,30 @@ proc dt::evaluate {ctx d {extra {}}} {
     set in [model::tail_op $ctx [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
     set vthn [dev::vth $tab nfet 0.5]
-    lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
-        i2 v_rel gmr gm_latch v_top i2_cb
+    set iwin [model::i_win $i1 [dict get $in gm_id] $dvin]
+    if {$topo eq "DTC"} {
+        # the DTC's latch tail is self-timed (Mtail2/Mtail3, gates on fn/fp): its current follows
+        # fn and fp, so the release level, t_b and the crowbar charge come from dtc::latch
+        lassign [model::cached [list dtc_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn] $cfn $clout $iwin] {
+            dtc::latch $ctx $d $vthn $cfn $clout $iwin }] i2 v_rel gmr gm_latch v_top q_cb tb
+    } else {
+        lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
+            i2 v_rel gmr gm_latch v_top i2_cb
+        set tb [expr {$clout * $vthn / (0.5 * $i2)}]
+    }
     # the input pair integrates while fn is above v_rel and the pair stays in saturation: its
     # drain above vcm - Vth, its threshold raised by the body effect at the tail node. DTC: the
-    # drain is Msw's source, one (body-affected) Msw threshold below fn, so the pair leaves
-    # saturation that much earlier; at a high CM this, not MR or the control pair, ends the
-    # window (docs/dtc-feasibility.md, mechanism 2)
+    # drain is Msw's source, one Msw threshold below fn (isolated p-well, body on its source: no
+    # body effect; dtc::vth_sw), so the pair leaves saturation that much earlier; at a high CM
+    # this, not MR or the control pair, ends the window (docs/dtc-feasibility.md, mechanism 2;
+    # docs/sizer-derivation.md section 6)
     set v_sat [model::cached [list v_sat $topo {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]] {
         set v [expr {$vcm - [dev::vth $tab nfet [dict get $d Lin]] - [dev::dvth_body $tab nfet [dict get $d Lin] [dict get $in vtail]]}]
-        expr {$topo eq "DTC" ? $v + $vthn + [dev::dvth_body $tab nfet 0.5 $v] : $v} }]
+        expr {$topo eq "DTC" ? $v + [dtc::vth_sw $tab] : $v} }]
     set v_end [expr {max($v_rel, $v_sat)}]
-    set dvint [expr {$vdd - $v_end}]
+    # (a pair that starts out of saturation, v_sat at or above VDD, integrates next to nothing:
+    # 10 mV, so that its noise comes out large, not undefined)
+    set dvint [expr {max(0.01, $vdd - $v_end)}]
     # DTC: once the control pair regenerates (after fn falls by |Vthp|, time constant Cfn/gm_c)
     # the input pair's further integration no longer adds to the decision: the window ends there
     if {[dict exists $extra gm_c]} {
@@ -130,17 +167,18 @@ proc dt::evaluate {ctx d {extra {}}} {
     # the winner's side releases first; at large overdrive it carries most of the tail current
     # (fn starts above VDD by the reset pMOS M3's injected charge)
     set qinj [model::cached [list qinj {*}$cxk] { model::q_reset_inject $tab 1.0 $vdd }]
-    set ta [expr {($cfn * ($vdd - $v_rel) + $qinj) / [model::i_win $i1 [dict get $in gm_id] $dvin]}]
-    set tb [expr {$clout * $vthn / (0.5 * $i2)}]
+    set ta [expr {($cfn * ($vdd - $v_rel) + $qinj) / $iwin}]
     # difference on fn/fp: linear integration, amplified by the control pair in DTC
     set dvf_lin [expr {$gm1 * $dvin / $cfn}]
     set dvf [dtc::fn_difference $dvf_lin [expr {$ta + 0.5 * $tb}] $cfn $i1 $extra]
     set dv0 [expr {$gmr * $dvf * $tb / $clout}]
     # regeneration until the winner crosses VDD/2, the outputs' common mode rising meanwhile
     set tl [model::tlatch_rising $clout $gm_latch $dv0 $vthn $v_top $i2 $vdd]
-    set buf [model::cached [list dt_buf {*}$cxk [dict get $d Wtail1] [dict get $d Ltail] [dict get $d Wtail2]] {
-        model::clkbuf $ctx [clkbuf_widths $d] \
-            [expr {[dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] + [model::wire clkb]}] \
+    # the clock buffer; CLKB loads the DT's Mtail2, in the DTC only the buffer's second stage
+    set ns [string tolower $topo]
+    set buf [model::cached [list dt_buf $topo {*}$cxk [dict filter $d key Wtail1 Ltail Wtail2 Wck]] {
+        model::clkbuf $ctx [${ns}::clkbuf_widths $d] \
+            [expr {($topo eq "DTC" ? 0.0 : [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd]) + [model::wire clkb]}] \
             [expr {[dev::cgg_on $tab nfet [dict get $d Ltail] [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd] + [model::wire clki]}] }]
     # the input stage's parts: a function of the context's CM and the pair and tail sizes
     set tailk [list {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
@@ -170,17 +208,26 @@ proc dt::evaluate {ctx d {extra {}}} {
     # energy: fn and fp discharged (DT: both fully; DTC: the loser back from its dip), the
     # crowbar current of the latch stage, one output up, clock buffer and its loads, output
     # inverters and hold latch
-    set q_fnfp [expr {$cfn * $vdd + $cfn * [model::getdef $extra loser_swing $vdd]}]
+    # (DTC: the loser falls with the winner until the winner's MR releases, dtc::latch)
+    set q_fnfp [expr {$cfn * $vdd + $cfn * ($topo eq "DTC" ? $vdd - $v_rel : $vdd)}]
     # crowbar: from the latch tail's turn-on until MR1/MR2 release the outputs, the latch tail
     # current I2 flows from VDD through the latch pMOS and MR1/MR2 to ground. Mtail2's gate is
     # CLKB, the buffer's first stage: it opens at CLKB's 50 % (t_clkb), with the rest of the
     # buffer, the input stage's start (model::t_start) and t_a still ahead.
-    set q_crowbar [expr {$i2_cb * ($tstart + $ta - [dict get $buf t_clkb])}]
-    # DTC: the control pair holds the loser's fn/fp at VDD, so its MR never releases: its half of
-    # the latch tail current keeps flowing until the latch has decided (t_b + tlatch)
-    if {$topo eq "DTC"} { set q_crowbar [expr {$q_crowbar + 0.5 * $i2 * ($tb + $tl)}] }
+    # DTC: the latch tail is self-timed, its crowbar charge until the release is dtc::latch's
+    # q_cb; after it the loser's MR still holds its output low (its gate, the loser's node,
+    # stays up), so half the latch tail current keeps flowing until the latch has decided (t_b +
+    # tlatch); and the latch tail's node TL, which sank in reset, is charged back (dtc::q_tl)
+    if {$topo eq "DTC"} {
+        set q_crowbar [expr {$q_cb + 0.5 * $i2 * ($tb + $tl) + [dtc::q_tl $ctx $d]}]
+    } else {
+        set q_crowbar [expr {$i2_cb * ($tstart + $ta - [dict get $buf t_clkb])}]
+    }
     set q_in [model::cached [list q_in {*}$tailk] { model::q_input_reset $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] }]
     set q [expr {$q_fnfp + $q_in + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get $c_out charge]}]
+    # the wiring of the clock pin (driven from the same supply) and of the output stage's two
+    # toggling nodes (model::outstage), where a wiring file names them
+    set q [expr {$q + ([model::wire clk] + 2.0 * [model::wire logic]) * $vdd}]
     set energy [expr {$q * $vdd}]
     set kick [model::cached [list kick {*}$tailk] { model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn }]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
@@ -188,5 +235,5 @@ proc dt::evaluate {ctx d {extra {}}} {
     dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal $topo [expr {sqrt($n2)}]] offset $offset \
         energy $energy {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
-        vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart
+        vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart v_sat $v_sat dvint $dvint
 }

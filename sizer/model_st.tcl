@@ -10,14 +10,13 @@ namespace eval st {
 
 proc st::instances {d} {
     dict with d {}
-    set pair [list $Win $Lin [sizes::fingers $Win 1] 1]
-    set s [dict create M1 $pair M2 $pair Mtail [list $Wtail $Ltail [sizes::fingers $Wtail] 1] \
-        M3 [list $Wn 0.5 [sizes::fingers $Wn] 1] M4 [list $Wn 0.5 [sizes::fingers $Wn] 1] \
-        M5 [list $Wp 0.5 [sizes::fingers $Wp] 1] M6 [list $Wp 0.5 [sizes::fingers $Wp] 1]]
+    set pair [sizes::dev nfet $Win $Lin 1]
+    set s [dict create M1 $pair M2 $pair Mtail [sizes::dev nfet $Wtail $Ltail] \
+        M3 [sizes::dev nfet $Wn 0.5] M4 [sizes::dev nfet $Wn 0.5] M5 [sizes::dev pfet $Wp 0.5] M6 [sizes::dev pfet $Wp 0.5]]
     foreach n {MR1 MR2 MR3 MR4} { dict set s $n {1 0.5 1 1} }
     sizes::add_intcap s $Wcap
     # CLKI drives Mtail and the four reset pMOS (W=1 each); CLKB nothing in the core
-    sizes::add_clkbuf s [expr {$Wtail + 4.0 + [model::wire_gw clki]}] [model::wire_gw clkb]
+    sizes::add_clkbuf s [sizes::clkbuf_widths [expr {$Wtail + 4.0 + [model::wire_gw clki]}] [model::wire_gw clkb]]
     sizes::add_outstage s
 }
 
@@ -27,7 +26,7 @@ proc st::caps {ctx d} {
     dict with d {}
     set out [model::outstage $ctx]
     # X: junctions and overlaps of M1 (gate holds), M3 (source side) and the reset device
-    set cx [expr {[dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1]] + [dev::cgd nfet $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
+    set cx [expr {[dev::cdb $tab nfet $Lin $Win [sizes::fingers $Win 1 nfet $Lin]] + [dev::cgd nfet $Win] + [dev::cdb $tab nfet 0.5 $Wn] \
         + [dev::cgd nfet $Wn] + [dev::cdb $tab pfet 0.5 1.0] + [dev::cgd pfet 1.0] \
         + [model::intcap $tab $Wcap $vdd [expr {$vdd - 0.5 * [dev::vth $tab nfet 0.5]}]] + [model::wire fn]}]
     # output: junctions, the cross-coupled gates, their overlaps twice (Miller), reset, inverter

@@ -12,7 +12,7 @@ namespace eval opt {
     variable row_margin {
         st  {delay 0.10 noise 0.10 energy 0.18 kickback 0.15 offset 0.10}
         dt  {delay 0.13 noise 0.17 energy 0.20 kickback 0.13 offset 0.22}
-        dtc {delay 0.12 noise 0.10 energy 0.23 kickback 0.10 offset 0.10}
+        dtc {delay 0.10 noise 0.15 energy 0.25 kickback 0.10 offset 0.10}
     }
     variable memo          ;# array: figures per topology, context and design (opt::figures)
     variable killer 0      ;# position of the context at which opt::cost_below last stopped early
@@ -21,13 +21,40 @@ namespace eval opt {
         Win {4 6 8 12 16 24 32 48 64 96 128} Lin {0.5 1.0 2.0} Ltail {0.5 1.0 2.0} Wtail {0.42 0.6 1 2 3 4 6 8} Wtail1 {0.42 0.6 1 2 3 4 6 8}
         WR {1 2 3 4 6 8 12 16} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4 8} Wsw {2 4 8 16} Wcap {0.42 2 4 6 8 12 16 24}
     }
+    # a topology's own grid for a knob, where it differs (the DTC redesign: a wide input pair, its
+    # switches and tail in the range the redesign uses, the self-timed latch tail's two devices
+    # Mtail2/Mtail3 of Wtail2 each, the clock buffer's second stage Wck)
+    variable grid_topo {
+        dtc {Win {32 48 64 80 96 112 128 160} Lin {0.5 1.0} Ltail {0.5 1.0} Wtail1 {2 3 4 6 8 10 12 16}
+             Wsw {4 8 12 16 20 24 32} Wtail2 {1 2 3 4 6 8} Wck {0.84 1 1.5 2 3 4} Wcap {0.42 2 4 8 12}}
+    }
 }
 
-# The rows a model predicts, with the context condition that applies.
-proc opt::targets {spec {topo ""}} {
+# The grid of one knob for one topology.
+proc opt::grid_of {topo k} {
+    variable grid; variable grid_topo
+    expr {[dict exists $grid_topo $topo $k] ? [dict get $grid_topo $topo $k] : [dict get $grid $k]}
+}
+
+# The rows that are not hard constraints for a topology: those listed in an unmet list
+# (check::read_unmet's dict, keys {cell row source corner temp}) for its schematic source. They
+# are still predicted and reported; energy stays the objective either way.
+proc opt::relaxed_rows {unmet topo} {
+    set rows {}
+    dict for {key v} $unmet {
+        lassign $key cell row source
+        if {[string equal -nocase $cell $topo] && $source eq "schematic" && $row ni $rows} { lappend rows $row }
+    }
+    lsort $rows
+}
+
+# The rows a model predicts that bind the design, with their limits less the margin; the rows in
+# `relaxed` (opt::relaxed_rows) are left out.
+proc opt::targets {spec {topo ""} {relaxed {}}} {
     variable margin
     set t {}
     foreach row {noise offset delay energy kickback fclk} {
+        if {$row in $relaxed} continue
         set r [dict get $spec $row]
         set lim [spec::limit_si $r]
         set k [dict get $r kind]
@@ -74,6 +101,7 @@ proc opt::contexts {tables spec dvin} {
 # relative violation: smooth enough for the descent to trade one violation against another.
 proc opt::cost {f targets area area_lim} {
     set c [expr {[dict get $f energy] * 1e12}]
+    # (energy is the objective whether or not its row binds: a relaxed row is still minimised)
     foreach {row kind lim} $targets {
         set v [dict get $f $row]
         if {![string is double -strict $v] || $v != $v || $v == Inf} { return 1e9 }
@@ -153,17 +181,21 @@ proc opt::binding {topo d cx targets} {
 # Size one topology: coordinate descent over the knob grids at the binding contexts, then a
 # check at every context; a context that fails joins the binding set and the search repeats.
 # Returns {design worst-figures binding-rows}; errors naming the rows that cannot be met.
-proc opt::size {topo tables spec {dvin 1e-3}} {
-    variable grid
-    set targets [targets $spec $topo]
+proc opt::size {topo tables spec {dvin 1e-3} {relaxed {}} {seeds {}}} {
+    set targets [targets $spec $topo $relaxed]
     set area_lim [expr {[spec::limit_si [dict get $spec area]] * (1 - $::opt::margin)}]
     set cx [contexts $tables $spec $dvin]
     set knobs [set ${topo}::knobs]
-    # start from the best of a few seeds (grid middle, and the input pair at its two ends)
+    # start from the best of a few seeds (grid middle, and the input pair at its two ends; and the
+    # designs handed in, e.g. the one in the cell's schematic)
     set best_seed ""; set best_c Inf
+    foreach d $seeds {
+        set c [cost [worst_over $topo $d $cx] $targets [area $topo $d] $area_lim]
+        if {$c < $best_c} { set best_c $c; set best_seed $d }
+    }
     foreach pos {0.5 0.25 0.75} {
         set d [dict create]
-        foreach k $knobs { set g [dict get $grid $k]; dict set d $k [lindex $g [expr {int([llength $g] * $pos)}]] }
+        foreach k $knobs { set g [grid_of $topo $k]; dict set d $k [lindex $g [expr {int([llength $g] * $pos)}]] }
         foreach lin {0.5 1.0} {
             dict set d Lin $lin
             set c [cost [worst_over $topo $d $cx] $targets [area $topo $d] $area_lim]
@@ -179,7 +211,7 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
         set pairs 0
         for {set sweep 0} {$sweep < 12} {incr sweep} {
             set moved 0
-            foreach t [neighbours $d $knobs $pairs] {
+            foreach t [neighbours $topo $d $knobs $pairs] {
                 set c [cost_below $topo $t $bind $targets $area_lim $best]
                 if {$c < $best - 1e-9} { set best $c; set d $t; set moved 1 }
             }
@@ -197,24 +229,23 @@ proc opt::size {topo tables spec {dvin 1e-3}} {
     }
     set failing [lmap {row kind lim} $targets {if {[meets [dict create $row [dict get $w $row]] [list $row $kind $lim]] eq "1"} continue; set row}]
     if {[dict get $w area] > $area_lim} { lappend failing area }
-    error "sizer: $topo cannot meet the table with its margins at every corner ([join [lmap {row kind lim} $targets {format "%s %d %%" $row [expr {round([row_margin $topo $row] * 100)}]}] {, }]; docs/sizer-derivation.md#margins); failing rows: [join $failing {, }]" \
+    error "sizer: $topo cannot meet the table with its margins at every corner ([join [lmap {row kind lim} $targets {format "%s %d %%" $row [expr {round([row_margin $topo $row] * 100)}]}] {, }][expr {[llength $relaxed] ? "; not held, listed unmet: [join $relaxed {, }]" : ""}]; docs/sizer-derivation.md#margins); failing rows: [join $failing {, }]" \
         {} [list SIZER UNMET $topo $d $w]
 }
 
 # Designs next to d: every other grid value of one knob (pairs 0), or one grid step of two knobs
 # at once (pairs 1: moves that trade one row against another, which single moves cannot).
-proc opt::neighbours {d knobs pairs} {
-    variable grid
+proc opt::neighbours {topo d knobs pairs} {
     set out {}
     if {!$pairs} {
         foreach k $knobs {
-            foreach v [dict get $grid $k] { if {$v != [dict get $d $k]} { lappend out [dict replace $d $k $v] } }
+            foreach v [grid_of $topo $k] { if {$v != [dict get $d $k]} { lappend out [dict replace $d $k $v] } }
         }
         return $out
     }
     set steps {}
     foreach k $knobs {
-        set g [dict get $grid $k]; set i [lsearch -real $g [dict get $d $k]]
+        set g [grid_of $topo $k]; set i [lsearch -real $g [dict get $d $k]]
         set s {}
         foreach j [list [expr {$i - 1}] [expr {$i + 1}]] { if {$j >= 0 && $j < [llength $g]} { lappend s [lindex $g $j] } }
         dict set steps $k $s

@@ -14,6 +14,9 @@ options:
   --temp LIST        predict: temperatures in degC (default 0,27,85)
   --wiring FILE      wiring capacitance per node role from a layout's extraction (sizer/wiring.tcl;
                      sizer/wiring_dtc.txt, made by `make wiring`); default: 1 fF per internal node
+  --unmet FILE       size: an unmet list (spec/unmet.txt): the rows it lists for a topology's
+                     schematic source do not bind that topology (still predicted and reported;
+                     energy stays the objective); every other row keeps its margin
   --dry-run          size: print, write nothing
   --xschem DIR       where the cells' schematics are (default xschem/)
   --help
@@ -35,7 +38,7 @@ namespace eval sizer {
 proc sizer::parse_args {argv} {
     global root
     set o [dict create topology "" spec "" tables [file join $root build devtables] corner {tt ff ss fnsp snfp} \
-        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] wiring "" cmd ""]
+        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] wiring "" unmet "" cmd ""]
     set rest $argv
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
         dict set o cmd [lindex $rest 0]; set rest [lrange $rest 1 end]
@@ -45,7 +48,7 @@ proc sizer::parse_args {argv} {
         switch -- $a {
             --help - -h { dict set o cmd help }
             --dry-run { dict set o dry-run 1 }
-            --topology - --spec - --tables - --xschem - --wiring {
+            --topology - --spec - --tables - --xschem - --wiring - --unmet {
                 if {![llength $rest]} { error "option $a needs a value" }
                 set rest [lassign $rest v]; dict set o [string range $a 2 end] $v
             }
@@ -110,13 +113,16 @@ proc sizer::cmd_size {o} {
     set spec [spec::read [dict get $o spec]]
     set tables [load_tables $o]
     model::set_wiring [expr {[dict get $o wiring] eq "" ? {} : [wiring::read [dict get $o wiring]]}]
+    set listed [read_unmet $o $spec]
     set results {}
     set unmet {}
     # size every topology first: an unmet table or a bad input leaves every file untouched. A
     # topology that cannot hold the margins is still reported, at the closest design found.
     foreach topo [topologies $o] {
         set ns [string tolower $topo]
-        if {[catch {opt::size $ns $tables $spec} r opts]} {
+        # the sizes in the cell's schematic are one of the search's seeds (none if unreadable)
+        set seeds [expr {[catch {knobs_of $topo $o} sd] ? {} : [list $sd]}]
+        if {[catch {opt::size $ns $tables $spec 1e-3 [opt::relaxed_rows $listed $topo] $seeds} r opts]} {
             set ec [dict get $opts -errorcode]
             if {[lrange $ec 0 1] ne {SIZER UNMET}} { return -options $opts $r }
             lappend unmet $r
@@ -129,7 +135,12 @@ proc sizer::cmd_size {o} {
         set ns [string tolower $topo]
         puts "== $topo: knobs $d[expr {[llength $unmet] ? " (not written: the table is not held with the margins)" : ""}]"
         report $topo $d $tables $spec
-        set worst_rows [binding_row $w $spec]
+        set relaxed [opt::relaxed_rows $listed $topo]
+        if {[llength $relaxed]} {
+            puts "   not held (listed unmet for $topo's schematic in [file tail [dict get $o unmet]]): [join [lmap r $relaxed {
+                format "%s %s (limit %s)" $r [judged $spec $r [dict get $w $r]] [dict get $spec $r limit]}] {, }]"
+        }
+        set worst_rows [binding_row $w $spec $relaxed]
         lassign [cm_range $ns $d $tables $spec] lo hi
         puts "   common-mode range where the delay row holds at every corner and temperature: $lo .. $hi V (table: [dict get $spec cm_low limit] .. [dict get $spec cm_high limit] V, SoW [dict get $spec cm_low sow] .. [dict get $spec cm_high sow] V)"
         puts "   area [format %.0f [expr {[dict get $w area] * 1e12}]] um2 (limit [dict get $spec area limit], SoW [dict get $spec area sow]); binding row: $worst_rows"
@@ -232,10 +243,25 @@ proc sizer::cm_range {ns d tables spec} {
     return $edges
 }
 
-# The row with the least margin over all corners.
-proc sizer::binding_row {w spec} {
+# The unmet list of --unmet, read as the checker reads it (check::read_unmet); empty without one.
+proc sizer::read_unmet {o spec} {
+    global root
+    if {[dict get $o unmet] eq ""} { return {} }
+    if {![namespace exists ::check]} { source [file join $root scripts check_spec.tcl] }
+    check::read_unmet [dict get $o unmet] $spec
+}
+
+# A figure in its row's display unit, with its margin against the limit (spec::judge).
+proc sizer::judged {spec row v} {
+    lassign [spec::judge [dict get $spec $row] $v] st m
+    format "%.4g %s (%s, %+.1f %%)" [expr {$v / [dict get $spec $row scale]}] [dict get $spec $row unit] $st $m
+}
+
+# The row with the least margin over all corners, of those not relaxed.
+proc sizer::binding_row {w spec {relaxed {}}} {
     set best ""; set bm Inf
     foreach row {noise offset delay energy kickback fclk area} {
+        if {$row in $relaxed} continue
         lassign [spec::judge [dict get $spec $row] [dict get $w $row]] st m
         if {$m ne "" && $m < $bm} { set bm $m; set best "$row ([format %+.1f $m] % margin)" }
     }

@@ -31,7 +31,7 @@ proc ctx {corner temp vcm dvin {cload 0.0}} {
 set designs {
     st  {Win 16 Lin 0.5 Wtail 1 Ltail 0.5 Wn 2 Wp 4 Wcap 0.42}
     dt  {Win 16 Lin 0.5 Wtail1 1 Ltail 0.5 WR 2 Wn 2 Wp 4 Wtail2 8 Wcap 0.42}
-    dtc {Win 16 Lin 0.5 Wtail1 1 Ltail 0.5 WR 2 Wn 2 Wp 4 Wtail2 8 Wcap 0.42 Wc 1 Wsw 8}
+    dtc {Win 16 Lin 0.5 Wtail1 1 Ltail 0.5 WR 2 Wn 2 Wp 4 Wtail2 8 Wcap 0.42 Wc 1 Wsw 8 Wck 1}
 }
 
 # ---- the equations against hand-computed cases (tests/cases/sizer/equations.txt)
@@ -145,8 +145,8 @@ test write-3 {only the device attributes change: the written schematic still net
 # ---- margins per topology (opt::row_margin; docs/sizer-derivation.md#margins)
 test margin-1 {a row's margin is the topology's measured optimistic error where larger than 10 %, else 10 %} -body {
     list [opt::row_margin st delay] [opt::row_margin dt delay] [opt::row_margin dt noise] \
-        [opt::row_margin dtc energy] [opt::row_margin st fclk] [opt::row_margin xx delay]
-} -result {0.1 0.13 0.17 0.23 0.1 0.1}
+        [opt::row_margin dtc energy] [opt::row_margin dtc noise] [opt::row_margin dtc delay] [opt::row_margin st fclk] [opt::row_margin xx delay]
+} -result {0.1 0.13 0.17 0.25 0.15 0.1 0.1 0.1}
 test margin-2 {the targets carry them: the DT's delay target is 1.5 ns less 13 %, its energy 2 pJ less 20 %} -body {
     set t [opt::targets [spec::read] dt]
     set out {}
@@ -186,7 +186,15 @@ test speed-3 {a remembered part is the part: the latch of dt at one context, col
 set wcase [file join $tdir cases sizer]
 test wiring-1 {a wiring file reads into F per role} -body {
     dict map {k v} [wiring::read [file join $wcase wiring_ok.txt]] { format %.3g $v }
-} -result {fn 1e-14 sn 2e-14 out 5e-15 tail 4e-14 clki 2e-14 clkb 1e-14}
+} -result {fn 1e-14 sn 2e-14 out 5e-15 tail 4e-14 clki 2e-14 clkb 1e-14 tl 1.2e-14 in 8e-15 clk 3e-15 logic 2e-15}
+test wiring-1b {the wiring files in the tree read: the old layout's extraction and the DTC's target} -body {
+    lmap f {wiring_dtc.txt wiring_dtc_target.txt} { llength [dict keys [wiring::read [file join $root sizer $f]]] }
+} -result {10 10}
+test wiring-1c {scripts/wiring_from_pex.tcl: one line per role of wiring::nets, each the mean of its nets} -body {
+    set out [file join $scratch wiring_from_pex.txt]
+    exec tclsh [file join $root scripts wiring_from_pex.tcl] [file join $wcase pex_caps_ok.txt] $out
+    dict map {k v} [wiring::read $out] { format %.3g $v }
+} -result {fn 1.1e-14 sn 2e-14 out 5e-15 tail 4e-14 clki 2e-14 clkb 1e-14 tl 1.2e-14 in 8e-15 clk 3e-15 logic 2e-15}
 test wiring-2 {a missing role, a bad value, an unknown role and a missing file are errors naming the cause} -body {
     lmap f {wiring_missing_role.txt wiring_bad_value.txt wiring_unknown_role.txt no_such_file.txt} {
         catch {wiring::read [file join $wcase $f]} m; set m }
@@ -202,16 +210,28 @@ test wiring-3 {the wiring lands on its nodes: fn (and, in the DTC, the pair's dr
     list [format %.3g [expr {[dict get $c1 cfn] - [dict get $c0 cfn]}]] [format %.3g [expr {$e1 - $e0}]] \
         [format %.3g [expr {[dict get $c1 clout] - [dict get $c0 clout]}]]
 } -result {9e-15 2e-14 4e-15}
-test wiring-4 {with wiring the DTC is slower and its clock buffer wider; without, the figures are back to the last digit} -body {
+test wiring-4 {with wiring the DTC is slower and the DT's clock buffer wider (the DTC's second stage is its knob Wck); without, the figures are back to the last digit} -body {
     set c [ctx ss 85 1.3 1e-3]
     set d [dict get $designs dtc]
     model::set_wiring {}
-    set f0 [dtc::evaluate $c $d]; set b0 [dict get [dtc::instances $d] MCKN2]
+    set f0 [dtc::evaluate $c $d]; set b0 [dict get [dt::instances [dict get $designs dt]] MCKN2]; set k0 [dict get [dtc::instances $d] MCKN2]
     model::set_wiring [wiring::read [file join $wcase wiring_ok.txt]]
-    set f1 [dtc::evaluate $c $d]; set b1 [dict get [dtc::instances $d] MCKN2]
+    set f1 [dtc::evaluate $c $d]; set b1 [dict get [dt::instances [dict get $designs dt]] MCKN2]; set k1 [dict get [dtc::instances $d] MCKN2]
     model::set_wiring {}
-    list [expr {[dict get $f1 delay] > [dict get $f0 delay]}] [expr {[lindex $b1 0] > [lindex $b0 0]}] [expr {[dtc::evaluate $c $d] eq $f0}]
-} -result {1 1 1}
+    list [expr {[dict get $f1 delay] > [dict get $f0 delay]}] [expr {[lindex $b1 0] > [lindex $b0 0]}] \
+        [expr {[lindex $k0 0] == [dict get $d Wck] && [lindex $k1 0] == [dict get $d Wck]}] [expr {[dtc::evaluate $c $d] eq $f0}]
+} -result {1 1 1 1}
+test wiring-6 {the new roles reach the model: the input pins' wiring lowers the kickback as C_src grows; the clock pin, output stage and TL wiring raise the DTC's energy by their charge} -body {
+    set c [ctx tt 27 1.9 1e-3]
+    set d [dict get $designs dtc]
+    set base {fn 1e-15 sn 0.0 out 1e-15 tail 0.0 clki 0.0 clkb 0.0 tl 0.0 in 0.0 clk 0.0 logic 0.0}
+    model::set_wiring $base; set f0 [dtc::evaluate $c $d]
+    model::set_wiring [dict replace $base in 20e-15]; set fi [dtc::evaluate $c $d]
+    model::set_wiring [dict replace $base clk 10e-15 logic 5e-15 tl 12e-15]; set fe [dtc::evaluate $c $d]
+    model::set_wiring {}
+    list [close_to [dict get $fi kickback] [expr {[dict get $f0 kickback] * (200e-15 + [dict get [model::tail_op $c 16 0.5 1 0.5] cgg_in]) / (220e-15 + [dict get [model::tail_op $c 16 0.5 1 0.5] cgg_in])}] 1e-9] \
+        [close_to [expr {[dict get $fe energy] - [dict get $f0 energy]}] [expr {(10e-15 + 2 * 5e-15) * 3.3 * 3.3 + 12e-15 * (3.3 - [dtc::tl_reset [dict get $c tab] 3.3]) * 3.3}] 1e-6]
+} -result {1 1}
 test wiring-5 {predict with a bad wiring file: exit 1, the cause named} -body {
     run_sizer predict --topology DT --wiring [file join $wcase wiring_bad_value.txt]
 } -match glob -result {1 *wiring_bad_value.txt:2: expected 'ROLE fF'*}
@@ -281,13 +301,26 @@ foreach line $cprobe {
         expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
     } -result in
 }
+set fh [open [file join $tdir cases sizer probe_dtc_redesign.txt]]; set rprobe [split [read $fh] \n]; close $fh
+set n 0
+foreach line $rprobe {
+    if {[string trim $line] eq "" || [string match #* $line]} continue
+    lassign [lmap p [split $line |] {string trim $p}] knobs wfile corner temp cm meas
+    test redesign-probe-[incr n] "the redesigned DTC at $corner/$temp, CM $cm V, 1 mV, with $wfile: the model's delay within the band (15 %) of ngspice's $meas s" -body {
+        model::set_wiring [wiring::read [file join $root sizer $wfile]]
+        set f [dtc::evaluate [ctx $corner $temp $cm 1e-3] $knobs]
+        model::set_wiring {}
+        set err [expr {([dict get $f delay] - $meas) / $meas}]
+        expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
+    } -result in
+}
 # the DT's latch tail is not saturated when the regeneration starts: measured (DT, Wtail2 4,
 # Wp 6, the outputs at 0.7 V) 270 uA with TL at 2.57 V at fnsp/85, 299 uA at tt/27 (outputs at 0.8 V)
 test latch-tail-1 {the latch tail in series with the latch pMOS: within 10 % of the measured current, well below its saturation} -body {
     set out {}
     foreach {corner temp vout meas} {fnsp 85 0.7 270e-6 tt 27 0.8 299e-6} {
         set tab [dict get [ctx $corner $temp 2.5 1e-3] tab]
-        lassign [dt::latch_tail $tab 3.3 4 6 $vout] i2 vgp
+        lassign [dt::latch_tail $tab 3.3 {{4 3.3}} 6 $vout] i2 vgp
         lappend out [close_to $i2 $meas 0.10] [expr {$i2 < 0.8 * [dev::id $tab pfet 0.5 4 3.3]}]
     }
     return $out
@@ -320,5 +353,106 @@ test edge-4 {the latch's finish: without a common-mode rise it is the plain rege
     set rise [model::tlatch_rising 20e-15 200e-6 0.01 0.8 1.3 300e-6 3.3]
     list [close_to $plain $ref 1e-3] [expr {$rise < $plain}]
 } -result {1 1}
+
+# ---- the DTC redesign (docs/sizer-derivation.md section 4): isolated-well Msw, the self-timed
+# latch tail Mtail2/Mtail3, the kit's finger splits
+set dtc_redesign {Win 112 Lin 0.5 Wtail1 10 Ltail 0.5 WR 2 Wn 1 Wp 4 Wtail2 4 Wcap 0.42 Wc 2 Wsw 20 Wck 2}
+test redesign-tail-1 {the latch tail is off while fn and fp are within |Vthp| of VDD, and conducts as they fall} -body {
+    set tab [dict get [ctx tt 27 1.3 1e-3] tab]
+    set off [lmap v {3.3 3.1 2.95} { dtc::tail_current $tab 3.3 4 4 $v $v 0.0 }]
+    set on [lmap v {2.2 1.9 1.6 1.3} { dtc::tail_current $tab 3.3 4 4 $v $v 0.0 }]
+    list $off [expr {[lindex $on 0] > 0 && [lindex $on 1] > [lindex $on 0] && [lindex $on 2] > [lindex $on 1] && [lindex $on 3] > [lindex $on 2]}]
+} -result {{0.0 0.0 0.0} 1}
+# measured (ngspice, the redesign with its target wiring, tt/27, CM 1.3 V, 1 mV, cycle 2): the
+# currents of Mtail2 + Mtail3 at fn/fp levels on their way down, the outputs still near 0
+test redesign-tail-2 {Mtail2 + Mtail3 against ngspice at fn/fp 1.75/1.81, 1.51/1.60, 1.32/1.48 V: within 20 %} -body {
+    set tab [dict get [ctx tt 27 1.3 1e-3] tab]
+    lmap {fn fp vo meas} {1.75 1.81 0.0 167.5e-6 1.51 1.60 0.02 246.3e-6 1.32 1.48 0.12 298.4e-6} {
+        set i [dtc::tail_current $tab 3.3 4 4 $fn $fp $vo]
+        expr {[close_to $i $meas 0.20] ? "in" : "[format %.1f [expr {$i * 1e6}]] uA against [expr {$meas * 1e6}]"}
+    }
+} -result {in in in}
+test redesign-tail-3 {the self-timed tail: MR releases lower than with the tail on CLKB, the crowbar until then is a fraction of the CLKB-timed one, and the tails' charge per decision is within 15 % of ngspice (171 / 169 fC at CM 1.3 / 2.5 V)} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set out {}
+    foreach {cm meas} {1.3 171.0e-15 2.5 169.2e-15} {
+        set c [ctx tt 27 $cm 1e-3]
+        set tab [dict get $c tab]
+        set d $dtc_redesign
+        set vthn [dev::vth $tab nfet 0.5]
+        set caps [dt::caps $c $d]
+        set cfn [expr {[dict get $caps cfn] + [dict get [dtc::extra $c $d] cfn_add]}]
+        set clout [dict get $caps clout]
+        set in [model::tail_op $c 112 0.5 10 0.5]
+        set iw [model::i_win [dict get $in i1] [dict get $in gm_id] 1e-3]
+        lassign [dtc::latch $c $d $vthn $cfn $clout $iw] i2 v_rel gmr gml vtop q_cb tb
+        lassign [dt::latch $c $d $vthn] i2c v_relc - - - i2_cb
+        set f [dtc::evaluate $c $d]
+        set q_cb_clkb [expr {$i2_cb * [dict get $f ta]}]
+        set q [expr {$q_cb + 0.5 * $i2 * ($tb + [dict get $f tlatch]) + [dtc::q_tl $c $d] + $clout * 3.3}]
+        lappend out [expr {$v_rel < $v_relc}] [expr {$q_cb < 0.25 * $q_cb_clkb}] [close_to $q $meas 0.15]
+    }
+    model::set_wiring {}
+    return $out
+} -result {1 1 1 1 1 1}
+test redesign-tail-4 {Mtail3 is an instance of Mtail2's width; neither loads CLKB: the DTC's buffer's first stage does not follow Wtail2} -body {
+    set s4 [dtc::instances $dtc_redesign]
+    set s8 [dtc::instances [dict replace $dtc_redesign Wtail2 8]]
+    list [dict get $s4 Mtail3] [expr {[dict get $s8 Mtail3] eq [dict get $s8 Mtail2]}] [expr {[dict get $s4 MCKN1] eq [dict get $s8 MCKN1]}] \
+        [format %g [lindex [dict get $s4 MCKN2] 0]] [format %g [lindex [dict get $s4 MCKP2] 0]]
+} -result {{4 0.5 1 1} 1 1 2 4}
+test redesign-msw-1 {Msw's body effect is gone: the pair's saturation limit lies one body-free Msw threshold above the pair's edge, 0.2 V and more below where a body-affected Msw would put it at CM 2.5 V} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set out {}
+    foreach {corner temp} {tt 27 fnsp 85} {
+        set c [ctx $corner $temp 2.5 1e-3]
+        set tab [dict get $c tab]
+        set f [dtc::evaluate $c $dtc_redesign]
+        set in [model::tail_op $c 112 0.5 10 0.5]
+        set edge [expr {2.5 - [dev::vth $tab nfet 0.5] - [dev::dvth_body $tab nfet 0.5 [dict get $in vtail]]}]
+        lappend out [close_to [dict get $f v_sat] [expr {$edge + [dev::vth $tab nfet 0.5]}] 1e-9] [expr {[dev::dvth_body $tab nfet 0.5 $edge] > 0.2}]
+    }
+    model::set_wiring {}
+    return $out
+} -result {1 1 1 1}
+test fingers-1 {no finger split the kit's model refuses: the redesign's Msw 20/0.5 takes 2 fingers, not 4; outside the refused windows the split is as before} -body {
+    set bad {}
+    foreach type {nfet pfet} { foreach L {0.5 1.0 2.0} { foreach even {0 1} {
+        for {set w 1} {$w <= 130} {incr w} {
+            set nf [sizes::fingers $w $even $type $L]
+            if {[sizes::bad_split $type $L $w $nf]} { lappend bad "$type $L $w $nf" }
+        }
+    }}}
+    list $bad [sizes::fingers 20 0 nfet 0.5] [sizes::fingers 16 1 nfet 0.5] [sizes::fingers 6 1 nfet 1.0] \
+        [sizes::fingers 112 1 nfet 0.5] [sizes::fingers 24 0 nfet 0.5] [sizes::fingers 5 0 pfet 0.5] [lindex [dtc::instances $dtc_redesign] [expr {[lsearch [dtc::instances $dtc_redesign] Msw1] + 1}]]
+} -result {{} 2 2 1 24 5 1 {20 0.5 2 1}}
+test fingers-2 {the refused windows as measured: nfet L 0.5 W 16-20 from 3 fingers, nfet L 1.0 W 6-7 from 2, pfet L 0.5 W 4-6 from 3 and W 4 at 2; W 15 and 20.5 pass} -body {
+    lmap c {{nfet 0.5 16 3} {nfet 0.5 20 4} {nfet 0.5 15 3} {nfet 0.5 20.5 5} {nfet 0.5 18 2} {nfet 1.0 6 2} {nfet 1.0 7.5 2} {pfet 0.5 4 2} {pfet 0.5 5 2} {pfet 0.5 6 3}} {
+        sizes::bad_split {*}$c }
+} -result {1 1 0 0 0 1 0 1 0 1}
+
+# ---- --unmet: the rows an unmet list names for a topology's schematic do not bind it
+test unmet-1 {relaxed: exactly the rows listed for that topology and the schematic source (not pex, not another topology's)} -body {
+    set l [sizer::read_unmet [dict create unmet [file join $wcase unmet_rows.txt]] [spec::read]]
+    list [opt::relaxed_rows $l DTC] [opt::relaxed_rows $l DT] [opt::relaxed_rows $l ST]
+} -result {{energy kickback} noise {}}
+test unmet-2 {the targets leave out the relaxed rows only; every other row keeps its margin} -body {
+    set spec [spec::read]
+    set all [opt::targets $spec dtc]
+    set rel [opt::targets $spec dtc {energy kickback}]
+    set kept {}
+    foreach {row kind lim} $all { if {$row ni {energy kickback}} { lappend kept $row $kind $lim } }
+    list [expr {$rel eq $kept}] [lmap {row kind lim} $rel {set row}]
+} -result {1 {noise offset delay fclk}}
+test unmet-3 {a row not listed still binds: the unmeetable noise row fails the ST with its energy row listed; listed, the noise row lets it size, reported as not held} -body {
+    set spec [file join $tdir cases sizer unmeetable.spec]
+    lassign [run_sizer size --topology ST --spec $spec --corner tt --dry-run --unmet [file join $wcase unmet_st_energy.txt]] rc1 out1
+    lassign [run_sizer size --topology ST --spec $spec --corner tt --dry-run --unmet [file join $wcase unmet_st_noise.txt]] rc2 out2
+    list $rc1 [regexp {failing rows: noise} $out1] [regexp {not held, listed unmet: energy} $out1] \
+        $rc2 [regexp {not held \(listed unmet for ST's schematic in unmet_st_noise.txt\): noise [0-9.]+ uV \(FAIL} $out2]
+} -result {3 1 1 0 1}
+test unmet-4 {the list is read as the checker reads it: a row the spec does not know is refused, naming file and line} -body {
+    run_sizer size --topology ST --dry-run --corner tt --unmet [file join $wcase unmet_bad.txt]
+} -match glob -result {1 *unmet_bad.txt:2: unknown row 'speed'*}
 
 cleanupTests
