@@ -182,7 +182,7 @@ proc dt::evaluate {ctx d {extra {}}} {
             [expr {[dev::cgg_on $tab nfet [dict get $d Ltail] [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd] + [model::wire clki]}] }]
     # the input stage's parts: a function of the context's CM and the pair and tail sizes
     set tailk [list {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
-    set tstart [model::cached [list t_start {*}$tailk [dict get $d Wtail2]] {
+    set tstart [model::cached [list t_start $topo {*}$tailk [dict filter $d key Wtail2 Wck]] {
         model::t_start $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] $buf }]
     # t0: from CLKI's 50 % to the latch's turn-on
     set t0 [expr {$tstart - [dict get $buf delay] + $ta + $tb}]

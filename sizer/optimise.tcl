@@ -22,11 +22,14 @@ namespace eval opt {
         WR {1 2 3 4 6 8 12 16} Wn {1 2 3 4 6} Wp {2 4 6 8 12} Wtail2 {4 8 12 16 24} Wc {0.5 1 2 4 8} Wsw {2 4 8 16} Wcap {0.42 2 4 6 8 12 16 24}
     }
     # a topology's own grid for a knob, where it differs (the DTC redesign: a wide input pair, its
-    # switches and tail in the range the redesign uses, the self-timed latch tail's two devices
-    # Mtail2/Mtail3 of Wtail2 each, the clock buffer's second stage Wck)
+    # tail in the range the redesign uses, the self-timed latch tail's two devices Mtail2/Mtail3
+    # of Wtail2 each, the clock buffer's second stage Wck). The DTC's switches and control pair
+    # stay near the sizes the model was checked on (Msw 20, Mc 2 um): the model has neither the
+    # switches' own regeneration nor Msw's Vgs in the noise window (docs/sizer-derivation.md
+    # section 4), and a design with Msw 4 / Mc 8 um that it put at 1.335 ns measured 1.529 ns.
     variable grid_topo {
         dtc {Win {32 48 64 80 96 112 128 160} Lin {0.5 1.0} Ltail {0.5 1.0} Wtail1 {2 3 4 6 8 10 12 16}
-             Wsw {4 8 12 16 20 24 32} Wtail2 {1 2 3 4 6 8} Wck {0.84 1 1.5 2 3 4} Wcap {0.42 2 4 8 12}}
+             Wsw {16 20 24 32} Wc {1 2 3} Wtail2 {1 2 3 4 6 8} Wck {0.84 1 1.5 2 3 4} Wcap {0.42 2 4 8 12}}
     }
 }
 
@@ -80,7 +83,9 @@ proc opt::meets {f targets} {
     return 1
 }
 
-# All contexts: corners x temps x common modes of the table (cm_low, mid, cm_high).
+# All contexts: corners x temps x common modes of the table (cm_low, mid, cm_high). The offset
+# row holds at the mid-range CM (its condition in the table: the MC bench's CM); a context at
+# another CM carries `no_offset`, and its offset figure does not count (opt::figures).
 proc opt::contexts {tables spec dvin} {
     set lo [spec::limit_si [dict get $spec cm_low]]
     set hi [spec::limit_si [dict get $spec cm_high]]
@@ -89,8 +94,10 @@ proc opt::contexts {tables spec dvin} {
     dict for {corner table} $tables {
         foreach temp {0 27 85} {
             set tab [devtable::slice $table $temp]
-            foreach vcm [list $lo [expr {0.5 * ($lo + $hi)}] $hi] {
-                lappend cx [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0]
+            set mid [expr {0.5 * ($lo + $hi)}]
+            foreach vcm [list $lo $mid $hi] {
+                lappend cx [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0 \
+                    no_offset [expr {$vcm != $mid}]]
             }
         }
     }
@@ -155,8 +162,12 @@ proc opt::worst_over {topo d cx} {
 # remembered per topology, context (corner, temperature, CM, overdrive, load) and design.
 proc opt::figures {topo c d} {
     variable memo
-    set key [list $topo [dict get $c corner] [dict get $c temp] [dict get $c vcm] [dict get $c dvin] [dict get $c cload] $d]
-    if {![info exists memo($key)]} { set memo($key) [${topo}::evaluate $c $d] }
+    set key [list $topo [dict get $c corner] [dict get $c temp] [dict get $c vcm] [dict get $c dvin] [dict get $c cload] [model::getdef $c no_offset 0] $d]
+    if {![info exists memo($key)]} {
+        set memo($key) [${topo}::evaluate $c $d]
+        # the offset row's condition is the mid-range CM (opt::contexts)
+        if {[model::getdef $c no_offset 0]} { dict set memo($key) offset 0.0 }
+    }
     return $memo($key)
 }
 

@@ -455,4 +455,15 @@ test unmet-4 {the list is read as the checker reads it: a row the spec does not 
     run_sizer size --topology ST --dry-run --corner tt --unmet [file join $wcase unmet_bad.txt]
 } -match glob -result {1 *unmet_bad.txt:2: unknown row 'speed'*}
 
+test offset-cm-1 {the offset row is judged at the mid-range CM only (its condition in the table): the other CMs' contexts carry no_offset and their offset does not count} -body {
+    set spec [spec::read]
+    set tabs [dict create tt [devtable::load [file join $tabdir tt.tcl]]]
+    set cx [opt::contexts $tabs $spec 1e-3]
+    set d [dict get $designs dtc]
+    set flags [lsort -unique [lmap c $cx {list [dict get $c vcm] [dict get $c no_offset]}]]
+    set at_mid [lmap c $cx {expr {[dict get $c no_offset] ? [continue] : [dict get [opt::figures dtc $c $d] offset]}}]
+    set off [lmap c $cx {expr {[dict get $c no_offset] ? [dict get [opt::figures dtc $c $d] offset] : [continue]}}]
+    list $flags [expr {[llength $at_mid] == 3 && [lindex [lsort -real $at_mid] 0] > 0}] [lsort -unique $off]
+} -result {{{1.3 1} {1.9 0} {2.5 1}} 1 0.0}
+
 cleanupTests

@@ -118,11 +118,19 @@ Limits: ΔVin → 0 gives ΔV0 → 0 and tlatch → ∞ (logarithmically); CL �
 ## 4. Double tail with the control pair (DTC)
 
 Adds Mc1 (gate fn, drain fp) and Mc2 (gate fp, drain fn), and the series switches Msw1/Msw2
-(gates cross-coupled) between fn/fp and the pair. Cfn grows by Cdb(Mc) + Cgg(Mc) + Cdb(Msw) +
-the overlaps of Mc and Msw (twice: their gates swing the other way). Cgg(Mc) is averaged over
-|Vgs| from 0 to VDD/2: Mc1's gate is fn, and Mc1 is off until fn has fallen by |Vthp|. Msw2's
-channel is not charged by fn: its source (the pair's drain) follows its gate fn one threshold
-down (measured, tt/27, CM 1.3 V: 0.83 V per volt of fn), so only its overlaps count. (Both were
+(gates cross-coupled) between fn/fp and the pair. Since the redesign (2026-12-17,
+`xschem/comparator_dtc.sch`) Msw1/Msw2 sit in isolated p-wells with their bodies on their sources,
+and the latch stage's tail is self-timed: Mtail2 (gate FN) and Mtail3 (gate FP, the same width,
+knob Wtail2) in parallel from VDD to TL (section 4a). CLKB drives only the clock buffer's second
+stage, whose nMOS width is the knob Wck (pMOS twice; the first stage fan-out 4 of its load).
+Cfn grows by Cdb(Mc) + Cgg(Mc) + Cdb(Msw) + Cgg(Mtail2) + the overlaps of Mc and Msw (twice:
+their gates swing the other way) and of Mtail2 (twice: its drain TL rises while fn falls), and
+by the wiring of the pair's drain (role sn, which carries the isolated p-well's junction to the
+deep n-well). Cgg(Mc) and Cgg(Mtail2) are averaged over |Vgs| from 0 to VDD/2 (`dtc::pgate_cap`):
+their gates are fn, and they are off until fn has fallen by |Vthp|. Msw2's channel is not
+charged by fn: its source (the pair's drain) follows its gate fn one threshold down (measured on
+the redesign, tt/27, CM 1.3 V: SN falls 1.0 V per volt of fn, fn − SN = 0.98 V; with Msw's body
+at VSS it was 0.83 V per volt), so only its overlaps count. (Both were
 counted at their on-state capacitance at VDD until 2026-12-16: Cfn 49 fF, now 41 fF; the fn
 slope measured there, 3.4 V/ns at 106 µA, says 31 fF with the pair's drain at 0.83.) Until fn has fallen by |Vthp| (t_c = Cfn·|Vthp|/I1) the stage behaves as DT; from then
 on the control pair adds positive feedback on the fn/fp difference v:
@@ -132,8 +140,63 @@ on the control pair adds positive feedback on the fn/fp difference v:
     v(t) = v(t_c)·e^x + (gm1·ΔVin/gm_c)·(e^x − 1),   x = (t − t_c)/τ_c
 
 with gm_c of Mc at |Vgs| midway between |Vthp| and VDD/2. This v replaces the linear ΔV_fn of DT
-in ΔV0: the control pair's regeneration gain is what shortens tlatch. The loser returns to VDD
-after dipping by about |Vthp|, which saves energy; Msw2 then opens the loser's branch.
+in ΔV0: the control pair's regeneration gain is what shortens tlatch. The loser dips with the
+winner and returns towards VDD; Msw2 then opens the loser's branch. The redesign's loser dips much
+deeper than |Vthp| (measured, tt/27, 1 mV: fp's bottom 1.43 / 1.52 V at CM 1.3 / 2.5 V): its
+control pair (Mc 2 µm, τ_c = 1.5 ns) is weak against a 112 µm pair, and what separates fn and fp
+is mostly the cross-gated Msw (below). The energy takes the loser's swing as VDD − v_rel
+(section 4a: 1.42 V there).
+
+Not modelled: the cross-gated switches make the first stage regenerative by themselves. The
+pair's current discharges its drain SN directly (C_sn: the pair's junction and overlap, Msw's
+source, the sn wiring, 78 fF in the redesign) and only fn's share passes Msw; SN follows Msw's
+gate, which is the *other* node. Per side, C_o·dfn/dt = −i_sw1, C_sn·dSN/dt = i_sw1 − i_M1,
+i_sw1 = gm_sw·(fp − SN); for the difference u = Δfn + ΔSN this gives
+du/dt = gm_sw·(1/C_o − 1/C_sn)·u − Δi/C_sn, which grows when C_sn > C_o (here 78 against 36 fF).
+Measured (tt/27, CM 1.3 V, 1 mV): fn − fp = 0.04 / 0.09 / 0.27 / 0.49 V at 650 / 750 / 850 /
+900 ps after CLK, 3× the linear integration by 650 ps and growing with τ ≈ 90–120 ps; the
+derivation's τ (C_o·C_sn/(gm_sw·(C_sn − C_o)), gm_sw at fn's share of I1) is 45 ps, so it misses
+a term (Msw's gate–source capacitance couples fp to SN). The model keeps the control-pair
+regeneration only; it therefore overestimates tlatch (195 against 107 ps measured there) and is
+pessimistic on delay at low CM (section 13).
+
+### 4a. The self-timed latch tail {#latch-tail}
+
+Mtail2 and Mtail3 conduct only once fn or fp has fallen below VDD − |Vthp| (`dtc::tail_current`:
+`dt::latch_tail` with the tail devices at |Vgs| = VDD − fn and VDD − fp; below the table's lowest
+0.4 V a device passes nothing). Their current follows fn and fp down, so (`dtc::latch`):
+
+- **Release.** fn and fp fall together (1 mV) at I_win/Cfn; MR1 releases OUTP when its current,
+  at its gate fn, falls to half the latch tail's with both tail gates at that level:
+  W_R·id(v_rel) = I2(v_rel, v_rel)/2 (regula falsi). With the tail on CLKB, I2 did not depend
+  on fn; now v_rel is lower (1.42 against 1.52 V for the redesign at tt/27), t_a longer.
+- **t_b.** The output charges to Vthn at I2/2 while fn keeps falling at I_win/Cfn and fp, the
+  loser, stays about v_rel: I2 with fn midway along t_b, three fixed-point steps on
+  t_b = CLout·Vthn/(I2/2).
+- **Regeneration** as in DT (section 3) on that I2 and the latch pMOS's |Vgs| there.
+- **Crowbar** (energy, section 8): from the tails' turn-on (nodes at VDD − 0.4 V of |Vgs|) to
+  the release, with the outputs held low by MR (`dt::latch_tail_held`, MR's gate at the node's
+  level): Q_cb = Cfn/I_win · ∫ I2_held(v, v) dv from v_rel to VDD − 0.4 V (midpoint rule, six
+  steps). With CLKB it flowed from CLKB's edge through the whole t_a.
+- **TL** sinks in reset through the latch pMOS into the outputs (held at 0) to about |Vthp| plus
+  the pMOS's body effect (`dtc::tl_reset`: 1.34 V at tt/27; measured 1.17 / 1.18 V at CM 1.3 /
+  2.5 V) and is pulled back to VDD in evaluation: Q_TL = C_TL·(VDD − TL_reset), C_TL = the tail
+  devices' drains, the latch pMOS's sources and the wiring (role tl).
+
+Checked against ngspice (the redesign with its target wiring, tt/27, 1 mV, cycle 2; probe:
+a 0 V source in series with each tail device):
+
+| fn / fp (V) | 2.31 / 2.33 | 1.99 / 2.03 | 1.75 / 1.81 | 1.51 / 1.60 | 1.32 / 1.48 |
+| --- | --- | --- | --- | --- | --- |
+| Mtail2 + Mtail3, ngspice (µA) | 28 | 92 | 168 | 246 | 298 |
+| model (µA) | 4 | 61 | 138 | 224 | 278 |
+
+(low where the devices are near their threshold: the table is taken at |Vds| = 1.65 V, the tails
+see 2.2 V). The outputs start to rise (0.1 V) with fn at 1.35 V (model v_rel 1.42 V); t_b
+measured about 160–185 ps (model 176 ps). The tails' charge per evaluation: 171 / 169 fC
+measured at CM 1.3 / 2.5 V (Mtail2 122 / 128, Mtail3 49 / 42 fC), model (Q_cb, the loser's half
+of I2 over t_b + tlatch, Q_TL and the winner's output CLout·VDD) 189 / 184 fC (+11 / +9 %;
+`tests/sizer.test` redesign-tail-1…4).
 
 ## 5. Single tail (ST, StrongARM)
 
@@ -168,10 +231,12 @@ gm·ΔVin·T/C. With T = C·ΔV_int/I1:
 
 ΔV_int for DT is VDD − max(v_rel, Vcm − Vthn,eff) (integration stops when MR releases the output,
 or earlier if the pair leaves saturation at a high common mode; Vthn,eff with the body effect at
-the tail node). In the DTC the pair's drain is Msw's source, one body-affected Msw threshold
-below fn, so the pair leaves saturation when fn = Vcm − Vthn,eff + Vth,sw(Vsb) (revised
-2026-12-16: the model's DTC noise at CM 2.5 V, tt/27 was 171 µV against 253 µV measured; now
-269 µV, and 332 µV at fnsp/85 against 311 µV measured; at CM 1.65 V 166 against 163 µV). For DTC it is further limited to
+the tail node). In the DTC the pair's drain is Msw's source, one Msw threshold below fn, so the
+pair leaves saturation when fn = Vcm − Vthn,eff + Vth,sw. With Msw in an isolated p-well (body on
+its source, the redesign of 2026-12-17) Vth,sw is its threshold at Vsb = 0 (`dtc::vth_sw`); with
+its body at VSS it was raised by the body effect at Vsb = the pair's drain, 0.2–0.35 V at CM
+2.5 V, and the window ended that much earlier (revised 2026-12-16 for that cell: 171 → 269 µV
+at CM 2.5 V, tt/27, against 253 µV measured). For DTC it is further limited to
 |Vthp| + I1/gm_c (once the control pair regenerates, later input-pair noise no longer changes the
 decision). The reset (kT/C) noise of fn and fp, 2kT/C differential, is referred by the gain
 A1 = (gm/Id)·ΔV_int; the intermediate stage and latch, 2γkT/CLout, by A1·A2 with
@@ -184,6 +249,31 @@ reset and latch terms are referred by the ST gain of §5. γ is the table's valu
 (the 0.9 V value below it: weak inversion). Flicker noise is left out: it is sampled at the
 clock rate and appears as a slow offset drift, not as decision noise within one cycle.
 
+**The redesigned DTC's window, against ngspice** (2026-12-17; tb_noise short form, 6 × 200
+decisions, seed 101; the schematic with its target wiring; the noise factor re-fitted at ss/85,
+CM 2.5 V, which is not a CI point, and checked at the CI points tt/27 CM 1.65 V and fnsp/85 CM
+2.5 V and at two more):
+
+| corner/temp, CM | ngspice | Msw at Vth (model) | Msw at its Vgs for fn's share of I1 | no saturation limit |
+| --- | --- | --- | --- | --- |
+| ss/85, 2.5 V (fit) | 187.7 µV | 187.7 (0) | 187.7 (0) | 187.7 (0) |
+| tt/27, 1.65 V (CI) | 123.7 | 105.5 (−14.7 %) | 90.2 (−27.1 %) | 142.3 (+15.0 %) |
+| fnsp/85, 2.5 V (CI) | 180.2 | 203.7 (+13.0 %) | 212.2 (+17.8 %) | 194.4 (+7.9 %) |
+| tt/27, 2.5 V | 150.0 | 164.0 (+9.3 %) | 162.1 (+8.0 %) | 162.4 (+8.3 %) |
+| fnsp/85, 1.65 V | 143.2 | 132.3 (−7.6 %) | 115.7 (−19.2 %) | 174.8 (+22.1 %) |
+| noise factor (fitted) | | 1.000 | 0.789 | 1.398 |
+
+The level SN really stands at while fn and SN fall together is Msw's Vgs for the share of I1 that
+passes it, fn's (C_o/Cfn; the rest discharges SN's own capacitance): measured 0.98 / 1.05 V at CM
+1.3 / 2.5 V, 0.14–0.21 V above Vth. Placed there, the window ends too early at high CM (third
+column): the pair goes on integrating for a while after it leaves saturation, while the tail node
+follows it down. The model takes Msw at its threshold (second column; the noise factor comes out
+1.000); the measured CM dependence (2.5 V against 1.65 V: ×1.21 at tt/27, ×1.26 at fnsp/85) lies
+between that (×1.55) and none (×1.14). The model's error on this cell: −14.7 … +13.0 %, optimistic
+at the middle CM and pessimistic at the top, where the row binds. A window that does not depend on
+Msw's width is a limit of the model: a narrow Msw carries fn's share further above its threshold
+and ends the window earlier than modelled (the sizer's DTC with Msw 4 µm, section 12, checks it).
+
 ## 7. Offset
 
 The kit's mismatch is per-instance Vth only (σ_Vth = avt/√(W·L·m)). A matched pair contributes
@@ -193,11 +283,17 @@ The kit's mismatch is per-instance Vth only (σ_Vth = avt/√(W·L·m)). A match
 
 For ST: the pair, M3/M4 weighted by Cx/(Cx + Cout), M5/M6 referred by the ST gain.
 
+The offset row's condition is the mid-range CM (the MC bench's 1.9 V): since 2026-12-17 the
+optimiser judges it there only (`opt::contexts` marks the other CMs `no_offset`). Before, it took
+the worst over the three CMs, and at CM 2.5 V, where A1 is small (the DTC's window ends at the
+pair's saturation limit, section 6), the redesigned DTC's MR mismatch put it at 4.8 mV against
+3.0 mV at CM 1.9 V; a limit the table does not set. The ST and DT sizes are unchanged by it.
+
 ## 8. Energy per decision
 
 Every node that swings, times VDD, plus the clock load: E = VDD·ΣQ.
 DT: both fn and fp discharge fully each cycle (Q = 2·Cfn·VDD); DTC: the winner fully, the loser by
-|Vthp| (Q = Cfn·(VDD + |Vthp|)); ST: both X nodes fully, the winning output fully and the losing one
+VDD − v_rel (section 4a; it was |Vthp| until 2026-12-17); ST: both X nodes fully, the winning output fully and the losing one
 by |Vthp|. DT and DTC add the latch stage's crowbar charge I2·t_a: from the clock edge until MR1/MR2
 release the outputs, the latch tail current flows from VDD through the latch pMOS and MR1/MR2 to
 ground (at low common mode, where t_a is long, this dominates). Plus one output (CLout·VDD), the clock buffer's input and internal nodes and its loads
@@ -236,6 +332,18 @@ hold that row.
 The sizes the sizer chooses for ST and DT are unchanged by this; the DTC still cannot be sized
 with margin (noise).
 
+**The redesigned DTC (2026-12-17).** The latch tail is self-timed (section 4a): the crowbar is
+Q_cb (from the tails' turn-on to the release) plus the loser's half of I2 over t_b + tlatch, and
+TL's charge Q_TL; CLKB no longer loads Mtail2. With a wiring file, the clock pin's wiring (role
+clk, driven from the same supply: the bench's e_clk_drv) and that of the output stage's two
+toggling nodes (role logic, each) add C·VDD. Against tb_energy (the redesign with its target
+wiring, tt/27): 4.95 / 5.67 / 6.63 pJ at CM 1.3 / 1.9 / 2.5 V; model 3.95 / 4.46 / 4.99 pJ
+(−20 / −21 / −25 %; the DTC's energy margin is 25 %). The tails' own charge is within 11 % (section
+4a); the rest of the gap grows with the CM (measured slope 1.4 pJ per volt, model 0.9): the input
+stage's reset charge of a 112 µm pair (section 8, `model::q_input_reset`) is the first suspect,
+not probed yet. The energy row is on the unmet list for every topology; the sizer still minimises
+it.
+
 ## 9. Kickback onto a 200 fF source
 
 The source capacitance C_src comes from the kickback row of the table (`source_cap`). Common mode,
@@ -252,6 +360,8 @@ ngspice on 8–128 µm pairs: within 15 %.
 
 Differential: the drains separate by up to VDD·(gm/Id)·ΔVin/2 at an overdrive of 100 mV (the top
 of the delay sweep), at most VDD: ΔV_diff = Cgd·ΔV_drains/(C_src + Cgg,in).
+With a wiring file the input pins' wiring (role in) joins the capacitance the charge divides over:
+C_src + Cgg,in + C_wire,in (without one it is 0: the figures are as before).
 
 ## 10. Area
 
@@ -269,8 +379,27 @@ delay (low end) or noise (high end) row failing there.
 ## 12. What the optimiser does
 
 Knobs per topology (ST: W_in, L_in, W_tail, L_tail, W_n, W_p, W_cap; DT: W_in, L_in, W_tail1,
-L_tail, W_R, W_n, W_p, W_tail2, W_cap; DTC adds W_c, W_sw) on fixed grids; precharge/reset devices, clock buffer (fan-out 4),
-output inverters and hold latch follow from them (`sizer/sizes.tcl`). Every row must hold with
+L_tail, W_R, W_n, W_p, W_tail2, W_cap; DTC adds W_c, W_sw and the clock buffer's second stage
+W_ck, and its W_tail2 sizes both Mtail2 and Mtail3) on fixed grids (`opt::grid`; a topology's own
+grid where it differs, `opt::grid_of`: the DTC's pair 32–160 µm, tail 2–16 µm, Wtail2 1–8 µm, and
+Msw 16–32 / Mc 1–3 µm, near the sizes the model was checked on, since it has neither the
+switches' own regeneration nor Msw's Vgs in the noise window, section 4 and 6); precharge/reset
+devices, the rest of the clock buffer (fan-out 4), output inverters and hold latch follow from
+them (`sizer/sizes.tcl`). The search starts from the best of a few grid seeds and the design in
+the cell's schematic.
+
+Finger splits: a device is split into fingers of at most 5 µm (even for the pair), except where
+the kit's ngspice model refuses the split (`sizes::bad_split`, measured 2026-12-17 with one
+operating point per device at tt ss ff sf fs: the bin is chosen by the total W and its
+parameters evaluated at the finger width, which for these bins gives a negative Pclm and ngspice
+aborts): nfet L 0.5 µm, 15 < W ≤ 20 µm with 3 or more fingers (the redesign's Msw 20/0.5 nf=4 was
+one: every bench failed), nfet L 1.0 µm, 5 < W ≤ 7 µm from 2 fingers, pfet L 0.5 µm, 3 < W ≤ 6 µm
+from 3 fingers and W ≈ 4 µm at 2. There `sizes::fingers` takes fewer, wider fingers (20 µm: 2).
+
+`--unmet FILE` (spec/unmet.txt): the rows the list names for a topology's schematic source
+(`opt::relaxed_rows`; read with the checker's `check::read_unmet`) do not bind that topology:
+they leave the targets, are still predicted and reported ("not held (listed unmet …)"), and
+energy stays the objective whether listed or not. Every other row keeps its margin. Every row must hold with
 a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode,
 and every row with at least the model's measured optimistic error there (below, #margins).
 With 10 % on delay an earlier model chose an ST that it predicted at +11 % margin and that
