@@ -41,18 +41,23 @@ present. While later issues are open, `make` does what exists and says plainly w
 tclsh sizer/sizer.tcl size --topology ST|DT|DTC|all     # size to spec/comparator.spec, write xschem/*.sch
 tclsh sizer/sizer.tcl predict --topology DTC            # figures of the sizes in the schematic
 tclsh sizer/sizer.tcl size --topology DTC --wiring sizer/wiring_dtc.txt --dry-run   # with the layout's wiring
+tclsh sizer/sizer.tcl size --topology DTC --wiring sizer/wiring_dtc_target.txt --unmet spec/unmet.txt --dry-run
 tclsh sizer/sizer.tcl --help
 ```
 
 It reads the kit's device tables (`make devtables`: one ngspice run per corner, gm/Id-style
 lookups), sizes every device to hold every row with a margin of at least 10 %, and at least the
 model's largest optimistic error measured against ngspice for that row and topology (for
-example energy 18 / 20 / 23 % for ST / DT / DTC; `docs/sizer-derivation.md#margins`) at tt/ff/ss and the two skew
+example energy 18 / 20 / 25 % for ST / DT / DTC; `docs/sizer-derivation.md#margins`) at tt/ff/ss and the two skew
 corners (`fnsp`, `snfp`), 0/27/85 °C and the table's common-mode range, minimising energy then
 area, prints the predicted t0, tlatch, delay, noise, offset, energy, kickback and area per corner
 beside the limits, and names the binding row. Equations: `docs/sizer-derivation.md`.
 `--wiring FILE` adds the wiring capacitance of a layout's extraction per node role (`make wiring`
-writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`).
+writes `sizer/wiring_dtc.txt` from the DTC's; `docs/sizer-derivation.md#wiring`); the DTC's
+schematic view carries its target wiring (`sizer/wiring_dtc_target.txt`), so it is sized and
+compared (`scripts/compare_predict.tcl`) with that file. `--unmet FILE` (`spec/unmet.txt`) lets the
+rows the list names for a topology's schematic not bind that topology (still reported; energy
+stays the objective); every other row keeps its margin.
 The table was reviewed once from its analysis (`docs/spec-review.md`); every limit is within a factor
 of 2 of the statement's figure (energy 2 pJ, kickback 10 mV, cm_low 1.3 V) and fixed.
 Where no design holds those margins, `size` exits 3, reports each topology at the closest design it

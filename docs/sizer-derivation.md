@@ -399,7 +399,49 @@ from 3 fingers and W ≈ 4 µm at 2. There `sizes::fingers` takes fewer, wider f
 `--unmet FILE` (spec/unmet.txt): the rows the list names for a topology's schematic source
 (`opt::relaxed_rows`; read with the checker's `check::read_unmet`) do not bind that topology:
 they leave the targets, are still predicted and reported ("not held (listed unmet …)"), and
-energy stays the objective whether listed or not. Every other row keeps its margin. Every row must hold with
+energy stays the objective whether listed or not. Every other row keeps its margin.
+
+**What it gives for the redesigned DTC (2026-12-17)**, `size --topology DTC --wiring
+sizer/wiring_dtc_target.txt --unmet spec/unmet.txt --dry-run` (exit 0, binding row delay +10.2 %):
+Win 112 / 0.5 (24 fingers), Mtail1 10 / 0.5, MR 2, M9/M10 2, M7/M8 4, Mtail2 = Mtail3 4, MCAP 0.42,
+Mc 3, Msw 16 (2 fingers), clock buffer MCKN2/MCKP2 1.5 / 3 (MCKN1/MCKP1 0.84 / 1.68) µm; predicted
+worst delay 1.348 ns (ss/85, CM 1.3 V), noise 203.4 µV (fnsp/85, CM 2.5 V), offset 3.5 mV, energy
+5.18 pJ, kickback 825 mV, area 1330 µm². Written into a copy and simulated with the target wiring:
+
+| point | predicted | ngspice | error |
+| --- | --- | --- | --- |
+| delay ss/85, CM 1.3 V | 1.348 ns | 1.328 ns | +1.5 % |
+| delay snfp/85, CM 1.3 V | 1.332 ns | 1.299 ns | +2.5 % |
+| delay tt/27, CM 1.3 V | 1.116 ns | 1.101 ns | +1.4 % |
+| noise fnsp/85, CM 2.5 V | 203.4 µV | 189.7 µV | +7.2 % |
+| noise ss/85, CM 2.5 V | 187.9 µV | 186.1 µV | +1.0 % |
+
+It holds delay with 11.5 % and noise with 5–7 % measured: spec/unmet.txt still lists the DTC's
+noise row (the cell before the redesign, 322 µV at fnsp/85), so `--unmet spec/unmet.txt` does not
+hold noise for the DTC. That row is stale on the redesign (measured 180.2 µV there). With it left
+out of the list (`grep -v '^DTC  noise     schematic' spec/unmet.txt`), the sizer finds no DTC
+that holds noise 15 % and delay 10 % at every corner (exit 3); its closest (Mtail1 6, Mtail2 6,
+MCKN2 3 µm, the rest as above) it predicts at 1.497 ns (ss/85), and ngspice measures 1.436 ns at
+ss/85, 1.437 ns at snfp/85 (model +4.2 / +4.7 %), i.e. 4 % under the limit. The redesign as drawn
+measures 1.280 ns (ss/85) and 180.2 / 187.7 µV (fnsp/85, ss/85 at CM 2.5 V): 14.7 % on delay, 6–10
+% on noise. On this cell the delay and noise rows pull the tail current in opposite directions at
+the two ends of the CM range (docs/dtc-feasibility.md, mechanism 2), and the model, pessimistic
+on delay by the switches' missing regeneration, sees less room than there is.
+
+Two earlier runs of the same session, recorded as checks of the model beyond the redesign: before
+the DTC's grid kept Msw and Mc near the checked sizes, the sizer chose Msw 4 / Mc 8 µm, which
+ngspice measured at 1.529 / 1.473 / 1.258 ns (ss/85, snfp/85, tt/27) against 1.335 / 1.313 / 1.113
+predicted (−11 … −13 %: the narrow switches regenerate little); and a stale t_start in the memo
+(its key lacked Wck) made it choose MCKN2 0.84 µm, measured 1.462 / 1.406 ns against 1.425 / 1.394
+ns predicted once the key was fixed (−2.5 / −0.8 %).
+
+`size --topology ST|DT --unmet spec/unmet.txt --dry-run` (energy and kickback listed for both):
+the ST comes out as its schematic (Win 48 / tail 3 × 0.5 / Wn 2 / Wp 2 / MCAP 4 µm; binding row
+noise, +10.7 %); the DT would become Win 64 / tail 6 × 1.0 / WR 2 / Wn 1 / Wp 2 / Wtail2 4 / MCAP
+2 µm against the schematic's Win 48 / tail 4 × 1.0 / WR 3 / Wn 1 / Wp 6 / Wtail2 4 / MCAP 2
+(predicted worst delay 1.294 against 1.395 ns, noise 160.5 against 166.2 µV, energy 3.07 against
+3.21 pJ; binding row delay +13.8 %). Its Wp 2 µm is the latch that measured a memory of −98 µV
+and 199.7 µV of noise at ff/85, CM 2.5 V on the DT "v2" (#margins): not written. Every row must hold with
 a 10 % margin at every corner (tt ff ss fnsp snfp), temperature (0, 27, 85 °C) and common mode,
 and every row with at least the model's measured optimistic error there (below, #margins).
 With 10 % on delay an earlier model chose an ST that it predicted at +11 % margin and that
@@ -465,6 +507,17 @@ tt_mm/27, ss_mm/85, ff_mm/0). It cannot hold the **DT**'s noise with 17 % (close
 Wp 6, MCAP 2 µm, near the old DT), so the DT keeps its drawn sizes, which CI judges; nor the
 **DTC** (noise at CM 2.5 V, kickback; `docs/dtc-feasibility.md`). A margin is re-derived with the
 model and new measurements, never to pass a test.
+
+**The redesigned DTC's margins (2026-12-17).** Measured on the redesign with its target wiring
+(the schematic as committed in 09f55fe/a26f760) and on two of the sizer's designs (section 12's
+results), model − ngspice: delay at 1 mV −2.5 … +13.6 % (24 points: 7 corner/temperatures at CM
+1.3 / 1.9 / 2.5 V, and the sizer's designs at ss/85, snfp/85, tt/27; pessimistic at slow-n and
+cold corners at CM 1.3 V, where the cross-gated switches' regeneration that the model lacks
+shortens the latch, section 4); noise −14.7 … +13.0 % (section 6); energy −20 … −25 % (section 8).
+So the DTC's margins are delay 10 % (was 12 %), noise 15 % (was 10 %), energy 25 % (was 23 %);
+kickback and offset were not measured on the redesign and keep 10 %. A design outside the
+checked range (Msw 4 / Mc 8 µm: measured 1.529 ns at ss/85 against 1.335 ns predicted, −12.7 %)
+is kept out by the DTC's grid (section 12), not by a margin.
 
 The cost is energy plus a penalty per violated row; a coordinate descent over the grids runs at
 the contexts that bind the current design, and any context that fails the full check joins
@@ -690,6 +743,26 @@ whole grid (outside CI: 26 of 945 points out on 2026-12-16, 29 after the ST re-s
 the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
+**The band on the redesigned DTC (2026-12-17)**, the schematic as committed (a26f760: the sizes of
+09f55fe, Msw in 2 fingers) with its target wiring on the nodes (`scripts/netlist.sh`), predicted
+with the same wiring (`scripts/compare_predict.tcl`); 1 mV, both polarities; noise 6 × 200
+decisions, seed 101. The noise factor was fitted at ss/85, CM 2.5 V (187.7 µV), not a CI point:
+
+| CI point | predicted | ngspice | error |
+| --- | --- | --- | --- |
+| delay tt/27, CM 1.3 / 1.9 / 2.5 V | 1.115 / 0.956 / 0.938 ns | 1.050 / 0.921 / 0.941 ns | +6.1 / +3.8 / −0.4 % |
+| delay ss/85, CM 1.3 / 1.9 / 2.5 V | 1.348 / 1.147 / 1.120 ns | 1.280 / 1.119 / 1.137 ns | +5.2 / +2.5 / −1.4 % |
+| delay snfp/85, CM 1.3 / 1.9 / 2.5 V | 1.342 / 1.095 / 1.062 ns | 1.248 / 1.044 / 1.057 ns | +7.5 / +4.9 / +0.5 % |
+| noise tt/27, CM 1.65 V | 105.5 µV | 123.7 µV | −14.7 % |
+| noise fnsp/85, CM 2.5 V | 203.7 µV | 180.2 µV | +13.0 % |
+
+Beyond the CI points (delay, 1 mV): ss/0 +9.6 / +4.6 / −0.0 %, fnsp/85 +1.7 / +1.2 / −2.2 %, ff/0
++6.3 / +4.9 / +0.6 %, snfp/0 +13.6 / +8.0 / +2.9 % at CM 1.3 / 1.9 / 2.5 V (`tests/cases/sizer/
+probe_dtc_redesign.txt` holds them as tcltests); noise tt/27 CM 2.5 V +9.3 %, fnsp/85 CM 1.65 V
+−7.6 % (section 6). The ST and DT predictions are unchanged to the last digit by this revision
+(`predict --topology ST|DT` compared with the code before it); their delay CI points re-run:
+ST −0.4 … +8.3 %, DT +0.5 … +7.7 %.
+
 ## 14. Wiring from the layout (`--wiring`) {#wiring}
 
 Without a layout the model puts 1 fF of wiring on each internal node. The DTC's C extraction
@@ -700,6 +773,19 @@ into `sizer/wiring_dtc.txt` (`scripts/wiring_from_pex.tcl`, `sizer/wiring.tcl`),
 drains behind Msw (DTC: they fall with fn), on the outputs, on the common source (the charge the tail removes
 first, section 13), and on CLKI/CLKB (the buffer's load, and its fan-out-4 sizing, as 1.5 fF/um of gate).
 Without the option every figure is as before, to the last digit.
+
+Roles added with the DTC redesign (2026-12-17), each a figure per net (`wiring::nets` names the
+DTC's nets of each role; `scripts/wire_netlist.tcl` puts them on the simulated netlist and
+`scripts/wiring_from_pex.tcl` takes each role's mean over the same nets from an extraction):
+`tl` on the latch tail's node TL (its charge per cycle, section 4a), `in` on INP/INN (the
+kickback's divider, section 9), `clk` on the clock pin (its drive, section 8) and `logic` on each
+of the output stage's six nodes (two toggle per decision, section 8). The isolated p-wells'
+junctions to the deep n-well are inside the `sn` figure. The DTC's schematic view carries
+`sizer/wiring_dtc_target.txt` (fn 12, sn 16, out 10, tail 25, clki 18, clkb 6, tl 12, in 10,
+clk 5, logic 5 fF), and `scripts/compare_predict.tcl` predicts a cell with the target file of its
+schematic view where one exists. `sizer/wiring_dtc.txt` (the old layout's extraction) has the new
+roles from `docs/layout.md`'s per-net table (in 12.18, logic 8.41 fF: SRX1/SRX2 not tabled) and
+the target's tl and clk until `make wiring` extracts them again.
 
 What it says (2026-12-16, the sizes in the schematics): with this wiring, no topology can hold the
 table with the 10 % margin (`size --topology ST|DT|DTC --wiring sizer/wiring_dtc.txt --dry-run`:
