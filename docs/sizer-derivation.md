@@ -289,6 +289,16 @@ the worst over the three CMs, and at CM 2.5 V, where A1 is small (the DTC's wind
 pair's saturation limit, section 6), the redesigned DTC's MR mismatch put it at 4.8 mV against
 3.0 mV at CM 1.9 V; a limit the table does not set. The ST and DT sizes are unchanged by it.
 
+On the redesigned DTC the offset model is far pessimistic: tb_offset_mc at tt_mm/27, CM 1.9 V,
+40 seeds, with the target wiring: σ = 1.21 mV (mean 0.22 mV), model 3.30 mV (+173 %). The input
+pair's own term alone, √2·8.2 mV·µm/√(112 · 0.5 µm²) = 1.55 mV, is above the measured σ: the
+40-seed estimate (about ±11 % at one σ) and the kit's mismatch model give the 24-finger pair less
+than the avt of section 1 says (not probed); and the MR, latch and control-pair terms, referred by
+A1 = (gm/Id)·ΔV_int, ignore the switches' regeneration (section 4), which raises the gain in
+front of them. Not revised: the
+error is on the safe side (the DTC's offset margin stays 10 %), but it makes the sizer spend width
+on MR and Mc that the cell does not need.
+
 ## 8. Energy per decision
 
 Every node that swings, times VDD, plus the clock load: E = VDD·ΣQ.
