@@ -312,6 +312,50 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
     expr {($cch + $cs) * $dv}
 }
 
+# The noise bench's fitted sigma of a cell whose threshold moves by +-mem with its previous
+# decision (the bench alternates the previous decision: half its decisions see the threshold at
+# +mem, half at -mem) and whose decision noise is sig: the probit fit (scripts/fit_cdf.tcl, maximum
+# likelihood) of the mixture 0.5*(Phi((x - mem)/sig) + Phi((x + mem)/sig)) over the short form's
+# points x = +-1, +-1.5, +-2 times the bench's .noise sigma (sigma_noise_analysis, taken as 0.75 sig:
+# measured 0.70-0.80 on sixteen DTC designs). For mem << sig it is sig; at mem = sig it is about
+# 1.5 sig, more than sqrt(sig^2 + mem^2) = 1.41 sig (docs/sizer-derivation.md section 6a). The
+# ratio depends on mem/sig only: tabled once (u = 0 ... 4 in steps of 0.05), linear between.
+proc model::Phi {x} {
+    # Abramowitz-Stegun 7.1.26 (|error| < 1.5e-7)
+    set a [expr {abs($x) / sqrt(2.0)}]
+    set t [expr {1.0 / (1.0 + 0.3275911 * $a)}]
+    set e [expr {1.0 - (((((1.061405429 * $t - 1.453152027) * $t) + 1.421413741) * $t - 0.284496736) * $t + 0.254829592) * $t * exp(-$a * $a)}]
+    expr {$x < 0 ? 0.5 * (1.0 - $e) : 0.5 * (1.0 + $e)}
+}
+proc model::PhiInv {p} {
+    set lo -9.0; set hi 9.0
+    for {set i 0} {$i < 50} {incr i} {
+        set m [expr {0.5 * ($lo + $hi)}]
+        if {[Phi $m] < $p} { set lo $m } else { set hi $m }
+    }
+    expr {0.5 * ($lo + $hi)}
+}
+# fitted sigma / sig for mem/sig = u (one probit step: weights phi(z)^2/(p(1-p)) of each point)
+proc model::MixtureRatio {u} {
+    set num 0.0; set den 0.0
+    foreach k {-2 -1.5 -1 1 1.5 2} {
+        set x [expr {0.75 * $k}]
+        set p [expr {0.5 * ([Phi [expr {$x - $u}]] + [Phi [expr {$x + $u}]])}]
+        set z [PhiInv $p]
+        set w [expr {exp(-$z * $z) / ($p * (1.0 - $p))}]
+        set num [expr {$num + $w * $x * $x}]; set den [expr {$den + $w * $x * $z}]
+    }
+    expr {$num / $den}
+}
+namespace eval model { variable mix_table {} }
+proc model::bench_sigma {sig mem} {
+    variable mix_table
+    if {![llength $mix_table]} { for {set i 0} {$i <= 80} {incr i} { lappend mix_table [MixtureRatio [expr {$i * 0.05}]] } }
+    set u [expr {min(3.999, abs($mem) / $sig) / 0.05}]
+    set i [expr {int($u)}]; set f [expr {$u - $i}]
+    expr {$sig * ((1.0 - $f) * [lindex $mix_table $i] + $f * [lindex $mix_table [expr {$i + 1}]])}
+}
+
 # Noise: one multiple per topology on the modelled input-referred noise, fitted once against the
 # error-probability bench at tt/27 C, CM 1.65 V (ST model +20 %, DT +28 %, DTC -19 % before it),
 # checked at ss/85 C by scripts/compare_predict.tcl (docs/sizer-derivation.md#calibration). What it
@@ -319,8 +363,11 @@ proc model::q_input_reset {ctx in Win Lin Wt Lt} {
 # take over, which the phase model places by thresholds only. Re-fitted 2026-12-16 at the same
 # point (ST 110.8, DT 120.4, DTC 163.3 uV measured on the present sizes) after the ST's first phase
 # took M3/M4's body effect, the DT/DTC latch tail its triode drop and the DTC's fn its bootstrapped
-# Msw gate (docs/sizer-derivation.md#edge). The DTC's re-fitted 2026-12-17 on the redesign
-# (isolated-well Msw, self-timed latch tail, with its target wiring) at ss/85 C, CM 2.5 V (187.7 uV
-# measured), outside the CI points that check it (tt/27 CM 1.65 V, fnsp/85 CM 2.5 V).
-namespace eval model { variable noise_k {ST 0.954 DT 0.836 DTC 1.000} }
+# Msw gate (docs/sizer-derivation.md#edge). The DTC's re-fitted 2026-12-17 on the redesign with
+# its latch tail on CLKB and its target wiring, after its window became t_a and its memory entered
+# the row (dt::evaluate, dtc::memory, model::bench_sigma): at ss/85 C, CM 2.5 V on the design with
+# the pair 96/0.5 (20 fingers), Mtail1 10 um (160.3 uV measured), outside the CI points that check
+# it (tt/27 CM 1.65 V, fnsp/85 CM 2.5 V); over sixteen designs at ss/85 and fnsp/85, CM 2.5 V, the
+# model is then -6 ... +10 % (docs/sizer-derivation.md section 6a).
+namespace eval model { variable noise_k {ST 0.954 DT 0.836 DTC 1.063} }
 proc model::noise_cal {topo n} { variable noise_k; expr {[dict get $noise_k $topo] * $n} }

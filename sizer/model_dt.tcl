@@ -87,9 +87,8 @@ proc dt::latch_tail_held {tab vdd tails Wp WR v_mr} {
 }
 
 # The latch tail's current with the outputs at v_out: the tail devices (tails: {W |Vgs|} each,
-# in parallel; the DT's Mtail2 with its gate at 0, |Vgs| = VDD; the DTC's Mtail2/Mtail3 with their
-# gates on fn/fp) are not saturated, their drain TL sits where they pass what the two latch pMOS
-# take at |Vgs| = TL - v_out, their threshold raised by the body effect (body at VDD, |Vsb| =
+# in parallel; Mtail2 with its gate at 0, |Vgs| = VDD) are not saturated, their drain TL sits
+# where they pass what the two latch pMOS take at |Vgs| = TL - v_out, their threshold raised by the body effect (body at VDD, |Vsb| =
 # VDD - TL), solved for TL. Returns {i2 |Vgs| of the latch pMOS}. (Measured, DT at fnsp/85, CM
 # 2.5 V, the outputs at 0.7 V: Mtail2 270 uA with TL at 2.57 V; its saturation current at |Vgs| =
 # VDD is 439 uA.)
@@ -136,16 +135,10 @@ proc dt::evaluate {ctx d {extra {}}} {
     set i1 [dict get $in i1]; set gm1 [dict get $in gm1]
     set vthn [dev::vth $tab nfet 0.5]
     set iwin [model::i_win $i1 [dict get $in gm_id] $dvin]
-    if {$topo eq "DTC"} {
-        # the DTC's latch tail is self-timed (Mtail2/Mtail3, gates on fn/fp): its current follows
-        # fn and fp, so the release level, t_b and the crowbar charge come from dtc::latch
-        lassign [model::cached [list dtc_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn] $cfn $clout $iwin] {
-            dtc::latch $ctx $d $vthn $cfn $clout $iwin }] i2 v_rel gmr gm_latch v_top q_cb tb
-    } else {
-        lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
-            i2 v_rel gmr gm_latch v_top i2_cb
-        set tb [expr {$clout * $vthn / (0.5 * $i2)}]
-    }
+    # the latch stage, its tail Mtail2 gated by CLKB (DT and DTC alike)
+    lassign [model::cached [list dt_latch {*}$cxk [dict filter $d key Wtail2 Wp WR Wn]] { latch $ctx $d $vthn }] \
+        i2 v_rel gmr gm_latch v_top i2_cb
+    set tb [expr {$clout * $vthn / (0.5 * $i2)}]
     # the input pair integrates while fn is above v_rel and the pair stays in saturation: its
     # drain above vcm - Vth, its threshold raised by the body effect at the tail node. DTC: the
     # drain is Msw's source, one Msw threshold below fn (isolated p-well, body on its source: no
@@ -174,11 +167,12 @@ proc dt::evaluate {ctx d {extra {}}} {
     set dv0 [expr {$gmr * $dvf * $tb / $clout}]
     # regeneration until the winner crosses VDD/2, the outputs' common mode rising meanwhile
     set tl [model::tlatch_rising $clout $gm_latch $dv0 $vthn $v_top $i2 $vdd]
-    # the clock buffer; CLKB loads the DT's Mtail2, in the DTC only the buffer's second stage
+    # the clock buffer; CLKB loads Mtail2 (and the second stage: model::clkbuf), CLKI the tail,
+    # the precharge pMOS (DTC: the second stage's width is the knob Wck)
     set ns [string tolower $topo]
     set buf [model::cached [list dt_buf $topo {*}$cxk [dict filter $d key Wtail1 Ltail Wtail2 Wck]] {
         model::clkbuf $ctx [${ns}::clkbuf_widths $d] \
-            [expr {($topo eq "DTC" ? 0.0 : [dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd]) + [model::wire clkb]}] \
+            [expr {[dev::cgg_on $tab pfet 0.5 [dict get $d Wtail2] $vdd] + [model::wire clkb]}] \
             [expr {[dev::cgg_on $tab nfet [dict get $d Ltail] [dict get $d Wtail1] $vdd] + [dev::cgg_on $tab pfet 0.5 2.0 $vdd] + [model::wire clki]}] }]
     # the input stage's parts: a function of the context's CM and the pair and tail sizes
     set tailk [list {*}$cxk $vcm [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail]]
@@ -193,8 +187,16 @@ proc dt::evaluate {ctx d {extra {}}} {
     set a1 [expr {$gm_id * $dvint}]
     set a2 [expr {$gmr * $tb / $clout}]
     set kt [model::kT $temp]
-    set n2 [expr {[model::integ_noise_var $temp $gamma $gm_id $cfn $dvint] + 2.0 * $kt / $cfn / ($a1 * $a1) \
-        + 2.0 * $gamma * $kt / $clout / pow($a1 * $a2, 2)}]
+    # DTC: the pair's noise integrates over the time fn takes to reach the release, t_a, at I1 (the
+    # swing I1*t_a/cfn), not over the swing to a saturation level: measured at CM 2.5 V, 85 C, the
+    # effective window (the bench's window times (sigma_noise_analysis/sigma)^2, memory removed)
+    # is 0.57-0.97 t_a at ss and 0.90-0.97 t_a at fnsp on twelve designs, where cfn*dvint/I1 was
+    # 0.9-1.7 times too short and shortened with the current at fnsp (docs/sizer-derivation.md
+    # section 6a)
+    set dv_n [expr {$topo eq "DTC" ? [dict get $in i1] * $ta / $cfn : $dvint}]
+    set a1n [expr {$gm_id * $dv_n}]
+    set n2 [expr {[model::integ_noise_var $temp $gamma $gm_id $cfn $dv_n] + 2.0 * $kt / $cfn / ($a1n * $a1n) \
+        + 2.0 * $gamma * $kt / $clout / pow($a1n * $a2, 2)}]
     # offset: input pair, MR pair referred by A1, latch nMOS referred by A1*A2 (kit: Vth only)
     set avn [dict get $tab nfet avt]; set avp [dict get $tab pfet avt]
     set s_in [model::pair_sigma $avn [dict get $d Win] [dict get $d Lin] 1]
@@ -208,20 +210,20 @@ proc dt::evaluate {ctx d {extra {}}} {
     # energy: fn and fp discharged (DT: both fully; DTC: the loser back from its dip), the
     # crowbar current of the latch stage, one output up, clock buffer and its loads, output
     # inverters and hold latch
-    # (DTC: the loser falls with the winner until the winner's MR releases, dtc::latch)
+    # (DTC: the loser falls with the winner until the winner's MR releases at v_rel, then the
+    # control pair and the switches return it)
     set q_fnfp [expr {$cfn * $vdd + $cfn * ($topo eq "DTC" ? $vdd - $v_rel : $vdd)}]
     # crowbar: from the latch tail's turn-on until MR1/MR2 release the outputs, the latch tail
     # current I2 flows from VDD through the latch pMOS and MR1/MR2 to ground. Mtail2's gate is
     # CLKB, the buffer's first stage: it opens at CLKB's 50 % (t_clkb), with the rest of the
     # buffer, the input stage's start (model::t_start) and t_a still ahead.
-    # DTC: the latch tail is self-timed, its crowbar charge until the release is dtc::latch's
-    # q_cb; after it the loser's MR still holds its output low (its gate, the loser's node,
-    # stays up), so half the latch tail current keeps flowing until the latch has decided (t_b +
-    # tlatch); and the latch tail's node TL, which sank in reset, is charged back (dtc::q_tl)
+    set q_crowbar [expr {$i2_cb * ($tstart + $ta - [dict get $buf t_clkb])}]
+    # DTC: after the release the loser's MR still holds its output low (its gate, the loser's
+    # node, comes back up), so half the latch tail current keeps flowing until the latch has
+    # decided (t_b + tlatch); and the latch tail's node TL, which sank in reset, is charged back
+    # (dtc::q_tl)
     if {$topo eq "DTC"} {
-        set q_crowbar [expr {$q_cb + 0.5 * $i2 * ($tb + $tl) + [dtc::q_tl $ctx $d]}]
-    } else {
-        set q_crowbar [expr {$i2_cb * ($tstart + $ta - [dict get $buf t_clkb])}]
+        set q_crowbar [expr {$q_crowbar + 0.5 * $i2 * ($tb + $tl) + [dtc::q_tl $ctx $d]}]
     }
     set q_in [model::cached [list q_in {*}$tailk] { model::q_input_reset $ctx $in [dict get $d Win] [dict get $d Lin] [dict get $d Wtail1] [dict get $d Ltail] }]
     set q [expr {$q_fnfp + $q_in + $q_crowbar + $clout * $vdd + [dict get $buf charge] + [dict get $c_out charge]}]
@@ -232,7 +234,16 @@ proc dt::evaluate {ctx d {extra {}}} {
     set kick [model::cached [list kick {*}$tailk] { model::kickback $ctx $in [dict get $d Win] [dict get $d Lin] $vthn }]
     # reset: fn/fp recharged through M3/M4 (W=1) in 5 time constants within half a period
     set treset [expr {5.0 * [dev::ron $tab pfet 0.5 1.0] * $cfn}]
-    dict create t0 $t0 tlatch $tl delay $delay noise [model::noise_cal $topo [expr {sqrt($n2)}]] offset $offset \
+    # the noise row as the bench measures it: the decision noise and, DTC, the threshold's memory
+    # of the previous decision (dtc::memory), which the bench's alternating previous decisions fold
+    # into its fitted sigma (model::bench_sigma)
+    set noise [model::noise_cal $topo [expr {sqrt($n2)}]]
+    set mem 0.0
+    if {$topo eq "DTC"} {
+        set mem [model::cached [list dtc_mem {*}$tailk [dict filter $d key Wsw Wc Wcap WR Wn Wp]] { dtc::memory $ctx $d $in $cfn }]
+        set noise [model::bench_sigma $noise $mem]
+    }
+    dict create t0 $t0 tlatch $tl delay $delay noise $noise offset $offset memory $mem \
         energy $energy {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
         vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart v_sat $v_sat dvint $dvint

@@ -305,13 +305,14 @@ set fh [open [file join $tdir cases sizer probe_dtc_redesign.txt]]; set rprobe [
 set n 0
 foreach line $rprobe {
     if {[string trim $line] eq "" || [string match #* $line]} continue
-    lassign [lmap p [split $line |] {string trim $p}] knobs wfile corner temp cm meas
-    test redesign-probe-[incr n] "the redesigned DTC at $corner/$temp, CM $cm V, 1 mV, with $wfile: the model's delay within the band (15 %) of ngspice's $meas s" -body {
+    lassign [lmap p [split $line |] {string trim $p}] knobs wfile corner temp cm q meas label
+    set band [dict get {delay 0.15 noise 0.20} $q]
+    test redesign-probe-[incr n] "the redesigned DTC ($label) at $corner/$temp, CM $cm V, with $wfile: the model's $q within the band ([expr {int($band * 100)}] %) of ngspice's $meas" -body {
         model::set_wiring [wiring::read [file join $root sizer $wfile]]
         set f [dtc::evaluate [ctx $corner $temp $cm 1e-3] $knobs]
         model::set_wiring {}
-        set err [expr {([dict get $f delay] - $meas) / $meas}]
-        expr {abs($err) <= 0.15 ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
+        set err [expr {([dict get $f $q] - $meas) / $meas}]
+        expr {abs($err) <= $band ? "in" : "out by [format %+.1f [expr {$err * 100}]] %"}
     } -result in
 }
 # the DT's latch tail is not saturated when the regeneration starts: measured (DT, Wtail2 4,
@@ -354,53 +355,97 @@ test edge-4 {the latch's finish: without a common-mode rise it is the plain rege
     list [close_to $plain $ref 1e-3] [expr {$rise < $plain}]
 } -result {1 1}
 
-# ---- the DTC redesign (docs/sizer-derivation.md section 4): isolated-well Msw, the self-timed
-# latch tail Mtail2/Mtail3, the kit's finger splits
-set dtc_redesign {Win 112 Lin 0.5 Wtail1 10 Ltail 0.5 WR 2 Wn 1 Wp 4 Wtail2 4 Wcap 0.42 Wc 2 Wsw 20 Wck 2}
-test redesign-tail-1 {the latch tail is off while fn and fp are within |Vthp| of VDD, and conducts as they fall} -body {
-    set tab [dict get [ctx tt 27 1.3 1e-3] tab]
-    set off [lmap v {3.3 3.1 2.95} { dtc::tail_current $tab 3.3 4 4 $v $v 0.0 }]
-    set on [lmap v {2.2 1.9 1.6 1.3} { dtc::tail_current $tab 3.3 4 4 $v $v 0.0 }]
-    list $off [expr {[lindex $on 0] > 0 && [lindex $on 1] > [lindex $on 0] && [lindex $on 2] > [lindex $on 1] && [lindex $on 3] > [lindex $on 2]}]
-} -result {{0.0 0.0 0.0} 1}
-# measured (ngspice, the redesign with its target wiring, tt/27, CM 1.3 V, 1 mV, cycle 2): the
-# currents of Mtail2 + Mtail3 at fn/fp levels on their way down, the outputs still near 0
-test redesign-tail-2 {Mtail2 + Mtail3 against ngspice at fn/fp 1.75/1.81, 1.51/1.60, 1.32/1.48 V: within 20 %} -body {
-    set tab [dict get [ctx tt 27 1.3 1e-3] tab]
-    lmap {fn fp vo meas} {1.75 1.81 0.0 167.5e-6 1.51 1.60 0.02 246.3e-6 1.32 1.48 0.12 298.4e-6} {
-        set i [dtc::tail_current $tab 3.3 4 4 $fn $fp $vo]
-        expr {[close_to $i $meas 0.20] ? "in" : "[format %.1f [expr {$i * 1e6}]] uA against [expr {$meas * 1e6}]"}
-    }
-} -result {in in in}
-test redesign-tail-3 {the self-timed tail: MR releases lower than with the tail on CLKB, the crowbar until then is a fraction of the CLKB-timed one, and the tails' charge per decision is within 15 % of ngspice (171 / 169 fC at CM 1.3 / 2.5 V)} -body {
+# ---- the DTC redesign (docs/sizer-derivation.md sections 4 and 6a): isolated-well Msw, the latch
+# tail Mtail2 on CLKB as in the DT (the self-timed Mtail2/Mtail3 variant was dropped), the reset's
+# memory in the noise row, the kit's finger splits
+set dtc_redesign {Win 112 Lin 0.5 Wtail1 10 Ltail 0.5 WR 2 Wn 1 Wp 4 Wtail2 5 Wcap 3 Wc 2 Wsw 20 Wck 2}
+test redesign-tail-1 {the DTC's latch stage is the DT's, its tail Mtail2 on CLKB: the same tail current, release level and t_b as dt::latch gives for the same Wtail2 / Wp / WR / Wn} -body {
     model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
     set out {}
-    foreach {cm meas} {1.3 171.0e-15 2.5 169.2e-15} {
-        set c [ctx tt 27 $cm 1e-3]
-        set tab [dict get $c tab]
-        set d $dtc_redesign
-        set vthn [dev::vth $tab nfet 0.5]
-        set caps [dt::caps $c $d]
-        set cfn [expr {[dict get $caps cfn] + [dict get [dtc::extra $c $d] cfn_add]}]
-        set clout [dict get $caps clout]
-        set in [model::tail_op $c 112 0.5 10 0.5]
-        set iw [model::i_win [dict get $in i1] [dict get $in gm_id] 1e-3]
-        lassign [dtc::latch $c $d $vthn $cfn $clout $iw] i2 v_rel gmr gml vtop q_cb tb
-        lassign [dt::latch $c $d $vthn] i2c v_relc - - - i2_cb
-        set f [dtc::evaluate $c $d]
-        set q_cb_clkb [expr {$i2_cb * [dict get $f ta]}]
-        set q [expr {$q_cb + 0.5 * $i2 * ($tb + [dict get $f tlatch]) + [dtc::q_tl $c $d] + $clout * 3.3}]
-        lappend out [expr {$v_rel < $v_relc}] [expr {$q_cb < 0.25 * $q_cb_clkb}] [close_to $q $meas 0.15]
+    foreach {corner temp cm} {tt 27 1.3 ss 85 2.5} {
+        set c [ctx $corner $temp $cm 1e-3]
+        set vthn [dev::vth [dict get $c tab] nfet 0.5]
+        lassign [dt::latch $c $dtc_redesign $vthn] i2 v_rel
+        set f [dtc::evaluate $c $dtc_redesign]
+        lappend out [close_to [dict get $f tb] [expr {[dict get $f clout] * $vthn / (0.5 * $i2)}] 1e-9] \
+            [expr {$v_rel > 1.3 && $v_rel < 2.0}]
     }
     model::set_wiring {}
     return $out
-} -result {1 1 1 1 1 1}
-test redesign-tail-4 {Mtail3 is an instance of Mtail2's width; neither loads CLKB: the DTC's buffer's first stage does not follow Wtail2} -body {
-    set s4 [dtc::instances $dtc_redesign]
+} -result {1 1 1 1}
+test redesign-tail-2 {no Mtail3; Mtail2 in two fingers where the kit takes them (5 um: 2; 4 um: 1, since pfet 4/0.5 in 2 fingers is refused); CLKB loads Mtail2 again: the buffer's first stage follows Wtail2 by fan-out 4} -body {
+    set s5 [dtc::instances $dtc_redesign]
+    set s4 [dtc::instances [dict replace $dtc_redesign Wtail2 4]]
     set s8 [dtc::instances [dict replace $dtc_redesign Wtail2 8]]
-    list [dict get $s4 Mtail3] [expr {[dict get $s8 Mtail3] eq [dict get $s8 Mtail2]}] [expr {[dict get $s4 MCKN1] eq [dict get $s8 MCKN1]}] \
-        [format %g [lindex [dict get $s4 MCKN2] 0]] [format %g [lindex [dict get $s4 MCKP2] 0]]
-} -result {{4 0.5 1 1} 1 1 2 4}
+    list [dict exists $s5 Mtail3] [dict get $s5 Mtail2] [dict get $s4 Mtail2] [dict get $s8 Mtail2] \
+        [expr {[lindex [dict get $s8 MCKN1] 0] > [lindex [dict get $s5 MCKN1] 0]}] \
+        [close_to [lindex [dict get $s8 MCKN1] 0] [expr {(8 + 3.0 * 2) / 12.0}] 0.01] [lindex [dict get $s5 MCKN2] 0]
+} -result {0 {5 0.5 2 1} {4 0.5 1 1} {8 0.5 2 1} 1 1 2}
+test redesign-tail-3 {Mtail2's gate loads CLKB in the buffer model: without it CLKB's edge comes earlier; with the target wiring the DTC's delay is within the band of ngspice at ss/85, CM 1.3 V (W0: 1.365 ns)} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set c [ctx ss 85 1.3 1e-3]
+    set tab [dict get $c tab]
+    set w [dtc::clkbuf_widths $dtc_redesign]
+    set ci [expr {[dev::cgg_on $tab nfet 0.5 10 3.3] + [dev::cgg_on $tab pfet 0.5 2.0 3.3] + [model::wire clki]}]
+    set with [model::clkbuf $c $w [expr {[dev::cgg_on $tab pfet 0.5 5 3.3] + [model::wire clkb]}] $ci]
+    set without [model::clkbuf $c $w [model::wire clkb] $ci]
+    set d [dict get [dtc::evaluate $c $dtc_redesign] delay]
+    model::set_wiring {}
+    list [expr {[dict get $with t_clkb] > [dict get $without t_clkb] + 5e-12}] [close_to $d 1.36455e-9 0.15]
+} -result {1 1}
+# the bench's energy of the CLKB-tailed redesign with its target wiring at CM 2.5 V (the study's
+# tb_energy): the model is low by 14-17 %, inside the DTC's energy margin (25 %)
+test redesign-energy-1 {the DTC's energy with the latch tail on CLKB: 14-20 % under ngspice at ss/85 and fnsp/85, CM 2.5 V (7.38 / 7.23 / 7.59 / 7.43 pJ)} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set out {}
+    foreach {corner wt wc meas} {ss 12 3 7.3821e-12 ss 12 1.5 7.2293e-12 fnsp 12 3 7.59395e-12 fnsp 12 1.5 7.4347e-12} {
+        set e [dict get [dtc::evaluate [ctx $corner 85 2.5 1e-3] [dict replace $dtc_redesign Wtail1 $wt Wcap $wc]] energy]
+        set err [expr {($e - $meas) / $meas}]
+        lappend out [expr {$err < -0.10 && $err > -0.20 ? "in" : [format %+.1f%% [expr {100 * $err}]]}]
+    }
+    model::set_wiring {}
+    return $out
+} -result {in in in in}
+# the bench's memory_v (the threshold's shift with the previous decision) on the study's designs
+# at ss/85, CM 2.5 V, target wiring: pair 112 / 96 um -137 / -43 uV, Mtail1 12 um -145 uV, MCAP 1.5 um
+# (and MCKN2 3) -168 uV
+test redesign-memory-1 {the reset's memory: within 20 uV of the bench's memory_v on four designs at ss/85, CM 2.5 V; larger with a wider pair, more tail current and less MCAP, as measured} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set c [ctx ss 85 2.5 1e-3]
+    set out {}
+    foreach {k v meas} {Win 112 -137e-6 Win 96 -43e-6 Wtail1 12 -145e-6 Wcap 1.5 -168e-6} {
+        set d [dict replace $dtc_redesign $k $v]
+        if {$k eq "Wcap"} { dict set d Wck 3 }
+        set m [dict get [dtc::evaluate $c $d] memory]
+        lappend out [expr {abs($m - $meas) <= 20e-6 ? "in" : [format %.0f [expr {$m * 1e6}]]}]
+        lappend ms $m
+    }
+    model::set_wiring {}
+    lassign $ms m112 m96 mt12 mc15
+    list {*}$out [expr {$m112 < $m96 && $mt12 < $m112 && $mc15 < $m112}]
+} -result {in in in in 1}
+test redesign-memory-2 {the memory is the slow reset's: none at tt/27 CM 1.65 V or ss/85 CM 1.3 V (the bench: -12 / -20 uV on the pair-112 cells), and it does not turn positive for a narrow pair} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set out [list [dict get [dtc::evaluate [ctx tt 27 1.65 1e-3] $dtc_redesign] memory] \
+        [dict get [dtc::evaluate [ctx ss 85 1.3 1e-3] $dtc_redesign] memory] \
+        [dict get [dtc::evaluate [ctx ss 85 2.5 1e-3] [dict replace $dtc_redesign Win 64]] memory]]
+    model::set_wiring {}
+    return $out
+} -result {0.0 0.0 0.0}
+test redesign-noise-1 {the noise row at ss/85, CM 2.5 V follows the measured trend over the pair: 64 / 96 / 112 um 203.7 / 160.3 / 217.1 uV: narrowest and widest noisier than 96 um, 112 um the noisiest; more tail current at 112 um noisier (229.5 uV)} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set c [ctx ss 85 2.5 1e-3]
+    foreach w {64 96 112} { dict set nz $w [dict get [dtc::evaluate $c [dict replace $dtc_redesign Win $w]] noise] }
+    set nt [dict get [dtc::evaluate $c [dict replace $dtc_redesign Wtail1 12]] noise]
+    model::set_wiring {}
+    list [expr {[dict get $nz 64] > [dict get $nz 96]}] [expr {[dict get $nz 112] > [dict get $nz 96] * 1.15}] \
+        [expr {[dict get $nz 112] > [dict get $nz 64]}] [expr {$nt > [dict get $nz 112]}]
+} -result {1 1 1 1}
+test bench-sigma-1 {the bench's fitted sigma with a memory: sig at none, about 1.5 sig at mem = sig (more than the root sum of squares), rising in mem, the same at +-mem} -body {
+    list [format %.4f [model::bench_sigma 1.0 0.0]] [expr {[model::bench_sigma 1.0 1.0] > sqrt(2.0) * 1.05}] \
+        [expr {[model::bench_sigma 1.0 0.3] < [model::bench_sigma 1.0 0.6]}] [expr {[model::bench_sigma 2e-4 -1e-4] == [model::bench_sigma 2e-4 1e-4]}] \
+        [close_to [model::bench_sigma 153.7e-6 137e-6] 217.1e-6 0.02]
+} -result {1.0000 1 1 1 1}
 test redesign-msw-1 {Msw's body effect is gone: the pair's saturation limit lies one body-free Msw threshold above the pair's edge, 0.2 V and more below where a body-affected Msw would put it at CM 2.5 V} -body {
     model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
     set out {}
