@@ -5,14 +5,14 @@ timestamp 0
 << checkpaint >>
 rect -873 2734 2465 2826
 rect -873 2726 2823 2734
-rect -1070 2642 2823 2726
+rect -1067 2642 2823 2726
 rect -1200 2550 2823 2642
 rect -1200 2518 3048 2550
 rect -1200 1436 3128 2518
 rect -1200 -1044 3168 1436
 rect -952 -1148 3168 -1044
 rect -952 -1156 2744 -1148
-rect -750 -1240 2744 -1156
+rect -747 -1240 2744 -1156
 rect -666 -1248 2744 -1240
 << nwell >>
 rect 882 136 1868 1258
@@ -150,33 +150,33 @@ rect 387 1500 401 1552
 rect 453 1500 1139 1552
 rect 1191 1500 1205 1552
 rect 387 1494 1205 1500
-rect 190 1460 1563 1466
-rect 190 1408 687 1460
+rect 193 1460 1563 1466
+rect 193 1408 687 1460
 rect 739 1408 1497 1460
 rect 1549 1408 1563 1460
-rect 190 1402 1563 1408
+rect 193 1402 1563 1408
 rect 70 1368 1460 1374
 rect 70 1316 84 1368
 rect 136 1316 243 1368
 rect 295 1316 529 1368
 rect 581 1316 1460 1368
 rect 70 1310 1460 1316
-rect 350 1276 1778 1282
-rect 350 1224 981 1276
+rect 353 1276 1778 1282
+rect 353 1224 981 1276
 rect 1033 1224 1339 1276
 rect 1391 1224 1712 1276
 rect 1764 1224 1778 1276
-rect 350 1218 1778 1224
+rect 353 1218 1778 1224
 rect 308 170 1908 176
 rect 308 118 322 170
 rect 374 118 1060 170
 rect 1112 118 1908 170
 rect 308 112 1908 118
-rect 510 78 1484 84
-rect 510 26 608 78
+rect 513 78 1484 84
+rect 513 26 608 78
 rect 660 26 1418 78
 rect 1470 26 1484 78
-rect 510 20 1484 26
+rect 513 20 1484 26
 use dtcdev_n_w0p84_l0p5_f1  XMCKN1_0
 timestamp 0
 transform 1 0 348 0 1 357
@@ -196,12 +196,12 @@ box -144 -464 144 498
 << labels >>
 rlabel metal2 321 124 361 164 7 CLK
 port 1 w
-rlabel metal2 515 32 555 72 7 CLKB
+rlabel metal2 518 32 558 72 7 CLKB
 port 2 w
 rlabel metal2 400 1506 440 1546 7 CLKB
-rlabel metal2 195 1414 235 1454 7 CLKI
+rlabel metal2 198 1414 238 1454 7 CLKI
 port 3 w
-rlabel metal2 355 1230 395 1270 7 VDD
+rlabel metal2 358 1230 398 1270 7 VDD
 port 4 w
 rlabel metal2 83 1322 123 1362 7 VSS
 port 5 w

@@ -5,7 +5,7 @@ timestamp 0
 << checkpaint >>
 rect -952 4222 2100 4230
 rect 2664 4222 5716 4230
-rect -1156 3750 5920 4222
+rect -1153 3750 5917 4222
 rect -1200 1596 5964 3750
 rect -1260 -988 6024 1596
 rect -1200 -1180 5964 -988
@@ -466,13 +466,13 @@ rect 243 94 295 146
 rect 4469 94 4521 146
 rect 4628 94 4680 146
 << metal2 >>
-rect 104 2956 4660 2962
-rect 104 2904 322 2956
+rect 107 2956 4657 2962
+rect 107 2904 322 2956
 rect 374 2904 774 2956
 rect 826 2904 3938 2956
 rect 3990 2904 4390 2956
-rect 4442 2904 4660 2956
-rect 104 2898 4660 2904
+rect 4442 2904 4657 2956
+rect 107 2898 4657 2904
 rect 1094 2806 3670 2870
 rect 1118 2772 3294 2778
 rect 1118 2720 1132 2772
@@ -507,12 +507,12 @@ rect 4297 330 4764 336
 rect 4297 278 4311 330
 rect 4363 278 4764 330
 rect 4297 272 4764 278
-rect 264 238 1552 244
-rect 264 186 695 238
+rect 267 238 1552 244
+rect 267 186 695 238
 rect 747 186 1053 238
 rect 1105 186 1486 238
 rect 1538 186 1552 238
-rect 264 180 1552 186
+rect 267 180 1552 186
 rect 1630 238 2242 244
 rect 1630 186 1701 238
 rect 1753 186 2017 238
@@ -525,12 +525,12 @@ rect 2588 186 2695 238
 rect 2747 186 3011 238
 rect 3063 186 3134 238
 rect 2522 180 3134 186
-rect 3212 238 4500 244
+rect 3212 238 4497 244
 rect 3212 186 3226 238
 rect 3278 186 3659 238
 rect 3711 186 4017 238
-rect 4069 186 4500 238
-rect 3212 180 4500 186
+rect 4069 186 4497 238
+rect 3212 180 4497 186
 rect 70 146 4694 152
 rect 70 94 84 146
 rect 136 94 243 146
@@ -554,14 +554,14 @@ use dtcdev_p_w2_l0p5_f1_t  XMc2_0
 timestamp 0
 transform 1 0 1158 0 1 2226
 box -144 -298 144 264
-use dtcdev_n_w5_l0p5_f1_t  XMtail1_0
+use dtcdev_n_w5p5_l0p5_f1_t  XMtail1_0
 timestamp 0
-transform 1 0 348 0 1 1933
-box -108 -557 108 557
-use dtcdev_n_w5_l0p5_f1_t  XMtail1_1
+transform 1 0 348 0 1 1883
+box -108 -607 108 607
+use dtcdev_n_w5p5_l0p5_f1_t  XMtail1_1
 timestamp 0
-transform 1 0 4416 0 1 1933
-box -108 -557 108 557
+transform 1 0 4416 0 1 1883
+box -108 -607 108 607
 << labels >>
 rlabel metal2 852 284 892 324 7 FN
 port 1 w
@@ -574,12 +574,12 @@ port 4 w
 rlabel metal2 5 284 45 324 7 TAIL
 port 5 w
 rlabel metal2 4310 284 4350 324 7 TAIL
-rlabel metal2 269 192 309 232 7 VDD
+rlabel metal2 272 192 312 232 7 VDD
 port 6 w
 rlabel metal2 3225 192 3265 232 7 VDD
 rlabel metal2 83 100 123 140 7 VSS
 port 7 w
-rlabel metal2 109 2910 149 2950 7 CLKI
+rlabel metal2 112 2910 152 2950 7 CLKI
 port 8 w
 rlabel metal2 1475 2634 1515 2674 7 FN
 rlabel metal2 1131 2726 1171 2766 7 FP

@@ -4,9 +4,9 @@ magscale 1 2
 timestamp 0
 << checkpaint >>
 rect 293 3094 4355 3194
-rect -1054 3010 5702 3094
+rect -1051 3010 5699 3094
 rect -1200 -676 5848 3010
-rect -894 -1240 5542 -676
+rect -891 -1240 5539 -676
 rect 730 -1248 3918 -1240
 << nwell >>
 rect 1468 504 3180 1626
@@ -278,12 +278,12 @@ rect 2135 1868 2513 1920
 rect 2565 1868 3029 1920
 rect 3081 1868 3095 1920
 rect 1553 1862 3095 1868
-rect 206 1828 4442 1834
-rect 206 1776 1925 1828
+rect 209 1828 4439 1834
+rect 209 1776 1925 1828
 rect 1977 1776 2298 1828
 rect 2350 1776 2671 1828
-rect 2723 1776 4442 1828
-rect 206 1770 4442 1776
+rect 2723 1776 4439 1828
+rect 209 1770 4439 1776
 rect 70 1736 4578 1742
 rect 70 1684 84 1736
 rect 136 1684 243 1736
@@ -331,11 +331,11 @@ rect 1246 210 1646 262
 rect 1698 210 2596 262
 rect 1180 204 2596 210
 rect 1156 112 3492 176
-rect 366 78 4282 84
-rect 366 26 2004 78
+rect 369 78 4279 84
+rect 369 26 2004 78
 rect 2056 26 2592 78
-rect 2644 26 4282 78
-rect 366 20 4282 26
+rect 2644 26 4279 78
+rect 369 20 4279 26
 use dtcdev_p_w4_l0p5_f1  XM7_0
 timestamp 0
 transform 1 0 1672 0 1 1048
@@ -368,16 +368,16 @@ use dtcdev_n_w2_l0p5_f1  XMR2_0
 timestamp 0
 transform 1 0 3714 0 1 841
 box -108 -257 108 257
-use dtcdev_p_w2_l0p5_f1  XMtail2_0
+use dtcdev_p_w2p5_l0p5_f1  XMtail2_0
 timestamp 0
-transform 1 0 2030 0 1 848
-box -144 -264 144 298
-use dtcdev_p_w2_l0p5_f1  XMtail2_1
+transform 1 0 2030 0 1 898
+box -144 -314 144 348
+use dtcdev_p_w2p5_l0p5_f1  XMtail2_1
 timestamp 0
-transform 1 0 2618 0 1 848
-box -144 -264 144 298
+transform 1 0 2618 0 1 898
+box -144 -314 144 348
 << labels >>
-rlabel metal2 371 32 411 72 7 CLKB
+rlabel metal2 374 32 414 72 7 CLKB
 port 1 w
 rlabel metal2 471 492 511 532 7 FN
 port 2 w
@@ -394,7 +394,7 @@ rlabel metal2 2537 1598 2577 1638 7 OUTN
 rlabel metal2 986 1598 1026 1638 7 OUTP
 rlabel metal2 1566 1874 1606 1914 7 TL
 port 7 w
-rlabel metal2 211 1782 251 1822 7 VDD
+rlabel metal2 214 1782 254 1822 7 VDD
 port 8 w
 rlabel metal2 83 1690 123 1730 7 VSS
 << end >>

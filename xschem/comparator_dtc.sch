@@ -22,7 +22,7 @@ C {opin.sym} -500 220 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -500 260 0 0 {name=p7 lab=OUTN}
 C {opin.sym} -500 300 0 0 {name=p8 lab=Q}
 C {opin.sym} -500 340 0 0 {name=p9 lab=QB}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mtail2 L=0.5 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 0 0 0 {name=Mtail2 L=0.5 W=5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -130,7 +130,7 @@ N 1140 610 1180 610 {lab=FP}
 C {lab_pin.sym} 1180 610 0 1 {name=l_M4_60 sig_type=std_logic lab=FP}
 N 1100 580 1060 580 {lab=CLKI}
 C {lab_pin.sym} 1060 580 0 0 {name=l_M4_g sig_type=std_logic lab=CLKI}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1090 0 0 {name=Mtail1 L=0.5 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1090 0 0 {name=Mtail1 L=0.5 W=11 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -190,7 +190,7 @@ N 860 780 900 780 {lab=SP}
 C {lab_pin.sym} 900 780 0 1 {name=l_Msw2_60 sig_type=std_logic lab=SP}
 N 820 750 780 750 {lab=FN}
 C {lab_pin.sym} 780 750 0 0 {name=l_Msw2_g sig_type=std_logic lab=FN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 920 0 0 {name=M1 L=0.5 W=112 nf=24 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 920 0 0 {name=M1 L=0.5 W=96 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -202,7 +202,7 @@ N 580 950 620 950 {lab=TAIL}
 C {lab_pin.sym} 620 950 0 1 {name=l_M1_60 sig_type=std_logic lab=TAIL}
 N 540 920 500 920 {lab=INP}
 C {lab_pin.sym} 500 920 0 0 {name=l_M1_g sig_type=std_logic lab=INP}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 920 0 0 {name=M2 L=0.5 W=112 nf=24 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 920 0 0 {name=M2 L=0.5 W=96 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -432,7 +432,7 @@ C {lab_pin.sym} -140 750 0 1 {name=l_MCAP2_60 sig_type=std_logic lab=VSS}
 N -220 720 -260 720 {lab=FP}
 C {lab_pin.sym} -260 720 0 0 {name=l_MCAP2_g sig_type=std_logic lab=FP}
 T {input-pair dummies (layout ends of the common-centroid row; D=G=S=B=VSS, same L and finger W as M1/M2)} 480 1220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1300 0 0 {name=MD1 L=0.5 W=4.67 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1300 0 0 {name=MD1 L=0.5 W=4.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -444,7 +444,7 @@ N 580 1330 620 1330 {lab=VSS}
 C {lab_pin.sym} 620 1330 0 1 {name=l_MD1_60 sig_type=std_logic lab=VSS}
 N 540 1300 500 1300 {lab=VSS}
 C {lab_pin.sym} 500 1300 0 0 {name=l_MD1_g sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1300 0 0 {name=MD2 L=0.5 W=4.67 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1300 0 0 {name=MD2 L=0.5 W=4.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
