@@ -67,8 +67,9 @@ proc dtc::extra {ctx d} {
     dict create topo DTC cfn_add $cfn_add Wc $Wc gm_c $gm_c vthp_c $vthp avt_c [dict get $tab pfet avt]
 }
 
-# The level of the pair's drain below Msw's gate that the noise window takes (dt::evaluate,
-# v_sat): Msw's threshold at Vsb = 0. Its body is on its source (an isolated p-well), so no body
+# The level of the pair's drain below Msw's gate at which the pair leaves saturation (dt::evaluate,
+# v_sat; since 2026-12-17 01:30 it ends the window of the offset's gain A1 only, the noise window
+# being t_a, docs/sizer-derivation.md section 6a): Msw's threshold at Vsb = 0. Its body is on its source (an isolated p-well), so no body
 # effect; with the body at VSS its threshold rose by dev::dvth_body at Vsb = the pair's drain,
 # 0.2-0.35 V at CM 2.5 V, and the pair left saturation that much earlier. (Measured while fn and
 # SN fall together, tt/27: fn - SN = 0.98 / 1.05 V at CM 1.3 / 2.5 V, Msw carrying fn's share of
@@ -115,7 +116,7 @@ proc dtc::tl_reset {tab vdd} {
 # memory of the narrow pairs (+27 / +90 uV at 80 / 64 um) is not explained by it, and the first-order
 # fit, taken to short resets (low CM, cold, fast p), would invent a large one where the bench
 # measured -12 ... -35 uV (tt/27, CM 1.65 and 2.5 V; ss/85, CM 1.3 and 1.9 V). A first-order fit:
-# valid near those designs (the DTC's grid keeps the pair at 64-128 um, optimise.tcl) and at the
+# valid near those designs (the DTC's grid keeps the pair at 64-112 um, optimise.tcl) and at the
 # benches' 20 MHz clock (25 ns of reset).
 namespace eval dtc {
     variable mem_0 -108.3e-6

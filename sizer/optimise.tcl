@@ -23,14 +23,14 @@ namespace eval opt {
     }
     # a topology's own grid for a knob, where it differs (the DTC redesign: a wide input pair, its
     # tail in the range the redesign uses, the latch tail Mtail2 on CLKB in two fingers, the clock
-    # buffer's second stage Wck). The pair stays at 64-128 um, where the noise row's memory term was
+    # buffer's second stage Wck). The pair stays at 64-112 um, where the noise row's memory term was
     # fitted and checked (dtc::memory: a first-order fit over 64-112 um). The DTC's switches and
     # control pair stay near the sizes the model was checked on (Msw 20, Mc 2 um): the model has
     # neither the switches' own regeneration nor Msw's Vgs in the noise window
     # (docs/sizer-derivation.md section 4), and a design with Msw 4 / Mc 8 um that it put at 1.335
     # ns measured 1.529 ns.
     variable grid_topo {
-        dtc {Win {64 80 96 112 128} Lin {0.5 1.0} Ltail {0.5 1.0} Wtail1 {2 3 4 6 8 10 12 16}
+        dtc {Win {64 80 96 112} Lin {0.5 1.0} Ltail {0.5 1.0} Wtail1 {2 3 4 6 8 10 12 16}
              Wsw {16 20 24 32} Wc {1 2 3} Wtail2 {2 3 4 5 6 8} Wck {0.84 1 1.5 2 3 4} Wcap {0.42 2 4 8 12}}
     }
 }

@@ -2,18 +2,21 @@
 namespace eval sizes {
     variable wfinger_max 5.0   ;# um per finger: keeps the layout's devices square-ish
     variable wmin 0.42         ;# the kit's minimum width for g5v0d10v5
-    # Finger splits the kit's ngspice models refuse ("Fatal: Pclm ... is not positive", at every
-    # corner): the model bin is chosen by the total W, its parameters then evaluated at the finger
-    # width, which for these bins leaves the fit. {type L W_above W_upto nf_from}: W_above < W <=
-    # W_upto with nf >= nf_from fails. Measured 2026-12-17 (one op per device, tt ss ff sf fs):
-    # nfet L 0.5 W 15.5-20 with nf 3-8 (bin 15-20 um; W 15 and 20.5 pass), nfet L 1.0 W 6-7 with
-    # nf 2-4 (W 5 and 7.5 pass), pfet L 0.5 W 4-6 with nf 3-4 and W 4 with nf 2 (W 3, and 5 or 6
-    # with nf 2, pass). The redesigned DTC's Msw 20/0.5 nf=4 was one of them.
+    # Finger splits the kit's ngspice models refuse ("Fatal: Pclm ... is not positive"): the model
+    # bin is chosen by the total W, its parameters then evaluated at the finger width, which for
+    # these bins leaves the fit. {type L W_above W_upto nf_from}: W_above < W <= W_upto with
+    # nf >= nf_from fails. Measured 2026-12-17 (one op per device, every split the sizer can make
+    # and its neighbours, W in 0.25-0.5 um steps, at the kit's tt ss ff sf fs; a split refused at
+    # any of them is refused): nfet L 0.5 W 15.5-20 with nf 3-7 (15 and 20.5 pass), nfet L 1.0 W
+    # 5.5-7 with nf 2-5 (5 and 7.5 pass), pfet L 0.5 W 3.25-4.25 with nf 2 (3 and 4.5 pass; 4.25 is
+    # refused at ff only), W 3.25-6.25 with nf 3-5 (3 and 6.5 pass at nf 3; 6.25 at ff only), W 6.5-7
+    # with nf 4 (7.25 passes). The redesigned DTC's Msw 20/0.5 nf=4 and Mtail2 4/0.5 nf=2 were two.
     variable bad_splits {
         {nfet 0.5 15.0 20.0 3}
         {nfet 1.0 5.0 7.0 2}
-        {pfet 0.5 3.0 6.0 3}
-        {pfet 0.5 3.5 4.5 2}
+        {pfet 0.5 3.0 6.25 3}
+        {pfet 0.5 3.0 4.25 2}
+        {pfet 0.5 6.0 7.0 4}
     }
 }
 

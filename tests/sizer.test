@@ -463,7 +463,8 @@ test redesign-msw-1 {Msw's body effect is gone: the pair's saturation limit lies
 test fingers-1 {no finger split the kit's model refuses: the redesign's Msw 20/0.5 takes 2 fingers, not 4; outside the refused windows the split is as before} -body {
     set bad {}
     foreach type {nfet pfet} { foreach L {0.5 1.0 2.0} { foreach even {0 1} {
-        for {set w 1} {$w <= 130} {incr w} {
+        for {set k 2} {$k <= 520} {incr k} {
+            set w [expr {$k <= 160 ? $k * 0.25 : $k - 120}]
             set nf [sizes::fingers $w $even $type $L]
             if {[sizes::bad_split $type $L $w $nf]} { lappend bad "$type $L $w $nf" }
         }
@@ -471,10 +472,24 @@ test fingers-1 {no finger split the kit's model refuses: the redesign's Msw 20/0
     list $bad [sizes::fingers 20 0 nfet 0.5] [sizes::fingers 16 1 nfet 0.5] [sizes::fingers 6 1 nfet 1.0] \
         [sizes::fingers 112 1 nfet 0.5] [sizes::fingers 24 0 nfet 0.5] [sizes::fingers 5 0 pfet 0.5] [lindex [dtc::instances $dtc_redesign] [expr {[lsearch [dtc::instances $dtc_redesign] Msw1] + 1}]]
 } -result {{} 2 2 1 24 5 1 {20 0.5 2 1}}
-test fingers-2 {the refused windows as measured: nfet L 0.5 W 16-20 from 3 fingers, nfet L 1.0 W 6-7 from 2, pfet L 0.5 W 4-6 from 3 and W 4 at 2; W 15 and 20.5 pass} -body {
-    lmap c {{nfet 0.5 16 3} {nfet 0.5 20 4} {nfet 0.5 15 3} {nfet 0.5 20.5 5} {nfet 0.5 18 2} {nfet 1.0 6 2} {nfet 1.0 7.5 2} {pfet 0.5 4 2} {pfet 0.5 5 2} {pfet 0.5 6 3}} {
+test fingers-2 {the refused windows as measured: nfet L 0.5 W 16-20 from 3 fingers, nfet L 1.0 W 6-7 from 2, pfet L 0.5 W 4-6 from 3 and W 3.25-4 at 2; W 15 and 20.5 pass, pfet 3.5 in 2 is refused, 4.5 in 2 taken} -body {
+    lmap c {{nfet 0.5 16 3} {nfet 0.5 20 4} {nfet 0.5 15 3} {nfet 0.5 20.5 5} {nfet 0.5 18 2} {nfet 1.0 6 2} {nfet 1.0 7.5 2} {pfet 0.5 4 2} {pfet 0.5 5 2} {pfet 0.5 6 3}
+            {pfet 0.5 3.5 2} {pfet 0.5 4.5 2} {pfet 0.5 6.5 4}} {
         sizes::bad_split {*}$c }
-} -result {1 1 0 0 0 1 0 1 0 1}
+} -result {1 1 0 0 0 1 0 1 0 1 1 0 1}
+# every split measured (2026-12-17, one op per device at the kit's tt ss ff sf fs): refused at any
+# section, or taken at all five (tests/cases/sizer/refused_splits.txt)
+test fingers-3 {sizes::bad_split refuses every split the kit's model refused and none that it took at all five sections} -body {
+    set fh [open [file join $tdir cases sizer refused_splits.txt]]; set lines [split [read $fh] \n]; close $fh
+    set wrong {}; set n 0
+    foreach l $lines {
+        if {[string trim $l] eq "" || [string match #* $l]} continue
+        lassign $l verdict type L W nf
+        incr n
+        if {[sizes::bad_split $type $L $W $nf] != ($verdict eq "refused")} { lappend wrong $l }
+    }
+    list [expr {$n > 500}] $wrong
+} -result {1 {}}
 
 # ---- --unmet: the rows an unmet list names for a topology's schematic do not bind it
 test unmet-1 {relaxed: exactly the rows listed for that topology and the schematic source (not pex, not another topology's)} -body {
