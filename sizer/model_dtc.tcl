@@ -19,7 +19,8 @@ proc dtc::instances {d} {
     dict set s Mtail2 [sizes::dev pfet $Wtail2 0.5 1]
     foreach n {Mc1 Mc2} { dict set s $n [sizes::dev pfet $Wc 0.5] }
     foreach n {Msw1 Msw2} { dict set s $n [sizes::dev nfet $Wsw 0.5] }
-    # the clock buffer's second stage is a knob
+    # the clock buffer: the second stage is the knob Wck, the first fan-out 4 of CLKB's load
+    # (docs/sizer-derivation.md section 4a: the hand-drawn cells' 0.84 um first stage)
     sizes::add_clkbuf s [clkbuf_widths $d]
     # the layout's end dummies of the input pair (D=G=S=B=VSS, in the schematic for LVS): one
     # finger of the pair's width and length each

@@ -25,13 +25,14 @@ namespace eval opt {
     # tail in the range the redesign uses, the latch tail Mtail2 on CLKB in two fingers, the clock
     # buffer's second stage Wck). The pair stays at 64-112 um, where the noise row's memory term was
     # fitted and checked (dtc::memory: a first-order fit over 64-112 um). The DTC's switches and
-    # control pair stay near the sizes the model was checked on (Msw 20, Mc 2 um): the model has
-    # neither the switches' own regeneration nor Msw's Vgs in the noise window
-    # (docs/sizer-derivation.md section 4), and a design with Msw 4 / Mc 8 um that it put at 1.335
-    # ns measured 1.529 ns.
+    # control pair stay at the sizes the model was checked on (Msw 20, Mc 2-3 um): the model has
+    # neither the switches' own regeneration nor their part in the reset's memory; on the final
+    # DTC at ss/85, CM 2.5 V, Msw 16 um measured 187.8 uV against 165.0 uV predicted (-12 %), Mc 3 um
+    # 159.3 against 163.4 uV; Msw 4 / Mc 8 um 1.529 ns against 1.335 ns (docs/sizer-derivation.md
+    # sections 6a and 12).
     variable grid_topo {
         dtc {Win {64 80 96 112} Lin {0.5 1.0} Ltail {0.5 1.0} Wtail1 {2 3 4 6 8 10 12 16}
-             Wsw {16 20 24 32} Wc {1 2 3} Wtail2 {2 3 4 5 6 8} Wck {0.84 1 1.5 2 3 4} Wcap {0.42 2 4 8 12}}
+             Wsw {20} Wc {2 3} Wtail2 {2 3 4 5 6 8} Wck {0.84 1 1.5 2 3 4} Wcap {0.42 2 4 8 12}}
     }
 }
 

@@ -373,14 +373,15 @@ test redesign-tail-1 {the DTC's latch stage is the DT's, its tail Mtail2 on CLKB
     model::set_wiring {}
     return $out
 } -result {1 1 1 1}
-test redesign-tail-2 {no Mtail3; Mtail2 in two fingers where the kit takes them (5 um: 2; 4 um: 1, since pfet 4/0.5 in 2 fingers is refused); CLKB loads Mtail2 again: the buffer's first stage follows Wtail2 by fan-out 4} -body {
+test redesign-tail-2 {no Mtail3; Mtail2 in two fingers where the kit takes them (5 um: 2; 4 um: 1, since pfet 4/0.5 in 2 fingers is refused); CLKB loads Mtail2 again: the buffer's first stage follows Wtail2 by fan-out 4, in the model and in the instances} -body {
     set s5 [dtc::instances $dtc_redesign]
     set s4 [dtc::instances [dict replace $dtc_redesign Wtail2 4]]
     set s8 [dtc::instances [dict replace $dtc_redesign Wtail2 8]]
+    set w5 [dtc::clkbuf_widths $dtc_redesign]; set w8 [dtc::clkbuf_widths [dict replace $dtc_redesign Wtail2 8]]
     list [dict exists $s5 Mtail3] [dict get $s5 Mtail2] [dict get $s4 Mtail2] [dict get $s8 Mtail2] \
-        [expr {[lindex [dict get $s8 MCKN1] 0] > [lindex [dict get $s5 MCKN1] 0]}] \
-        [close_to [lindex [dict get $s8 MCKN1] 0] [expr {(8 + 3.0 * 2) / 12.0}] 0.01] [lindex [dict get $s5 MCKN2] 0]
-} -result {0 {5 0.5 2 1} {4 0.5 1 1} {8 0.5 2 1} 1 1 2}
+        [expr {[lindex $w8 0] > [lindex $w5 0]}] [close_to [lindex $w8 0] [expr {(8 + 3.0 * 2) / 12.0}] 0.01] \
+        [expr {[lindex [dict get $s8 MCKN1] 0] == [lindex $w8 0]}] [expr {[lindex [dict get $s8 MCKP1] 0] == [lindex $w8 1]}] [lindex [dict get $s5 MCKN2] 0]
+} -result {0 {5 0.5 2 1} {4 0.5 1 1} {8 0.5 2 1} 1 1 1 1 2}
 test redesign-tail-3 {Mtail2's gate loads CLKB in the buffer model: without it CLKB's edge comes earlier; with the target wiring the DTC's delay is within the band of ngspice at ss/85, CM 1.3 V (W0: 1.365 ns)} -body {
     model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
     set c [ctx ss 85 1.3 1e-3]
