@@ -80,10 +80,17 @@ proc dt::regeneration {tab vdd d vthn i2 vgp} {
 # at MR's on-resistance (scaled by its gate overdrive, as dev::isat_knee) times I2/2 (measured,
 # DT at tt/27: 411 uA with the outputs at 0.16 V).
 proc dt::latch_tail_held {tab vdd tails Wp WR v_mr} {
+    lindex [latch_tail $tab $vdd $tails $Wp [held_level $tab $vdd $tails $Wp $WR $v_mr]] 0
+}
+
+# The level at which MR1/MR2 (gates at v_mr) hold the outputs while the latch tail is on: MR's
+# on-resistance (scaled by its gate overdrive) times half the latch tail's current with the
+# outputs at 0 (dt::latch_tail_held).
+proc dt::held_level {tab vdd tails Wp WR v_mr} {
     set i [lindex [latch_tail $tab $vdd $tails $Wp 0.0] 0]
     set vth [dev::vth $tab nfet 0.5]
     set ron [expr {[dev::ron $tab nfet 0.5 $WR] * ($dev::ron_vgs - $vth) / max(0.05, $v_mr - $vth)}]
-    lindex [latch_tail $tab $vdd $tails $Wp [expr {0.5 * $i * $ron}]] 0
+    expr {0.5 * $i * $ron}
 }
 
 # The latch tail's current with the outputs at v_out: the tail devices (tails: {W |Vgs|} each,
@@ -242,9 +249,20 @@ proc dt::evaluate {ctx d {extra {}}} {
     if {$topo eq "DTC"} {
         set mem [model::cached [list dtc_mem {*}$tailk [dict filter $d key Wsw Wc Wcap WR Wn Wp]] { dtc::memory $ctx $d $in $cfn }]
         set noise [model::bench_sigma $noise $mem]
+        # the window (model and bench) needs MR to hold the outputs low until the release: held
+        # above VDD/10 by a strong latch tail, the outputs' common mode has moved before the input
+        # stage integrates and the bench's window collapses (measured: Mtail2 8 / MR 2 um, held at
+        # 0.37 V in the model, t_int 40 ps against 240-310 ps), so that neither the model's noise
+        # nor the bench's is valid: held_ratio (the held level over VDD/10) must stay at most 1,
+        # a condition of the DTC's model (opt::targets; docs/sizer-derivation.md section 6a)
+        set held [model::cached [list dt_held {*}$cxk [dict filter $d key Wtail2 Wp WR]] {
+            held_level $tab $vdd [list [list [dict get $d Wtail2] $vdd]] [dict get $d Wp] [dict get $d WR] $vdd }]
+        set valid [list held_ratio [expr {$held / (0.1 * $vdd)}]]
+    } else {
+        set valid {}
     }
     dict create t0 $t0 tlatch $tl delay $delay noise $noise offset $offset memory $mem \
         energy $energy {*}$kick \
         fclk [expr {1.0 / (2.0 * max($delay, $treset))}] dv0 $dv0 cfn $cfn clout $clout i1 $i1 gm_id $gm_id \
-        vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart v_sat $v_sat dvint $dvint
+        vtail [dict get $in vtail] tbuf [dict get $buf delay] ta $ta tb $tb tstart $tstart v_sat $v_sat dvint $dvint {*}$valid
 }

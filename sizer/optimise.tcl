@@ -67,6 +67,9 @@ proc opt::targets {spec {topo ""} {relaxed {}}} {
         set m [row_margin $topo $row]
         lappend t $row $k [expr {$k eq "max" ? $lim * (1 - $m) : $lim * (1 + $m)}]
     }
+    # a condition of the DTC's model, not a row: MR holds the outputs below VDD/10 while the latch
+    # tail is on (dt::evaluate, held_ratio), else its noise figure (and the bench's) is not valid
+    if {$topo eq "dtc"} { lappend t held_ratio max 1.0 }
     return $t
 }
 
@@ -216,6 +219,17 @@ proc opt::size {topo tables spec {dvin 1e-3} {relaxed {}} {seeds {}}} {
             if {$c < $best_c} { set best_c $c; set best_seed $d }
         }
     }
+    # the DTC's feasible region is narrow (the offset row wants Mc 3 and a wide MR, the delay row
+    # a strong latch tail, the held outputs a weak one): also a few random grid points (fixed seed)
+    if {$topo eq "dtc"} {
+        expr {srand(20261217)}
+        for {set n 0} {$n < 40} {incr n} {
+            set d [dict create]
+            foreach k $knobs { set g [grid_of $topo $k]; dict set d $k [lindex $g [expr {int(rand() * [llength $g])}]] }
+            set c [cost [worst_over $topo $d $cx] $targets [area $topo $d] $area_lim]
+            if {$c < $best_c} { set best_c $c; set best_seed $d }
+        }
+    }
     set d $best_seed
     set bind [binding $topo $d $cx $targets]
     for {set round 0} {$round < 6} {incr round} {
@@ -243,7 +257,7 @@ proc opt::size {topo tables spec {dvin 1e-3} {relaxed {}} {seeds {}}} {
     }
     set failing [lmap {row kind lim} $targets {if {[meets [dict create $row [dict get $w $row]] [list $row $kind $lim]] eq "1"} continue; set row}]
     if {[dict get $w area] > $area_lim} { lappend failing area }
-    error "sizer: $topo cannot meet the table with its margins at every corner ([join [lmap {row kind lim} $targets {format "%s %d %%" $row [expr {round([row_margin $topo $row] * 100)}]}] {, }][expr {[llength $relaxed] ? "; not held, listed unmet: [join $relaxed {, }]" : ""}]; docs/sizer-derivation.md#margins); failing rows: [join $failing {, }]" \
+    error "sizer: $topo cannot meet the table with its margins at every corner ([join [lmap {row kind lim} $targets {if {$row eq "held_ratio"} continue; format "%s %d %%" $row [expr {round([row_margin $topo $row] * 100)}]}] {, }][expr {[llength $relaxed] ? "; not held, listed unmet: [join $relaxed {, }]" : ""}]; docs/sizer-derivation.md#margins); failing rows: [join $failing {, }]" \
         {} [list SIZER UNMET $topo $d $w]
 }
 

@@ -442,6 +442,17 @@ test redesign-noise-1 {the noise row at ss/85, CM 2.5 V follows the measured tre
     list [expr {[dict get $nz 64] > [dict get $nz 96]}] [expr {[dict get $nz 112] > [dict get $nz 96] * 1.15}] \
         [expr {[dict get $nz 112] > [dict get $nz 64]}] [expr {$nt > [dict get $nz 112]}]
 } -result {1 1 1 1}
+# measured: Mtail2 8 / MR 2 um (the sizer's design before the condition) gave the noise bench a
+# window of 40 ps (the outputs' common mode had moved VDD/10 before the input stage integrated),
+# the final DTC (Mtail2 5 / MR 2) 270 ps, Mtail2 6 / MR 2 with M9/M10 2 um 225 ps
+test redesign-held-1 {MR holds the outputs below VDD/10 while the latch tail is on in the final DTC, not with Mtail2 8 / MR 2 um (as the bench's window showed); MR 3 holds them again; the DTC's targets carry the condition, the DT's do not} -body {
+    model::set_wiring [wiring::read [file join $root sizer wiring_dtc_target.txt]]
+    set c [ctx ss 85 2.5 1e-3]
+    set out [lmap ch {{} {Wtail2 8} {Wtail2 8 WR 3}} { expr {[dict get [dtc::evaluate $c [dict merge $dtc_redesign {Win 96 Wtail1 11} $ch]] held_ratio] <= 1.0} }]
+    model::set_wiring {}
+    set spec [spec::read [file join $root spec comparator.spec]]
+    list {*}$out [expr {"held_ratio" in [opt::targets $spec dtc]}] [expr {"held_ratio" in [opt::targets $spec dt]}]
+} -result {1 0 1 1 0}
 test bench-sigma-1 {the bench's fitted sigma with a memory: sig at none, about 1.5 sig at mem = sig (more than the root sum of squares), rising in mem, the same at +-mem} -body {
     list [format %.4f [model::bench_sigma 1.0 0.0]] [expr {[model::bench_sigma 1.0 1.0] > sqrt(2.0) * 1.05}] \
         [expr {[model::bench_sigma 1.0 0.3] < [model::bench_sigma 1.0 0.6]}] [expr {[model::bench_sigma 2e-4 -1e-4] == [model::bench_sigma 2e-4 1e-4]}] \
@@ -504,7 +515,7 @@ test unmet-2 {the targets leave out the relaxed rows only; every other row keeps
     set kept {}
     foreach {row kind lim} $all { if {$row ni {energy kickback}} { lappend kept $row $kind $lim } }
     list [expr {$rel eq $kept}] [lmap {row kind lim} $rel {set row}]
-} -result {1 {noise offset delay fclk}}
+} -result {1 {noise offset delay fclk held_ratio}}
 test unmet-3 {a row not listed still binds: the unmeetable noise row fails the ST with its energy row listed; listed, the noise row lets it size, reported as not held} -body {
     set spec [file join $tdir cases sizer unmeetable.spec]
     lassign [run_sizer size --topology ST --spec $spec --corner tt --dry-run --unmet [file join $wcase unmet_st_energy.txt]] rc1 out1
