@@ -117,6 +117,10 @@ deterministic errors, not noise, and are reported apart from sigma.
 
 The measured decisions alternate their previous decision: 1, 0, 1, … So memory only widens the
 fitted curve to sqrt(σ² + memory_v²) (+1 % here) and does not shift mu.
+That holds for memory_v ≪ σ. Where they are alike (the redesigned DTC at ss/85, CM 2.5 V, a 112 µm
+pair: memory_v −137 µV) the curve is a mixture of two probits at ±memory_v, and the fit over the
+short form's points gives more: 1.13 σ at memory_v = 0.5 σ, 1.53 σ at memory_v = σ, where
+sqrt(σ² + memory_v²) is 1.12 and 1.41 σ (`model::bench_sigma`, docs/sizer-derivation.md section 6a).
 
 A clocked run with a random history would instead follow a Markov chain. Its apparent sigma would
 be lower for hysteresis and higher for alternation (probit fit of the stationary curve):
