@@ -650,10 +650,10 @@ tail on CLKB, the noise window t_a and the reset's memory, section 6a), model �
 designs the sizer can now make (Msw 20, Mc 2–3 µm): delay at 1 mV −1.5 … +6.3 % on the study's 23
 points and −0.8 … +2.3 % at the final DTC's nine CI points (the sizer's first design, with its fast
 clock buffer, +9.4 %); noise −9.4 … +10.9 % on the study's sixteen designs, +1.9 / +5.3 % at the
-final DTC's CI points, −1.4 … +5.1 % on its single changes (section 12); energy −14 … −17 %
-(section 8). The largest optimistic errors are then delay 1.5 %, noise 9.4 %, energy 17 %: the
-margins stay delay 10 %, noise 15 % (above the 9.4 %: the memory term is a first-order fit, and
-the clock buffer's edge, which the noise window does not see, measured −6 %), energy 25 %;
+final DTC's CI points, −1.4 … +5.1 % on its single changes, −14.3 / −11.6 % on the sizer's own
+design (ss/85, fnsp/85; section 12); energy −14 … −17 % (section 8). The largest optimistic errors
+are then delay 1.5 %, noise 14.3 %, energy 17 %: the margins stay delay 10 %, noise 15 %, energy
+25 %;
 kickback and offset were not measured on the redesign and keep 10 %. Designs outside the checked
 range are kept out by the DTC's grid (section 12), not by a margin: Msw 4 / Mc 8 µm measured
 1.529 ns at ss/85 against 1.335 ns predicted (−12.7 %), Msw 16 µm 187.8 µV against 165.0 µV
