@@ -95,8 +95,8 @@ proc dt::held_level {tab vdd tails Wp WR v_mr} {
 
 # The latch tail's current with the outputs at v_out: the tail devices (tails: {W |Vgs|} each,
 # in parallel; Mtail2 with its gate at 0, |Vgs| = VDD) are not saturated, their drain TL sits
-# where they pass what the two latch pMOS take at |Vgs| = TL - v_out, their threshold raised by the body effect (body at VDD, |Vsb| =
-# VDD - TL), solved for TL. Returns {i2 |Vgs| of the latch pMOS}. (Measured, DT at fnsp/85, CM
+# where they pass what the two latch pMOS take at |Vgs| = TL - v_out, their threshold raised by
+# the body effect (body at VDD, |Vsb| = VDD - TL), solved for TL. Returns {i2 |Vgs| of the latch pMOS}. (Measured, DT at fnsp/85, CM
 # 2.5 V, the outputs at 0.7 V: Mtail2 270 uA with TL at 2.57 V; its saturation current at |Vgs| =
 # VDD is 439 uA.)
 proc dt::latch_tail {tab vdd tails Wp v_out} {
@@ -196,10 +196,10 @@ proc dt::evaluate {ctx d {extra {}}} {
     set kt [model::kT $temp]
     # DTC: the pair's noise integrates over the time fn takes to reach the release, t_a, at I1 (the
     # swing I1*t_a/cfn), not over the swing to a saturation level: measured at CM 2.5 V, 85 C, the
-    # effective window (the bench's window times (sigma_noise_analysis/sigma)^2, memory removed)
-    # is 0.57-0.97 t_a at ss and 0.90-0.97 t_a at fnsp on twelve designs, where cfn*dvint/I1 was
-    # 0.9-1.7 times too short and shortened with the current at fnsp (docs/sizer-derivation.md
-    # section 6a)
+    # effective window (the bench's window times (sigma_noise_analysis/sigma)^2, its memory taken
+    # out as model::bench_sigma folds it in) is 0.81-1.03 t_a at ss and 0.90-1.01 t_a at fnsp on
+    # sixteen designs, where cfn*dvint/I1 was 0.9-1.7 times too short and shortened with the
+    # current at fnsp (docs/sizer-derivation.md section 6a)
     set dv_n [expr {$topo eq "DTC" ? [dict get $in i1] * $ta / $cfn : $dvint}]
     set a1n [expr {$gm_id * $dv_n}]
     set n2 [expr {[model::integ_noise_var $temp $gamma $gm_id $cfn $dv_n] + 2.0 * $kt / $cfn / ($a1n * $a1n) \
