@@ -33,17 +33,18 @@ at every run and found through `addpath`; the isolated switches are flattened in
 leaves `mag/` byte-identical. A device of the schematic without a place in the floorplan, a
 floorplan entry missing from the schematic, a body on another net than VSS/VDD outside an
 isolated well, or dummies that are not one finger of the pair stop the generator. Tried with
-the sizes announced as likely (pair 128/nf 26, Mtail2/3 6, MCAP 1.5) and with nf 20 and 22:
-DRC 0/0, LVS unique, layout check PASS (nf 26: 26.78 x 54.42 um = 1457 um2).
+pair nf 20, 22, 24 and 26: DRC 0/0, LVS unique, layout check PASS (nf 26: 26.78 x 54.42 um =
+1457 um2). The sizes of 2026-12-17 (docs/dtc-redesign.md: pair 96/0.5 in 20 fingers, Msw 20/0.5 in
+2, Mtail1 11/0.5 in 2, Mtail2 5/0.5 in 2 on CLKB, MCAP 3/2): 24.48 x 58.10 um = 1422 um2.
 
-## Floorplan (bottom to top, 26.78 x 51.92 um = 1390 um2, bounding box)
+## Floorplan (bottom to top; bounding box 24.48 x 58.10 um = 1422 um2 with the sizes of 2026-12-17)
 | tier (y0, um) | cell | devices, left to right (the right half is the mirror image of the left) |
 |---|---|---|
-| 1 (0) | dtc_inpair | p+ guard ring round two rows: MD1, A B A B, MD2 over MD1, B A B A, MD2 (A = M1, B = M2, 6 fingers a unit) |
-| 2 (17.60, flipped) | dtc_ctrlpair | p-tap, Mtail1 (one finger), M3, Mc2, [n-well ring, p-well: Msw1, p-tap SN] \| n-well strip \| mirror (Msw2 on SP, Mc1, M4) |
-| 3 (27.15) | dtc_latch | p-tap, MCAP1, MR1, M9, M7, Mtail2, n-tap \| Mtail3, M8, M10, MR2, MCAP2, p-tap |
-| 4 (36.52) | dtc_outsr | n-tap, MOIP1 MSRP1 MSRP2, MOIN1 MSRN1 MSRN2, p-tap \| mirror (MSRx3/4, MOIx2) |
-| 5 (44.03) | dtc_clkbuf (left of a 5.6 um gap on the axis) | p-tap, MCKN1, MCKN2, MCKP1, MCKP2, n-tap |
+| 1 (0) | dtc_inpair | p+ guard ring round two rows: MD1, A B A B, MD2 over MD1, B A B A, MD2 (A = M1, B = M2, 5 fingers a unit at nf 20) |
+| 2 (flipped) | dtc_ctrlpair | p-tap, Mtail1 (one finger), M3, Mc2, [n-well ring, p-well: Msw1, p-tap SN] \| n-well strip \| mirror (Msw2 on SP, Mc1, M4) |
+| 3 | dtc_latch | p-tap, MCAP1, MR1, M9, M7, Mtail2 (one finger), n-tap \| Mtail2 (its other finger), M8, M10, MR2, MCAP2, p-tap |
+| 4 | dtc_outsr | n-tap, MOIP1 MSRP1 MSRP2, MOIN1 MSRN1 MSRN2, p-tap \| mirror (MSRx3/4, MOIx2) |
+| 5 | dtc_clkbuf (left of a 5.6 um gap on the axis) | p-tap, MCKN1, MCKN2, MCKP1, MCKP2, n-tap |
 
 - Input pair: each row is A_p B_q A_q B_p (row 1 the same with A and B swapped), p + q = nf/2
   fingers per row and device, every inner unit even (nf 24: 6+6; nf 26: 7+6, the odd unit at the
@@ -90,18 +91,22 @@ Symmetry, for the differential nets (FN/FP, SN/SP, OUTP/OUTN, INP/INN, SP_B/SN_B
   numbered in the schematic's order).
 
 ### Per-net parasitic capacitance (C extraction, total on the net, fF)
-| net | previous layout (nf 10 pair, 1486 um2) | this layout | mismatch |
-|---|---|---|---|
-| FN / FP | 13.66 / 13.77 | 17.90 / 18.05 | 0.78 % |
-| SN / SP | 18.27 / 18.64 | 38.33 / 38.33 | 0.01 % |
-| OUTP / OUTN | 13.74 / 13.87 | 13.59 / 13.67 | 0.58 % |
-| INP / INN | 12.21 / 12.14 | 22.28 / 22.29 | 0.06 % |
-| SP_B / SN_B | 5.51 / 5.51 | 5.51 / 5.51 | 0.02 % |
-| Q / QB | 11.24 / 11.39 | 10.29 / 10.39 | 0.92 % |
-| TAIL | 47 | 58.74 | |
-| CLKI / CLKB / CLK / TL | | 16.39 / 11.72 / 8.33 / 7.13 | |
+| net | previous layout (nf 10 pair, 1486 um2) | pair 112/nf 24 (1390 um2) | sizes of 2026-12-17 (pair 96/nf 20, 1422 um2) | target (sizer/wiring_dtc_target.txt) |
+|---|---|---|---|---|
+| FN / FP | 13.66 / 13.77 | 17.90 / 18.05 | 18.05 / 18.16 | 14 |
+| SN / SP | 18.27 / 18.64 | 38.33 / 38.33 | 35.03 / 35.04 | 28 |
+| OUTP / OUTN | 13.74 / 13.87 | 13.59 / 13.67 | 13.60 / 13.68 | 12 |
+| INP / INN | 12.21 / 12.14 | 22.28 / 22.29 | 19.13 / 19.14 | 16 |
+| SP_B / SN_B | 5.51 / 5.51 | 5.51 / 5.51 | 5.61 / 5.61 | 6 |
+| Q / QB | 11.24 / 11.39 | 10.29 / 10.39 | 10.23 / 10.32 | 6 |
+| TAIL | 47 | 58.74 | 53.03 | 40 |
+| CLKI / CLKB / CLK / TL | 23.88 / 14.99 / 7.56 / 22.44 | 16.39 / 11.72 / 8.33 / 7.13 | 19.34 / 20.56 / 6.48 / 6.90 | 16 / 10 / 7 / 8 |
 
-The pair is 2.3x wider (112 um, 24 fingers, against 48 um): most of SN/SP's and TAIL's
+Every net but TL and CLK is over the target the redesign was sized for (docs/dtc-redesign.md#wiring):
+the compact layout of issue [3 of 8] has to bring them under it. CLKB doubled because Mtail2 is split
+over the latch tier's two halves.
+
+The pair 112 um was 2.3x wider than the earlier 48 um: most of SN/SP's and TAIL's
 capacitance lies inside the pair cell (its contact columns: SN–TAIL and SP–TAIL 12.9 fF each,
 TAIL–VSS 14.7 fF in the cell alone). SN/SP also carry the p-well junction of the isolated switches
 (about 4.6 fF to VDD each). The coupling from TAIL to SN and SP is now equal (12.92 / 12.92 fF in
@@ -120,11 +125,37 @@ from `scripts/pex.sh`).
 - Faults: fn_fp_short (LVS), ring_spacing (DRC), ring_deleted (layout check), pair_missized
   (LVS property: finger W 4.2 vs 4.67), net_open (LVS: INP trunk's vias removed), dnw_removed
   (layout check: deep n-well deleted): all caught.
-- Area 1390 um2 (bounding box) against the 1500 um2 row.
+- Area 1422 um2 (bounding box, sizes of 2026-12-17) against the 1500 um2 row.
 
 ## Post-layout figures
+
+### The redesign of 2026-12-17 on today's (tiered) layout
+CI's points, C extraction (`make pex`) beside the schematic with its target wiring
+(docs/dtc-redesign.md); 2026-12-17, seeds 1-40 (offset) and 101 (noise, 6 x 200 decisions).
+
+| row | corner/temp | schematic + target wiring | pex (C) | limit |
+|---|---|---|---|---|
+| delay (1 mV) | tt/27, ss/85, snfp/85 | 1.090 / 1.327 / 1.291 ns | 1.238 / NaN / 1.467 ns | <= 1.5 ns |
+| noise (CM 1.65 V) | tt/27 | 109.4 µV | 283.3 µV (mean -0.26 mV, memory 0.18 mV) | <= 200 µV |
+| noise (CM 2.5 V) | fnsp/85 | 165.6 µV | 1076 µV (mean -0.45 mV, memory 0.37 mV) | <= 200 µV |
+| cm_low / cm_high | tt/27, ss/85 | 1.1 / 2.7 V, 1.2 / 2.7 V | 1.1 / 2.7 V, 1.4 / 2.3 V | <= 1.3 / >= 2.5 V |
+| offset sigma | tt_mm/27 | 2.20 mV | 1.69 mV | <= 4 mV |
+| energy | tt/27, ff/85 | 6.85 / 7.28 pJ | 7.15 / 7.63 pJ | <= 2 pJ |
+| kickback | tt/27, fnsp/85 | 732 / 797 mV | 791 / 863 mV | <= 10 mV |
+| area | | | 1422 um2 | <= 1500 um2 |
+
+The NaN at ss/85 is one wrong decision, CM 2.5 V, INP < INN by 1 mV; at 2 mV both polarities
+decide (1.290 / 1.332 ns): a systematic offset of about 1 mV there. The extracted noise points show
+the same thing as a decision memory (the threshold after a 1 differs from that after a 0 by
+0.18-0.37 mV; the schematic's is 0.02-0.04 mV) and a mean offset of -0.26 to -0.47 mV, which the
+error-probability fit reads as noise. The couplings of the differential nets are mirror-equal
+(FN/FP, SN/SP, INP/INN to every other net within 0.01 fF), so the memory is not a plain
+asymmetry of this extraction; finding it is part of the compact layout's work (issue [3 of 8]).
+These rows stand on `spec/unmet.txt` with issue 14.
+
+### The previous design
 The figures below are those of the previous design (before the redesign of 09f55fe: pair 48/nf 10,
-no isolated wells, 1486 um2 layout); they have not been re-run on this layout.
+no isolated wells, 1486 um2 layout).
 Since 2026-12-16 (third session) CI runs the C-extracted netlist at tt/27 and at each row's binding
 corner (`make check-ci`, points `build/pts/pex/...`, source `pex`, judged with the schematic's
 points against the table and `spec/unmet.txt`; `docs/ci-corners.md`). The R+C column is from the
