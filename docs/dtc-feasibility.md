@@ -1,5 +1,9 @@
 # Can the DTC meet the table after layout? (study, 2026-12-16)
 
+> Superseded on 2026-12-17 by the redesign (`docs/dtc-redesign.md`): Msw1/Msw2 in isolated p-wells,
+> a wider input stage and a wiring target the compact layout must deliver. The study below is of
+> the earlier circuit and stands as the reason for that redesign.
+
 Issue 5 asks that the laid-out control-pair double-tail (DTC) meet every row of `spec/comparator.spec`
 after extraction. It does not (`docs/layout.md`). This page asks whether any re-sizing of the same
 circuit could, once the wiring is on its nodes, and answers from measurements: **no sizing tried
