@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# The DTC sizing study of docs/dtc-feasibility.md: can any sizing of the control-pair double-tail
+# The DTC sizing study of docs/dtc-feasibility.md (of the circuit before the 2026-12-17 redesign; its
+# size names still apply, its figures do not): can any sizing of the control-pair double-tail
 # hold delay (CM 1.3 V), noise (CM 2.5 V) and energy once the layout's wiring is on its nodes?
 # Each point = sizes changed from the schematic + the extraction's routing C x SCALE, lumped
 # (scripts/what_if.tcl), run on the CI benches: delay (short), energy, noise at CM 2.5 V.
@@ -10,6 +11,8 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 OUT=$ROOT/build/what_if; mkdir -p "$OUT"
 CAPS=$ROOT/build/pex/caps_c.txt
+# the bare netlist (the study lumps its own wiring; the flow's DTC netlist carries the target's)
+WIRING=none bash "$ROOT/scripts/netlist.sh" comparator_dtc "$OUT/bare" sim >/dev/null
 [ -s "$CAPS" ] || { echo "dtc_study: $CAPS missing (run: make pex)" >&2; exit 1; }
 CK="MCKN2=2 MCKP2=4"   # clock buffer's second stage x2.4: CLKI carries 24 fF of wiring
 # label corner temp scale sizes...
@@ -30,7 +33,7 @@ run_point() {
   set -- $1
   local label=$1 corner=$2 temp=$3 scale=$4; shift 4
   local net=$OUT/$label.spice
-  tclsh "$ROOT/scripts/what_if.tcl" "$ROOT/build/netlist/comparator_dtc.spice" "$net" --caps "$CAPS" --scale "$scale" "$@"
+  tclsh "$ROOT/scripts/what_if.tcl" "$OUT/bare/comparator_dtc.spice" "$net" --caps "$CAPS" --scale "$scale" "$@"
   export NETLIST=$net TAG=wi_$label OMP_WAIT_POLICY=passive OMP_NUM_THREADS=1
   local d e n
   d=$(bash "$ROOT/scripts/run_bench.sh" delay comparator_dtc "$corner" "$temp" SHORT=1 | awk '$5=="delay"{print $6, $7}')
