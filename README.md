@@ -90,9 +90,15 @@ than a factor of 2 (a range's width likewise), naming the row.
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 29 out on 2026-12-16 after the ST re-size, every ST and DT point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
-| `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, judged (long: outside CI) |
+| `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
 | `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row |
+
+The DTC's simulation netlist is its schematic with the wiring its compact layout is drawn to
+deliver on its nodes (`sizer/wiring_dtc_target.txt`, appended by `scripts/netlist.sh`;
+`docs/dtc-redesign.md#wiring`): its schematic points are judged with that wiring. `make netlist`
+also puts every cell through the kit's models at the five corner sections
+(`scripts/check_models.sh`): some finger splits of the g5v0d10v5 devices stop BSIM4 at every bench.
 
 A simulation point is a file, `build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok` (`scripts/sim_point.sh`),
 so `make -j` runs points in parallel and reruns only what changed. Benches: `bench/tb_*.sp`, run by
