@@ -319,6 +319,15 @@ points ±1, ±1.5, ±2 × sigma_noise_analysis (taken as 0.75 σ; measured 0.70�
 0.5·(Φ((x − m)/σ) + Φ((x + m)/σ)): σ at m = 0, 1.13 σ at m = 0.5 σ, 1.53 σ at m = σ (the root sum of
 squares says 1.41 σ). The row is that of the model's σ (times `model::noise_k`) and memory.
 
+**4. A condition of the window: MR holds the outputs down.** From CLKB's edge to the release the
+latch tail drives the outputs against MR1/MR2, which hold them at MR's on-resistance times I2/2
+(`dt::held_level`: 0.28 V for Mtail2 5 / MR 2 µm at ss/85). Above VDD/10 the outputs' common mode
+has moved before the input stage integrates: the sizer's design with Mtail2 8 / MR 2 µm (0.37 V)
+gave the bench a 40 ps window (t_int; 225–320 ps on every other design), its noise source sized
+for a 12.5 GHz band and its fitted σ (192.5 µV) no measurement. The DTC's model reports
+held_ratio = held level / (VDD/10), and the optimiser holds it at 1 or below at every context
+(`opt::targets`: a condition of the model, not a row of the table).
+
 The noise factor was re-fitted once, at ss/85, CM 2.5 V on the pair-96 design (W3: 160.3 µV;
 DTC 1.063), which is not a CI point. Against the bench on the sixteen study designs (CM 2.5 V;
 base: pair 112 / 0.5 (24 fingers), Mtail1 10, MR 2, M9/M10 1, M7/M8 4, Mtail2 5 (2 fingers),
@@ -469,8 +478,10 @@ L_tail, W_R, W_n, W_p, W_tail2, W_cap; DTC adds W_c, W_sw and the clock buffer's
 W_ck; its W_tail2 is the one latch tail Mtail2, on CLKB, in an even number of fingers) on fixed
 grids (`opt::grid`; a topology's own grid where it differs, `opt::grid_of`: the DTC's pair 64–112
 µm, where the noise row's memory term was fitted (section 6a), tail 2–16 µm, Wtail2 2–8 µm, and
-Msw 16–32 / Mc 1–3 µm, near the sizes the model was checked on, since it has neither the
-switches' own regeneration nor Msw's Vgs in the noise window, section 4 and 6); precharge/reset
+Msw 20 / Mc 2–3 µm, the sizes the model was checked on, since it has neither the switches' own
+regeneration nor their part in the reset's memory, sections 4 and 6a; a condition of the DTC's
+model, held_ratio ≤ 1, keeps MR able to hold the outputs below VDD/10 under the latch tail,
+section 6a; 40 random grid seeds with a fixed seed join the DTC's search); precharge/reset
 devices, the rest of the clock buffer (fan-out 4), output inverters and hold latch follow from
 them (`sizer/sizes.tcl`). The search starts from the best of a few grid seeds and the design in
 the cell's schematic.
