@@ -48,11 +48,13 @@ $(BUILD)/devtables/%.tcl: bench/char_devices.sp scripts/characterize.sh
 status:
 	@$(TCLSH) scripts/status.tcl
 
-# The sizer: choose sizes for the three topologies and write them into the schematics.
+# The sizer: choose sizes for the three topologies and write them into the schematics; the DTC for
+# the wiring its compact layout is drawn to deliver (its simulation netlist carries the same file).
+DTC_WIRING := sizer/wiring_dtc_target.txt
 # A topology the sizer cannot size with its margin (exit 3) keeps the sizes in its schematic, which
 # the benches then judge; any other sizer error stops make.
 size: setup devtables
-	@for t in ST DT DTC; do $(TCLSH) sizer/sizer.tcl size --topology $$t; rc=$$?; \
+	@for t in ST DT DTC; do $(TCLSH) sizer/sizer.tcl size --topology $$t $$([ $$t = DTC ] && echo --wiring $(DTC_WIRING)); rc=$$?; \
 	  if [ $$rc = 3 ]; then echo "make size: $$t keeps the sizes in its schematic (the sizer cannot hold every row with its margin)"; \
 	  elif [ $$rc != 0 ]; then exit $$rc; fi; done
 
