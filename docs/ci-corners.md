@@ -11,10 +11,10 @@ full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is 
 | --- | --- | --- |
 | all rows | tt/27 °C | the typical datasheet; every row measured (noise at CM VDD/2: the bench's typical condition; the row binds at cm_high, below) |
 | offset | tt_mm/27 °C, 40 seeds (1–40), CM (cm_low + cm_high)/2 = 1.9 V | mismatch is per instance; the kit's tt_mm section; the offset row's condition (the bench computes the CM from the table's cm_low and cm_high) |
-| delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot: the full grid's worst at 1 mV, CM 1.3 V (`make band-full` points, second session): ST (re-sized) 1.320 ns at snfp/85, DT 1.369 ns and DTC 1.453 ns at ss/85; the CM sweep's cm_low is 1.3 V at snfp/85 and ss/85 (1.0-1.2 V elsewhere), cm_high 2.8 V at every corner |
-| kickback | fnsp/85 °C | measured worst over the full grid (`make full` points, 2026-12-16, second session): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV, DTC 522 / 516 / 490 mV |
-| energy | ff/85 °C | largest currents and junction charge: the full grid's measured worst (second session: ST 2.73, DT 3.67, DTC 3.42 pJ; at tt/27 2.60 / 3.43 / 3.19) |
-| noise | CM cm_high (2.5 V): ST and DTC at fnsp/85 °C, DT at ff/85 °C | the noise row's condition is the whole CM range, and it binds at the top of it, hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode. Measured at CM 2.5 V, 85 °C, 9 x 200 decisions, seed 101, ss / fnsp / ff: the ST 157.1 / 174.5 / 169.2 µV, the DT 151.6 / 156.8 / 159.0 µV, the DTC 274.1 (ss/85) / 307.4 (fnsp/85) µV. The worst of each cell is its CI point. Until 2026-12-16 (third session) the DTC was held at ss/85, CM VDD/2, because it fails at cm_high: it is now measured where it binds and its miss stands on `spec/unmet.txt` |
+| delay, CM range | ss/85 °C and snfp/85 °C | slow nMOS pair and latch, low mobility when hot: the full grid's worst at 1 mV, CM 1.3 V (`make band-full` points, second session): ST (re-sized) 1.320 ns at snfp/85, DT 1.369 ns at ss/85; the CM sweep's cm_low is 1.3 V at snfp/85 and ss/85 (1.0-1.2 V elsewhere), cm_high 2.8 V at every corner. The redesigned DTC (`make full FULL_CELLS=comparator_dtc`, 2026-12-17): delay worst ss/85 1.327 ns, then snfp/85 1.291 ns (1.20-1.21 ns tt/85, 0.94-1.16 ns elsewhere); cm_low 1.2 V at ss/85 and snfp/0, snfp/85 (1.0-1.1 V elsewhere), cm_high 2.8 V everywhere |
+| kickback | fnsp/85 °C | measured worst over the full grid (`make full` points, 2026-12-16, second session): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV; the redesigned DTC (2026-12-17) worst at fnsp/85 797 mV (ff/85 789, tt/85 759 mV) |
+| energy | ff/85 °C | largest currents and junction charge: the full grid's measured worst (second session: ST 2.73, DT 3.67 pJ; at tt/27 2.60 / 3.43; the redesigned DTC 7.28 pJ at ff/85, 6.85 at tt/27) |
+| noise | CM cm_high (2.5 V): ST and DTC at fnsp/85 °C, DT at ff/85 °C | the noise row's condition is the whole CM range, and it binds at the top of it, hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode. Measured at CM 2.5 V, 85 °C, 9 x 200 decisions, seed 101, ss / fnsp / ff: the ST 157.1 / 174.5 / 169.2 µV, the DT 151.6 / 156.8 / 159.0 µV, the DTC before its redesign 274.1 (ss/85) / 307.4 (fnsp/85) µV. The worst of each cell is its CI point. The redesigned DTC (2026-12-17, with its target wiring; full grid, 9 x 200 decisions a CM): CM 2.5 V at 85 °C ss 163.8, tt 157.9, fnsp 157.8, ff 156.4, snfp 155.6 µV; CM 1.3 / 1.65 V at most 115.4 / 126.8 µV (ss/85). ss/85 and fnsp/85 are within the fit's standard error of each other (about 3.5 %); CI keeps fnsp/85, whose short form reads the higher figure (165.6 µV against 162.9 µV at ss/85 in the study) |
 
 **The extracted DTC** (source `pex`, `make pex`, C extraction of `mag/`) runs the same points as
 the schematic DTC: every bench at tt/27, the 40-seed MC at tt_mm/27, delay at ss/85 and snfp/85, CM
@@ -27,7 +27,8 @@ in CI: it counts the ground capacitance twice (the C netlist's lumped capacitors
 extracted netlist costs about 2.5 times a schematic one.
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
-(noise and offset at tt/27, tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
+(noise at fnsp/85, CM 2.5 V, where the row binds: at tt/27, CM 1.65 V the redesigned DTC's quarter pair
+reads 172.8 µV, inside the limit; offset at tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL its rows on a
 measured figure (a wrong decision counts; a missing figure does not).
 
 ## Figures not yet met: `spec/unmet.txt`
@@ -35,19 +36,19 @@ measured figure (a wrong decision counts; a missing figure does not).
 Every figure that misses its limit at a CI point stands in one list, `spec/unmet.txt` (cell, row,
 source, corner, temperature, condition, measured figure, date, the issue that works on it). The
 checker holds it against every run; `.ci/run` prints it, measured, before its last line. On
-2026-12-16 (third session) it holds 25 rows: energy and kickback for all three cells (tt/27 and
-their binding corners), the DTC's noise at fnsp/85, CM 2.5 V (schematic 322.3 µV), and after
-extraction the DTC's delay (2.13 / 2.61 / 2.67 ns at tt/27, snfp/85, ss/85), CM range (no CM at
-which 1 mV decides within 1.5 ns: NaN), noise at fnsp/85, CM 2.5 V (259.6 µV), energy (5.72 /
-6.06 pJ) and kickback (485 / 531 mV).
+2026-12-17 (the DTC redesign) it holds 21 rows: energy and kickback for all three cells (tt/27 and
+their binding corners; the DTC's 6.85 / 7.28 pJ and 732 / 797 mV), and after extraction of today's
+(tiered, not yet compact) layout the DTC's delay at ss/85 (one wrong decision at 1 mV, CM 2.5 V: NaN),
+noise at tt/27 (283 µV) and fnsp/85, CM 2.5 V (1076 µV: a decision memory the extraction adds,
+`docs/layout.md`), CM range at ss/85 (1.4 .. 2.3 V), energy (7.15 / 7.63 pJ) and kickback (791 /
+863 mV). The redesigned DTC's schematic meets noise (165.6 µV at fnsp/85, CM 2.5 V), delay, offset
+and the CM range at its CI points and over the full grid.
 
 Measured outside CI and not on the list (the list holds CI's points only):
 
 | cell | row | point | measured | limit | note |
 | --- | --- | --- | --- | --- | --- |
-| DTC | noise | tt/27, CM 2.5 V, 9 x 200 decisions | 248.9 µV (schematic), 208 µV (pex) | 200 µV | CI's tt/27 point measures CM VDD/2; the row's binding point fnsp/85, CM 2.5 V is listed |
-| DTC | noise | ss/85, CM 2.5 V, 9 x 200 | 274.1 µV (schematic), 222 µV (pex) | 200 µV | below the listed fnsp/85 figure |
-| DTC (rcx) | delay, energy | tt/27 | 2.874 ns, 7.29 pJ | 1.5 ns, 2 pJ | R+C extraction, `docs/layout.md` |
+| DTC before the redesign (rcx) | delay, energy | tt/27 | 2.874 ns, 7.29 pJ | 1.5 ns, 2 pJ | R+C extraction, `docs/layout.md` |
 | ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points | 29 out (second session; `docs/sizer-derivation.md#edge`) | ±15 % | the CI points are all in (`make band-ci`, in `make test`) |
 
 ## CI time (measured 2026-12-16)
