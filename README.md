@@ -66,8 +66,14 @@ table holds kickback at 10 mV and energy at 2 pJ (twice the statement's figures,
 may take; `docs/spec-review.md#energy-and-kickback-at-twice-the-statement`), that is every topology:
 no input pair that holds the noise and offset rows kicks back less than about 0.4 V onto 200 fF, so
 the sizer's closest designs shrink the pair and fail noise and offset. The cells keep the sizes last
-written (the ST by the sizer on 2026-12-16 against the earlier 4 pJ / 600 mV table, the DT and DTC
-their drawing); their misses stand on `spec/unmet.txt`.
+written (the ST by the sizer on 2026-12-16 against the earlier 4 pJ / 600 mV table, the DT its
+drawing, the DTC the redesign of 2026-12-17, `docs/dtc-redesign.md`); their misses stand on
+`spec/unmet.txt`. With `--unmet spec/unmet.txt` the sizer finds a DTC for its target wiring (pair
+96/0.5, Mtail1 8, MR 3, Mc 3, Mtail2 8, MCAP 0.42 um), but that design measured 192.7 µV of noise at
+ss/85, CM 2.5 V (3.7 % under the limit, not the 10 % margin) and 1.190 ns: the model's offset term
+(4.4 mV for the drawn design against 2.2 mV measured) pushes it off the drawn design, which holds
+18 % noise and 11 % delay margin at its binding points; so `make size` keeps the drawn DTC
+(`docs/sizer-derivation.md`, DTC).
 
 ## The specification checker
 
