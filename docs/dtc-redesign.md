@@ -107,6 +107,46 @@ the isolated wells and the two-row pair; 24.48 x 58.10 µm):
 | clk | CLK | 7 | 6.5 | |
 | logic | SP_B SN_B Q QB SRX1 SRX2, each | 6 | 2.3-10.3 | Q/QB (10.3) are the pins' routes: shorter pins |
 
-## Results
+## Results (2026-12-17)
 
-See the end of this page (filled from the runs of 2026-12-17).
+The schematic with its target wiring, `make full FULL_CELLS=comparator_dtc` (every bench's full
+sweep, 5 corners x 0/27/85 °C; noise at CM 1.3, 1.65 and 2.5 V, 9 x 200 decisions at 85 °C, 9 x 100 at
+0 and 27 °C; seed 101) and CI's short points (`make check-ci`). Worst figure per row and where:
+
+| row | limit | worst over the grid | where | margin | CI point (short form) |
+| --- | --- | --- | --- | --- | --- |
+| noise, CM 1.3..2.5 V | <= 200 µV | 163.8 µV | ss/85, CM 2.5 V | 18 % | fnsp/85, CM 2.5 V: 165.6 µV |
+| delay, 1 mV, CM 1.3..2.5 V | <= 1.5 ns | 1.327 ns | ss/85, CM 1.3 V | 11.5 % | ss/85 1.327, snfp/85 1.291 ns |
+| cm_low | <= 1.3 V | 1.2 V | ss/85, snfp/0, snfp/85 | 0.1 V (the sweep's step) | ss/85 1.2 V |
+| cm_high | >= 2.5 V | 2.8 V | every corner | 0.3 V | ss/85 2.7 V (short sweep) |
+| offset sigma, CM 1.9 V | <= 4 mV | MC500 | | | tt_mm/27, 40 seeds: 2.20 mV |
+| fclk | >= 20 MHz | every decision right at 20 MHz | all | | |
+| energy | <= 2 pJ | 7.28 pJ | ff/85, CM 2.5 V | listed | tt/27 6.85 pJ |
+| kickback | <= 10 mV | 797 mV | fnsp/85, CM 2.5 V | listed | tt/27 732 mV |
+| area (estimate) | <= 1500 um2 | 1292 um2 | | | layout 1422 um2 (bounding box) |
+
+NOISE0
+
+Energy and kickback stay on `spec/unmet.txt`: the redesign roughly doubles both against the earlier
+DTC (3.19 pJ, 477 mV at tt/27), the price of the wider input stage the noise row needs with wiring
+on its nodes. The kickback is the common-mode step of a 96-um pair's gate charge on 200 fF
+(`docs/spec-review.md#energy-and-kickback-at-twice-the-statement`: about 2 fC per um of pair).
+
+**The wiring is part of the design, both ways.** The bare schematic (`WIRING=none`, no wiring at
+all) measured at ss/85: delay 0.894 ns, energy 5.16 pJ, noise at CM 2.5 V 202.3 µV; at fnsp/85
+205.3 µV. The 14 fF on each of FN/FP is integration capacitance the noise row counts on, beside
+MCAP's 3/2 um; the 28 / 40 fF on SN/SP and TAIL cost delay and, through the reset's memory, noise.
+So the figures of `sizer/wiring_dtc_target.txt` are bounds for the compact layout (issue [3 of 8]):
+SN/SP, TAIL and the clock nets at or under them; FN/FP at them, and where the extraction comes in
+under 14 fF, MCAP1/MCAP2 grow by the difference (MCAP is the drawn part of the same capacitance,
+about 6 fF per um of width at L = 2 um, in inversion: the devices' tables give 2.9 fF/um2).
+
+## ST and DT
+- The isolated p-well concerns Msw1/Msw2, which only the DTC has.
+- The self-timed latch tail on the DT (Mtail2 gated by fn, a second one by fp, 4 um each), tt/27:
+  delay 1.111 -> 1.182 ns, energy 3.434 -> 3.223 pJ; ss/85: delay 1.369 -> 1.456 ns (3 % under the
+  limit, not the 10 % margin). Energy stays far over its 2 pJ row, so the DT keeps its CLKB tail.
+- A wider input stage: ST and DT meet noise at their binding points already (ST 174.5 µV fnsp/85,
+  DT 159.0 µV ff/85, CM 2.5 V); a wider pair would only raise their listed energy and kickback.
+No change is applied to ST or DT.
+
