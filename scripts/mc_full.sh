@@ -3,7 +3,7 @@
 # usage: scripts/mc_full.sh CELL [CORNER=tt_mm] [TEMP=27] [NRUNS=500] [NCHUNK=4] [SEED0=1]
 # Each chunk is one scripts/run_bench.sh process over its own seed range; scripts/mc_merge.tcl joins
 # the chunk data files into the one results line (overall sigma and mean over all seeds).
-# Writes build/sim/CELL/offset_mc/CORNER_TEMP/{results.txt,data.txt} (same place as a single run)
+# Writes build/sim/CELL/offset_mc/CORNER_TEMP[_TAG]/{results.txt,data.txt} (same place as a single run)
 # and keeps each chunk's deck/log under build/mc_chunks/CELL/CORNER_TEMP/kN/.
 # run_bench.sh writes to a fixed directory per bench/cell/corner/temp, so each chunk runs it from
 # its own scratch root (symlinks to scripts/ bench/ spec/ build/netlist/): same runner, own run dir.
@@ -15,7 +15,10 @@ case $CELL in comparator_st) TOPO=ST ;; comparator_dt) TOPO=DT ;; comparator_dtc
   *) echo "mc_full: unknown cell $CELL" >&2; exit 1 ;; esac
 [ -f "$ROOT/build/netlist/$CELL.spice" ] || bash "$ROOT/scripts/netlist.sh" "$CELL" "$ROOT/build/netlist" sim >/dev/null
 WORK=$ROOT/build/mc_chunks/$CELL/${CORNER}_$TEMP
-OUT=$ROOT/build/sim/$CELL/offset_mc/${CORNER}_$TEMP
+# run_bench.sh names its run folder CORNER_TEMP[_TAG] (make full sets TAG=full): the chunks' and the
+# merged results follow it, so a full run never writes into the folder of CI's point
+RUNDIR=${CORNER}_$TEMP${TAG:+_$TAG}
+OUT=$ROOT/build/sim/$CELL/offset_mc/$RUNDIR
 rm -rf "$WORK"; mkdir -p "$WORK" "$OUT"; rm -f "$OUT/results.txt" "$OUT/data.txt"
 # one thread per ngspice: the chunks are the parallelism (OpenMP threads only spin against each other)
 export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}
@@ -28,7 +31,7 @@ for ((k = 0; k < NCHUNK; k++)); do
   ln -s "$ROOT/build/netlist" "$R/build/netlist"
   bash "$R/scripts/run_bench.sh" offset_mc "$CELL" "$CORNER" "$TEMP" SEED0=$s0 NRUNS=$n \
     > "$R/stdout.txt" 2>&1 &
-  pids+=($!); files+=("$R/build/sim/$CELL/offset_mc/${CORNER}_$TEMP/data.txt")
+  pids+=($!); files+=("$R/build/sim/$CELL/offset_mc/$RUNDIR/data.txt")
 done
 rc=0
 for p in "${pids[@]}"; do wait "$p" || rc=1; done
