@@ -51,7 +51,14 @@ Measured outside CI and not on the list (the list holds CI's points only):
 | DTC before the redesign (rcx) | delay, energy | tt/27 | 2.874 ns, 7.29 pJ | 1.5 ns, 2 pJ | R+C extraction, `docs/layout.md` |
 | ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points | 29 out (second session; `docs/sizer-derivation.md#edge`) | ±15 % | the CI points are all in (`make band-ci`, in `make test`) |
 
-## CI time (measured 2026-12-16)
+## CI time (measured 2026-12-16 and 2026-12-17)
+
+2026-12-17 (the DTC redesign): clean clone of b0e469a, `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash
+.ci/run` (the full grid ran on cores 0-5): set-up 17 s, `make test` 2581 s, total 2598 s (43.3 min);
+411 passed, 0 failed; the checker 55 of 76 figures PASS, 21 UNMET (listed), 0 FAIL. 12 minutes more
+than the day before: the extracted DTC is larger (92 devices against 54, 146 capacitors) and its two
+noise points take about 22 min each on one core; they start last (after the layout and its
+extraction) and end the run. 17 minutes of headroom remain to the 60-minute limit.
 
 Third session, with the DTC's C-extracted netlist in CI (15 points, 2 of them noise) and the noise
 short form at 6 x 200 decisions: clean clone of 298705a, `HOME=$(mktemp -d) CI=true taskset -c 6,7
@@ -100,7 +107,12 @@ input-referred offset; limit 4 mV (statement of work: 4 mV). ST and DT at the si
 | ST (re-sized, second session) | 2.69 mV (−0.03) | 2.72 mV (−0.04) | 2.69 mV (−0.03) | 2.43 mV |
 | ST (before) | 2.63 mV (−0.03) | 2.66 mV (−0.03) | 2.63 mV (−0.03) | 2.37 mV |
 | DT | 3.09 mV (0.00) | 3.22 mV (0.00) | 3.10 mV (0.00) | 2.80 mV |
-| DTC | 2.44 mV (−0.23) | 2.46 mV (−0.23) | 2.44 mV (−0.23) | 3.09 mV |
+| DTC (before the redesign) | 2.44 mV (−0.23) | 2.46 mV (−0.23) | 2.44 mV (−0.23) | 3.09 mV |
+| DTC (redesign, 2026-12-17, with its target wiring) | 1.74 mV (−0.16) | 1.77 mV (−0.17) | 1.74 mV (−0.16) | 2.20 mV |
+
+The redesigned DTC at all nine points (`make full FULL_CELLS=comparator_dtc`, 500 seeds each, one
+chunk): 1.73 (ss_mm/0) to 1.78 mV (ff_mm/85), means −0.16 to −0.17 mV; worst ff_mm/85 1.777 mV, 56 %
+under the limit. (The 40 seeds of CI read 2.20 mV: their σ carries a sampling error of about 11 %.)
 
 Not run yet: the other 18 points (ff_mm/ss_mm/tt_mm at the remaining temperatures), about 5
 minutes a point on this machine.

@@ -119,13 +119,16 @@ sweep, 5 corners x 0/27/85 °C; noise at CM 1.3, 1.65 and 2.5 V, 9 x 200 decisio
 | delay, 1 mV, CM 1.3..2.5 V | <= 1.5 ns | 1.327 ns | ss/85, CM 1.3 V | 11.5 % | ss/85 1.327, snfp/85 1.291 ns |
 | cm_low | <= 1.3 V | 1.2 V | ss/85, snfp/0, snfp/85 | 0.1 V (the sweep's step) | ss/85 1.2 V |
 | cm_high | >= 2.5 V | 2.8 V | every corner | 0.3 V | ss/85 2.7 V (short sweep) |
-| offset sigma, CM 1.9 V | <= 4 mV | MC500 | | | tt_mm/27, 40 seeds: 2.20 mV |
+| offset sigma, CM 1.9 V | <= 4 mV | 1.777 mV (500 seeds, 1-500) | ff_mm/85 (1.73-1.78 mV at all nine points) | 56 % | tt_mm/27, 40 seeds: 2.20 mV |
 | fclk | >= 20 MHz | every decision right at 20 MHz | all | | |
 | energy | <= 2 pJ | 7.28 pJ | ff/85, CM 2.5 V | listed | tt/27 6.85 pJ |
 | kickback | <= 10 mV | 797 mV | fnsp/85, CM 2.5 V | listed | tt/27 732 mV |
 | area (estimate) | <= 1500 um2 | 1292 um2 | | | layout 1422 um2 (bounding box) |
 
-NOISE0
+Noise per CM, worst corner at each temperature (µV): 85 °C (9 x 200): CM 1.3 V 115.4 (ss), 1.65 V 126.8
+(ss), 2.5 V 163.8 (ss); 0 °C (9 x 100): 92.0 (fnsp), 112.0 (fnsp), 150.3 (ff); 27 °C (9 x 100): 95.1
+(fnsp), 119.2 (fnsp), 150.0 (ff). The decision memory the bench measures (threshold after a 1 less
+after a 0) stays within -48 .. 0 µV on the schematic.
 
 Energy and kickback stay on `spec/unmet.txt`: the redesign roughly doubles both against the earlier
 DTC (3.19 pJ, 477 mV at tt/27), the price of the wider input stage the noise row needs with wiring
