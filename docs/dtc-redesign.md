@@ -126,7 +126,7 @@ sweep, 5 corners x 0/27/85 °C; noise at CM 1.3, 1.65 and 2.5 V, 9 x 200 decisio
 | area (estimate) | <= 1500 um2 | 1292 um2 | | | layout 1422 um2 (bounding box) |
 
 Noise per CM, worst corner at each temperature (µV): 85 °C (9 x 200): CM 1.3 V 115.4 (ss), 1.65 V 126.8
-(ss), 2.5 V 163.8 (ss); 0 °C (9 x 100): 92.0 (fnsp), 112.0 (fnsp), 150.3 (ff); 27 °C (9 x 100): 95.1
+(ss), 2.5 V 163.8 (ss); 0 °C (9 x 100): 91.9 (fnsp), 112.0 (fnsp), 150.3 (ff); 27 °C (9 x 100): 95.1
 (fnsp), 119.2 (fnsp), 150.0 (ff). The decision memory the bench measures (threshold after a 1 less
 after a 0) stays within -48 .. 0 µV on the schematic.
 
