@@ -121,13 +121,13 @@ fails CI. `.ci/run` prints the list, measured, before its last line; `make relea
 holds a row.
 
 <!-- rows:begin (scripts/status.tcl writes this from build/results/short.check) -->
-The one list of figures not yet met is [`spec/unmet.txt`](spec/unmet.txt) (25 rows; CI prints it measured beside limit and statement figure, and no release is cut while it holds a row).
+The one list of figures not yet met is [`spec/unmet.txt`](spec/unmet.txt) (21 rows; CI prints it measured beside limit and statement figure, and no release is cut while it holds a row).
 
 | cell | source | met at every CI point | on the unmet list | failing, not listed |
 | --- | --- | --- | --- | --- |
 | DT | schematic | supply, fclk, noise, delay, cm_low, cm_high, area, offset | energy, kickback |  |
 | DTC | pex | supply, fclk, area, offset | energy, noise, kickback, delay, cm_low, cm_high |  |
-| DTC | schematic | supply, fclk, delay, cm_low, cm_high, area, offset | energy, noise, kickback |  |
+| DTC | schematic | supply, fclk, noise, delay, cm_low, cm_high, area, offset | energy, kickback |  |
 | ST | schematic | supply, fclk, noise, delay, cm_low, cm_high, area, offset | energy, kickback |  |
 <!-- rows:end -->
 
@@ -136,7 +136,7 @@ The one list of figures not yet met is [`spec/unmet.txt`](spec/unmet.txt) (25 ro
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | comparator_st | 10 rows, 3 revised | netlisted, 29 devices | short set, schematic: 15 PASS, 4 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
 | comparator_dt | 10 rows, 3 revised | netlisted, 30 devices | short set, schematic: 15 PASS, 4 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
-| comparator_dtc | 10 rows, 3 revised | netlisted, 36 devices | short set, schematic: 14 PASS, 5 UNMET (listed), 0 FAIL; short set, pex: 7 PASS, 12 UNMET (listed), 0 FAIL | 1486 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC; figures: docs/layout.md |
+| comparator_dtc | 10 rows, 3 revised | netlisted, 36 devices | short set, schematic: 15 PASS, 4 UNMET (listed), 0 FAIL; short set, pex: 10 PASS, 9 UNMET (listed), 0 FAIL | 1422 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC; figures: docs/layout.md |
 <!-- status:end -->
 
 ## Stand-ins for what the statement names
