@@ -94,7 +94,7 @@ than a factor of 2 (a range's width likewise), naming the row.
 | `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
 | `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), for the three cells' schematics and the DTC's C-extracted netlist, held against the table and the unmet list |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); part of `make test` |
-| `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 29 out on 2026-12-16 after the ST re-size, every ST and DT point at 1 mV inside) |
+| `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |

@@ -49,7 +49,7 @@ Measured outside CI and not on the list (the list holds CI's points only):
 | cell | row | point | measured | limit | note |
 | --- | --- | --- | --- | --- | --- |
 | DTC before the redesign (rcx) | delay, energy | tt/27 | 2.874 ns, 7.29 pJ | 1.5 ns, 2 pJ | R+C extraction, `docs/layout.md` |
-| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points | 29 out (second session; `docs/sizer-derivation.md#edge`) | ±15 % | the CI points are all in (`make band-ci`, in `make test`) |
+| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points | 13 out (2026-12-17, the redesigned DTC: ST 5, DT 1, DTC 7, every one at 100 mV overdrive, the model 15-19 % fast; 29 in the second session; `docs/sizer-derivation.md#edge`) | ±15 % | the CI points are all in (`make band-ci`, in `make test`) |
 
 ## CI time (measured 2026-12-16 and 2026-12-17)
 

@@ -130,6 +130,11 @@ Noise per CM, worst corner at each temperature (µV): 85 °C (9 x 200): CM 1.3 V
 (fnsp), 119.2 (fnsp), 150.0 (ff). The decision memory the bench measures (threshold after a 1 less
 after a 0) stays within -48 .. 0 µV on the schematic.
 
+Judged whole (`scripts/check_spec.tcl --subset`, 130 figures): 100 PASS; the other 30 are energy and
+kickback at each of the 15 corner points (4 of them CI's, listed). The sizer's delay against the full
+delay sweep (`make band-full`, all three cells): 932 of 945 points in the ±15 % band; the 13 out are
+at 100 mV overdrive (DTC 7, at fnsp and ff, the model 15-19 % fast), none at 1 mV.
+
 Energy and kickback stay on `spec/unmet.txt`: the redesign roughly doubles both against the earlier
 DTC (3.19 pJ, 477 mV at tt/27), the price of the wider input stage the noise row needs with wiring
 on its nodes. The kickback is the common-mode step of a 96-um pair's gate charge on 200 fF
