@@ -898,8 +898,8 @@ Calibration constants are re-fitted only with a new probe and this table updated
 Mtail1 11/0.5 (2 fingers), MR 2, M9/M10 1, M7/M8 4, Mtail2 5/0.5 in 2 fingers on CLKB, MCAP 3/2,
 Mc 2, Msw 20/0.5 in 2 fingers (isolated p-wells), clock buffer 0.84 / 1.68 / 2 / 4 µm; the target
 wiring on its nodes (`scripts/netlist.sh`), predicted with the same wiring
-(`scripts/compare_predict.tcl`); ngspice runs by the lead in /work/main (netlist identical to this
-branch's); 1 mV, both polarities; noise 6 × 200 decisions, seed 101. The noise factor was fitted at
+(`scripts/compare_predict.tcl`); ngspice runs of the CI points (netlist identical to this
+schematic's); 1 mV, both polarities; noise 6 × 200 decisions, seed 101. The noise factor was fitted at
 ss/85, CM 2.5 V on the pair-96 / Mtail1 10 µm study design (section 6a), not a CI point:
 
 | CI point | predicted | ngspice | error |
