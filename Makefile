@@ -48,13 +48,14 @@ $(BUILD)/devtables/%.tcl: bench/char_devices.sp scripts/characterize.sh
 status:
 	@$(TCLSH) scripts/status.tcl
 
-# The sizer: choose sizes for the three topologies and write them into the schematics; the DTC for
-# the wiring its compact layout is drawn to deliver (its simulation netlist carries the same file).
-DTC_WIRING := sizer/wiring_dtc_target.txt
+# The sizer: choose sizes for the three topologies and write them into the schematics; a cell with a
+# target wiring file (sizer/wiring_<topology>_target.txt: the DTC's) for that wiring, the same file
+# its simulation netlist carries (scripts/netlist.sh) and scripts/compare_predict.tcl predicts with.
 # A topology the sizer cannot size with its margin (exit 3) keeps the sizes in its schematic, which
 # the benches then judge; any other sizer error stops make.
 size: setup devtables
-	@for t in ST DT DTC; do $(TCLSH) sizer/sizer.tcl size --topology $$t $$([ $$t = DTC ] && echo --wiring $(DTC_WIRING)); rc=$$?; \
+	@for t in ST DT DTC; do w=sizer/wiring_$$(tr A-Z a-z <<< $$t)_target.txt; \
+	  $(TCLSH) sizer/sizer.tcl size --topology $$t $$([ -f $$w ] && echo --wiring $$w); rc=$$?; \
 	  if [ $$rc = 3 ]; then echo "make size: $$t keeps the sizes in its schematic (the sizer cannot hold every row with its margin)"; \
 	  elif [ $$rc != 0 ]; then exit $$rc; fi; done
 
