@@ -19,7 +19,7 @@ export OMP_WAIT_POLICY := passive
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\)' $(UNMET)) figures not yet met ($(UNMET), measured by make check-ci); all three topologies not sizable with their margins against the x2 table (docs/sizer-derivation.md#margins); not built: flash ADC, hand-over views."
+	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\|notbuilt[[:space:]]\|band[[:space:]]\)' $(UNMET)) figures not yet met, $$(grep -c '^[[:space:]]*band[[:space:]]' $(UNMET)) sizer points outside their band and $$(grep -c '^[[:space:]]*notbuilt[[:space:]]' $(UNMET)) parts of the statement not built ($(UNMET); CI prints them before its last line)."
 
 
 help:
@@ -131,10 +131,16 @@ $(BUILD)/pts/pex/%.ok: $(PEX_C) scripts/sim_point.sh scripts/run_bench.sh
 NOISE_XPT_comparator_st  := noise_cmhi/fnsp_85
 NOISE_XPT_comparator_dt  := noise_cmhi/ff_85
 NOISE_XPT_comparator_dtc := noise_cmhi/fnsp_85
+# At the bottom of the CM range (cm_low, 0.8 V) the nMOS pairs near their threshold: a 1 mV
+# decision binds slow n and cold (snfp/0: no decision in any of the three cells), the CM sweep's
+# low end slow n and hot (snfp/85). Noise there: snfp/0 (no decision of 1 mV at the read time at
+# every slow-n corner; docs/ci-corners.md). The delay bench runs cm_low, mid and cm_high at each
+# of its points.
+NOISE_LO_XPT := noise_cmlo/snfp_0
 # (the noise points, the longest by far, are listed first so that make -j starts them first)
-ci_noise_of = $(1)/noise/tt_27 $(1)/$(NOISE_XPT_$(1))
+ci_noise_of = $(1)/noise/tt_27 $(1)/$(NOISE_XPT_$(1)) $(1)/$(NOISE_LO_XPT)
 ci_rest_of = $(foreach b,delay cm energy kickback,$(1)/$(b)/tt_27) $(1)/offset_mc/tt_mm_27 \
-            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/cm/ss_85 $(1)/kickback/fnsp_85 $(1)/energy/ff_85
+            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/delay/snfp_0 $(1)/cm/snfp_85 $(1)/kickback/fnsp_85 $(1)/energy/ff_85
 CI_PTS := $(addprefix pex/,$(call ci_noise_of,comparator_dtc)) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_noise_of,$(c)))) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_rest_of,$(c)))) $(addprefix pex/,$(call ci_rest_of,comparator_dtc))
@@ -195,16 +201,19 @@ mc-full: $(MC_OKS)
 
 # The sizer against ngspice (acceptance 1, docs/sizer-derivation.md#band): predicted delay and
 # noise beside the CI points' figures; a point outside the band (delay 15 %, noise 20 %) fails.
+# A point outside its band that spec/unmet.txt lists (a band row) is UNMET (listed); any other point
+# outside fails, as does a listed point now inside (scripts/band_check.tcl).
 band-ci: sim-ci
 	@rm -f $(BUILD)/band.txt; for c in $(CELLS); do \
-	  $(TCLSH) scripts/compare_predict.tcl $$c tt 27; \
-	  $(TCLSH) scripts/compare_predict.tcl $$c ss 85 --delay-only; \
-	  $(TCLSH) scripts/compare_predict.tcl $$c snfp 85 --delay-only; done 2>&1 | tee $(BUILD)/band.txt
-	@for p in $(foreach c,$(CELLS),$(c)/$(NOISE_XPT_$(c))); do IFS=/ read -r c b ct <<< "$$p"; \
-	  $(TCLSH) scripts/compare_predict.tcl $$c $${ct%_*} $${ct##*_} --noise-only $$([ $$b = noise_cmhi ] && echo --tag cmhi); \
-	  done 2>&1 | tee -a $(BUILD)/band.txt
-	@echo "band $$(grep -c ' IN$$' $(BUILD)/band.txt) $$(grep -vc ' IN$$' $(BUILD)/band.txt)" >> $(BUILD)/test-results.txt
-	@! grep -vq ' IN$$' $(BUILD)/band.txt
+	  $(TCLSH) scripts/compare_predict.tcl $$c tt 27 || true; \
+	  for ct in ss_85 snfp_85 snfp_0; do $(TCLSH) scripts/compare_predict.tcl $$c $${ct%_*} $${ct##*_} --delay-only || true; done; \
+	  done > $(BUILD)/band.txt 2>&1
+	@for p in $(foreach c,$(CELLS),$(c)/$(NOISE_XPT_$(c)) $(c)/$(NOISE_LO_XPT)); do IFS=/ read -r c b ct <<< "$$p"; \
+	  $(TCLSH) scripts/compare_predict.tcl $$c $${ct%_*} $${ct##*_} --noise-only --tag $${b#noise_} || true; \
+	  done >> $(BUILD)/band.txt 2>&1
+	@$(TCLSH) scripts/band_check.tcl $(BUILD)/band.txt --unmet $(UNMET) > $(BUILD)/band.check 2>&1; rc=$$?; cat $(BUILD)/band.check; \
+	  n=$$(sed -n 's/^band_check: \([0-9]*\) IN, \([0-9]*\) UNMET (listed), \([0-9]*\) FAIL$$/\1 \3/p' $(BUILD)/band.check); \
+	  echo "band $${n:-0 1}" >> $(BUILD)/test-results.txt; exit $$rc
 
 # The same band over the whole grid (long, outside CI): the full delay sweep (1-100 mV, both
 # polarities, three CMs) at every corner and temperature for the three cells, against the sizer.
@@ -251,7 +260,8 @@ clean:
 -include mk/layout.mk
 -include mk/cace.mk
 
-# A release (a tag and the datasheet bundle) is refused while spec/unmet.txt holds a row.
+# A release (a tag and the datasheet bundle) is refused while spec/unmet.txt holds a row other than a
+# miss recorded out of reach (scripts/release.sh).
 # make release VERSION=x.y; RELEASE_FLAGS=--dry-run checks the gate only.
 .PHONY: release
 release:

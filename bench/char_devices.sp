@@ -124,6 +124,8 @@ XBP22 bdp bp2 dutbp L=1.0
 XBP32 bdp bp2 dutbp L=2.0
 
 .control
+* one thread per run: ngspice takes num_threads (default 2; OMP_NUM_THREADS is ignored) when it sets up the first analysis
+set num_threads=1
 * AC at 10 MHz: far below fT, quasi-static, so Re(i) = conductance, Im(i)/w = capacitance
 set fac = 10e6
 set fnz = 100e6

@@ -1,8 +1,10 @@
 * tb_cm: input common-mode range of @CELL@ (@TOPO@), @CORNER@ @TEMP@ C.
 * Rendered and run by scripts/run_bench.sh (docs/bench-conventions.md); own keys:
 *   DELAY_LIMIT: the delay row's limit in s (read from the table by the caller, see the report);
-*   SHORT=1: only the grid CMs within 0.2 V of @CM_LOW@ and of @CM_HIGH@, plus mid (CI);
-*   SHORT=0: the full grid.
+*   SHORT=1 (CI): mid, the grid CMs within 0.2 V of @CM_HIGH@, and below mid every grid CM down
+*   to the first bad one (at most 0.2 V under @CM_LOW@): the low end is found wherever it lies;
+*   SHORT=0: the full grid (below mid it also stops at the first bad CM: the CMs under it cannot
+*   change cm_low).
 * Grid: 0.6 V to 2.8 V in 0.1 V steps (this bench's sweep span), plus mid = (cm_low+cm_high)/2
 * of the table; 1 mV overdrive, both polarities at each CM.
 * Stimulus, delay and correctness as tb_delay: cycle 1 decides the opposite polarity, cycle 2 is
@@ -12,8 +14,9 @@
 * A CM is good when both decisions are correct and both delays <= DELAY_LIMIT.
 * Results: cm_low  = lowest CM from which every grid CM up to mid is good;
 *          cm_high = highest CM from which every grid CM down to mid is good;
-*          NaN (both) if mid is not good. With SHORT=1 the CMs between the windows and mid
-*          are not simulated and are taken as good (key short=1 says so).
+*          NaN (both) if mid is not good. With SHORT=1 the CMs between the high window and mid
+*          are not simulated and are taken as good (key short=1 says so); below mid nothing is
+*          taken as good, and a low end under @CM_LOW@ - 0.2 V reads as that bound.
 * Data: one line per point "cm polarity delay_s correct" (polarity 1: INP > INN), CMs descending.
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @SECTION@
 .include @NETLIST@
@@ -35,6 +38,8 @@ Einn inn cm sw 0 -0.5m
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 
 .control
+* one thread per run: ngspice takes num_threads (default 2; OMP_NUM_THREADS is ignored) when it sets up the first analysis
+set num_threads=1
 * the supply as vsup, not vdd: after a tran, 'vdd' names the node voltage vector v(vdd)
 let vsup = @VDD@
 let vh = vsup/2
@@ -44,7 +49,7 @@ let dlim = @DELAY_LIMIT@
 * ST outputs rest high and the winner falls; DT/DTC rest low and the winner rises
 strcmp notst "@TOPO@" "ST"
 let cmmid = (@CM_LOW@ + @CM_HIGH@)/2
-* the CM list, descending, with mid in its place (SHORT=1: the two windows only, plus mid)
+* the CM list, descending, with mid in its place (SHORT=1: the high window, mid, the low walk)
 set cms = ( )
 set midin = 0
 foreach g 2.8 2.7 2.6 2.5 2.4 2.3 2.2 2.1 2.0 1.9 1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7 0.6
@@ -52,7 +57,7 @@ foreach g 2.8 2.7 2.6 2.5 2.4 2.3 2.2 2.1 2.0 1.9 1.8 1.7 1.6 1.5 1.4 1.3 1.2 1.
     set cms = ( $cms $&cmmid )
     set midin = 1
   end
-  if @SHORT@ = 0 | abs($g - @CM_LOW@) < 0.2001 | abs($g - @CM_HIGH@) < 0.2001
+  if @SHORT@ = 0 | ($g > @CM_LOW@ - 0.2001 & $g < $&cmmid) | abs($g - @CM_HIGH@) < 0.2001
     set cms = ( $cms $g )
   end
 end
@@ -63,6 +68,10 @@ set lo = 0
 set midok = 0
 set below = 0
 foreach cm $cms
+  * below mid, past the first bad CM: cm_low is decided, nothing left to simulate
+  if $below = 1
+    break
+  end
   alter vcm dc = $cm
   set good = 1
   foreach pol 1 -1
@@ -138,18 +147,14 @@ foreach cm $cms
     end
   end
 end
-* SHORT=1: a walk that ends on mid found no CM of its window good: the limit lies somewhere in
-* the unsimulated gap and is not known (NaN, key window_failed=1)
+* SHORT=1: a high walk that ends on mid found no CM of its window good: the limit lies somewhere
+* in the unsimulated gap and is not known (NaN, key window_failed=1). The low walk skips nothing.
 set keys = "dvin=1m delay_limit=@DELAY_LIMIT@ short=@SHORT@"
 if $midok = 0
   echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low NaN mid_failed=$&cmmid $keys" >> @OUT@
   echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_high NaN mid_failed=$&cmmid $keys" >> @OUT@
 else
-  if @SHORT@ = 1 & $lo = $&cmmid
-    echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low NaN window_failed=1 $keys" >> @OUT@
-  else
-    echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low $lo $keys" >> @OUT@
-  end
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low $lo $keys" >> @OUT@
   if @SHORT@ = 1 & $hi = $&cmmid
     echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_high NaN window_failed=1 $keys" >> @OUT@
   else

@@ -39,6 +39,8 @@ Einn inn cm sw 0 -0.5m
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 
 .control
+* one thread per run: ngspice takes num_threads (default 2; OMP_NUM_THREADS is ignored) when it sets up the first analysis
+set num_threads=1
 * the supply as vsup, not vdd: after a tran, 'vdd' names the node voltage vector v(vdd)
 let vsup = @VDD@
 let vh = vsup/2

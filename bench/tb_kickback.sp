@@ -50,6 +50,8 @@ C3 inp2 0 {csrc}
 C4 inn2 0 {csrc}
 X2 vdd vss clk inp2 inn2 outp2 outn2 q2 qb2 @CELL@
 .control
+* one thread per run: ngspice takes num_threads (default 2; OMP_NUM_THREADS is ignored) when it sets up the first analysis
+set num_threads=1
 set noaskquit
 let tper  = 1 / @FCLK@
 let t0    = 5e-9 + tper - 1e-9

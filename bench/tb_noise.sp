@@ -108,6 +108,8 @@ Eo2 o o1 x1.fn x1.fp 1
 Ro o 0 1e9 noisy=0
 
 .control
+* one thread per run: ngspice takes num_threads (default 2; OMP_NUM_THREADS is ignored) when it sets up the first analysis
+set num_threads=1
 set noaskquit
 let vdd = @VDD@
 let fclk = @FCLK@
@@ -147,12 +149,12 @@ else
 end
 * per-CM figures, kept for the '#!' lines at the end
 * (length 3 in both modes: ngspice cannot index a length-1 vector)
-foreach rv r_tint r_fhi r_seq r_pfhi r_sna r_na r_mu0 r_mem r_unres r_seed r_gm r_id r_crms r_cpsd
+foreach rv r_tint r_fhi r_seq r_pfhi r_sna r_na r_mu0 r_mem r_unres r_seed r_gm r_id r_crms r_cpsd r_nodec
   let $rv = vector(3)
 end
 * scalars used after an analysis must exist before it (here, in the const plot): a vector that
 * 'let' creates while an analysis plot is current dies with that plot at 'destroy all'
-foreach sc pv th0 th1 cmv ocm0 tck tend tint fhi ihold gm1 id1 tot seq pfhi sna na lo hi it mid mu0 mem seed unres ip vin ones k frac qend qbend rms varb tau shape smeas
+foreach sc pv th0 th1 cmv ocm0 tck tend tint fhi nd gq gqb ihold gm1 id1 tot seq pfhi sna na lo hi it mid mu0 mem seed unres ip vin ones k frac qend qbend rms varb tau shape smeas
   let $sc = 0
 end
 echo "# tb_noise @CELL@ @CORNER@ @TEMP@: vin fraction_of_ones n cm (vin = differential DC input, V)" > @DATA@
@@ -181,6 +183,38 @@ while icm < ncm
   destroy all
   let fhi = 1 / (2 * tint)
   let r_fhi[icm] = fhi
+  * --- 1b. decision gate: at +-1 mV (the delay row's overdrive, the span of step 5's bisection),
+  * each after the opposite previous decision, Q must be right and resolved at the read time.
+  * A cell that does not decide 1 mV by then (an nMOS pair near its threshold at the low end of
+  * the CM range) has no decision whose noise this bench can measure: steps 2-6 are skipped at
+  * this CM, and the fit reports noise NaN (fit=fail_no_decision) instead of fitting its memory.
+  let nd = 0
+  let pv = -10e-3
+  while pv < 11e-3
+    alter @vseq[pwl] = [ 0 $&pv 25.01n $&pv 26.01n 0 ]
+    let gq = -0.1 * pv
+    alter @vd[dc] = $&gq
+    tran 200p $&tread 0 200p
+    let gq = v(q)[length(v(q)) - 1]
+    let gqb = v(qb)[length(v(qb)) - 1]
+    if abs(gq - gqb) lt 0.8 * vdd
+      let nd = 1
+    end
+    if (pv < 0) & (gq lt vdd / 2)
+      let nd = 1
+    end
+    if (pv > 0) & (gq gt vdd / 2)
+      let nd = 1
+    end
+    destroy all
+    let pv = pv + 20e-3
+  end
+  alter @vd[dc] = 0
+  let r_nodec[icm] = nd
+  if nd > 0
+    echo "noise-bench: cm $&cmv no decision of +-1 mV at the read time: noise not measurable here (NaN)"
+  end
+  if nd = 0
   * --- 2. .noise at the frozen start-of-evaluation point
   alter @vclk[pulse] = [ @VDD@ @VDD@ 0 100p 100p 1 2 ]
   alter @vseq[pwl] = [ 0 0 1 0 ]
@@ -291,13 +325,16 @@ while icm < ncm
     let ip = ip + 1
   end
   let r_unres[icm] = unres
+  end
   let icm = icm + 1
 end
 * --- 4. check of the sizing: the source alone in a bench-only circuit (R, C ideal), per CM
 let icm = 0
 while icm < ncm
   let na = r_na[icm]
+  let nd = r_nodec[icm]
   let seed = 201 + icm
+  if nd = 0
   circbyline * tb_noise sizing check: the noise source alone, 2 us, RC low-pass 500 MHz
   circbyline Vnzc a 0 DC 0 TRRANDOM(2 20p 0 $&na 0)
   circbyline Rc a b 1k noisy=0
@@ -314,6 +351,7 @@ while icm < ncm
   let r_crms[icm] = 100 * (rms / na - 1)
   let r_cpsd[icm] = 100 * (smeas / r_seq[icm] - 1)
   destroy all
+  end
   let icm = icm + 1
 end
 * --- 7. each CM's figures as '#!' lines, then the fit writes the results row
@@ -333,7 +371,8 @@ while icm < ncm
   let m11 = r_seed[icm]
   let m12 = r_gm[icm]
   let m13 = r_id[icm]
-  echo "#! cm=$&cmv sigma_noise_analysis=$&m1 seed=$&m11 psd_eq=$&m2 psd_fhi=$&m3 t_int=$&m4 ts=$&ts na=$&m5 check_rms_pct=$&m6 check_psd_pct=$&m7 mu0=$&m8 memory_v=$&m9 n_unresolved=$&m10 gm_m1=$&m12 id_m1=$&m13" >> @DATA@
+  let m14 = r_nodec[icm]
+  echo "#! cm=$&cmv no_decision=$&m14 sigma_noise_analysis=$&m1 seed=$&m11 psd_eq=$&m2 psd_fhi=$&m3 t_int=$&m4 ts=$&ts na=$&m5 check_rms_pct=$&m6 check_psd_pct=$&m7 mu0=$&m8 memory_v=$&m9 n_unresolved=$&m10 gm_m1=$&m12 id_m1=$&m13" >> @DATA@
   echo "noise-bench: cm $&cmv sizing check: rms $&m6 %, PSD $&m7 % against .noise"
   let icm = icm + 1
 end

@@ -41,6 +41,8 @@ VINN inn 0 DC 1.65
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 * the output load of the cell's own output stage is its SR latch; no extra load
 .control
+* one thread per run: ngspice takes num_threads (default 2; OMP_NUM_THREADS is ignored) when it sets up the first analysis
+set num_threads=1
 set noaskquit
 let vdd   = @VDD@
 let cm    = (@CM_LOW@ + @CM_HIGH@) / 2

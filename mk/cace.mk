@@ -20,12 +20,14 @@ cace-check:
 # one CACE process per cell in turn (CACE itself runs the condition points in parallel, -j);
 # ngspice single-threaded so that -j counts cores
 cace: cace-check
+	@bash scripts/check_kit.sh cace
 	@mkdir -p $(BUILD)/cace; fail=0; for c in $(CELLS); do s=$$(date +%s); \
 	  OMP_NUM_THREADS=1 $(CACE_BIN) cace/$$c.yaml $(CACE_FLAGS) --run-path $(BUILD)/cace/runs/$$c \
 	    > $(BUILD)/cace/$$c.log 2>&1; rc=$$?; [ $$rc = 0 ] || fail=1; \
 	  echo "cace: $$c exit $$rc in $$(( $$(date +%s) - s )) s (log $(BUILD)/cace/$$c.log)"; done; exit $$fail
 
 cace-typ: cace-check
+	@bash scripts/check_kit.sh cace-typ
 	@mkdir -p $(BUILD)/cace; $(TCLSH) scripts/gen_cace.tcl --scope typ --outdir $(BUILD)/cace >/dev/null
 	@fail=0; for c in $(CELLS); do s=$$(date +%s); \
 	  OMP_NUM_THREADS=1 $(CACE_BIN) $(BUILD)/cace/$$c.yaml $(CACE_FLAGS) --run-path $(BUILD)/cace/runs-typ/$$c \

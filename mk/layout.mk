@@ -16,6 +16,7 @@ $(LAY_NET): xschem/comparator_dtc.sch scripts/netlist.sh
 	@bash scripts/netlist.sh comparator_dtc $(BUILD)/layout lvs >/dev/null
 
 $(LAY_STAMP): $(LAY_NET) scripts/gen_layout.tcl | $(BUILD)/status
+	@bash scripts/check_kit.sh layout
 	@rm -rf $(LAY_DEV)
 	@NETLIST=$(LAY_NET) MAGDIR=mag DEVDIR=$(LAY_DEV) $(MAGIC) scripts/gen_layout.tcl > $(BUILD)/layout/gen.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/gen.log; exit 1; }
@@ -48,6 +49,7 @@ $(PEX_C): $(LAY_STAMP) scripts/pex.sh scripts/pex_names.tcl scripts/pex_rmerge.t
 	  else echo "FAIL" > $(BUILD)/status/comparator_dtc.pex; rm -f $@; exit 1; fi
 
 check-layout: layout
+	@bash scripts/check_kit.sh check-layout
 	@mkdir -p $(BUILD)/layout/check
 	@cd $(BUILD)/layout/check && MAGDIR=$(CURDIR)/mag DEVDIR=$(CURDIR)/$(LAY_DEV) OUT=$(CURDIR)/$(BUILD)/layout/check \
 	  $(MAGIC) $(CURDIR)/scripts/check_layout.tcl 2>&1 | grep '^CHECK'; exit $${PIPESTATUS[0]}

@@ -3,8 +3,9 @@
 #   CORNER: tt ff ss fnsp snfp (skew corners named by what they measure, see below)
 #   OUTFILE: Tcl file of `dict set ::devtable ...` lines, read by sizer/devtable.tcl
 # Runs bench/char_devices.sp once (one ngspice process, models loaded once) against
-# $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice and converts its tagged output.
+# $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice (PDK: sky130A) and converts its tagged output.
 set -euo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/check_kit.sh"; check_kit characterize.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
 
 die() { echo "characterize.sh: $*" >&2; exit 1; }
 [ $# -eq 2 ] || die "usage: $0 CORNER OUTFILE  (CORNER = tt ff ss fnsp snfp)"
@@ -17,9 +18,7 @@ case $corner in
   snfp) section=fs ;;
   *) die "unknown corner '$corner' (tt ff ss fnsp snfp)" ;;
 esac
-: "${PDK_ROOT:?characterize.sh: PDK_ROOT is not set}"
-kit=$PDK_ROOT/sky130A/libs.tech/combined
-[ -f "$kit/sky130.lib.spice" ] || die "no combined lib under \$PDK_ROOT/sky130A/libs.tech/combined"
+kit=$PDK_ROOT/$PDK/libs.tech/combined
 command -v ngspice >/dev/null || die "ngspice not on PATH"
 
 root=$(cd "$(dirname "$0")/.." && pwd)

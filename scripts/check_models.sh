@@ -6,14 +6,14 @@
 # corner section names such a device before any bench runs.
 # usage: scripts/check_models.sh NETLIST CELL     (CELL: the .subckt name; pins as scripts/netlist.sh)
 set -uo pipefail
+source "$(dirname "${BASH_SOURCE[0]}")/check_kit.sh"; check_kit check_models || exit 1   # $PDK_ROOT/$PDK: sky130A only
 NET=$(realpath "${1:?usage: check_models.sh NETLIST CELL}"); CELL=${2:?cell}
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 TMP=$(mktemp -d); trap 'rm -rf "$TMP"' EXIT
 bad=0
 for sec in tt ff ss sf fs; do
   cat > "$TMP/op.sp" <<DECK
 * model check of $CELL at section $sec: supply, clock low, inputs at mid-supply
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $sec
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice $sec
 .include $NET
 Vdd vdd 0 3.3
 Vclk clk 0 0
@@ -21,6 +21,8 @@ Vinp inp 0 1.65
 Vinn inn 0 1.65
 X1 vdd 0 clk inp inn outp outn q qb $CELL
 .control
+* one thread per run (ngspice takes num_threads, default 2, when it sets up the analysis)
+set num_threads=1
 op
 .endc
 .end

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # The specification checker: holds measured figures against spec/comparator.spec.
 #
-#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--unmet FILE [--subset]]
+#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--unmet FILE [--subset]] [--root DIR]
+#   tclsh scripts/check_spec.tcl --gate --unmet FILE [--spec FILE] [--root DIR]     (the release gate)
 #
 # RESULTS holds one record per line ('#' starts a comment); values in SI units:
 #   expect   <topology> <corner> <temp> <source>                 a point that must be fully measured
@@ -20,12 +21,22 @@
 # fails; a listed figure that now PASSes fails (stale: take it off the list); a listed figure whose
 # measured value moved more than 10 % from the listed one fails (update the list); a listed point
 # that the set did not measure fails, unless --subset (a set that holds only part of CI's points,
-# e.g. the typical datasheet), where it is reported and not judged.
+# e.g. the typical datasheet), where it is reported and not judged. A measured row marked out of
+# reach (reach=RECORD) is judged the same way and printed with the best figure of its record; a
+# record without its analysis or its three attempts makes the list malformed.
+# The list's "notbuilt" rows (parts of the statement of work not built yet) print as
+# "NOT BUILT (issue N)" below the figures; one whose probe finds its part (a file that now exists, or
+# records of its topology and source in RESULTS) fails: built, still listed, take it off the list.
+# --root DIR: where the list's paths resolve (default: this checkout).
+# --gate: no results; exit 0 only when every row of the list is a measured miss marked out of reach
+# with a complete record (scripts/release.sh), 1 while any other row stands.
 # Exit: 0 all PASS or listed, 1 any FAIL or missing figure, 2 malformed input or usage.
 source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl]
 
 namespace eval check {
     variable sources {schematic layout pex rcx}
+    # the project root: where the list's paths (probes, out-of-reach records, schematics) resolve
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 # The records of a text file: a {where line} pair for each line that is not empty once its '#'
@@ -129,22 +140,46 @@ proc check::judge_all {spec parsed {partial 0}} {
     list $out
 }
 
-# The unmet list: one row a figure not yet met, at a point CI measures. Fields (whitespace):
-#   cell row source corner temp condition measured unit date issue
-# condition: "-" or key=value[,key=value] that the record's notes must carry (e.g. cm=2.5);
-# measured: the figure when listed, in the row's display unit (NaN allowed); date: YYYY-MM-DD;
-# issue: the number of the issue that works on it, or "none".
-# Returns a dict keyed by {cell row source corner temp} -> dict of the fields (and line).
-proc check::read_unmet {file spec} {
+# The unmet list (spec/unmet.txt): the one list of what is not met or not built. Two kinds of row
+# (whitespace-separated fields; '#' starts a comment):
+#   cell row source corner temp condition measured unit date issue [reach=RECORD]
+#       a measured figure not yet met. condition: "-" or key=value[,key=value] that the record's
+#       notes must carry (e.g. cm=2.5); measured: the figure when listed, in the row's display unit
+#       (NaN allowed); date: YYYY-MM-DD; issue: the number of the issue that works on it, or "none";
+#       reach=RECORD (optional): the row is out of reach, RECORD (docs/....md) holds its analysis and
+#       three attempts (check::reach_record gives the structure it must have).
+#   notbuilt ITEM PROBE ISSUE WHAT...
+#       a part of the statement of work not built yet. ITEM: a short id (a-z 0-9 . _ -); PROBE: how CI
+#       sees that it now exists, file:PATH (a file under the project root; a glob pattern may stand
+#       for a name the issue chooses) or record:TOPO/SOURCE (the results set holds a record of that
+#       topology and source); ISSUE: the issue that builds it, or "none"; WHAT: the rest of the line.
+# The first word "notbuilt" is reserved: no cell is named so.
+# Returns a dict: measured -> {cell row source corner temp} -> dict of the fields (and where, reach,
+# best); notbuilt -> ITEM -> dict {probe kind target issue what where}. Paths resolve under ROOT
+# (default: this checkout).
+proc check::read_list {file spec {rootdir ""}} {
     variable sources
+    variable root
+    if {$rootdir eq ""} { set rootdir $root }
     if {![file readable $file]} { error "cannot read the unmet list '$file'" }
     set fh [open $file]; set text [read $fh]; close $fh
     set out [dict create]
+    set nb [dict create]
+    set band [dict create]
     foreach {where line} [records $text $file] {
-        if {[catch {llength $line} len] || $len != 10} {
-            error "$where: expected 'cell row source corner temp condition measured unit date issue', got: $line"
+        if {[lindex [split $line] 0] eq "notbuilt"} {
+            dict set nb {*}[read_notbuilt $where $line $nb]
+            continue
         }
-        lassign $line cell row source corner temp cond measured unit date issue
+        if {[lindex [split $line] 0] eq "band"} {
+            dict set band {*}[read_band $where $line $band]
+            continue
+        }
+        if {[catch {llength $line} len] || ($len != 10 && $len != 11)} {
+            error "$where: expected 'cell row source corner temp condition measured unit date issue \[reach=RECORD\]'\
+                or 'notbuilt ITEM PROBE ISSUE WHAT', got: $line"
+        }
+        lassign $line cell row source corner temp cond measured unit date issue reach
         if {![dict exists $spec $row]} { error "$where: unknown row '$row'" }
         set r [dict get $spec $row]
         if {$source ni $sources} { error "$where: source '$source' is not one of $sources" }
@@ -162,13 +197,140 @@ proc check::read_unmet {file spec} {
                 dict set conds $k $v
             }
         }
+        set best {}
+        if {$len == 11} {
+            if {![regexp {^reach=(docs/\S+\.md)$} $reach -> reach] || ".." in [file split $reach]} {
+                error "$where: 11th field '$reach' is not reach=docs/....md (the out-of-reach record)"
+            }
+            if {[catch {reach_record $reach $rootdir $row $r} best]} {
+                error "$where: marked out of reach, but its record $best"
+            }
+        } else { set reach "" }
         set key [list $cell $row $source $corner $temp]
         if {[dict exists $out $key]} { error "$where: $key is listed twice" }
         dict set out $key [dict create conds $conds cond $cond measured $measured unit $unit date $date \
-            issue $issue where $where]
+            issue $issue where $where reach $reach best $best]
     }
-    return $out
+    dict create measured $out notbuilt $nb band $band
 }
+
+# One band row: a point where the sizer's prediction misses the agreement band with ngspice (the
+# statement of work's acceptance: "the tool's predicted delay and noise agree with ngspice within a
+# stated band"; scripts/band_check.tcl holds it against make band-ci's points). Fields:
+#   band TOPO QUANTITY CORNER TEMP CM ERROR DATE ISSUE
+# QUANTITY delay|noise; CM in V; ERROR the prediction's error in % when listed (NaN: ngspice had no
+# figure there, no decision). Returns {key fields}, key {TOPO QUANTITY CORNER TEMP CM}.
+proc check::read_band {where line seen} {
+    if {[catch {llength $line} len] || $len != 9} {
+        error "$where: expected 'band TOPO QUANTITY CORNER TEMP CM ERROR DATE ISSUE', got: $line"
+    }
+    lassign $line - topo q corner temp cm err date issue
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $topo]} { error "$where: bad topology '$topo'" }
+    if {$q ni {delay noise}} { error "$where: quantity '$q' is not delay or noise" }
+    if {![string is double -strict $temp]} { error "$where: temperature '$temp' is not a number" }
+    if {![string is double -strict $cm] || [string match -nocase *nan* $cm]} { error "$where: CM '$cm' is not a number" }
+    if {!([string is double -strict $err] || [string equal -nocase $err nan])} { error "$where: error '$err' is not a number or NaN" }
+    if {![regexp {^\d{4}-\d{2}-\d{2}$} $date]} { error "$where: date '$date' is not YYYY-MM-DD" }
+    if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
+    set key [list $topo $q $corner $temp [format %.4g $cm]]
+    if {[dict exists $seen $key]} { error "$where: band point $key is listed twice" }
+    list $key [dict create error $err date $date issue $issue where $where]
+}
+
+# The measured rows of the unmet list (check::read_list's "measured" dict): what the sizer and the
+# status table read; the not-built rows are validated all the same.
+proc check::read_unmet {file spec {root ""}} {
+    dict get [read_list $file $spec $root] measured
+}
+
+# One not-built row, checked. Returns {ITEM fields}.
+proc check::read_notbuilt {where line seen} {
+    variable sources
+    if {![regexp {^notbuilt\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S.*)$} $line -> item probe issue what]} {
+        error "$where: expected 'notbuilt ITEM PROBE ISSUE WHAT', got: $line"
+    }
+    if {![regexp {^[a-z0-9][a-z0-9_.-]*$} $item]} { error "$where: item '$item' is not a short id (a-z 0-9 . _ -)" }
+    if {[regexp {^file:(.+)$} $probe -> target]} {
+        set kind file
+        # a path inside the project: relative, no way out of it
+        if {[file pathtype $target] ne "relative" || [string match ~* $target] || ".." in [file split $target]} {
+            error "$where: probe '$probe' is not a path inside the project (relative, no '..')"
+        }
+    } elseif {[regexp {^record:([A-Za-z][A-Za-z0-9_]*)/(\S+)$} $probe -> topo src]} {
+        set kind record
+        if {$src ni $sources} { error "$where: probe '$probe': source '$src' is not one of $sources" }
+        set target [list $topo $src]
+    } else {
+        error "$where: probe '$probe' is not file:PATH or record:TOPO/SOURCE"
+    }
+    if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
+    if {[dict exists $seen $item]} { error "$where: item '$item' is listed twice" }
+    list $item [dict create probe $probe kind $kind target $target issue $issue what $what where $where]
+}
+
+# An out-of-reach record (Markdown, under the project root), for the row `id` (spec row r). It must hold:
+#   Row: <id>                          the row it is for
+#   ## Analysis                        the physical bound, with a line
+#   Bound: <number> <unit> ...         (in the row's unit)
+#   ## Attempt 1 / ## Attempt 2 / ## Attempt 3   (more may follow), each a different circuit with
+#   Schematic: <path>                  an xschem schematic that exists in the project
+#   Best figure: <number> <unit> ...   its best measured figure, in the row's unit
+# Returns {best attempt}: the best figure of the attempts (least for a max row, greatest for a min
+# row, closest for an equal row) and its attempt's number; errors name what is missing.
+proc check::reach_record {path root id r} {
+    set f [file join $root $path]
+    if {![file readable $f]} { return -code error "$path does not exist" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    set unit [dict get $r unit]
+    set num {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set sec ""
+    set secs [dict create]
+    set rowname ""
+    foreach line [split $text \n] {
+        if {[regexp {^##\s+(.*\S)\s*$} $line -> h]} { set sec $h; dict set secs $sec {}; continue }
+        if {$sec eq "" && [regexp {^Row:\s*(\S+)\s*$} $line -> rn]} { set rowname $rn }
+        if {$sec ne ""} { dict lappend secs $sec $line }
+    }
+    if {$rowname ne $id} {
+        return -code error "$path: its 'Row:' line [expr {$rowname eq "" ? "is missing" : "names '$rowname'"}], not '$id'"
+    }
+    if {![dict exists $secs Analysis]} { return -code error "$path has no '## Analysis' section" }
+    if {![regexp -line "^Bound:.*($num)\\s*[quote_re $unit]\\y" [join [dict get $secs Analysis] \n]]} {
+        return -code error "$path: its Analysis gives no 'Bound:' line with a figure in $unit"
+    }
+    set best ""; set besti ""; set schs {}
+    set sign [dict get $r kind]
+    for {set i 1} {$i <= 3 || [dict exists $secs "Attempt $i"]} {incr i} {
+        if {![dict exists $secs "Attempt $i"]} { return -code error "$path has no '## Attempt $i' section (three attempts are required)" }
+        set body [join [dict get $secs "Attempt $i"] \n]
+        if {![regexp -line {^Schematic:\s*(\S+)\s*$} $body -> sch]} { return -code error "$path: Attempt $i names no 'Schematic:'" }
+        set sf [file join $root $sch]
+        if {[file pathtype $sch] ne "relative" || ".." in [file split $sch] || ![file isfile $sf]} {
+            return -code error "$path: Attempt $i's schematic $sch does not exist in the project"
+        }
+        set fh [open $sf]; set head [gets $fh]; close $fh
+        if {![string match "v \{xschem*" $head]} { return -code error "$path: Attempt $i's $sch is not an xschem schematic" }
+        if {$sch in $schs} { return -code error "$path: Attempt $i's $sch is the schematic of an earlier attempt (each attempt is a different circuit)" }
+        lappend schs $sch
+        if {![regexp -line "^Best figure:\\s*($num)\\s*[quote_re $unit]\\y" $body -> v]} {
+            return -code error "$path: Attempt $i gives no 'Best figure:' in $unit"
+        }
+        set lim [dict get $r limit]
+        if {$best eq ""} {
+            set take 1
+        } else {
+            switch -- $sign {
+                max { set take [expr {$v < $best}] }
+                min { set take [expr {$v > $best}] }
+                default { set take [expr {abs($v - $lim) < abs($best - $lim)}] }
+            }
+        }
+        if {$take} { set best $v; set besti $i }
+    }
+    list $best $besti
+}
+
+proc check::quote_re {s} { regsub -all {[][\\^$.|?*+(){}]} $s {\\&} }
 
 # Does a record's note list (key=value ...) carry every key=value of a listed condition?
 proc check::cond_holds {conds extras} {
@@ -230,7 +392,13 @@ proc check::apply_unmet {lines unmet spec subset} {
                 }
             }
             if {$why eq ""} {
-                lset l 10 "UNMET (listed, issue [dict get $u issue], [dict get $u date])"
+                if {[dict get $u reach] ne ""} {
+                    # out of reach: still unmet, printed with the best figure its attempts reached
+                    lset l 10 "UNMET (listed, out of reach, best [lindex [dict get $u best] 0] [dict get $u unit];\
+                        issue [dict get $u issue], [dict get $u date])"
+                } else {
+                    lset l 10 "UNMET (listed, issue [dict get $u issue], [dict get $u date])"
+                }
             } else {
                 lset l 10 $tag
                 lappend problems "check_spec: listed row [point_name $key] $why"
@@ -258,45 +426,132 @@ proc check::apply_unmet {lines unmet spec subset} {
     list $out $problems
 }
 
-proc check::print {lines} {
-    set head {topology source point row condition measured limit SoW unit margin result note}
-    set all [linsert [lmap l $lines {lrange $l 0 11}] 0 $head]
-    set w {}
-    foreach col [lindex $all 0] { lappend w 0 }
+# Print a table: a header and rows of columns, each padded to its widest cell.
+proc check::table {head rows {indent ""}} {
+    set all [linsert $rows 0 $head]
+    set w [lmap c $head {expr 0}]
     foreach l $all {
         set i 0
         foreach c $l { lset w $i [expr {max([lindex $w $i], [string length $c])}]; incr i }
     }
     foreach l $all {
-        set s ""
+        set s $indent
         foreach c $l wi $w { append s [format "%-*s  " $wi $c] }
         puts [string trimright $s]
     }
 }
 
+proc check::print {lines} {
+    table {topology source point row condition measured limit SoW unit margin result note} \
+        [lmap l $lines {lrange $l 0 11}]
+}
+
+# Does a not-built row's probe find its part? Returns what it found, or "". A record probe needs a
+# results set (parsed; "" when there is none).
+proc check::probe {nb root parsed} {
+    if {[dict get $nb kind] eq "file"} {
+        set hits [glob -nocomplain -directory $root -- [dict get $nb target]]
+        if {[llength $hits]} {
+            set n [string length [file normalize $root]/]
+            return "[join [lmap h [lsort $hits] {string range [file normalize $h] $n end}] {, }] exists"
+        }
+        return ""
+    }
+    if {$parsed eq ""} { return "" }
+    lassign [dict get $nb target] topo src
+    foreach pt [lsort -dictionary [dict get $parsed points]] {
+        lassign $pt t corner temp s
+        if {$t eq $topo && $s eq $src} { return "the results set holds $topo $src records ($corner/${temp}C)" }
+    }
+    return ""
+}
+
+# The not-built rows against what exists. Returns {rows problems}: rows {item probe result what},
+# result "NOT BUILT (issue N)" or "FAIL (built, still listed)"; a problem line per part found.
+proc check::judge_notbuilt {nbs root parsed} {
+    set rows {}
+    set problems {}
+    dict for {item nb} $nbs {
+        set found [probe $nb $root $parsed]
+        if {$found eq ""} {
+            set res "NOT BUILT (issue [dict get $nb issue])"
+        } else {
+            set res "FAIL (built, still listed)"
+            lappend problems "check_spec: not-built item $item (issue [dict get $nb issue]) is built, still listed:\
+                take it off the list ([dict get $nb where]): [dict get $nb probe]: $found"
+        }
+        lappend rows [list $item [dict get $nb probe] $res [dict get $nb what]]
+    }
+    list $rows $problems
+}
+
+# The release gate on the unmet list: a row may stand at a release only when it is a measured miss
+# marked out of reach (read_list has checked its record: analysis and three attempts). Prints one
+# line a row; returns 0 when no row blocks, 1 otherwise.
+proc check::gate {list file} {
+    set block 0
+    set reach 0
+    dict for {key u} [dict get $list measured] {
+        lassign $key cell id source corner temp
+        set name "$cell $id $source $corner $temp"
+        if {[dict get $u reach] ne ""} {
+            incr reach
+            puts "gate: may stand, out of reach: $name (measured [dict get $u measured] [dict get $u unit],\
+                best [lindex [dict get $u best] 0] [dict get $u unit] in attempt [lindex [dict get $u best] 1];\
+                record [dict get $u reach]) ([dict get $u where])"
+        } else {
+            incr block
+            puts "gate: blocks: $name, measured [dict get $u measured] [dict get $u unit], not met and not\
+                recorded out of reach (issue [dict get $u issue]) ([dict get $u where])"
+        }
+    }
+    dict for {item nb} [dict get $list notbuilt] {
+        incr block
+        puts "gate: blocks: not built: $item, [dict get $nb what] (issue [dict get $nb issue]) ([dict get $nb where])"
+    }
+    dict for {key b} [dict get $list band] {
+        incr block
+        puts "gate: blocks: band: the sizer's [lindex $key 1] of [lindex $key 0] at [lindex $key 2]/[lindex $key 3]C,\
+            CM [lindex $key 4] V misses its band ([dict get $b error] %) (issue [dict get $b issue]) ([dict get $b where])"
+    }
+    puts "gate: $file: $block row(s) block a release, $reach stand out of reach with their records"
+    expr {$block ? 1 : 0}
+}
+
 proc check::main {argv} {
+    variable root
     set specfile ""
     set unmetfile ""
+    set rootdir $root
     set partial 0
     set subset 0
+    set gate 0
     set files {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
-            --spec - --unmet {
+            --spec - --unmet - --root {
                 if {$i + 1 >= [llength $argv] || [string match --* [lindex $argv $i+1]]} {
-                    puts stderr "check_spec: $a needs a file"; usage; return 2
+                    puts stderr "check_spec: $a needs a [expr {$a eq "--root" ? "folder" : "file"}]"; usage; return 2
                 }
-                set [expr {$a eq "--spec" ? "specfile" : "unmetfile"}] [lindex $argv [incr i]]
+                set [dict get {--spec specfile --unmet unmetfile --root rootdir} $a] [lindex $argv [incr i]]
             }
             --partial { set partial 1 }
             --subset { set subset 1 }
+            --gate { set gate 1 }
             -h - --help { usage; return 0 }
             default {
                 if {[string match -* $a]} { puts stderr "check_spec: unknown option $a"; usage; return 2 }
                 lappend files $a
             }
         }
+    }
+    if {![file isdirectory $rootdir]} { puts stderr "check_spec: --root $rootdir is not a folder"; return 2 }
+    if {$gate} {
+        if {$unmetfile eq "" || [llength $files]} { puts stderr "check_spec: --gate takes --unmet FILE and no results"; usage; return 2 }
+        if {[catch {spec::read $specfile} spec]} { puts stderr "check_spec: $spec"; return 2 }
+        if {[catch {read_list $unmetfile $spec $rootdir} list]} { puts stderr "check_spec: malformed unmet list: $list"; return 2 }
+        return [gate $list $unmetfile]
     }
     if {[llength $files] != 1} { usage; return 2 }
     if {$subset && $unmetfile eq ""} { puts stderr "check_spec: --subset needs --unmet"; return 2 }
@@ -305,32 +560,43 @@ proc check::main {argv} {
     if {![file readable $file]} { puts stderr "check_spec: cannot read results file '$file'"; return 2 }
     set fh [open $file]; set text [read $fh]; close $fh
     if {[catch {parse $text $spec $file} parsed]} { puts stderr "check_spec: malformed: $parsed"; return 2 }
-    set unmet [dict create]
-    if {$unmetfile ne "" && [catch {read_unmet $unmetfile $spec} unmet]} {
-        puts stderr "check_spec: malformed unmet list: $unmet"; return 2
+    set list [dict create measured {} notbuilt {}]
+    if {$unmetfile ne "" && [catch {read_list $unmetfile $spec $rootdir} list]} {
+        puts stderr "check_spec: malformed unmet list: $list"; return 2
     }
     lassign [judge_all $spec $parsed $partial] lines
     if {[llength $lines] == 0} {
         puts stderr "check_spec: $file: no figure was judged (no record at a point and row of the table)"; return 2
     }
-    lassign [apply_unmet $lines $unmet $spec $subset] lines problems
+    lassign [apply_unmet $lines [dict get $list measured] $spec $subset] lines problems
+    lassign [judge_notbuilt [dict get $list notbuilt] $rootdir $parsed] nbrows nbproblems
     print $lines
+    if {[llength $nbrows]} {
+        puts "not built: the statement of work's parts that [file tail $unmetfile] lists as not built yet"
+        table {item probe result what} $nbrows "  "
+    }
     set n [llength $lines]
     set npass [llength [lsearch -all -index 10 $lines PASS]]
     set nlisted [llength [lsearch -all -glob -index 10 $lines UNMET*]]
-    set nfail [expr {$n - $npass - $nlisted}]
+    set nbuilt [llength $nbproblems]
+    # FAIL counts the failing figures and the listed parts found built (one verdict for CI to count)
+    set nfail [expr {$n - $npass - $nlisted + $nbuilt}]
+    if {[llength $nbrows]} {
+        puts "check_spec: [expr {[llength $nbrows] - $nbuilt}] parts not built (listed), $nbuilt FAIL (built, still listed)"
+    }
     puts "check_spec: $npass of $n figures PASS, $nlisted UNMET (listed), $nfail FAIL"
     foreach l $lines {
         if {[lindex $l 10] eq "FAIL"} {
             puts stderr "check_spec: FAIL row [lindex $l 3] ([lindex $l 0] [lindex $l 1] [lindex $l 2]): measured [lindex $l 5] [lindex $l 8], limit [lindex $l 6]"
         }
     }
-    foreach p $problems { puts stderr $p }
+    foreach p [concat $problems $nbproblems] { puts stderr $p }
     expr {$nfail ? 1 : 0}
 }
 
 proc check::usage {} {
-    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--unmet FILE \[--subset\]\]"
+    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
+    puts stderr "       tclsh scripts/check_spec.tcl --gate --unmet FILE \[--spec FILE\] \[--root DIR\]   (the release gate)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

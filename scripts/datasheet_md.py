@@ -4,8 +4,8 @@
 usage: .venv/bin/python scripts/datasheet_md.py [--build build] [CELL ...]
 Reads what the benches left under build/sim/CELL/BENCH/CORNER_TEMP/ (results.txt, data.txt;
 tagged runs such as tt_27_pex or *_fault_* are not the schematic's figures and are skipped) and
-the specification table through spec/spec.tcl (limits and statement-of-work figures are not
-retyped here). Writes build/datasheet/CELL.md and PNG plots beside it.
+the specification table through spec/spec.tcl (limits and the statement of work's figures are
+not retyped here). Writes build/datasheet/CELL.md and PNG plots beside it.
 """
 import argparse
 import glob
@@ -28,13 +28,13 @@ BENCH_OF_ROW = {"supply": "energy", "fclk": "energy", "energy": "energy", "delay
 
 
 def read_spec():
-    """Rows of spec/comparator.spec via spec/spec.tcl: id -> dict (SI limit and SoW)."""
+    """Rows of spec/comparator.spec via spec/spec.tcl: id -> dict (limit and SoW, display unit)."""
     tcl = ("source spec/spec.tcl\n"
            "dict for {id r} [spec::read] {\n"
            " set tol [expr {[dict exists $r tol] ? [dict get $r tol] : 0}]\n"
            " puts [join [list $id [dict get $r param] [dict get $r unit] [dict get $r scale]"
            " [dict get $r sow] [dict get $r limit] [dict get $r kind] $tol"
-           " [join [dict get $r corners] ,] [join [dict get $r temps] ,] [dict get $r revised]] \\t]\n"
+           " [join [dict get $r corners] ,] [join [dict get $r temps] ,]] \\t]\n"
            "}\n")
     out = subprocess.run(["tclsh"], input=tcl, text=True, capture_output=True, cwd=ROOT,
                          check=True).stdout
@@ -43,7 +43,7 @@ def read_spec():
         f = line.split("\t")
         rows[f[0]] = dict(param=f[1], unit=f[2], scale=float(f[3]), sow=float(f[4]),
                           limit=float(f[5]), kind=f[6], tol=float(f[7]),
-                          corners=f[8].split(","), temps=f[9].split(","), revised=f[10])
+                          corners=f[8].split(","), temps=f[9].split(","))
     return rows
 
 
@@ -316,12 +316,11 @@ def datasheet(build, cell, spec, outdir):
             wv = w[0]
             st, m = judge(row, wv)
         k = {"max": "≤", "min": "≥", "equal": "="}[row["kind"]]
-        lim = f"{k} {row['limit']:g}" + (" (revised)" if row["revised"] != "-" else "")
+        lim = f"{k} {row['limit']:g}"
         lines.append(f"| {rid} | {row['param']} | {fmt(row, typ)} | {fmt(row, wv)} | {at} | {npts} | "
                      f"{lim} | {row['sow']:g} | {row['unit']} | {st} | "
                      f"{'—' if m is None else f'{m:+.1f} %'} |")
-    lines += ["", "Revised limits: " + "; ".join(f"{r} ({s['revised']})" for r, s in spec.items()
-                                                if s["revised"] != "-"), ""]
+    lines += [""]
     plots = [("delay", "Delay against overdrive", plot_delay, True),
              ("noise", "Error probability against input, fitted Gaussian CDF", plot_noise, False),
              ("offset", "Mismatch Monte Carlo offset", plot_offset, True),

@@ -6,13 +6,13 @@
 # Prints "DRC magic N" and "DRC klayout N"; exit 0 only if both are zero.
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit drc.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
 MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
 DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
 OUT=${3:-$ROOT/build/drc}
 CELL=${4:-comparator_dtc}
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
-RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 rm -f "$OUT/$CELL.gds" "$OUT/$CELL.lyrdb" "$OUT/magic.log"
 
 cat > "$OUT/drc.tcl" <<EOF
@@ -37,7 +37,7 @@ echo "DRC magic $NM"
 
 NK=unknown
 if [ -s "$OUT/$CELL.gds" ]; then
-  klayout -b -r "$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc" \
+  klayout -b -r "$PDK_ROOT/$PDK/libs.tech/klayout/drc/${PDK}_mr.drc" \
     -rd input="$OUT/$CELL.gds" -rd top_cell="$CELL" -rd report="$OUT/$CELL.lyrdb" \
     -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=1 -rd thr=2 > "$OUT/klayout.log" 2>&1
   if [ -s "$OUT/$CELL.lyrdb" ]; then

@@ -9,6 +9,7 @@
 # Long (about 3 min per point on one core): outside CI, like make full.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit dtc_study || exit 1   # $PDK_ROOT/$PDK: sky130A only
 OUT=$ROOT/build/what_if; mkdir -p "$OUT"
 CAPS=$ROOT/build/pex/caps_c.txt
 # the bare netlist (the study lumps its own wiring; the flow's DTC netlist carries the target's)

@@ -73,7 +73,10 @@ proc fitcdf::parse {text {fname data}} {
         set cm [expr {$nf == 4 ? [Cm $cm $where] : "-"}]
         dict lappend groups $cm [list $vin $k $n]
     }
-    if {[dict size $groups] == 0} { error "$fname: no data points" }
+    # a common mode the bench found no decision at ('#!' no_decision=1) has no points of its own
+    set nodec 0
+    dict for {cm kv} $meta { if {[dict exists $kv no_decision] && [dict get $kv no_decision] != 0} { incr nodec } }
+    if {[dict size $groups] == 0 && $nodec == 0} { error "$fname: no data points" }
     dict create groups $groups meta $meta
 }
 
@@ -188,6 +191,13 @@ proc fitcdf::LogLik {points a b c s} {
 # figures of that common mode (#! meta), each group's sigma and mu, and the total decisions.
 proc fitcdf::result_line {parsed prefix} {
     set worst ""; set keys {}; set ntot 0; set fail ""
+    # a common mode without a decision to measure: the figure is NaN, whatever the others give
+    dict for {cm kv} [dict get $parsed meta] {
+        if {[dict exists $kv no_decision] && [dict get $kv no_decision] != 0 && $fail eq ""} {
+            set fail [list $cm "no decision of 1 mV at the read time" no_decision]
+            lappend keys "sigma_cm[string map {. p - m} $cm]=NaN"
+        }
+    }
     dict for {cm pts} [dict get $parsed groups] {
         set tag [string map {. p - m} $cm]
         if {[catch {fit $pts} r opts]} {

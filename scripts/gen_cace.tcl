@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # Generate the CACE datasheets (cace/CELL.yaml) and test-bench templates (cace/templates/CELL/*.sch)
 # of the three comparator cells from the one specification table (spec/comparator.spec) and the
-# ngspice benches (bench/tb_*.sp). Nothing here is retyped: limits, statement-of-work figures and
-# conditions come from the table, the stimulus and control logic from the bench decks.
+# ngspice benches (bench/tb_*.sp). Nothing here is retyped: limits, the statement of work's
+# figures and conditions come from the table, the stimulus and control logic from the bench decks.
 #
 # usage: tclsh scripts/gen_cace.tcl [--check] [--scope full|typ] [--outdir DIR] [--mc-seeds N]
 #   (default)      write cace/comparator_{st,dt,dtc}.yaml and cace/templates/
@@ -175,7 +175,6 @@ proc row_text {row} {
     dict with r {
         set k [dict get {max "<=" min ">=" equal "="} $kind]
         set t "$param: $k $limit $unit (statement of work: $sow $unit), $cond"
-        if {$revised ne "-"} { append t "; limit revised, see $revised" }
     }
     return $t
 }
@@ -186,7 +185,7 @@ proc datasheet {cell topo scope relroot} {
     append s "# and bench/tb_*.sp: do not edit; `make cace-yaml` regenerates it.\n"
     append s "# Limits in the table's unit where CACE converts it (else SI); a failed measurement (NaN) comes back as +-inf so that CACE fails it.\n"
     append s "name: $cell\n"
-    append s "description: [yq "Clocked comparator, topology $topo (UbTailSizer). Rows, limits and statement-of-work figures from spec/comparator.spec; stimulus and measurement from bench/tb_*.sp."]\n"
+    append s "description: [yq "Clocked comparator, topology $topo (UbTailSizer). Rows, limits and the statement of work's figures from spec/comparator.spec; stimulus and measurement from bench/tb_*.sp."]\n"
     append s "PDK: sky130A\ncace_format: 5.2\n"
     append s "authorship:\n  designer: UbTailSizer\n  license: Apache-2.0\n"
     append s "paths:\n  root: $relroot\n  schematic: xschem\n  netlist: build/cace/netlist\n"

@@ -9,12 +9,12 @@
 # Prints "PASS fault NAME caught by CHECK" or "FAIL ..." per fault; exit 1 if any fault escapes.
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit layout_faults.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
 MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
 DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
 OUT=${3:-$ROOT/build/layout_faults}
 shift 3 2>/dev/null || shift $#
-: "${PDK_ROOT:?PDK_ROOT is not set}"
-RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 CASES=$ROOT/tests/cases/layout_faults
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 NAMES=("$@")

@@ -6,18 +6,18 @@
 # Prints "LVS match uniquely" (exit 0) or "LVS FAIL: reason" (exit 1).
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit lvs.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
 MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
 DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
 OUT=${3:-$ROOT/build/lvs}
 SCH=${4:-$ROOT/build/layout/comparator_dtc.spice}
 CELL=comparator_dtc
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 [ -s "$SCH" ] || { mkdir -p "$(dirname "$SCH")"; bash "$ROOT/scripts/netlist.sh" $CELL "$(dirname "$SCH")" lvs >/dev/null; }
 SCH=$(cd "$(dirname "$SCH")" && pwd)/$(basename "$SCH")   # netgen runs inside OUT
 rm -f "$OUT"/*.ext "$OUT/${CELL}_lvs.spice" "$OUT/lvs.out"
 
-# extract in a fresh Magic session; .ext files go to OUT (never beside the views)
+# extract in a fresh Magic process; .ext files go to OUT (never beside the views)
 cat > "$OUT/ext.tcl" <<EOF
 addpath $DEVDIR
 addpath $MAGDIR
@@ -30,13 +30,13 @@ ext2spice lvs
 ext2spice -p $OUT -o $OUT/${CELL}_lvs.spice
 quit -noprompt
 EOF
-(cd "$OUT" && magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" ext.tcl > ext.log 2>&1)
+(cd "$OUT" && magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" ext.tcl > ext.log 2>&1)
 [ -s "$OUT/${CELL}_lvs.spice" ] || { echo "LVS FAIL: extraction wrote no netlist (see $OUT/ext.log)"; exit 1; }
 
 # The kit's setup, unchanged: every device is compared, the input pair's dummies included (they
 # are the schematic's instances XMD1/XMD2, terminals all on VSS).
 cat > "$OUT/setup.tcl" <<EOF
-source $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
+source $PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl
 EOF
 (cd "$OUT" && netgen -batch lvs "${CELL}_lvs.spice $CELL" "$SCH $CELL" setup.tcl lvs.out > netgen.log 2>&1)
 R=$OUT/lvs.out

@@ -9,6 +9,7 @@
 # its own scratch root (symlinks to scripts/ bench/ spec/ build/netlist/): same runner, own run dir.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit mc_full || exit 1   # $PDK_ROOT/$PDK: sky130A only
 CELL=${1:?usage: mc_full.sh CELL [CORNER] [TEMP] [NRUNS] [NCHUNK] [SEED0]}
 CORNER=${2:-tt_mm}; TEMP=${3:-27}; NRUNS=${4:-500}; NCHUNK=${5:-4}; SEED0=${6:-1}
 case $CELL in comparator_st) TOPO=ST ;; comparator_dt) TOPO=DT ;; comparator_dtc) TOPO=DTC ;;

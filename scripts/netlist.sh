@@ -9,8 +9,9 @@
 #   WIRING=none (environment) leaves it bare, for a study.
 #   SCH_DIR (environment) netlists CELL.sch from another folder (default: xschem/).
 set -euo pipefail
-CELL=${1:?usage: netlist.sh CELL [OUTDIR]}
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit netlist.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
+CELL=${1:?usage: netlist.sh CELL [OUTDIR]}
 OUT=${2:-$ROOT/build/netlist}
 MODE=${3:-sim}
 case $MODE in
@@ -18,7 +19,6 @@ case $MODE in
   lvs) TCLSET="set lvs_netlist 1; set top_is_subckt 1" ;;
   *) echo "netlist.sh: mode '$MODE' is not sim or lvs" >&2; exit 1 ;;
 esac
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 SCH=${SCH_DIR:-$ROOT/xschem}/$CELL.sch
 [ -f "$SCH" ] || { echo "netlist.sh: no $SCH" >&2; exit 1; }
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)

@@ -10,15 +10,15 @@
 #   defaults: mag build/layout/dev build/pex build/layout/comparator_dtc.spice
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit pex.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
 MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
 DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
 OUT=${3:-$ROOT/build/pex}
 SCH=${4:-$ROOT/build/layout/comparator_dtc.spice}
 CELL=comparator_dtc
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 rm -f "$OUT"/*.ext "$OUT"/*.res.ext "$OUT"/*.sim "$OUT"/*.nodes "$OUT/${CELL}_pex_c.spice" "$OUT/${CELL}_pex_rc.spice" "$OUT/${CELL}_pex_rc_raw.spice"
-RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 
 # flatten into a scratch copy first: extresist and the flat netlist want one cell
 cat > "$OUT/pex.tcl" <<EOF

@@ -9,9 +9,9 @@
 # column, e.g. DTC.fault_mc1), TAG=word (keeps such a run apart from the schematic run).
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit run_bench || exit 1   # $PDK_ROOT/$PDK: sky130A only
 BENCH=${1:?usage: run_bench.sh BENCH CELL CORNER TEMP [KEY=VALUE ...]}; CELL=${2:?cell}; CORNER=${3:?corner}; TEMP=${4:?temp}
 shift 4
-: "${PDK_ROOT:?PDK_ROOT is not set}"
 DECK=$ROOT/bench/tb_$BENCH.sp
 [ -f "$DECK" ] || { echo "run_bench: no bench $DECK" >&2; exit 1; }
 case $CELL in comparator_st) TOPO=ST ;; comparator_dt) TOPO=DT ;; comparator_dtc) TOPO=DTC ;;

@@ -16,22 +16,20 @@ apt_install() {
 for t in ngspice xschem magic netgen klayout tclsh python3; do
   command -v "$t" >/dev/null 2>&1 || missing+=("$t (not on PATH)")
 done
+# the kit: $PDK_ROOT/$PDK, sky130A only; a kit that is absent or another one is refused, named
+source scripts/check_kit.sh
+kit_ok=1; check_kit setup || kit_ok=0
+if [ ${#missing[@]} -gt 0 ] || [ $kit_ok = 0 ]; then
+  [ ${#missing[@]} -gt 0 ] && printf 'setup: missing: %s\n' "${missing[@]}" >&2
+  echo "setup: the tools and the kit come with the machine image; nothing here installs them." >&2
+  exit 1
+fi
 # plain tools the flow calls (make's recipes, scripts, make release); Debian packages if missing
 need_apt=()
 for t in make:make awk:gawk sed:sed grep:grep git:git tar:tar gzip:gzip; do
   command -v "${t%%:*}" >/dev/null 2>&1 || need_apt+=("${t#*:}")
 done
 [ ${#need_apt[@]} -gt 0 ] && apt_install "${need_apt[@]}"
-if [ -z "${PDK_ROOT:-}" ]; then
-  missing+=("PDK_ROOT (environment variable not set)")
-elif [ ! -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
-  missing+=("\$PDK_ROOT/sky130A (no libs.tech/combined/sky130.lib.spice under $PDK_ROOT)")
-fi
-if [ ${#missing[@]} -gt 0 ]; then
-  printf 'setup: missing: %s\n' "${missing[@]}" >&2
-  echo "setup: these come with the machine image; nothing here installs them." >&2
-  exit 1
-fi
 # tcllib (math::special for the Gaussian CDF fit, math::statistics) from Debian
 # (tclsh reading a script from a pipe exits 0 after an error: the script exits 1 itself)
 if ! echo 'exit [catch {package require math::special; package require math::statistics}]' | tclsh >/dev/null 2>&1; then

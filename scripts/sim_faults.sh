@@ -6,6 +6,7 @@
 # usage: scripts/sim_faults.sh [FAULT_FILE ...]   (default: all of tests/cases/faults/)
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit sim_faults || exit 1   # $PDK_ROOT/$PDK: sky130A only
 OUT=$ROOT/build/faults; mkdir -p "$OUT"
 files=("$@"); [ ${#files[@]} -gt 0 ] || files=("$ROOT"/tests/cases/faults/*.fault)
 export OMP_NUM_THREADS=1

@@ -8,6 +8,7 @@
 # The environment (NETLIST, SOURCE, TOPO_NAME, TAG) passes through to scripts/run_bench.sh.
 set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/scripts/check_kit.sh"; check_kit sim_point || exit 1   # $PDK_ROOT/$PDK: sky130A only
 MODE=${1:?mode}; CELL=${2:?cell}; BENCH=${3:?bench}; CORNER=${4:?corner}; TEMP=${5:?temp}
 case $MODE in short|pex|rcx) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full|pex|rcx" >&2; exit 1 ;; esac
 # full and extracted runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full, ..._pex)
@@ -31,6 +32,12 @@ case $BENCH in
          export TAG=${TAG:+${TAG}_}cmhi
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
            NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-200} ;;
+  # noise at the bottom of the CM range (cm_low): where an nMOS pair nears its threshold; in its
+  # own run folder (tag cmlo); a CM without a 1 mV decision at the read time gives NaN at once
+  noise_cmlo) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
+         export TAG=${TAG:+${TAG}_}cmlo
+         exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
+           NOISE_CM=$SPEC_CM_LOW NDEC=${NDEC:-200} ;;
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;

@@ -40,9 +40,14 @@ puts -nonewline $table
 source [file join $root scripts check_spec.tcl]
 proc rows_block {root} {
     set f [file join $root build results short.check]
-    set n [dict size [check::read_unmet [file join $root spec unmet.txt] [spec::read]]]
-    set out "The one list of figures not yet met is \[`spec/unmet.txt`\](spec/unmet.txt) ($n rows; CI prints\
-        it measured beside limit and statement figure, and no release is cut while it holds a row).\n"
+    set l [check::read_list [file join $root spec unmet.txt] [spec::read]]
+    set n [dict size [dict get $l measured]]
+    set nb [dict size [dict get $l band]]
+    set nn [dict size [dict get $l notbuilt]]
+    set out "The one list of what is not met or not built is \[`spec/unmet.txt`\](spec/unmet.txt): $n figures\
+        not yet met at CI's points, $nb points where the sizer misses its band with ngspice, and $nn parts of\
+        the statement not built yet. CI prints it, measured beside limit and statement figure; no release is\
+        cut while it holds a row other than a miss recorded out of reach.\n"
     if {![file readable $f]} { return "$out\n(no CI checker table in build/results/: run `make check-ci`)\n" }
     set fh [open $f]; set text [read $fh]; close $fh
     set st [dict create]

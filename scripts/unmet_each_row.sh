@@ -1,19 +1,32 @@
 #!/usr/bin/env bash
-# Every row of the unmet list must matter: with any one row deleted, the checker must fail the CI
-# set it was measured in (the row's miss is then unlisted). Prints one line per row and a summary.
+# Every measured row of the unmet list must matter: with any one of them deleted, the checker must
+# fail the CI set it was measured in (the row's miss is then unlisted). Prints one line per row and a
+# summary. A "notbuilt" row names a part, not a figure of the set: deleting it changes no verdict, so
+# it is skipped here; the checker itself fails the set when its probe finds the part (built, still
+# listed), and this script checks that no not-built row's probe finds its part today.
 # usage: scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
 set -u
 RES=${1:?results}; LIST=${2:?unmet list}; shift 2
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 TMP=$(mktemp -d); trap 'rm -rf "$TMP"' EXIT
-pass=0; fail=0
+pass=0; fail=0; skip=0; built=0
+# the whole list first: a not-built part found is the checker's "built, still listed"
+tclsh "$ROOT/scripts/check_spec.tcl" "$@" --unmet "$LIST" "$RES" > "$TMP/whole" 2>&1
+if grep -q '^check_spec: not-built item' "$TMP/whole"; then
+  grep '^check_spec: not-built item' "$TMP/whole" | sed 's/^check_spec: /FAIL /'
+  built=$(grep -c '^check_spec: not-built item' "$TMP/whole")
+fi
 mapfile -t rows < <(grep -n -v '^[[:space:]]*\(#\|$\)' "$LIST" | cut -d: -f1)
 for n in "${rows[@]}"; do
+  line=$(sed -n "${n}p" "$LIST")
+  if [[ $line =~ ^[[:space:]]*notbuilt[[:space:]] ]]; then
+    skip=$((skip+1)); echo "SKIP line $n (not built: $(awk '{print $2}' <<< "$line")): a part, not a figure of the set"; continue
+  fi
   sed "${n}d" "$LIST" > "$TMP/list"
   tclsh "$ROOT/scripts/check_spec.tcl" "$@" --unmet "$TMP/list" "$RES" > "$TMP/out" 2>&1; rc=$?
-  row=$(sed -n "${n}p" "$LIST" | awk '{print $1, $2, $3, $4 "/" $5}')
+  row=$(awk '{print $1, $2, $3, $4 "/" $5}' <<< "$line")
   if [ $rc = 1 ]; then pass=$((pass+1)); echo "PASS without line $n ($row) the set fails"
   else fail=$((fail+1)); echo "FAIL without line $n ($row) the checker exits $rc: the row does not matter"; fi
 done
-echo "unmet_each_row: ${#rows[@]} rows, $pass matter, $fail do not"
-[ $fail = 0 ]
+echo "unmet_each_row: $(( ${#rows[@]} - skip )) measured rows, $pass matter, $fail do not; $skip not-built rows skipped, $built of them found built"
+[ $fail = 0 ] && [ $built = 0 ]

@@ -55,7 +55,8 @@ proc opt::relaxed_rows {unmet topo} {
 }
 
 # The rows a model predicts that bind the design, with their limits less the margin; the rows in
-# `relaxed` (opt::relaxed_rows) are left out.
+# `relaxed` (listed unmet for the topology, opt::relaxed_rows) are left out. The limits themselves
+# are the table's, never changed here.
 proc opt::targets {spec {topo ""} {relaxed {}}} {
     variable margin
     set t {}
@@ -114,7 +115,7 @@ proc opt::contexts {tables spec dvin} {
 # relative violation: smooth enough for the descent to trade one violation against another.
 proc opt::cost {f targets area area_lim} {
     set c [expr {[dict get $f energy] * 1e12}]
-    # (energy is the objective whether or not its row binds: a relaxed row is still minimised)
+    # (energy is the objective whether or not its row binds: a row listed unmet is still minimised)
     foreach {row kind lim} $targets {
         set v [dict get $f $row]
         if {![string is double -strict $v] || $v != $v || $v == Inf} { return 1e9 }

@@ -257,7 +257,7 @@ proc sizer::judged {spec row v} {
     format "%.4g %s (%s, %+.1f %%)" [expr {$v / [dict get $spec $row scale]}] [dict get $spec $row unit] $st $m
 }
 
-# The row with the least margin over all corners, of those not relaxed.
+# The row with the least margin over all corners, of those not listed unmet (`relaxed`).
 proc sizer::binding_row {w spec {relaxed {}}} {
     set best ""; set bm Inf
     foreach row {noise offset delay energy kickback fclk area} {

@@ -1,11 +1,9 @@
 # Reader of the specification table (spec/comparator.spec). Namespace spec.
 # The table file is data: it is evaluated in a safe interpreter that knows one command, `row`.
 namespace eval spec {
-    variable required {param unit scale sow limit kind cond corners temps bench revised}
+    variable required {param unit scale sow limit kind cond corners temps bench}
     variable default_file [file join [file dirname [file normalize [info script]]] comparator.spec]
     variable acc
-    # the most a revision may relax the statement's figure (the project's rule: once, x2 at most)
-    variable max_relax 2.0
 }
 
 # Returns an ordered dict: row id -> row dict. Errors name the file and the row.
@@ -30,22 +28,20 @@ proc spec::read {{file ""}} {
     return $acc
 }
 
-# How far a limit relaxes the statement's figure (1 = not at all, < 1 = stricter than the statement):
-# max rows limit/sow, min rows sow/limit, equal rows the larger of the two ratios.
-proc spec::relaxation {kind sow limit} {
-    if {$sow == 0 || $limit == 0 || ($sow > 0) != ($limit > 0)} { return Inf }
+# Is a limit easier than the statement's figure? A max row's limit above it, a min row's below it;
+# an equal row's target moved either way (its band then reaches past the figure's on one side).
+# The table holds the statement's figures as written: any easing, however small, is refused.
+proc spec::eased {kind sow limit} {
     switch $kind {
-        max   { expr {double($limit) / $sow} }
-        min   { expr {double($sow) / $limit} }
-        equal { expr {max(double($limit) / $sow, double($sow) / $limit)} }
+        max   { expr {$limit > $sow} }
+        min   { expr {$limit < $sow} }
+        equal { expr {$limit != $sow} }
     }
 }
 
 # A range is two rows with the same `range` key, its low end a max row and its high end a min row
-# (cm_low, cm_high). Besides each end's own factor, the range's width may narrow by at most
-# max_relax: the width is what a user of the block gets.
+# (cm_low, cm_high).
 proc spec::check_ranges {acc} {
-    variable max_relax
     set ends [dict create]
     dict for {id row} $acc {
         if {[dict exists $row range]} { dict lappend ends [dict get $row range] $id }
@@ -57,13 +53,8 @@ proc spec::check_ranges {acc} {
         if {[dict get $acc $a kind] ne "max" || [dict get $acc $b kind] ne "min"} {
             error "range $name: its low end must be a max row and its high end a min row ($ids)"
         }
-        set wsow [expr {[dict get $acc $b sow] - [dict get $acc $a sow]}]
-        set wlim [expr {[dict get $acc $b limit] - [dict get $acc $a limit]}]
-        set r [expr {$wlim > 0 && $wsow > 0 ? $wsow / $wlim : Inf}]
-        if {$r > $max_relax} {
-            error "rows $a..$b: the range [dict get $acc $a limit]..[dict get $acc $b limit] narrows the\
-                statement's [dict get $acc $a sow]..[dict get $acc $b sow] by more than the factor $max_relax a revision may take\
-                (x[format %.4g $r] in width)"
+        if {[dict get $acc $a limit] >= [dict get $acc $b limit]} {
+            error "range $name: low end [dict get $acc $a limit] is not below high end [dict get $acc $b limit]"
         }
     }
 }
@@ -77,6 +68,9 @@ proc spec::Row {id body} {
     foreach k $required {
         if {![dict exists $body $k]} { error "row $id: missing key '$k'" }
     }
+    if {[dict exists $body revised]} {
+        error "row $id: key 'revised': the table holds the statement's figures, no limit is revised"
+    }
     foreach k {scale sow limit} {
         if {![string is double -strict [dict get $body $k]]} { error "row $id: $k is not a number" }
     }
@@ -85,17 +79,9 @@ proc spec::Row {id body} {
     if {$kind eq "equal" && !([dict exists $body tol] && [string is double -strict [dict get $body tol]])} {
         error "row $id: kind equal needs a numeric tol"
     }
-    set revised [expr {[dict get $body revised] ne "-"}]
-    set differs [expr {[dict get $body limit] != [dict get $body sow]}]
-    if {$revised && !$differs} { error "row $id: marked revised but its limit equals the statement's figure" }
-    if {!$revised && $differs} {
-        error "row $id: limit differs from the statement's figure without a written reason (revised)"
-    }
-    variable max_relax
-    set r [relaxation $kind [dict get $body sow] [dict get $body limit]]
-    if {$r > $max_relax} {
-        error "row $id: limit [dict get $body limit] relaxes the statement's [dict get $body sow] by more than\
-            the factor $max_relax a revision may take (x[format %.4g $r])"
+    if {[eased $kind [dict get $body sow] [dict get $body limit]]} {
+        error "row $id: limit [dict get $body limit] is easier than the statement's figure [dict get $body sow]\
+            ($kind row): the table holds the statement's figures; a figure not met goes on spec/unmet.txt"
     }
     dict set acc $id $body
 }
@@ -120,5 +106,7 @@ proc spec::judge {row value} {
         min   { set m [expr {($value - $lim) / abs($lim) * 100.0}] }
         equal { set m [expr {([dict get $row tol] - abs($value - $lim) / abs($lim)) * 100.0}] }
     }
+    # a figure at its limit as written (200e-6 against 200 x 1e-6) differs from it by rounding only
+    if {abs($m) < 1e-9} { set m 0.0 }
     list [expr {$m >= 0 ? "PASS" : "FAIL"}] $m
 }

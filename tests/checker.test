@@ -16,69 +16,94 @@ proc run_checker {case args} {
     list $rc $out
 }
 
+# The checker's count line: "N UNMET (listed), M FAIL".
+proc counts {out} { regexp -inline {\d+ UNMET \(listed\), \d+ FAIL} $out }
+
 test table-1 {the project table reads and keeps every row of the statement} -body {
     dict keys [spec::read]
 } -result {supply fclk noise offset delay cm_low cm_high energy kickback area}
 
-test table-2 {the statement's figures are the ones of statement-of-work.txt requirement 2} -body {
+test table-2 {the statement's figures (the statement of work, requirement 2) are the table's sow} -body {
     set s [spec::read]
     lmap id {supply fclk noise offset delay cm_low cm_high energy kickback area} {dict get $s $id sow}
 } -result {3.3 20 200 4 1.5 0.8 2.5 1 5 1500}
+
+test table-limits-are-the-statement {every limit of the project table equals its statement figure, and the limits are the statement's} -body {
+    set s [spec::read]
+    list [lmap id [dict keys $s] { expr {[dict get $s $id limit] == [dict get $s $id sow]} }] \
+        [lmap id {supply fclk noise offset delay cm_low cm_high energy kickback area} {dict get $s $id limit}]
+} -result {{1 1 1 1 1 1 1 1 1 1} {3.3 20 200 4 1.5 0.8 2.5 1 5 1500}}
 
 test table-3 {a row without a required key is refused, naming row and key} -body {
     spec::read [file join $here cases spec missing_key.spec]
 } -returnCodes error -match glob -result {*row delay: missing key 'bench'*}
 
-test table-4 {a limit changed without a written reason is refused} -body {
-    spec::read [file join $here cases spec revised_silently.spec]
-} -returnCodes error -match glob -result {*without a written reason*}
-
-test table-5 {a revised row with its reason is accepted} -body {
-    dict get [spec::read [file join $here cases spec revised_with_reason.spec]] delay limit
-} -result 2.0
-
 test table-6 {the table is data: no command but row runs} -body {
     spec::read [file join $here cases spec unsafe.spec]
 } -returnCodes error -match glob -result {*invalid command name "exec"*}
 
-# The project's rule: a limit relaxes its statement figure once, by a factor of 2 at most.
-test relax-1 {the project table holds every limit within x2 of the statement's figure} -body {
-    set s [spec::read]
-    lmap id [dict keys $s] {
-        set r [dict get $s $id]
-        expr {[spec::relaxation [dict get $r kind] [dict get $r sow] [dict get $r limit]] <= 2.0}
+# ---- the table holds the statement's figures: copies of the project's table with one row changed ----
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] checker_test.[pid]]
+file mkdir $tmp
+
+# A copy of spec/comparator.spec in which only row $id is changed: `dict set` on its body for each
+# key/value of $changes. The file is split into its commands, so every other row and comment stays
+# as written; the changed row is written again as one list. Returns the copy's path.
+proc table_copy {name id changes} {
+    global root tmp
+    set fh [open [file join $root spec comparator.spec]]; set text [read $fh]; close $fh
+    set out {}
+    set cmd ""
+    set found 0
+    foreach line [split $text \n] {
+        append cmd $line \n
+        if {![info complete $cmd]} continue
+        if {[string index [string trimleft $cmd] 0] ne "#" && [lindex $cmd 0] eq "row" && [lindex $cmd 1] eq $id} {
+            set body [lindex $cmd 2]
+            dict for {k v} $changes { dict set body $k $v }
+            set cmd "[list row $id $body]\n"
+            set found 1
+        }
+        append out $cmd
+        set cmd ""
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+    if {!$found} { error "table_copy: no row $id in spec/comparator.spec" }
+    set path [file join $tmp $name.spec]
+    set fh [open $path w]; puts -nonewline $fh $out; close $fh
+    return $path
+}
 
-test relax-2 {energy and kickback stand at twice the statement (2 pJ, 10 mV), cm_low at 1.3 V} -body {
-    set s [spec::read]
-    lmap id {energy kickback cm_low} {dict get $s $id limit}
-} -result {2 10 1.3}
+test table-revised-key {a table with a 'revised' key is refused naming the row} -body {
+    spec::read [table_copy revised_delay delay {revised docs/spec-review.md#delay}]
+} -returnCodes error -match glob -result {*row delay: key 'revised'*}
 
-test relax-3 {a limit three times its statement figure is refused, naming the row} -body {
-    spec::read [file join $here cases spec relaxed_x3.spec]
-} -returnCodes error -match glob -result {*row energy: limit 3 relaxes the statement's 1 by more than the factor 2*(x3)*}
+# Generated from the project's table, so that a new row gets them: each row's limit eased by 1e-3
+# relative (a max row above its figure, a min row below, an equal row either way) is refused naming
+# the row; the figure itself is accepted.
+dict for {id row} [spec::read] {
+    set sow [dict get $row sow]
+    set kind [dict get $row kind]
+    set sides [dict get {max {above} min {below} equal {above below}} $kind]
+    foreach side $sides {
+        set eased [format %.6g [expr {$side eq "above" ? $sow * (1 + 1e-3) : $sow * (1 - 1e-3)}]]
+        test table-eased-$id-$side "the $id row ($kind) with its limit 1e-3 $side the statement's $sow ($eased) is refused naming the row" -body {
+            spec::read [table_copy eased_${id}_$side $id [list limit $eased]]
+        } -returnCodes error -match glob \
+            -result "*row $id: limit $eased is easier than the statement's figure $sow*"
+    }
+    test table-at-figure-$id "the $id row with its limit written as the statement's figure $sow is accepted" -body {
+        set s [spec::read [table_copy at_figure_$id $id [list limit $sow]]]
+        expr {[dict get $s $id limit] == $sow && [dict size $s] == [dict size [spec::read]]}
+    } -result 1
+}
 
-test relax-4 {exactly twice the statement figure is accepted (the edge of the rule)} -body {
-    set s [spec::read [file join $here cases spec relaxed_x2.spec]]
-    lmap id {energy kickback} {dict get $s $id limit}
-} -result {2 10}
+test table-eased-cm-low-end {the CM range's low end eased to 0.8008 V (statement: 0.8 V) is refused} -body {
+    spec::read [table_copy cm_low_08008 cm_low {limit 0.8008}]
+} -returnCodes error -match glob -result {*row cm_low: limit 0.8008 is easier than the statement's figure 0.8*}
 
-test relax-5 {just past twice (10.01 mV against 5 mV) is refused} -body {
-    spec::read [file join $here cases spec relaxed_x2_just_past.spec]
-} -returnCodes error -match glob -result {*row kickback: limit 10.01 relaxes*(x2.002)*}
-
-test relax-6 {a min row relaxed past x2 (fclk 20 -> 9 MHz) is refused} -body {
-    spec::read [file join $here cases spec relaxed_min.spec]
-} -returnCodes error -match glob -result {*row fclk: limit 9 relaxes the statement's 20*(x2.222)*}
-
-test relax-7 {a range narrowed past x2 in width is refused even when each end is within x2} -body {
-    spec::read [file join $here cases spec range_narrowed.spec]
-} -returnCodes error -match glob -result {*rows cm_low..cm_high: the range 1.5..2.3 narrows the statement's 0.8..2.5*(x2.125 in width)*}
-
-test relax-8 {the project's CM range 1.3..2.5 V (x1.42 in width) is accepted} -body {
-    dict keys [spec::read [file join $here cases spec range_ok.spec]]
-} -result {cm_low cm_high}
+test table-eased-cm-high-end {the CM range's high end eased to 2.4975 V (statement: 2.5 V) is refused} -body {
+    spec::read [table_copy cm_high_24975 cm_high {limit 2.4975}]
+} -returnCodes error -match glob -result {*row cm_high: limit 2.4975 is easier than the statement's figure 2.5*}
 
 test judge-1 {max row: margin in percent of the limit} -body {
     lassign [spec::judge [dict get [spec::read] delay] 1.2e-9] st m
@@ -98,6 +123,15 @@ test judge-4 {a figure exactly at its limit passes with zero margin} -body {
     spec::judge [dict get [spec::read] offset] 4e-3
 } -match glob -result {PASS 0*}
 
+# A figure written as a bench prints the limit (%g digits, e.g. 200e-6 V of noise) is at the limit:
+# it passes, whatever the rounding of limit x scale in binary.
+dict for {id row} [spec::read] {
+    set at [format %.15g [spec::limit_si $row]]
+    test judge-at-limit-as-written-$id "a $id figure written as its limit in SI ($at) passes" -body {
+        lindex [spec::judge $row $at] 0
+    } -result PASS
+}
+
 test check-1 {a passing set exits 0 and counts every applicable figure} -body {
     lassign [run_checker pass.txt] rc out
     list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ UNMET \(listed\), \d+ FAIL} $out]
@@ -108,25 +142,25 @@ test check-2 {the statement's figure is printed beside the limit} -body {
     regexp -line {^DTC\s+schematic\s+tt/27C\s+noise\s.*150\s+<= 200\s+200\s+uV\s+\+25.0%\s+PASS} $out
 } -result 1
 
-test check-3 {one figure over its limit: non-zero exit naming the row} -body {
+test check-3 {one figure over its limit (an unlisted miss): non-zero exit naming the row and point, the rest pass} -body {
     lassign [run_checker fail_noise.txt] rc out
-    list $rc [regexp {FAIL row noise \(DTC schematic ss/85C\): measured 230 uV} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {FAIL row noise \(DTC schematic ss/85C\): measured 230 uV} $out]
+} -result {1 {{0 UNMET (listed), 1 FAIL}} 1}
 
-test check-4 {a missing figure at a declared point fails, naming the row} -body {
+test check-4 {a missing figure at a declared point fails, naming the row and point, the rest pass} -body {
     lassign [run_checker missing_kickback.txt] rc out
-    list $rc [regexp {FAIL row kickback \(DTC schematic ss/85C\): measured missing} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {FAIL row kickback \(DTC schematic ss/85C\): measured missing} $out]
+} -result {1 {{0 UNMET (listed), 1 FAIL}} 1}
 
-test check-5 {a NaN figure fails} -body {
+test check-5 {a NaN figure fails, naming the row and point, the rest pass} -body {
     lassign [run_checker nan_delay.txt] rc out
-    list $rc [regexp {FAIL row delay \(DTC schematic tt/27C\): measured NaN} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {FAIL row delay \(DTC schematic tt/27C\): measured NaN} $out]
+} -result {1 {{0 UNMET (listed), 1 FAIL}} 1}
 
-test check-6 {MC offset sigma over its limit fails} -body {
+test check-6 {MC offset sigma over its limit fails, naming the point, the rest pass} -body {
     lassign [run_checker fail_offset.txt] rc out
-    list $rc [regexp {FAIL row offset \(DTC schematic tt_mm/27C\)} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {FAIL row offset \(DTC schematic tt_mm/27C\): measured 4.4 mV} $out]
+} -result {1 {{0 UNMET (listed), 1 FAIL}} 1}
 
 foreach {case line what} {
     malformed_short.txt 5 {expected 'topology corner temp source row value'}
@@ -195,23 +229,23 @@ test unmet-1 {every miss listed: exit 0, each printed as UNMET (listed) beside i
     lassign [unmet_case unmet_list.txt] rc out
     list $rc [regexp -inline {\d+ of \d+ figures PASS, \d+ UNMET \(listed\), \d+ FAIL} $out] \
         [regexp -line {^DTC\s+schematic\s+fnsp/85C\s+noise\s.*307.4\s+<= 200\s+200\s+uV\s+-53.7%\s+UNMET \(listed, issue 13} $out] \
-        [regexp -line {^DTC\s+schematic\s+tt/27C\s+energy\s.*3.19\s+<= 2\s+1\s+pJ\s+-59.5%\s+UNMET} $out]
+        [regexp -line {^DTC\s+schematic\s+tt/27C\s+energy\s.*3.19\s+<= 1\s+1\s+pJ\s+-219.0%\s+UNMET} $out]
 } -result {0 {{8 of 10 figures PASS, 2 UNMET (listed), 0 FAIL}} 1 1}
 
-test unmet-2 {a row deleted from the list: its miss fails} -body {
+test unmet-2 {a row deleted from the list: its miss fails naming the point, the other listed miss stays UNMET} -body {
     lassign [unmet_case unmet_list_one_deleted.txt] rc out
-    list $rc [regexp {FAIL row noise \(DTC schematic fnsp/85C\): measured 307.4 uV} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {FAIL row noise \(DTC schematic fnsp/85C\): measured 307.4 uV} $out]
+} -result {1 {{1 UNMET (listed), 1 FAIL}} 1}
 
-test unmet-3 {a listed row that now passes fails as stale} -body {
+test unmet-3 {a listed row that now passes fails as stale, naming the point} -body {
     lassign [unmet_case unmet_list_stale.txt] rc out
-    list $rc [regexp {listed row delay \(DTC schematic tt/27C\) now PASSes \(stale\)} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {listed row delay \(DTC schematic tt/27C\) now PASSes \(stale\)} $out]
+} -result {1 {{2 UNMET (listed), 1 FAIL}} 1}
 
-test unmet-4 {a listed row that the set did not measure fails} -body {
+test unmet-4 {a listed row that the set did not measure fails, naming the point} -body {
     lassign [unmet_case unmet_list_unmeasured.txt] rc out
-    list $rc [regexp {listed row energy \(DTC schematic ff/85C\) was not measured} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {listed row energy \(DTC schematic ff/85C\) was not measured} $out]
+} -result {1 {{2 UNMET (listed), 1 FAIL}} 1}
 
 test unmet-5 {--subset (the typical datasheet, part of CI's points): an unmeasured listed row is noted, not failed} -body {
     lassign [unmet_case unmet_list_unmeasured.txt --subset] rc out
@@ -220,13 +254,13 @@ test unmet-5 {--subset (the typical datasheet, part of CI's points): an unmeasur
 
 test unmet-6 {a miss measured at another condition (CM) than listed fails} -body {
     lassign [unmet_case unmet_list_wrong_cm.txt] rc out
-    list $rc [regexp {listed at cm=1.65, but measured at cm=2.5} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {listed row noise \(DTC schematic fnsp/85C\) listed at cm=1.65, but measured at cm=2.5} $out]
+} -result {1 {{1 UNMET (listed), 1 FAIL}} 1}
 
-test unmet-7 {a listed figure that moved more than 10 % fails until the list is updated} -body {
+test unmet-7 {a listed figure that moved more than 10 % fails until the list is updated, naming the point} -body {
     lassign [unmet_case unmet_list_drifted.txt] rc out
-    list $rc [regexp {listed as 250 uV, measured 307.4: moved more than 10 %} $out]
-} -result {1 1}
+    list $rc [counts $out] [regexp {listed row noise \(DTC schematic fnsp/85C\) listed as 250 uV, measured 307.4: moved more than 10 %} $out]
+} -result {1 {{1 UNMET (listed), 1 FAIL}} 1}
 
 test unmet-8 {a malformed list is refused naming file and line} -body {
     lassign [unmet_case unmet_list_malformed.txt] rc out
@@ -254,5 +288,243 @@ test partial-3 {--partial keeps a declared point whole: a missing row still fail
     lassign [run_checker missing_kickback.txt --partial] rc out
     list $rc [regexp {FAIL row kickback \(DTC schematic ss/85C\): measured missing} $out]
 } -result {1 1}
+
+# ---- planted single-point cases: one figure just past its limit, every other point passing ----
+# The base set passes: cells ST, DT and DTC, sources schematic and pex, every corner and temperature
+# the table names (each row only where it applies), every point declared by `expect` so that a
+# figure left out fails. Each figure is 20 % inside its limit (an equal row on its target). The rows
+# measured over the CM range name the CM of their figure (cm=, kickback's peak cm_at=), rotating
+# over cm_low, mid and cm_high: the checker takes one figure a point and row, the worst over CM,
+# so a miss at one CM is that point's record, measured at that CM.
+set spec [spec::read]
+set cm_key {noise cm delay cm energy cm kickback cm_at}
+set cm_lo [spec::limit_si [dict get $spec cm_low]]
+set cm_hi [spec::limit_si [dict get $spec cm_high]]
+set cm_values [list $cm_lo [expr {($cm_lo + $cm_hi) / 2}] $cm_hi]
+
+# A figure a fraction f inside (f < 0: outside) the row's limit; an equal row's is on its target.
+proc inside {row f} {
+    set lim [spec::limit_si $row]
+    switch [dict get $row kind] {
+        max   { expr {$lim * (1 - $f)} }
+        min   { expr {$lim * (1 + $f)} }
+        equal { return $lim }
+    }
+}
+
+# The base set: dict points (list of {cell corner temp source}) and figs ({point row} -> {value extras}).
+proc base_set {} {
+    global spec cm_key cm_values
+    set corners {}; set temps {}
+    dict for {id r} $spec {
+        foreach c [dict get $r corners] { if {$c ni $corners} { lappend corners $c } }
+        foreach t [dict get $r temps] { if {$t ni $temps} { lappend temps $t } }
+    }
+    set points {}; set figs [dict create]; set i 0
+    foreach cell {ST DT DTC} { foreach src {schematic pex} { foreach c $corners { foreach t $temps {
+        set pt [list $cell $c $t $src]
+        dict for {id r} $spec {
+            if {![spec::applies $r $c $t]} continue
+            set extras {}
+            if {[dict exists $cm_key $id]} {
+                set extras [list [dict get $cm_key $id]=[lindex $cm_values [expr {[incr i] % 3}]]]
+            }
+            dict set figs [list {*}$pt $id] [list [inside $r 0.2] $extras]
+            if {$pt ni $points} { lappend points $pt }
+        }
+    }}}}
+    dict create points $points figs $figs
+}
+set base [base_set]
+
+# Write a results set: its `expect` lines, then one record a figure. Returns the path.
+proc write_set {name set} {
+    global tmp
+    set path [file join $tmp $name.txt]
+    set fh [open $path w]
+    puts $fh "# planted case $name (generated by tests/checker.test from the table)"
+    foreach pt [dict get $set points] { puts $fh "expect $pt" }
+    dict for {key fig} [dict get $set figs] {
+        lassign $fig value extras
+        puts $fh [join [list {*}$key $value {*}$extras]]
+    }
+    close $fh
+    return $path
+}
+
+# The base set with one row's figure at one point set to value (and extras, if given).
+proc planted {pt id value {extras -}} {
+    global base
+    set s $base
+    set key [list {*}$pt $id]
+    if {![dict exists $s figs $key]} { error "planted: no figure $key in the base set" }
+    if {$extras eq "-"} { set extras [lindex [dict get $s figs $key] 1] }
+    dict set s figs $key [list $value $extras]
+    return $s
+}
+
+# The point of a row that a case plants its figure at, for one dimension of a point: the row's
+# first corner at 27 C (or its first temperature), the DTC's schematic, except in the dimension
+# varied: its last corner, its last temperature, the DT cell, the pex source, or a CM at the range's
+# low end (same point, its record measured at cm_low). "" where the row has one value of it.
+proc plant_point {id dim} {
+    global spec
+    set r [dict get $spec $id]
+    set cs [dict get $r corners]; set ts [dict get $r temps]
+    set c0 [lindex $cs 0]; set t0 [expr {27 in $ts ? 27 : [lindex $ts 0]}]
+    switch $dim {
+        corner { if {[llength $cs] < 2} { return "" }; list DTC [lindex $cs end] $t0 schematic }
+        temp   { if {[llength $ts] < 2} { return "" }; list DTC $c0 [lindex [lsearch -all -inline -not $ts $t0] end] schematic }
+        cm     { if {![dict exists $::cm_key $id]} { return "" }; list DTC $c0 $t0 schematic }
+        cell   { list DT $c0 $t0 schematic }
+        source { list DTC $c0 $t0 pex }
+    }
+}
+
+# The figure 1e-3 relative past the limit on one side (an equal row: past its tolerance band), and
+# the figure that must still pass on that side: the limit itself (an equal row: 1e-3 inside the band).
+proc past {row side} {
+    set lim [spec::limit_si $row]
+    set tol [expr {[dict get $row kind] eq "equal" ? [dict get $row tol] : 0}]
+    expr {$side eq "above" ? $lim * (1 + $tol) * (1 + 1e-3) : $lim * (1 - $tol) * (1 - 1e-3)}
+}
+proc at_limit {row side} {
+    set lim [spec::limit_si $row]
+    if {[dict get $row kind] ne "equal"} { return $lim }
+    set tol [dict get $row tol]
+    expr {$side eq "above" ? $lim * (1 + $tol) * (1 - 1e-3) : $lim * (1 - $tol) * (1 + 1e-3)}
+}
+
+# Does the checker's output name a FAIL at a point: "FAIL row ID (CELL SOURCE CORNER/TEMPC)"?
+proc names_fail {out id pt} {
+    lassign $pt cell corner temp src
+    expr {[string first "FAIL row $id ($cell $src $corner/${temp}C): measured" $out] >= 0}
+}
+
+test plant-base {the base set of the planted cases passes: every figure of every point} -body {
+    lassign [run_checker [write_set base $base]] rc out
+    list $rc [counts $out] [regexp {(\d+) of \1 figures PASS} $out]
+} -result {0 {{0 UNMET (listed), 0 FAIL}} 1}
+
+dict for {id row} $spec {
+    set sides [dict get {max {above} min {below} equal {above below}} [dict get $row kind]]
+    foreach side $sides {
+        foreach dim {corner temp cm cell source} {
+            set pt [plant_point $id $dim]
+            if {$pt eq ""} continue
+            lassign $pt cell corner temp src
+            set where "$cell $src $corner/${temp}C"
+            set extras -
+            if {$dim eq "cm"} { set extras [list [dict get $cm_key $id]=$cm_lo] }
+            test plant-$id-$side-$dim "one $id figure 1e-3 $side its limit at $where ($dim varied), every other point passing: exit 1 naming that point" -body {
+                lassign [run_checker [write_set $id-$side-$dim [planted $pt $id [past $row $side] $extras]]] rc out
+                set cm_shown 1
+                if {$dim eq "cm"} {
+                    # the printed line carries the CM the figure was measured at
+                    set cm_shown [regexp -line "^$cell\\s+$src\\s+$corner/${temp}C\\s+$id\\s.*\\sFAIL\\s+[join $extras]\$" $out]
+                }
+                list $rc [counts $out] [names_fail $out $id $pt] $cm_shown
+            } -result {1 {{0 UNMET (listed), 1 FAIL}} 1 1}
+            test plant-$id-$side-$dim-at-limit "the same $id figure at its limit ($side side) at $where: exit 0" -body {
+                lassign [run_checker [write_set $id-$side-$dim-at [planted $pt $id [at_limit $row $side] $extras]]] rc out
+                list $rc [counts $out]
+            } -result {0 {{0 UNMET (listed), 0 FAIL}}}
+        }
+    }
+    # the verdicts on a figure that is not there: left out at a declared point, or NaN
+    set pt [plant_point $id source]
+    lassign $pt cell corner temp src
+    test plant-$id-missing "the $id figure left out at $cell $src $corner/${temp}C, every other figure passing: exit 1 naming the point" -body {
+        set s $base
+        dict unset s figs [list {*}$pt $id]
+        lassign [run_checker [write_set $id-missing $s]] rc out
+        list $rc [counts $out] [names_fail $out $id $pt] [string match "*FAIL row $id (* measured missing*" $out]
+    } -result {1 {{0 UNMET (listed), 1 FAIL}} 1 1}
+    test plant-$id-nan "the $id figure NaN at $cell $src $corner/${temp}C, every other figure passing: exit 1 naming the point" -body {
+        lassign [run_checker [write_set $id-nan [planted $pt $id NaN]]] rc out
+        list $rc [counts $out] [names_fail $out $id $pt] [string match "*FAIL row $id (* measured NaN*" $out]
+    } -result {1 {{0 UNMET (listed), 1 FAIL}} 1 1}
+}
+
+# ---- the unmet list's verdicts on the base set: one delay miss (20 % over, at the last corner,
+# 85 C, pex, measured at cm_high) listed as measured passes as UNMET; each fault fails naming its point ----
+set miss_pt [list DTC [lindex [dict get $spec delay corners] end] 85 pex]
+set miss_ns [expr {[inside [dict get $spec delay] -0.2] / [dict get $spec delay scale]}]
+set miss_set [planted $miss_pt delay [inside [dict get $spec delay] -0.2] [list cm=$cm_hi]]
+set miss_name "delay ([lindex $miss_pt 0] pex [lindex $miss_pt 1]/85C)"
+
+# An unmet list: one line a {cell row source corner temp condition measured} (unit, date, issue added).
+proc write_list {name lines} {
+    global tmp spec
+    set path [file join $tmp $name.list]
+    set fh [open $path w]
+    puts $fh "# cell row source corner temp condition measured unit date issue"
+    foreach l $lines {
+        puts $fh "[join $l] [dict get $spec [lindex $l 1] unit] 2026-12-17 14"
+    }
+    close $fh
+    return $path
+}
+proc listed_miss {{measured ""}} {
+    global miss_pt miss_ns cm_hi
+    lassign $miss_pt cell corner temp src
+    list $cell delay $src $corner $temp cm=$cm_hi [format %.6g [expr {$measured eq "" ? $miss_ns : $measured}]]
+}
+proc run_listed {name lines {set ""}} {
+    global miss_set
+    if {$set eq ""} { set set $miss_set }
+    run_checker [write_set $name $set] --unmet [write_list $name $lines]
+}
+
+test verdict-listed {the delay miss listed as measured: exit 0, printed UNMET (listed)} -body {
+    lassign [run_listed listed [list [listed_miss]]] rc out
+    list $rc [counts $out] [regexp -line "^DTC\\s+pex\\s+[lindex $miss_pt 1]/85C\\s+delay\\s.*UNMET \\(listed, issue 14" $out]
+} -result {0 {{1 UNMET (listed), 0 FAIL}} 1}
+
+test verdict-unlisted {the delay miss with the list empty: exit 1 naming the point (an unlisted miss)} -body {
+    lassign [run_listed unlisted {}] rc out
+    list $rc [counts $out] [names_fail $out delay $miss_pt]
+} -result {1 {{0 UNMET (listed), 1 FAIL}} 1}
+
+test verdict-unlisted-beside-listed {a second miss (noise at DT schematic, 1e-3 over) beside the listed one: exit 1 naming the unlisted point} -body {
+    set pt [plant_point noise cell]
+    set s $miss_set
+    dict set s figs [list {*}$pt noise] [list [past [dict get $spec noise] above] {cm=0.8}]
+    lassign [run_listed unlisted2 [list [listed_miss]] $s] rc out
+    list $rc [counts $out] [names_fail $out noise $pt]
+} -result {1 {{1 UNMET (listed), 1 FAIL}} 1}
+
+test verdict-stale {a listed delay figure that passes (at the DTC's schematic, first corner, 27 C): exit 1 naming it as stale} -body {
+    lassign [plant_point delay source] cell corner temp
+    lassign [run_listed stale [list [listed_miss] [list DTC delay schematic $corner $temp - 1.6]]] rc out
+    list $rc [counts $out] [string match "*listed row delay (DTC schematic $corner/${temp}C) now PASSes (stale)*" $out]
+} -result {1 {{1 UNMET (listed), 1 FAIL}} 1}
+
+test verdict-unmeasured {a listed delay figure at a point the set did not measure (layout source): exit 1 naming it} -body {
+    lassign [run_listed unmeasured [list [listed_miss] {DTC delay layout tt 27 - 1.6}]] rc out
+    list $rc [string match "*listed row delay (DTC layout tt/27C) was not measured*" $out] \
+        [string match "*FAIL (listed, not measured)*" $out]
+} -result {1 1 1}
+
+# the 10 % gate on a listed figure: 10.1 % off fails naming the point, 9.9 % off stays listed
+foreach {tag factor} {above 1.101 below 0.899} {
+    test verdict-drifted-$tag "the delay miss listed 10.1 % [expr {$tag eq "above" ? "under" : "over"}] its measured figure: exit 1 naming the point" -body {
+        lassign [run_listed drifted-$tag [list [listed_miss [expr {$miss_ns / $factor}]]]] rc out
+        list $rc [string match "*listed row $miss_name listed as * ns, measured * moved more than 10 %*" $out]
+    } -result {1 1}
+    set inband [expr {$tag eq "above" ? 1.099 : 0.901}]
+    test verdict-drifted-$tag-within "the delay miss listed 9.9 % off its measured figure: exit 0, still UNMET (listed)" -body {
+        lassign [run_listed within-$tag [list [listed_miss [expr {$miss_ns / $inband}]]]] rc out
+        list $rc [counts $out]
+    } -result {0 {{1 UNMET (listed), 0 FAIL}}}
+}
+
+test verdict-wrong-cm {the delay miss listed at cm_low but measured at cm_high: exit 1 naming the point and both CMs} -body {
+    lassign [listed_miss] cell row src corner temp cond measured
+    lassign [run_listed wrong-cm [list [list $cell $row $src $corner $temp cm=$cm_lo $measured]]] rc out
+    list $rc [string match "*listed row $miss_name listed at cm=$cm_lo, but measured at cm=$cm_hi*" $out]
+} -result {1 1}
+
+file delete -force $tmp
 
 cleanupTests

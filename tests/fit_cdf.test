@@ -115,6 +115,21 @@ test tool-2 {the results line is NaN with the reason (and the failing CM's figur
         [lsearch -inline $out memory_v=*]
 } -result {1 {DT tt 27 schematic noise NaN} fit=fail_all_ones 1 memory_v=1e-3}
 
+test tool-nodec-1 {a common mode the bench found no decision at makes the row NaN (fit=fail_no_decision), though the other fits; exit 1} -body {
+    lassign [run_tool --prefix "DTC snfp 0 schematic" [file join $here cases fit_cdf multi_cm_no_decision.txt]] rc out err
+    list $rc [lrange $out 0 5] [lsearch -inline $out fit=*] [lsearch -inline $out fit_cm=*] [string match "*cm 0.8: no decision*" $err]
+} -result {1 {DTC snfp 0 schematic noise NaN} fit=fail_no_decision fit_cm=0.8 1}
+
+test tool-nodec-2 {the same common modes, both decided (no_decision=0): the worse sigma, fitted} -body {
+    lassign [run_tool --prefix "DTC snfp 0 schematic" [file join $here cases fit_cdf multi_cm_decided.txt]] rc out
+    list $rc [lrange $out 0 4] [lsearch -inline $out cm=*] [format %.0f [expr {[lindex $out 5] * 1e6}]]
+} -result {0 {DTC snfp 0 schematic noise} cm=0.8 300}
+
+test tool-nodec-3 {a short form whose one common mode has no decision: NaN, not a malformed file (exit 1, not 2)} -body {
+    lassign [run_tool --prefix "DT snfp 0 schematic" [file join $here cases fit_cdf only_no_decision.txt]] rc out
+    list $rc [lrange $out 0 5] [lsearch -inline $out fit=*]
+} -result {1 {DT snfp 0 schematic noise NaN} fit=fail_no_decision}
+
 test tool-3 {the results lines (fitted and NaN) pass the specification checker's parser} -body {
     global root here
     source [file join $root scripts check_spec.tcl]

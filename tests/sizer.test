@@ -147,12 +147,12 @@ test margin-1 {a row's margin is the topology's measured optimistic error where 
     list [opt::row_margin st delay] [opt::row_margin dt delay] [opt::row_margin dt noise] \
         [opt::row_margin dtc energy] [opt::row_margin dtc noise] [opt::row_margin dtc delay] [opt::row_margin st fclk] [opt::row_margin xx delay]
 } -result {0.1 0.13 0.17 0.25 0.15 0.1 0.1 0.1}
-test margin-2 {the targets carry them: the DT's delay target is 1.5 ns less 13 %, its energy 2 pJ less 20 %} -body {
+test margin-2 {the targets carry them: the DT's delay target is 1.5 ns less 13 %, its energy 1 pJ less 20 %} -body {
     set t [opt::targets [spec::read] dt]
     set out {}
     foreach {row kind lim} $t { if {$row in {delay energy}} { lappend out $row [format %.4g $lim] } }
     set out
-} -result {delay 1.305e-09 energy 1.6e-12}
+} -result {delay 1.305e-09 energy 8e-13}
 
 test predict-1 {predict prints one stable line per point with every figure} -body {
     lassign [run_sizer predict --topology DTC --corner tt --temp 27 --vcm 1.65 --overdrive 1e-3,1e-2] rc out
@@ -504,11 +504,11 @@ test fingers-3 {sizes::bad_split refuses every split the kit's model refused and
 } -result {1 {}}
 
 # ---- --unmet: the rows an unmet list names for a topology's schematic do not bind it
-test unmet-1 {relaxed: exactly the rows listed for that topology and the schematic source (not pex, not another topology's)} -body {
+test unmet-1 {not binding: exactly the rows listed for that topology and the schematic source (not pex, not another topology's)} -body {
     set l [sizer::read_unmet [dict create unmet [file join $wcase unmet_rows.txt]] [spec::read]]
     list [opt::relaxed_rows $l DTC] [opt::relaxed_rows $l DT] [opt::relaxed_rows $l ST]
 } -result {{energy kickback} noise {}}
-test unmet-2 {the targets leave out the relaxed rows only; every other row keeps its margin} -body {
+test unmet-2 {the targets leave out the listed rows only; every other row keeps its margin} -body {
     set spec [spec::read]
     set all [opt::targets $spec dtc]
     set rel [opt::targets $spec dtc {energy kickback}]
@@ -536,6 +536,6 @@ test offset-cm-1 {the offset row is judged at the mid-range CM only (its conditi
     set at_mid [lmap c $cx {expr {[dict get $c no_offset] ? [continue] : [dict get [opt::figures dtc $c $d] offset]}}]
     set off [lmap c $cx {expr {[dict get $c no_offset] ? [dict get [opt::figures dtc $c $d] offset] : [continue]}}]
     list $flags [expr {[llength $at_mid] == 3 && [lindex [lsort -real $at_mid] 0] > 0}] [lsort -unique $off]
-} -result {{{1.3 1} {1.9 0} {2.5 1}} 1 0.0}
+} -result {{{0.8 1} {1.65 0} {2.5 1}} 1 0.0}
 
 cleanupTests

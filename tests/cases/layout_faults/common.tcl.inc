@@ -1,4 +1,4 @@
-# Helpers for the layout fault scripts (sourced before each fault, in the copy's mag/ folder).
+# Procedures shared by the layout fault scripts (sourced before each fault, in the copy's mag/ folder).
 # labelbox CELL NAME: the box (internal units) of label NAME in CELL.mag. Read from the file
 # because Magic's findlabel needs a window, which -dnull has not.
 proc labelbox {cell name} {

@@ -3,9 +3,9 @@
 Equation-driven sizing of clocked dynamic comparators on SKY130 thick-oxide devices
 (`sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` at 3.3 V), for a precision sensor front end.
 Three topologies: the single-tail StrongARM latch (ST), the conventional double-tail (DT) and the
-double-tail with the pMOS control pair Mc1/Mc2 (DTC). The client's requirements are in
-`../shared/reference/statement-of-work.txt`; the delay analysis follows the reference paper
-`../shared/reference/001_deab3ac3657941d6.txt` (see `../shared/reference/INDEX.md`).
+double-tail with the pMOS control pair Mc1/Mc2 (DTC). The client's requirements are the statement
+of work; the delay analysis follows the reference paper, sections 2 to 4. Both documents sit in
+`../shared/reference/` (its INDEX.md gives their titles and sections).
 
 ## Two commands
 
@@ -32,7 +32,7 @@ present. While later issues are open, `make` does what exists and says plainly w
 | `cace/` | CACE datasheets |
 | `mag/` | Magic layout, one cell per file |
 | `scripts/` | flow glue: set-up, the specification checker, status |
-| `docs/` | derivations, the specification review, reasons for any revised row |
+| `docs/` | derivations, the first milestone's analysis of the table (`docs/spec-review.md`), studies and measurements |
 | `tests/` | tcltest suites; inputs written by the project in `tests/cases/`, taken ones in `tests/fixtures/` |
 
 ## The sizing tool
@@ -58,22 +58,22 @@ schematic view carries its target wiring (`sizer/wiring_dtc_target.txt`), so it 
 compared (`scripts/compare_predict.tcl`) with that file. `--unmet FILE` (`spec/unmet.txt`) lets the
 rows the list names for a topology's schematic not bind that topology (still reported; energy
 stays the objective); every other row keeps its margin.
-The table was reviewed once from its analysis (`docs/spec-review.md`); every limit is within a factor
-of 2 of the statement's figure (energy 2 pJ, kickback 10 mV, cm_low 1.3 V) and fixed.
+The table holds the statement of work's figures as written (requirement 2: energy 1 pJ, kickback
+5 mV onto 200 fF, common mode 0.8 to 2.5 V among them) and does not change; the first milestone's
+analysis of what each row costs and where it binds is `docs/spec-review.md`.
 Where no design holds those margins, `size` exits 3, reports each topology at the closest design it
-found, names the rows, writes nothing, and the schematics keep the sizes the benches judge. Since the
-table holds kickback at 10 mV and energy at 2 pJ (twice the statement's figures, the most a revision
-may take; `docs/spec-review.md#energy-and-kickback-at-twice-the-statement`), that is every topology:
-no input pair that holds the noise and offset rows kicks back less than about 0.4 V onto 200 fF, so
-the sizer's closest designs shrink the pair and fail noise and offset. The cells keep the sizes last
-written (the ST by the sizer on 2026-12-16 against the earlier 4 pJ / 600 mV table, the DT its
-drawing, the DTC the redesign of 2026-12-17, `docs/dtc-redesign.md`); their misses stand on
-`spec/unmet.txt`. With `--unmet spec/unmet.txt` the sizer finds a DTC for its target wiring (pair
-96/0.5, Mtail1 8, MR 3, Mc 3, Mtail2 8, MCAP 0.42 um), but that design measured 192.7 µV of noise at
-ss/85, CM 2.5 V (3.7 % under the limit, not the 10 % margin) and 1.190 ns: the model's offset term
-(4.4 mV for the drawn design against 2.2 mV measured) pushes it off the drawn design, which holds
-18 % noise and 11 % delay margin at its binding points; so `make size` keeps the drawn DTC
-(`docs/sizer-derivation.md`, DTC).
+found, names the rows, writes nothing, and the schematics keep the sizes the benches judge. With
+kickback at 5 mV and energy at 1 pJ that is every topology: no input pair that holds the noise and
+offset rows kicks back less than about 0.1 V onto 200 fF (`docs/spec-review.md#kickback`), so the
+sizer's closest designs shrink the pair and fail noise and offset. The cells keep the sizes last
+written (the ST as the sizer wrote it on 2026-12-16, the DT its drawing, the DTC the redesign of
+2026-12-17, `docs/dtc-redesign.md`); their misses stand on `spec/unmet.txt`. On 2026-12-17, with
+the CM range then evaluated from 1.3 V and energy and kickback listed, `--unmet spec/unmet.txt` let
+the sizer find a DTC for its target wiring (pair 96/0.5, Mtail1 8, MR 3, Mc 3, Mtail2 8, MCAP
+0.42 um), but that design measured 192.7 µV of noise at ss/85, CM 2.5 V (3.7 % under the limit, not
+the 10 % margin) and 1.190 ns: the model's offset term (4.4 mV for the drawn design against 2.2 mV
+measured) pushed it off the drawn design, which holds 18 % noise and 11 % delay margin at its
+binding points; so `make size` keeps the drawn DTC (`docs/sizer-derivation.md`, DTC).
 
 ## The specification checker
 
@@ -84,8 +84,9 @@ condition, measured, limit, the statement of work's figure, margin and PASS / FA
 and exits 1 on any FAIL, any missing figure or NaN not on the list, and 2 on what cannot be a
 measurement (a record at a corner or temperature where the table does not name its row, a negative
 delay, energy, kickback or noise, a set with no figure judged) or a malformed file (the message names
-file and line). `spec/spec.tcl` refuses a table whose limit relaxes the statement's figure by more
-than a factor of 2 (a range's width likewise), naming the row.
+file and line). `spec/spec.tcl` refuses a table whose limit is easier than the statement's figure
+by any amount (a max row's limit above it, a min row's below it, an equal row's moved), naming the
+row; a figure not met goes on the unmet list, never into the table.
 
 ## Benches, corners and the checks in CI
 
@@ -113,9 +114,10 @@ so `make -j` runs points in parallel and reruns only what changed. Benches: `ben
 ## Status
 
 Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`,
-`build/results/short.check`), not by hand. No cell is signed off: every row that misses its limit at
-a point CI measures (schematic, and the DTC's C-extracted netlist) stands on the one unmet list,
-[`spec/unmet.txt`](spec/unmet.txt), which the checker holds against every run: a listed miss prints
+`build/results/short.check`), not by hand. No cell is signed off. The one unmet list,
+[`spec/unmet.txt`](spec/unmet.txt), holds the figures not yet met and the parts of the statement not
+built yet: every row that misses its limit at a point CI measures (schematic, and the DTC's
+C-extracted netlist) stands on it, and the checker holds it against every run: a listed miss prints
 `UNMET (listed)`, an unlisted miss, a listed row that now passes (stale) or one that was not measured
 fails CI. `.ci/run` prints the list, measured, before its last line; `make release` refuses while it
 holds a row.

@@ -1,8 +1,8 @@
 # CACE datasheets
 
 One CACE datasheet per cell: `cace/comparator_st.yaml`, `comparator_dt.yaml`, `comparator_dtc.yaml`.
-They are **generated** by `scripts/gen_cace.tcl` from `spec/comparator.spec` (limits, statement-of-work
-figures, conditions) and `bench/tb_*.sp` (stimulus and measurement). Nothing is retyped, so do not edit
+They are **generated** by `scripts/gen_cace.tcl` from `spec/comparator.spec` (limits, the statement of
+work's figures, conditions) and `bench/tb_*.sp` (stimulus and measurement). Nothing is retyped, so do not edit
 `cace/*.yaml` or `cace/templates/` by hand: `make cace-yaml` regenerates them and `make cace-check`
 fails if the committed copies are stale.
 
@@ -77,7 +77,7 @@ number of parallel ngspice jobs. Reports go to `build/cace/runs*/`.
 `make datasheet-md` uses matplotlib from `.venv`, which was installed as a CACE dependency. It plots
 delay against overdrive, error probability against input with the fitted CDF, the MC offset
 histogram and the CM sweep. It also prints every row with its tt/27 figure, its worst figure, the
-limit and the statement-of-work figure.
+limit and the statement of work's figure (equal: the table holds the statement's figures).
 
 ## Measured agreement (DTC, tt / 27 C, schematic)
 

@@ -8,8 +8,10 @@ Issue 5 asks that the laid-out control-pair double-tail (DTC) meet every row of 
 after extraction. It does not (`docs/layout.md`). This page asks whether any re-sizing of the same
 circuit could, once the wiring is on its nodes, and answers from measurements: **no sizing tried
 holds delay (at cm_low), noise (at cm_high) and energy together, even at tt/27 °C.** The rows are
-fixed since the review (`docs/spec-review.md`); what to change is the client's decision (options at
-the end). All figures: ngspice 45, the kit's combined models, the project's CI benches.
+the statement's and fixed (`docs/spec-review.md`); what has to change is the circuit (options at the
+end). All figures: ngspice 45, the kit's combined models, the project's CI benches. The study took
+the CM range from 1.3 V and held energy against 4 pJ, the figures the table then held; the table
+now holds the statement's 0.8 V and 1 pJ, which no point here comes near.
 
 ## Method
 - `scripts/what_if.tcl`: the schematic's netlist with chosen sizes, plus the extraction's per-net
@@ -24,10 +26,10 @@ the end). All figures: ngspice 45, the kit's combined models, the project's CI b
 | row | tt/27 | worst measured | limit |
 |---|---|---|---|
 | delay, 1 mV (worst CM: 1.3 V) | 2.13 ns | 2.67 ns ss/85 | 1.5 ns |
-| energy (worst CM: 2.5 V) | 5.72 pJ | | 4 pJ |
+| energy (worst CM: 2.5 V) | 5.72 pJ | | 1 pJ |
 | noise, CM 1.3 / 1.65 / 2.5 V | 123 / 147 / 208 µV | 222 µV ss/85, 249 µV fnsp/85 (CM 2.5 V) | 200 µV |
 
-(Noise: `tb_noise` with the read time fixed this session, 360 decisions, seed 101, `SHORT=1 NOISE_CM=...`.)
+(Noise: `tb_noise` with the read time fixed on 2026-12-16, 360 decisions, seed 101, `SHORT=1 NOISE_CM=...`.)
 
 ## Why: three measured mechanisms
 1. **Wiring is about half of delay and energy.** Phases of the decision (tt/27, CM 1.3 V, +1 mV),
@@ -53,7 +55,7 @@ the end). All figures: ngspice 45, the kit's combined models, the project's CI b
 
 ## The study (`scripts/dtc_study.sh`, `build/what_if/study.txt`)
 Delay: worst of CM 1.3/1.9/2.5 V, both polarities (NaN = a wrong or unfinished decision). Energy:
-worst CM. Noise: CM 2.5 V. Wiring: multiple of the present extraction. Limits 1.5 ns, 4 pJ, 200 µV.
+worst CM. Noise: CM 2.5 V. Wiring: multiple of the present extraction. Limits 1.5 ns, 1 pJ, 200 µV.
 | point | corner | wiring | delay | energy | noise | sizes changed (W/L/nf, µm) |
 |---|---|---|---|---|---|---|
 | now_sch | tt/27 | 0 | 1.16 ns | 3.19 pJ | 253 µV | none (the schematic) |
@@ -77,17 +79,16 @@ would need an isolated p-well) lowered the schematic's noise at CM 2.5 V from 29
 
 ## Conclusion
 The DTC of the reference, on nfet/pfet_g5v0d10v5 at 3.3 V, does not hold the fixed rows noise
-(200 µV over CM 1.3-2.5 V), delay (1.5 ns at CM 1.3 V, ss/85 °C) and energy (4 pJ) together once its
-wiring is counted: the best point found even with half the present wiring misses all three at
-ss/85 or fnsp/85 (1.76 ns, 254-268 µV, 4.3 pJ). Re-sizing alone cannot close issue 5; the layout's
+(200 µV, here over CM 1.3-2.5 V), delay (1.5 ns, here at CM 1.3 V, ss/85 °C) and energy (1 pJ; not
+even 4 pJ) together once its wiring is counted: the best point found even with half the present
+wiring misses all three at ss/85 or fnsp/85 (1.76 ns, 254-268 µV, 4.3 pJ). Re-sizing alone cannot close issue 5; the layout's
 sign-off parts (DRC, LVS, layout check, faults) stand.
 
-## Options (for the client; none is taken here)
-1. Narrow the DTC's common-mode range (its noise at CM 1.3/1.65 V after extraction is 123/147 µV:
-   the failure is the top of the range) or relax its noise or energy row.
-2. A tail whose current does not follow the common mode (a dynamic-bias tail capacitor that meters
+## Options (circuit changes; the rows stay)
+The noise row fails at the top of the range (after extraction 123/147 µV at CM 1.3/1.65 V).
+1. A tail whose current does not follow the common mode (a dynamic-bias tail capacitor that meters
    the integration charge, or a biased current-source tail): a change to the reference topology,
    to be sized and laid out as new work.
-3. Msw1/Msw2 in an isolated p-well, bodies on their sources (above: about -20 % noise at CM 2.5 V).
-4. A denser layout: the wiring costs about 2 pJ and 1 ns now; halving it (study: `half_*`) is
+2. Msw1/Msw2 in an isolated p-well, bodies on their sources (above: about -20 % noise at CM 2.5 V).
+3. A denser layout: the wiring costs about 2 pJ and 1 ns now; halving it (study: `half_*`) is
    necessary for the delay and energy rows but, alone, loses the noise row at cm_high.

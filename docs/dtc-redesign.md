@@ -3,7 +3,7 @@
 `docs/dtc-feasibility.md` showed that no re-sizing of the earlier DTC held noise at CM 2.5 V and
 delay at CM 1.3 V once a layout's wiring was on its nodes. This page gives what was changed in the
 circuit, why, and what each change measured. The cell is still the reference's double tail with the
-pMOS control pair Mc1/Mc2 (`../shared/reference/001_deab3ac3657941d6.txt`); `xschem/comparator_dtc.sch`
+pMOS control pair Mc1/Mc2 (the reference paper, sections 3 and 4); `xschem/comparator_dtc.sch`
 holds the result. All figures: ngspice 45, the kit's combined models, the project's benches
 (`bench/tb_*.sp`), noise by error probability with 6 x 200 decisions (seed 101, about 4 % standard
 error), delay at 1 mV, worst of both polarities; "wiring" is a per-net capacitance to VSS on the
@@ -117,12 +117,12 @@ sweep, 5 corners x 0/27/85 °C; noise at CM 1.3, 1.65 and 2.5 V, 9 x 200 decisio
 | --- | --- | --- | --- | --- | --- |
 | noise, CM 1.3..2.5 V | <= 200 µV | 163.8 µV | ss/85, CM 2.5 V | 18 % | fnsp/85, CM 2.5 V: 165.6 µV |
 | delay, 1 mV, CM 1.3..2.5 V | <= 1.5 ns | 1.327 ns | ss/85, CM 1.3 V | 11.5 % | ss/85 1.327, snfp/85 1.291 ns |
-| cm_low | <= 1.3 V | 1.2 V | ss/85, snfp/0, snfp/85 | 0.1 V (the sweep's step) | ss/85 1.2 V |
+| cm_low | <= 0.8 V | 1.2 V | ss/85, snfp/0, snfp/85 | misses by 0.4 V | ss/85 1.2 V |
 | cm_high | >= 2.5 V | 2.8 V | every corner | 0.3 V | ss/85 2.7 V (short sweep) |
 | offset sigma, CM 1.9 V | <= 4 mV | 1.777 mV (500 seeds, 1-500) | ff_mm/85 (1.73-1.78 mV at all nine points) | 56 % | tt_mm/27, 40 seeds: 2.20 mV |
 | fclk | >= 20 MHz | every decision right at 20 MHz | all | | |
-| energy | <= 2 pJ | 7.28 pJ | ff/85, CM 2.5 V | listed | tt/27 6.85 pJ |
-| kickback | <= 10 mV | 797 mV | fnsp/85, CM 2.5 V | listed | tt/27 732 mV |
+| energy | <= 1 pJ | 7.28 pJ | ff/85, CM 2.5 V | listed | tt/27 6.85 pJ |
+| kickback | <= 5 mV | 797 mV | fnsp/85, CM 2.5 V | listed | tt/27 732 mV |
 | area (estimate) | <= 1500 um2 | 1292 um2 | | | layout 1422 um2 (bounding box) |
 
 Noise per CM, worst corner at each temperature (µV): 85 °C (9 x 200): CM 1.3 V 115.4 (ss), 1.65 V 126.8
@@ -130,15 +130,18 @@ Noise per CM, worst corner at each temperature (µV): 85 °C (9 x 200): CM 1.3 V
 (fnsp), 119.2 (fnsp), 150.0 (ff). The decision memory the bench measures (threshold after a 1 less
 after a 0) stays within -48 .. 0 µV on the schematic.
 
-Judged whole (`scripts/check_spec.tcl --subset`, 130 figures): 100 PASS; the other 30 are energy and
-kickback at each of the 15 corner points (4 of them CI's, listed). The sizer's delay against the full
+The grid of that date took the CM range from 1.3 V; the table's range starts at 0.8 V, below the
+nMOS pair's threshold, where the cell does not decide within 1.5 ns (`docs/spec-review.md#cm_low`):
+cm_low misses, and the CM 0.8 V figures stand on `spec/unmet.txt`. Judged whole on 2026-12-17
+(`scripts/check_spec.tcl --subset`, 130 figures, CM from 1.3 V): 100 PASS; the other 30 are energy
+and kickback at each of the 15 corner points (4 of them CI's, listed). The sizer's delay against the full
 delay sweep (`make band-full`, all three cells): 932 of 945 points in the ±15 % band; the 13 out are
 at 100 mV overdrive (DTC 7, at fnsp and ff, the model 15-19 % fast), none at 1 mV.
 
 Energy and kickback stay on `spec/unmet.txt`: the redesign roughly doubles both against the earlier
 DTC (3.19 pJ, 477 mV at tt/27), the price of the wider input stage the noise row needs with wiring
 on its nodes. The kickback is the common-mode step of a 96-um pair's gate charge on 200 fF
-(`docs/spec-review.md#energy-and-kickback-at-twice-the-statement`: about 2 fC per um of pair).
+(`docs/spec-review.md#kickback`: about 2 fC per um of pair).
 
 **The wiring is part of the design, both ways.** The bare schematic (`WIRING=none`, no wiring at
 all) measured at ss/85: delay 0.894 ns, energy 5.16 pJ, noise at CM 2.5 V 202.3 µV; at fnsp/85
@@ -153,7 +156,7 @@ about 6 fF per um of width at L = 2 um, in inversion: the devices' tables give 2
 - The isolated p-well concerns Msw1/Msw2, which only the DTC has.
 - The self-timed latch tail on the DT (Mtail2 gated by fn, a second one by fp, 4 um each), tt/27:
   delay 1.111 -> 1.182 ns, energy 3.434 -> 3.223 pJ; ss/85: delay 1.369 -> 1.456 ns (3 % under the
-  limit, not the 10 % margin). Energy stays far over its 2 pJ row, so the DT keeps its CLKB tail.
+  limit, not the 10 % margin). Energy stays far over its 1 pJ row, so the DT keeps its CLKB tail.
 - A wider input stage: ST and DT meet noise at their binding points already (ST 174.5 µV fnsp/85,
   DT 159.0 µV ff/85, CM 2.5 V); a wider pair would only raise their listed energy and kickback.
 No change is applied to ST or DT.

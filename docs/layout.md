@@ -138,10 +138,10 @@ CI's points, C extraction (`make pex`) beside the schematic with its target wiri
 | delay (1 mV) | tt/27, ss/85, snfp/85 | 1.090 / 1.327 / 1.291 ns | 1.238 / NaN / 1.467 ns | <= 1.5 ns |
 | noise (CM 1.65 V) | tt/27 | 109.4 µV | 283.3 µV (mean -0.26 mV, memory 0.18 mV) | <= 200 µV |
 | noise (CM 2.5 V) | fnsp/85 | 165.6 µV | 1076 µV (mean -0.45 mV, memory 0.37 mV) | <= 200 µV |
-| cm_low / cm_high | tt/27, ss/85 | 1.1 / 2.7 V, 1.2 / 2.7 V | 1.1 / 2.7 V, 1.4 / 2.3 V | <= 1.3 / >= 2.5 V |
+| cm_low / cm_high | tt/27, ss/85 | 1.1 / 2.7 V, 1.2 / 2.7 V | 1.1 / 2.7 V, 1.4 / 2.3 V | <= 0.8 / >= 2.5 V |
 | offset sigma | tt_mm/27 | 2.20 mV | 1.69 mV | <= 4 mV |
-| energy | tt/27, ff/85 | 6.85 / 7.28 pJ | 7.15 / 7.63 pJ | <= 2 pJ |
-| kickback | tt/27, fnsp/85 | 732 / 797 mV | 791 / 863 mV | <= 10 mV |
+| energy | tt/27, ff/85 | 6.85 / 7.28 pJ | 7.15 / 7.63 pJ | <= 1 pJ |
+| kickback | tt/27, fnsp/85 | 732 / 797 mV | 791 / 863 mV | <= 5 mV |
 | area | | | 1422 um2 | <= 1500 um2 |
 
 The NaN at ss/85 is one wrong decision, CM 2.5 V, INP < INN by 1 mV; at 2 mV both polarities
@@ -156,23 +156,24 @@ These rows stand on `spec/unmet.txt` with issue 14.
 ### The previous design
 The figures below are those of the previous design (before the redesign of 09f55fe: pair 48/nf 10,
 no isolated wells, 1486 um2 layout).
-Since 2026-12-16 (third session) CI runs the C-extracted netlist at tt/27 and at each row's binding
+Since 2026-12-16 CI runs the C-extracted netlist at tt/27 and at each row's binding
 corner (`make check-ci`, points `build/pts/pex/...`, source `pex`, judged with the schematic's
-points against the table and `spec/unmet.txt`; `docs/ci-corners.md`). The R+C column is from the
-second session's runs outside CI. Limits as in `spec/comparator.spec` (energy 2 pJ, kickback 10 mV).
+points against the table and `spec/unmet.txt`; `docs/ci-corners.md`). The R+C column is from
+earlier runs of 2026-12-16 outside CI. Limits: the statement's figures (`spec/comparator.spec`);
+the CM points of that date started at 1.3 V.
 
 | row | corner/temp | schematic | pex (C), CI | rcx (R+C; its ground C counted twice, open items) | limit | pex |
 |---|---|---|---|---|---|---|
 | delay (1 mV) | tt/27 | 1.159 ns | 2.130 ns | 2.874 ns | <= 1.5 ns | UNMET (listed) |
 | delay (1 mV) | ss/85, snfp/85 | 1.453 ns (ss) | 2.671 / 2.605 ns | — | <= 1.5 ns | UNMET (listed) |
-| kickback | tt/27, fnsp/85 | 477 / 522 mV | 485 / 531 mV | 469 mV (tt/27) | <= 10 mV | UNMET (listed) |
-| energy | tt/27, ff/85 | 3.19 / 3.43 pJ | 5.72 / 6.06 pJ | 7.29 pJ (tt/27) | <= 2 pJ | UNMET (listed) |
+| kickback | tt/27, fnsp/85 | 477 / 522 mV | 485 / 531 mV | 469 mV (tt/27) | <= 5 mV | UNMET (listed) |
+| energy | tt/27, ff/85 | 3.19 / 3.43 pJ | 5.72 / 6.06 pJ | 7.29 pJ (tt/27) | <= 1 pJ | UNMET (listed) |
 | offset sigma | tt_mm/27, CM 1.9 V | 3.09 mV | 2.41 mV (40 seeds) | 2.39 mV | <= 4 mV | PASS |
 | systematic offset | tt/27, CM 1.9 V, no mismatch | +0.03 mV | −0.38 mV | −0.56 mV | — | (bisection, below) |
 | noise (CM 1.65 V) | tt/27 | 175 µV | 144 µV | — | <= 200 µV | PASS |
 | noise (CM 2.5 V) | fnsp/85 | 322 µV | 260 µV | — | <= 200 µV | UNMET (listed) |
 | noise (CM 2.5 V) | tt/27, ss/85 (outside CI) | 249 / 274 µV | 208 / 222 µV | — | <= 200 µV | FAIL |
-| cm_low / cm_high | tt/27, ss/85 | 1.1 / 2.7 V (tt) | NaN (delay > 1.5 ns at CM 1.9 V) | — | <= 1.3 / >= 2.5 V | UNMET (listed) |
+| cm_low / cm_high | tt/27, ss/85 | 1.1 / 2.7 V (tt) | NaN (delay > 1.5 ns at CM 1.9 V) | — | <= 0.8 / >= 2.5 V | UNMET (listed) |
 | supply, fclk | tt/27, ff/85 | 3.3 V, 20 MHz | 3.3 V, 20 MHz (all 6 decisions right) | 3.3 V, 20 MHz | | PASS |
 | area | — | 739 um2 (estimate) | 1486 um2 (bounding box) | | <= 1500 um2 | PASS |
 
@@ -183,7 +184,7 @@ capacitance gives 1.52/1.71 ns. The devices of this sizing are small (nodes of a
 and junction capacitance); the 13-18 fF of routing per internal node and 47 fF on TAIL dominate
 delay and energy. The noise bench's error-probability fit assumes the schematic's resolution
 time; with the slower comparator 16 of 360 decisions are unresolved and the fit is not valid.
-The systematic offset after extraction, measured directly (2026-12-16, third session): a
+The systematic offset after extraction, measured directly (2026-12-16): a
 bisection without mismatch (`tb_offset_mc` at section tt, one run, CM 1.9 V = the offset row's
 (cm_low + cm_high)/2, resolution 59 µV, error ≤ 29 µV), tt/27: schematic +0.03 mV, C-extracted
 −0.38 mV, R+C −0.56 mV; the noise bench's noiseless bisection on the C netlist at CM 1.65 V gives
@@ -199,7 +200,7 @@ the layout follows any new sizes with `make layout`.
 `extresist` writes many resistors of a few milliohm (parallel vias and contacts). `scripts/pex.sh`
 merges every resistor below 1 ohm into one node (`scripts/pex_rmerge.tcl`; the raw netlist stays
 as `*_pex_rc_raw.spice`): about 190 of 580 resistors go, which makes the transient faster and
-better conditioned. The colleague's R+C run stopped part way; on this layout both the raw and the
+better conditioned. An earlier R+C run stopped part way; on this layout both the raw and the
 merged netlist complete the delay bench (2.90 / 2.87 ns), so the stop was not reproduced and its
 cause is not confirmed. The R+C netlist carries about 1.8x the capacitance of the C netlist
 (extresist's distributed node capacitance on top of the lumped one, to be checked), so its
@@ -209,15 +210,16 @@ probe x1.fn, x1.clki or x1.xm1 run on them (x1.xm1 is then one finger of M1).
 
 ## Open items
 - Whether any re-sizing can meet the table after layout: `docs/dtc-feasibility.md` (no: the
-  rows noise at cm_high, delay at cm_low and energy cannot be held together; a client decision).
+  rows noise at cm_high, delay at cm_low and energy cannot be held together by sizing; it takes a
+  circuit change, `docs/dtc-redesign.md`, `docs/spec-review.md`).
 - Delay (2.13 ns tt/27, 2.67 ns ss/85), energy (5.7 pJ) and the CM rows fail after extraction:
   re-size with routing capacitance in the sizer's model (see above).
 - Noise bench: its time window and resolution check assume the schematic's speed; to be rerun
   after re-sizing (or the bench widened for slower cells).
 - Residual systematic offset (−0.38 mV C, −0.56 mV R+C, previous design) from the A B B A row:
   the two-row A B A B / B A B A pair makes SN and SP exact mirror images; to be re-measured.
-- The R+C netlist's capacitance total (1.8x the C netlist's): confirmed double counting (third
-  session). The R+C netlist keeps every lumped capacitor of the C netlist (e.g. FN–VSS 6.58 fF,
+- The R+C netlist's capacitance total (1.8x the C netlist's): confirmed double counting
+  (2026-12-16). The R+C netlist keeps every lumped capacitor of the C netlist (e.g. FN–VSS 6.58 fF,
   FN–SN 1.89 fF, identical in both) and adds extresist's distributed node capacitors on the split
   nodes (FN.t0 … FN.t6 to VSS, 0.04–0.56 fF each): 496 capacitors against 156. Its delay and energy
   are pessimistic and its noise optimistic (more C on fn/fp: 201 µV at fnsp/85, CM 2.5 V, against

@@ -19,6 +19,21 @@ ngspice's transient analysis simulates no device noise. Only the bench's noise s
 That source stands in for all the cell's devices. Its size comes from a `.noise` analysis of the
 devices, referred to the input.
 
+## 1b. The decision gate (2026-12-17)
+
+The bench reads the decision 4.8 ns after the clock edge (3.2 times the delay row's 1.5 ns). At the
+bottom of the CM range (0.8 V) the nMOS input pairs of all three cells sit near their threshold and
+take longer than that, or do not decide at all: Q then still holds the previous decision, the
+bisection of step 5 ends at its ±1 mV bounds and a fit would measure the cell's memory, not its
+noise. So after step 1 each CM gets two noiseless decisions, +1 mV after a 0 and −1 mV after a 1
+(the delay row's overdrive, the span of the bisection): if either is wrong or unresolved
+(|Q − QB| < 0.8 VDD) at the read time, steps 2-6 are skipped at that CM, its `#!` line carries
+`no_decision=1` and `scripts/fit_cdf.tcl` writes noise NaN (`fit=fail_no_decision`), whatever the
+other CMs give. The gate costs two transients of 200 ps steps; a CM that fails it costs about
+20 s instead of 5-20 minutes. Measured 2026-12-17 at CM 0.8 V (short form, schematic): NaN for
+all three cells at snfp/0, snfp/85 and ss/0, and for the ST at ss/85; the DT and DTC pass the gate
+at ss/85 (1 mV decisions in 4.0 and 3.8 ns).
+
 ## 2. The static bias point and `.noise`
 
 A clocked comparator has no static operating point during evaluation. With CLK held high, the DC
@@ -72,7 +87,7 @@ and 0.861 mV. TRRANDOM type 2 is ngspice's other transient-noise source: Gaussia
 draws from the generator that `setseed` seeds, so the bench repeats bit for bit (checked: two runs,
 identical `data.txt` and results). The sizing rule is the same. TRNOISE interpolates linearly
 between samples, which makes its shape sinc⁴ instead of sinc². The bench needs a changed deck only
-if the lead wants literal TRNOISE. The comparison is in the report on the issue.
+if literal TRNOISE is wanted.
 
 **Where the noise runs.** The source starts at TD = 1/FCLK, just before the measured decision. Every
 transient runs two clock periods:
@@ -182,7 +197,7 @@ same point with 9 x 100 decisions: 206.4 ± 12 µV; with 9 x 200: 190.2 ± 7.5 �
 the table's 200 µV stands, and the DTC's lack of the 10 % design margin is written in
 `docs/dtc-feasibility.md`.
 
-## Short form: six input points (2026-12-16, third session)
+## Short form: six input points (2026-12-16)
 
 CI now also runs the DTC's extracted netlist, whose noise points cost about 2.5 times the
 schematic's (686 s for 9 x 200 decisions at tt/27 on one idle core, against about 270 s for the
@@ -199,5 +214,5 @@ almost nothing on sigma; mu is measured separately by the noiseless bisection (s
 `.noise`-sized sigma is far below the true one (the DTC at CM 2.5 V: 140 against about 250 µV), the
 points sit at about ±0.6 … ±1.1 true sigma, still inside the curve's informative part. The full form
 (SHORT=0, `make full`) keeps the nine points. Check at one point (DTC schematic, tt/27, CM 1.65 V,
-seed 101): short form 175.3 ± 7.4 µV, the nine-point figure of the same cell 163.3 µV (second
-session): 1.6 standard errors apart, two different draws of the same source.
+seed 101): short form 175.3 ± 7.4 µV, the nine-point figure of the same cell 163.3 µV (measured
+earlier on 2026-12-16): 1.6 standard errors apart, two different draws of the same source.

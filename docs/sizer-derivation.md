@@ -2,11 +2,11 @@
 
 The sizing tool (`sizer/`) predicts, for a set of device sizes, the delay, noise, offset, energy,
 kickback, area and usable common-mode range of three clocked comparators. The delay analysis
-follows the structure of the reference paper's (`../shared/reference/001_deab3ac3657941d6.txt`,
-sections 2 to 4: a capacitive phase t0 followed by latch regeneration tlatch; its equations were
-lost in the OCR, so every equation below is derived here). Noise follows the integrating-stage
-treatment of Nuzzo et al. (TCAS-I 2008), single-tail latch phases follow Razavi (SSC Magazine
-2015); both named in `../shared/reference/INDEX.md`.
+follows the structure of the reference paper's analysis (sections 2 to 4: a capacitive phase t0
+followed by latch regeneration tlatch; its equations were lost in the OCR, so every equation below
+is derived here). Noise follows the integrating-stage treatment of Nuzzo et al. (TCAS-I 2008),
+single-tail latch phases follow Razavi (SSC Magazine 2015); both named in the index of the
+reference documents, `../shared/reference/` (its INDEX.md).
 
 Symbols: VDD supply, Vcm input common mode, ΔVin differential input (the overdrive),
 T absolute temperature, k Boltzmann's constant. All device quantities come from the kit's tables,
@@ -176,7 +176,7 @@ effect, 1.17 / 1.18 V measured at CM 1.3 / 2.5 V), the loser's swing VDD − v_r
 wiring roles (section 14), the knob Wck, `--unmet`, `sizes::bad_split`, and the memo key of
 `t_start` with Wck.
 
-Checked against ngspice (the lead's study of the CLKB-tailed redesign, 2026-12-17, target wiring on
+Checked against ngspice (the sizing study of the CLKB-tailed redesign, 2026-12-17, target wiring on
 the nodes, tb_delay short form, 1 mV, CM 1.3 V; netlists with the pair 64–112 µm, Mtail1 10–12 µm,
 Mtail2 4–5 µm, MCAP 1.5–3 µm, MCKN2 2–3 µm): delay −1.5 … +6.3 % on 23 points (ss/85: 20
 designs −1.5 … +4.8 %; fnsp/85 two, +0.6 / −0.3 %; tt/27 three, −0.9 … +6.3 %;
@@ -265,7 +265,7 @@ and ends the window earlier than modelled (the sizer's DTC with Msw 4 µm, secti
 
 ### 6a. The DTC at the top of the CM range: window t_a, the reset's memory, the bench's fit {#dtc-noise}
 
-The lead's sizing study of the CLKB-tailed redesign (2026-12-17; ss/85 °C, CM 2.5 V, target wiring)
+The sizing study of the CLKB-tailed redesign (2026-12-17; ss/85 °C, CM 2.5 V, target wiring)
 measured the noise row *rising* with a wider pair and with more tail current (pair 96 / 112 µm:
 160 / 217 µV; Mtail1 10 → 12 µm at 112 µm: 217 → 229 µV), and with more SN/TAIL wiring (112 µm:
 163 µV with sn 16 / tail 25 fF, 217 µV with 28 / 40 fF). The model of section 6 put 96 µm noisier
@@ -432,7 +432,7 @@ sources and the tl wiring, from the reset level |Vthp| + body effect back to VDD
 swings VDD − v_rel; CLKB loads Mtail2 and the buffer's first stage follows it (fan-out 4). With a
 wiring file, the clock pin's wiring (role clk, driven from the same supply: the bench's e_clk_drv)
 and that of the output stage's two toggling nodes (role logic, each) add C·VDD. Against tb_energy
-on the lead's study netlists (target wiring, CM 2.5 V): ss/85 7.38 / 7.23 / 7.23 pJ (Mtail1 12 /
+on the study's netlists (target wiring, CM 2.5 V): ss/85 7.38 / 7.23 / 7.23 pJ (Mtail1 12 /
 Mtail1 12 with MCAP 1.5 / Mtail2 4 µm), model −14.0 … −14.9 %; fnsp/85 7.59 / 7.43 pJ, −16.4 /
 −16.5 %; on the 01:00 target wiring ss/85, fnsp/85 and tt/27 −15.3 … −17.3 % (`tests/sizer.test`
 redesign-energy-1). The DTC's energy margin (25 %) covers it. (The self-timed variant's model was
@@ -503,8 +503,8 @@ refused ones (360 more); a device refused at any section is refused:
 | pfet L 0.5 µm | 3 < W ≤ 6.25 µm from 3 fingers (3.25–6 µm, nf 3–5; 6.25 µm in 3 at ff only) | 3 µm in 3; 6.5–8 µm in 3 |
 | pfet L 0.5 µm | 6 < W ≤ 7 µm from 4 fingers (6.25–7 µm) | 7.25–10 µm in 4 |
 
-There `sizes::fingers` takes fewer, wider fingers (Msw 20 µm: 2; Mtail2 4 µm: 1, so the lead's
-final Mtail2 is 5 µm in 2). The list before (00:40) had pfet 3.5 < W ≤ 4.5 µm in 2 fingers and 3 < W ≤ 6 µm from 3: it let
+There `sizes::fingers` takes fewer, wider fingers (Msw 20 µm: 2; Mtail2 4 µm: 1, so the drawn
+DTC's Mtail2 is 5 µm in 2). The list before (00:40) had pfet 3.5 < W ≤ 4.5 µm in 2 fingers and 3 < W ≤ 6 µm from 3: it let
 3.25 / 3.5 µm in 2, 6.25 µm in 3 and 6.5–7 µm in 4 through, which the kit refuses at some section.
 `tests/sizer.test` fingers-1/2/3 hold the table (`tests/cases/sizer/refused_splits.txt`).
 
@@ -575,7 +575,7 @@ Until 01:30 the same command (the self-timed tail's model, the pair on 32–160 
 gave Win 112, Mtail1 10, Mtail2 = Mtail3 4, MCAP 0.42, Mc 3, Msw 16 µm (measured within +1.0 …
 +7.2 % of its predictions then); that model is gone (section 4a).
 
-Two earlier runs of that session (the self-timed model), recorded as checks of the model beyond the redesign: before
+Two earlier runs of 2026-12-17 (the self-timed model), recorded as checks of the model beyond the redesign: before
 the DTC's grid kept Msw and Mc near the checked sizes, the sizer chose Msw 4 / Mc 8 µm, which
 ngspice measured at 1.529 / 1.473 / 1.258 ns (ss/85, snfp/85, tt/27) against 1.335 / 1.313 / 1.113
 predicted (−11 … −13 %: the narrow switches regenerate little); and a stale t_start in the memo
@@ -597,7 +597,7 @@ ngspice measured at 1.533 ns at snfp/85 °C, CM 1.3 V, over the 1.5 ns limit (th
 
 ### Margins per topology and row, from the measured error {#margins}
 
-From 2026-12-16 (second session) every row's margin is the model's largest *optimistic* error
+From 2026-12-16 every row's margin is the model's largest *optimistic* error
 (model faster, quieter, cheaper, smaller than ngspice) measured at the row's own condition, per
 topology, rounded up to the next percent, and never below 10 % (`opt::row_margin`). Until then
 delay and noise took the symmetric acceptance band (15 % / 20 %), with which no design on the
@@ -608,7 +608,7 @@ binds, and an error on the slow or noisy side needs no margin.
 
 Measured on the cells as sized before this change (ST Win 48 / tail 4 × 0.5 / Wn 4 / Wp 4 /
 MCAP 8 µm; DT Win 48 / tail 4 × 1.0 / WR 3 / Wn 1 / Wp 6 / MCAP 2 µm; the DTC as now) and on the
-two re-sizes tried this session (ST as written below; DT "v2" Win 48 / tail 3 × 0.5 / WR 4 / Wn 1 /
+two re-sizes tried on 2026-12-16 (ST as written below; DT "v2" Win 48 / tail 3 × 0.5 / WR 4 / Wn 1 /
 Wp 2 / MCAP 2 and "v3" Win 48 / tail 4 × 0.5 / WR 6 / Wn 1 / Wp 4 / MCAP 4 µm), model − ngspice:
 
 | row (condition) | ST | DT | DTC | margin ST / DT / DTC |
@@ -840,16 +840,16 @@ corner/temperatures). What is left:
   the winner fn falls at 4.0 V/ns on 100 µA, i.e. 25 fF, where the model takes 42.8 fF; the pair's
   drain behind Msw falls only 0.37 V per volt of fn there (0.83 at 1 mV, tt/27), and the loser
   fp dips to 2.92 V only: the control pair holds it early. The charge split between fn and the
-  pair's drain at larger overdrives is not modelled. Tried and left out (2026-12-16, second
-  session): Msw1's gate is fp, so the winner's drain SN follows the *loser* with the follower
-  slope s = 1/(1 + dVth/dVsb) = 0.88 (snfp/0), and its charge is drawn from fn. Per side,
+  pair's drain at larger overdrives is not modelled. Tried and left out (2026-12-16): Msw1's gate
+  is fp, so the winner's drain SN follows the *loser* with the follower slope
+  s = 1/(1 + dVth/dVsb) = 0.88 (snfp/0), and its charge is drawn from fn. Per side,
   C_o·a + s·C_sn·b = I_w and C_o·b + s·C_sn·a = I_l (a, b the fall rates of fn, fp). At 1 mV this
   gives a = I/(C_o + s·C_sn); once Msw2 cuts off (b would be negative) a = I_w/C_o. For the DTC
   C_o = 17.9 fF and C_sn = 24.9 fF (pair junction and overlap): s·C_sn > C_o, so the
   differential capacitance C_o − s·C_sn is negative and the cross-gated switches alone make the
   first stage regenerative. The cut-off branch then puts fn at 17.9 fF where 25–27 fF is
-  measured (SN following fn at 0.37 V/V): Msw's finite gm sits between the two limits, and a
-  model of it was not found within the session; the model keeps the sum (pessimistic at large
+  measured (SN following fn at 0.37 V/V): Msw's finite gm sits between the two limits, and no
+  model of it has been found yet; the model keeps the sum (pessimistic at large
   overdrive, which is the safe side for sizing).
 At the 33 CI points (1 mV; noise at CM 1.65 V), `make band-ci`, in `make test`: delay
 −6.7…+7.7 %, noise −0.5…+8.6 % (at tt/27 the noise is the calibration point itself, so 0 there;
@@ -868,7 +868,8 @@ snfp/85: 3.0 % under the limit), noise 160 µV at ff/85, CM 2.5 V; DT delay 1.39
 model put the ST and DT 15–17 % under the delay limit; the measured margin was 3–10 % all along.
 What binds is the common-mode range: the pair's tail current follows the CM, so the delay row
 binds at CM 1.3 V on slow-n corners and the noise row at CM 2.5 V hot (docs/dtc-feasibility.md,
-mechanism 2; the same mechanism in ST and DT, less severe).
+mechanism 2; the same mechanism in ST and DT, less severe). Those runs of 2026-12-16 took the range
+from CM 1.3 V; at the table's 0.8 V no nMOS pair holds the delay row (`docs/spec-review.md#cm_low`).
 
 **Noise.** The model's noise (section 6) was ST +20 %, DT +28 %, DTC −19 % against the
 error-probability bench at tt/27 °C, CM 1.65 V. The integration window (dvint) is placed by
@@ -890,7 +891,7 @@ fnsp/85: DTC 320 against 311 µV (+2.8 %).
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
 temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
 1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make band-full` the delay over the
-whole grid (outside CI: 26 of 945 points out on 2026-12-16, 29 after the ST re-size of the second session, so it fails; docs/ci-corners.md). A point outside fails
+whole grid (outside CI: 26 of 945 points out on 2026-12-16, 29 after the ST re-size of the same day, so it fails; docs/ci-corners.md). A point outside fails
 the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
