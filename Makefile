@@ -134,13 +134,15 @@ NOISE_XPT_comparator_dtc := noise_cmhi/fnsp_85
 # At the bottom of the CM range (cm_low, 0.8 V) the nMOS pairs near their threshold: a 1 mV
 # decision binds slow n and cold (snfp/0: no decision in any of the three cells), the CM sweep's
 # low end slow n and hot (snfp/85). Noise there: snfp/0 (no decision of 1 mV at the read time at
-# every slow-n corner; docs/ci-corners.md). The delay bench runs cm_low, mid and cm_high at each
-# of its points.
+# every slow-n corner; docs/ci-corners.md). Energy and the clock row there: snfp/0 (no decision, the
+# double tails' latch conducts through the evaluation: 34-37 pJ). The delay and energy benches run
+# cm_low, mid and cm_high at each of their points.
 NOISE_LO_XPT := noise_cmlo/snfp_0
 # (the noise points, the longest by far, are listed first so that make -j starts them first)
 ci_noise_of = $(1)/noise/tt_27 $(1)/$(NOISE_XPT_$(1)) $(1)/$(NOISE_LO_XPT)
 ci_rest_of = $(foreach b,delay cm energy kickback,$(1)/$(b)/tt_27) $(1)/offset_mc/tt_mm_27 \
-            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/delay/snfp_0 $(1)/cm/snfp_85 $(1)/kickback/fnsp_85 $(1)/energy/ff_85
+            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/delay/snfp_0 $(1)/cm/snfp_85 $(1)/kickback/fnsp_85 $(1)/energy/ff_85 \
+            $(1)/energy/snfp_0
 CI_PTS := $(addprefix pex/,$(call ci_noise_of,comparator_dtc)) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_noise_of,$(c)))) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_rest_of,$(c)))) $(addprefix pex/,$(call ci_rest_of,comparator_dtc))
@@ -187,9 +189,10 @@ endef
 sim-ci: $(CI_OKS)
 check-ci: sim-ci
 	$(call judge,short,$(CI_PTS),--partial,$(expect_pex_lines); $(area_pex_lines);)
-# each row of the unmet list must matter: deleting any one of them fails CI's set
-check-unmet: check-ci
-	@bash scripts/unmet_each_row.sh $(BUILD)/results/short.txt $(UNMET) --partial > $(BUILD)/results/unmet_rows.txt; rc=$$?; \
+# each row of the unmet list must matter: deleting any one of them fails CI's set (a band row: the
+# band's set)
+check-unmet: check-ci band-ci
+	@BAND=$(BUILD)/band.txt bash scripts/unmet_each_row.sh $(BUILD)/results/short.txt $(UNMET) --partial > $(BUILD)/results/unmet_rows.txt; rc=$$?; \
 	  tail -1 $(BUILD)/results/unmet_rows.txt; grep '^FAIL' $(BUILD)/results/unmet_rows.txt; \
 	  echo "unmet_rows $$(grep -c '^PASS' $(BUILD)/results/unmet_rows.txt) $$(grep -c '^FAIL' $(BUILD)/results/unmet_rows.txt)" >> $(BUILD)/test-results.txt; exit $$rc
 # the full grid (and the 500-seed MC) holds more points than CI's list names: its misses beyond
@@ -239,7 +242,10 @@ dtc-study: $(NETLISTS) pex
 	@bash scripts/dtc_study.sh $(JOBS)
 
 # simulation-side planted faults (tests/cases/faults/): each must be caught by the checker
-sim-faults: $(NETLISTS)
+# (each fault is held against the sound cell's CI point at the same bench, corner and temperature)
+FAULT_REFS := $(shell for f in tests/cases/faults/*.fault; do c=$$(sed -n 's/^cell[[:space:]]*\([^[:space:]\#]*\).*/\1/p' $$f); \
+  sed -n "s|^run[[:space:]]*\([^[:space:]]*\)[[:space:]]*\([^[:space:]]*\)[[:space:]]*\([^[:space:]\#]*\).*|$(BUILD)/pts/short/$$c/\1/\2_\3.ok|p" $$f; done)
+sim-faults: $(NETLISTS) $(FAULT_REFS)
 	@bash scripts/sim_faults.sh | tee $(BUILD)/faults.txt; rc=$${PIPESTATUS[0]}; \
 	  echo "sim_faults $$(grep -c '^PASS' $(BUILD)/faults.txt) $$(grep -c '^FAIL' $(BUILD)/faults.txt)" >> $(BUILD)/test-results.txt; exit $$rc
 

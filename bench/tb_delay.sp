@@ -56,8 +56,15 @@ set worst = -1
 set wcm = none
 set wpol = none
 set nbad = 0
+* per-CM worst 1 mV delay (NaN: a wrong decision there), keys d_low / d_mid / d_high of the results
+* line: a planted fault is judged at a CM where the sound cell meets the row (scripts/sim_faults.sh)
+set dlo = NaN
+set dmid = NaN
+set dhi = NaN
 foreach cm @CM_LOW@ $cmmid @CM_HIGH@
   alter vcm dc = $cm
+  set cw = 0
+  set cbad = 0
   foreach dv $dvs
     foreach pol 1 -1
       let g = $pol*$dv/2
@@ -101,6 +108,11 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
       if wend < 0.1*vsup & lend > 0.9*vsup & lmin > vh & qh > 0.9*vsup & ql < 0.1*vsup
         let d = tx - tc2
         echo "$cm $dv $pol $&d 1" >> @DATA@
+        if $dv = 0.001
+          if $&d > $cw
+            set cw = "$&d"
+          end
+        end
         if $dv = 0.001 & $nbad = 0
           if $&d > $worst
             set worst = "$&d"
@@ -111,6 +123,7 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
       else
         echo "$cm $dv $pol NaN 0" >> @DATA@
         if $dv = 0.001
+          set cbad = 1
           if $nbad = 0
             set wcm = $cm
             set wpol = $pol
@@ -122,11 +135,24 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
       destroy all
     end
   end
+  if $cbad = 1
+    set cw = NaN
+  end
+  if $cm = @CM_LOW@
+    set dlo = "$cw"
+  end
+  if $cm = $cmmid
+    set dmid = "$cw"
+  end
+  if $cm = @CM_HIGH@
+    set dhi = "$cw"
+  end
 end
+set dkeys = "d_low=$dlo d_mid=$dmid d_high=$dhi"
 if $nbad = 0
-  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay $worst cm=$wcm pol=$wpol dvin=1m" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay $worst cm=$wcm pol=$wpol dvin=1m $dkeys" >> @OUT@
 else
-  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay NaN cm=$wcm pol=$wpol dvin=1m wrong=$nbad" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay NaN cm=$wcm pol=$wpol dvin=1m wrong=$nbad $dkeys" >> @OUT@
 end
 .endc
 .end

@@ -74,7 +74,8 @@ if {$delay_only} {
     foreach line [split [string trim [slurp $nf]] \n] {
         if {[lindex $line 4] ne "noise"} continue
         set cm 1.65
-        foreach kv [lrange $line 6 end] { if {[string match cm=* $kv]} { set cm [string range $kv 3 end] } }
+        # the fitted CM (cm=), or the CM a NaN figure failed at (fit_cm=: no decision to fit there)
+        foreach kv [lrange $line 6 end] { if {[regexp {^(?:fit_)?cm=(.*)$} $kv -> v]} { set cm $v } }
         set cm [format %.4g $cm]
         set p [dict get [predict $topo $corner $temp [list $cm] {1e-3}] $cm 0.001 noise]
         lappend rows [list noise $cm 1e-3 $p [lindex $line 5]]

@@ -31,21 +31,24 @@ run_one() {   # FAULT_FILE -> 0 caught, 1 escaped or broken
   done < <(sed -n 's/^run[[:space:]]\+//p' "$ff")
   wait "${pids[@]}"
   cat "$OUT/$name".*.txt > "$res"
-  # The checker judges every figure; the fault is caught when each expected row FAILs on a
-  # measured figure: a value over its limit, or NaN from wrong decisions (key wrong=N). A missing
-  # figure or a bench error is not a catch.
-  # (check_spec prints "check_spec: FAIL row R (T source point): measured V unit, limit ..." on stderr)
-  tclsh "$ROOT/scripts/check_spec.tcl" "$res" > "$OUT/$name.check" 2> "$OUT/$name.fails"
-  local caught=() missed=() line
-  for row in $(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff"); do
-    line=$(grep "FAIL row $row (fault_$name " "$OUT/$name.fails" | grep -v 'measured missing' | head -1)
-    if [ -n "$line" ] && { ! grep -q 'measured NaN' <<< "$line" || grep -q "^fault_$name .* $row .*wrong=[1-9]" "$OUT/$name.check"; }
-    then caught+=("$row: $(sed 's/.*: measured //' <<< "$line")"); else missed+=("$row"); fi
-  done
-  if [ ${#missed[@]} -eq 0 ]; then
-    printf 'PASS fault %s caught:' "$name"; printf ' [%s]' "${caught[@]}"; echo; return 0
+  # The sound cell's figures at the same points: CI's own (build/pts/short/...), or run here
+  local sound=$OUT/$name.sound; : > "$sound"
+  while read -r bench corner temp; do
+    local pt=$ROOT/build/pts/short/$cell/$bench/${corner}_$temp
+    if [ -f "$pt.ok" ] && [ -s "$pt.txt" ]; then cat "$pt.txt" >> "$sound"
+    else bash "$ROOT/scripts/sim_point.sh" short "$cell" "$bench" "$corner" "$temp" 2>/dev/null >> "$sound"; fi
+  done < <(sed -n 's/^run[[:space:]]\+//p' "$ff")
+  # Caught: every expected row (ROW, or ROW@KEY for a figure the record carries as a key) FAILs on
+  # the faulted figure, over its limit or NaN from wrong decisions, where the sound cell PASSes;
+  # a missing figure, or a row the sound cell misses there too, is not a catch (scripts/fault_judge.tcl).
+  local expects verdict
+  expects=$(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff")
+  verdict=$(tclsh "$ROOT/scripts/fault_judge.tcl" "$res" "$sound" $expects 2>&1); local jrc=$?
+  echo "$verdict" > "$OUT/$name.verdict"
+  if [ $jrc = 0 ]; then
+    printf 'PASS fault %s caught:' "$name"; while read -r l; do printf ' [%s]' "${l#caught }"; done <<< "$verdict"; echo; return 0
   fi
-  echo "FAIL fault $name NOT caught on: ${missed[*]} (see $OUT/$name.check)"; return 1
+  echo "FAIL fault $name NOT caught: $(grep -v '^caught' <<< "$verdict" | tr '\n' ';') (see $OUT/$name.verdict)"; return 1
 }
 rc=0
 for ff in "${files[@]}"; do run_one "$ff" || rc=1; done

@@ -3,10 +3,13 @@
 # fail the CI set it was measured in (the row's miss is then unlisted). Prints one line per row and a
 # summary. A "notbuilt" row names a part, not a figure of the set: deleting it changes no verdict, so
 # it is skipped here; the checker itself fails the set when its probe finds the part (built, still
-# listed), and this script checks that no not-built row's probe finds its part today.
-# usage: scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
+# listed), and this script checks that no not-built row's probe finds its part today. A "band" row
+# must matter to make band-ci's set: without it, scripts/band_check.tcl must fail BAND (the band
+# verdicts' input, build/band.txt by default).
+# usage: [BAND=build/band.txt] scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
 set -u
 RES=${1:?results}; LIST=${2:?unmet list}; shift 2
+BAND=${BAND:-build/band.txt}
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 TMP=$(mktemp -d); trap 'rm -rf "$TMP"' EXIT
 pass=0; fail=0; skip=0; built=0
@@ -23,8 +26,13 @@ for n in "${rows[@]}"; do
     skip=$((skip+1)); echo "SKIP line $n (not built: $(awk '{print $2}' <<< "$line")): a part, not a figure of the set"; continue
   fi
   sed "${n}d" "$LIST" > "$TMP/list"
-  tclsh "$ROOT/scripts/check_spec.tcl" "$@" --unmet "$TMP/list" "$RES" > "$TMP/out" 2>&1; rc=$?
-  row=$(awk '{print $1, $2, $3, $4 "/" $5}' <<< "$line")
+  if [[ $line =~ ^[[:space:]]*band[[:space:]] ]]; then
+    tclsh "$ROOT/scripts/band_check.tcl" "$BAND" --unmet "$TMP/list" > "$TMP/out" 2>&1; rc=$?
+    row=$(awk '{print $1, $2, $3, $4 "/" $5, "CM", $6}' <<< "$line")
+  else
+    tclsh "$ROOT/scripts/check_spec.tcl" "$@" --unmet "$TMP/list" "$RES" > "$TMP/out" 2>&1; rc=$?
+    row=$(awk '{print $1, $2, $3, $4 "/" $5}' <<< "$line")
+  fi
   if [ $rc = 1 ]; then pass=$((pass+1)); echo "PASS without line $n ($row) the set fails"
   else fail=$((fail+1)); echo "FAIL without line $n ($row) the checker exits $rc: the row does not matter"; fi
 done
