@@ -252,9 +252,13 @@ sim-faults: $(NETLISTS) $(FAULT_REFS)
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)
 
+# The extraction first, then the simulation points ahead of the other suites: the extracted DTC's
+# noise points are the longest jobs and start first on an empty machine (make -j starts deferred
+# jobs late: with the extraction still running they were measured to start last and end the run).
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
-	@$(MAKE) --no-print-directory -k -j$(JOBS) test-tcl test-layout check-ci check-unmet band-ci sim-faults; rc=$$?; \
+	@$(MAKE) --no-print-directory pex >/dev/null || echo "test: the extraction failed (make pex)"
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-unmet band-ci sim-faults test-tcl test-layout; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

@@ -14,13 +14,13 @@ full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is 
 | delay | ss/85, snfp/85 and snfp/0 °C | the delay bench runs CM 0.8 (cm_low), 1.65 and 2.5 V (cm_high) at each point, 1 mV, both polarities. From CM 1.2 V up the worst is slow and hot (low mobility): ss/85 and snfp/85. At CM 0.8 V the nMOS pairs sit near their threshold (Vthn 0.84 V at tt/27, higher cold): a 1 mV decision at CM 0.8 V binds slow n and cold. Measured 2026-12-17 (short form, all 15 corner/temperature points, schematic): no correct 1 mV decision at snfp/0 for all three cells (ST also at ss/0 and snfp/27); the slowest correct ones at CM 0.8 V are DT 10.3 ns (snfp/27), DTC 11.5 ns (snfp/27), ST 7.9 ns (ss/27); at ff/fnsp 2.0-3.6 ns |
 | CM range | snfp/85 °C | the CM sweep's low end (1 mV decisions within 1.5 ns) is highest slow n and hot: ST 1.3 V at snfp/85 (1.2 V at ss/85), DT 1.3 V at ss/85 and snfp/85, DTC 1.2 V (ss and snfp from 27 °C, snfp/0); 1.0–1.1 V at tt/ff/fnsp. The short form walks from mid (1.65 V) down to the first bad CM, so the low end is measured wherever it lies; above mid it runs 2.3–2.7 V (cm_high reads 2.7 V, the window's top, at every corner) |
 | kickback | fnsp/85 °C | measured worst over the full grid (2026-12-16/17): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0, at CM 2.5 V; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV, the DTC 797 mV at fnsp/85 (ff/85 789, tt/85 759 mV). With CM 0.8 V in the bench (2026-12-17) the peak stays at CM 2.5 V; slow and cold it is lower (ST 503 mV at snfp/0) |
-| energy | ff/85 °C | largest currents and junction charge: the full grid's measured worst (ST 2.73, DT 3.67 pJ; at tt/27 2.60 / 3.43; the DTC 7.28 pJ at ff/85, 6.85 at tt/27), at CM 2.5 V; CM 0.8 V does not raise it (ST 2.55 pJ at snfp/0, 2.53 at ss/0) |
+| energy, fclk | ff/85 and snfp/0 °C | at CM 2.5 V the largest currents and junction charge bind hot and fast: ff/85 (ST 2.73, DT 3.67 pJ; the DTC 7.28 pJ; at tt/27 2.60 / 3.43 / 6.85 pJ at CM 2.5 V). At CM 0.8 V the double tails' first stage barely discharges and their latch conducts through the evaluation: DT 7.36 / DTC 9.39 pJ at tt/27, 15.3 / 19.3 pJ at ss/0 and 34.1 / 36.9 pJ at snfp/0, where no cell decides 1 mV correctly (the clock row, every decision correct at 20 MHz, misses there for all three: fclk NaN, 2 wrong of 6). The ST's energy stays worst at CM 2.5 V (2.55 pJ at snfp/0). Measured 2026-12-17, short form |
 | noise | CM cm_high (2.5 V): ST and DTC at fnsp/85 °C, DT at ff/85 °C; CM cm_low (0.8 V): snfp/0 °C | the noise row's condition is the whole CM range. At the top it binds hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode (CM 2.5 V, 85 °C, 9 x 200 decisions, seed 101, ss / fnsp / ff: ST 157.1 / 174.5 / 169.2 µV, DT 151.6 / 156.8 / 159.0 µV; the redesigned DTC ss 163.8, tt 157.9, fnsp 157.8, ff 156.4, snfp 155.6 µV; CI keeps fnsp/85, whose short form reads the higher figure). At the bottom (CM 0.8 V) no cell decides 1 mV by the bench's read time (4.8 ns after the clock edge) at snfp/0, snfp/85, ss/0 (all three) or ss/85 (ST): the bench reports NaN there at once (its decision gate, `docs/noise-bench.md`); CI runs snfp/0, where the delay bench sees no decision either |
 
 **The extracted DTC** (source `pex`, `make pex`, C extraction of `mag/`) runs the same points as
 the schematic DTC: every bench at tt/27, the 40-seed MC at tt_mm/27, delay at ss/85, snfp/85 and
 snfp/0, the CM range at snfp/85, noise at fnsp/85 CM 2.5 V and at snfp/0 CM 0.8 V, kickback at
-fnsp/85, energy at ff/85; its area row is the layout's bounding box (the generator's `LAYOUT`
+fnsp/85, energy at ff/85 and snfp/0; its area row is the layout's bounding box (the generator's `LAYOUT`
 line). The R+C netlist is not in CI yet (it stands on `spec/unmet.txt` as a part not built): it
 counts the ground capacitance twice (the C netlist's lumped capacitors plus extresist's distributed
 ones; `docs/layout.md`, open items), which makes its delay and energy pessimistic and its noise
@@ -30,10 +30,14 @@ optimistic.
 - delay: 1 mV only (the full form adds 2-100 mV), CM 0.8 / 1.65 / 2.5 V, both polarities;
 - CM sweep: above mid only 2.3-2.7 V (a cm_high between mid and 2.3 V reads NaN, window_failed);
   below mid nothing is skipped (the walk stops at the first bad CM, as the full form's result does);
-- noise: one CM a point, 6 × 200 decisions (k = ±1, ±1.5, ±2 sigma of the `.noise` sizing;
-  `docs/noise-bench.md`, short form): about 4 % standard error on sigma; a noise point of the
-  extracted netlist costs about 2.5 times a schematic one; a CM without a 1 mV decision at the read
-  time costs about 20 s (the decision gate) and reads NaN;
+- noise: one CM a point, 6 input points (k = ±1, ±1.5, ±2 sigma of the `.noise` sizing;
+  `docs/noise-bench.md`, short form), 200 decisions each where the row binds (the schematics at
+  CM 2.5 V and 0.8 V: about 4 % standard error on sigma) and 100 at the typical CM VDD/2 and on the
+  extracted netlist (about 5.7 %). The typical points sit 20-35 % inside the limit and the extracted
+  DTC's figures 40 % and more past it, so no verdict turns on the extra 1.7 %; the 100 decisions
+  save about 30 core-minutes (a noise point of the extracted netlist costs about 2.5 times a
+  schematic one: 22 minutes on one core at 200). A CM without a 1 mV decision at the read time
+  costs about 20 s (the decision gate) and reads NaN;
 - offset: 40 seeds, σ within about 11 % of the 500-seed figure.
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
@@ -52,9 +56,10 @@ CI's results). The checker holds it against every run; `.ci/run` prints it, meas
 last line (`scripts/unmet_report.sh`). What it holds on 2026-12-17, by cause:
 
 - **CM 0.8 V** (the statement's low end of the CM range): no cell decides 1 mV there at snfp/0
-  (delay NaN at cm=0.8, noise NaN), and at ss/85 and snfp/85 the 1 mV decision at CM 0.8 V takes
-  3.8-6.6 ns (limit 1.5 ns); the CM sweep's low end is 1.2-1.3 V at snfp/85. The figures per cell
-  are the list's. An nMOS input pair on the thick-oxide devices cannot reach it: the circuit
+  (delay, noise and the clock row NaN), and at tt/27, ss/85 and snfp/85 the 1 mV decision at
+  CM 0.8 V takes 3.8-6.6 ns (limit 1.5 ns); the CM sweep's low end is 1.1 V at tt/27 and 1.2-1.3 V
+  at snfp/85; the double tails' energy at CM 0.8 V is 7.4-9.4 pJ at tt/27 and 34-37 pJ at snfp/0.
+  The figures per cell are the list's. An nMOS input pair on the thick-oxide devices cannot reach it: the circuit
   changes (a complementary input stage), not the table.
 - **The sizer's band at CM 0.8 V**: its delay model is 21-43 % slow there (weak inversion of the
   pair) at tt/27, ss/85 and snfp/85, and has no ngspice figure to meet where the cell does not

@@ -197,6 +197,10 @@ same point with 9 x 100 decisions: 206.4 ± 12 µV; with 9 x 200: 190.2 ± 7.5 �
 the table's 200 µV stands, and the DTC's lack of the 10 % design margin is written in
 `docs/dtc-feasibility.md`.
 
+Since 2026-12-17 CI takes 200 decisions a point only where the row binds (the ends of the CM
+range, schematic) and 100 at the typical CM VDD/2 and on the extracted netlist, where no verdict
+is near the limit (`docs/ci-corners.md`, the short forms); `make full` keeps 200.
+
 ## Short form: six input points (2026-12-16)
 
 CI now also runs the DTC's extracted netlist, whose noise points cost about 2.5 times the

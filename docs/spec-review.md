@@ -27,13 +27,13 @@ and the noise and latch papers named in `../shared/reference/` (its INDEX.md).
 | row | figure | what it forces | binds at | ST / DT / DTC today | met |
 | --- | --- | --- | --- | --- | --- |
 | supply | 3.3 V | thick-oxide g5v0d10v5 devices; every charge costs C·VDD² = 10.9 fJ per fF | every bench | 3.3 V | yes |
-| fclk | 20 MHz | a 25 ns reset the DTC's precharge must recover in | DTC reset memory | every decision correct | yes |
-| noise | ≤ 200 µV | pair gm and integration C·ΔV_int | CM 2.5 V, 85 °C | 174.5 / 159.0 / 163.8 µV | yes |
+| fclk | 20 MHz | a 25 ns reset the DTC's precharge must recover in; a decision within the evaluation | DTC reset memory; CM 0.8 V, snfp/0 | every decision correct from CM 1.2 V; a wrong decision at CM 0.8 V, snfp/0 (all three) | **no** at CM 0.8 V |
+| noise | ≤ 200 µV | pair gm and integration C·ΔV_int | CM 2.5 V, 85 °C; CM 0.8 V, slow n | 174.5 / 159.0 / 163.8 µV at CM 2.5 V; no decision to measure at CM 0.8 V, snfp/0 | **no** at CM 0.8 V |
 | offset | ≤ 4 mV | pair W·L ≥ 8.4 µm² | ss_mm/85 (DT 20 % under) | 2.72 / 3.22 / 1.78 mV | yes |
-| delay | ≤ 1.5 ns at 1 mV | tail current at the low CM, latch tail | low CM, ss/85, snfp/85 | 1.320 / 1.369 / 1.327 ns (CM 1.3 V) | from CM 1.3 V only |
-| cm_low | ≤ 0.8 V | an input pair that conducts at 0.8 V | ss and snfp, hot and cold | 1.3 / 1.3 / 1.2 V | **no** |
+| delay | ≤ 1.5 ns at 1 mV | tail current at the low CM, latch tail | CM 0.8 V: snfp/0 (no decision), ss/85, snfp/85 | 4.56 / 4.02 / 3.85 ns at CM 0.8 V, tt/27; no correct decision at snfp/0; 1.320 / 1.369 / 1.327 ns at CM 1.3 V | **no** (from CM 1.3 V only) |
+| cm_low | ≤ 0.8 V | an input pair that conducts at 0.8 V | snfp/85 (the CM sweep); snfp/0 (no decision at all) | 1.3 / 1.3 / 1.2 V (snfp/85), 1.1 V at tt/27 | **no** |
 | cm_high | ≥ 2.5 V | headroom of the pair under the tail | (2.8 V everywhere) | 2.8 / 2.8 / 2.8 V | yes |
-| energy | ≤ 1 pJ | the integrating C swung by VDD, latch crowbar, clock | CM 2.5 V, ff/85 | 2.73 / 3.67 / 7.28 pJ | **no** |
+| energy | ≤ 1 pJ | the integrating C swung by VDD, latch crowbar, clock | CM 2.5 V, ff/85; CM 0.8 V, snfp/0 (double tails) | 2.73 / 3.67 / 7.28 pJ at CM 2.5 V; DT / DTC 34 / 37 pJ at CM 0.8 V, snfp/0 | **no** |
 | kickback | ≤ 5 mV on 200 fF | ≤ 1 fC drawn from each source | CM 2.5 V, fnsp/85 | 565 / 571 / 797 mV | **no** |
 | area | ≤ 1500 µm² | guard ring, dummies, isolated wells | DTC layout | DTC layout 1422 µm² | yes |
 
@@ -97,7 +97,12 @@ inversion at microamps and fn/fp take nanoseconds to fall. The tool at ss/0 °C,
 | DT | 15.8 ns | 2.6 ns | 1.35 ns | 1.13 ns |
 | DTC | 15.9 ns | 2.6 ns | 1.34 ns | 1.12 ns |
 
-Measured on the first (wider) sizes at ss/0 °C, CM 0.8 V: ST 9.8 ns, DT 6.1 ns. The CM sweep of
+Measured on the first (wider) sizes at ss/0 °C, CM 0.8 V: ST 9.8 ns, DT 6.1 ns. On today's
+cells (2026-12-17, short form, 1 mV, both polarities) at CM 0.8 V: ST / DT / DTC 4.56 / 4.02 /
+3.85 ns at tt/27, 4.48 / 4.01 / 3.77 ns at ss/85, 6.65 / 5.12 / 5.07 ns at snfp/85, and no correct
+decision at snfp/0 (all three; the ST also at ss/0 and snfp/27). There the noise bench finds no
+decision to measure (NaN), the clock row fails (a wrong decision at 20 MHz), and the double tails'
+latch conducts through the evaluation: 34 / 37 pJ (DT / DTC) at snfp/0 against 1 pJ. The CM sweep of
 today's cells gives cm_low 1.3 V (ST, DT; ss/85 and snfp/85, 1.0-1.2 V elsewhere) and 1.2 V (DTC;
 ss/85, snfp/0, snfp/85). No sizing of an nMOS pair reaches 0.8 V: a wider pair only lowers the
 current density further. A pMOS pair mirrors the problem at the top: at CM 2.5 V its |Vgs| is at
