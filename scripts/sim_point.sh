@@ -23,23 +23,23 @@ case $BENCH in
   delay) exec bash "$ROOT/scripts/run_bench.sh" delay "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT ;;
   # noise: the CM of the short form is VDD/2 unless NOISE_CM is set (the model's worst CM, say);
   # NDEC decisions per input point, unless set: 200 where the row binds (the ends of the CM range)
-  # and in make full; 100 at the typical CM VDD/2 and on the extracted netlists, whose figures sit
+  # and in make full; 50 at the typical CM VDD/2 and on the extracted netlists, whose figures sit
   # far from the limit (docs/ci-corners.md, the short forms; docs/noise-bench.md, precision)
   noise) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-$([ "$MODE" = full ] && echo 200 || echo 100)} ;;
+           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-$([ "$MODE" = full ] && echo 200 || echo 50)} ;;
   # noise at the top of the CM range (the condition that binds the noise row: docs/ci-corners.md),
   # in its own run folder beside the VDD/2 one (tag cmhi, after the mode's tag: full_cmhi, pex_cmhi)
   noise_cmhi) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          export TAG=${TAG:+${TAG}_}cmhi
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-$([ "$MODE" = pex ] || [ "$MODE" = rcx ] && echo 100 || echo 200)} ;;
+           NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-$([ "$MODE" = pex ] || [ "$MODE" = rcx ] && echo 50 || echo 200)} ;;
   # noise at the bottom of the CM range (cm_low): where an nMOS pair nears its threshold; in its
   # own run folder (tag cmlo); a CM without a 1 mV decision at the read time gives NaN at once
   noise_cmlo) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          export TAG=${TAG:+${TAG}_}cmlo
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=$SPEC_CM_LOW NDEC=${NDEC:-$([ "$MODE" = pex ] || [ "$MODE" = rcx ] && echo 100 || echo 200)} ;;
+           NOISE_CM=$SPEC_CM_LOW NDEC=${NDEC:-$([ "$MODE" = pex ] || [ "$MODE" = rcx ] && echo 50 || echo 200)} ;;
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;

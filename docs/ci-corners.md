@@ -32,12 +32,13 @@ optimistic.
   below mid nothing is skipped (the walk stops at the first bad CM, as the full form's result does);
 - noise: one CM a point, 6 input points (k = ±1, ±1.5, ±2 sigma of the `.noise` sizing;
   `docs/noise-bench.md`, short form), 200 decisions each where the row binds (the schematics at
-  CM 2.5 V and 0.8 V: about 4 % standard error on sigma) and 100 at the typical CM VDD/2 and on the
-  extracted netlist (about 5.7 %). The typical points sit 20-35 % inside the limit and the extracted
-  DTC's figures 40 % and more past it, so no verdict turns on the extra 1.7 %; the 100 decisions
-  save about 30 core-minutes (a noise point of the extracted netlist costs about 2.5 times a
-  schematic one: 22 minutes on one core at 200). A CM without a 1 mV decision at the read time
-  costs about 20 s (the decision gate) and reads NaN;
+  CM 2.5 V and 0.8 V: about 4 % standard error on sigma) and 50 at the typical CM VDD/2 and on the
+  extracted netlist (about 8 %). The typical points sit 35-42 % inside the limit (ST / DT / DTC
+  128 / 139 / 110 µV at 50 decisions) and the extracted DTC's figures 50 % and more past it, and
+  the sizer's band at tt/27 holds its noise within 7 % of 20 %, so no verdict turns on the lost
+  precision; it saves about 45 core-minutes (a noise point of the extracted netlist costs about
+  2.5 times a schematic one: 22-30 minutes on one core at 200 decisions). A CM without a 1 mV
+  decision at the read time costs about 20 s (the decision gate) and reads NaN;
 - offset: 40 seeds, σ within about 11 % of the 500-seed figure.
 
 Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width

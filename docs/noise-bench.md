@@ -198,8 +198,9 @@ the table's 200 µV stands, and the DTC's lack of the 10 % design margin is writ
 `docs/dtc-feasibility.md`.
 
 Since 2026-12-17 CI takes 200 decisions a point only where the row binds (the ends of the CM
-range, schematic) and 100 at the typical CM VDD/2 and on the extracted netlist, where no verdict
-is near the limit (`docs/ci-corners.md`, the short forms); `make full` keeps 200.
+range, schematic) and 50 (about 8 % standard error) at the typical CM VDD/2 and on the extracted
+netlist, where no verdict is near the limit (`docs/ci-corners.md`, the short forms); `make full`
+keeps 200.
 
 ## Short form: six input points (2026-12-16)
 
