@@ -252,12 +252,13 @@ sim-faults: $(NETLISTS) $(FAULT_REFS)
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)
 
-# The extraction first, then the simulation points ahead of the other suites: the extracted DTC's
-# noise points are the longest jobs and start first on an empty machine (make -j starts deferred
-# jobs late: with the extraction still running they were measured to start last and end the run).
+# The extraction and the netlists first, then the simulation points ahead of the other suites: the
+# longest jobs (noise) start first (make -j starts jobs whose inputs are still being made late: with
+# the extraction running, the extracted DTC's noise points were measured to start last and end the
+# run), and no xschem run of the tests overlaps the flow's own (two at once wrote to stderr).
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
-	@$(MAKE) --no-print-directory pex >/dev/null || echo "test: the extraction failed (make pex)"
+	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
 	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-unmet band-ci sim-faults test-tcl test-layout; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 

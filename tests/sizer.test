@@ -137,7 +137,9 @@ test write-2 {size writes every topology's instances; predict reads back the sam
 test write-3 {only the device attributes change: the written schematic still netlists with the new W} -constraints xschem -body {
     set dir [file join $scratch xschem]
     set w [dict get [xschem_writer::read_sizes $dir/comparator_dtc.sch M1] M1 W]
-    exec env SCH_DIR=$dir bash [file join $root scripts netlist.sh] comparator_dtc $scratch sim
+    # xschem's start-up lines can reach stderr when another xschem runs at the same time: the exit
+    # code and the netlist's W are the test
+    exec -ignorestderr env SCH_DIR=$dir bash [file join $root scripts netlist.sh] comparator_dtc $scratch sim
     set fh [open $scratch/comparator_dtc.spice]; set net [read $fh]; close $fh
     regexp -line "^XM1 .* W=$w " $net
 } -result 1

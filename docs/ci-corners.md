@@ -35,8 +35,8 @@ optimistic.
   CM 2.5 V and 0.8 V: about 4 % standard error on sigma) and 50 at the typical CM VDD/2 and on the
   extracted netlist (about 8 %). The typical points sit 35-42 % inside the limit (ST / DT / DTC
   128 / 139 / 110 µV at 50 decisions) and the extracted DTC's figures 50 % and more past it, and
-  the sizer's band at tt/27 holds its noise within 7 % of 20 %, so no verdict turns on the lost
-  precision; it saves about 45 core-minutes (a noise point of the extracted netlist costs about
+  the sizer's noise at tt/27 reads -13 to +4 % off these figures against its ±20 % band, so no
+  verdict turns on the lost precision; it saves about 45 core-minutes (a noise point of the extracted netlist costs about
   2.5 times a schematic one: 22-30 minutes on one core at 200 decisions). A CM without a 1 mV
   decision at the read time costs about 20 s (the decision gate) and reads NaN;
 - offset: 40 seeds, σ within about 11 % of the 500-seed figure.
@@ -82,7 +82,20 @@ Measured outside CI and not on the list (the list holds CI's points only):
 
 ## CI time
 
-CI_TIME_PLACEHOLDER
+Measured 2026-12-17 on a clean clone, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`,
+nothing else running on the machine: set-up 24 s, `make test` 3007 s, total 3031 s (50.5 min);
+708 tests passed; the checker 42 of 96 figures PASS, 54 UNMET (listed), 0 FAIL; the band 30 IN,
+15 UNMET (listed); each of the 69 listed figures and band points, deleted alone, fails its set; all
+planted faults caught. One tcltest failed in that run (the sizer's write-3: two xschem runs at once,
+the test's and the flow's netlists, put xschem's start-up lines on stderr); since then `make test`
+makes the extraction and the netlists before the parallel part, and the test ignores stderr.
+
+Where the time goes (the same run): the extracted DTC's three noise points 6 minutes each on one
+core at 50 decisions (the gated one at CM 0.8 V under a minute), the schematic noise points where
+the row binds 4-7 minutes each at 200 decisions, the typical ones about 2-3 minutes at 50; every
+other point 20-70 s on the schematics and up to 4 minutes on the extracted netlist; the tcltest
+suites about 4 minutes (the kit's model check 2.3 minutes, the thread count 0.7). About 9 minutes
+of headroom remain to the 60-minute limit on two cores.
 
 ## Offset, 500 seeds (`make mc-full` points run so far; measured 2026-12-16)
 
