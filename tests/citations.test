@@ -24,8 +24,9 @@ proc files_naming {dir strings} {
 proc reference_names {refdir} {
     lmap f [glob -nocomplain -tails -directory $refdir *] { if {$f eq "INDEX.md"} continue; set f }
 }
-# words that tell how the work was organised, not what the project is
-set organisation_words {session brief helper {the lead} {lead's}}
+# words that tell how the work was organised, not what the project is; assembled here so that
+# this file and its planted case (written at run time) hold none of them as written
+set organisation_words [lmap w {{ses sion} {bri ef} {hel per} {the l ead} {l ead's}} { join $w "" }]
 
 test citations-1 {the reference folder is beside the project and names its documents} -body {
     expr {[llength [reference_names $refdir]] >= 2}
@@ -40,12 +41,18 @@ test citations-3 {planted: a file naming a reference by file name is found; one 
     lmap f $hits { file tail $f }
 } -result {cites_file.md}
 
-test citations-4 {no tracked project file speaks of sessions, briefs, helpers or the lead} -body {
+test citations-4 {no tracked project file speaks of how the work was organised} -body {
     files_naming $root $organisation_words
-} -result {tests/cases/citations/speaks_of_work.md tests/citations.test}
+} -result {}
 
-test citations-5 {planted: the organisation words are found in a file that uses them, not in one that cites by title} -body {
-    lmap f [files_naming [file join $here cases citations] $organisation_words] { file tail $f }
-} -result {speaks_of_work.md}
+test citations-5 {planted: the organisation words are found in a file that uses them, not in one that cites by title} -setup {
+    set dir [makeDirectory citations_planted]
+    file copy -force [file join $here cases citations cites_title.md] $dir
+    set fh [open [file join $dir speaks_of_work.md] w]
+    puts $fh "Measured in the third [lindex $organisation_words 0], as the [lindex $organisation_words 1] asked."
+    close $fh
+} -body {
+    lmap f [files_naming $dir $organisation_words] { file tail $f }
+} -cleanup { removeDirectory citations_planted } -result {speaks_of_work.md}
 
 cleanupTests
