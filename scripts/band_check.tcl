@@ -48,12 +48,10 @@ proc band_main {argv} {
         }
         set b [dict get $listed $key]
         set was [dict get $b error]
-        set was_nan [string equal -nocase $was nan]
-        set now_nan [expr {![string is double -strict $err] || [string match -nocase *nan* $err]}]
         if {$verdict eq "IN"} {
             incr nfail; puts "$line  FAIL (stale listing)"
             puts stderr "band_check: FAIL $name is now inside its band ($err %): take it off the list ([dict get $b where])"
-        } elseif {$was_nan != $now_nan || (!$now_nan && abs($err - $was) > 0.10 * abs($was))} {
+        } elseif {[check::listed_moved $was $err] ne ""} {
             incr nfail; puts "$line  FAIL (not as listed)"
             puts stderr "band_check: FAIL $name: listed at $was %, now $err %: update the list ([dict get $b where])"
         } else {

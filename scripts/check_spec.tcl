@@ -107,7 +107,7 @@ proc check::parse {text spec fname} {
 
 # Format an SI value in a row's display unit.
 proc check::show {row si} {
-    if {![string is double -strict $si] || [string match -nocase *nan* $si]} { return $si }
+    if {[spec::isnan $si]} { return $si }
     format %.4g [expr {$si / [dict get $row scale]}]
 }
 
@@ -228,7 +228,7 @@ proc check::read_band {where line seen} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $topo]} { error "$where: bad topology '$topo'" }
     if {$q ni {delay noise}} { error "$where: quantity '$q' is not delay or noise" }
     if {![string is double -strict $temp]} { error "$where: temperature '$temp' is not a number" }
-    if {![string is double -strict $cm] || [string match -nocase *nan* $cm]} { error "$where: CM '$cm' is not a number" }
+    if {[spec::isnan $cm]} { error "$where: CM '$cm' is not a number" }
     if {!([string is double -strict $err] || [string equal -nocase $err nan])} { error "$where: error '$err' is not a number or NaN" }
     if {![regexp {^\d{4}-\d{2}-\d{2}$} $date]} { error "$where: date '$date' is not YYYY-MM-DD" }
     if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
@@ -332,6 +332,15 @@ proc check::reach_record {path root id r} {
 
 proc check::quote_re {s} { regsub -all {[][\\^$.|?*+(){}]} $s {\\&} }
 
+# Has a listed figure moved from the one measured now (both in the same unit)? "nan" when one is a
+# number and the other NaN, "moved" when they differ by more than 10 % of the listed one, else "".
+proc check::listed_moved {was now} {
+    set was_nan [spec::isnan $was]
+    if {$was_nan != [spec::isnan $now]} { return nan }
+    if {!$was_nan && abs($now - $was) > 0.10 * abs($was)} { return moved }
+    return ""
+}
+
 # Does a record's note list (key=value ...) carry every key=value of a listed condition?
 proc check::cond_holds {conds extras} {
     set have [dict create]
@@ -378,16 +387,13 @@ proc check::apply_unmet {lines unmet spec subset} {
                 if {$why ne ""} { set why "listed at [dict get $u cond], but $why ([dict get $u where])" }
                 set now [lindex $l 13]
                 set was [dict get $u measured]
-                set now_nan [expr {![string is double -strict $now] || [string match -nocase *nan* $now]}]
-                set was_nan [string equal -nocase $was nan]
+                # (expr cannot return NaN: the NaN stays a string)
+                set now_d NaN
+                if {![spec::isnan $now]} { set now_d [expr {$now / [dict get $row scale]}] }
                 if {$why eq ""} {
-                    if {$now_nan != $was_nan} {
-                        set why "listed as $was, measured [lindex $l 5]: update the list ([dict get $u where])"
-                    } elseif {!$now_nan} {
-                        set now_d [expr {$now / [dict get $row scale]}]
-                        if {abs($now_d - $was) > 0.10 * abs($was)} {
-                            set why "listed as $was [dict get $u unit], measured [format %.4g $now_d]: moved more than 10 %, update the list ([dict get $u where])"
-                        }
+                    switch -- [listed_moved $was $now_d] {
+                        nan { set why "listed as $was, measured [lindex $l 5]: update the list ([dict get $u where])" }
+                        moved { set why "listed as $was [dict get $u unit], measured [format %.4g $now_d]: moved more than 10 %, update the list ([dict get $u where])" }
                     }
                 }
             }

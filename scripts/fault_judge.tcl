@@ -11,20 +11,13 @@
 # decision). A missing figure is never a catch.
 # Prints "caught ROW: faulted F, sound S (POINT)" or "missed ROW: ..." a row; exit 0 when every row
 # is caught with the sound cell passing, 1 otherwise, 2 on usage or malformed input.
-source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl]
+source [file join [file dirname [file normalize [info script]]] check_spec.tcl]
 
+# The figure records of a results file (the checker's reader; expect lines left out).
 proc fj_records {file} {
-    set out {}
-    set fh [open $file]
-    foreach line [split [read $fh] \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq "" || [lindex $line 0] eq "expect"} continue
-        lappend out $line
-    }
-    close $fh
-    return $out
+    set fh [open $file]; set text [read $fh]; close $fh
+    lmap {where line} [check::records $text $file] { if {[lindex $line 0] eq "expect"} continue; set line }
 }
-proc fj_isnan {v} { expr {![string is double -strict $v] || [string match -nocase *nan* $v]} }
 
 # The figure of ROW[@KEY] in the records: {value wrong corner temp}, or {} if none.
 proc fj_figure {records row key} {
@@ -38,7 +31,7 @@ proc fj_figure {records row key} {
             if {![dict exists $kv $key]} { return {} }
             set value [dict get $kv $key]
             # the delay bench's per-CM keys are NaN only for a wrong decision at that CM
-            if {[fj_isnan $value]} { set wrong 1 }
+            if {[spec::isnan $value]} { set wrong 1 }
         }
         return [list $value $wrong $corner $temp]
     }
@@ -64,8 +57,8 @@ proc fj_main {argv} {
         if {$s eq ""} { puts "missed $what: no figure of the sound cell to hold it against"; set bad 1; continue }
         lassign $f fv fwrong corner temp
         lassign $s sv
-        set fcaught [expr {[fj_isnan $fv] ? $fwrong > 0 : [lindex [spec::judge $r $fv] 0] eq "FAIL"}]
-        set spass [expr {![fj_isnan $sv] && [lindex [spec::judge $r $sv] 0] eq "PASS"}]
+        set fcaught [expr {[spec::isnan $fv] ? $fwrong > 0 : [lindex [spec::judge $r $fv] 0] eq "FAIL"}]
+        set spass [expr {![spec::isnan $sv] && [lindex [spec::judge $r $sv] 0] eq "PASS"}]
         set fig "faulted $fv[expr {$fwrong > 0 ? " (wrong decisions)" : ""}], sound $sv, limit [format %.4g [spec::limit_si $r]] ($corner/${temp}C)"
         if {$fcaught && $spass} {
             puts "caught $what: $fig"

@@ -10,7 +10,15 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/scripts/check_kit.sh"; check_kit sim_point || exit 1   # $PDK_ROOT/$PDK: sky130A only
 MODE=${1:?mode}; CELL=${2:?cell}; BENCH=${3:?bench}; CORNER=${4:?corner}; TEMP=${5:?temp}
-case $MODE in short|pex|rcx) SHORT=1 ;; full) SHORT=0 ;; *) echo "sim_point: mode short|full|pex|rcx" >&2; exit 1 ;; esac
+# noise decisions a point, unless NDEC is set: 200 where the row binds (the ends of the CM range)
+# and in make full; 50 at the typical CM VDD/2 and on the extracted netlists, whose figures sit far
+# from the limit (docs/ci-corners.md, the short forms; docs/noise-bench.md, precision)
+case $MODE in
+  short) SHORT=1 NDEC_TYP=50 NDEC_END=200 ;;
+  pex|rcx) SHORT=1 NDEC_TYP=50 NDEC_END=50 ;;
+  full) SHORT=0 NDEC_TYP=200 NDEC_END=200 ;;
+  *) echo "sim_point: mode short|full|pex|rcx" >&2; exit 1 ;;
+esac
 # full and extracted runs keep their own run folders (build/sim/CELL/BENCH/CORNER_TEMP_full, ..._pex)
 [ "$MODE" = full ] && export TAG=${TAG:-full}
 if [ "$MODE" = pex ] || [ "$MODE" = rcx ]; then
@@ -21,25 +29,22 @@ fi
 export OMP_NUM_THREADS=${OMP_NUM_THREADS:-1}
 case $BENCH in
   delay) exec bash "$ROOT/scripts/run_bench.sh" delay "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT ;;
-  # noise: the CM of the short form is VDD/2 unless NOISE_CM is set (the model's worst CM, say);
-  # NDEC decisions per input point, unless set: 200 where the row binds (the ends of the CM range)
-  # and in make full; 50 at the typical CM VDD/2 and on the extracted netlists, whose figures sit
-  # far from the limit (docs/ci-corners.md, the short forms; docs/noise-bench.md, precision)
+  # noise: the CM of the short form is VDD/2 unless NOISE_CM is set (the model's worst CM, say)
   noise) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-$([ "$MODE" = full ] && echo 200 || echo 50)} ;;
+           NOISE_CM=${NOISE_CM:-$(awk "BEGIN{print $SPEC_VDD / 2}")} NDEC=${NDEC:-$NDEC_TYP} ;;
   # noise at the top of the CM range (the condition that binds the noise row: docs/ci-corners.md),
   # in its own run folder beside the VDD/2 one (tag cmhi, after the mode's tag: full_cmhi, pex_cmhi)
   noise_cmhi) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          export TAG=${TAG:+${TAG}_}cmhi
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-$([ "$MODE" = pex ] || [ "$MODE" = rcx ] && echo 50 || echo 200)} ;;
+           NOISE_CM=$SPEC_CM_HIGH NDEC=${NDEC:-$NDEC_END} ;;
   # noise at the bottom of the CM range (cm_low): where an nMOS pair nears its threshold; in its
   # own run folder (tag cmlo); a CM without a 1 mV decision at the read time gives NaN at once
   noise_cmlo) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
          export TAG=${TAG:+${TAG}_}cmlo
          exec bash "$ROOT/scripts/run_bench.sh" noise "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT \
-           NOISE_CM=$SPEC_CM_LOW NDEC=${NDEC:-$([ "$MODE" = pex ] || [ "$MODE" = rcx ] && echo 50 || echo 200)} ;;
+           NOISE_CM=$SPEC_CM_LOW NDEC=${NDEC:-$NDEC_END} ;;
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;

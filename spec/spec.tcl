@@ -95,11 +95,14 @@ proc spec::applies {row corner temp} {
     expr {$corner in [dict get $row corners] && $temp in [dict get $row temps]}
 }
 
+# Is a figure not a number (a failed measurement written NaN, or no number at all)? Tcl's
+# "string is double" accepts NaN, so it is also rejected by name.
+proc spec::isnan {v} { expr {![string is double -strict $v] || [string match -nocase *nan* $v]} }
+
 # Check one measured SI value against a row: returns {status margin_percent}.
 # A missing or non-numeric (NaN) value is a FAIL with no margin.
 proc spec::judge {row value} {
-    # Tcl's "string is double" accepts NaN: reject it by name as well
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} { return {FAIL {}} }
+    if {[isnan $value]} { return {FAIL {}} }
     set lim [limit_si $row]
     switch [dict get $row kind] {
         max   { set m [expr {($lim - $value) / abs($lim) * 100.0}] }

@@ -162,6 +162,18 @@ test check-6 {MC offset sigma over its limit fails, naming the point, the rest p
     list $rc [counts $out] [regexp {FAIL row offset \(DTC schematic tt_mm/27C\): measured 4.4 mV} $out]
 } -result {1 {{0 UNMET (listed), 1 FAIL}} 1}
 
+test check-nan-listed-1 {a figure listed as a number and measured NaN fails (update the list), naming the point} -body {
+    global here
+    lassign [run_checker nan_delay.txt --unmet [file join $here cases checker unmet_list_number_now_nan.txt]] rc out
+    list $rc [regexp {listed row delay \(DTC schematic tt/27C\) listed as 1.2, measured NaN: update the list} $out]
+} -result {1 1}
+
+test check-nan-listed-2 {the same figure listed as NaN: as listed, the set passes} -body {
+    global here
+    lassign [run_checker nan_delay.txt --unmet [file join $here cases checker unmet_list_nan_as_nan.txt]] rc out
+    list $rc [counts $out]
+} -result {0 {{1 UNMET (listed), 0 FAIL}}}
+
 foreach {case line what} {
     malformed_short.txt 5 {expected 'topology corner temp source row value'}
     malformed_unit.txt 6 {value '1.1ns' is not a number}
