@@ -19,7 +19,7 @@ export OMP_WAIT_POLICY := passive
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\|notbuilt[[:space:]]\|band[[:space:]]\)' $(UNMET)) figures not yet met, $$(grep -c '^[[:space:]]*band[[:space:]]' $(UNMET)) sizer points outside their band and $$(grep -c '^[[:space:]]*notbuilt[[:space:]]' $(UNMET)) parts of the statement not built ($(UNMET); CI prints them before its last line)."
+	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\|notbuilt[[:space:]]\|band[[:space:]]\|fault[[:space:]]\)' $(UNMET)) figures not yet met, $$(grep -c '^[[:space:]]*band[[:space:]]' $(UNMET)) sizer points outside their band, $$(grep -c '^[[:space:]]*fault[[:space:]]' $(UNMET)) planted-fault rows not caught and $$(grep -c '^[[:space:]]*notbuilt[[:space:]]' $(UNMET)) parts of the statement not built ($(UNMET); CI prints them before its last line)."
 
 
 help:
@@ -190,8 +190,8 @@ sim-ci: $(CI_OKS)
 check-ci: sim-ci
 	$(call judge,short,$(CI_PTS),--partial,$(expect_pex_lines); $(area_pex_lines);)
 # each row of the unmet list must matter: deleting any one of them fails CI's set (a band row: the
-# band's set)
-check-unmet: check-ci band-ci
+# band's set; a fault row: its fault's verdict)
+check-unmet: check-ci band-ci sim-faults
 	@BAND=$(BUILD)/band.txt bash scripts/unmet_each_row.sh $(BUILD)/results/short.txt $(UNMET) --partial > $(BUILD)/results/unmet_rows.txt; rc=$$?; \
 	  tail -1 $(BUILD)/results/unmet_rows.txt; grep '^FAIL' $(BUILD)/results/unmet_rows.txt; \
 	  echo "unmet_rows $$(grep -c '^PASS' $(BUILD)/results/unmet_rows.txt) $$(grep -c '^FAIL' $(BUILD)/results/unmet_rows.txt)" >> $(BUILD)/test-results.txt; exit $$rc

@@ -153,9 +153,12 @@ proc check::judge_all {spec parsed {partial 0}} {
 #       sees that it now exists, file:PATH (a file under the project root; a glob pattern may stand
 #       for a name the issue chooses) or record:TOPO/SOURCE (the results set holds a record of that
 #       topology and source); ISSUE: the issue that builds it, or "none"; WHAT: the rest of the line.
-# The first word "notbuilt" is reserved: no cell is named so.
+#   band ...   a point where the sizer misses its band with ngspice (check::read_band)
+#   fault ...  a row of a planted fault that is not caught (check::read_fault)
+# The first words "notbuilt", "band" and "fault" are reserved: no cell is named so.
 # Returns a dict: measured -> {cell row source corner temp} -> dict of the fields (and where, reach,
-# best); notbuilt -> ITEM -> dict {probe kind target issue what where}. Paths resolve under ROOT
+# best); notbuilt -> ITEM -> dict {probe kind target issue what where}; band and fault -> their rows
+# (check::read_band, check::read_fault). Paths resolve under ROOT
 # (default: this checkout).
 proc check::read_list {file spec {rootdir ""}} {
     variable sources
@@ -166,6 +169,7 @@ proc check::read_list {file spec {rootdir ""}} {
     set out [dict create]
     set nb [dict create]
     set band [dict create]
+    set fault [dict create]
     foreach {where line} [records $text $file] {
         if {[lindex [split $line] 0] eq "notbuilt"} {
             dict set nb {*}[read_notbuilt $where $line $nb]
@@ -175,21 +179,17 @@ proc check::read_list {file spec {rootdir ""}} {
             dict set band {*}[read_band $where $line $band]
             continue
         }
+        if {[lindex [split $line] 0] eq "fault"} {
+            dict set fault {*}[read_fault $where $line $fault $spec]
+            continue
+        }
         if {[catch {llength $line} len] || ($len != 10 && $len != 11)} {
             error "$where: expected 'cell row source corner temp condition measured unit date issue \[reach=RECORD\]'\
                 or 'notbuilt ITEM PROBE ISSUE WHAT', got: $line"
         }
         lassign $line cell row source corner temp cond measured unit date issue reach
-        if {![dict exists $spec $row]} { error "$where: unknown row '$row'" }
-        set r [dict get $spec $row]
         if {$source ni $sources} { error "$where: source '$source' is not one of $sources" }
-        if {![spec::applies $r $corner $temp]} { error "$where: row '$row' is not specified at $corner/$temp" }
-        if {$unit ne [dict get $r unit]} { error "$where: unit '$unit' is not the row's unit '[dict get $r unit]'" }
-        if {!([string is double -strict $measured] || [string equal -nocase $measured nan])} {
-            error "$where: measured '$measured' is not a number"
-        }
-        if {![regexp {^\d{4}-\d{2}-\d{2}$} $date]} { error "$where: date '$date' is not YYYY-MM-DD" }
-        if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
+        set r [listed_figure $where $spec $row $corner $temp $measured $unit $date $issue]
         set conds [dict create]
         if {$cond ne "-"} {
             foreach kv [split $cond ,] {
@@ -211,7 +211,40 @@ proc check::read_list {file spec {rootdir ""}} {
         dict set out $key [dict create conds $conds cond $cond measured $measured unit $unit date $date \
             issue $issue where $where reach $reach best $best]
     }
-    dict create measured $out notbuilt $nb band $band
+    dict create measured $out notbuilt $nb band $band fault $fault
+}
+
+# The fields a listed figure shares (a measured miss, a fault row): the row, its point, the figure
+# in the row's unit, the date and the issue, checked; returns the spec row.
+proc check::listed_figure {where spec row corner temp measured unit date issue} {
+    if {![dict exists $spec $row]} { error "$where: unknown row '$row'" }
+    set r [dict get $spec $row]
+    if {![spec::applies $r $corner $temp]} { error "$where: row '$row' is not specified at $corner/$temp" }
+    if {$unit ne [dict get $r unit]} { error "$where: unit '$unit' is not the row's unit '[dict get $r unit]'" }
+    if {!([string is double -strict $measured] || [string equal -nocase $measured nan])} {
+        error "$where: measured '$measured' is not a number"
+    }
+    if {![regexp {^\d{4}-\d{2}-\d{2}$} $date]} { error "$where: date '$date' is not YYYY-MM-DD" }
+    if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
+    return $r
+}
+
+# One fault row: a row of a planted fault (tests/cases/faults/NAME.fault, the statement of work's
+# acceptance) that the fault's run does not catch (scripts/fault_judge.tcl holds it against
+# make sim-faults' verdicts). Fields:
+#   fault NAME EXPECT CORNER TEMP MEASURED UNIT DATE ISSUE
+# EXPECT: the fault file's ROW or ROW@KEY; MEASURED: the faulted figure when listed, in the row's unit
+# (NaN allowed). Returns {key fields}, key {NAME EXPECT}.
+proc check::read_fault {where line seen spec} {
+    if {[catch {llength $line} len] || $len != 9} {
+        error "$where: expected 'fault NAME EXPECT CORNER TEMP MEASURED UNIT DATE ISSUE', got: $line"
+    }
+    lassign $line - name expect corner temp measured unit date issue
+    if {![regexp {^[a-z0-9][a-z0-9_.-]*$} $name]} { error "$where: fault '$name' is not a fault file's name (a-z 0-9 . _ -)" }
+    listed_figure $where $spec [lindex [split $expect @] 0] $corner $temp $measured $unit $date $issue
+    set key [list $name $expect]
+    if {[dict exists $seen $key]} { error "$where: fault $name's $expect is listed twice" }
+    list $key [dict create corner $corner temp $temp measured $measured unit $unit date $date issue $issue where $where]
 }
 
 # One band row: a point where the sizer's prediction misses the agreement band with ngspice (the
@@ -519,6 +552,11 @@ proc check::gate {list file} {
         incr block
         puts "gate: blocks: band: the sizer's [lindex $key 1] of [lindex $key 0] at [lindex $key 2]/[lindex $key 3]C,\
             CM [lindex $key 4] V misses its band ([dict get $b error] %) (issue [dict get $b issue]) ([dict get $b where])"
+    }
+    dict for {key f} [dict get $list fault] {
+        incr block
+        puts "gate: blocks: fault: the planted fault [lindex $key 0] is not caught on [lindex $key 1] at\
+            [dict get $f corner]/[dict get $f temp]C (faulted [dict get $f measured] [dict get $f unit]) (issue [dict get $f issue]) ([dict get $f where])"
     }
     puts "gate: $file: $block row(s) block a release, $reach stand out of reach with their records"
     expr {$block ? 1 : 0}

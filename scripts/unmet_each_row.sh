@@ -5,12 +5,15 @@
 # it is skipped here; the checker itself fails the set when its probe finds the part (built, still
 # listed), and this script checks that no not-built row's probe finds its part today. A "band" row
 # must matter to make band-ci's set: without it, scripts/band_check.tcl must fail BAND (the band
-# verdicts' input, build/band.txt by default).
-# usage: [BAND=build/band.txt] scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
+# verdicts' input, build/band.txt by default). A "fault" row must matter to make sim-faults' verdict
+# on its fault: without it, scripts/fault_judge.tcl must fail FAULTS/NAME.results against
+# FAULTS/NAME.sound on the rows tests/cases/faults/NAME.fault expects (FAULTS: build/faults).
+# usage: [BAND=build/band.txt] [FAULTS=build/faults] scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
 set -u
 RES=${1:?results}; LIST=${2:?unmet list}; shift 2
 BAND=${BAND:-build/band.txt}
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+FAULTS=${FAULTS:-$ROOT/build/faults}
 TMP=$(mktemp -d); trap 'rm -rf "$TMP"' EXIT
 pass=0; fail=0; skip=0; built=0
 # the whole list first: a not-built part found is the checker's "built, still listed"
@@ -29,6 +32,15 @@ for n in "${rows[@]}"; do
   if [[ $line =~ ^[[:space:]]*band[[:space:]] ]]; then
     tclsh "$ROOT/scripts/band_check.tcl" "$BAND" --unmet "$TMP/list" > "$TMP/out" 2>&1; rc=$?
     row=$(awk '{print $1, $2, $3, $4 "/" $5, "CM", $6}' <<< "$line")
+  elif [[ $line =~ ^[[:space:]]*fault[[:space:]] ]]; then
+    name=$(awk '{print $2}' <<< "$line"); ff=$ROOT/tests/cases/faults/$name.fault
+    if [ -f "$ff" ]; then
+      tclsh "$ROOT/scripts/fault_judge.tcl" --unmet "$TMP/list" --fault "$name" "$FAULTS/$name.results" "$FAULTS/$name.sound" \
+        $(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff") > "$TMP/out" 2>&1; rc=$?
+    else
+      echo "no fault file $ff" > "$TMP/out"; rc=2
+    fi
+    row=$(awk '{print $1, $2, $3, $4 "/" $5}' <<< "$line")
   else
     tclsh "$ROOT/scripts/check_spec.tcl" "$@" --unmet "$TMP/list" "$RES" > "$TMP/out" 2>&1; rc=$?
     row=$(awk '{print $1, $2, $3, $4 "/" $5}' <<< "$line")

@@ -47,11 +47,17 @@ test release-4 {no list: refused as a usage error, not released} -body {
 test release-5 {the project's own list: every row blocks (none is recorded out of reach today), each named} -body {
     source [file join $root scripts check_spec.tcl]
     set l [check::read_list [file join $root spec unmet.txt] [spec::read]]
-    set rows [expr {[dict size [dict get $l measured]] + [dict size [dict get $l notbuilt]] + [dict size [dict get $l band]]}]
+    set rows [expr {[dict size [dict get $l measured]] + [dict size [dict get $l notbuilt]] + [dict size [dict get $l band]] + [dict size [dict get $l fault]]}]
     lassign [release --dry-run] rc out
-    list $rc [expr {[regexp -all -line {^  (not built: |band: |\S+ \S+ \S+ \S+ \S+, measured )} $out] == $rows}] \
+    list $rc [expr {[regexp -all -line {^  (not built: |band: |fault: |\S+ \S+ \S+ \S+ \S+, measured )} $out] == $rows}] \
         [string match "*holds $rows row(s) that block a release*" $out] [regexp {out of reach: } $out]
 } -result {1 1 1 0}
+
+test release-6 {a planted fault's row not caught, alone on the list: refused, the fault and its row named} -body {
+    lassign [gate fault_only.txt 1.0] rc out
+    list $rc [regexp {refused.*holds 1 row\(s\)} $out] \
+        [regexp {fault: the planted fault dtc_pair_quarter is not caught on offset at tt_mm/27C \(faulted 4.466 mV\)} $out]
+} -result {1 1 1}
 
 # ---- a miss marked out of reach: the only kind of row a release lets stand ----
 test reach-1 {the only row a miss marked out of reach, its record complete: the gate opens, the row printed with its best figure} -body {

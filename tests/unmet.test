@@ -161,7 +161,7 @@ test report-1 {the report prints the listed miss and every not-built part with i
     set fh [open $tmp w]; puts $fh $out; close $fh
 } -body {
     lassign [sh [file join $root scripts unmet_report.sh] $tmp [file join $cases list_notbuilt.txt]] rc out
-    list $rc [regexp {== not met or not built: 1 figures not yet met \(0 of them recorded out of reach\), 0 sizer points outside their band, 3 parts not built} $out] \
+    list $rc [regexp {== not met or not built: 1 figures not yet met \(0 of them recorded out of reach\), 0 sizer points outside their band, 0 planted-fault rows not caught, 3 parts not built} $out] \
         [regexp -line {^\s+DTC\s+schematic\s+tt/27C\s+energy\s.*UNMET \(listed} $out] \
         [regexp -all -line {^\s+(flash6|flash4-ladder|dtc-rcx)\s+\S+\s+NOT BUILT \(issue (none|17|14)\)} $out] \
         [regexp {check_spec: 3 parts not built \(listed\)} $out]
@@ -186,6 +186,18 @@ test report-3 {without the checker's output the report still prints every not-bu
         [regexp -line {^\s+flash6\s+file:spec/flash6.spec\s+NOT BUILT \(issue none\)} $out]
 } -result {0 1 1 1}
 
+test report-4 {a planted fault's row: counted, printed from sim-faults' verdicts when the run has them, else as listed} -setup {
+    set tmp [makeFile {} unmet_report.check]
+    lassign [checker results.txt list_fault.txt] rc out
+    set fh [open $tmp w]; puts $fh $out; close $fh
+} -body {
+    lassign [sh [file join $root scripts unmet_report.sh] $tmp [file join $cases list_fault.txt] /nonexistent/band.check [file join $cases faults_missed.txt]] rc1 run
+    lassign [sh [file join $root scripts unmet_report.sh] $tmp [file join $cases list_fault.txt] /nonexistent/band.check /nonexistent/faults.txt] rc2 listed
+    list $rc1 [regexp {1 figures not yet met \(0 of them recorded out of reach\), 0 sizer points outside their band, 1 planted-fault rows not caught, 0 parts not built} $run] \
+        [regexp -line {^\s+UNMET fault dtc_pair_quarter, not caught} $run] [regexp {dtc_no_mc1} $run] \
+        $rc2 [regexp -line {^\s+dtc_pair_quarter: offset at tt_mm/27, faulted 4.466 mV, not caught \(issue none\)} $listed]
+} -cleanup { removeFile unmet_report.check } -result {0 1 1 0 0 1}
+
 test each-row-1 {every measured row matters, not-built rows are skipped, and the whole list passes} -body {
     lassign [sh [file join $root scripts unmet_each_row.sh] [file join $cases results.txt] [file join $cases list_notbuilt.txt] --partial --root $tree] rc out
     list $rc [regexp -all -line {^PASS without line} $out] [regexp -all -line {^SKIP line \d+ \(not built} $out] \
@@ -196,5 +208,17 @@ test each-row-2 {a not-built part found built fails the every-row check too, nam
     lassign [sh [file join $root scripts unmet_each_row.sh] [file join $cases results.txt] [file join $cases list_file_built.txt] --partial --root $tree] rc out
     list $rc [regexp -line {^FAIL not-built item flash4-table} $out] [regexp {1 of them found built} $out]
 } -result {1 1 1}
+
+test each-row-3 {a fault row matters when its fault's verdict fails without it; one whose fault is caught does not} -body {
+    set l [file join $cases list_fault.txt]
+    set r [file join $cases results.txt]
+    set env(FAULTS) [file join $cases faults_missed]
+    lassign [sh [file join $root scripts unmet_each_row.sh] $r $l --partial --root $tree] rc1 out1
+    set env(FAULTS) [file join $cases faults_caught]
+    lassign [sh [file join $root scripts unmet_each_row.sh] $r $l --partial --root $tree] rc2 out2
+    unset env(FAULTS)
+    list $rc1 [regexp -line {^PASS without line 3 \(fault dtc_pair_quarter offset tt_mm/27\) the set fails} $out1] \
+        $rc2 [regexp -line {^FAIL without line 3 \(fault dtc_pair_quarter offset tt_mm/27\) the checker exits 0} $out2]
+} -result {0 1 1 1}
 
 cleanupTests

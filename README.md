@@ -96,7 +96,7 @@ row; a figure not met goes on the unmet list, never into the table.
 | `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), for the three cells' schematics and the DTC's C-extracted netlist, held against the table and the unmet list |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); a point outside its band fails unless `spec/unmet.txt` lists it (a `band` row; `scripts/band_check.tcl`); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
-| `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V) |
+| `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V). Offset and noise are sampled figures: a fault counts as caught on them only when the figure's lower 95 % bound is over the limit, and the sound cell as meeting the row only when its upper bound is under it. A row a fault does not catch fails CI unless `spec/unmet.txt` lists it (a `fault` row) |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
 | `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row other than a miss recorded out of reach |
@@ -111,19 +111,29 @@ A simulation point is a file, `build/pts/MODE/CELL/BENCH/CORNER_TEMP.ok` (`scrip
 so `make -j` runs points in parallel and reruns only what changed. Benches: `bench/tb_*.sp`, run by
 `scripts/run_bench.sh` (`NETLIST=`, `SOURCE=pex|rcx`, `TAG=` run them on another netlist).
 
+**A claim that does not hold: the quarter-width input pair is not caught on the offset row.** The
+statement of work's acceptance asks that shrinking the input pair to a quarter of its width makes
+the noise and offset rows exceed their limits. With this DTC it exceeds the noise row (255 µV,
+lower bound 217 µV at fnsp/85, CM 2.5 V) but not the offset row: its offset sigma is 3.76 mV over
+240 seeds (4.47 mV on CI's 40, whose lower 95 % bound is 3.78 mV), under the 4 mV limit. The
+sound pair's offset (1.75 mV over 500 seeds) is so far inside the limit that a quarter width,
+which only doubles a pair-limited sigma, cannot cross it (`docs/ci-corners.md#planted-faults`).
+The offset half of that fault stands on `spec/unmet.txt` and blocks a release.
+
 ## Status
 
 Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`,
 `build/results/short.check`), not by hand. No cell is signed off. The one unmet list,
-[`spec/unmet.txt`](spec/unmet.txt), holds the figures not yet met and the parts of the statement not
-built yet: every row that misses its limit at a point CI measures (schematic, and the DTC's
+[`spec/unmet.txt`](spec/unmet.txt), holds the figures not yet met, the points where the sizer misses
+its band, the rows of the statement's planted faults that their runs do not catch, and the parts of
+the statement not built yet: every row that misses its limit at a point CI measures (schematic, and the DTC's
 C-extracted netlist) stands on it, and the checker holds it against every run: a listed miss prints
 `UNMET (listed)`, an unlisted miss, a listed row that now passes (stale) or one that was not measured
 fails CI. `.ci/run` prints the list, measured, before its last line; `make release` refuses while it
 holds a row.
 
 <!-- rows:begin (scripts/status.tcl writes this from build/results/short.check) -->
-The one list of what is not met or not built is [`spec/unmet.txt`](spec/unmet.txt): 54 figures not yet met at CI's points, 15 points where the sizer misses its band with ngspice, and 25 parts of the statement not built yet. CI prints it, measured beside limit and statement figure; no release is cut while it holds a row other than a miss recorded out of reach.
+The one list of what is not met or not built is [`spec/unmet.txt`](spec/unmet.txt): 54 figures not yet met at CI's points, 15 points where the sizer misses its band with ngspice, 1 row(s) of the statement's planted faults not caught, and 25 parts of the statement not built yet. CI prints it, measured beside limit and statement figure; no release is cut while it holds a row other than a miss recorded out of reach.
 
 | cell | source | met at every CI point | on the unmet list | failing, not listed |
 | --- | --- | --- | --- | --- |

@@ -39,19 +39,65 @@ optimistic.
   verdict turns on the lost precision; it saves about 45 core-minutes (a noise point of the extracted netlist costs about
   2.5 times a schematic one: 22-30 minutes on one core at 200 decisions). A CM without a 1 mV
   decision at the read time costs about 20 s (the decision gate) and reads NaN;
-- offset: 40 seeds, σ within about 11 % of the 500-seed figure.
+- offset: 40 seeds, whose σ has a standard error of about 11 % (1/sqrt(2·39)): seeds 1-40 read
+  the sound DTC 2.20 mV against 1.73-1.78 mV over 500 seeds, about two standard errors high. A
+  verdict on it is held beyond that error where it decides a planted fault (below).
 
-Planted faults (`tests/cases/faults/`, `scripts/sim_faults.sh`): input pair at one quarter width
-(noise at fnsp/85, CM 2.5 V, where the row binds; offset at tt_mm/27), Mc1 removed (delay at
-ss/85). Each must FAIL its rows on a measured figure (a wrong decision counts; a missing figure
-does not).
+## Planted faults
+
+`tests/cases/faults/`, `scripts/sim_faults.sh`: input pair at one quarter width (noise at fnsp/85,
+CM 2.5 V, where the row binds; offset at tt_mm/27), Mc1 removed (delay at ss/85). Each must FAIL
+its rows on a measured figure (a wrong decision counts; a missing figure does not) where the sound
+cell PASSes the same row (`scripts/fault_judge.tcl`).
+
+**Sampled figures are judged beyond their own error.** The offset row's figure is a sample sigma
+of n Monte Carlo runs (relative standard error about 1/sqrt(2(n-1)): 11 % at 40 runs), the noise
+row's a fit of n decisions with its standard error `se_sigma`. A fault is caught on such a row only
+when the figure's lower one-sided 95 % bound is over the limit, and the sound cell counts as
+meeting it only when its upper bound is under: for a sample sigma s of n runs the bounds are
+s·sqrt((n-1)/χ²(n-1; 0.95)) and s·sqrt((n-1)/χ²(n-1; 0.05)) (at n = 40: s/1.183 and s·1.232), for
+the fit s ∓ 1.645 se. So at CI's 40 seeds a faulted offset sigma must read above 4.73 mV to count
+as exceeding 4 mV, and a sound one below 3.25 mV to count as meeting it.
+
+**The quarter-width pair does not push the offset row over 4 mV** (measured 2026-12-17, tt_mm/27,
+CM 1.65 V, the project's offset bench on the planted netlist):
+
+| seeds | runs | sigma | 95 % bounds |
+| --- | --- | --- | --- |
+| 1-40 (CI's) | 40 | 4.466 mV | 3.78-5.50 mV |
+| 1-240 | 240 | 3.763 mV | 3.50-4.07 mV |
+
+The sound DTC reads 2.197 mV on seeds 1-40 and 1.73-1.78 mV on 500 seeds at all nine MC points.
+Pelgrom's law says why the fault cannot do more. The kit's nfet_g5v0d10v5 mismatch is about
+8 mV·µm/sqrt(WL) per device (100 instances of a 10/1 device at tt_mm, each at 1 µA: gate-source
+sigma 2.49 mV; 2.62 mV from threshold extraction, 8.3 mV·µm). That gives sqrt(2)·8/sqrt(96·0.5) =
+1.63 mV for the sound pair, nearly all of the 1.75 mV measured, and a quarter of the width only
+doubles it: sqrt(2)·8/sqrt(24·0.5) = 3.3 mV for the pair, 3.3-3.8 mV with the rest of the cell
+(whose input-referred share grows as the pair's gain falls). For the fault to be caught at 40
+seeds the quarter pair's sigma would have to read over 4.73 mV, so the sound cell's pair over about
+2.4 mV: a pair of W·L ≤ (sqrt(2)·8/2.4)² ≈ 22 µm² (W ≤ 44 at L 0.5), under half today's. At
+L 0.5 (the device's least) the pair's width sets both its offset and its gm/Id, so a smaller pair
+that makes the fault visible also loses the noise row. Measured 2026-12-17 on the DTC with only the
+pair's width changed (the project's benches, short form):
+
+| pair W (nf 20, L 0.5) | offset, tt_mm/27, seeds 1-40 | noise, fnsp/85, CM 2.5 V (1200 decisions, seed 101) |
+| --- | --- | --- |
+| 96 (the cell) | 2.197 mV (bounds 1.86-2.71) | 165.6 µV (se 7.1) |
+| 44 | 3.274 mV (bounds 2.77-4.03: not shown to meet 4 mV) | 236.9 µV (se 10): misses 200 µV |
+| 11 (the quarter of 44) | 6.416 mV (bounds 5.42-7.90: would be caught) | - |
+| 24 (the quarter of 96) | 4.466 mV (bounds 3.78-5.50) | 255.1 µV (se 23, 240 decisions) |
+
+The offset half of this planted fault is therefore not caught; it stands on `spec/unmet.txt` as a
+`fault` row with its 40-seed figure, and blocks a release. The noise half is caught: 255.1 µV,
+se 23 µV (240 decisions), lower bound 217 µV over 200 µV, where the sound cell meets the row.
 
 ## Not met or not built: `spec/unmet.txt`
 
 One list holds every figure that misses its limit at a CI point (cell, row, source, corner,
 temperature, condition, measured figure, date, the issue that works on it), every point where the
 sizer misses its band with ngspice (`band` rows, judged by `scripts/band_check.tcl` in
-`make band-ci`) and every part of the statement of work not built yet (`notbuilt` rows, each with a
+`make band-ci`), every row of a planted fault that its run does not catch (`fault` rows, judged by
+`scripts/fault_judge.tcl` in `make sim-faults`) and every part of the statement of work not built yet (`notbuilt` rows, each with a
 probe that CI runs: a file that exists once it is built, or a record of a topology and source in
 CI's results). The checker holds it against every run; `.ci/run` prints it, measured, before its
 last line (`scripts/unmet_report.sh`). What it holds on 2026-12-17, by cause:
@@ -69,6 +115,8 @@ last line (`scripts/unmet_report.sh`). What it holds on 2026-12-17, by cause:
   DTC: 2.6 / 3.4 / 6.9 pJ and 530 / 536 / 732 mV at tt/27, against 1 pJ and 5 mV).
 - **The extracted DTC** (today's tiered layout): delay, noise, the CM range, energy and kickback
   (`docs/layout.md`).
+- **A planted fault's row**: the quarter-width input pair does not push the DTC's offset over
+  4 mV (3.76 mV over 240 seeds; above, Planted faults).
 - **Not built**: the 4-bit flash ADC (its table, ladder, layout and extraction, encoder, INL/DNL,
   major-carry codes, planted faults), LEF, behavioural Verilog, Liberty, the ADC's hand-over
   views, the DTC's rows after R+C extraction, the 6-bit flash and the 5 V variant.
