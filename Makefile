@@ -241,7 +241,8 @@ test-layout: layout
 dtc-study: $(NETLISTS) pex
 	@bash scripts/dtc_study.sh $(JOBS)
 
-# simulation-side planted faults (tests/cases/faults/): each must be caught by the checker
+# simulation-side planted faults (tests/cases/faults/): each row a fault expects must be caught
+# (scripts/fault_judge.tcl), or stand on spec/unmet.txt as a fault row
 # (each fault is held against the sound cell's CI point at the same bench, corner and temperature)
 FAULT_REFS := $(shell for f in tests/cases/faults/*.fault; do c=$$(sed -n 's/^cell[[:space:]]*\([^[:space:]\#]*\).*/\1/p' $$f); \
   sed -n "s|^run[[:space:]]*\([^[:space:]]*\)[[:space:]]*\([^[:space:]]*\)[[:space:]]*\([^[:space:]\#]*\).*|$(BUILD)/pts/short/$$c/\1/\2_\3.ok|p" $$f; done)

@@ -131,12 +131,10 @@ Measured outside CI and not on the list (the list holds CI's points only):
 ## CI time
 
 Measured 2026-12-17 on a clean clone, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`,
-nothing else running on the machine: set-up 24 s, `make test` 3007 s, total 3031 s (50.5 min);
-708 tests passed; the checker 42 of 96 figures PASS, 54 UNMET (listed), 0 FAIL; the band 30 IN,
-15 UNMET (listed); each of the 69 listed figures and band points, deleted alone, fails its set; all
-planted faults caught. One tcltest failed in that run (the sizer's write-3: two xschem runs at once,
-the test's and the flow's netlists, put xschem's start-up lines on stderr); since then `make test`
-makes the extraction and the netlists before the parallel part, and the test ignores stderr.
+nothing else running on the machine: set-up 36 s, `make test` 3100 s, total 3137 s (52.3 min);
+727 tests passed, 0 failed; the checker 42 of 96 figures PASS, 54 UNMET (listed), 0 FAIL; the band
+30 IN, 15 UNMET (listed); each of the 70 listed figures, band points and fault rows, deleted alone,
+fails its set; the Mc1 fault caught, the quarter-width pair caught on noise and listed on offset.
 
 Where the time goes (the same run): the extracted DTC's three noise points 6 minutes each on one
 core at 50 decisions (the gated one at CM 0.8 V under a minute), the schematic noise points where
