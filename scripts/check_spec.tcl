@@ -171,17 +171,10 @@ proc check::read_list {file spec {rootdir ""}} {
     set band [dict create]
     set fault [dict create]
     foreach {where line} [records $text $file] {
-        if {[lindex [split $line] 0] eq "notbuilt"} {
-            dict set nb {*}[read_notbuilt $where $line $nb]
-            continue
-        }
-        if {[lindex [split $line] 0] eq "band"} {
-            dict set band {*}[read_band $where $line $band]
-            continue
-        }
-        if {[lindex [split $line] 0] eq "fault"} {
-            dict set fault {*}[read_fault $where $line $fault $spec]
-            continue
+        switch -- [lindex [split $line] 0] {
+            notbuilt { dict set nb {*}[read_notbuilt $where $line $nb]; continue }
+            band     { dict set band {*}[read_band $where $line $band]; continue }
+            fault    { dict set fault {*}[read_fault $where $line $fault $spec]; continue }
         }
         if {[catch {llength $line} len] || ($len != 10 && $len != 11)} {
             error "$where: expected 'cell row source corner temp condition measured unit date issue \[reach=RECORD\]'\

@@ -98,9 +98,11 @@ proc fj::figure {records row key} {
     return {}
 }
 
-# Do both bounds of a figure get the verdict V (PASS or FAIL) against row r?
-proc fj::both {r lo hi v} {
-    expr {[lindex [spec::judge $r $lo] 0] eq $v && [lindex [spec::judge $r $hi] 0] eq $v}
+# Is a figure of ROW (record keys KV) shown to get the verdict V (PASS or FAIL) against row r beyond
+# its sampling error: do both its bounds get it? Returns {held note}; errors as fj::bounds.
+proc fj::held {r row value kv v} {
+    lassign [bounds $row $value $kv] lo hi note
+    list [expr {[lindex [spec::judge $r $lo] 0] eq $v && [lindex [spec::judge $r $hi] 0] eq $v}] $note
 }
 
 # Judge one expected row. Returns {verdict text figure corner temp}: verdict caught | missed |
@@ -114,38 +116,33 @@ proc fj::judge_row {spec frec srec row key} {
     if {$s eq ""} { return [list missed "no figure of the sound cell to hold it against" $fv $corner $temp] }
     lassign $s sv - - - skv
     set lim [format %.4g [spec::limit_si $r]]
-    set fnote ""; set snote ""; set why ""; set swhy ""
+    set fnote ""; set snote ""; set why ""; set swhy "misses the row there too"
     if {[spec::isnan $fv]} {
         set fcaught [expr {$fwrong > 0}]
     } elseif {$key ne "" && [dict exists $::fj::sampled $row]} {
         set fcaught 0; set why "a sampled row's $key carries no sampling error of its own"
-    } elseif {[catch {bounds $row $fv $fkv} fb]} {
-        set fcaught 0; set why "faulted figure: $fb"
+    } elseif {[catch {held $r $row $fv $fkv FAIL} fh]} {
+        set fcaught 0; set why "faulted figure: $fh"
     } else {
-        lassign $fb flo fhi fnote
-        set fcaught [both $r $flo $fhi FAIL]
+        lassign $fh fcaught fnote
         if {!$fcaught && [lindex [spec::judge $r $fv] 0] eq "FAIL"} {
             set why "the faulted figure is over the limit by less than its own sampling error"
         }
     }
     if {[spec::isnan $sv]} {
         set spass 0
-    } elseif {[catch {bounds $row $sv $skv} sb]} {
-        set spass 0; set swhy "is not shown to meet the row ($sb)"
+    } elseif {[catch {held $r $row $sv $skv PASS} sh]} {
+        set spass 0; set swhy "is not shown to meet the row ($sh)"
     } else {
-        lassign $sb slo shi snote
-        set spass [both $r $slo $shi PASS]
-        if {!$spass} {
-            set swhy [expr {[lindex [spec::judge $r $sv] 0] eq "PASS" ? "meets the row there by less than its own sampling error" : "misses the row there too"}]
+        lassign $sh spass snote
+        if {!$spass && [lindex [spec::judge $r $sv] 0] eq "PASS"} {
+            set swhy "meets the row there by less than its own sampling error"
         }
     }
     set fig "faulted $fv[expr {$fwrong > 0 ? " (wrong decisions)" : ""}][expr {$fnote ne "" ? " ($fnote)" : ""}],\
         sound $sv[expr {$snote ne "" ? " ($snote)" : ""}], limit $lim ($corner/${temp}C)"
     if {$fcaught && $spass} { return [list caught $fig $fv $corner $temp] }
-    if {!$spass} {
-        if {$swhy eq ""} { set swhy "misses the row there too" }
-        return [list missed "the sound cell $swhy, so the fault proves nothing: $fig" $fv $corner $temp]
-    }
+    if {!$spass} { return [list missed "the sound cell $swhy, so the fault proves nothing: $fig" $fv $corner $temp] }
     return [list missed "[expr {$why ne "" ? "$why: " : ""}]$fig" $fv $corner $temp]
 }
 

@@ -46,7 +46,7 @@ run_one() {   # FAULT_FILE -> 0 caught, 1 escaped or broken
   # row the sound cell misses there too, is not a catch (scripts/fault_judge.tcl). A row not caught
   # that spec/unmet.txt lists (a fault row) is UNMET: printed, not failed, and it blocks a release.
   local expects verdict
-  expects=$(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff")
+  expects=$(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff"); echo $expects > "$OUT/$name.expect"
   verdict=$(tclsh "$ROOT/scripts/fault_judge.tcl" --unmet "$UNMET" --fault "$name" "$res" "$sound" $expects 2>&1); local jrc=$?
   echo "$verdict" > "$OUT/$name.verdict"
   local rows; rows=$(while read -r l; do printf ' [%s]' "$l"; done <<< "$verdict")

@@ -7,7 +7,7 @@
 # must matter to make band-ci's set: without it, scripts/band_check.tcl must fail BAND (the band
 # verdicts' input, build/band.txt by default). A "fault" row must matter to make sim-faults' verdict
 # on its fault: without it, scripts/fault_judge.tcl must fail FAULTS/NAME.results against
-# FAULTS/NAME.sound on the rows tests/cases/faults/NAME.fault expects (FAULTS: build/faults).
+# FAULTS/NAME.sound on the rows sim-faults judged (FAULTS/NAME.expect; FAULTS: build/faults).
 # usage: [BAND=build/band.txt] [FAULTS=build/faults] scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
 set -u
 RES=${1:?results}; LIST=${2:?unmet list}; shift 2
@@ -33,12 +33,12 @@ for n in "${rows[@]}"; do
     tclsh "$ROOT/scripts/band_check.tcl" "$BAND" --unmet "$TMP/list" > "$TMP/out" 2>&1; rc=$?
     row=$(awk '{print $1, $2, $3, $4 "/" $5, "CM", $6}' <<< "$line")
   elif [[ $line =~ ^[[:space:]]*fault[[:space:]] ]]; then
-    name=$(awk '{print $2}' <<< "$line"); ff=$ROOT/tests/cases/faults/$name.fault
-    if [ -f "$ff" ]; then
+    name=$(awk '{print $2}' <<< "$line")
+    if [ -f "$FAULTS/$name.expect" ]; then
       tclsh "$ROOT/scripts/fault_judge.tcl" --unmet "$TMP/list" --fault "$name" "$FAULTS/$name.results" "$FAULTS/$name.sound" \
-        $(sed -n 's/#.*//; s/^expect[[:space:]]\+//p' "$ff") > "$TMP/out" 2>&1; rc=$?
+        $(cat "$FAULTS/$name.expect") > "$TMP/out" 2>&1; rc=$?
     else
-      echo "no fault file $ff" > "$TMP/out"; rc=2
+      echo "no $FAULTS/$name.expect: fault $name was not judged (make sim-faults)" > "$TMP/out"; rc=2
     fi
     row=$(awk '{print $1, $2, $3, $4 "/" $5}' <<< "$line")
   else
