@@ -131,7 +131,8 @@ Measured outside CI and not on the list (the list holds CI's points only):
 ## CI time
 
 Measured 2026-12-17 on a clean clone, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`,
-nothing else running on the machine: set-up 36 s, `make test` 3100 s, total 3137 s (52.3 min);
+nothing else running on the machine: set-up 36 s, `make test` 3100 s, total 3137 s (52.3 min; a
+second run of the same day on the same terms 3331 s, 55.5 min: about 5 minutes under the hour);
 727 tests passed, 0 failed; the checker 42 of 96 figures PASS, 54 UNMET (listed), 0 FAIL; the band
 30 IN, 15 UNMET (listed); each of the 70 listed figures, band points and fault rows, deleted alone,
 fails its set; the Mc1 fault caught, the quarter-width pair caught on noise and listed on offset.
