@@ -168,8 +168,8 @@ expect_pex_lines = echo "expect DTC tt 27 pex"; echo "expect DTC tt_mm 27 pex"
 # the area row at the schematic stage: the sizer's device-area estimate (layout: bounding box)
 area_lines = for c in $(SET_TOPOS); do $(TCLSH) sizer/sizer.tcl predict --topology $$c --corner tt --temp 27 --vcm 1.65 | \
 	  sed -n "s/^predict \([A-Z]*\) tt 27 .* area=\(.*\)$$/\1 tt 27 schematic area \2 source=sizer-estimate/p"; done
-# the extracted DTC's area: the layout's bounding box (the generator's LAYOUT line), in m2
-area_pex_lines = sed -n 's/^LAYOUT comparator_dtc bbox \([0-9.]*\) x \([0-9.]*\) um.*/\1 \2/p' $(BUILD)/layout/gen.log | \
+# the extracted DTC's area: the bounding box of the committed layout the extraction read, in m2
+area_pex_lines = sed -n 's/^PEX layout: bbox \([0-9.]*\) x \([0-9.]*\) um.*/\1 \2/p' $(BUILD)/pex/summary.txt | \
 	  awk '{printf "DTC tt 27 pex area %.6g source=bbox w_um=%s h_um=%s\n", $$1 * $$2 * 1e-12, $$1, $$2}'
 
 # every figure of a set of points against the table and the unmet list (expect lines: a point must
@@ -227,14 +227,16 @@ band-full: $(BAND_FULL_OKS)
 	@echo "band-full: $$(grep -c ' IN$$' $(BUILD)/band-full.txt) points in, $$(grep -vc ' IN$$' $(BUILD)/band-full.txt) out"
 	@! grep -vq ' IN$$' $(BUILD)/band-full.txt
 
-# Layout sign-off of the DTC (mk/layout.mk): DRC (Magic and KLayout), LVS, the Magic layout check,
-# and the layout's planted faults (each must be caught); one test per check and per fault.
-test-layout: layout
-	@p=0; f=0; for t in drc lvs check-layout; do \
+# Layout sign-off of the DTC (mk/layout.mk), on the committed mag/: DRC (Magic and KLayout), LVS,
+# the Magic layout check, the committed view against the generator's (layout-same), and the
+# layout's planted faults (each must be caught); one test per check and per fault.
+LAY_FAULTS := $(wildcard tests/cases/layout_faults/*.tcl tests/fixtures/layout_faults/*.awk)
+test-layout:
+	@p=0; f=0; for t in drc lvs check-layout layout-same; do \
 	  if $(MAKE) --no-print-directory $$t; then p=$$((p+1)); else f=$$((f+1)); echo "test-layout: $$t FAILED"; fi; done; \
 	  $(MAKE) --no-print-directory layout-faults | tee $(BUILD)/layout_faults.txt; \
 	  p=$$((p + $$(grep -c '^PASS' $(BUILD)/layout_faults.txt))); f=$$((f + $$(grep -c '^FAIL' $(BUILD)/layout_faults.txt))); \
-	  [ $$(grep -c '^PASS' $(BUILD)/layout_faults.txt) -ge 5 ] || f=$$((f+1)); \
+	  [ $$(grep -c '^PASS' $(BUILD)/layout_faults.txt) = $(words $(LAY_FAULTS)) ] || f=$$((f+1)); \
 	  echo "layout $$p $$f" >> $(BUILD)/test-results.txt; [ $$f = 0 ]
 
 # The DTC sizing study with the layout's wiring lumped on the nodes (docs/dtc-feasibility.md; long)

@@ -1,6 +1,8 @@
 #!/bin/bash
-# Layout planted faults: each tests/cases/layout_faults/NAME.tcl edits a copy of mag/ (in Magic)
-# and names on its first "# check:" line the check that must catch it:
+# Layout planted faults: each tests/cases/layout_faults/NAME.tcl edits a copy of mag/ (in Magic),
+# each tests/fixtures/layout_faults/NAME.awk edits the text of the one file its "# file:" line
+# names in such a copy (damage to a committed file as it would be committed); a fault names on
+# its first "# check:" line the check that must catch it:
 #   lvs          scripts/lvs.sh must fail
 #   lvs-property scripts/lvs.sh must fail with property errors
 #   drc          scripts/drc.sh must fail
@@ -16,19 +18,26 @@ OUT=${3:-$ROOT/build/layout_faults}
 shift 3 2>/dev/null || shift $#
 RC=$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc
 CASES=$ROOT/tests/cases/layout_faults
+TAKEN=$ROOT/tests/fixtures/layout_faults
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 NAMES=("$@")
-[ ${#NAMES[@]} -gt 0 ] || for f in "$CASES"/*.tcl; do NAMES+=("$(basename "$f" .tcl)"); done
+[ ${#NAMES[@]} -gt 0 ] || for f in "$CASES"/*.tcl "$TAKEN"/*.awk; do [ -f "$f" ] && NAMES+=("$(basename "${f%.*}")"); done
 
 # the unfaulted layout must pass every check, or a "caught" fault proves nothing
 bad=0
 for name in "${NAMES[@]}"; do
-  f=$CASES/$name.tcl
+  f=$CASES/$name.tcl; [ -f "$f" ] || f=$TAKEN/$name.awk
+  [ -f "$f" ] || { echo "FAIL fault $name: no $CASES/$name.tcl or $TAKEN/$name.awk"; bad=1; continue; }
   check=$(sed -n 's/^# check: *\([a-z-]*\).*/\1/p' "$f" | head -1)
   d=$OUT/$name
   rm -rf "$d"; mkdir -p "$d"; cp -r "$MAGDIR" "$d/mag"
-  # apply the fault in Magic; saved cells land in the copy
-  cat > "$d/apply.tcl" <<EOF
+  if [ "${f##*.}" = awk ]; then
+    file=$(sed -n 's/^# file: *\([^ ]*\).*/\1/p' "$f" | head -1)
+    if [ -z "$file" ] || [ ! -f "$d/mag/$file" ]; then echo "FAIL fault $name: its '# file:' line names no file of $MAGDIR"; bad=1; continue; fi
+    awk -f "$f" "$MAGDIR/$file" > "$d/mag/$file"
+  else
+    # apply the fault in Magic; saved cells land in the copy
+    cat > "$d/apply.tcl" <<EOF
 addpath $DEVDIR
 addpath $d/mag
 cd $d/mag
@@ -37,9 +46,10 @@ source $CASES/common.tcl.inc
 source $f
 quit -noprompt
 EOF
-  (cd "$d" && magic -dnull -noconsole -rcfile "$RC" apply.tcl > apply.log 2>&1)
+    (cd "$d" && magic -dnull -noconsole -rcfile "$RC" apply.tcl > apply.log 2>&1)
+  fi
   if cmp -s <(cat "$MAGDIR"/*.mag) <(cat "$d"/mag/*.mag); then
-    echo "FAIL fault $name: the fault script changed nothing (see $d/apply.log)"; bad=1; continue
+    echo "FAIL fault $name: the fault changed nothing in the copy ($d/mag)"; bad=1; continue
   fi
   case $check in
     lvs|lvs-property)

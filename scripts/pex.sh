@@ -3,6 +3,7 @@
 # schematic's pin order (the ports are numbered in that order in the layout):
 #   OUTDIR/comparator_dtc_pex_c.spice   C only (all coupling caps, cthresh 0)
 #   OUTDIR/comparator_dtc_pex_rc.spice  R+C (extresist; resistors < 1 ohm merged, raw: *_rc_raw)
+# It also prints the bounding box of the extracted layout ("PEX layout: bbox W x H um, area A um2").
 # Use in a bench: NETLIST=build/pex/comparator_dtc_pex_c.spice scripts/run_bench.sh ...
 # Nets and devices carry the schematic's names (scripts/pex_names.tcl), so benches that probe
 # internal nodes or devices (x1.fn, x1.xm1) run on the extracted netlists unchanged.
@@ -25,6 +26,8 @@ cat > "$OUT/pex.tcl" <<EOF
 addpath $DEVDIR
 addpath $MAGDIR
 load $CELL
+select top cell
+puts "PEXBBOX [box values]"
 flatten ${CELL}_flat
 load ${CELL}_flat
 select top cell
@@ -44,6 +47,10 @@ ext2spice -p $OUT -o $OUT/${CELL}_pex_rc.spice
 quit -noprompt
 EOF
 (cd "$OUT" && magic -dnull -noconsole -rcfile "$RC" pex.tcl > pex.log 2>&1)
+# the area row's figure: the bounding box of the view extracted here (5 nm units)
+bb=$(sed -n 's/^PEXBBOX //p' "$OUT/pex.log" | tail -1)
+[ -n "$bb" ] && echo "$bb" | awk '{w = ($3 - $1) / 200; h = ($4 - $2) / 200
+  printf "PEX layout: bbox %.2f x %.2f um, area %.0f um2\n", w, h, w * h}'
 # the flat copy carries the top cell's name in the netlists
 for k in c rc; do [ -f "$OUT/${CELL}_pex_$k.spice" ] && sed -i "s/\b${CELL}_flat\b/$CELL/g" "$OUT/${CELL}_pex_$k.spice"; done
 # R+C: extresist writes many milliohm resistors (parallel vias and contacts); they make ngspice's

@@ -30,7 +30,7 @@ present. While later issues are open, `make` does what exists and says plainly w
 | `xschem/` | cells and benches |
 | `bench/` | ngspice control scripts |
 | `cace/` | CACE datasheets |
-| `mag/` | Magic layout, one cell per file |
+| `mag/` | Magic layout, one cell per file: the committed view every sign-off reads; `make layout` rewrites it from the schematic, and CI fails when it differs from what the generator writes |
 | `scripts/` | flow glue: set-up, the specification checker, status |
 | `docs/` | derivations, the first milestone's analysis of the table (`docs/spec-review.md`), studies and measurements |
 | `tests/` | tcltest suites; inputs written by the project in `tests/cases/`, taken ones in `tests/fixtures/` |
@@ -97,6 +97,7 @@ row; a figure not met goes on the unmet list, never into the table.
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); a point outside its band fails unless `spec/unmet.txt` lists it (a `band` row; `scripts/band_check.tcl`); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V). Offset and noise are sampled figures: a fault counts as caught on them only when the figure's lower 95 % bound is over the limit, and the sound cell as meeting the row only when its upper bound is under it. A row a fault does not catch fails CI unless `spec/unmet.txt` lists it (a `fault` row) |
+| `make test-layout` | the DTC's layout sign-off on the committed `mag/` as committed: DRC (Magic, KLayout), LVS, the layout check, `layout-same` (the committed cells byte-identical to the generator's copy from the committed schematic, `scripts/layout_same.sh`) and the planted layout faults (`tests/cases/layout_faults/`, and the taken damage in `tests/fixtures/layout_faults/`); CI then fails if the run changed any committed file (`scripts/tree_unchanged.sh`) |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
 | `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row other than a miss recorded out of reach |

@@ -2,16 +2,26 @@
 
 ## How to run
 ```
-make layout          # netlist the schematic (LVS form), generate mag/*.mag + build/layout/dev/*.mag
+make layout          # netlist the schematic (LVS form), generate build/layout/gen/*.mag and the
+                     # device cells build/layout/dev/*.mag, and copy the cells into mag/ (commit them)
+make layout-same     # mag/ against the generator's copy of the committed schematic: byte-identical
 make drc             # Magic drc(full) + KLayout sky130A_mr.drc (feol beol offgrid floating_met)
 make lvs             # Magic ext2spice lvs vs the xschem netlist, netgen with the kit setup (unchanged)
 make pex             # build/pex/comparator_dtc_pex_{c,rc}.spice (flat, same pins as the schematic)
                      # + per-net capacitance of the differential pairs (build/pex/caps_{c,rc}.txt)
+                     # + the bounding box (the area row's figure after extraction)
 make check-layout    # scripts/check_layout.tcl: dtc_inpair (ring, centroid, dummies), isolated wells
-make layout-faults   # tests/cases/layout_faults/*.tcl, each on a copy of mag/
+make layout-faults   # tests/cases/layout_faults/*.tcl (Magic edits) and tests/fixtures/layout_faults/
+                     # *.awk (text edits of one committed file), each on a copy of mag/
 ```
 (`mk/layout.mk`, included from the Makefile.) Status lines: `build/status/comparator_dtc.{lay,drc,lvs,pex}`.
-All six targets together take about 20 s on an idle machine (about 60 s with the machine loaded by
+Every sign-off target reads the committed `mag/`, never the generator's copy: what is signed off is
+what a user takes. Only `make layout` writes `mag/`; `make test` does not call it, and CI fails when
+a run leaves any committed file changed. A committed cell that differs from the generator's copy
+(edited by hand, or not regenerated after new sizes), a committed cell the generator no longer
+writes, or a generated cell not committed fails `layout-same`, which names the file and the layers
+whose rectangle counts differ.
+All seven targets together take about 35 s on an idle machine (about 60 s with the machine loaded by
 simulations). Run a bench on an extracted netlist (the run directory gets the tag as suffix):
 ```
 NETLIST=$PWD/build/pex/comparator_dtc_pex_c.spice  SOURCE=pex TAG=pex bash scripts/sim_point.sh short comparator_dtc delay tt 27
@@ -30,7 +40,7 @@ The device cells (`dtcdev_*`, `_t` = gate contacts at the top) are written to `b
 at every run and found through `addpath`; the isolated switches are flattened into their cell
 (their body is the p-well drawn there, which a subcell's substrate terminal would not see).
 `mag/` holds only our cells, with no cell paths or timestamps, so a re-run with the same sizes
-leaves `mag/` byte-identical. A device of the schematic without a place in the floorplan, a
+writes the committed cells byte for byte (`make layout-same` checks it at every CI run). A device of the schematic without a place in the floorplan, a
 floorplan entry missing from the schematic, a body on another net than VSS/VDD outside an
 isolated well, or dummies that are not one finger of the pair stop the generator. Tried with
 pair nf 20, 22, 24 and 26: DRC 0/0, LVS unique, layout check PASS (nf 26: 26.78 x 54.42 um =
