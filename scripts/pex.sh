@@ -26,11 +26,10 @@ cat > "$OUT/pex.tcl" <<EOF
 addpath $DEVDIR
 addpath $MAGDIR
 load $CELL
-select top cell
-puts "PEXBBOX [box values]"
 flatten ${CELL}_flat
 load ${CELL}_flat
 select top cell
+puts "PEXBBOX [box values]"
 extract path $OUT
 extract do all
 extract all
