@@ -13,7 +13,7 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci band-ci band-full full mc-full sim-faults test-layout
+.PHONY: check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -123,11 +123,13 @@ $(BUILD)/pts/pex/%.ok: $(PEX_C) scripts/sim_point.sh scripts/run_bench.sh
 	$(run_point)
 
 # CI points (docs/ci-corners.md gives the reason for each): every bench at tt/27 and the 40-seed MC
-# at tt_mm/27 for the three cells, plus the corner/temperature that binds each row: delay and the
-# CM range at ss/85 and snfp/85 (slow nMOS pair and latch, hot), kickback at fnsp/85 and energy at
-# ff/85 (the full grid's measured worst); noise hot at the top of the CM range (cm_high), where each
-# cell measured worst (ST and DTC fnsp/85, DT ff/85). The DTC's extracted netlist (C) runs the same
-# points (source pex). A point that misses its row stands on spec/unmet.txt; none is dropped.
+# at tt_mm/27 for the three cells, plus at least two extreme corners for every row (the checker's
+# --extremes 2 fails a row held at fewer), chosen where the row binds: delay and the CM range at
+# ss/85 and snfp/85 (slow nMOS pair and latch, hot; the extracted DTC's CM range binds at ss/85),
+# kickback at fnsp/85 and ff/85 and energy at ff/85 (the full grid's measured worst); noise hot at
+# the top of the CM range (cm_high), where each cell measured worst (ST and DTC fnsp/85, DT
+# ff/85); the 40-seed MC also at ss_mm/85 and ff_mm/85. The DTC's extracted netlist (C) runs the
+# same points (source pex). A point that misses its row stands on spec/unmet.txt; none is dropped.
 NOISE_XPT_comparator_st  := noise_cmhi/fnsp_85
 NOISE_XPT_comparator_dt  := noise_cmhi/ff_85
 NOISE_XPT_comparator_dtc := noise_cmhi/fnsp_85
@@ -141,8 +143,9 @@ NOISE_LO_XPT := noise_cmlo/snfp_0
 # (the noise points, the longest by far, are listed first so that make -j starts them first)
 ci_noise_of = $(1)/noise/tt_27 $(1)/$(NOISE_XPT_$(1)) $(1)/$(NOISE_LO_XPT)
 ci_rest_of = $(foreach b,delay cm energy kickback,$(1)/$(b)/tt_27) $(1)/offset_mc/tt_mm_27 \
-            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/delay/snfp_0 $(1)/cm/snfp_85 $(1)/kickback/fnsp_85 $(1)/energy/ff_85 \
-            $(1)/energy/snfp_0
+            $(1)/delay/ss_85 $(1)/delay/snfp_85 $(1)/delay/snfp_0 $(1)/cm/ss_85 $(1)/cm/snfp_85 \
+            $(1)/kickback/fnsp_85 $(1)/kickback/ff_85 $(1)/energy/ff_85 $(1)/energy/snfp_0 \
+            $(1)/offset_mc/ss_mm_85 $(1)/offset_mc/ff_mm_85
 CI_PTS := $(addprefix pex/,$(call ci_noise_of,comparator_dtc)) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_noise_of,$(c)))) \
           $(foreach c,$(CELLS),$(addprefix short/,$(call ci_rest_of,$(c)))) $(addprefix pex/,$(call ci_rest_of,comparator_dtc))
@@ -188,7 +191,14 @@ endef
 
 sim-ci: $(CI_OKS)
 check-ci: sim-ci
-	$(call judge,short,$(CI_PTS),--partial,$(expect_pex_lines); $(area_pex_lines);)
+	$(call judge,short,$(CI_PTS),--partial --extremes 2,$(expect_pex_lines); $(area_pex_lines);)
+# figures measured outside the set (tests/fixtures/held/: an independent deck or a bench point run by
+# hand) that CI's judged set must carry, no better than measured, with a verdict on each
+HELD := $(wildcard tests/fixtures/held/*.txt)
+check-held: check-ci
+	@$(TCLSH) scripts/set_holds.tcl $(BUILD)/results/short.txt $(BUILD)/results/short.check $(HELD) > $(BUILD)/results/held.txt 2>&1; rc=$$?; \
+	  cat $(BUILD)/results/held.txt; \
+	  echo "held $$(grep -c '^HELD' $(BUILD)/results/held.txt) $$(( $$(grep -c '^NOT HELD' $(BUILD)/results/held.txt) + (rc != 0) ))" >> $(BUILD)/test-results.txt; exit $$rc
 # each row of the unmet list must matter: deleting any one of them fails CI's set (a band row: the
 # band's set; a fault row: its fault's verdict)
 check-unmet: check-ci band-ci sim-faults
@@ -262,7 +272,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
-	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-unmet band-ci sim-faults test-tcl test-layout; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci sim-faults test-tcl test-layout; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The specification checker: holds measured figures against spec/comparator.spec.
 #
-#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--unmet FILE [--subset]] [--root DIR]
+#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--extremes N] [--unmet FILE [--subset]] [--root DIR]
 #   tclsh scripts/check_spec.tcl --gate --unmet FILE [--spec FILE] [--root DIR]     (the release gate)
 #
 # RESULTS holds one record per line ('#' starts a comment); values in SI units:
@@ -12,6 +12,11 @@
 # point is declared by `expect` or only appears in a record. A missing figure or a NaN is a FAIL.
 # --partial: a point that only appears in records (no `expect`) is judged on the rows it has
 # figures for (CI runs only the rows that bind at an extreme corner); expected points stay whole.
+# --extremes N: every row the set measures for a cell and source, where the table names more than
+# one corner, must be held at its typical point (the row's first corner, 27 C) and at N or more
+# extreme corners (other corners of the row, each counted once whatever its temperatures); a row
+# held at fewer fails, named with the corners it was held at (the statement of work: each figure
+# at typical and at least two extreme corners).
 # What cannot be a measurement is refused (exit 2, naming file and line): a record at a corner or
 # temperature where the table does not name its row, a negative figure of a row with `floor 0`
 # (delay, energy, kickback, noise, ...), a set in which no figure was judged.
@@ -138,6 +143,40 @@ proc check::judge_all {spec parsed {partial 0}} {
         # figures that no row applies to at this point are reported, not judged
     }
     list $out
+}
+
+# The rows a set holds at too few corners (--extremes N). LINES are judge_all's; a figure counts
+# where it was measured (a NaN counts: it was run and judged), not where it is only missing.
+# Returns one message per row, cell and source held at fewer than N extreme corners or not at its
+# typical point.
+proc check::coverage {spec lines n} {
+    set held [dict create]
+    foreach l $lines {
+        if {[lindex $l 5] eq "missing"} continue
+        lassign [lindex $l 12] topo id source corner temp
+        dict lappend held [list $topo $source $id] [list $corner $temp]
+    }
+    set out {}
+    foreach key [lsort [dict keys $held]] {
+        lassign $key topo source id
+        set row [dict get $spec $id]
+        set corners [dict get $row corners]
+        if {[llength $corners] < 2} continue
+        set typ [list [lindex $corners 0] 27]
+        set pts [dict get $held $key]
+        set ext {}
+        foreach p $pts {
+            if {[lindex $p 0] ne [lindex $typ 0] && [lindex $p 0] ni $ext} { lappend ext [lindex $p 0] }
+        }
+        set at [join [lmap p [lsort -unique $pts] {join $p /}] ", "]
+        if {$typ ni $pts} {
+            lappend out "check_spec: FAIL coverage: row $id of $topo $source is not held at its typical point [join $typ /]C (held at $at)"
+        }
+        if {[llength $ext] < $n} {
+            lappend out "check_spec: FAIL coverage: row $id of $topo $source is held at [llength $ext] extreme corner[expr {[llength $ext] == 1 ? "" : "s"}], the set must hold $n (held at $at)"
+        }
+    }
+    return $out
 }
 
 # The unmet list (spec/unmet.txt): the one list of what is not met or not built. Two kinds of row
@@ -563,6 +602,7 @@ proc check::main {argv} {
     set partial 0
     set subset 0
     set gate 0
+    set extremes 0
     set files {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
@@ -574,6 +614,11 @@ proc check::main {argv} {
                 set [dict get {--spec specfile --unmet unmetfile --root rootdir} $a] [lindex $argv [incr i]]
             }
             --partial { set partial 1 }
+            --extremes {
+                set n [lindex $argv [incr i]]
+                if {![string is integer -strict $n] || $n < 1} { puts stderr "check_spec: --extremes needs a count of 1 or more"; usage; return 2 }
+                set extremes $n
+            }
             --subset { set subset 1 }
             --gate { set gate 1 }
             -h - --help { usage; return 0 }
@@ -607,6 +652,8 @@ proc check::main {argv} {
     }
     lassign [apply_unmet $lines [dict get $list measured] $spec $subset] lines problems
     lassign [judge_notbuilt [dict get $list notbuilt] $rootdir $parsed] nbrows nbproblems
+    set uncovered {}
+    if {$extremes} { set uncovered [coverage $spec $lines $extremes] }
     print $lines
     if {[llength $nbrows]} {
         puts "not built: the statement of work's parts that [file tail $unmetfile] lists as not built yet"
@@ -617,7 +664,8 @@ proc check::main {argv} {
     set nlisted [llength [lsearch -all -glob -index 10 $lines UNMET*]]
     set nbuilt [llength $nbproblems]
     # FAIL counts the failing figures and the listed parts found built (one verdict for CI to count)
-    set nfail [expr {$n - $npass - $nlisted + $nbuilt}]
+    # ... and each row held at too few corners (--extremes)
+    set nfail [expr {$n - $npass - $nlisted + $nbuilt + [llength $uncovered]}]
     if {[llength $nbrows]} {
         puts "check_spec: [expr {[llength $nbrows] - $nbuilt}] parts not built (listed), $nbuilt FAIL (built, still listed)"
     }
@@ -627,12 +675,12 @@ proc check::main {argv} {
             puts stderr "check_spec: FAIL row [lindex $l 3] ([lindex $l 0] [lindex $l 1] [lindex $l 2]): measured [lindex $l 5] [lindex $l 8], limit [lindex $l 6]"
         }
     }
-    foreach p [concat $problems $nbproblems] { puts stderr $p }
+    foreach p [concat $problems $nbproblems $uncovered] { puts stderr $p }
     expr {$nfail ? 1 : 0}
 }
 
 proc check::usage {} {
-    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
+    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--extremes N\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
     puts stderr "       tclsh scripts/check_spec.tcl --gate --unmet FILE \[--spec FILE\] \[--root DIR\]   (the release gate)"
 }
 

@@ -93,7 +93,8 @@ row; a figure not met goes on the unmet list, never into the table.
 | command | what |
 | --- | --- |
 | `make sim-typical datasheet` | every bench at tt/27 °C (MC tt_mm, 40 seeds) for ST, DT, DTC; the checker's table |
-| `make check-ci` | the CI set: every bench's short form at tt/27 and the corner that binds each row (`docs/ci-corners.md`), for the three cells' schematics and the DTC's C-extracted netlist, held against the table and the unmet list |
+| `make check-ci` | the CI set: every bench's short form at tt/27 and at two or more extreme corners for every row, chosen where the row binds (`docs/ci-corners.md`), for the three cells' schematics and the DTC's C-extracted netlist, held against the table and the unmet list; a row held at fewer than two extreme corners or not at its typical point fails the set (`check_spec.tcl --extremes 2`) |
+| `make check-held` | figures measured outside the set (`tests/fixtures/held/`: a bench point run by hand, an independent deck) that CI's judged set must carry, no better than measured, with a verdict on each (`scripts/set_holds.tcl`); part of `make test` |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); a point outside its band fails unless `spec/unmet.txt` lists it (a `band` row; `scripts/band_check.tcl`); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V). Offset and noise are sampled figures: a fault counts as caught on them only when the figure's lower 95 % bound is over the limit, and the sound cell as meeting the row only when its upper bound is under it. A row a fault does not catch fails CI unless `spec/unmet.txt` lists it (a `fault` row) |
@@ -134,22 +135,22 @@ fails CI. `.ci/run` prints the list, measured, before its last line; `make relea
 holds a row.
 
 <!-- rows:begin (scripts/status.tcl writes this from build/results/short.check) -->
-The one list of what is not met or not built is [`spec/unmet.txt`](spec/unmet.txt): 54 figures not yet met at CI's points, 15 points where the sizer misses its band with ngspice, 1 row(s) of the statement's planted faults not caught, and 25 parts of the statement not built yet. CI prints it, measured beside limit and statement figure; no release is cut while it holds a row other than a miss recorded out of reach.
+The one list of what is not met or not built is [`spec/unmet.txt`](spec/unmet.txt): 63 figures not yet met at CI's points, 15 points where the sizer misses its band with ngspice, 1 row(s) of the statement's planted faults not caught, and 25 parts of the statement not built yet. CI prints it, measured beside limit and statement figure; no release is cut while it holds a row other than a miss recorded out of reach.
 
 | cell | source | met at every CI point | on the unmet list | failing, not listed |
 | --- | --- | --- | --- | --- |
-| DT | schematic | supply, cm_high, area, offset | fclk, noise, energy, kickback, delay, cm_low |  |
-| DTC | pex | supply, cm_high, area, offset | fclk, energy, noise, kickback, delay, cm_low |  |
-| DTC | schematic | supply, cm_high, area, offset | fclk, energy, noise, kickback, delay, cm_low |  |
-| ST | schematic | supply, cm_high, area, offset | fclk, energy, noise, kickback, delay, cm_low |  |
+| DT | schematic | supply, offset, cm_high, area | fclk, noise, energy, kickback, delay, cm_low |  |
+| DTC | pex | supply, offset, area | fclk, energy, kickback, noise, delay, cm_low, cm_high |  |
+| DTC | schematic | supply, offset, cm_high, area | fclk, energy, kickback, noise, delay, cm_low |  |
+| ST | schematic | supply, offset, cm_high, area | fclk, energy, kickback, noise, delay, cm_low |  |
 <!-- rows:end -->
 
 <!-- status:begin (scripts/status.tcl writes this table) -->
 | cell | spec | sch | sim | lay | drc | lvs | pex |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| comparator_st | 10 rows, the statement's figures | netlisted, 29 devices | short set, schematic: 11 PASS, 13 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
-| comparator_dt | 10 rows, the statement's figures | netlisted, 30 devices | short set, schematic: 11 PASS, 13 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
-| comparator_dtc | 10 rows, the statement's figures | netlisted, 36 devices | short set, schematic: 11 PASS, 13 UNMET (listed), 0 FAIL; short set, pex: 9 PASS, 15 UNMET (listed), 0 FAIL | 1422 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC; figures: docs/layout.md |
+| comparator_st | 10 rows, the statement's figures | netlisted, 29 devices | short set, schematic: 14 PASS, 15 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
+| comparator_dt | 10 rows, the statement's figures | netlisted, 30 devices | short set, schematic: 14 PASS, 15 UNMET (listed), 0 FAIL | not built | not built | not built | not built |
+| comparator_dtc | 10 rows, the statement's figures | netlisted, 36 devices | short set, schematic: 14 PASS, 15 UNMET (listed), 0 FAIL; short set, pex: 11 PASS, 18 UNMET (listed), 0 FAIL | 1422 um2 | 0 errors (magic), 0 (klayout) | match uniquely | extracted C, RC; figures: docs/layout.md |
 <!-- status:end -->
 
 ## Stand-ins for what the statement names

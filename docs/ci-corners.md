@@ -3,24 +3,31 @@
 `make test` runs the short form of every bench for ST, DT and DTC (schematic) and for the DTC's
 C-extracted netlist (`build/pex/comparator_dtc_pex_c.spice`, source `pex`), and holds every figure
 against `spec/comparator.spec` and the unmet list `spec/unmet.txt` with
-`scripts/check_spec.tcl --partial --unmet spec/unmet.txt` (a point declared whole must have every
-row; an extreme point is judged on the rows run there). The full grid (5 corners × 0/27/85 °C,
+`scripts/check_spec.tcl --partial --extremes 2 --unmet spec/unmet.txt` (a point declared whole must
+have every row; an extreme point is judged on the rows run there). `--extremes 2` holds the statement
+of work's rule for CI (each figure at typical and at least two extreme corners): for each cell and
+source, every row the table names at more than one corner must have a figure at its typical point
+(tt/27, the MC's tt_mm/27) and at two or more other process corners, two temperatures of one corner
+counting once; a row held at fewer fails the set, naming the corners it was held at. Figures measured
+outside the set (`tests/fixtures/held/`: a bench point run by hand, an independent deck) are held
+against the judged set by `make check-held` (`scripts/set_holds.tcl`): the set must carry each, no
+better than it was measured, with a verdict on it. The full grid (5 corners × 0/27/85 °C,
 full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is `make mc-full`.
 
 | row | CI point | why this one binds |
 | --- | --- | --- |
 | all rows | tt/27 °C | the typical datasheet; every row measured (noise at CM VDD/2: the bench's typical condition; the row binds at the ends of the CM range, below) |
-| offset | tt_mm/27 °C, 40 seeds (1–40), CM (cm_low + cm_high)/2 = 1.65 V | mismatch is per instance; the kit's tt_mm section; the offset row's condition (the bench computes the CM from the table's cm_low and cm_high) |
+| offset | tt_mm/27, ss_mm/85 and ff_mm/85 °C, 40 seeds (1–40) each, CM (cm_low + cm_high)/2 = 1.65 V | mismatch is per instance; the kit's mismatch sections; the offset row's condition (the bench computes the CM from the table's cm_low and cm_high). The 500-seed MC (below) moves little with corner; its worst points are ss_mm/85 (ST 2.72, DT 3.22 mV) and ff_mm/85 (the DTC 1.78 mV). CI's 40 seeds, 2026-12-17: ST 2.38 / 2.40 / 2.43 mV (tt_mm/27, ss_mm/85, ff_mm/85), DT 2.67 / 2.76 / 2.79, DTC 2.20 / 2.21 / 2.21, the extracted DTC 1.67 / 1.68 / 1.71 mV |
 | delay | ss/85, snfp/85 and snfp/0 °C | the delay bench runs CM 0.8 (cm_low), 1.65 and 2.5 V (cm_high) at each point, 1 mV, both polarities. From CM 1.2 V up the worst is slow and hot (low mobility): ss/85 and snfp/85. At CM 0.8 V the nMOS pairs sit near their threshold (Vthn 0.84 V at tt/27, higher cold): a 1 mV decision at CM 0.8 V binds slow n and cold. Measured 2026-12-17 (short form, all 15 corner/temperature points, schematic): no correct 1 mV decision at snfp/0 for all three cells (ST also at ss/0 and snfp/27); the slowest correct ones at CM 0.8 V are DT 10.3 ns (snfp/27), DTC 11.5 ns (snfp/27), ST 7.9 ns (ss/27); at ff/fnsp 2.0-3.6 ns |
-| CM range | snfp/85 °C | the CM sweep's low end (1 mV decisions within 1.5 ns) is highest slow n and hot: ST 1.3 V at snfp/85 (1.2 V at ss/85), DT 1.3 V at ss/85 and snfp/85, DTC 1.2 V (ss and snfp from 27 °C, snfp/0); 1.0–1.1 V at tt/ff/fnsp. The short form walks from mid (1.65 V) down to the first bad CM, so the low end is measured wherever it lies; above mid it runs 2.3–2.7 V (cm_high reads 2.7 V, the window's top, at every corner) |
-| kickback | fnsp/85 °C | measured worst over the full grid (2026-12-16/17): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0, at CM 2.5 V; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV, the DTC 797 mV at fnsp/85 (ff/85 789, tt/85 759 mV). With CM 0.8 V in the bench (2026-12-17) the peak stays at CM 2.5 V; slow and cold it is lower (ST 503 mV at snfp/0) |
+| CM range | ss/85 and snfp/85 °C | measured 2026-12-17 at all 15 corner/temperature points (short form, 1 mV decisions within 1.5 ns), the three schematics and the extracted DTC. The low end is highest slow and hot: ST 1.3 V at snfp/85 (1.2 V at ss/85), DT 1.3 V at both, DTC 1.2 V at both, the extracted DTC 1.4 V at ss/85 and 1.3 V at snfp/85; 1.0–1.2 V at tt/ff/fnsp. The top end reads 2.7 V (the window's top) at every point for the three schematics, but the extracted DTC's reads 2.3 V at ss/85 (at 2.4 V its 1 mV decision takes 1.53 ns; from 2.5 V it decides wrong when INP < INN) and 2.6 V at fnsp/85 (2.7 V at the other 13 points). So the corner that binds a row on the schematic is not always the one that binds it after extraction, and both slow corners are held. The short form walks from mid (1.65 V) down to the first bad CM, so the low end is measured wherever it lies; above mid it runs 2.3–2.7 V |
+| kickback | fnsp/85 and ff/85 °C | measured worst over the full grid (2026-12-16/17): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0, at CM 2.5 V; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV, the DTC 797 mV at fnsp/85 (ff/85 789, tt/85 759 mV); the extracted DTC (all 15 points, 2026-12-17) 862.6 mV at fnsp/85, 851.7 at ff/85, 820.2 at tt/85, least 734.6 at snfp/0. With CM 0.8 V in the bench (2026-12-17) the peak stays at CM 2.5 V; slow and cold it is lower (ST 503 mV at snfp/0) |
 | energy, fclk | ff/85 and snfp/0 °C | at CM 2.5 V the largest currents and junction charge bind hot and fast: ff/85 (ST 2.73, DT 3.67 pJ; the DTC 7.28 pJ; at tt/27 2.60 / 3.43 / 6.85 pJ at CM 2.5 V). At CM 0.8 V the double tails' first stage barely discharges and their latch conducts through the evaluation: DT 7.36 / DTC 9.39 pJ at tt/27, 15.3 / 19.3 pJ at ss/0 and 34.1 / 36.9 pJ at snfp/0, where no cell decides 1 mV correctly (the clock row, every decision correct at 20 MHz, misses there for all three: fclk NaN, 2 wrong of 6). The ST's energy stays worst at CM 2.5 V (2.55 pJ at snfp/0). Measured 2026-12-17, short form |
 | noise | CM cm_high (2.5 V): ST and DTC at fnsp/85 °C, DT at ff/85 °C; CM cm_low (0.8 V): snfp/0 °C | the noise row's condition is the whole CM range. At the top it binds hot: the pair's tail current rises with the CM, its gm/Id falls and the pair nears triode (CM 2.5 V, 85 °C, 9 x 200 decisions, seed 101, ss / fnsp / ff: ST 157.1 / 174.5 / 169.2 µV, DT 151.6 / 156.8 / 159.0 µV; the redesigned DTC ss 163.8, tt 157.9, fnsp 157.8, ff 156.4, snfp 155.6 µV; CI keeps fnsp/85, whose short form reads the higher figure). At the bottom (CM 0.8 V) no cell decides 1 mV by the bench's read time (4.8 ns after the clock edge) at snfp/0, snfp/85, ss/0 (all three) or ss/85 (ST): the bench reports NaN there at once (its decision gate, `docs/noise-bench.md`); CI runs snfp/0, where the delay bench sees no decision either |
 
 **The extracted DTC** (source `pex`, `make pex`, C extraction of `mag/`) runs the same points as
-the schematic DTC: every bench at tt/27, the 40-seed MC at tt_mm/27, delay at ss/85, snfp/85 and
-snfp/0, the CM range at snfp/85, noise at fnsp/85 CM 2.5 V and at snfp/0 CM 0.8 V, kickback at
-fnsp/85, energy at ff/85 and snfp/0; its area row is the layout's bounding box (the generator's `LAYOUT`
+the schematic DTC: every bench at tt/27, the 40-seed MC at tt_mm/27, ss_mm/85 and ff_mm/85, delay
+at ss/85, snfp/85 and snfp/0, the CM range at ss/85 and snfp/85, noise at fnsp/85 CM 2.5 V and at
+snfp/0 CM 0.8 V, kickback at fnsp/85 and ff/85, energy at ff/85 and snfp/0; its area row is the layout's bounding box (the generator's `LAYOUT`
 line). The R+C netlist is not in CI yet (it stands on `spec/unmet.txt` as a part not built): it
 counts the ground capacitance twice (the C netlist's lumped capacitors plus extresist's distributed
 ones; `docs/layout.md`, open items), which makes its delay and energy pessimistic and its noise
@@ -105,7 +112,7 @@ last line (`scripts/unmet_report.sh`). What it holds on 2026-12-17, by cause:
 - **CM 0.8 V** (the statement's low end of the CM range): no cell decides 1 mV there at snfp/0
   (delay, noise and the clock row NaN), and at tt/27, ss/85 and snfp/85 the 1 mV decision at
   CM 0.8 V takes 3.8-6.6 ns (limit 1.5 ns); the CM sweep's low end is 1.1 V at tt/27 and 1.2-1.3 V
-  at snfp/85; the double tails' energy at CM 0.8 V is 7.4-9.4 pJ at tt/27 and 34-37 pJ at snfp/0.
+  at ss/85 and snfp/85 (the extracted DTC 1.4 V at ss/85); the double tails' energy at CM 0.8 V is 7.4-9.4 pJ at tt/27 and 34-37 pJ at snfp/0.
   The figures per cell are the list's. An nMOS input pair on the thick-oxide devices cannot reach it: the circuit
   changes (a complementary input stage), not the table.
 - **The sizer's band at CM 0.8 V**: its delay model is 21-43 % slow there (weak inversion of the
@@ -114,7 +121,8 @@ last line (`scripts/unmet_report.sh`). What it holds on 2026-12-17, by cause:
 - **Energy and kickback** for all three cells at tt/27 and at their binding corners (ST, DT,
   DTC: 2.6 / 3.4 / 6.9 pJ and 530 / 536 / 732 mV at tt/27, against 1 pJ and 5 mV).
 - **The extracted DTC** (today's tiered layout): delay, noise, the CM range, energy and kickback
-  (`docs/layout.md`).
+  (`docs/layout.md`); the top of its CM range too, 2.3 V at ss/85 against 2.5 V (above, the CM
+  range), where its schematic reads 2.7 V.
 - **A planted fault's row**: the quarter-width input pair does not push the DTC's offset over
   4 mV (3.76 mV over 240 seeds; above, Planted faults).
 - **Not built**: the 4-bit flash ADC (its table, ladder, layout and extraction, encoder, INL/DNL,
