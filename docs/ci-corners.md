@@ -139,17 +139,21 @@ Measured outside CI and not on the list (the list holds CI's points only):
 ## CI time
 
 Measured 2026-12-17 on a clean clone, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`,
-nothing else running on the machine: set-up 36 s, `make test` 3100 s, total 3137 s (52.3 min; a
-second run of the same day on the same terms 3331 s, 55.5 min: about 5 minutes under the hour);
-727 tests passed, 0 failed; the checker 42 of 96 figures PASS, 54 UNMET (listed), 0 FAIL; the band
-30 IN, 15 UNMET (listed); each of the 70 listed figures, band points and fault rows, deleted alone,
-fails its set; the Mc1 fault caught, the quarter-width pair caught on noise and listed on offset.
+nothing else running on the machine, with every row held at two or more extreme corners (the CM
+range at ss/85 and snfp/85, kickback at fnsp/85 and ff/85, the 40-seed MC at tt_mm/27, ss_mm/85 and
+ff_mm/85): set-up 26 s, `make test` 2664 s, total 2690 s (44.8 min); 832 tests passed, 0 failed;
+the checker 53 of 116 figures PASS, 63 UNMET (listed), 0 FAIL; the band 30 IN, 15 UNMET (listed);
+each listed figure, band point and fault row, deleted alone, fails its set; the Mc1 fault caught,
+the quarter-width pair caught on noise and listed on offset; the held figure (the extracted DTC's
+cm_high at ss/85) held.
 
-Where the time goes (the same run): the extracted DTC's three noise points 6 minutes each on one
-core at 50 decisions (the gated one at CM 0.8 V under a minute), the schematic noise points where
-the row binds 4-7 minutes each at 200 decisions, the typical ones about 2-3 minutes at 50; every
-other point 20-70 s on the schematics and up to 4 minutes on the extracted netlist; the tcltest
-suites about 4 minutes (the kit's model check 2.3 minutes, the thread count 0.7). About 9 minutes
+Where the time goes: the extracted DTC's three noise points 6 minutes each on one core at 50
+decisions (the gated one at CM 0.8 V under a minute), the schematic noise points where the row
+binds 4-7 minutes each at 200 decisions, the typical ones about 2-3 minutes at 50; a 40-seed MC
+about 1-1.5 minutes on a schematic and 3.3 minutes on the extracted netlist; every other point
+20-70 s on the schematics and up to 4 minutes on the extracted netlist (a CM sweep about 2
+minutes); the tcltest suites about 4 minutes (the kit's model check 2.3 minutes, the thread count
+0.7). The points added for the second extreme corner cost about 20 core-minutes. About 15 minutes
 of headroom remain to the 60-minute limit on two cores.
 
 ## Offset, 500 seeds (`make mc-full` points run so far; measured 2026-12-16)
