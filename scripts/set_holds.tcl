@@ -12,21 +12,10 @@
 # A figure is held when the set has a record of it, its value (scaled to the display unit, a NaN
 # never) meets RELATION VALUE, and the checker printed a verdict on it (PASS, UNMET or FAIL).
 # Prints one line a figure and "set_holds: N of M held"; exit 0 all held, 1 any not, 2 malformed.
-source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl]
+# the checker's own readers: check::records (lines and their file:line), check::parse (a results set)
+source [file join [file dirname [file normalize [info script]]] check_spec.tcl]
 
 namespace eval holds {}
-
-# The records of RESULTS: dict {topo corner temp source row} -> value (SI), expect lines skipped.
-proc holds::records {file} {
-    set fh [open $file]; set text [read $fh]; close $fh
-    set out [dict create]
-    foreach line [split $text \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq "" || [lindex $line 0] eq "expect"} continue
-        dict set out [lrange $line 0 4] [lindex $line 5]
-    }
-    return $out
-}
 
 # The checker's verdict on one figure, from its printed table ("" when it printed none):
 # TOPO SOURCE CORNER/TEMPC ROW ... PASS | UNMET (listed ...) | FAIL ...
@@ -47,32 +36,30 @@ proc holds::main {argv} {
         if {![file readable $f]} { puts stderr "set_holds: cannot read $f"; return 2 }
     }
     if {[catch {spec::read} spec]} { puts stderr "set_holds: $spec"; return 2 }
-    set recs [records $results]
+    set fh [open $results]; set text [read $fh]; close $fh
+    if {[catch {check::parse $text $spec $results} parsed]} { puts stderr "set_holds: malformed: $parsed"; return 2 }
+    set figures [dict get $parsed figures]
     set fh [open $checkfile]; set check [read $fh]; close $fh
     set n 0; set held 0
     foreach f $expected {
         set fh [open $f]; set text [read $fh]; close $fh
-        set ln 0
-        foreach line [split $text \n] {
-            incr ln
-            set line [string trim [regsub {#.*$} $line ""]]
-            if {$line eq ""} continue
+        foreach {where line} [check::records $text $f] {
             if {[catch {llength $line} len] || $len != 7} {
-                puts stderr "set_holds: $f:$ln: expected 'TOPO CORNER TEMP SOURCE ROW RELATION VALUE', got: $line"; return 2
+                puts stderr "set_holds: $where: expected 'TOPO CORNER TEMP SOURCE ROW RELATION VALUE', got: $line"; return 2
             }
             lassign $line topo corner temp source row rel value
-            if {![dict exists $spec $row]} { puts stderr "set_holds: $f:$ln: unknown row '$row'"; return 2 }
-            if {$rel ni {<= >= < > ==}} { puts stderr "set_holds: $f:$ln: relation '$rel' is not one of <= >= < > =="; return 2 }
+            if {![dict exists $spec $row]} { puts stderr "set_holds: $where: unknown row '$row'"; return 2 }
+            if {$rel ni {<= >= < > ==}} { puts stderr "set_holds: $where: relation '$rel' is not one of <= >= < > =="; return 2 }
             if {![string is double -strict $value] || [spec::isnan $value]} {
-                puts stderr "set_holds: $f:$ln: value '$value' is not a number"; return 2
+                puts stderr "set_holds: $where: value '$value' is not a number"; return 2
             }
             incr n
             set key [list $topo $corner $temp $source $row]
-            set what "$topo $source $corner/${temp}C $row $rel $value [dict get $spec $row unit] ($f:$ln)"
-            if {![dict exists $recs $key]} {
+            set what "$topo $source $corner/${temp}C $row $rel $value [dict get $spec $row unit] ($where)"
+            if {![dict exists $figures $key]} {
                 puts "NOT HELD $what: the set has no figure there"; continue
             }
-            set si [dict get $recs $key]
+            set si [lindex [dict get $figures $key] 0]
             # (a NaN cannot pass through expr: it is named, never compared)
             if {[spec::isnan $si]} { puts "NOT HELD $what: the set reads NaN"; continue }
             set shown [format %.4g [expr {$si / [dict get $spec $row scale]}]]
