@@ -94,7 +94,7 @@ datasheet: | $(BUILD)/status
 	@{ $(expect_lines); \
 	   cat $(BUILD)/sim/*/*/tt_27/results.txt $(BUILD)/sim/*/offset_mc/tt_mm_27/results.txt 2>/dev/null; \
 	   $(area_lines); } > $(BUILD)/results/typical.txt
-	@$(TCLSH) scripts/check_spec.tcl --unmet $(UNMET) --subset $(BUILD)/results/typical.txt 2>&1 | tee $(BUILD)/results/typical.check; \
+	@$(TCLSH) scripts/check_spec.tcl --conditions --unmet $(UNMET) --subset $(BUILD)/results/typical.txt 2>&1 | tee $(BUILD)/results/typical.check; \
 	  bash scripts/sim_status.sh tt/27 $(BUILD)/results/typical.check $(BUILD)/status
 
 # Speed of the sizer against ngspice: sizing all three topologies at every corner, temperature and
@@ -191,7 +191,7 @@ endef
 
 sim-ci: $(CI_OKS)
 check-ci: sim-ci
-	$(call judge,short,$(CI_PTS),--partial --extremes 2,$(expect_pex_lines); $(area_pex_lines);)
+	$(call judge,short,$(CI_PTS),--partial --extremes 2 --conditions,$(expect_pex_lines); $(area_pex_lines);)
 # figures measured outside the set (tests/fixtures/held/: an independent deck or a bench point run by
 # hand) that CI's judged set must carry, no better than measured, with a verdict on each
 HELD := $(wildcard tests/fixtures/held/*.txt)
@@ -208,7 +208,7 @@ check-unmet: check-ci band-ci sim-faults
 # the full grid (and the 500-seed MC) holds more points than CI's list names: its misses beyond
 # CI's points fail here
 full: $(FULL_OKS)
-	$(call judge,full,$(FULL_PTS),--subset,)
+	$(call judge,full,$(FULL_PTS),--subset --conditions,)
 mc-full: $(MC_OKS)
 	@cat $(foreach p,$(MC_OKS),$(p:.ok=.txt))
 

@@ -29,11 +29,11 @@ Vss vss 0 0
 * clock @FCLK@ Hz, 50 % duty at the 50 % level, 50 ps edges; high = evaluation
 Vclk clk 0 pulse(0 {vdd} {tdel} 50p 50p {tclk/2-50p} {tclk})
 * inputs: INP/INN = CM +/- gain*sw; sw steps -1 -> +1 in the middle of cycle 1's reset phase.
-* The control loop sets the CM (Vcm dc) and gain = polarity*0.5 mV with alter.
+* The control loop sets the CM (Vcm dc) and gain = polarity*overdrive/2 (the delay row's, @VOD@ V) with alter.
 Vcm cm 0 1.65
 Vsw sw 0 pulse(-1 1 {tdel+0.75*tclk} 50p 50p 1 2)
-Einp inp cm sw 0 0.5m
-Einn inn cm sw 0 -0.5m
+Einp inp cm sw 0 {@VOD@/2}
+Einn inn cm sw 0 {-@VOD@/2}
 
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 
@@ -75,7 +75,7 @@ foreach cm $cms
   alter vcm dc = $cm
   set good = 1
   foreach pol 1 -1
-    let g = $pol*0.5m
+    let g = $pol*@VOD@/2
     let gn = -g
     alter @einp[gain] = $&g
     alter @einn[gain] = $&gn
@@ -149,7 +149,7 @@ foreach cm $cms
 end
 * SHORT=1: a high walk that ends on mid found no CM of its window good: the limit lies somewhere
 * in the unsimulated gap and is not known (NaN, key window_failed=1). The low walk skips nothing.
-set keys = "dvin=1m delay_limit=@DELAY_LIMIT@ short=@SHORT@"
+set keys = "dvin=@VOD@ delay_limit=@DELAY_LIMIT@ short=@SHORT@"
 if $midok = 0
   echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_low NaN mid_failed=$&cmmid $keys" >> @OUT@
   echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ cm_high NaN mid_failed=$&cmmid $keys" >> @OUT@

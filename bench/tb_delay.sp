@@ -29,8 +29,8 @@ Vclk clk 0 pulse(0 {vdd} {tdel} 50p 50p {tclk/2-50p} {tclk})
 * The control loop sets the CM (Vcm dc) and gain = polarity*overdrive/2 with alter.
 Vcm cm 0 1.65
 Vsw sw 0 pulse(-1 1 {tdel+0.75*tclk} 50p 50p 1 2)
-Einp inp cm sw 0 0.5m
-Einn inn cm sw 0 -0.5m
+Einp inp cm sw 0 {@VOD@/2}
+Einn inn cm sw 0 {-@VOD@/2}
 
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 
@@ -45,9 +45,9 @@ let tstop = 1n + 1.5*tclk + 4.5n
 * ST outputs rest high and the winner falls; DT/DTC rest low and the winner rises
 strcmp notst "@TOPO@" "ST"
 if @SHORT@ = 1
-  set dvs = ( 1m )
+  set dvs = ( @VOD@ )
 else
-  set dvs = ( 1m 2m 5m 10m 20m 50m 100m )
+  set dvs = ( @VOD@ 2m 5m 10m 20m 50m 100m )
 end
 let cmmid = (@CM_LOW@ + @CM_HIGH@)/2
 set cmmid = "$&cmmid"
@@ -108,12 +108,12 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
       if wend < 0.1*vsup & lend > 0.9*vsup & lmin > vh & qh > 0.9*vsup & ql < 0.1*vsup
         let d = tx - tc2
         echo "$cm $dv $pol $&d 1" >> @DATA@
-        if $dv = 0.001
+        if $dv = @VOD@
           if $&d > $cw
             set cw = "$&d"
           end
         end
-        if $dv = 0.001 & $nbad = 0
+        if $dv = @VOD@ & $nbad = 0
           if $&d > $worst
             set worst = "$&d"
             set wcm = $cm
@@ -122,7 +122,7 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
         end
       else
         echo "$cm $dv $pol NaN 0" >> @DATA@
-        if $dv = 0.001
+        if $dv = @VOD@
           set cbad = 1
           if $nbad = 0
             set wcm = $cm
@@ -150,9 +150,9 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
 end
 set dkeys = "d_low=$dlo d_mid=$dmid d_high=$dhi"
 if $nbad = 0
-  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay $worst cm=$wcm pol=$wpol dvin=1m $dkeys" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay $worst cm=$wcm pol=$wpol dvin=@VOD@ $dkeys" >> @OUT@
 else
-  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay NaN cm=$wcm pol=$wpol dvin=1m wrong=$nbad $dkeys" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ delay NaN cm=$wcm pol=$wpol dvin=@VOD@ wrong=$nbad $dkeys" >> @OUT@
 end
 .endc
 .end

@@ -30,11 +30,11 @@ Vss vss 0 0
 * clock @FCLK@ Hz, 50 % duty at the 50 % level, 50 ps edges; high = evaluation
 Vclk clk 0 pulse(0 {vdd} {tdel} 50p 50p {tclk/2-50p} {tclk})
 * inputs: INP/INN = CM +/- gain*sw; sw is +1 in odd cycles, -1 in even ones, switching in the
-* middle of each reset phase. The control loop sets the CM and gain = polarity*0.5 mV with alter.
+* middle of each reset phase. The control loop sets the CM and gain = polarity*overdrive/2 (the delay row's, @VOD@ V) with alter.
 Vcm cm 0 1.65
 Vsw sw 0 pulse(1 -1 {tdel+0.75*tclk} 50p 50p {tclk-50p} {2*tclk})
-Einp inp cm sw 0 0.5m
-Einn inn cm sw 0 -0.5m
+Einp inp cm sw 0 {@VOD@/2}
+Einn inn cm sw 0 {-@VOD@/2}
 
 X1 vdd vss clk inp inn outp outn q qb @CELL@
 
@@ -60,7 +60,7 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
   set snet = 0
   set emax = 0
   foreach pol 1 -1
-    let g = $pol*0.5m
+    let g = $pol*@VOD@/2
     let gn = -g
     alter @einp[gain] = $&g
     alter @einn[gain] = $&gn
@@ -152,12 +152,12 @@ foreach cm @CM_LOW@ $cmmid @CM_HIGH@
     set wnet = "$&es"
   end
 end
-echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ energy $ework cm=$wcm e_max=$wmax e_vdd=$wvdd e_clk_drv=$wdrv e_clk_net=$wnet fclk=@FCLK@ dvin=1m" >> @OUT@
+echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ energy $ework cm=$wcm e_max=$wmax e_vdd=$wvdd e_clk_drv=$wdrv e_clk_net=$wnet fclk=@FCLK@ dvin=@VOD@" >> @OUT@
 echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ supply $vs" >> @OUT@
 if $nbad = 0
-  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ fclk @FCLK@ checked=6 dvin=1m" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ fclk @FCLK@ checked=6 dvin=@VOD@" >> @OUT@
 else
-  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ fclk NaN wrong=$nbad checked=6 dvin=1m" >> @OUT@
+  echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ fclk NaN wrong=$nbad checked=6 dvin=@VOD@" >> @OUT@
 end
 .endc
 .end

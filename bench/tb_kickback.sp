@@ -61,8 +61,8 @@ let cms[0] = @CM_LOW@
 let cms[1] = (@CM_LOW@ + @CM_HIGH@) / 2
 let cms[2] = @CM_HIGH@
 let ods   = vector(4)
-let ods[0] = 1e-3
-let ods[1] = -1e-3
+let ods[0] = @VOD@
+let ods[1] = -@VOD@
 let ods[2] = 100e-3
 let ods[3] = -100e-3
 let wdiff = 0
@@ -160,6 +160,6 @@ while ic < 3
   end
   let ic = ic + 1
 end
-echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ kickback $&wrow diff=$&wdiff cm=$&wcm cm_at=$&wcmat od_at=$&wodat thevenin=$&wthev" > @OUT@
+echo "@TOPO@ @CORNER@ @TEMP@ @SOURCE@ kickback $&wrow diff=$&wdiff cm=$&wcm cm_at=$&wcmat od_at=$&wodat thevenin=$&wthev csrc=@CSRC@ dvin=@VOD@" > @OUT@
 .endc
 .end

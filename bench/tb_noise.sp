@@ -192,7 +192,7 @@ while icm < ncm
   let pv = -10e-3
   while pv < 11e-3
     alter @vseq[pwl] = [ 0 $&pv 25.01n $&pv 26.01n 0 ]
-    let gq = -0.1 * pv
+    let gq = -pv / abs(pv) * @VOD@
     alter @vd[dc] = $&gq
     tran 200p $&tread 0 200p
     let gq = v(q)[length(v(q)) - 1]
@@ -262,8 +262,8 @@ while icm < ncm
   let pv = -10e-3
   while pv < 11e-3
     alter @vseq[pwl] = [ 0 $&pv 25.01n $&pv 26.01n 0 ]
-    let lo = -1e-3
-    let hi = 1e-3
+    let lo = -@VOD@
+    let hi = @VOD@
     let it = 0
     while it < nbis
       let mid = (lo + hi) / 2

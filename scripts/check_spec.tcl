@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The specification checker: holds measured figures against spec/comparator.spec.
 #
-#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--extremes N] [--unmet FILE [--subset]] [--root DIR]
+#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--extremes N] [--conditions] [--unmet FILE [--subset]] [--root DIR]
 #   tclsh scripts/check_spec.tcl --gate --unmet FILE [--spec FILE] [--root DIR]     (the release gate)
 #
 # RESULTS holds one record per line ('#' starts a comment); values in SI units:
@@ -17,7 +17,10 @@
 # extreme corners (other corners of the row, each counted once whatever its temperatures); a row
 # held at fewer fails, named with the corners it was held at (the statement of work: each figure
 # at typical and at least two extreme corners).
-# What cannot be a measurement is refused (exit 2, naming file and line): a record at a corner or
+# --conditions: every record of a row whose bench writes the conditions it measured at (delay, the CM
+# range, fclk, energy: dvin=; energy: fclk=; kickback: csrc= and dvin=) must carry them.
+# What cannot be a measurement is refused (exit 2, naming file and line): a record measured at
+# another condition than the table's (a note dvin=, csrc= or fclk= off the table's value), a record at a corner or
 # temperature where the table does not name its row, a negative figure of a row with `floor 0`
 # (delay, energy, kickback, noise, ...), a set in which no figure was judged.
 #
@@ -40,6 +43,12 @@ source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl
 
 namespace eval check {
     variable sources {schematic layout pex rcx}
+    # the notes in which a bench writes a condition it measured at: each a table value
+    # (spec::overdrive: the delay row's overdrive; the kickback row's source capacitance; the clock)
+    variable condition_notes {dvin overdrive csrc source_cap fclk clock}
+    # the notes each row's bench writes (--conditions: a record without one of them is refused)
+    variable notes_of {delay dvin cm_low dvin cm_high dvin fclk dvin energy {dvin fclk} kickback {csrc dvin}}
+    variable need_conditions 0
     # the project root: where the list's paths (probes, out-of-reach records, schematics) resolve
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -94,6 +103,7 @@ proc check::parse {text spec fname} {
             foreach kv $extras {
                 if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=\S+$} $kv]} { error "$where: '$kv' is not key=value" }
             }
+            conditions_held $spec $row $extras $where
         }
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $topo]} { error "$where: bad topology '$topo'" }
         if {![string is double -strict $temp]} { error "$where: temperature '$temp' is not a number" }
@@ -108,6 +118,48 @@ proc check::parse {text spec fname} {
     }
     if {[llength $points] == 0} { error "$fname: no records" }
     dict create points $points figures $figures expected $expected
+}
+
+# A number as a bench writes it: SI, or with a SPICE scale suffix (1m, 200f, 20meg); "" if neither.
+proc check::spice_number {s} {
+    if {[string is double -strict $s]} { return $s }
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])$} $s -> v u]} { return "" }
+    expr {$v * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9} [string tolower $u]]}
+}
+
+# The table's value of a condition a bench writes in its notes (see condition_notes).
+proc check::condition_of {spec what} {
+    switch $what {
+        overdrive  { spec::overdrive $spec }
+        source_cap { dict get $spec kickback source_cap }
+        clock      { spec::limit_si [dict get $spec fclk] }
+    }
+}
+
+# A record measured at another condition than the table's is not a measurement of this table: a
+# note dvin= (the overdrive of its decisions), csrc= (the kickback source) or fclk= (the clock) must
+# hold the table's value. With --conditions, every record of a row whose bench writes them must
+# carry them (notes_of), so that a bench that drops or moves a condition cannot pass unseen.
+proc check::conditions_held {spec row extras where} {
+    variable condition_notes
+    variable notes_of
+    variable need_conditions
+    set notes [dict create]
+    foreach kv $extras { regexp {^([^=]+)=(.*)$} $kv -> k v; dict set notes $k $v }
+    dict for {note what} $condition_notes {
+        if {![dict exists $notes $note]} {
+            if {$need_conditions && [dict exists $notes_of $row] && $note in [dict get $notes_of $row]} {
+                error "$where: $row record without $note=: its bench writes the $what it measured at (--conditions)"
+            }
+            continue
+        }
+        set v [spice_number [dict get $notes $note]]
+        set want [condition_of $spec $what]
+        if {$v eq "" || ![spec::same $v $want]} {
+            error "$where: $row measured at $note=[dict get $notes $note], the table's $what is [format %g $want]:\
+                not a measurement of this table"
+        }
+    }
 }
 
 # Format an SI value in a row's display unit.
@@ -620,6 +672,7 @@ proc check::main {argv} {
                 set extremes $n
             }
             --subset { set subset 1 }
+            --conditions { variable need_conditions; set need_conditions 1 }
             --gate { set gate 1 }
             -h - --help { usage; return 0 }
             default {
@@ -680,7 +733,7 @@ proc check::main {argv} {
 }
 
 proc check::usage {} {
-    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--extremes N\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
+    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--extremes N\] \[--conditions\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
     puts stderr "       tclsh scripts/check_spec.tcl --gate --unmet FILE \[--spec FILE\] \[--root DIR\]   (the release gate)"
 }
 

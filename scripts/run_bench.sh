@@ -34,7 +34,7 @@ SED=(-e "s#@PDK_ROOT@#$PDK_ROOT#g" -e "s#@SECTION@#$SECTION#g" -e "s#@CORNER@#$C
      -e "s#@TEMP@#$TEMP#g" -e "s#@CELL@#$CELL#g" -e "s#@SOURCE@#$SOURCE#g" -e "s#@ROOT@#$ROOT#g" -e "s#@TOPO@#$TOPO#g" -e "s#@NETLIST@#$NET#g"
      -e "s#@OUT@#$RUN/results.txt#g" -e "s#@DATA@#$RUN/data.txt#g"
      -e "s#@VDD@#$SPEC_VDD#g" -e "s#@FCLK@#$SPEC_FCLK#g" -e "s#@CM_LOW@#$SPEC_CM_LOW#g"
-     -e "s#@CM_HIGH@#$SPEC_CM_HIGH#g" -e "s#@CSRC@#$SPEC_CSRC#g")
+     -e "s#@CM_HIGH@#$SPEC_CM_HIGH#g" -e "s#@CSRC@#$SPEC_CSRC#g" -e "s#@VOD@#$SPEC_VOD#g")
 for kv in "$@"; do SED+=(-e "s#@${kv%%=*}@#${kv#*=}#g"); done
 sed "${SED[@]}" "$DECK" > "$RUN/deck.sp"
 if grep -q '@[A-Z_]*@' "$RUN/deck.sp"; then

@@ -5,5 +5,7 @@ set s [spec::read]
 foreach {var row} {SPEC_VDD supply SPEC_FCLK fclk SPEC_CM_LOW cm_low SPEC_CM_HIGH cm_high SPEC_DELAY delay} {
     puts "$var=[format %g [spec::limit_si [dict get $s $row]]]"
 }
-# the kickback row's source capacitance is part of its condition
+# conditions the statement writes with a figure: the kickback row's source capacitance, and the
+# delay row's overdrive (every decision a bench judges is made at it)
 puts "SPEC_CSRC=[dict get $s kickback source_cap]"
+puts "SPEC_VOD=[spec::overdrive $s]"

@@ -7,9 +7,11 @@ commands:
   predict  --topology ST|DT|DTC|all   figures of the sizes now in the schematics
 options:
   --spec FILE        specification table (default spec/comparator.spec)
+  --statement FILE   the statement's figures and conditions the table is held against (default
+                     spec/statement.spec, the statement of work's; another converter, another one)
   --tables DIR       device tables (default build/devtables, made by `make devtables`)
   --corner LIST      corners to size/predict at, comma-separated (default tt,ff,ss,fnsp,snfp)
-  --overdrive LIST   predict: differential overdrives in V (default 1e-3)
+  --overdrive LIST   predict: differential overdrives in V (default the delay row's overdrive)
   --vcm LIST         predict: input common modes in V (default the table's cm_low, mid, cm_high)
   --temp LIST        predict: temperatures in degC (default 0,27,85)
   --wiring FILE      wiring capacitance per node role from a layout's extraction (sizer/wiring.tcl;
@@ -37,8 +39,8 @@ namespace eval sizer {
 
 proc sizer::parse_args {argv} {
     global root
-    set o [dict create topology "" spec "" tables [file join $root build devtables] corner {tt ff ss fnsp snfp} \
-        overdrive {1e-3} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] wiring "" unmet "" cmd ""]
+    set o [dict create topology "" spec "" statement "" tables [file join $root build devtables] corner {tt ff ss fnsp snfp} \
+        overdrive {} vcm {} temp {0 27 85} dry-run 0 xschem [file join $root xschem] wiring "" unmet "" cmd ""]
     set rest $argv
     if {[llength $rest] && [string index [lindex $rest 0] 0] ne "-"} {
         dict set o cmd [lindex $rest 0]; set rest [lrange $rest 1 end]
@@ -48,7 +50,7 @@ proc sizer::parse_args {argv} {
         switch -- $a {
             --help - -h { dict set o cmd help }
             --dry-run { dict set o dry-run 1 }
-            --topology - --spec - --tables - --xschem - --wiring - --unmet {
+            --topology - --spec - --statement - --tables - --xschem - --wiring - --unmet {
                 if {![llength $rest]} { error "option $a needs a value" }
                 set rest [lassign $rest v]; dict set o [string range $a 2 end] $v
             }
@@ -92,7 +94,7 @@ proc sizer::report {topo d tables spec} {
     puts [format "%-5s %-5s %5s  %-9s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" $topo corner temp \
         delay/ns t0/ns tlatch/ns noise/uV offset/mV energy/pJ kick/mV fclk/MHz]
     set scale {delay 1e-9 t0 1e-9 tlatch 1e-9 noise 1e-6 offset 1e-3 energy 1e-12 kickback 1e-3 fclk 1e6}
-    set all [opt::contexts $tables $spec 1e-3]
+    set all [opt::contexts $tables $spec [spec::overdrive $spec]]
     dict for {corner tab} $tables {
         foreach temp {0 27 85} {
             set cx [lmap c $all {
@@ -110,7 +112,7 @@ proc sizer::report {topo d tables spec} {
 proc sizer::cmd_size {o} {
     global root
     variable cells
-    set spec [spec::read [dict get $o spec]]
+    set spec [spec::read [dict get $o spec] [dict get $o statement]]
     set tables [load_tables $o]
     model::set_wiring [expr {[dict get $o wiring] eq "" ? {} : [wiring::read [dict get $o wiring]]}]
     set listed [read_unmet $o $spec]
@@ -122,7 +124,7 @@ proc sizer::cmd_size {o} {
         set ns [string tolower $topo]
         # the sizes in the cell's schematic are one of the search's seeds (none if unreadable)
         set seeds [expr {[catch {knobs_of $topo $o} sd] ? {} : [list $sd]}]
-        if {[catch {opt::size $ns $tables $spec 1e-3 [opt::relaxed_rows $listed $topo] $seeds} r opts]} {
+        if {[catch {opt::size $ns $tables $spec [spec::overdrive $spec] [opt::relaxed_rows $listed $topo] $seeds} r opts]} {
             set ec [dict get $opts -errorcode]
             if {[lrange $ec 0 1] ne {SIZER UNMET}} { return -options $opts $r }
             lappend unmet $r
@@ -185,7 +187,7 @@ proc sizer::knobs_of {topo o} {
 }
 
 proc sizer::cmd_predict {o} {
-    set spec [spec::read [dict get $o spec]]
+    set spec [spec::read [dict get $o spec] [dict get $o statement]]
     set tables [load_tables $o]
     model::set_wiring [expr {[dict get $o wiring] eq "" ? {} : [wiring::read [dict get $o wiring]]}]
     set vcms [dict get $o vcm]
@@ -202,7 +204,7 @@ proc sizer::cmd_predict {o} {
             foreach temp [dict get $o temp] {
                 set tab [devtable::slice $table $temp]
                 foreach vcm $vcms {
-                    foreach dvin [dict get $o overdrive] {
+                    foreach dvin [expr {[llength [dict get $o overdrive]] ? [dict get $o overdrive] : [spec::overdrive $spec]}] {
                         set c [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0]
                         set f [${ns}::evaluate $c $d]
                         set kv [lmap k {t0 tlatch delay noise offset energy kickback fclk} {format %s=%.5g $k [dict get $f $k]}]
@@ -219,7 +221,7 @@ proc sizer::cmd_predict {o} {
 # at every corner and temperature.
 proc sizer::cm_range {ns d tables spec} {
     set lim [spec::limit_si [dict get $spec delay]]
-    set cx [opt::contexts $tables $spec 1e-3]
+    set cx [opt::contexts $tables $spec [spec::overdrive $spec]]
     set mid [opt::mid_cm $cx]
     set ok {{v} {
         upvar 1 cx cx ns ns d d lim lim mid mid

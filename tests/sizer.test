@@ -6,6 +6,8 @@ set root [file dirname $tdir]
 set argv0 sizer-test   ;# load the tool without running its main
 source [file join $root sizer sizer.tcl]
 set tdir [file dirname [file normalize [info script]]]
+# the made-up statement that the test tables relaxed.spec and unmeetable.spec are held against
+set made_up [file join $tdir cases sizer made_up.statement]
 set tabdir [file join $root build devtables]
 set scratch [file join $root build tests sizer]
 file mkdir $scratch
@@ -99,6 +101,9 @@ test cli-3 {an unknown option is refused} -body { lindex [run_sizer size --topol
 test cli-4 {a malformed spec is refused, naming the row and key} -body {
     run_sizer size --topology ST --spec [file join $tdir cases spec missing_key.spec]
 } -match glob -result {1 {*row delay: missing key 'bench'*}}
+test cli-4b {a table of another statement, read without it, is refused: held against the statement of work, naming the row} -body {
+    run_sizer size --topology ST --spec [file join $tdir cases sizer relaxed.spec] --dry-run
+} -match glob -result {1 {*relaxed.spec: row supply: corners {tt} leave out corner ff, where the statement holds this figure*}}
 test cli-5 {a missing table is refused, naming the file} -body {
     run_sizer size --topology ST --tables [file join $scratch none]
 } -match glob -result {1 {*none/tt.tcl is missing (run: make devtables)}}
@@ -117,14 +122,14 @@ proc fresh_copies {} {
 test write-1 {an unmeetable table: exit 3 (not 1, an input error), names the rows, no schematic touched, each topology reported at its closest design} -body {
     set dir [fresh_copies]
     set before [lmap f [lsort [glob $dir/*.sch]] {file mtime $f}]
-    lassign [run_sizer size --topology all --spec [file join $tdir cases sizer unmeetable.spec] --xschem $dir] rc out
+    lassign [run_sizer size --topology all --spec [file join $tdir cases sizer unmeetable.spec] --statement $made_up --xschem $dir] rc out
     list $rc [string match {*cannot meet the table*noise*} $out] [expr {[lmap f [lsort [glob $dir/*.sch]] {file mtime $f}] eq $before}] \
         [llength [glob -nocomplain $dir/*.tmp]] \
         [llength [regexp -all -inline {== (?:ST|DT|DTC): knobs [^\n]*\(not written: the table is not held with the margins\)} $out]]
 } -result {3 1 1 0 3}
 test write-2 {size writes every topology's instances; predict reads back the same knobs} -body {
     set dir [fresh_copies]
-    lassign [run_sizer size --topology all --spec [file join $tdir cases sizer relaxed.spec] --xschem $dir --corner tt] rc out
+    lassign [run_sizer size --topology all --spec [file join $tdir cases sizer relaxed.spec] --statement $made_up --xschem $dir --corner tt] rc out
     set ok $rc
     foreach topo {ST DT DTC} {
         regexp "== $topo: knobs (\[^\n\]*)" $out -> knobs
@@ -520,8 +525,8 @@ test unmet-2 {the targets leave out the listed rows only; every other row keeps 
 } -result {1 {noise offset delay fclk held_ratio}}
 test unmet-3 {a row not listed still binds: the unmeetable noise row fails the ST with its energy row listed; listed, the noise row lets it size, reported as not held} -body {
     set spec [file join $tdir cases sizer unmeetable.spec]
-    lassign [run_sizer size --topology ST --spec $spec --corner tt --dry-run --unmet [file join $wcase unmet_st_energy.txt]] rc1 out1
-    lassign [run_sizer size --topology ST --spec $spec --corner tt --dry-run --unmet [file join $wcase unmet_st_noise.txt]] rc2 out2
+    lassign [run_sizer size --topology ST --spec $spec --statement $made_up --corner tt --dry-run --unmet [file join $wcase unmet_st_energy.txt]] rc1 out1
+    lassign [run_sizer size --topology ST --spec $spec --statement $made_up --corner tt --dry-run --unmet [file join $wcase unmet_st_noise.txt]] rc2 out2
     list $rc1 [regexp {failing rows: noise} $out1] [regexp {not held, listed unmet: energy} $out1] \
         $rc2 [regexp {not held \(listed unmet for ST's schematic in unmet_st_noise.txt\): noise [0-9.]+ uV \(FAIL} $out2]
 } -result {3 1 1 0 1}

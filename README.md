@@ -25,7 +25,7 @@ present. While later issues are open, `make` does what exists and says plainly w
 
 | folder | what |
 | --- | --- |
-| `spec/` | `comparator.spec`, the one specification table; `spec.tcl` reads it |
+| `spec/` | `comparator.spec`, the one specification table; `statement.spec`, the statement of work's figures and conditions it is held against; `spec.tcl` reads both |
 | `sizer/` | the sizing tool (tclsh), pure procs, one file per concern |
 | `xschem/` | cells and benches |
 | `bench/` | ngspice control scripts |
@@ -83,10 +83,34 @@ source` for each point that must be fully measured) against `spec/comparator.spe
 condition, measured, limit, the statement of work's figure, margin and PASS / FAIL / UNMET (listed),
 and exits 1 on any FAIL, any missing figure or NaN not on the list, and 2 on what cannot be a
 measurement (a record at a corner or temperature where the table does not name its row, a negative
-delay, energy, kickback or noise, a set with no figure judged) or a malformed file (the message names
-file and line). `spec/spec.tcl` refuses a table whose limit is easier than the statement's figure
-by any amount (a max row's limit above it, a min row's below it, an equal row's moved), naming the
-row; a figure not met goes on the unmet list, never into the table.
+delay, energy, kickback or noise, a record measured at another condition than the table's: a note
+`dvin=`, `csrc=` or `fclk=` off the table's overdrive, source capacitance or clock, a set with no
+figure judged) or a malformed file (the message names file and line). With `--conditions` (CI's set,
+the typical datasheet, the full grid) every record of a row whose bench writes its conditions must
+carry them (delay, CM range, fclk, energy: `dvin=`; energy: `fclk=`; kickback: `csrc=`, `dvin=`).
+
+`spec/spec.tcl` holds the table against `spec/statement.spec`, the statement of work's figures and
+the conditions written with them (requirement 2) and its points (requirement 3: typical, ff and ss
+at 0 and 85 °C, typical at 27 °C). It refuses, naming the row:
+- a limit easier than the statement's figure by any amount (a max row's limit above it, a min row's
+  below it, an equal row's moved);
+- a figure (`sow`), unit or scale, or sense (`kind`) other than the statement's, so that moving
+  figure and limit together, or a units slip, is refused as an eased limit is;
+- an equal row's band (`tol`) wider than the statement's: the supply's 1 %, which is the table's
+  reading of "3.3 V" fixed at the first milestone (the statement writes no band); a narrower one is
+  accepted, as a stricter limit is;
+- a condition other than the statement's, either way, by any amount: the kickback's 200 fF source
+  (`source_cap`; the 5 mV limit means 1 fC on 200 fF only) and the delay's 1 mV overdrive
+  (`overdrive`), or a condition on a row the statement writes none with;
+- a row whose corners or temperatures leave out a point where the statement holds it, a row
+  missing, or a row the statement has no figure for.
+
+The benches take supply, clock, CM points, overdrive and source capacitance from the table
+(`scripts/spec_env.tcl`) and write the overdrive, clock and source they measured at into their
+records. `tests/checker.test` holds `spec/statement.spec` against the statement's own text, so
+neither file moves alone, and runs the taken table edits of `tests/fixtures/spec_conditions/`.
+A figure not met goes on the unmet list, never into the table. The sizer holds a table of another
+converter against that converter's statement (`--statement FILE`).
 
 ## Benches, corners and the checks in CI
 

@@ -14,8 +14,11 @@ specification checker (`scripts/check_spec.tcl`) and the sizer comparison can re
 - A bench is one ngspice deck template `bench/tb_<name>.sp` with placeholders that
   `scripts/run_bench.sh` fills: `@PDK_ROOT@`, `@SECTION@` (the kit's section of the combined
   `sky130.lib.spice`), `@CORNER@` (the project's corner name), `@TEMP@`, `@CELL@`, `@TOPO@`,
-  `@NETLIST@`, `@OUT@` (the results file), `@DATA@` (a data file for plots), plus the bench's
-  own `@KEY@` values given on the runner's command line.
+  `@NETLIST@`, `@OUT@` (the results file), `@DATA@` (a data file for plots); the table's
+  conditions (`scripts/spec_env.tcl`): `@VDD@`, `@FCLK@`, `@CM_LOW@`, `@CM_HIGH@`, `@CSRC@` (the
+  kickback row's 200 fF source) and `@VOD@` (the delay row's 1 mV overdrive, at which every
+  decision a bench judges is made; results carry it as `dvin=`, and kickback its source as
+  `csrc=`); plus the bench's own `@KEY@` values given on the runner's command line.
 - One ngspice process per corner and temperature runs the bench's whole sweep in its `.control`
   loop (models load once). Ideal sources (VDD, clock, inputs) live only in the bench, and the deck
   says so in a comment.
