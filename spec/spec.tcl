@@ -153,6 +153,14 @@ proc spec::held {id body} {
                 error "row $id: $c $v is not the statement's condition, [dict get $f written $c]\
                     ([dict get $f $c] in SI): the benches measure at it, and the figure means nothing at another"
             }
+            # the printed text (datasheet, checker) names the condition the row is measured at
+            foreach k {param cond} {
+                set w [dict get $f written $c]
+                if {![regexp "(^|\[^0-9.\])[string map {. \\.} $w]\\M" [dict get $body $k]]} {
+                    error "row $id: $k \"[dict get $body $k]\" does not name the statement's $c, $w:\
+                        the printed condition would not be the one measured"
+                }
+            }
         } elseif {[dict exists $body $c]} {
             error "row $id: $c: the statement writes no $c with this figure"
         }

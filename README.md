@@ -101,7 +101,8 @@ at 0 and 85 °C, typical at 27 °C). It refuses, naming the row:
   accepted, as a stricter limit is;
 - a condition other than the statement's, either way, by any amount: the kickback's 200 fF source
   (`source_cap`; the 5 mV limit means 1 fC on 200 fF only) and the delay's 1 mV overdrive
-  (`overdrive`), or a condition on a row the statement writes none with;
+  (`overdrive`), or a condition on a row the statement writes none with; the row's printed
+  `param` and `cond` must name that condition as the statement writes it ("200 fF", "1 mV");
 - a row whose corners or temperatures leave out a point where the statement holds it, a row
   missing, or a row the statement has no figure for.
 
