@@ -44,7 +44,7 @@ source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl
 namespace eval check {
     variable sources {schematic layout pex rcx}
     # the notes in which a bench writes a condition it measured at: each a table value
-    # (spec::overdrive: the delay row's overdrive; the kickback row's source capacitance; the clock)
+    # (spec::condition: the delay row's overdrive, the kickback row's source capacitance; the clock)
     variable condition_notes {dvin overdrive csrc source_cap fclk clock}
     # the notes each row's bench writes (--conditions: a record without one of them is refused)
     variable notes_of {delay dvin cm_low dvin cm_high dvin fclk dvin energy {dvin fclk} kickback {csrc dvin}}
@@ -120,6 +120,13 @@ proc check::parse {text spec fname} {
     dict create points $points figures $figures expected $expected
 }
 
+# A record's notes (key=value ...) as a dict.
+proc check::notes {extras} {
+    set d [dict create]
+    foreach kv $extras { if {[regexp {^([^=]+)=(.*)$} $kv -> k v]} { dict set d $k $v } }
+    return $d
+}
+
 # A number as a bench writes it: SI, or with a SPICE scale suffix (1m, 200f, 20meg); "" if neither.
 proc check::spice_number {s} {
     if {[string is double -strict $s]} { return $s }
@@ -130,9 +137,8 @@ proc check::spice_number {s} {
 # The table's value of a condition a bench writes in its notes (see condition_notes).
 proc check::condition_of {spec what} {
     switch $what {
-        overdrive  { spec::overdrive $spec }
-        source_cap { dict get $spec kickback source_cap }
-        clock      { spec::limit_si [dict get $spec fclk] }
+        clock   { spec::limit_si [dict get $spec fclk] }
+        default { spec::condition $spec $what }
     }
 }
 
@@ -144,8 +150,7 @@ proc check::conditions_held {spec row extras where} {
     variable condition_notes
     variable notes_of
     variable need_conditions
-    set notes [dict create]
-    foreach kv $extras { regexp {^([^=]+)=(.*)$} $kv -> k v; dict set notes $k $v }
+    set notes [notes $extras]
     dict for {note what} $condition_notes {
         if {![dict exists $notes $note]} {
             if {$need_conditions && [dict exists $notes_of $row] && $note in [dict get $notes_of $row]} {
@@ -460,8 +465,7 @@ proc check::listed_moved {was now} {
 
 # Does a record's note list (key=value ...) carry every key=value of a listed condition?
 proc check::cond_holds {conds extras} {
-    set have [dict create]
-    foreach kv $extras { if {[regexp {^([^=]+)=(.*)$} $kv -> k v]} { dict set have $k $v } }
+    set have [notes $extras]
     dict for {k v} $conds {
         if {![dict exists $have $k]} { return "the record has no $k" }
         set h [dict get $have $k]

@@ -52,7 +52,7 @@ set spec [spec::read]
 proc si {row} { format %g [spec::limit_si [dict get $::spec $row]] }
 # the table's bench conditions, as scripts/spec_env.tcl gives them to scripts/run_bench.sh
 set COND [dict create VDD [si supply] FCLK [si fclk] CM_LOW [si cm_low] CM_HIGH [si cm_high] \
-              CSRC [dict get $spec kickback source_cap] VOD [spec::overdrive $spec]]
+              CSRC [spec::condition $spec source_cap] VOD [spec::condition $spec overdrive]]
 
 # Units CACE converts itself (cace.common.spiceunits) stay in the table's display unit, so that
 # CACE prints 1.159 ns, not 0.000 s; others (pJ, um2) go to SI. Results always come back in SI.

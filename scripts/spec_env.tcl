@@ -7,5 +7,5 @@ foreach {var row} {SPEC_VDD supply SPEC_FCLK fclk SPEC_CM_LOW cm_low SPEC_CM_HIG
 }
 # conditions the statement writes with a figure: the kickback row's source capacitance, and the
 # delay row's overdrive (every decision a bench judges is made at it)
-puts "SPEC_CSRC=[dict get $s kickback source_cap]"
-puts "SPEC_VOD=[spec::overdrive $s]"
+puts "SPEC_CSRC=[spec::condition $s source_cap]"
+puts "SPEC_VOD=[spec::condition $s overdrive]"

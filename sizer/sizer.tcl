@@ -94,7 +94,7 @@ proc sizer::report {topo d tables spec} {
     puts [format "%-5s %-5s %5s  %-9s %-9s %-9s %-9s %-9s %-9s %-9s %-9s" $topo corner temp \
         delay/ns t0/ns tlatch/ns noise/uV offset/mV energy/pJ kick/mV fclk/MHz]
     set scale {delay 1e-9 t0 1e-9 tlatch 1e-9 noise 1e-6 offset 1e-3 energy 1e-12 kickback 1e-3 fclk 1e6}
-    set all [opt::contexts $tables $spec [spec::overdrive $spec]]
+    set all [opt::contexts $tables $spec [spec::condition $spec overdrive]]
     dict for {corner tab} $tables {
         foreach temp {0 27 85} {
             set cx [lmap c $all {
@@ -124,7 +124,7 @@ proc sizer::cmd_size {o} {
         set ns [string tolower $topo]
         # the sizes in the cell's schematic are one of the search's seeds (none if unreadable)
         set seeds [expr {[catch {knobs_of $topo $o} sd] ? {} : [list $sd]}]
-        if {[catch {opt::size $ns $tables $spec [spec::overdrive $spec] [opt::relaxed_rows $listed $topo] $seeds} r opts]} {
+        if {[catch {opt::size $ns $tables $spec [spec::condition $spec overdrive] [opt::relaxed_rows $listed $topo] $seeds} r opts]} {
             set ec [dict get $opts -errorcode]
             if {[lrange $ec 0 1] ne {SIZER UNMET}} { return -options $opts $r }
             lappend unmet $r
@@ -204,7 +204,7 @@ proc sizer::cmd_predict {o} {
             foreach temp [dict get $o temp] {
                 set tab [devtable::slice $table $temp]
                 foreach vcm $vcms {
-                    foreach dvin [expr {[llength [dict get $o overdrive]] ? [dict get $o overdrive] : [spec::overdrive $spec]}] {
+                    foreach dvin [expr {[llength [dict get $o overdrive]] ? [dict get $o overdrive] : [spec::condition $spec overdrive]}] {
                         set c [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0]
                         set f [${ns}::evaluate $c $d]
                         set kv [lmap k {t0 tlatch delay noise offset energy kickback fclk} {format %s=%.5g $k [dict get $f $k]}]
@@ -221,7 +221,7 @@ proc sizer::cmd_predict {o} {
 # at every corner and temperature.
 proc sizer::cm_range {ns d tables spec} {
     set lim [spec::limit_si [dict get $spec delay]]
-    set cx [opt::contexts $tables $spec [spec::overdrive $spec]]
+    set cx [opt::contexts $tables $spec [spec::condition $spec overdrive]]
     set mid [opt::mid_cm $cx]
     set ok {{v} {
         upvar 1 cx cx ns ns d d lim lim mid mid

@@ -262,6 +262,9 @@ proc spec::judge {row value} {
     list [expr {$m >= 0 ? "PASS" : "FAIL"}] $m
 }
 
-# The overdrive every decision of the table is judged at: the delay row's (the statement of work,
-# requirement 2: "delay <= 1.5 ns at 1 mV overdrive"), in V.
-proc spec::overdrive {spec} { dict get $spec delay overdrive }
+# A condition the statement writes with a figure (overdrive: the delay row's 1 mV, at which every
+# decision is judged; source_cap: the kickback row's 200 fF), in SI units, from the row carrying it.
+proc spec::condition {spec c} {
+    dict for {id row} $spec { if {[dict exists $row $c]} { return [dict get $row $c] } }
+    error "spec: no row carries the condition $c"
+}
