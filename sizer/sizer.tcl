@@ -195,6 +195,8 @@ proc sizer::cmd_predict {o} {
         set lo [spec::limit_si [dict get $spec cm_low]]; set hi [spec::limit_si [dict get $spec cm_high]]
         set vcms [list $lo [expr {0.5 * ($lo + $hi)}] $hi]
     }
+    set dvins [dict get $o overdrive]
+    if {![llength $dvins]} { set dvins [spec::condition $spec overdrive] }
     set vdd [spec::limit_si [dict get $spec supply]]
     foreach topo [topologies $o] {
         set ns [string tolower $topo]
@@ -204,7 +206,7 @@ proc sizer::cmd_predict {o} {
             foreach temp [dict get $o temp] {
                 set tab [devtable::slice $table $temp]
                 foreach vcm $vcms {
-                    foreach dvin [expr {[llength [dict get $o overdrive]] ? [dict get $o overdrive] : [spec::condition $spec overdrive]}] {
+                    foreach dvin $dvins {
                         set c [dict create corner $corner tab $tab temp $temp vdd $vdd vcm $vcm dvin $dvin cload 0.0]
                         set f [${ns}::evaluate $c $d]
                         set kv [lmap k {t0 tlatch delay noise offset energy kickback fclk} {format %s=%.5g $k [dict get $f $k]}]
