@@ -240,7 +240,7 @@ band-full: $(BAND_FULL_OKS)
 # Layout sign-off of the DTC (mk/layout.mk), on the committed mag/: DRC (Magic and KLayout), LVS,
 # the Magic layout check, the committed view against the generator's (layout-same), and the
 # layout's planted faults (each must be caught); one test per check and per fault.
-LAY_FAULTS := $(wildcard tests/cases/layout_faults/*.tcl tests/fixtures/layout_faults/*.awk)
+LAY_FAULTS := $(wildcard $(addprefix tests/cases/layout_faults/*.,tcl awk) $(addprefix tests/fixtures/layout_faults/*.,tcl awk))
 test-layout:
 	@p=0; f=0; for t in drc lvs check-layout layout-same; do \
 	  if $(MAKE) --no-print-directory $$t; then p=$$((p+1)); else f=$$((f+1)); echo "test-layout: $$t FAILED"; fi; done; \

@@ -1,17 +1,23 @@
 #!/bin/bash
-# Layout planted faults: each tests/cases/layout_faults/NAME.tcl edits a copy of mag/ (in Magic),
-# each tests/fixtures/layout_faults/NAME.awk edits the text of the one file its "# file:" line
-# names in such a copy (damage to a committed file as it would be committed); a fault names on
-# its first "# check:" line the check that must catch it:
+# Layout planted faults: each NAME.tcl edits a copy of mag/ (in Magic), each NAME.awk edits the
+# text of the one file its "# file:" line names in such a copy (damage to a committed file as it
+# would be committed); ours are in tests/cases/layout_faults/, taken ones in
+# tests/fixtures/layout_faults/. A fault names on its first "# check:" line the check that must
+# catch it:
 #   lvs          scripts/lvs.sh must fail
 #   lvs-property scripts/lvs.sh must fail with property errors
-#   drc          scripts/drc.sh must fail
+#   drc          scripts/drc.sh, each deck judged on its own against the fault's "# magic: X" and
+#                "# klayout: X" lines: X a rule name (the deck must report that rule; Magic's is
+#                the name in its message's brackets) or "none" (the deck must report 0 errors:
+#                the same damage at the rule, or a rule the deck has not); both lines required
+#   drc-refused  scripts/drc.sh must refuse the input ("cannot run", no count from either deck)
 #   layout       scripts/check_layout.tcl must fail
 # usage: scripts/layout_faults.sh [MAGDIR] [DEVDIR] [OUTDIR] [NAME ...]
-# Prints "PASS fault NAME caught by CHECK" or "FAIL ..." per fault; exit 1 if any fault escapes.
+# Prints "PASS fault NAME ..." or "FAIL fault NAME ..." per fault; exit 1 if any fault escapes.
 set -uo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/scripts/check_kit.sh"; check_kit layout_faults.sh || exit 1   # $PDK_ROOT/$PDK: sky130A only
+source "$ROOT/scripts/drc_expect.sh"
 MAGDIR=$(cd "${1:-$ROOT/mag}" && pwd)
 DEVDIR=$(cd "${2:-$ROOT/build/layout/dev}" && pwd)
 OUT=${3:-$ROOT/build/layout_faults}
@@ -21,13 +27,19 @@ CASES=$ROOT/tests/cases/layout_faults
 TAKEN=$ROOT/tests/fixtures/layout_faults
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
 NAMES=("$@")
-[ ${#NAMES[@]} -gt 0 ] || for f in "$CASES"/*.tcl "$TAKEN"/*.awk; do [ -f "$f" ] && NAMES+=("$(basename "${f%.*}")"); done
+[ ${#NAMES[@]} -gt 0 ] || for f in "$CASES"/*.tcl "$CASES"/*.awk "$TAKEN"/*.tcl "$TAKEN"/*.awk; do [ -f "$f" ] && NAMES+=("$(basename "${f%.*}")"); done
+
+# the source of fault NAME: ours first, then the taken ones
+fault_file() {
+  local f
+  for f in "$CASES/$1.tcl" "$CASES/$1.awk" "$TAKEN/$1.tcl" "$TAKEN/$1.awk"; do [ -f "$f" ] && { echo "$f"; return 0; }; done
+  return 1
+}
 
 # the unfaulted layout must pass every check, or a "caught" fault proves nothing
 bad=0
 for name in "${NAMES[@]}"; do
-  f=$CASES/$name.tcl; [ -f "$f" ] || f=$TAKEN/$name.awk
-  [ -f "$f" ] || { echo "FAIL fault $name: no $CASES/$name.tcl or $TAKEN/$name.awk"; bad=1; continue; }
+  f=$(fault_file "$name") || { echo "FAIL fault $name: no $name.tcl or $name.awk in $CASES or $TAKEN"; bad=1; continue; }
   check=$(sed -n 's/^# check: *\([a-z-]*\).*/\1/p' "$f" | head -1)
   d=$OUT/$name
   rm -rf "$d"; mkdir -p "$d"; cp -r "$MAGDIR" "$d/mag"
@@ -59,14 +71,32 @@ EOF
         if [ "$check" = lvs-property ]; then echo "$res" | grep -q "property errors" && caught=1; else caught=1; fi
       fi ;;
     drc)
+      # each deck on its own: a fault one deck alone catches says nothing of the other
+      want_m=$(sed -n 's/^# magic: *\([^ ]*\).*/\1/p' "$f" | head -1)
+      want_k=$(sed -n 's/^# klayout: *\([^ ]*\).*/\1/p' "$f" | head -1)
+      if [ -z "$want_m" ] || [ -z "$want_k" ]; then
+        echo "FAIL fault $name: a drc fault needs a '# magic:' and a '# klayout:' line (a rule, or none)"; bad=1; continue
+      fi
+      res=$(bash "$ROOT/scripts/drc.sh" "$d/mag" "$DEVDIR" "$d/drc" 2>&1)
+      jm=$(drc_deck magic "$want_m" "$res"); jk=$(drc_deck klayout "$want_k" "$res")
+      if [ "${jm%% *}" = ok ] && [ "${jk%% *}" = ok ]; then
+        echo "PASS fault $name held by drc: ${jm#ok }; ${jk#ok }"
+      else
+        for j in "$jm" "$jk"; do [ "${j%% *}" = bad ] && echo "FAIL fault $name escaped drc: ${j#bad }"; done
+        echo "$res" | grep '^drc.sh: cannot run' | head -2 | sed "s/^/  ($name) /"
+        bad=1
+      fi
+      continue ;;
+    drc-refused)
       res=$(bash "$ROOT/scripts/drc.sh" "$d/mag" "$DEVDIR" "$d/drc" 2>&1); rc=$?
-      caught=$([ $rc -ne 0 ] && echo 1 || echo 0) ;;
+      caught=0
+      if [ $rc -ne 0 ] && echo "$res" | grep -q '^drc.sh: cannot run' && ! echo "$res" | grep -Eq '^DRC (magic|klayout) [0-9]'; then caught=1; fi ;;
     layout)
       res=$(cd "$d" && MAGDIR=$d/mag DEVDIR=$DEVDIR OUT=$d/check magic -dnull -noconsole -rcfile "$RC" "$ROOT/scripts/check_layout.tcl" 2>&1 | grep '^CHECK'); rc=${PIPESTATUS[0]}
       caught=$([ $rc -ne 0 ] && echo 1 || echo 0) ;;
     *) echo "FAIL fault $name: unknown check '$check'"; bad=1; continue ;;
   esac
-  why=$(echo "$res" | grep -E 'FAIL|DRC (magic|klayout) [1-9]' | head -2 | tr '\n' ' ')
+  why=$(echo "$res" | grep -E 'FAIL|cannot run' | head -2 | tr '\n' ' ')
   if [ $caught = 1 ]; then
     echo "PASS fault $name caught by $check: $why"
   else

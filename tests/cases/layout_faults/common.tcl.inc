@@ -10,3 +10,37 @@ proc labelbox {cell name} {
   }
   error "no label $name in $cell"
 }
+# freespot: a point 6 um left of comparator_dtc's bounding box, at its bottom: nothing of the
+# layout is within any rule's reach there, so a shape drawn there meets only what the fault draws.
+proc freespot {} {
+  load comparator_dtc
+  select top cell
+  lassign [box values] x1 y1 x2 y2
+  list [expr {$x1 - 1200}] $y1
+}
+# met1_pair GAP: two tied-off metal1 squares (1 x 1 um, each on a local-interconnect pad through
+# an mcon, so neither is floating metal) GAP internal units (5 nm) apart, at the free spot.
+proc met1_pair {gap} {
+  lassign [freespot] x0 y0
+  foreach k {0 1} {
+    set xa [expr {$x0 + $k * (200 + $gap)}]
+    box values $xa $y0 [expr {$xa + 200}] [expr {$y0 + 200}]
+    paint metal1
+    box values [expr {$xa + 40}] [expr {$y0 + 40}] [expr {$xa + 160}] [expr {$y0 + 160}]
+    paint locali
+    box values [expr {$xa + 70}] [expr {$y0 + 70}] [expr {$xa + 130}] [expr {$y0 + 130}]
+    paint viali
+  }
+  save comparator_dtc
+}
+# ring_strip GAP: a 1 um wide p+ tap strip grown from the input pair's guard ring toward the left
+# end dummy XMD1_0, ending GAP internal units (5 nm) from the dummy's n+ diffusion (the damage of
+# the taken ring_strip_0p265, at other gaps).
+proc ring_strip {gap} {
+  load dtc_inpair
+  select cell XMD1_0
+  lassign [box values] x1 y1 x2 y2
+  box values [expr {$x1 - $gap - 200}] [expr {$y1 + 200}] [expr {$x1 - $gap}] [expr {$y1 + 400}]
+  paint mvpsubdiff
+  save dtc_inpair
+}

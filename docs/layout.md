@@ -11,8 +11,8 @@ make pex             # build/pex/comparator_dtc_pex_{c,rc}.spice (flat, same pin
                      # + per-net capacitance of the differential pairs (build/pex/caps_{c,rc}.txt)
                      # + the bounding box (the area row's figure after extraction)
 make check-layout    # scripts/check_layout.tcl: dtc_inpair (ring, centroid, dummies), isolated wells
-make layout-faults   # tests/cases/layout_faults/*.tcl (Magic edits) and tests/fixtures/layout_faults/
-                     # *.awk (text edits of one committed file), each on a copy of mag/
+make layout-faults   # tests/cases/layout_faults/ and tests/fixtures/layout_faults/ (taken): *.tcl
+                     # (Magic edits), *.awk (text edits of one committed file), each on a copy of mag/
 ```
 (`mk/layout.mk`, included from the Makefile.) Status lines: `build/status/comparator_dtc.{lay,drc,lvs,pex}`.
 Every sign-off target reads the committed `mag/`, never the generator's copy: what is signed off is
@@ -21,7 +21,7 @@ a run leaves any committed file changed. A committed cell that differs from the 
 (edited by hand, or not regenerated after new sizes), a committed cell the generator no longer
 writes, or a generated cell not committed fails `layout-same`, which names the file and the layers
 whose rectangle counts differ.
-All seven targets together take about 35 s on an idle machine (about 60 s with the machine loaded by
+All seven targets together take about 80 s on an idle machine (each DRC fault about 6 s; longer with the machine loaded by
 simulations). Run a bench on an extracted netlist (the run directory gets the tag as suffix):
 ```
 NETLIST=$PWD/build/pex/comparator_dtc_pex_c.spice  SOURCE=pex TAG=pex bash scripts/sim_point.sh short comparator_dtc delay tt 27
@@ -125,6 +125,12 @@ from `scripts/pex.sh`).
 
 ## Sign-off results (these sizes)
 - DRC: 0 (Magic drc(full)), 0 (KLayout sky130A_mr.drc, feol beol offgrid floating_met).
+  `scripts/drc.sh` reports a deck that could not check the layout as "unknown" and fails: a
+  layout file that is missing, not whole (header to `<< end >>`) or that Magic reads only in part
+  (format error, a cell it creates empty), an empty top cell, a Magic style other than drc(full),
+  a KLayout run that stops with an error, writes no report, or whose log lacks its FEOL, BEOL or
+  OFFGRID-ANGLES section (the deck run without `-rd feol=1` or `-rd beol=1` skips those rules and
+  reports 0 on anything).
 - LVS: "Circuits match uniquely", pins match, no property errors (kit's netgen setup unchanged;
   the dummies compared as parallel devices: 4 x 2.335 against XMD1 + XMD2 = 2 x 4.67 um).
 - Layout check (`scripts/check_layout.tcl`): the pair's ring closed and tied to VSS, 4+4 units
@@ -132,9 +138,29 @@ from `scripts/pex.sh`).
   Msw1/Msw2 (the schematic's nfets whose body is not VSS) inside deep n-well and outside n-well,
   their p-wells extracted on SN/SP (their sources), the deep n-well's n-well ring closed and
   tied to VDD.
-- Faults: fn_fp_short (LVS), ring_spacing (DRC), ring_deleted (layout check), pair_missized
+- Faults: fn_fp_short (LVS), ring_deleted and ring_stripped (layout check), pair_missized
   (LVS property: finger W 4.2 vs 4.67), net_open (LVS: INP trunk's vias removed), dnw_removed
   (layout check: deep n-well deleted): all caught.
+- DRC faults, each deck judged on its own against the rule the fault names (`# magic:` and
+  `# klayout:` lines; `none` = the deck must report 0):
+
+  | fault | damage | Magic drc(full) | KLayout |
+  |---|---|---|---|
+  | ring_spacing | guard-ring tap 0.1 um from the end dummy's n+ diffusion | diff/tap.3 | difftap.3 |
+  | ring_strip_0p265 (taken) | tap strip 0.265 um from it, one grid step under difftap.3 | diff/tap.3 | difftap.3 |
+  | ring_strip_0p270 | 0.27 um: KLayout's rule passes; Magic holds n+ diffusion to p+ tap to 0.37 um | diff/tap.15b | none |
+  | ring_strip_0p365 | one grid step under Magic's diff/tap.15b | diff/tap.15b | none |
+  | ring_strip_0p370 | at diff/tap.15b | none | none |
+  | met1_gap_0p135 | two tied-off metal1 squares 0.135 um apart (met1.2 / m1.2 is 0.14 um) | met1.2 | m1.2 |
+  | met1_gap_0p140 | the same, 0.14 um apart | none | none |
+  | met2_floating | a metal2 square without a via | none | m2.x |
+  | nwell_no_tap | an n-well without an n+ tap (a drc(full) rule only) | nwell.4 | none |
+
+  The kit's KLayout deck has no difftap.15b, so between 0.27 and 0.37 um the decks disagree and
+  Magic's stricter figure holds. Garbled input (`top_not_layout`, `top_cut`, `latch_bad_line`):
+  DRC refuses, no count. No case draws an off-grid vertex: Magic writes only the 5 nm grid
+  (`scalegrid` finer than it is refused), so the OFFGRID-ANGLES section is held only by its log
+  line.
 - Area 1422 um2 (bounding box, sizes of 2026-12-17) against the 1500 um2 row.
 
 ## Post-layout figures
