@@ -44,3 +44,23 @@ proc ring_strip {gap} {
   paint mvpsubdiff
   save dtc_inpair
 }
+# ntap_pair GAP: in one n-well (3 x 2.5 um) at the free spot, 2.4 um above it, an MV p+ diffusion
+# (0.5 x 1 um, as a pFET's source) and an MV n+ tap (the same, contacted on local interconnect)
+# GAP internal units (5 nm) apart: the two are bound only by diffusion-to-tap spacing (0.27 um).
+proc ntap_pair {gap} {
+  lassign [freespot] x0 y0
+  set y [expr {$y0 + 2400}]
+  box values $x0 $y [expr {$x0 + 600}] [expr {$y + 500}]
+  paint nwell
+  set xp [expr {$x0 + 66}]
+  box values $xp [expr {$y + 66}] [expr {$xp + 100}] [expr {$y + 266}]
+  paint mvpdiff
+  set xn [expr {$xp + 100 + $gap}]
+  box values $xn [expr {$y + 66}] [expr {$xn + 100}] [expr {$y + 266}]
+  paint mvnsubdiff
+  box values [expr {$xn + 33}] [expr {$y + 140}] [expr {$xn + 67}] [expr {$y + 174}]
+  paint mvnsubdiffcont
+  box values [expr {$xn + 10}] [expr {$y + 100}] [expr {$xn + 90}] [expr {$y + 240}]
+  paint locali
+  save comparator_dtc
+}

@@ -151,6 +151,8 @@ from `scripts/pex.sh`).
   | ring_strip_0p270 | 0.27 um: KLayout's rule passes; Magic holds n+ diffusion to p+ tap to 0.37 um | diff/tap.15b | none |
   | ring_strip_0p365 | one grid step under Magic's diff/tap.15b | diff/tap.15b | none |
   | ring_strip_0p370 | at diff/tap.15b | none | none |
+  | ntap_gap_0p265 | a p+ diffusion and an n+ tap in one n-well 0.265 um apart (only diff/tap.3 binds) | diff/tap.3 | difftap.3 |
+  | ntap_gap_0p270 | the same, 0.27 um apart | none | none |
   | met1_gap_0p135 | two tied-off metal1 squares 0.135 um apart (met1.2 / m1.2 is 0.14 um) | met1.2 | m1.2 |
   | met1_gap_0p140 | the same, 0.14 um apart | none | none |
   | met2_floating | a metal2 square without a via | none | m2.x |
