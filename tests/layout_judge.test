@@ -66,34 +66,30 @@ test judge-12 {a rule name with regular-expression characters is matched as text
 } -result {bad bad}
 
 # every DRC fault names what each deck must report, and the faults hold each deck on both sides
-# of a limit: for each deck, one fault it must report and one it must pass
+# of a limit: for each deck, one fault it must report and one it must pass.
+# wants: fault name -> {magic-expectation klayout-expectation}, "" where the line is missing
 set wants {}
 foreach f [glob [file join $here cases layout_faults *.tcl] [file join $here fixtures layout_faults *.tcl]] {
     set t [read [set ch [open $f]]]; close $ch
     if {![regexp -line {^# check: *drc$} $t]} continue
+    set wm [set wk {}]
     regexp -line {^# magic: *(\S+)} $t -> wm
     regexp -line {^# klayout: *(\S+)} $t -> wk
-    lappend wants [file rootname [file tail $f]] $wm $wk
+    dict set wants [file rootname [file tail $f]] [list $wm $wk]
 }
 test judge-faults-1 {every drc fault has a magic and a klayout expectation} -body {
-    set bad {}
-    foreach f [glob [file join $here cases layout_faults *.tcl] [file join $here fixtures layout_faults *.tcl]] {
-        set t [read [set ch [open $f]]]; close $ch
-        if {[regexp -line {^# check: *drc$} $t] && !([regexp -line {^# magic: *\S+} $t] && [regexp -line {^# klayout: *\S+} $t])} { lappend bad $f }
-    }
-    set bad
+    dict keys [dict filter $wants script {name w} {expr {"" in $w}}]
 } -result {}
 test judge-faults-2 {each deck has a fault it must report and one (at a rule) it must pass} -body {
     set r {}
-    foreach {i deck} {1 magic 2 klayout} {
-        set caught 0; set clean 0
-        foreach {name wm wk} $wants { if {[lindex [list $name $wm $wk] $i] eq "none"} { incr clean } else { incr caught } }
-        lappend r $deck [expr {$caught > 0}] [expr {$clean > 0}]
+    foreach {i deck} {0 magic 1 klayout} {
+        set deckwants [lmap w [dict values $wants] {lindex $w $i}]
+        lappend r $deck [expr {[llength [lsearch -all -not -exact $deckwants none]] > 0}] [expr {"none" in $deckwants}]
     }
     set r
 } -result {magic 1 1 klayout 1 1}
 test judge-faults-3 {the taken case one grid step under difftap.3 is held on both decks by its rule} -body {
-    dict get [dict create {*}[concat {*}[lmap {n m k} $wants {list $n [list $m $k]}]]] ring_strip_0p265
+    dict get $wants ring_strip_0p265
 } -result {diff/tap.3 difftap.3}
 
 cleanupTests
