@@ -247,6 +247,9 @@ test-layout:
 	  $(MAKE) --no-print-directory layout-faults | tee $(BUILD)/layout_faults.txt; \
 	  p=$$((p + $$(grep -c '^PASS' $(BUILD)/layout_faults.txt))); f=$$((f + $$(grep -c '^FAIL' $(BUILD)/layout_faults.txt))); \
 	  [ $$(grep -c '^PASS' $(BUILD)/layout_faults.txt) = $(words $(LAY_FAULTS)) ] || f=$$((f+1)); \
+	  $(MAKE) --no-print-directory lvs-damage | tee $(BUILD)/lvs_damage.txt; \
+	  p=$$((p + $$(grep -c '^PASS' $(BUILD)/lvs_damage.txt))); f=$$((f + $$(grep -c '^FAIL' $(BUILD)/lvs_damage.txt))); \
+	  [ $$(grep -c '^PASS' $(BUILD)/lvs_damage.txt) = $$(cat $(LVS_DAMAGE) | grep -cv '^[[:space:]]*\(#\|$$\)') ] || f=$$((f+1)); \
 	  echo "layout $$p $$f" >> $(BUILD)/test-results.txt; [ $$f = 0 ]
 
 # The DTC sizing study with the layout's wiring lumped on the nodes (docs/dtc-feasibility.md; long)

@@ -14,7 +14,7 @@ LAY_STAMP = $(BUILD)/layout/.generated
 # the committed view: a change to any of its files reruns the sign-off
 LAY_MAG   = $(wildcard mag/*.mag)
 
-.PHONY: layout layout-same drc lvs pex check-layout layout-faults wiring
+.PHONY: layout layout-same drc lvs lvs-damage pex check-layout layout-faults wiring
 
 # sizes come from the schematic only: its LVS netlist is the generator's input
 $(LAY_NET): xschem/comparator_dtc.sch scripts/netlist.sh
@@ -53,6 +53,12 @@ lvs: $(LAY_STAMP) $(LAY_MAG)
 	@if grep -q '^LVS match uniquely' $(BUILD)/lvs/summary.txt; then echo "match uniquely" ; else echo "FAIL"; fi \
 	  > $(BUILD)/status/comparator_dtc.lvs
 	@grep -q '^LVS match uniquely' $(BUILD)/lvs/summary.txt
+
+# copies of the schematic's LVS netlist damaged one way each (a device's W or L just past or inside
+# the kit's tolerance, ports swapped on the .subckt line), each compared with the committed layout
+LVS_DAMAGE := $(wildcard tests/cases/lvs_damage/*.txt tests/fixtures/lvs_damage/*.txt)
+lvs-damage: $(LAY_STAMP) $(LAY_MAG) $(LAY_NET)
+	@bash scripts/lvs_damage.sh mag $(LAY_DEV) $(BUILD)/lvs_damage $(LAY_NET) $(LVS_DAMAGE)
 
 # C and R+C netlists (PEX_C, set in the Makefile, is what CI's pex points run on)
 pex: $(PEX_C)

@@ -6,6 +6,8 @@
 # catch it:
 #   lvs          scripts/lvs.sh must fail
 #   lvs-property scripts/lvs.sh must fail with property errors
+#   lvs-clean    scripts/lvs.sh must match (damage inside the setup's tolerance: the other side
+#                of an lvs-property fault)
 #   drc          scripts/drc.sh, each deck judged on its own against the fault's "# magic: X" and
 #                "# klayout: X" lines: X a rule name (the deck must report that rule; Magic's is
 #                the name in its message's brackets) or "none" (the deck must report 0 errors:
@@ -64,10 +66,17 @@ EOF
     echo "FAIL fault $name: the fault changed nothing in the copy ($d/mag)"; bad=1; continue
   fi
   case $check in
-    lvs|lvs-property)
+    lvs|lvs-property|lvs-clean)
       res=$(bash "$ROOT/scripts/lvs.sh" "$d/mag" "$DEVDIR" "$d/lvs" 2>&1); rc=$?
       caught=0
-      if [ $rc -ne 0 ]; then
+      if [ "$check" = lvs-clean ]; then
+        if [ $rc -eq 0 ] && echo "$res" | grep -q '^LVS match uniquely'; then
+          echo "PASS fault $name held by lvs-clean: LVS match uniquely"
+        else
+          echo "FAIL fault $name: LVS must match inside the tolerance: $(echo "$res" | tail -1)"; bad=1
+        fi
+        continue
+      elif [ $rc -ne 0 ]; then
         if [ "$check" = lvs-property ]; then echo "$res" | grep -q "property errors" && caught=1; else caught=1; fi
       fi ;;
     drc)

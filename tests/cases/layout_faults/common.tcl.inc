@@ -64,3 +64,26 @@ proc ntap_pair {gap} {
   paint locali
   save comparator_dtc
 }
+# redraw_units CELL PREFIX MODEL W: every unit PREFIX_k of CELL redrawn by the kit's generator with
+# W (um) per finger in place of the schematic's, same L, finger count and gate-contact side (the
+# generated cell's name, dtcdev_<n|p>_w.._l<L>_f<nf>[_t], carries them), aligned on that side so
+# all wiring still lands.
+proc redraw_units {cell prefix model w} {
+  load $cell
+  foreach inst [lsort [cellname list childinst $cell]] {
+    if {![string match ${prefix}_* $inst]} continue
+    select cell $inst
+    regexp {_l([0-9p]+)_f(\d+)(_t)?$} [instance list celldef $inst] -> l nf top
+    set l [string map {p .} $l]
+    set top [expr {$top ne ""}]
+    lassign [box values] x1 y1 x2 y2
+    delete
+    box values $x1 $y1 $x1 $y1
+    magic::gencell sky130::$model $inst w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}] full_metal 1
+    if {$top} {
+      select cell $inst
+      lassign [box values] - - - ny2
+      move n [expr {$y2 - $ny2}]
+    }
+  }
+}

@@ -123,7 +123,7 @@ converter against that converter's statement (`--statement FILE`).
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); a point outside its band fails unless `spec/unmet.txt` lists it (a `band` row; `scripts/band_check.tcl`); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V). Offset and noise are sampled figures: a fault counts as caught on them only when the figure's lower 95 % bound is over the limit, and the sound cell as meeting the row only when its upper bound is under it. A row a fault does not catch fails CI unless `spec/unmet.txt` lists it (a `fault` row) |
-| `make test-layout` | the DTC's layout sign-off on the committed `mag/` as committed: DRC (Magic, KLayout), LVS, the layout check, `layout-same` (the committed cells byte-identical to the generator's copy from the committed schematic, `scripts/layout_same.sh`) and the planted layout faults (`tests/cases/layout_faults/`, and the taken damage in `tests/fixtures/layout_faults/`). Each DRC deck is judged on its own on every DRC fault: it must report the rule the fault names, or 0 where the fault is drawn at a rule (one 5 nm grid step past and at the rule for both decks: diffusion-to-tap spacing (difftap.3) in an n-well and from the input pair's guard ring (where Magic's diff/tap.15b binds), met1 spacing; a floating metal2 for KLayout's floating-metal check, an untapped n-well for Magic's drc(full)). A layout file Magic would read as less than it is, a Magic style other than drc(full), or a KLayout run without its FEOL, BEOL or OFFGRID section is refused, never counted as 0 (`tests/cases/layout_faults/*.awk` garble the input). No case draws an off-grid vertex: Magic writes only the 5 nm grid, so the off-grid check is held only by its section's log line. CI then fails if the run changed any committed file (`scripts/tree_unchanged.sh`) |
+| `make test-layout` | the DTC's layout sign-off on the committed `mag/` as committed: DRC (Magic, KLayout), LVS, the layout check, `layout-same` (the committed cells byte-identical to the generator's copy from the committed schematic, `scripts/layout_same.sh`) and the planted layout faults (`tests/cases/layout_faults/`, and the taken damage in `tests/fixtures/layout_faults/`) and the LVS damage cases (`tests/cases/lvs_damage/`, the taken ones in `tests/fixtures/lvs_damage/`: copies of the schematic's LVS netlist with a device's W or L just past or inside the kit's 1 %, or ports swapped on the `.subckt` line, each must fail or pass as written). LVS holds the top cell's port order (netgen pairs pins by name); devices on the same four nets are compared by their summed W, as the kit's setup does, so one of the two all-VSS dummies 1.25 % wide passes. Each DRC deck is judged on its own on every DRC fault: it must report the rule the fault names, or 0 where the fault is drawn at a rule (one 5 nm grid step past and at the rule for both decks: diffusion-to-tap spacing (difftap.3) in an n-well and from the input pair's guard ring (where Magic's diff/tap.15b binds), met1 spacing; a floating metal2 for KLayout's floating-metal check, an untapped n-well for Magic's drc(full)). A layout file Magic would read as less than it is, a Magic style other than drc(full), or a KLayout run without its FEOL, BEOL or OFFGRID section is refused, never counted as 0 (`tests/cases/layout_faults/*.awk` garble the input). No case draws an off-grid vertex: Magic writes only the 5 nm grid, so the off-grid check is held only by its section's log line. CI then fails if the run changed any committed file (`scripts/tree_unchanged.sh`) |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
 | `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row other than a miss recorded out of reach |

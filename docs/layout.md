@@ -6,7 +6,10 @@ make layout          # netlist the schematic (LVS form), generate build/layout/g
                      # device cells build/layout/dev/*.mag, and copy the cells into mag/ (commit them)
 make layout-same     # mag/ against the generator's copy of the committed schematic: byte-identical
 make drc             # Magic drc(full) + KLayout sky130A_mr.drc (feol beol offgrid floating_met)
-make lvs             # Magic ext2spice lvs vs the xschem netlist, netgen with the kit setup (unchanged)
+make lvs             # Magic ext2spice lvs vs the xschem netlist, netgen with the kit setup (unchanged),
+                     # and the top cell's port order on the two .subckt lines
+make lvs-damage      # tests/cases/lvs_damage/ and tests/fixtures/lvs_damage/ (taken): copies of the
+                     # schematic's LVS netlist damaged by one sed expression each, must fail or pass
 make pex             # build/pex/comparator_dtc_pex_{c,rc}.spice (flat, same pins as the schematic)
                      # + per-net capacitance of the differential pairs (build/pex/caps_{c,rc}.txt)
                      # + the bounding box (the area row's figure after extraction)
@@ -132,7 +135,22 @@ from `scripts/pex.sh`).
   OFFGRID-ANGLES section (the deck run without `-rd feol=1` or `-rd beol=1` skips those rules and
   reports 0 on anything).
 - LVS: "Circuits match uniquely", pins match, no property errors (kit's netgen setup unchanged;
-  the dummies compared as parallel devices: 4 x 2.335 against XMD1 + XMD2 = 2 x 4.67 um).
+  the dummies compared as parallel devices: 4 x 2.335 against XMD1 + XMD2 = 2 x 4.67 um), and the
+  ports of the extracted top cell in the schematic's order. netgen pairs the top cell's pins by
+  name and never sees their order, so `scripts/lvs.sh` compares the two `.subckt` lines (ports in
+  order, continuation lines joined): a cell whose order differs is wired wrongly by every
+  instance that connects by position (the benches, the ADC, the symbol).
+- LVS damage (`make lvs-damage`, in `make test-layout`): the schematic's LVS netlist copied and
+  damaged by one sed expression a case, each compared with the committed layout. W and L just
+  past the kit's 1 % (Mc1 W 2.03, L 0.506; M1 W 97 and M2 W 95 of 96; Mtail2 W 4.94 of 5; MCKN1
+  W 0.849 of 0.84; MCAP1 L 2.021 of 2.0) fail with property errors; inside it (Mc1 W 2.01, M1 W
+  95.5, MCKN1 W 0.8475, MCAP1 L 2.019, Mtail1 L 0.504) match. Ports swapped on the `.subckt` line
+  (INP/INN, Q/QB, OUTP/OUTN, VDD/VSS, three rotated, a swap across a continuation line) and a
+  port dropped fail on the port order; the same line reflowed onto a continuation line in order
+  matches. A misspelt `.subckt` and a device line cut short fail. Devices on the same four nets
+  are compared by their summed W (the kit's parallel rule): the two dummies, all terminals on
+  VSS, are one device to netgen, so one of them 1.25 % wide (0.6 % of the sum) matches
+  (`md1_w_merged`) and both 1.25 % wide fail.
 - Layout check (`scripts/check_layout.tcl`): the pair's ring closed and tied to VSS, 4+4 units
   (24+24 fingers) in 2 rows, centroids coincide on both axes, dummies at both ends of every row;
   Msw1/Msw2 (the schematic's nfets whose body is not VSS) inside deep n-well and outside n-well,
@@ -140,7 +158,10 @@ from `scripts/pex.sh`).
   tied to VDD.
 - Faults: fn_fp_short (LVS), ring_deleted and ring_stripped (layout check), pair_missized
   (LVS property: finger W 4.2 vs 4.67), net_open (LVS: INP trunk's vias removed), dnw_removed
-  (layout check: deep n-well deleted): all caught.
+  (layout check: deep n-well deleted): all caught. Drawn one step of the generator's W grid
+  (0.01 um) from the kit's 1 %: mc1_w_past_tol (Mc1 drawn 2.03 um, 1.5 %) fails with property
+  errors, mc1_w_at_tol (2.02 um, at 1 %) matches. ports_inp_inn and ports_vdd_vss (two port
+  indices of the top cell exchanged, every shape as drawn) fail on the port order.
 - DRC faults, each deck judged on its own against the rule the fault names (`# magic:` and
   `# klayout:` lines; `none` = the deck must report 0):
 
