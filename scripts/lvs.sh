@@ -58,13 +58,13 @@ subckt_ports() {
 }
 pins_lay=$(subckt_ports "$OUT/${CELL}_lvs.spice" $CELL)
 pins_sch=$(subckt_ports "$SCH" $CELL)
-# the last (top-level) comparison decides
 fail=""
 if [ -z "$pins_lay" ] || [ -z "$pins_sch" ]; then
   fail="no ports on a .subckt $CELL line (layout: '$pins_lay', schematic: '$pins_sch')"
 elif [ "$pins_lay" != "$pins_sch" ]; then
   fail="port order differs: layout ($pins_lay), schematic ($pins_sch)"
 fi
+# the last (top-level) comparison decides
 tail -n 60 "$R" | grep -q "Circuits match uniquely" || fail="${fail:+$fail; }circuits do not match uniquely"
 grep -qi "property errors" "$R" && fail="${fail:+$fail; }property errors"
 grep -q "failed pin matching" "$R" && fail="${fail:+$fail; }pin mismatch"
