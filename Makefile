@@ -13,13 +13,13 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
+.PHONY: second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
 	@$(MAKE) --no-print-directory -k sim-typical; $(MAKE) --no-print-directory datasheet
 	@$(MAKE) --no-print-directory status
-	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\|notbuilt[[:space:]]\|band[[:space:]]\|fault[[:space:]]\)' $(UNMET)) figures not yet met, $$(grep -c '^[[:space:]]*band[[:space:]]' $(UNMET)) sizer points outside their band, $$(grep -c '^[[:space:]]*fault[[:space:]]' $(UNMET)) planted-fault rows not caught and $$(grep -c '^[[:space:]]*notbuilt[[:space:]]' $(UNMET)) parts of the statement not built ($(UNMET); CI prints them before its last line)."
+	@echo "make: open: $$(grep -cv '^[[:space:]]*\(#\|$$\|notbuilt[[:space:]]\|band[[:space:]]\|fault[[:space:]]\|second[[:space:]]\)' $(UNMET)) figures not yet met, $$(grep -c '^[[:space:]]*band[[:space:]]' $(UNMET)) sizer points outside their band, $$(grep -c '^[[:space:]]*fault[[:space:]]' $(UNMET)) planted-fault rows not caught, $$(grep -c '^[[:space:]]*second[[:space:]]' $(UNMET)) reported figures their second measure does not bear out and $$(grep -c '^[[:space:]]*notbuilt[[:space:]]' $(UNMET)) parts of the statement not built ($(UNMET); CI prints them before its last line)."
 
 
 help:
@@ -201,7 +201,7 @@ check-held: check-ci
 	  echo "held $$(grep -c '^HELD' $(BUILD)/results/held.txt) $$(( $$(grep -c '^NOT HELD' $(BUILD)/results/held.txt) + (rc != 0) ))" >> $(BUILD)/test-results.txt; exit $$rc
 # each row of the unmet list must matter: deleting any one of them fails CI's set (a band row: the
 # band's set; a fault row: its fault's verdict)
-check-unmet: check-ci band-ci sim-faults
+check-unmet: check-ci band-ci sim-faults second-ci
 	@BAND=$(BUILD)/band.txt bash scripts/unmet_each_row.sh $(BUILD)/results/short.txt $(UNMET) --partial > $(BUILD)/results/unmet_rows.txt; rc=$$?; \
 	  tail -1 $(BUILD)/results/unmet_rows.txt; grep '^FAIL' $(BUILD)/results/unmet_rows.txt; \
 	  echo "unmet_rows $$(grep -c '^PASS' $(BUILD)/results/unmet_rows.txt) $$(grep -c '^FAIL' $(BUILD)/results/unmet_rows.txt)" >> $(BUILD)/test-results.txt; exit $$rc
@@ -227,6 +227,28 @@ band-ci: sim-ci
 	@$(TCLSH) scripts/band_check.tcl $(BUILD)/band.txt --unmet $(UNMET) > $(BUILD)/band.check 2>&1; rc=$$?; cat $(BUILD)/band.check; \
 	  n=$$(sed -n 's/^band_check: \([0-9]*\) IN, \([0-9]*\) UNMET (listed), \([0-9]*\) FAIL$$/\1 \3/p' $(BUILD)/band.check); \
 	  echo "band $${n:-0 1}" >> $(BUILD)/test-results.txt; exit $$rc
+
+# Second measures (README, "Second measures"; scripts/second_check.tcl): every figure CI reports
+# against the same figure measured another way, within a stated band: each CI point's figures by an
+# independent deck (scripts/second_point.sh; noise: the bench's own .noise figure), the extracted
+# DTC's area by KLayout from the GDS Magic writes (scripts/area_gds.sh), the schematics' area
+# estimates recomputed from their netlists (scripts/area_netlist.tcl) and the DTC's set beside its
+# drawn layout. The generator's and the status table's area are reported figures too.
+SECOND_OKS := $(CI_PTS:%=$(BUILD)/second/%.ok)
+SECOND_DECKS := $(wildcard bench/tb_second_*.sp)
+$(BUILD)/second/%.ok: $(BUILD)/pts/%.ok scripts/second_point.sh $(SECOND_DECKS)
+	@mkdir -p $(@D); IFS=/ read -r mode cell bench ct <<< "$*"; \
+	  bash scripts/second_point.sh $$mode $$cell $$bench $${ct%_*} $${ct##*_} $(BUILD)/pts/$*.txt > $(@:.ok=.txt) 2> $(@:.ok=.err) \
+	  || { echo "second: $* failed:"; cat $(@:.ok=.err); exit 1; }; touch $@
+second-ci: check-ci $(SECOND_OKS) $(BUILD)/second/area.txt
+	@{ awk '/^LAYOUT comparator_dtc bbox [0-9.]+ x [0-9.]+ um, area [0-9.]+ um2/ { w = $$4; h = $$6; v = $$(NF - 1) } END { \
+	     print "DTC tt 27 pex area " (v == "" ? "NaN" : v "e-12") " reported=generator"; \
+	     print "DTC tt 27 pex area " (v == "" ? "NaN" : w * h "e-12") " reported=generator_bbox w_um=" w " h_um=" h }' $(BUILD)/layout/gen.log; \
+	   awk '/^[0-9.]+ um2$$/ { v = $$1 } END { print "DTC tt 27 pex area " (v == "" ? "NaN" : v "e-12") " reported=status" }' $(BUILD)/status/comparator_dtc.lay; } > $(BUILD)/second/reported.txt
+	@printf '%s\n' --first $(BUILD)/results/short.txt --first $(BUILD)/second/reported.txt $(BUILD)/second/area.txt $(SECOND_OKS:.ok=.txt) > $(BUILD)/second/args.txt
+	@mapfile -t a < $(BUILD)/second/args.txt; $(TCLSH) scripts/second_check.tcl --unmet $(UNMET) "$${a[@]}" > $(BUILD)/second.check 2>&1; rc=$$?; cat $(BUILD)/second.check; \
+	  n=$$(sed -n 's/^second_check: \([0-9]*\) PASS, \([0-9]*\) UNMET (listed), \([0-9]*\) FAIL$$/\1 \3/p' $(BUILD)/second.check); \
+	  echo "second $${n:-0 1}" >> $(BUILD)/test-results.txt; exit $$rc
 
 # The same band over the whole grid (long, outside CI): the full delay sweep (1-100 mV, both
 # polarities, three CMs) at every corner and temperature for the three cells, against the sizer.
@@ -275,7 +297,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
-	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci sim-faults test-tcl test-layout; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

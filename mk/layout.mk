@@ -69,6 +69,14 @@ $(PEX_C): $(LAY_STAMP) $(LAY_MAG) scripts/pex.sh scripts/pex_names.tcl scripts/p
 	  if [ $$rc = 0 ]; then echo "extracted C, RC; figures: docs/layout.md" > $(BUILD)/status/comparator_dtc.pex; \
 	  else echo "FAIL" > $(BUILD)/status/comparator_dtc.pex; rm -f $@; exit 1; fi
 
+# the area rows' second measures (the Makefile's second-ci): KLayout's box of the GDS that Magic writes
+# from mag/ (the extracted DTC's area; beside the schematic's estimate, the drawn layout), and each
+# schematic's estimate recomputed from its netlisted devices
+$(BUILD)/second/area.txt: $(LAY_STAMP) $(LAY_MAG) $(NETLISTS) scripts/area_gds.sh scripts/gds_bbox.py scripts/area_netlist.tcl
+	@mkdir -p $(@D); { bash scripts/area_gds.sh mag $(LAY_DEV) $(BUILD)/area | tee $(@D)/gds.txt; \
+	  for c in $(CELLS); do t=$${c#comparator_}; $(TCLSH) scripts/area_netlist.tcl $(BUILD)/netlist/$$c.spice $${t^^}; done; \
+	  sed 's/ pex area \(\S*\) method=gds/ schematic area \1 method=layout/' $(@D)/gds.txt; } > $@.tmp; rc=$$?; mv $@.tmp $@; exit $$rc
+
 check-layout: $(LAY_STAMP) $(LAY_MAG)
 	@bash scripts/check_kit.sh check-layout
 	@mkdir -p $(BUILD)/layout/check

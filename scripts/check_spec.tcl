@@ -251,10 +251,11 @@ proc check::coverage {spec lines n} {
 #       topology and source); ISSUE: the issue that builds it, or "none"; WHAT: the rest of the line.
 #   band ...   a point where the sizer misses its band with ngspice (check::read_band)
 #   fault ...  a row of a planted fault that is not caught (check::read_fault)
-# The first words "notbuilt", "band" and "fault" are reserved: no cell is named so.
+#   second ... a reported figure its second measure does not bear out (check::read_second)
+# The first words "notbuilt", "band", "fault" and "second" are reserved: no cell is named so.
 # Returns a dict: measured -> {cell row source corner temp} -> dict of the fields (and where, reach,
-# best); notbuilt -> ITEM -> dict {probe kind target issue what where}; band and fault -> their rows
-# (check::read_band, check::read_fault). Paths resolve under ROOT
+# best); notbuilt -> ITEM -> dict {probe kind target issue what where}; band, fault and second ->
+# their rows (check::read_band, check::read_fault, check::read_second). Paths resolve under ROOT
 # (default: this checkout).
 proc check::read_list {file spec {rootdir ""}} {
     variable sources
@@ -266,11 +267,13 @@ proc check::read_list {file spec {rootdir ""}} {
     set nb [dict create]
     set band [dict create]
     set fault [dict create]
+    set second [dict create]
     foreach {where line} [records $text $file] {
         switch -- [lindex [split $line] 0] {
             notbuilt { dict set nb {*}[read_notbuilt $where $line $nb]; continue }
             band     { dict set band {*}[read_band $where $line $band]; continue }
             fault    { dict set fault {*}[read_fault $where $line $fault $spec]; continue }
+            second   { dict set second {*}[read_second $where $line $second $spec]; continue }
         }
         if {[catch {llength $line} len] || ($len != 10 && $len != 11)} {
             error "$where: expected 'cell row source corner temp condition measured unit date issue \[reach=RECORD\]'\
@@ -300,7 +303,7 @@ proc check::read_list {file spec {rootdir ""}} {
         dict set out $key [dict create conds $conds cond $cond measured $measured unit $unit date $date \
             issue $issue where $where reach $reach best $best]
     }
-    dict create measured $out notbuilt $nb band $band fault $fault
+    dict create measured $out notbuilt $nb band $band fault $fault second $second
 }
 
 # The fields a listed figure shares (a measured miss, a fault row): the row, its point, the figure
@@ -356,6 +359,30 @@ proc check::read_band {where line seen} {
     if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
     set key [list $topo $q $corner $temp [format %.4g $cm]]
     if {[dict exists $seen $key]} { error "$where: band point $key is listed twice" }
+    list $key [dict create error $err date $date issue $issue where $where]
+}
+
+# One second row: a reported figure that its second measure (scripts/second_check.tcl: the same
+# figure measured another way) does not bear out within the row's band. Fields:
+#   second TOPO ROW SOURCE CORNER TEMP METHOD ERROR DATE ISSUE
+# ERROR: the reported figure's deviation from the second measure in % when listed, NaN where one of
+# the two has no figure. Returns {KEY fields}, KEY = {TOPO ROW SOURCE CORNER TEMP METHOD}.
+proc check::read_second {where line seen spec} {
+    variable sources
+    if {[catch {llength $line} len] || $len != 10} {
+        error "$where: expected 'second TOPO ROW SOURCE CORNER TEMP METHOD ERROR DATE ISSUE', got: $line"
+    }
+    lassign $line - topo row source corner temp method err date issue
+    if {![regexp {^[A-Za-z][A-Za-z0-9_.]*$} $topo]} { error "$where: bad topology '$topo'" }
+    if {![dict exists $spec $row]} { error "$where: unknown row '$row'" }
+    if {$source ni $sources} { error "$where: source '$source' is not one of $sources" }
+    if {![spec::applies [dict get $spec $row] $corner $temp]} { error "$where: row '$row' is not specified at $corner/$temp" }
+    if {![regexp {^[a-z][a-z0-9_]*$} $method]} { error "$where: method '$method' is not a word" }
+    if {!([string is double -strict $err] || [string equal -nocase $err nan])} { error "$where: error '$err' is not a number or NaN" }
+    if {![regexp {^\d{4}-\d{2}-\d{2}$} $date]} { error "$where: date '$date' is not YYYY-MM-DD" }
+    if {![regexp {^(\d+|none)$} $issue]} { error "$where: issue '$issue' is not a number or 'none'" }
+    set key [list $topo $row $source $corner $temp $method]
+    if {[dict exists $seen $key]} { error "$where: second measure $key is listed twice" }
     list $key [dict create error $err date $date issue $issue where $where]
 }
 
@@ -640,6 +667,11 @@ proc check::gate {list file} {
         incr block
         puts "gate: blocks: band: the sizer's [lindex $key 1] of [lindex $key 0] at [lindex $key 2]/[lindex $key 3]C,\
             CM [lindex $key 4] V misses its band ([dict get $b error] %) (issue [dict get $b issue]) ([dict get $b where])"
+    }
+    dict for {key b} [dict get $list second] {
+        incr block
+        puts "gate: blocks: second: [lrange $key 0 2] at [lindex $key 3]/[lindex $key 4]C is not borne out by its\
+            second measure ([lindex $key 5]: [dict get $b error] %) (issue [dict get $b issue]) ([dict get $b where])"
     }
     dict for {key f} [dict get $list fault] {
         incr block

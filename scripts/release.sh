@@ -26,7 +26,7 @@ out=$(tclsh "$ROOT/scripts/check_spec.tcl" --gate --unmet "$LIST" --root "$LROOT
 case $rc in
   0) ;;
   1) nblock=$(grep -c '^gate: blocks:' <<< "$out")
-     echo "release: refused: $LIST holds $nblock row(s) that block a release (a miss not recorded out of reach, a sizer point outside its band, or a part not built):" >&2
+     echo "release: refused: $LIST holds $nblock row(s) that block a release (a miss not recorded out of reach, a sizer point outside its band, a planted fault not caught, a figure its second measure does not bear out, or a part not built):" >&2
      grep '^gate: blocks:' <<< "$out" | sed 's/^gate: blocks: /  /' >&2
      exit 1 ;;
   *) echo "release: refused: the gate cannot read the list:" >&2; sed 's/^/  /' <<< "$out" >&2; exit 2 ;;

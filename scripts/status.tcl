@@ -45,9 +45,10 @@ proc rows_block {root} {
     set nb [dict size [dict get $l band]]
     set nn [dict size [dict get $l notbuilt]]
     set nf [dict size [dict get $l fault]]
+    set ns [dict size [dict get $l second]]
     set out "The one list of what is not met or not built is \[`spec/unmet.txt`\](spec/unmet.txt): $n figures\
         not yet met at CI's points, $nb points where the sizer misses its band with ngspice, $nf row(s) of the\
-        statement's planted faults not caught, and $nn parts of the statement not built yet. CI prints it,\
+        statement's planted faults not caught, $ns reported figure(s) their second measure does not bear out, and $nn parts of the statement not built yet. CI prints it,\
         measured beside limit and statement figure; no release is cut while it holds a row other than a miss\
         recorded out of reach.\n"
     if {![file readable $f]} { return "$out\n(no CI checker table in build/results/: run `make check-ci`)\n" }

@@ -7,13 +7,16 @@
 # must matter to make band-ci's set: without it, scripts/band_check.tcl must fail BAND (the band
 # verdicts' input, build/band.txt by default). A "fault" row must matter to make sim-faults' verdict
 # on its fault: without it, scripts/fault_judge.tcl must fail FAULTS/NAME.results against
-# FAULTS/NAME.sound on the rows sim-faults judged (FAULTS/NAME.expect; FAULTS: build/faults).
-# usage: [BAND=build/band.txt] [FAULTS=build/faults] scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
+# FAULTS/NAME.sound on the rows sim-faults judged (FAULTS/NAME.expect; FAULTS: build/faults). A
+# "second" row must matter to make second-ci's verdict: without it, scripts/second_check.tcl must
+# fail on the arguments second-ci gave it (SECOND_ARGS, one a line; build/second/args.txt).
+# usage: [BAND=build/band.txt] [FAULTS=build/faults] [SECOND_ARGS=build/second/args.txt] scripts/unmet_each_row.sh RESULTS UNMET_LIST [CHECKER FLAGS...]
 set -u
 RES=${1:?results}; LIST=${2:?unmet list}; shift 2
 BAND=${BAND:-build/band.txt}
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 FAULTS=${FAULTS:-$ROOT/build/faults}
+SECOND_ARGS=${SECOND_ARGS:-$ROOT/build/second/args.txt}
 TMP=$(mktemp -d); trap 'rm -rf "$TMP"' EXIT
 pass=0; fail=0; skip=0; built=0
 # the whole list first: a not-built part found is the checker's "built, still listed"
@@ -32,6 +35,14 @@ for n in "${rows[@]}"; do
   if [[ $line =~ ^[[:space:]]*band[[:space:]] ]]; then
     tclsh "$ROOT/scripts/band_check.tcl" "$BAND" --unmet "$TMP/list" > "$TMP/out" 2>&1; rc=$?
     row=$(awk '{print $1, $2, $3, $4 "/" $5, "CM", $6}' <<< "$line")
+  elif [[ $line =~ ^[[:space:]]*second[[:space:]] ]]; then
+    if [ -s "$SECOND_ARGS" ]; then
+      mapfile -t sargs < "$SECOND_ARGS"
+      tclsh "$ROOT/scripts/second_check.tcl" --unmet "$TMP/list" "${sargs[@]}" > "$TMP/out" 2>&1; rc=$?
+    else
+      echo "no $SECOND_ARGS: the second measures were not judged (make second-ci)" > "$TMP/out"; rc=2
+    fi
+    row=$(awk '{print $2, $3, $4, $5 "/" $6, $7}' <<< "$line")
   elif [[ $line =~ ^[[:space:]]*fault[[:space:]] ]]; then
     name=$(awk '{print $2}' <<< "$line")
     if [ -f "$FAULTS/$name.expect" ]; then

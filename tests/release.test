@@ -47,9 +47,9 @@ test release-4 {no list: refused as a usage error, not released} -body {
 test release-5 {the project's own list: every row blocks (none is recorded out of reach today), each named} -body {
     source [file join $root scripts check_spec.tcl]
     set l [check::read_list [file join $root spec unmet.txt] [spec::read]]
-    set rows [expr {[dict size [dict get $l measured]] + [dict size [dict get $l notbuilt]] + [dict size [dict get $l band]] + [dict size [dict get $l fault]]}]
+    set rows [expr {[dict size [dict get $l measured]] + [dict size [dict get $l notbuilt]] + [dict size [dict get $l band]] + [dict size [dict get $l fault]] + [dict size [dict get $l second]]}]
     lassign [release --dry-run] rc out
-    list $rc [expr {[regexp -all -line {^  (not built: |band: |fault: |\S+ \S+ \S+ \S+ \S+, measured )} $out] == $rows}] \
+    list $rc [expr {[regexp -all -line {^  (not built: |band: |fault: |second: |\S+ \S+ \S+ \S+ \S+, measured )} $out] == $rows}] \
         [string match "*holds $rows row(s) that block a release*" $out] [regexp {out of reach: } $out]
 } -result {1 1 1 0}
 

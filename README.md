@@ -121,6 +121,7 @@ converter against that converter's statement (`--statement FILE`).
 | `make check-ci` | the CI set: every bench's short form at tt/27 and at two or more extreme corners for every row, chosen where the row binds (`docs/ci-corners.md`), for the three cells' schematics and the DTC's C-extracted netlist, held against the table and the unmet list; a row held at fewer than two extreme corners or not at its typical point fails the set (`check_spec.tcl --extremes 2`) |
 | `make check-held` | figures measured outside the set (`tests/fixtures/held/`: a bench point run by hand, an independent deck) that CI's judged set must carry, no better than measured, with a verdict on each (`scripts/set_holds.tcl`); part of `make test` |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); a point outside its band fails unless `spec/unmet.txt` lists it (a `band` row; `scripts/band_check.tcl`); part of `make test` |
+| `make second-ci` | every figure CI reports against a second measure of it, made another way, within a stated band (`docs/second-measures.md`, `scripts/second_check.tcl`): independent ngspice decks (`bench/tb_second_*.sp`) at every CI point for delay, fclk, the CM range's ends, energy, supply, kickback and offset; the noise bench's own `.noise` figure for noise; for the area, KLayout's box of the GDS Magic writes from `mag/` (held against the judged record, the generator's `LAYOUT` line and the status table), the schematics' estimates recomputed from their netlists, and the DTC's estimate beside its drawn layout. A figure without a second measure or outside its band fails unless `spec/unmet.txt` lists it (a `second` row); part of `make test` |
 | `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V). Offset and noise are sampled figures: a fault counts as caught on them only when the figure's lower 95 % bound is over the limit, and the sound cell as meeting the row only when its upper bound is under it. A row a fault does not catch fails CI unless `spec/unmet.txt` lists it (a `fault` row) |
 | `make test-layout` | the DTC's layout sign-off on the committed `mag/` as committed: DRC (Magic, KLayout), LVS, the layout check, `layout-same` (the committed cells byte-identical to the generator's copy from the committed schematic, `scripts/layout_same.sh`) and the planted layout faults (`tests/cases/layout_faults/`, and the taken damage in `tests/fixtures/layout_faults/`) and the LVS damage cases (`tests/cases/lvs_damage/`, the taken ones in `tests/fixtures/lvs_damage/`: copies of the schematic's LVS netlist with a device's W or L just past or inside the kit's 1 %, or ports swapped on the `.subckt` line, each must fail or pass as written). LVS holds the top cell's port order (netgen pairs pins by name); devices on the same four nets are compared by their summed W, as the kit's setup does, so one of the two all-VSS dummies 1.25 % wide passes. Each DRC deck is judged on its own on every DRC fault: it must report the rule the fault names, or 0 where the fault is drawn at a rule (one 5 nm grid step past and at the rule for both decks: diffusion-to-tap spacing (difftap.3) in an n-well and from the input pair's guard ring (where Magic's diff/tap.15b binds), met1 spacing; a floating metal2 for KLayout's floating-metal check, an untapped n-well for Magic's drc(full)). A layout file Magic would read as less than it is, a Magic style other than drc(full), or a KLayout run without its FEOL, BEOL or OFFGRID section is refused, never counted as 0 (`tests/cases/layout_faults/*.awk` garble the input). No case draws an off-grid vertex: Magic writes only the 5 nm grid, so the off-grid check is held only by its section's log line. CI then fails if the run changed any committed file (`scripts/tree_unchanged.sh`) |
@@ -147,6 +148,22 @@ sound pair's offset (1.75 mV over 500 seeds) is so far inside the limit that a q
 which only doubles a pair-limited sigma, cannot cross it (`docs/ci-corners.md#planted-faults`).
 The offset half of that fault stands on `spec/unmet.txt` and blocks a release.
 
+## Second measures
+
+No figure rests on one measurement: CI measures each again another way and fails when the two part
+by more than the band stated for that row and method (`docs/second-measures.md`): 1 % for the area
+(two tools reading one layout) and for delay and energy (two decks), 3 % for kickback, 5 % for the
+offset (the same seeds searched again), -10 % .. +50 % for noise against the bench's own `.noise`
+figure, equality for fclk and the CM range's ends. A factor of 2, a units slip, a sign or a min
+taken for a max falls outside every band; `tests/second.test` plants each, one step past and inside
+each end of each band, and the taken case (`tests/fixtures/area_second/`: the area's width printed at
+half its scale) must fail.
+
+**A claim that does not hold: the extracted DTC's noise figures.** Its decisions spread 290 µV at
+tt/27 and 1409 µV at fnsp/85, 2.8 and 11.8 times the rms of the same bench's `.noise` analysis
+(on the schematics 1.04 to 1.37 times). They are not borne out by their second measure and stand on
+`spec/unmet.txt` as `second` rows, beside the noise row's misses.
+
 ## Status
 
 Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`,
@@ -160,7 +177,7 @@ fails CI. `.ci/run` prints the list, measured, before its last line; `make relea
 holds a row.
 
 <!-- rows:begin (scripts/status.tcl writes this from build/results/short.check) -->
-The one list of what is not met or not built is [`spec/unmet.txt`](spec/unmet.txt): 63 figures not yet met at CI's points, 15 points where the sizer misses its band with ngspice, 1 row(s) of the statement's planted faults not caught, and 25 parts of the statement not built yet. CI prints it, measured beside limit and statement figure; no release is cut while it holds a row other than a miss recorded out of reach.
+The one list of what is not met or not built is [`spec/unmet.txt`](spec/unmet.txt): 63 figures not yet met at CI's points, 15 points where the sizer misses its band with ngspice, 1 row(s) of the statement's planted faults not caught, 2 reported figure(s) their second measure does not bear out, and 25 parts of the statement not built yet. CI prints it, measured beside limit and statement figure; no release is cut while it holds a row other than a miss recorded out of reach.
 
 | cell | source | met at every CI point | on the unmet list | failing, not listed |
 | --- | --- | --- | --- | --- |
