@@ -81,6 +81,35 @@ foreach p $pairs {
     }
 }
 
+test second-bands-1 {every band catches a factor of 2 wherever in it the true error sits (hi < 100 + 2 lo, in %)} -body {
+    set bad {}
+    foreach p $pairs { lassign $p m r b; lassign $b lo hi; if {!($hi < 100 + 2 * $lo && $lo <= $hi)} { lappend bad "$m/$r" } }
+    set bad
+} -result {}
+test second-bands-2 {the bands are the ones docs/second-measures.md states, row by row and method by method} -body {
+    set fh [open [file join $root docs second-measures.md]]; set t [read $fh]; close $fh
+    set doc {}
+    foreach line [split $t \n] {
+        # | row | source | second measure | method | band | measured |
+        set c [lmap x [split $line |] {string trim $x}]
+        if {[llength $c] != 8 || ![regexp {^(gds|netlist|layout|deck|noise_analysis)$} [lindex $c 4]]} continue
+        set band [lindex $c 5]
+        if {[regexp {^±([0-9.]+) %$} $band -> x]} { set b [list -$x $x]
+        } elseif {$band eq "equal"} { set b {0 0}
+        } elseif {[regexp {^(-?[0-9.]+) % \.\. \+?([0-9.]+) %$} $band -> a z]} { set b [list $a $z]
+        } else { error "unread band '$band'" }
+        foreach r [split [string map {" " ""} [lindex $c 1]] ,] { dict set doc [lindex $c 4] $r $b }
+    }
+    set diff {}
+    foreach p $pairs {
+        lassign $p m r b
+        if {![dict exists $doc $m $r]} { lappend diff "$m/$r not in the doc"; continue }
+        if {[lmap x [dict get $doc $m $r] {expr {double($x)}}] ne [lmap x $b {expr {double($x)}}]} { lappend diff "$m/$r: script $b, doc [dict get $doc $m $r]" }
+    }
+    dict for {m rows} $doc { dict for {r b} $rows { if {[::second::band $m $r] eq ""} { lappend diff "$m/$r only in the doc" } } }
+    set diff
+} -result {}
+
 test second-nan-1 {both NaN (neither has a figure) agree} -body {
     set f [write f.txt "A tt 27 pex delay NaN cm=0.8\n"]
     set s [write s.txt "A tt 27 pex delay NaN method=deck\n"]
