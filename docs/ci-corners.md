@@ -27,8 +27,8 @@ full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is 
 **The extracted DTC** (source `pex`, `make pex`, C extraction of `mag/`) runs the same points as
 the schematic DTC: every bench at tt/27, the 40-seed MC at tt_mm/27, ss_mm/85 and ff_mm/85, delay
 at ss/85, snfp/85 and snfp/0, the CM range at ss/85 and snfp/85, noise at fnsp/85 CM 2.5 V and at
-snfp/0 CM 0.8 V, kickback at fnsp/85 and ff/85, energy at ff/85 and snfp/0; its area row is the layout's bounding box (the generator's `LAYOUT`
-line). The R+C netlist is not in CI yet (it stands on `spec/unmet.txt` as a part not built): it
+snfp/0 CM 0.8 V, kickback at fnsp/85 and ff/85, energy at ff/85 and snfp/0; its area row is the bounding box of the extracted view (Magic's,
+`scripts/pex.sh`), held against KLayout's box of the GDS written from `mag/` (`docs/second-measures.md`). The R+C netlist is not in CI yet (it stands on `spec/unmet.txt` as a part not built): it
 counts the ground capacitance twice (the C netlist's lumped capacitors plus extresist's distributed
 ones; `docs/layout.md`, open items), which makes its delay and energy pessimistic and its noise
 optimistic.
@@ -154,7 +154,12 @@ about 1-1.5 minutes on a schematic and 3.3 minutes on the extracted netlist; eve
 20-70 s on the schematics and up to 4 minutes on the extracted netlist (a CM sweep about 2
 minutes); the tcltest suites about 4 minutes (the kit's model check 2.3 minutes, the thread count
 0.7). The points added for the second extreme corner cost about 20 core-minutes. About 15 minutes
-of headroom remain to the 60-minute limit on two cores.
+of headroom remained to the 60-minute limit on two cores.
+
+Measured 2026-12-18 the same way, with every CI point's second measure (`make second-ci`,
+`docs/second-measures.md`: 76 second points, about 19 core-minutes, and the area's measures):
+set-up 23 s, `make test` 2980 s, total 3003 s (50.1 min); 1250 tests passed, 0 failed; second-ci
+118 PASS, 2 UNMET (listed), 0 FAIL. About 10 minutes of headroom remain.
 
 ## Offset, 500 seeds (`make mc-full` points run so far; measured 2026-12-16)
 
