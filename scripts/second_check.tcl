@@ -138,7 +138,7 @@ proc second::main {argv} {
             set was [dict get $b error]
             if {$in} {
                 incr nfail; puts "$line  FAIL (stale listing: now within its band, take it off [dict get $b where])"
-            } elseif {[check::listed_moved $was [expr {$err eq "both" ? 0 : $err}]] ne ""} {
+            } elseif {[check::listed_moved $was $err] ne ""} {
                 incr nfail; puts "$line  FAIL (not as listed: listed at $was %, [dict get $b where])"
             } else {
                 incr nlisted; puts "$line  UNMET (listed, issue [dict get $b issue], [dict get $b date])"

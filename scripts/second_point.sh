@@ -28,9 +28,8 @@ case $MODE in
   *) echo "second_point: mode short|pex" >&2; exit 1 ;;
 esac
 tag() { local t=second${1:+_$1}; [ "$MODE" = pex ] && t=${t}_pex; echo "$t"; }
-# the first record of ROW in FIRST: its value, or its key's value with KEY
-first() { awk -v r="$1" -v k="${2:-}" '$5 == r { if (k == "") { print $6; exit }
-  for (i = 7; i <= NF; i++) if (index($i, k "=") == 1) { print substr($i, length(k) + 2); exit } }' "$FIRST"; }
+# the value of the first record of ROW in FIRST
+first() { awk -v r="$1" '$5 == r { print $6; exit }' "$FIRST"; }
 run() { TAG=$(tag "$1") bash "$ROOT/scripts/run_bench.sh" "${@:2}"; }
 MID=$(awk "BEGIN { print ($SPEC_CM_LOW + $SPEC_CM_HIGH) / 2 }")
 case $BENCH in
