@@ -26,7 +26,7 @@ namespace eval second {
     # slip, falls outside it (any band inside -50 % .. +100 % with both ends under a third of that
     # catches a factor of 2 wherever in the band the true error sits).
     # deck: the ngspice decks bench/tb_second_*.sp; measured disagreement over CI's points
-    # (docs/second-measures.md): delay 0.02 %, energy 0.15 %, kickback 0.13 %, offset 2.0 %, supply
+    # (docs/second-measures.md): delay 0.02 %, energy 0.17 %, kickback 0.12 %, offset 2.0 %, supply
     # 0, fclk and the CM range's ends none; the bands leave room for the time step (offset: for the
     # first bench's per-seed error, up to 0.29 mV) and catch a min for a max (delay 0.94 against
     # 3.85 ns over the CMs, energy 23 % or more) and a sign (offset: the slope is then negative).

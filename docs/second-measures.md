@@ -20,10 +20,10 @@ finds a figure, e.g. no 1 mV decision at snfp/0) agree; one NaN does not.
 | delay | schematic, pex | `bench/tb_second_delay.sp` at the table's three CMs, both polarities: its own stimulus (PWL overdrive in series with the CM, three cycles -, +, -), both outputs' 50 % crossings measured each on its own and the earlier taken, its own correctness and its own maximum | deck | ±1 % | within 0.02 %; NaN where the first is NaN (snfp/0, the extracted DTC at ss/85) |
 | fclk | schematic, pex | the same deck: every decision right at the table's clock at the three CMs, outputs back at rest before the next evaluation | deck | equal | equal at every point (20 MHz at tt/27 and ff/85, NaN at snfp/0) |
 | cm_low, cm_high | schematic, pex | the same deck at the first measure's ends and one grid step (0.1 V) beyond each, inside the window the CM bench's short form searches (CM_LOW - 0.2 V to CM_HIGH + 0.2 V): the end must decide right within the delay limit and the step beyond must not | deck | equal | equal at every point |
-| energy | schematic, pex | `bench/tb_second_energy.sp`: one transient per CM, the polarity alternating every cycle, the supply's and clock pin's charge read through 0 V ammeters over two steady cycles (one decision of each polarity), its own worst CM | deck | ±1 % | within 0.15 % (ST: the first bench's clock charge counts the trapezoidal ringing at the edges, 5 % of a part that is 2 % of the figure) |
+| energy | schematic, pex | `bench/tb_second_energy.sp`: one transient per CM, the polarity alternating every cycle, the supply's and clock pin's charge read through 0 V ammeters over two steady cycles (one decision of each polarity), its own worst CM | deck | ±1 % | within 0.17 % (ST: the first bench's clock charge counts the trapezoidal ringing at the edges, 5 % of a part that is 2 % of the figure) |
 | supply | schematic, pex | the same deck: the VDD pin's voltage averaged over the window | deck | ±0.1 % | equal (3.3 V) |
 | kickback | schematic, pex | `bench/tb_second_kickback.sp`: each 200 fF input capacitor held by a conductance that ramps to zero 1 ns before the evaluating edge, the kicked charge integrated through a 0 V ammeter and divided by the capacitance, four overdrives (±1, ±100 mV) in one transient per CM, its own worst | deck | ±3 % | within 0.13 %, the same worst CM (2.5 V) everywhere |
-| offset | schematic, pex | `bench/tb_second_offset.sp`: the first eight seeds' trip points found again (the same mismatch draw: `setseed`, `mc_source`) by another search (the outputs' race during evaluation, then a bracket of the final decision to 60 µV). Held: the sample sigma of the first bench's 40 per-seed points (recomputed from its data) times the least-squares slope of the re-found points against the first bench's on the eight seeds | deck | ±5 % | slope 0.98 to 1.02 (DT ss_mm/85 +2.0 %: the first bench's own per-seed error, below) |
+| offset | schematic, pex | `bench/tb_second_offset.sp`: the first eight seeds' trip points found again (the same mismatch draw: `setseed`, `mc_source`) by another search (the outputs' race during evaluation, then a bracket of the final decision to 60 µV). Held: the sample sigma of the first bench's 40 per-seed points (recomputed from its data) times the least-squares slope of the re-found points against the first bench's on the eight seeds | deck | ±5 % | slope 0.980 to 1.008 (DT ss_mm/85 0.980, +2.0 %: the first bench's own per-seed error, below) |
 | noise | schematic, pex | the noise bench's own `.noise` figure at the frozen start of evaluation (`sigma_noise_analysis`), from which it sizes the transient noise source; the decisions' spread also holds the latch's regeneration noise, so the band is one-sided | noise_analysis | -10 % .. +50 % | schematics +4 % to +37 %; the extracted DTC +183 % (tt/27) and +1075 % (fnsp/85, CM 2.5 V): listed, below |
 
 The sizer's delay and noise against ngspice (`make band-ci`, the statement of work's acceptance) stay
