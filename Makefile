@@ -13,7 +13,7 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
+.PHONY: docs check-docs second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -26,6 +26,7 @@ help:
 	@echo "make            set up, size, netlist, simulate at typical, print the datasheet"
 	@echo "make test       the test suite that CI runs"
 	@echo "make status     fill the README status table from build/status/"
+	@echo "make docs       rewrite the figures the documents mark (docs/layout.md) from the build"
 
 setup:
 	@bash scripts/setup.sh
@@ -287,6 +288,19 @@ sim-faults: $(NETLISTS) $(FAULT_REFS)
 	@bash scripts/sim_faults.sh | tee $(BUILD)/faults.txt; rc=$${PIPESTATUS[0]}; \
 	  echo "sim_faults $$(grep -c '^PASS' $(BUILD)/faults.txt) $$(grep -c '^FAIL' $(BUILD)/faults.txt)" >> $(BUILD)/test-results.txt; exit $$rc
 
+# The measured figures the documents state for the landed design (docs/layout.md, "How to run"):
+# each is marked with where the flow prints it, and check-docs holds it against the build
+# (scripts/doc_figures.tcl); `make docs` rewrites them from the build after new sizes or a new layout.
+# The files named here must hold marked figures; any other document that marks one is checked too.
+DOC_FIGS := docs/layout.md docs/spec-review.md
+DOC_FIG_FILES = $(sort $(DOC_FIGS) $(shell grep -l '<!--fig:' README.md docs/*.md 2>/dev/null))
+docs: drc check-layout $(PEX_C)
+	@$(TCLSH) scripts/doc_figures.tcl write $(DOC_FIG_FILES)
+check-docs: check-ci test-layout
+	@$(TCLSH) scripts/doc_figures.tcl check $(DOC_FIG_FILES) > $(BUILD)/docs.check 2>&1; rc=$$?; \
+	  grep -v '^PASS' $(BUILD)/docs.check; \
+	  echo "docs $$(grep -c '^PASS' $(BUILD)/docs.check) $$(( $$(grep -c '^FAIL' $(BUILD)/docs.check) + (rc != 0 && $$(grep -c '^FAIL' $(BUILD)/docs.check) == 0) ))" >> $(BUILD)/test-results.txt; exit $$rc
+
 # ---- tests -------------------------------------------------------------------------------------
 TCL_SUITES := $(wildcard tests/*.test)
 
@@ -297,7 +311,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
-	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout check-docs; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

@@ -81,7 +81,7 @@ check-layout: $(LAY_STAMP) $(LAY_MAG)
 	@bash scripts/check_kit.sh check-layout
 	@mkdir -p $(BUILD)/layout/check
 	@cd $(BUILD)/layout/check && MAGDIR=$(CURDIR)/mag DEVDIR=$(CURDIR)/$(LAY_DEV) OUT=$(CURDIR)/$(BUILD)/layout/check \
-	  $(MAGIC) $(CURDIR)/scripts/check_layout.tcl 2>&1 | grep '^CHECK'; exit $${PIPESTATUS[0]}
+	  $(MAGIC) $(CURDIR)/scripts/check_layout.tcl 2>&1 | grep '^CHECK' | tee $(CURDIR)/$(BUILD)/layout/check/summary.txt; exit $${PIPESTATUS[0]}
 
 layout-faults: $(LAY_STAMP) $(LAY_MAG)
 	@bash scripts/layout_faults.sh mag $(LAY_DEV) $(BUILD)/layout_faults

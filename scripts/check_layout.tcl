@@ -228,8 +228,18 @@ if {"VSS" ni [tap_labels $LR $labs $conts]} { fail "guard ring of $CELL is not c
 
 set na [llength $grp($ga)]
 set nfa 0; foreach u $grp($ga) { incr nfa [lindex $u end] }
-puts [format "CHECK PASS %s: guard ring closed and on VSS, %d+%d units (%d+%d fingers) in %d rows, common centroid (%s/%s at x=%.3f y=%.3f um), dummies at both ends of every row" \
-  $CELL $na $na $nfa $nfa $nrow $ga $gb [expr {$CX($ga)/200}] [expr {$CY($ga)/200}]]
+# the drawn widths (from the cell's extraction): the pair's finger, each dummy's (docs/layout.md
+# states them, scripts/doc_figures.tcl reads them from this line)
+proc widths {us {per_finger 0}} {
+  set ws {}
+  foreach u $us { set w [expr {[lindex $u 4] / ($per_finger ? [lindex $u end] : 1)}]
+    set w [format %g [expr {round($w * 1000) / 1000.0}]]; if {$w ni $ws} { lappend ws $w } }
+  join [lsort -real $ws] /
+}
+set dums {}; foreach u $units { if {[isdummy $u]} { lappend dums $u } }
+puts [format "CHECK PASS %s: guard ring closed and on VSS, %d+%d units (%d+%d fingers of %s um) in %d rows, common centroid (%s/%s at x=%.3f y=%.3f um), dummies at both ends of every row (%d x %s um)" \
+  $CELL $na $na $nfa $nfa [widths [concat $grp($ga) $grp($gb)] 1] $nrow $ga $gb [expr {$CX($ga)/200}] [expr {$CY($ga)/200}] \
+  [llength $dums] [widths $dums]]
 
 # ---- 5, 6. isolated p-wells
 if {![file exists $NETLIST]} { fail "no schematic netlist $NETLIST" }

@@ -127,6 +127,7 @@ converter against that converter's statement (`--statement FILE`).
 | `make test-layout` | the DTC's layout sign-off on the committed `mag/` as committed: DRC (Magic, KLayout), LVS, the layout check, `layout-same` (the committed cells byte-identical to the generator's copy from the committed schematic, `scripts/layout_same.sh`) and the planted layout faults (`tests/cases/layout_faults/`, and the taken damage in `tests/fixtures/layout_faults/`) and the LVS damage cases (`tests/cases/lvs_damage/`, the taken ones in `tests/fixtures/lvs_damage/`: copies of the schematic's LVS netlist with a device's W or L just past or inside the kit's 1 %, or ports swapped on the `.subckt` line, each must fail or pass as written). LVS holds the top cell's port order (netgen pairs pins by name); devices on the same four nets are compared by their summed W, as the kit's setup does, so one of the two all-VSS dummies 1.25 % wide passes. Each DRC deck is judged on its own on every DRC fault: it must report the rule the fault names, or 0 where the fault is drawn at a rule (one 5 nm grid step past and at the rule for both decks: diffusion-to-tap spacing (difftap.3) in an n-well and from the input pair's guard ring (where Magic's diff/tap.15b binds), met1 spacing; a floating metal2 for KLayout's floating-metal check, an untapped n-well for Magic's drc(full)). A layout file Magic would read as less than it is, a Magic style other than drc(full), or a KLayout run without its FEOL, BEOL or OFFGRID section is refused, never counted as 0 (`tests/cases/layout_faults/*.awk` garble the input). No case draws an off-grid vertex: Magic writes only the 5 nm grid, so the off-grid check is held only by its section's log line. CI then fails if the run changed any committed file (`scripts/tree_unchanged.sh`) |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
+| `make check-docs` | every figure the documents mark for the landed design (`docs/layout.md`, `docs/spec-review.md`, this README) against what the flow prints (`scripts/doc_figures.tcl`; "Figures in the documents", below); part of `make test`. `make docs` rewrites them from the build |
 | `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row other than a miss recorded out of reach |
 
 The DTC's simulation netlist is its schematic with the wiring its compact layout is drawn to
@@ -159,10 +160,25 @@ taken for a max falls outside every band; `tests/second.test` plants each, one s
 each end of each band, and the taken case (`tests/fixtures/area_second/`: the area's width printed at
 half its scale) must fail.
 
-**A claim that does not hold: the extracted DTC's noise figures.** Its decisions spread 290 µV at
-tt/27 and 1409 µV at fnsp/85, 2.8 and 11.8 times the rms of the same bench's `.noise` analysis
-(on the schematics 1.04 to 1.37 times). They are not borne out by their second measure and stand on
+**A claim that does not hold: the extracted DTC's noise figures.** Its decisions spread
+<!--fig:ci.DTC.pex.noise.tt_27-->290.2 µV at tt/27 and <!--fig:ci.DTC.pex.noise.fnsp_85-->1409.0 µV at fnsp/85, where the rms of the same
+bench's `.noise` analysis is <!--fig:ci.DTC.pex.noise.tt_27.sigma_noise_analysis-->102.7 and <!--fig:ci.DTC.pex.noise.fnsp_85.sigma_noise_analysis-->119.9 µV (on the schematics the decisions
+spread 1.04 to 1.37 times it, CI of 2026-12-18). They are not borne out by their second measure and stand on
 `spec/unmet.txt` as `second` rows, beside the noise row's misses.
+
+## Figures in the documents
+
+A figure the documents give for the landed design is the one the flow prints for it: each is
+marked in the source with where the flow prints it (`<!--fig:NAME-->`, which does not render;
+`scripts/doc_figures.tcl` names the sources: the layout generator's box, the schematic's LVS
+netlist, the layout check, the DRC counts, the C extraction, CI's judged records, the table's
+limits). `make check-docs`, part of `make test`, holds every marked figure in `docs/` and this
+README against the build: a figure the flow no longer prints, one it cannot check (its source not
+built) and a number with a unit left unmarked in a section of the flow's figures (a heading marked
+`<!-- flow -->`, such as the layout's sign-off in `docs/layout.md`) fail. After new sizes or a new
+layout, `make docs` rewrites the marked figures from the build. A figure measured once, outside the
+flow, is stated with its date and what it was measured on (`tests/doc_figures.test`; the taken
+case, `tests/fixtures/doc_figures/`: the sign-off section stating an earlier input pair's figures).
 
 ## Status
 

@@ -35,7 +35,7 @@ and the noise and latch papers named in `../shared/reference/` (its INDEX.md).
 | cm_high | ≥ 2.5 V | headroom of the pair under the tail | (2.8 V everywhere) | 2.8 / 2.8 / 2.8 V | yes |
 | energy | ≤ 1 pJ | the integrating C swung by VDD, latch crowbar, clock | CM 2.5 V, ff/85; CM 0.8 V, snfp/0 (double tails) | 2.73 / 3.67 / 7.28 pJ at CM 2.5 V; DT / DTC 34 / 37 pJ at CM 0.8 V, snfp/0 | **no** |
 | kickback | ≤ 5 mV on 200 fF | ≤ 1 fC drawn from each source | CM 2.5 V, fnsp/85 | 565 / 571 / 797 mV | **no** |
-| area | ≤ 1500 µm² | guard ring, dummies, isolated wells | DTC layout | DTC layout 1422 µm² | yes |
+| area | ≤ 1500 µm² | guard ring, dummies, isolated wells | DTC layout | DTC layout <!--fig:layout.area-->1422 µm² | yes |
 
 The DTC after C extraction of today's (tiered, not yet compact) layout misses more rows (delay,
 noise, the CM range); those stand on `spec/unmet.txt` with the compact layout's issue and are
@@ -79,7 +79,7 @@ to 0.8 V it is not held: that is the cm_low row below.
 every corner. What the top of the range costs is noise (above).
 
 **area 1500 µm².** Tool estimates on the first sizes: ST 626, DT 713 µm². The redesigned DTC:
-estimate 1292 µm², layout bounding box 1422 µm² (5 % under) with a common-centroid pair, dummies,
+estimate 1292 µm², layout bounding box <!--fig:layout.area-->1422 µm² (<!--fig:layout.margin-->5.2 % under) with a common-centroid pair, dummies,
 guard ring and Msw's isolated p-wells (`docs/layout.md`).
 
 ## Rows the cells do not meet
