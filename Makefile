@@ -292,7 +292,7 @@ sim-faults: $(NETLISTS) $(FAULT_REFS)
 # each is marked with where the flow prints it, and check-docs holds it against the build
 # (scripts/doc_figures.tcl); `make docs` rewrites them from the build after new sizes or a new layout.
 # The files named here must hold marked figures; any other document that marks one is checked too.
-DOC_FIGS := docs/layout.md docs/spec-review.md
+DOC_FIGS := docs/layout.md docs/spec-review.md docs/dtc-redesign.md
 DOC_FIG_FILES = $(sort $(DOC_FIGS) $(shell grep -l '<!--fig:' README.md docs/*.md 2>/dev/null))
 docs: drc check-layout $(PEX_C)
 	@$(TCLSH) scripts/doc_figures.tcl write $(DOC_FIG_FILES)

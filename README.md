@@ -142,7 +142,8 @@ so `make -j` runs points in parallel and reruns only what changed. Benches: `ben
 
 **A claim that does not hold: the quarter-width input pair is not caught on the offset row.** The
 statement of work's acceptance asks that shrinking the input pair to a quarter of its width makes
-the noise and offset rows exceed their limits. With this DTC it exceeds the noise row (255 µV,
+the noise and offset rows exceed their limits. Measured on 2026-12-17 (CI's fault runs; the 240
+seeds in `tests/fixtures/quarter_pair_offsets/`), with this DTC it exceeds the noise row (255 µV,
 lower bound 217 µV at fnsp/85, CM 2.5 V) but not the offset row: its offset sigma is 3.76 mV over
 240 seeds (4.47 mV on CI's 40, whose lower 95 % bound is 3.78 mV), under the 4 mV limit. The
 sound pair's offset (1.75 mV over 500 seeds) is so far inside the limit that a quarter width,

@@ -13,13 +13,13 @@ named nodes (`scripts/what_if.tcl` during the study, `scripts/wire_netlist.tcl` 
 
 | element | before | now | why (measured below) |
 | --- | --- | --- | --- |
-| Msw1/Msw2 | 4/0.5, body on VSS | 20/0.5 in 2 fingers, **each in an isolated p-well inside deep n-well, body on its source** (SN/SP) | no body effect: the pair's drain sits one unaffected Vth below fn, the pair stays in saturation higher up the CM range (noise at CM 2.5 V -10 to -14 %) |
-| input pair M1/M2 | 48/0.5, 10 fingers | 96/0.5, 20 fingers (end dummies 4.8/0.5) | gm for the noise row; wider than 96 the noise at CM 2.5 V, hot and slow, rises again |
-| input tail Mtail1 | 3/1.0 | 11/0.5 in 2 fingers | the delay at CM 1.3 V, where the tail is in triode |
-| Mc1/Mc2 | 4/0.5 | 2/0.5 | a weaker control pair ends the integration later (noise), the larger pair no longer needs it strong |
-| MCAP1/MCAP2 | 0.42/2.0 | 3/2.0 | charge on fn/fp for the noise row |
-| latch tail Mtail2 | 4/0.5, gate CLKB | 5/0.5 in 2 fingers, gate CLKB (split over the latch tier's two halves) | 4/0.5 in 2 fingers is refused by the kit's model (below) |
-| clock buffer 2nd stage | 0.84 / 1.68 | 2 / 4 (n / p) | CLKI drives Mtail1 11 um and the precharge pair with its wiring |
+| Msw1/Msw2 | 4/0.5, body on VSS | <!--fig:sch.Msw1.w-->20/<!--fig:sch.Msw1.l-->0.5 in <!--fig:sch.Msw1.nf-->2 fingers, **each in an isolated p-well inside deep n-well, body on its source** (SN/SP) | no body effect: the pair's drain sits one unaffected Vth below fn, the pair stays in saturation higher up the CM range (noise at CM 2.5 V -10 to -14 %) |
+| input pair M1/M2 | 48/0.5, 10 fingers | <!--fig:sch.M1.w-->96/<!--fig:sch.M1.l-->0.5, <!--fig:sch.M1.nf-->20 fingers (end dummies <!--fig:sch.MD1.w-->4.8/<!--fig:sch.MD1.l-->0.5) | gm for the noise row; wider than 96 the noise at CM 2.5 V, hot and slow, rises again |
+| input tail Mtail1 | 3/1.0 | <!--fig:sch.Mtail1.w-->11/<!--fig:sch.Mtail1.l-->0.5 in <!--fig:sch.Mtail1.nf-->2 fingers | the delay at CM 1.3 V, where the tail is in triode |
+| Mc1/Mc2 | 4/0.5 | <!--fig:sch.Mc1.w-->2/<!--fig:sch.Mc1.l-->0.5 | a weaker control pair ends the integration later (noise), the larger pair no longer needs it strong |
+| MCAP1/MCAP2 | 0.42/2.0 | <!--fig:sch.MCAP1.w-->3/<!--fig:sch.MCAP1.l-->2 | charge on fn/fp for the noise row |
+| latch tail Mtail2 | 4/0.5, gate CLKB | <!--fig:sch.Mtail2.w-->5/<!--fig:sch.Mtail2.l-->0.5 in <!--fig:sch.Mtail2.nf-->2 fingers, gate CLKB (split over the latch tier's two halves) | 4/0.5 in 2 fingers is refused by the kit's model (below) |
+| clock buffer 2nd stage | 0.84 / 1.68 | <!--fig:sch.MCKN2.w-->2 / <!--fig:sch.MCKP2.w-->4 (n / p) | CLKI drives Mtail1 11 um and the precharge pair with its wiring |
 | latch, reset and output stages | | unchanged | |
 
 Tried and **not** taken: the latch stage's tail gated by fn/fp (self-timed, two pMOS Mtail2/Mtail3
