@@ -28,8 +28,10 @@
 #   spec     spec/comparator.spec                                spec.ROW.limit (the row's unit),
 #            spec.delay.overdrive (mV), spec.kickback.source_cap (fF)
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root spec spec.tcl]
+source [file join $root scripts check_spec.tcl]
 namespace eval docfig {
+    # a tag and the figure after it: {name value}
+    variable tag_re {<!--fig:([A-Za-z0-9_.+-]+)-->(NaN|-?[0-9]+(?:\.[0-9]+)?)}
     # display digits per row (the spec's unit); a row not named here prints %g
     variable digits {delay 3 noise 1 offset 2 energy 2 kickback 0 area 0}
     # record attributes shown in another unit than their row's: scale (display per SI), digits
@@ -48,12 +50,16 @@ proc docfig::fmt {v {d ""}} {
     return $s
 }
 
-proc docfig::from_layout_log {text} {
-    if {![regexp -line {^LAYOUT \S+ bbox ([0-9.]+) x ([0-9.]+) um, area ([0-9.]+) um2} $text -> w h a]} {
-        error "no LAYOUT line"
+# "<LEAD> bbox W x H um, area A um2", the form the generator's and the extraction's lines share:
+# PREFIX.w .h .area (LINE names the line in the error when there is none)
+proc docfig::bbox {text lead prefix line} {
+    if {![regexp -line "^$lead bbox (\[0-9.\]+) x (\[0-9.\]+) um, area (\[0-9.\]+) um2" $text -> w h a]} {
+        error "no $line line"
     }
-    dict create layout.w $w layout.h $h layout.area $a
+    dict create $prefix.w $w $prefix.h $h $prefix.area $a
 }
+
+proc docfig::from_layout_log {text} { bbox $text {LAYOUT \S+} layout LAYOUT }
 
 proc docfig::from_netlist {text} {
     set f {}
@@ -88,10 +94,7 @@ proc docfig::from_drc {text} {
 }
 
 proc docfig::from_pex {summary caps} {
-    if {![regexp -line {^PEX layout: bbox ([0-9.]+) x ([0-9.]+) um, area ([0-9.]+) um2} $summary -> w h a]} {
-        error "no PEX layout line"
-    }
-    set f [dict create pex.w $w pex.h $h pex.area $a]
+    set f [bbox $summary {PEX layout:} pex {PEX layout}]
     foreach {- n c} [regexp -all -line -inline {^CAP\s+(\S+)\s+([0-9.]+) fF} $caps] { dict set f pex.cap.$n $c }
     if {[dict size $f] == 3} { error "no CAP lines" }
     # the R+C netlist: the resistors the merge drops and keeps, and its capacitance on the
@@ -144,20 +147,20 @@ proc docfig::from_spec {spec} {
 proc docfig::from_results {text spec} {
     variable digits; variable attrs
     set f {}
-    foreach line [split $text \n] {
-        if {![regexp {^(ST|DT|DTC) (\S+) (\S+) (\S+) (\S+) (\S+)(.*)$} $line -> t c k src row v rest]} continue
-        if {![dict exists $spec $row]} continue
+    # the records as the checker reads them (a file it would refuse gives no figure)
+    dict for {key vx} [dict get [check::parse $text $spec results] figures] {
+        lassign $key t c k src row
+        lassign $vx v extras
         set n ci.$t.$src.$row.${c}_$k
         set d [expr {[dict exists $digits $row] ? [dict get $digits $row] : ""}]
         # (an expr whose result is NaN raises an error: NaN never enters one)
         if {[spec::isnan $v]} { dict set f $n NaN } else { dict set f $n [fmt [expr {$v / [dict get $spec $row scale]}] $d] }
-        foreach {- a x} [regexp -all -inline {\s([A-Za-z_0-9]+)=(\S+)} $rest] {
+        dict for {a x} [check::notes $extras] {
             if {![dict exists $attrs $a]} continue
             lassign [dict get $attrs $a] sc dd
             if {[spec::isnan $x]} { dict set f $n.$a NaN } else { dict set f $n.$a [fmt [expr {$x * $sc}] $dd] }
         }
     }
-    if {![dict size $f]} { error "no records" }
     return $f
 }
 
@@ -207,6 +210,7 @@ proc docfig::collect {build root} {
 
 # the tags of a text: {line name value} each; a tag without a value gives value ""
 proc docfig::tags {text} {
+    variable tag_re
     set out {}; set n 0
     foreach line [split $text \n] {
         incr n
@@ -217,7 +221,7 @@ proc docfig::tags {text} {
         set i 0
         while {[set a [string first "<!--fig:" $line $i]] >= 0} {
             set rest [string range $line $a end]
-            if {[regexp {^<!--fig:([A-Za-z0-9_.+-]+)-->(NaN|-?[0-9]+(?:\.[0-9]+)?)} $rest all name val]} {
+            if {[regexp "^$tag_re" $rest all name val]} {
                 lappend out [list $n $name $val]
                 set i [expr {$a + [string length $all]}]
             } else {
@@ -284,10 +288,11 @@ proc docfig::check_text {file text figs missing} {
 
 # the text with every tag's value set to the flow's; {text unknown-tags}
 proc docfig::rewrite {text figs} {
+    variable tag_re
     set unknown {}
     set out ""
     set i 0
-    while {[regexp -indices -start $i {<!--fig:([A-Za-z0-9_.+-]+)-->(NaN|-?[0-9]+(?:\.[0-9]+)?)} $text all nm vl]} {
+    while {[regexp -indices -start $i $tag_re $text all nm vl]} {
         set name [string range $text {*}$nm]
         append out [string range $text $i [expr {[lindex $vl 0] - 1}]]
         if {[dict exists $figs $name]} { append out [dict get $figs $name] } else {
