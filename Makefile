@@ -296,7 +296,7 @@ DOC_FIGS := docs/layout.md docs/spec-review.md docs/dtc-redesign.md
 DOC_FIG_FILES = $(sort $(DOC_FIGS) $(shell grep -l '<!--fig:' README.md docs/*.md 2>/dev/null))
 docs: drc check-layout $(PEX_C)
 	@$(TCLSH) scripts/doc_figures.tcl write $(DOC_FIG_FILES)
-check-docs: check-ci test-layout
+check-docs: check-ci test-layout cace-agree
 	@$(TCLSH) scripts/doc_figures.tcl check $(DOC_FIG_FILES) > $(BUILD)/docs.check 2>&1; rc=$$?; \
 	  grep -v '^PASS' $(BUILD)/docs.check; \
 	  echo "docs $$(grep -c '^PASS' $(BUILD)/docs.check) $$(( $$(grep -c '^FAIL' $(BUILD)/docs.check) + (rc != 0 && $$(grep -c '^FAIL' $(BUILD)/docs.check) == 0) ))" >> $(BUILD)/test-results.txt; exit $$rc
@@ -311,7 +311,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
-	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout check-docs; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout cace-agree check-docs; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

@@ -25,6 +25,7 @@
 #   wiring   sizer/wiring_dtc_target.txt: the wiring the DTC is sized for      wiring.ROLE (fF)
 #   ci       results/short.txt: CI's judged records              ci.TOPO.SOURCE.ROW.CORNER_TEMP in the
 #            row's unit; .ATTR for a record's key=value (mu, mu0, memory_v, mean: mV; d_*: ns; cm: V)
+#   cace     cace/agree.txt: make cace-agree's printout           cace.TOPO.ROW, as CACE shows it
 #   spec     spec/comparator.spec                                spec.ROW.limit (the row's unit),
 #            spec.delay.overdrive (mV), spec.kickback.source_cap (fF)
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -164,6 +165,17 @@ proc docfig::from_results {text spec} {
     return $f
 }
 
+# CACE's typical datasheet figures as make cace-agree printed them beside CI's ("AGREE DTC delay
+# tt/27: CACE 3.851 ns, judged ..."): cace.TOPO.ROW, as CACE shows it
+proc docfig::from_agree {text} {
+    set f {}
+    foreach {- t row v} [regexp -all -line -inline {^(?:AGREE|DISAGREE) (\S+) (\S+) \S+: CACE (\S+) } $text] {
+        dict set f cace.$t.$row $v
+    }
+    if {![dict size $f]} { error "no CACE figures" }
+    return $f
+}
+
 proc docfig::read_or {path} {
     if {![file readable $path]} { error "no $path" }
     set fh [open $path]; set t [read $fh]; close $fh; return $t
@@ -181,6 +193,7 @@ proc docfig::collect {build root} {
         {drc}       { from_drc [read_or $build/drc/summary.txt] }
         {pex}       { from_pex [read_or $build/pex/summary.txt] [read_or $build/pex/caps_c.txt] }
         {ci}        { from_results [read_or $build/results/short.txt] $spec }
+        {cace}      { from_agree [read_or $build/cace/agree.txt] }
         {wiring}    { from_wiring [read_or [file join $root sizer wiring_dtc_target.txt]] }
     } {
         if {[catch $script f]} {

@@ -9,13 +9,12 @@ lassign $argv in wfile out
 if {$out eq ""} { puts stderr "usage: tclsh scripts/wire_netlist.tcl IN.spice WIRING OUT.spice"; exit 2 }
 if {[catch {wiring::read $wfile} w]} { puts stderr "wire_netlist: $w"; exit 1 }
 set f [open $in]; set t [read $f]; close $f
-set caps "* wiring from [file tail $wfile] (scripts/wire_netlist.tcl)\n"
 dict for {role nets} $wiring::nets {
     foreach n $nets {
         if {![regexp "\\s$n\\s" $t]} { puts stderr "wire_netlist: net $n (role $role) not in $in"; exit 1 }
-        append caps [format "Cwire_%s %s VSS %.4gf\n" $n $n [expr {[dict get $w $role] * 1e15}]]
     }
 }
+set caps "* wiring from [file tail $wfile] (scripts/wire_netlist.tcl)\n[join [wiring::caps $w] \n]\n"
 if {![regsub {\n\.ends} $t "\n$caps.ends" t]} { puts stderr "wire_netlist: no .ends in $in"; exit 1 }
 set f [open $out.tmp w]; puts -nonewline $f $t; close $f
 file rename -force $out.tmp $out

@@ -36,3 +36,26 @@ proc wiring::read {fn} {
     foreach r $roles { if {![dict exists $w $r]} { error "[file tail $fn]: role '$r' missing" } }
     return $w
 }
+
+# The wiring's capacitors as SPICE lines: each net of a role gets the role's figure to VSS. INST
+# puts them on an instance's nodes from outside its subcircuit: an internal net as INST.NET (ngspice
+# names a subcircuit's nodes so when it flattens) and a pin, VSS among them, as the net PORTS (pin
+# -> net of that instance) puts it on; INST.INP would be a new node of its own, left hanging. The
+# CACE benches, whose cell netlist CACE makes from the bare schematic, carry the wiring so.
+proc wiring::caps {w {inst ""} {ports {}}} {
+    variable nets
+    set vss [expr {$inst eq "" ? "VSS" : [dict get $ports VSS]}]
+    set lines {}
+    dict for {role ns} $nets {
+        foreach n $ns {
+            if {$inst eq ""} {
+                set name Cwire_$n; set node $n
+            } else {
+                set name Cwire_${inst}_$n
+                set node [expr {[dict exists $ports $n] ? [dict get $ports $n] : "$inst.$n"}]
+            }
+            lappend lines [format "%s %s %s %.4gf" $name $node $vss [expr {[dict get $w $role] * 1e15}]]
+        }
+    }
+    return $lines
+}

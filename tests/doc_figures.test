@@ -85,13 +85,17 @@ test figures-8 {a planted layout fault's width and its error against the schemat
     list [dict get $figs fault.pair_missized.w] [dict get $figs fault.pair_missized.err] \
         [dict get $figs fault.mc1_w_past_tol.err] [dict get $figs fault.mc1_w_at_tol.err]
 } -result {4.2 -12.5 1.5 1.0}
+test figures-10 {CACE's figures as make cace-agree printed them, agreeing or not; a row without a figure gives none} -body {
+    list [dict get $figs cace.DTC.delay] [dict get $figs cace.DTC.energy] [dict get $figs cace.DTC.kickback] \
+        [dict exists $figs cace.DTC.cm_low]
+} -result {3.851 9.391 776.196 0}
 test figures-9 {nothing is missing from a whole build} -body { dict size $missing } -result 0
 
 # ---- the sound document passes; the script's exit code and summary
 test check-1 {every marked figure of the sound document is the flow's} -body {
     lassign [run check --build $build [file join $cases sound.md]] rc out
     list $rc [summary $out] [fails $out]
-} -result {0 {doc_figures: 43 PASS, 0 FAIL} {}}
+} -result {0 {doc_figures: 46 PASS, 0 FAIL} {}}
 
 # ---- one figure planted wrong per source, the rest right: that one fails, named
 proc plant {text name from to} {
@@ -121,10 +125,11 @@ foreach {n name from to} {
     12 ci.DTC.pex.delay.ss_85 NaN 1.423
     13 ci.DTC.schematic.offset.tt_mm_27 2.20 2.2
     14 spec.area.limit 1500 3000
+    15 cace.DTC.delay 3.851 2.657
 } {
     test plant-$n "$name planted $from -> $to fails alone, named with both figures" -body {
         one_fails $name $from $to
-    } -result [list 1 {doc_figures: 42 PASS, 1 FAIL} "$name: the document says $to, the flow prints $from"]
+    } -result [list 1 {doc_figures: 45 PASS, 1 FAIL} "$name: the document says $to, the flow prints $from"]
 }
 
 # ---- what cannot be checked fails
@@ -139,7 +144,7 @@ test cannot-2 {a source the build lacks: its figures cannot be checked, the rest
     lassign [run check --build $b [file join $cases sound.md]] rc out
     list $rc [summary $out] [lsort -unique [lmap l [fails $out] { regsub {^.*md:\d+ (\S+): .*$} $l {\1} }]] \
         [string match "*cannot check (no */summary.txt)*" [lindex [fails $out] 0]]
-} -result {1 {doc_figures: 35 PASS, 8 FAIL} {check.dummy.n check.dummy.w check.pair.fingers check.pair.fw check.pair.rows check.pair.units} 1}
+} -result {1 {doc_figures: 38 PASS, 8 FAIL} {check.dummy.n check.dummy.w check.pair.fingers check.pair.fw check.pair.rows check.pair.units} 1}
 test cannot-3 {a layout check that failed prints no pair line: cannot check} -body {
     set b [expand [file join $cases flow.txt] [file join $::tmp failcheck]]
     set fh [open [file join $b layout check summary.txt] w]
@@ -182,12 +187,12 @@ test untagged-1 {an untagged figure with a unit in a flow section fails, each on
     set f [write untagged.md "$sound\n## More <!-- flow -->\nArea 1390 um2 leaves 7 % margin, 24+24 fingers, 2.335 um, 3.806 ns.\n"]
     lassign [run check --build $build $f] rc out
     list $rc [summary $out] [lmap l [fails $out] { regsub {^.*'(.*)'$} $l {\1} }]
-} -result {1 {doc_figures: 43 PASS, 5 FAIL} {{1390 um2} {7 %} {24 fingers} {2.335 um} {3.806 ns}}}
+} -result {1 {doc_figures: 46 PASS, 5 FAIL} {{1390 um2} {7 %} {24 fingers} {2.335 um} {3.806 ns}}}
 test untagged-2 {the same outside a flow section, in a code span or a fenced block: text} -body {
     set f [write text.md "$sound\n## Dated (2026-12-16)\nArea 1390 um2 leaves 7 % margin.\n## Flow <!-- flow -->\n`1390 um2`\n```\n1390 um2\n```\n"]
     lassign [run check --build $build $f] rc out
     list $rc [summary $out]
-} -result {0 {doc_figures: 43 PASS, 0 FAIL}}
+} -result {0 {doc_figures: 46 PASS, 0 FAIL}}
 test untagged-3 {a number that a tag states is not counted again; one beside it is} -body {
     docfig::untagged "## x <!-- flow -->\n<!--fig:layout.area-->1422 um2 and 1390 um2, <!--fig:layout.margin-->5.2 %\n"
 } -result {{2 {1390 um2}}}
@@ -198,7 +203,7 @@ test write-1 {a document with stale figures is rewritten to the flow's and then 
     lassign [run write --build $build $f] rc1 out1
     lassign [run check --build $build $f] rc2 out2
     list $rc1 $rc2 [summary $out2] [expr {[slurp $f] eq $sound}]
-} -result {0 0 {doc_figures: 43 PASS, 0 FAIL} 1}
+} -result {0 0 {doc_figures: 46 PASS, 0 FAIL} 1}
 test write-2 {a tag the flow does not print is left as it is and reported: exit 1} -body {
     set f [write rw_unknown.md "x <!--fig:layout.width-->24.48 um\n"]
     lassign [run write --build $build $f] rc out

@@ -128,11 +128,14 @@ converter against that converter's statement (`--statement FILE`).
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |
 | `make mc-full` | 500-seed mismatch MC at tt_mm/ff_mm/ss_mm × 0/27/85 °C, in parallel chunks (long) |
 | `make check-docs` | every figure the documents mark for the landed design (`docs/layout.md`, `docs/spec-review.md`, this README) against what the flow prints (`scripts/doc_figures.tcl`; "Figures in the documents", below); part of `make test`. `make docs` rewrites them from the build |
+| `make cace-agree` | the CACE datasheets at tt/27 °C on CACE's own netlist of each schematic: each cell's delay and the DTC's energy and kickback as CACE reports them, against CI's judged records of the same points, within 0.1 % (`scripts/cace_agree.tcl`, `docs/cace.md`); part of `make test` |
 | `make release` | a tag and the datasheet bundle; refused while `spec/unmet.txt` holds a row other than a miss recorded out of reach |
 
 The DTC's simulation netlist is its schematic with the wiring its compact layout is drawn to
 deliver on its nodes (`sizer/wiring_dtc_target.txt`, appended by `scripts/netlist.sh`;
-`docs/dtc-redesign.md#wiring`): its schematic points are judged with that wiring. `make netlist`
+`docs/dtc-redesign.md#wiring`): its schematic points are judged with that wiring. CACE netlists the
+bare schematic itself, so the DTC's CACE benches put the same capacitors on the cell's nodes, made
+from the same file (`docs/cace.md`); `make cace-agree` holds CACE's figures against the judged ones. `make netlist`
 also puts every cell through the kit's models at the five corner sections
 (`scripts/check_models.sh`): some finger splits of the g5v0d10v5 devices stop BSIM4 at every bench.
 

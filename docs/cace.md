@@ -17,10 +17,28 @@ fails if the committed copies are stale.
 | offset_mc      | offset (sigma), mean      | bench/tb_offset_mc.sp | tt_mm ff_mm ss_mm x 0/27/85 C, seeds 1..40    |
 
 Corners are the kit's sections: `sf` is the project's `fnsp` (fast n, slow p) and `fs` is `snfp`.
+Limits and figures are in the table's units (1.5 ns, 1 pJ, 5 mV): `cace/scripts/bench_rows.py`
+returns a figure in SI where CACE converts the unit itself (ns, mV, MHz, V) and in the table's unit
+where it cannot (CACE knows no joule: an SI energy would show as "0.000 J").
+
 Offset: an `iterations` condition (1..4) collated. Each iteration runs the bench's own seed loop for
 10 fixed seeds (`SEED0 = 10 (iteration-1) + 1`). CACE runs the iterations in parallel, and
 `cace/scripts/bench_rows.py` takes the sample sigma over all 40. `gen_cace.tcl --mc-seeds N` sets
 another count.
+
+**The DTC's wiring.** CACE netlists the cell from its schematic itself
+(`build/cace/netlist/schematic/CELL.spice`), and the schematic holds devices only. The DTC is
+judged with the wiring its layout is drawn to deliver on its nodes (`sizer/wiring_dtc_target.txt`,
+put into its simulation netlist by `scripts/netlist.sh`). So the DTC's templates carry the same
+capacitors, generated from the same file by the same procedure (`wiring::caps` in
+`sizer/wiring.tcl`): an inner net's on the instance's node (`X1.FN`, the name ngspice gives it once
+it flattens the subcircuit), a pin's on the net the instance connects it to (`inp1`), each to the
+instance's VSS net. `gen_cace.tcl` stops on a wired net the schematic does not have, since a
+capacitor on a name ngspice does not know would hang on a node of its own and change nothing. A
+new wiring file changes the templates, and `make cace-check` then fails until `make cace-yaml`. A
+cell without a target wiring file (ST, DT) has no wiring in its templates, as in its judged netlist.
+The datasheets name no layout, so CACE runs the schematic source only; the extracted views are run
+by the project's own flow (`make pex`, CI's pex points), where this wiring must not be added.
 
 **Not driven by CACE:**
 - **noise**: the bench calls `tclsh scripts/fit_cdf.tcl` for the Gaussian-CDF fit and takes a long
@@ -67,6 +85,7 @@ make cace-yaml        # regenerate cace/ (after a change in spec/ or bench/)
 make cace-check       # committed cace/ == fresh generation?
 make cace-typ         # tt/27 C only (offset tt_mm/27 C), all three cells, from build/cace/*.yaml
 make cace             # every corner and temperature of the table, all three cells (hours)
+make cace-agree       # CACE's tt/27 figures against CI's judged records (part of make test)
 make datasheet-md     # build/datasheet/CELL.md + PNG plots, from the results in build/sim/
 .venv/bin/cace cace/comparator_dtc.yaml --no-progress-bar -s schematic -j 8 -p delay
 ```
@@ -79,28 +98,42 @@ delay against overdrive, error probability against input with the fitted CDF, th
 histogram and the CM sweep. It also prints every row with its tt/27 figure, its worst figure, the
 limit and the statement of work's figure (equal: the table holds the statement's figures).
 
-## Measured agreement (DTC, tt / 27 C, schematic)
+## CACE against the judged figures
 
-Reference: `scripts/run_bench.sh` with the bench keys of `make full` (SHORT=0, offset seeds 1..40),
-run tagged `cacecmp`. CACE: `build/cace/comparator_dtc.yaml` (tt/27, tt_mm/27), `-j 8`.
+`make cace-agree`, part of `make test`, runs the typical datasheets (tt/27 C, schematic) and holds
+each figure CACE reports in its summary against CI's judged record of the same cell, row and point
+(`build/results/short.txt`; `scripts/cace_agree.tcl`): each cell's delay, and the DTC's energy
+(with supply and fclk) and kickback. A figure agrees within 0.1 % plus half of CACE's last shown
+decimal; one shown in another unit than the table's, a missing figure or a run on another netlist
+source fails. The taken case is `tests/fixtures/cace_agree/`: CACE on the bare DTC schematic
+showed 2.657 ns against the judged 3.851 ns, kickback 776.196 mV against 732.145 mV, and the energy
+as "0.000 J".
 
-| row       | CACE                        | run_bench                   | difference |
-|-----------|-----------------------------|-----------------------------|------------|
-| delay     | 1.15867 ns                  | 1.15867 ns                  | 0          |
-| cm_low    | 1.1 V                       | 1.1 V                       | 0          |
-| cm_high   | 2.8 V                       | 2.8 V                       | 0          |
-| energy    | 3.19276 pJ                  | 3.19276 pJ                  | 0          |
-| supply    | 3.3 V                       | 3.3 V                       | 0          |
-| fclk      | 20 MHz                      | 20 MHz                      | 0          |
-| kickback  | 477.397 mV                  | 477.397 mV                  | 0          |
-| offset    | 3.08896 mV, mean -0.18164 mV | 3.08896 mV, mean -0.18164 mV | 0          |
+### The DTC in CI's last run <!-- flow -->
 
-The data files (delay vs overdrive, CM sweep, energy and kickback points, the 40 per-seed
-offsets) are identical line by line. This holds with `cace/spiceinit`. With CACE's default
-(hsa) init the figures were 0.08 % (delay), 0.13 % (energy) and 0.17 % (kickback) off, and the
-MC offsets differed seed by seed.
+At the typical point; CACE as its summary shows it, judged as CI's set records it.
 
-CACE run time: about 4.7 min for DTC at tt/27 with all five parameters in parallel on a loaded
-8-core machine (load 8 to 45). The delay and cm benches take the longest (42 and 48 transients).
-`make cace-typ` takes about 4 min per cell. The full datasheet is 15 points per bench and 9 MC
-points per cell, so plan for hours, or use `-p`.
+| row      | CACE                                        | judged (CI)                                            |
+|----------|---------------------------------------------|--------------------------------------------------------|
+| delay    | <!--fig:cace.DTC.delay-->3.851 ns           | <!--fig:ci.DTC.schematic.delay.tt_27-->3.851 ns        |
+| energy   | <!--fig:cace.DTC.energy-->9.391 pJ          | <!--fig:ci.DTC.schematic.energy.tt_27-->9.39 pJ        |
+| kickback | <!--fig:cace.DTC.kickback-->732.145 mV      | <!--fig:ci.DTC.schematic.kickback.tt_27-->732 mV       |
+| supply   | <!--fig:cace.DTC.supply-->3.300 V           | <!--fig:ci.DTC.schematic.supply.tt_27-->3.3 V          |
+| fclk     | <!--fig:cace.DTC.fclk-->20.000 MHz          | <!--fig:ci.DTC.schematic.fclk.tt_27-->20 MHz           |
+
+### Measured once
+
+2026-12-18, outside CI, on the DTC of pair 96/0.5 in 20 fingers: all five parameters of
+`build/cace/comparator_dtc.yaml` (`make cace-typ`) gave cm_low 1.100 V and cm_high 2.800 V on the
+full CM grid (`make sim-typical`'s figures; CI's set sweeps the short grid, where cm_high is 2.7 V,
+so `make cace-agree` does not hold the CM range) and offset 2.197 mV, mean -0.148 mV (seeds 1..40 at
+tt_mm/27 C), CI's record. The data files of the delay (against overdrive), CM sweep, energy and
+kickback benches were equal line by line to `scripts/run_bench.sh`'s on the judged netlist. This
+holds with `cace/spiceinit`: with CACE's default (hsa) init, measured on an earlier DTC sizing, the
+figures were 0.08 % (delay), 0.13 % (energy) and 0.17 % (kickback) off, and the MC offsets differed
+seed by seed.
+
+CACE run time, the same day: 54 s for the DTC at tt/27 with all five parameters, `-j 6` (the CM and
+MC benches take the longest: 48 transients, 40 seeds); one parameter alone, one job: delay 40 s,
+energy 49 s, kickback 27 s. The full datasheet is 15 points per bench and 9 MC points per cell, so
+plan for hours, or use `-p`.

@@ -15,6 +15,7 @@
 - Offset <!--fig:ci.DTC.schematic.offset.tt_mm_27-->2.20 mV, kickback <!--fig:ci.DTC.schematic.kickback.tt_27-->732 mV,
   energy <!--fig:ci.DTC.schematic.energy.tt_27-->9.39 pJ, fclk <!--fig:ci.DTC.schematic.fclk.tt_27-->20 MHz,
   cm_low <!--fig:ci.DTC.schematic.cm_low.tt_27-->1.1 V, area <!--fig:ci.DTC.pex.area.tt_27-->1422 um2.
+- CACE's datasheet: delay <!--fig:cace.DTC.delay-->3.851 ns, energy <!--fig:cace.DTC.energy-->9.391 pJ, kickback <!--fig:cace.DTC.kickback-->776.196 mV.
 - A marker quoted in code, `<!--fig:NAME-->`, and a fenced block are text:
 ```
 make check-docs     # 80 s, 1422 um2
