@@ -81,7 +81,8 @@ check-layout: $(LAY_STAMP) $(LAY_MAG)
 	@bash scripts/check_kit.sh check-layout
 	@mkdir -p $(BUILD)/layout/check
 	@cd $(BUILD)/layout/check && MAGDIR=$(CURDIR)/mag DEVDIR=$(CURDIR)/$(LAY_DEV) OUT=$(CURDIR)/$(BUILD)/layout/check \
-	  $(MAGIC) $(CURDIR)/scripts/check_layout.tcl 2>&1 | grep '^CHECK' | tee $(CURDIR)/$(BUILD)/layout/check/summary.txt; exit $${PIPESTATUS[0]}
+	  $(MAGIC) $(CURDIR)/scripts/check_layout.tcl 2>&1 | grep '^CHECK' | tee $(CURDIR)/$(BUILD)/layout/check/summary.txt; rc=$${PIPESTATUS[0]}; \
+	  grep -q '^CHECK PASS isolated wells' $(CURDIR)/$(BUILD)/layout/check/summary.txt || { echo "check-layout: cannot run: the check stopped before its last part"; exit 1; }; exit $$rc
 
 layout-faults: $(LAY_STAMP) $(LAY_MAG)
 	@bash scripts/layout_faults.sh mag $(LAY_DEV) $(BUILD)/layout_faults

@@ -14,10 +14,14 @@
 #   6. each deep n-well has its n-well ring: n-well over the band from 0.4 um outside to 1.03 um
 #      inside its edge, closed all round, with n-taps that reach a metal2 track labelled VDD.
 # Connectivity comes from Magic's extraction of the cells, positions from the placed instances
-# and the extracted devices, wells and rings from the cells' paint.
+# and the extracted devices, wells and rings from the cells' paint. The ring (1, 4) is judged before
+# the rows (3) and the centroid (2): the dummies are tied to VSS through it, so a ring cut from VSS
+# would otherwise read as dummies missing.
 # run: MAGDIR=mag DEVDIR=build/layout/dev OUT=build/layout/check \
 #      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/check_layout.tcl
-# Prints "CHECK PASS ..." per part and exits 0, or "CHECK FAIL: reason" and exits 1.
+# Prints "CHECK PASS ..." per part and exits 0, or "CHECK FAIL: reason" and exits 1. A whole run
+# ends on "CHECK PASS isolated wells": Magic exits 0 after a Tcl error in this script, so a caller
+# takes a run without that line as one that could not run (mk/layout.mk, scripts/layout_faults.sh).
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 set MAGDIR [file normalize [expr {[info exists env(MAGDIR)] ? $env(MAGDIR) : "$ROOT/mag"}]]
 set DEVDIR [file normalize [expr {[info exists env(DEVDIR)] ? $env(DEVDIR) : "$ROOT/build/layout/dev"}]]
@@ -40,6 +44,7 @@ extract path $OUT
 extract all
 ext2spice lvs
 ext2spice -p $OUT -o $OUT/$CELL.spice
+if {![file exists $OUT/$CELL.spice]} { fail "extraction of $CELL wrote no netlist (an empty or unreadable cell)" }
 set f [open $OUT/$CELL.spice]; set txt [read $f]; close $f
 regsub -all {\n\+} $txt " " txt   ;# continuation lines
 set sub ""; array set ports {}; array set body {}
@@ -99,49 +104,6 @@ foreach line $body($CELL) {
   lappend units [list $inst $dd [lindex $gs 0] $ss $wsum $l {*}$bb [llength $devs]]
 }
 if {[llength $units] < 4} { fail "found [llength $units] transistors in $CELL, expected an input pair" }
-
-# ---- 3. rows (units whose vertical extents overlap), dummies at both ends
-proc isdummy {u} { lassign $u inst d g s; expr {$d eq "VSS" && $g eq "VSS" && $s eq "VSS"} }
-set rows {}
-foreach u [lsort -integer -index 7 $units] {
-  lassign $u - - - - - - x1 y1 x2 y2
-  if {[llength $rows] && $y1 < [lindex $rows end 0]} {
-    lset rows end 0 [expr {max([lindex $rows end 0], $y2)}]
-    lset rows end 1 [concat [lindex $rows end 1] [list $u]]
-  } else { lappend rows [list $y2 [list $u]] }
-}
-set nrow 0
-foreach r $rows {
-  set us [lsort -integer -index 6 [lindex $r 1]]
-  incr nrow
-  foreach end {0 end} side {left right} {
-    set u [lindex $us $end]
-    if {![isdummy $u]} { fail "no dummy at the $side end of row $nrow of $CELL ([lindex $u 0]: d=[lindex $u 1] g=[lindex $u 2] s=[lindex $u 3])" }
-  }
-}
-
-# ---- 2. common centroid of the two active groups
-array set grp {}
-foreach u $units { if {![isdummy $u]} { lappend grp([lindex $u 2]) $u } }
-set gates [array names grp]
-if {[llength $gates] != 2} { fail "expected two input gate nets in the pair, found: $gates" }
-lassign $gates ga gb
-if {[llength $grp($ga)] != [llength $grp($gb)]} { fail "unequal unit counts: $ga [llength $grp($ga)], $gb [llength $grp($gb)]" }
-foreach n $gates {
-  set sw 0.0; set sx 0.0; set sy 0.0
-  foreach u $grp($n) {
-    lassign $u inst d g s w l x1 y1 x2 y2
-    set sw [expr {$sw + $w}]
-    set sx [expr {$sx + $w * ($x1 + $x2) / 2.0}]
-    set sy [expr {$sy + $w * ($y1 + $y2) / 2.0}]
-  }
-  set W($n) $sw; set CX($n) [expr {$sx / $sw}]; set CY($n) [expr {$sy / $sw}]
-}
-if {abs($W($ga) - $W($gb)) > 1e-6} { fail "unequal total width: $ga $W($ga), $gb $W($gb)" }
-if {abs($CX($ga) - $CX($gb)) > 1 || abs($CY($ga) - $CY($gb)) > 1} {
-  fail [format "not common-centroid: %s at (%.3f, %.3f) um, %s at (%.3f, %.3f) um" \
-    $ga [expr {$CX($ga)/200}] [expr {$CY($ga)/200}] $gb [expr {$CX($gb)/200}] [expr {$CY($gb)/200}]]
-}
 
 # ---- 1. guard ring: tap paint of the cell (read from the saved view)
 set f [open $MAGDIR/$CELL.mag]; set mag [read $f]; close $f
@@ -226,6 +188,49 @@ proc tap_labels {LR labs conts} {
 lassign [read_paint $MAGDIR/$CELL.mag] LR labs
 if {"VSS" ni [tap_labels $LR $labs $conts]} { fail "guard ring of $CELL is not connected to VSS" }
 
+# ---- 3. rows (units whose vertical extents overlap), dummies at both ends
+proc isdummy {u} { lassign $u inst d g s; expr {$d eq "VSS" && $g eq "VSS" && $s eq "VSS"} }
+set rows {}
+foreach u [lsort -integer -index 7 $units] {
+  lassign $u - - - - - - x1 y1 x2 y2
+  if {[llength $rows] && $y1 < [lindex $rows end 0]} {
+    lset rows end 0 [expr {max([lindex $rows end 0], $y2)}]
+    lset rows end 1 [concat [lindex $rows end 1] [list $u]]
+  } else { lappend rows [list $y2 [list $u]] }
+}
+set nrow 0
+foreach r $rows {
+  set us [lsort -integer -index 6 [lindex $r 1]]
+  incr nrow
+  foreach end {0 end} side {left right} {
+    set u [lindex $us $end]
+    if {![isdummy $u]} { fail "no dummy at the $side end of row $nrow of $CELL ([lindex $u 0]: d=[lindex $u 1] g=[lindex $u 2] s=[lindex $u 3])" }
+  }
+}
+
+# ---- 2. common centroid of the two active groups
+array set grp {}
+foreach u $units { if {![isdummy $u]} { lappend grp([lindex $u 2]) $u } }
+set gates [array names grp]
+if {[llength $gates] != 2} { fail "expected two input gate nets in the pair, found: $gates" }
+lassign $gates ga gb
+if {[llength $grp($ga)] != [llength $grp($gb)]} { fail "unequal unit counts: $ga [llength $grp($ga)], $gb [llength $grp($gb)]" }
+foreach n $gates {
+  set sw 0.0; set sx 0.0; set sy 0.0
+  foreach u $grp($n) {
+    lassign $u inst d g s w l x1 y1 x2 y2
+    set sw [expr {$sw + $w}]
+    set sx [expr {$sx + $w * ($x1 + $x2) / 2.0}]
+    set sy [expr {$sy + $w * ($y1 + $y2) / 2.0}]
+  }
+  set W($n) $sw; set CX($n) [expr {$sx / $sw}]; set CY($n) [expr {$sy / $sw}]
+}
+if {abs($W($ga) - $W($gb)) > 1e-6} { fail "unequal total width: $ga $W($ga), $gb $W($gb)" }
+if {abs($CX($ga) - $CX($gb)) > 1 || abs($CY($ga) - $CY($gb)) > 1} {
+  fail [format "not common-centroid: %s at (%.3f, %.3f) um, %s at (%.3f, %.3f) um" \
+    $ga [expr {$CX($ga)/200}] [expr {$CY($ga)/200}] $gb [expr {$CX($gb)/200}] [expr {$CY($gb)/200}]]
+}
+
 set na [llength $grp($ga)]
 set nfa 0; foreach u $grp($ga) { incr nfa [lindex $u end] }
 # the drawn widths (from the cell's extraction): the pair's finger, each dummy's (docs/layout.md
@@ -287,7 +292,9 @@ foreach sd $isol {
 foreach r $dnw {
   lassign $r x1 y1 x2 y2
   set X1 [expr {$x1 - 80}]; set Y1 [expr {$y1 - 80}]; set X2 [expr {$x2 + 80}]; set Y2 [expr {$y2 + 80}]
-  foreach o {0 103 205} {
+  # sampled along the band's outer edge (0.4 um out), the deep n-well's edge and the band's last
+  # 5 nm inside (1.025 um in): a band short of either edge by one grid step is open there
+  foreach o {0 80 285} {
     foreach {side axis at lo hi} [list left x [expr {$X1 + $o}] $Y1 $Y2 right x [expr {$X2 - 1 - $o}] $Y1 $Y2 \
                                        bottom y [expr {$Y1 + $o}] $X1 $X2 top y [expr {$Y2 - 1 - $o}] $X1 $X2] {
       set c [covered $nw $axis $at $lo $hi]

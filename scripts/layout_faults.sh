@@ -13,7 +13,11 @@
 #                the name in its message's brackets) or "none" (the deck must report 0 errors:
 #                the same damage at the rule, or a rule the deck has not); both lines required
 #   drc-refused  scripts/drc.sh must refuse the input ("cannot run", no count from either deck)
-#   layout       scripts/check_layout.tcl must fail
+#   layout       scripts/check_layout.tcl must fail, on the term its "# expect:" line names (a
+#                regular expression its "CHECK FAIL:" message must match: a fault caught by
+#                another term says nothing of the one it was planted for)
+#   layout-clean scripts/check_layout.tcl must pass (damage inside the check's limit: the other
+#                side of a layout fault just past it)
 # usage: scripts/layout_faults.sh [MAGDIR] [DEVDIR] [OUTDIR] [NAME ...]
 # Prints "PASS fault NAME ..." or "FAIL fault NAME ..." per fault; exit 1 if any fault escapes.
 set -uo pipefail
@@ -100,9 +104,25 @@ EOF
       res=$(bash "$ROOT/scripts/drc.sh" "$d/mag" "$DEVDIR" "$d/drc" 2>&1); rc=$?
       caught=0
       if [ $rc -ne 0 ] && echo "$res" | grep -q '^drc.sh: cannot run' && ! echo "$res" | grep -Eq '^DRC (magic|klayout) [0-9]'; then caught=1; fi ;;
-    layout)
+    layout|layout-clean)
       res=$(cd "$d" && MAGDIR=$d/mag DEVDIR=$DEVDIR OUT=$d/check magic -dnull -noconsole -rcfile "$RC" "$ROOT/scripts/check_layout.tcl" 2>&1 | grep '^CHECK'); rc=${PIPESTATUS[0]}
-      caught=$([ $rc -ne 0 ] && echo 1 || echo 0) ;;
+      # a whole run ends on its last part's PASS line (Magic exits 0 after a Tcl error)
+      if [ "$check" = layout-clean ]; then
+        if [ $rc -eq 0 ] && ! echo "$res" | grep -q '^CHECK FAIL' && echo "$res" | grep -q '^CHECK PASS isolated wells'; then
+          echo "PASS fault $name held by layout-clean: $(echo "$res" | head -1 | cut -c1-120)"
+        else
+          why=$(echo "$res" | grep '^CHECK FAIL' | head -1); [ -n "$why" ] || why="the check stopped before its last part"
+          echo "FAIL fault $name: the layout check must pass inside its limit: $why"; bad=1
+        fi
+        continue
+      fi
+      want=$(sed -n 's/^# expect: *//p' "$f" | head -1)
+      if [ -z "$want" ]; then echo "FAIL fault $name: a layout fault needs an '# expect:' line (the term it must fail on)"; bad=1; continue; fi
+      caught=0
+      if [ $rc -ne 0 ]; then
+        if echo "$res" | grep '^CHECK FAIL' | grep -Eq -- "$want"; then caught=1
+        else echo "FAIL fault $name caught by another term than '$want': $(echo "$res" | grep '^CHECK FAIL' | head -1)"; bad=1; continue; fi
+      fi ;;
     *) echo "FAIL fault $name: unknown check '$check'"; bad=1; continue ;;
   esac
   why=$(echo "$res" | grep -E 'FAIL|cannot run' | head -2 | tr '\n' ' ')

@@ -1,0 +1,8 @@
+# check: layout
+# expect: n-well ring of the deep n-well at \(7\.11, 0\.50\) um open on the top side
+# a 0.5 um window of n-well erased across the top side of the deep n-well's n-well ring in dtc_ctrlpair
+# (internal units); the other three sides closed.
+load dtc_ctrlpair
+box values 1900 2540 2000 2900
+erase nwell
+save dtc_ctrlpair

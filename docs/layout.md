@@ -157,7 +157,7 @@ the differential nets are mirror images: `scripts/pex_caps.tcl` prints them (als
   (<!--fig:check.pair.fingers-->20+<!--fig:check.pair.fingers-->20 fingers of <!--fig:check.pair.fw-->4.8 um) in <!--fig:check.pair.rows-->2 rows, centroids coincide on both axes, dummies at both ends of
   every row (<!--fig:check.dummy.n-->4 x <!--fig:check.dummy.w-->2.4 um); Msw1/Msw2 (the schematic's nfets whose body is not VSS) inside deep
   n-well and outside n-well, their p-wells extracted on SN/SP (their sources), the deep n-well's
-  n-well ring closed and tied to VDD.
+  n-well ring closed over its whole band (as drawn, above) and tied to VDD.
 - Area: <!--fig:layout.area-->1422 um2, the bounding box <!--fig:layout.w-->24.48 x <!--fig:layout.h-->58.10 um, against the <!--fig:spec.area.limit-->1500 um2 row: <!--fig:layout.margin-->5.2 % under it.
 
 ## Planted damage (`make test-layout`)
@@ -181,6 +181,22 @@ the differential nets are mirror images: `scripts/pex_caps.tcl` prints them (als
   <!--fig:fault.mc1_w_past_tol.err-->1.5 %) fails with property errors, mc1_w_at_tol (<!--fig:fault.mc1_w_at_tol.w-->2.02 um, <!--fig:fault.mc1_w_at_tol.err-->1.0 %) matches. ports_inp_inn and
   ports_vdd_vss (two port indices of the top cell exchanged, every shape as drawn) fail on the
   port order.
+- The layout check, term by term (`# check: layout` faults name the term they must fail on in an
+  `# expect:` line; a fault the check catches on another term fails; `tests/layout_terms.test`
+  holds every message `check_layout.tcl` can fail with against a fault or a stated reason). The
+  ring: deleted, stripped, its contacts erased, a 0.5 um gap on each side in turn, cut from VSS
+  (its four via1 erased), an end dummy moved onto it and one moved outside it. The dummies: each
+  of the four row ends deleted in turn. The pair: one M1 unit deleted (3 against 4), M1 redrawn
+  one 10 nm step narrower per finger (4.79 against 4.8 um: LVS matches, inside its 1 %; the check
+  fails on 95.8 against 96 um), one unit's gate via cut (a third gate net). The centroid's 5 nm:
+  one M1 unit of 4 fingers moved 20 nm (the centroid 4 nm off) passes, east (taken case) and
+  north; moved 30 nm (6 nm) fails, east, west, north and south. The isolated wells: the deep
+  n-well deleted, or cut back so that Msw1 sits in the substrate (SN then extracts as VSS and the
+  switch is not found), Msw1 erased, n-well over its p-well, its p-well tap erased, a gap on each
+  side of the n-well ring, the ring's band one 5 nm step short of 0.4 um outside (top) and of
+  1.03 um inside (left), its n-taps erased, its VDD vias erased. An emptied cell file fails as
+  one that cannot be checked. A run of the check that stops before its last part (Magic exits 0
+  after a Tcl error) fails `make check-layout`.
 - DRC faults, each deck judged on its own against the rule the fault names (`# magic:` and
   `# klayout:` lines; `none` = the deck must report 0):
 
