@@ -23,8 +23,9 @@ source [file join [file dirname [file normalize [info script]]] check_spec.tcl]
 namespace eval second {
     # method -> row -> {lo hi} in % of the second measure. Each band is wide enough for the two
     # methods' measured disagreement and narrow enough that a factor of 2 either way, or a unit
-    # slip, falls outside it (any band inside -50 % .. +100 % with both ends under a third of that
-    # catches a factor of 2 wherever in the band the true error sits).
+    # slip, falls outside it wherever in the band the true error sits: the band rule
+    # `hi < 100 + 2 lo` (the ends' ratio (100 + hi) / (100 + lo) under 2; tests/second.test holds
+    # every band to it, and the rule to the factor of 2).
     # deck: the ngspice decks bench/tb_second_*.sp; measured disagreement over CI's points
     # (docs/second-measures.md): delay 0.02 %, energy 0.17 %, kickback 0.12 %, offset 2.0 %, supply
     # 0, fclk and the CM range's ends none; the bands leave room for the time step (offset: for the

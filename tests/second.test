@@ -81,11 +81,48 @@ foreach p $pairs {
     }
 }
 
-test second-bands-1 {every band catches a factor of 2 wherever in it the true error sits (hi < 100 + 2 lo, in %)} -body {
+# The band rule as the document and the script state it (`hi < 100 + 2 lo`, a formula in lo and hi),
+# read from their text and held against the bands and against what it claims: the figure doubled or
+# halved falls outside the band wherever in it the true error sits.
+proc stated_rule {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    if {![regexp {band rule\s+(?:#\s*)?`([^`]+)`} $t -> rule]} { error "$file states no band rule" }
+    return $rule
+}
+proc rule_holds {rule lo hi} {
+    set e [string map [list lo "($lo)" hi "($hi)"] [regsub -all {(\d) (\()} [regsub -all {(\d) ([a-z])} $rule {\1 * \2}] {\1 * \2}]]
+    expr $e
+}
+# does a factor of 2 leave the band from every point in it? (ratios 1 + lo/100 .. 1 + hi/100)
+proc catches_factor2 {lo hi} {
+    set a [expr {1 + $lo / 100.0}]; set z [expr {1 + $hi / 100.0}]
+    expr {$a <= $z && 2 * $a > $z && $z / 2 < $a}
+}
+set doc_rule [stated_rule [file join $root docs second-measures.md]]
+set script_rule [stated_rule [file join $root scripts second_check.tcl]]
+test second-bands-1 {every band meets the rule the document states} -body {
     set bad {}
-    foreach p $pairs { lassign $p m r b; lassign $b lo hi; if {!($hi < 100 + 2 * $lo && $lo <= $hi)} { lappend bad "$m/$r" } }
+    foreach p $pairs { lassign $p m r b; lassign $b lo hi; if {![rule_holds $doc_rule $lo $hi]} { lappend bad "$m/$r $lo..$hi" } }
+    list $doc_rule $bad
+} -result {{hi < 100 + 2 lo} {}}
+test second-bands-1b {the script's comment states the document's rule} -body {
+    expr {$script_rule eq $doc_rule}
+} -result 1
+test second-bands-1c {the stated rule is the factor of 2: it agrees with a direct check on every band and on bands around its edge} -body {
+    set bad {}
+    set probe {}
+    foreach p $pairs { lappend probe [lindex $p 2] }
+    foreach lo {-50 -33 -20 -10 -1 0 10} { foreach d {-0.5 0 0.5} { lappend probe [list $lo [expr {100 + 2 * $lo + $d}]] } }
+    lappend probe {-10 50} {-10 80} {-33 33} {-34 33} {0 99.9} {0 100}
+    foreach b $probe {
+        lassign $b lo hi
+        if {[rule_holds $doc_rule $lo $hi] != [catches_factor2 $lo $hi]} { lappend bad $b }
+    }
     set bad
 } -result {}
+test second-bands-1d {the noise band (-10 .. +50 %) meets the stated rule; a -33 .. +33 % rule would have refused it} -body {
+    list [rule_holds $doc_rule -10 50] [expr {-10 >= -33 && 50 <= 33}]
+} -result {1 0}
 test second-bands-2 {the bands are the ones docs/second-measures.md states, row by row and method by method} -body {
     set fh [open [file join $root docs second-measures.md]]; set t [read $fh]; close $fh
     set doc {}

@@ -3,9 +3,13 @@
 Every figure CI reports is held against the same figure measured another way (`make second-ci`,
 part of `make test`; `scripts/second_check.tcl`). A figure with no second measure fails CI, as does
 one outside its band; a disagreement that stands is listed on `spec/unmet.txt` (a `second` row)
-and blocks a release. The bands are stated below with the disagreement measured; each lies inside
--33 % .. +33 % or is tighter, so a factor of 2 either way, a units slip, a swapped edge or sense
-(sign) and a min taken for a max fall outside it.
+and blocks a release. The bands are stated below with the disagreement measured. Each band
+lo .. hi (in %) meets the band rule `hi < 100 + 2 lo`: its ends' ratio (100 + hi) / (100 + lo) is
+under 2, so wherever in the band the true error sits, the figure doubled or halved falls outside
+it, as does a units slip (a factor of 1000) and a sign (an error under -100 %). The bands need not
+be symmetric: the noise band, -10 % .. +50 %, meets it (50 < 80). A min taken for a max falls
+outside where the two differ by more than the band (the delay's 0.94 against 3.85 ns over the CMs,
+the energy's 23 % or more; stated beside the deck's bands in `scripts/second_check.tcl`).
 
 The error is the reported figure against the second, (reported / second - 1) in %. Both NaN (neither
 finds a figure, e.g. no 1 mV decision at snfp/0) agree; one NaN does not.
