@@ -74,6 +74,8 @@ $(BUILD)/netlist/%.spice: xschem/%.sch scripts/netlist.sh scripts/check_models.s
 # The typical-corner benches (tt, 27 C; mismatch MC at tt_mm, 40 fixed seeds): one ngspice process
 # per bench and cell, run in parallel with make -j.
 DELAY_LIMIT = $(shell $(TCLSH) scripts/spec_env.tcl | sed -n 's/^SPEC_DELAY=//p')
+# the statement's Monte Carlo runs in CI (spec/statement.spec), which the typical datasheet runs too
+MC_CI = $(shell $(TCLSH) scripts/spec_env.tcl | sed -n 's/^SPEC_MC_CI=//p')
 TYP_RUNS := $(foreach c,$(CELLS),$(foreach b,delay cm energy kickback noise offset_mc,$(BUILD)/sim/$(c)/$(b)/typ.stamp))
 sim-typical: $(TYP_RUNS)
 $(BUILD)/sim/%/delay/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_delay.sp
@@ -87,7 +89,7 @@ $(BUILD)/sim/%/kickback/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_kickback.sp
 $(BUILD)/sim/%/noise/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_noise.sp
 	@bash scripts/sim_point.sh short $* noise tt 27 >/dev/null && touch $@
 $(BUILD)/sim/%/offset_mc/typ.stamp: $(BUILD)/netlist/%.spice bench/tb_offset_mc.sp
-	@bash scripts/run_bench.sh offset_mc $* tt_mm 27 SEED0=1 NRUNS=40 >/dev/null && touch $@
+	@bash scripts/run_bench.sh offset_mc $* tt_mm 27 SEED0=1 NRUNS=$(MC_CI) >/dev/null && touch $@
 
 # The datasheet at typical: every figure against the table, the statement's figure beside it.
 datasheet: | $(BUILD)/status
@@ -95,7 +97,7 @@ datasheet: | $(BUILD)/status
 	@{ $(expect_lines); \
 	   cat $(BUILD)/sim/*/*/tt_27/results.txt $(BUILD)/sim/*/offset_mc/tt_mm_27/results.txt 2>/dev/null; \
 	   $(area_lines); } > $(BUILD)/results/typical.txt
-	@$(TCLSH) scripts/check_spec.tcl --conditions --unmet $(UNMET) --subset $(BUILD)/results/typical.txt 2>&1 | tee $(BUILD)/results/typical.check; \
+	@$(TCLSH) scripts/check_spec.tcl --conditions --mc ci --unmet $(UNMET) --subset $(BUILD)/results/typical.txt 2>&1 | tee $(BUILD)/results/typical.check; \
 	  bash scripts/sim_status.sh tt/27 $(BUILD)/results/typical.check $(BUILD)/status
 
 # Speed of the sizer against ngspice: sizing all three topologies at every corner, temperature and
@@ -192,7 +194,7 @@ endef
 
 sim-ci: $(CI_OKS)
 check-ci: sim-ci
-	$(call judge,short,$(CI_PTS),--partial --extremes 2 --conditions,$(expect_pex_lines); $(area_pex_lines);)
+	$(call judge,short,$(CI_PTS),--partial --extremes 2 --conditions --mc ci,$(expect_pex_lines); $(area_pex_lines);)
 # figures measured outside the set (tests/fixtures/held/: an independent deck or a bench point run by
 # hand) that CI's judged set must carry, no better than measured, with a verdict on each
 HELD := $(wildcard tests/fixtures/held/*.txt)
@@ -209,7 +211,7 @@ check-unmet: check-ci band-ci sim-faults second-ci
 # the full grid (and the 500-seed MC) holds more points than CI's list names: its misses beyond
 # CI's points fail here
 full: $(FULL_OKS)
-	$(call judge,full,$(FULL_PTS),--subset --conditions,)
+	$(call judge,full,$(FULL_PTS),--subset --conditions --mc full,)
 mc-full: $(MC_OKS)
 	@cat $(foreach p,$(MC_OKS),$(p:.ok=.txt))
 

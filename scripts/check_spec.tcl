@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # The specification checker: holds measured figures against spec/comparator.spec.
 #
-#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--extremes N] [--conditions] [--unmet FILE [--subset]] [--root DIR]
+#   tclsh scripts/check_spec.tcl RESULTS [--spec FILE] [--partial] [--extremes N] [--conditions] [--mc ci|full] [--unmet FILE [--subset]] [--root DIR]
 #   tclsh scripts/check_spec.tcl --gate --unmet FILE [--spec FILE] [--root DIR]     (the release gate)
 #
 # RESULTS holds one record per line ('#' starts a comment); values in SI units:
@@ -19,6 +19,9 @@
 # at typical and at least two extreme corners).
 # --conditions: every record of a row whose bench writes the conditions it measured at (delay, the CM
 # range, fclk, energy: dvin=; energy: fclk=; kickback: csrc= and dvin=) must carry them.
+# --mc ci|full: every offset record must be taken over the statement's Monte Carlo for that set
+# (spec/statement.spec: 40 fixed-seed runs in CI, 500 in make mc-full): n=N seeds=1-N, or the set
+# is refused, whatever its figures read.
 # What cannot be a measurement is refused (exit 2, naming file and line): a record measured at
 # another condition than the table's (a note dvin=, csrc= or fclk= off the table's value), a record at a corner or
 # temperature where the table does not name its row, a negative figure of a row with `floor 0`
@@ -49,6 +52,10 @@ namespace eval check {
     # the notes each row's bench writes (--conditions: a record without one of them is refused)
     variable notes_of {delay dvin cm_low dvin cm_high dvin fclk dvin energy {dvin fclk} kickback {csrc dvin}}
     variable need_conditions 0
+    # --mc SET: the statement's Monte Carlo runs for the set (spec::mc_runs); the rows a Monte Carlo
+    # measures, whose records say the runs they were taken over (n=, seeds=FIRST-LAST)
+    variable mc_runs 0
+    variable mc_rows {offset}
     # the project root: where the list's paths (probes, out-of-reach records, schematics) resolve
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -150,7 +157,20 @@ proc check::conditions_held {spec row extras where} {
     variable condition_notes
     variable notes_of
     variable need_conditions
+    variable mc_runs
+    variable mc_rows
     set notes [notes $extras]
+    # --mc: a Monte Carlo figure is the statement's only over its fixed seeds, whatever it reads
+    if {$mc_runs && $row in $mc_rows} {
+        if {![dict exists $notes n] || ![dict exists $notes seeds]} {
+            error "$where: $row record without n= and seeds=: the runs it was taken over (--mc)"
+        }
+        set n [dict get $notes n]; set seeds [dict get $notes seeds]
+        if {$n ne $mc_runs || $seeds ne "1-$mc_runs"} {
+            error "$where: $row over n=$n seeds=$seeds: the statement's Monte Carlo for this set is\
+                $mc_runs fixed-seed runs (seeds 1-$mc_runs): not a measurement of this set"
+        }
+    }
     dict for {note what} $condition_notes {
         if {![dict exists $notes $note]} {
             if {$need_conditions && [dict exists $notes_of $row] && $note in [dict get $notes_of $row]} {
@@ -709,6 +729,11 @@ proc check::main {argv} {
             }
             --subset { set subset 1 }
             --conditions { variable need_conditions; set need_conditions 1 }
+            --mc {
+                set m [lindex $argv [incr i]]
+                if {[catch {spec::mc_runs $m} n]} { puts stderr "check_spec: --mc ci|full: $n"; usage; return 2 }
+                variable mc_runs; set mc_runs $n
+            }
             --gate { set gate 1 }
             -h - --help { usage; return 0 }
             default {
@@ -769,7 +794,7 @@ proc check::main {argv} {
 }
 
 proc check::usage {} {
-    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--extremes N\] \[--conditions\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
+    puts stderr "usage: tclsh scripts/check_spec.tcl RESULTS \[--spec FILE\] \[--partial\] \[--extremes N\] \[--conditions\] \[--mc ci|full\] \[--unmet FILE \[--subset\]\] \[--root DIR\]"
     puts stderr "       tclsh scripts/check_spec.tcl --gate --unmet FILE \[--spec FILE\] \[--root DIR\]   (the release gate)"
 }
 

@@ -8,7 +8,8 @@
 #   (default)      write cace/comparator_{st,dt,dtc}.yaml and cace/templates/
 #   --check        generate into a scratch folder and compare with the committed files (exit 1 if stale)
 #   --scope typ    only tt/27 C (offset: tt_mm/27 C): a quick run; use with --outdir (not committed)
-#   --mc-seeds N   MC seeds (fixed: 1..N) in chunks of 10, one CACE iteration per chunk (default 40)
+#   --mc-seeds N   MC seeds (fixed: 1..N) in chunks of 10, one CACE iteration per chunk (default: the
+#                  statement's CI count, spec/statement.spec)
 #
 # Template = the cell's symbol (one instance per X line of the deck) + one code block holding the
 # bench deck rendered for CACE. Why the deck text and not drawn sources: the deck is the one
@@ -18,7 +19,8 @@ source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
 source [file join $ROOT sizer wiring.tcl]
 
-set check 0; set scope full; set outdir ""; set mcseeds 40; set chunk 10
+# MC seeds: the statement's CI count (spec/statement.spec), fixed seeds 1..N
+set check 0; set scope full; set outdir ""; set mcseeds [spec::mc_runs ci]; set chunk 10
 foreach {k v} $argv {
     switch -- $k {
         --check    { set check 1; if {$v ne ""} { error "--check takes no value" } }

@@ -48,9 +48,11 @@ case $BENCH in
   cm) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
       exec bash "$ROOT/scripts/run_bench.sh" cm "$CELL" "$CORNER" "$TEMP" SHORT=$SHORT DELAY_LIMIT=$SPEC_DELAY ;;
   energy|kickback) exec bash "$ROOT/scripts/run_bench.sh" "$BENCH" "$CELL" "$CORNER" "$TEMP" ;;
-  # CI: 40 fixed seeds in one process; make mc-full: 500 seeds in parallel chunks
-  offset_mc) if [ "$MODE" != full ]; then
-               exec bash "$ROOT/scripts/run_bench.sh" offset_mc "$CELL" "$CORNER" "$TEMP" SEED0=1 NRUNS=40
-             else exec bash "$ROOT/scripts/mc_full.sh" "$CELL" "$CORNER" "$TEMP" 500 "${MC_CHUNKS:-4}" 1; fi ;;
+  # the statement's fixed-seed runs (seeds 1..N; spec/statement.spec): CI's count in one process,
+  # make mc-full's in parallel chunks
+  offset_mc) eval "$(tclsh "$ROOT/scripts/spec_env.tcl")"
+             if [ "$MODE" != full ]; then
+               exec bash "$ROOT/scripts/run_bench.sh" offset_mc "$CELL" "$CORNER" "$TEMP" SEED0=1 NRUNS=$SPEC_MC_CI
+             else exec bash "$ROOT/scripts/mc_full.sh" "$CELL" "$CORNER" "$TEMP" $SPEC_MC_FULL "${MC_CHUNKS:-4}" 1; fi ;;
   *) echo "sim_point: unknown bench $BENCH" >&2; exit 1 ;;
 esac

@@ -9,3 +9,6 @@ foreach {var row} {SPEC_VDD supply SPEC_FCLK fclk SPEC_CM_LOW cm_low SPEC_CM_HIG
 # delay row's overdrive (every decision a bench judges is made at it)
 puts "SPEC_CSRC=[spec::condition $s source_cap]"
 puts "SPEC_VOD=[spec::condition $s overdrive]"
+# the statement's Monte Carlo runs (fixed seeds 1..N): CI's set and make mc-full
+puts "SPEC_MC_CI=[spec::mc_runs ci]"
+puts "SPEC_MC_FULL=[spec::mc_runs full]"

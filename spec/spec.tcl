@@ -70,8 +70,8 @@ proc spec::same {a b} { expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))} }
 # conditions are stored in SI units, its corners and temps filled from `points` where not its own.
 proc spec::read_statement {file} {
     variable stmt
-    set stmt [dict create points {} figures [dict create]]
-    eval_data $file points spec::Points figure spec::Figure
+    set stmt [dict create points {} figures [dict create] montecarlo {}]
+    eval_data $file points spec::Points figure spec::Figure montecarlo spec::Montecarlo
     if {[dict get $stmt points] eq ""} { error "spec: statement $file: no 'points'" }
     if {[dict size [dict get $stmt figures]] == 0} { error "spec: statement $file holds no figures" }
     dict for {id f} [dict get $stmt figures] {
@@ -80,6 +80,29 @@ proc spec::read_statement {file} {
         }
     }
     return $stmt
+}
+
+# The Monte Carlo runs the statement asks for, per set: {ci N full M}, fixed seeds 1..N.
+proc spec::Montecarlo {sets} {
+    variable stmt
+    if {[catch {dict size $sets}] || [lsort [dict keys $sets]] ne {ci full}} {
+        error "montecarlo: '$sets' is not {ci N full M}"
+    }
+    dict for {k n} $sets {
+        if {![string is integer -strict $n] || $n < 2} { error "montecarlo: $k '$n' is not a count of runs (2 or more)" }
+    }
+    dict set stmt montecarlo $sets
+}
+
+# The statement's Monte Carlo runs for a set (ci: CI's judged set and the typical datasheet; full:
+# make mc-full and make full), read from the statement file (default spec/statement.spec).
+proc spec::mc_runs {set {statement ""}} {
+    variable default_statement
+    if {$statement eq ""} { set statement $default_statement }
+    set mc [dict get [read_statement $statement] montecarlo]
+    if {$mc eq ""} { error "spec: statement $statement asks for no Monte Carlo ('montecarlo')" }
+    if {![dict exists $mc $set]} { error "spec: no Monte Carlo set '$set' (sets: [dict keys $mc])" }
+    dict get $mc $set
 }
 
 proc spec::Points {corners temps} {

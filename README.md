@@ -88,10 +88,16 @@ delay, energy, kickback or noise, a record measured at another condition than th
 figure judged) or a malformed file (the message names file and line). With `--conditions` (CI's set,
 the typical datasheet, the full grid) every record of a row whose bench writes its conditions must
 carry them (delay, CM range, fclk, energy: `dvin=`; energy: `fclk=`; kickback: `csrc=`, `dvin=`).
+With `--mc ci` (CI's set, the typical datasheet) or `--mc full` (the full grid) every offset record
+must say it was taken over the statement's Monte Carlo for that set, `n=40 seeds=1-40` or
+`n=500 seeds=1-500` (requirement 3, held in `spec/statement.spec` as `montecarlo {ci 40 full 500}`
+and read from there by the benches, `scripts/spec_env.tcl`): a set run over other seeds is refused
+whatever its figures read (`tests/fixtures/mc_seeds/`: CI's offsets over 20 seeds).
 
 `spec/spec.tcl` holds the table against `spec/statement.spec`, the statement of work's figures and
-the conditions written with them (requirement 2) and its points (requirement 3: typical, ff and ss
-at 0 and 85 °C, typical at 27 °C). It refuses, naming the row:
+the conditions written with them (requirement 2), its points and its Monte Carlo runs (requirement
+3: typical, ff and ss at 0 and 85 °C, typical at 27 °C; 40 fixed-seed runs in CI, 500 in `make
+mc-full`). It refuses, naming the row:
 - a limit easier than the statement's figure by any amount (a max row's limit above it, a min row's
   below it, an equal row's moved);
 - a figure (`sow`), unit or scale, or sense (`kind`) other than the statement's, so that moving

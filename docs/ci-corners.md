@@ -17,7 +17,7 @@ full sweeps) is `make full`; the 500-seed MC at tt_mm/ff_mm/ss_mm × 0/27/85 is 
 | row | CI point | why this one binds |
 | --- | --- | --- |
 | all rows | tt/27 °C | the typical datasheet; every row measured (noise at CM VDD/2: the bench's typical condition; the row binds at the ends of the CM range, below) |
-| offset | tt_mm/27, ss_mm/85 and ff_mm/85 °C, 40 seeds (1–40) each, CM (cm_low + cm_high)/2 = 1.65 V | mismatch is per instance; the kit's mismatch sections; the offset row's condition (the bench computes the CM from the table's cm_low and cm_high). The 500-seed MC (below) moves little with corner; its worst points are ss_mm/85 (ST 2.72, DT 3.22 mV) and ff_mm/85 (the DTC 1.78 mV). CI's 40 seeds, 2026-12-17: ST 2.38 / 2.40 / 2.43 mV (tt_mm/27, ss_mm/85, ff_mm/85), DT 2.67 / 2.76 / 2.79, DTC 2.20 / 2.21 / 2.21, the extracted DTC 1.67 / 1.68 / 1.71 mV |
+| offset | tt_mm/27, ss_mm/85 and ff_mm/85 °C, 40 seeds (1–40) each (the statement's count, `spec/statement.spec`; the checker refuses a record over other seeds, `--mc ci`), CM (cm_low + cm_high)/2 = 1.65 V | mismatch is per instance; the kit's mismatch sections; the offset row's condition (the bench computes the CM from the table's cm_low and cm_high). The 500-seed MC (below) moves little with corner; its worst points are ss_mm/85 (ST 2.72, DT 3.22 mV) and ff_mm/85 (the DTC 1.78 mV). CI's 40 seeds, 2026-12-17: ST 2.38 / 2.40 / 2.43 mV (tt_mm/27, ss_mm/85, ff_mm/85), DT 2.67 / 2.76 / 2.79, DTC 2.20 / 2.21 / 2.21, the extracted DTC 1.67 / 1.68 / 1.71 mV |
 | delay | ss/85, snfp/85 and snfp/0 °C | the delay bench runs CM 0.8 (cm_low), 1.65 and 2.5 V (cm_high) at each point, 1 mV, both polarities. From CM 1.2 V up the worst is slow and hot (low mobility): ss/85 and snfp/85. At CM 0.8 V the nMOS pairs sit near their threshold (Vthn 0.84 V at tt/27, higher cold): a 1 mV decision at CM 0.8 V binds slow n and cold. Measured 2026-12-17 (short form, all 15 corner/temperature points, schematic): no correct 1 mV decision at snfp/0 for all three cells (ST also at ss/0 and snfp/27); the slowest correct ones at CM 0.8 V are DT 10.3 ns (snfp/27), DTC 11.5 ns (snfp/27), ST 7.9 ns (ss/27); at ff/fnsp 2.0-3.6 ns |
 | CM range | ss/85 and snfp/85 °C | measured 2026-12-17 at all 15 corner/temperature points (short form, 1 mV decisions within 1.5 ns), the three schematics and the extracted DTC. The low end is highest slow and hot: ST 1.3 V at snfp/85 (1.2 V at ss/85), DT 1.3 V at both, DTC 1.2 V at both, the extracted DTC 1.4 V at ss/85 and 1.3 V at snfp/85; 1.0–1.2 V at tt/ff/fnsp. The top end reads 2.7 V (the window's top) at every point for the three schematics, but the extracted DTC's reads 2.3 V at ss/85 (at 2.4 V its 1 mV decision takes 1.53 ns; from 2.5 V it decides wrong when INP < INN) and 2.6 V at fnsp/85 (2.7 V at the other 13 points). So the corner that binds a row on the schematic is not always the one that binds it after extraction, and both slow corners are held. The short form walks from mid (1.65 V) down to the first bad CM, so the low end is measured wherever it lies; above mid it runs 2.3–2.7 V |
 | kickback | fnsp/85 and ff/85 °C | measured worst over the full grid (2026-12-16/17): kickback rises with temperature, fnsp/85 ≥ ff/85 > ff/0, at CM 2.5 V; ST 565 / 564 / 543 mV, DT 571 / 569 / 549 mV, the DTC 797 mV at fnsp/85 (ff/85 789, tt/85 759 mV); the extracted DTC (all 15 points, 2026-12-17) 862.6 mV at fnsp/85, 851.7 at ff/85, 820.2 at tt/85, least 734.6 at snfp/0. With CM 0.8 V in the bench (2026-12-17) the peak stays at CM 2.5 V; slow and cold it is lower (ST 503 mV at snfp/0) |
