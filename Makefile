@@ -13,7 +13,7 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: docs check-docs second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
+.PHONY: status-readme check-status docs check-docs second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -25,7 +25,7 @@ all: setup spec size netlist
 help:
 	@echo "make            set up, size, netlist, simulate at typical, print the datasheet"
 	@echo "make test       the test suite that CI runs"
-	@echo "make status     fill the README status table from build/status/"
+	@echo "make status     print the status table from build/status/ (make status-readme writes it into the README)"
 	@echo "make docs       rewrite the figures the documents mark (docs/layout.md) from the build"
 
 setup:
@@ -46,8 +46,16 @@ $(BUILD)/devtables/%.tcl: bench/char_devices.sp scripts/characterize.sh
 	@mkdir -p $(@D)
 	@bash scripts/characterize.sh $* $@
 
+# The README's status: printed from this build (make's last step; writes nothing); written into the
+# README only on purpose, after a build that holds every view (make test); held by CI against its
+# own whole build (check-status, part of make test), so the committed status is what CI measured.
 status:
 	@$(TCLSH) scripts/status.tcl
+status-readme: spec
+	@$(TCLSH) scripts/status.tcl --write
+check-status: spec check-ci test-layout
+	@$(TCLSH) scripts/status.tcl --check > $(BUILD)/status.check 2>&1; rc=$$?; cat $(BUILD)/status.check; \
+	  echo "status $$([ $$rc = 0 ] && echo '1 0' || echo '0 1')" >> $(BUILD)/test-results.txt; exit $$rc
 
 # The sizer: choose sizes for the three topologies and write them into the schematics; a cell with a
 # target wiring file (sizer/wiring_<topology>_target.txt: the DTC's) for that wiring, the same file
@@ -313,7 +321,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
-	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout cace-agree check-docs; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout cace-agree check-docs check-status; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

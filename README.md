@@ -13,7 +13,7 @@ On a fresh machine of this kind (ngspice, xschem, Magic, netgen, KLayout, tclsh 
 `$PDK_ROOT/sky130A` present), with nothing else installed by hand:
 
 ```
-make          # set up, size the comparators, netlist, simulate at typical, print the datasheet
+make          # set up, size the comparators, netlist, simulate at typical, print the datasheet and the status (no committed file changes)
 make test     # the test suite that CI runs (.ci/run calls exactly this)
 ```
 
@@ -192,8 +192,12 @@ case, `tests/fixtures/doc_figures/`: the sign-off section stating an earlier inp
 
 ## Status
 
-Filled by `make status` (`scripts/status.tcl`) from what the flow measured (`build/status/`,
-`build/results/short.check`), not by hand. No cell is signed off. The one unmet list,
+Written by `make status-readme` (`scripts/status.tcl --write`) from what the flow measured
+(`build/status/`, `build/results/short.check`), not by hand, after a whole build, and held by CI
+against its own (`make check-status`, part of `make test`: a line that differs from what CI
+measured fails it). `make status`, the last step of `make`, prints the status of the build at hand
+and writes nothing, so a partial build (the typical run) leaves this one as committed. No cell is
+signed off. The one unmet list,
 [`spec/unmet.txt`](spec/unmet.txt), holds the figures not yet met, the points where the sizer misses
 its band, the rows of the statement's planted faults that their runs do not catch, and the parts of
 the statement not built yet: every row that misses its limit at a point CI measures (schematic, and the DTC's
