@@ -13,7 +13,7 @@ JOBS     ?= $(shell nproc)
 # ngspice's idle OpenMP worker spins unless told to wait passively (scripts/run_bench.sh)
 export OMP_WAIT_POLICY := passive
 
-.PHONY: status-readme check-status docs check-docs second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
+.PHONY: band-report check-band-report status-readme check-status docs check-docs second-ci check-unmet dtc-study all setup spec devtables size predict netlist sim-typical datasheet status test test-tcl bench-sizer clean help sim-ci check-ci check-held band-ci band-full full mc-full sim-faults test-layout
 .DEFAULT_GOAL := all
 
 all: setup spec size netlist
@@ -269,6 +269,16 @@ band-full: $(BAND_FULL_OKS)
 	  $(TCLSH) scripts/compare_predict.tcl $$c $$k $$t --delay-only --tag full; done; done; done 2>&1 | tee $(BUILD)/band-full.txt | grep -v ' IN$$' || true
 	@echo "band-full: $$(grep -c ' IN$$' $(BUILD)/band-full.txt) points in, $$(grep -vc ' IN$$' $(BUILD)/band-full.txt) out"
 	@! grep -vq ' IN$$' $(BUILD)/band-full.txt
+# The full band run's report, committed: make band-full's lines for the landed design, written on
+# purpose after that run (docs/band-full.txt); CI holds it against the points it measures itself
+# (check-band-report, part of make test): a design, model or bench change that moves any of them
+# makes the report stale and fails until make band-report is run again.
+band-report:
+	-@$(MAKE) --no-print-directory band-full
+	@$(TCLSH) scripts/band_report.tcl write $(BUILD)/band-full.txt docs/band-full.txt
+check-band-report: band-ci
+	@$(TCLSH) scripts/band_report.tcl check docs/band-full.txt --ci $(BUILD)/band.txt > $(BUILD)/band-report.check 2>&1; rc=$$?; \
+	  cat $(BUILD)/band-report.check; echo "band_report $$([ $$rc = 0 ] && echo '1 0' || echo '0 1')" >> $(BUILD)/test-results.txt; exit $$rc
 
 # Layout sign-off of the DTC (mk/layout.mk), on the committed mag/: DRC (Magic and KLayout), LVS,
 # the Magic layout check, the committed view against the generator's (layout-same), and the
@@ -321,7 +331,7 @@ TCL_SUITES := $(wildcard tests/*.test)
 test: setup devtables
 	@mkdir -p $(BUILD); rm -f $(BUILD)/test-results.txt
 	@$(MAKE) --no-print-directory pex netlist >/dev/null || echo "test: the extraction or a netlist failed (make pex netlist)"
-	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout cace-agree check-docs check-status; rc=$$?; \
+	@$(MAKE) --no-print-directory -k -j$(JOBS) check-ci check-held check-unmet band-ci second-ci sim-faults test-tcl test-layout cace-agree check-docs check-status check-band-report; rc=$$?; \
 	  bash scripts/test_summary.sh $(BUILD)/test-results.txt; exit $$rc
 
 test-tcl:

@@ -26,10 +26,14 @@
 #   ci       results/short.txt: CI's judged records              ci.TOPO.SOURCE.ROW.CORNER_TEMP in the
 #            row's unit; .ATTR for a record's key=value (mu, mu0, memory_v, mean: mV; d_*: ns; cm: V)
 #   cace     cace/agree.txt: make cace-agree's printout           cace.TOPO.ROW, as CACE shows it
+#   bandfull docs/band-full.txt: the full band run's committed report (scripts/band_report.tcl)
+#                                                                bandfull.points .in .out, .out.TOPO,
+#            .out_cm.CM, .out_od.MV, .out_1mv, .out_1mv.TOPO, .out_1mv_cm.CM (counts of points)
 #   spec     spec/comparator.spec                                spec.ROW.limit (the row's unit),
 #            spec.delay.overdrive (mV), spec.kickback.source_cap (fF)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts check_spec.tcl]
+source [file join $root scripts band_report.tcl]
 namespace eval docfig {
     # a tag and the figure after it: {name value}
     variable tag_re {<!--fig:([A-Za-z0-9_.+-]+)-->(NaN|-?[0-9]+(?:\.[0-9]+)?)}
@@ -176,6 +180,13 @@ proc docfig::from_agree {text} {
     return $f
 }
 
+# the full band run's report: its counts (a report that fails its own check gives none)
+proc docfig::from_bandfull {text} {
+    set f {}
+    dict for {k v} [band::counts [band::check_report $text band-full.txt]] { dict set f bandfull.$k $v }
+    return $f
+}
+
 proc docfig::read_or {path} {
     if {![file readable $path]} { error "no $path" }
     set fh [open $path]; set t [read $fh]; close $fh; return $t
@@ -194,6 +205,7 @@ proc docfig::collect {build root} {
         {pex}       { from_pex [read_or $build/pex/summary.txt] [read_or $build/pex/caps_c.txt] }
         {ci}        { from_results [read_or $build/results/short.txt] $spec }
         {cace}      { from_agree [read_or $build/cace/agree.txt] }
+        {bandfull}  { from_bandfull [read_or [file join $root docs band-full.txt]] }
         {wiring}    { from_wiring [read_or [file join $root sizer wiring_dtc_target.txt]] }
     } {
         if {[catch $script f]} {

@@ -128,7 +128,7 @@ converter against that converter's statement (`--statement FILE`).
 | `make check-held` | figures measured outside the set (`tests/fixtures/held/`: a bench point run by hand, an independent deck) that CI's judged set must carry, no better than measured, with a verdict on each (`scripts/set_holds.tcl`); part of `make test` |
 | `make band-ci` | the sizer's delay and noise against ngspice at the CI points (band: delay ±15 %, noise ±20 %; `docs/sizer-derivation.md#edge`); a point outside its band fails unless `spec/unmet.txt` lists it (a `band` row; `scripts/band_check.tcl`); part of `make test` |
 | `make second-ci` | every figure CI reports against a second measure of it, made another way, within a stated band (`docs/second-measures.md`, `scripts/second_check.tcl`): independent ngspice decks (`bench/tb_second_*.sp`) at every CI point for delay, fclk, the CM range's ends, energy, supply, kickback and offset; the noise bench's own `.noise` figure for noise; for the area, KLayout's box of the GDS Magic writes from `mag/` (held against the judged record, the generator's `LAYOUT` line and the status table), the schematics' estimates recomputed from their netlists, and the DTC's estimate beside its drawn layout. A figure without a second measure or outside its band fails unless `spec/unmet.txt` lists it (a `second` row); part of `make test` |
-| `make band-full` | the sizer's delay against the full delay sweep at every corner and temperature (945 points; long, outside CI; 13 out on 2026-12-17 after the DTC redesign, all at 100 mV overdrive: every point at 1 mV inside) |
+| `make band-full` | the sizer's delay against the full delay sweep (1 to 100 mV, the CM grid 0.8 / 1.65 / 2.5 V) at every corner and temperature (945 points; long, outside CI). Its run on the landed design is committed, `docs/band-full.txt` (`make band-report` writes it), and CI holds it against the points CI measures itself (`make check-band-report`, part of `make test`: a figure that moved makes it stale and fails). It gives <!--fig:bandfull.out-->247 of <!--fig:bandfull.points-->945 points outside the ±15 % band, <!--fig:bandfull.out_cm.0.8-->238 of them at CM 0.8 V, where the model's delay runs long (the pair near its threshold); <!--fig:bandfull.out_1mv-->32 at 1 mV, all at CM 0.8 V (<!--fig:bandfull.out_1mv_cm.0.8-->32: ST <!--fig:bandfull.out_1mv.ST-->13, DT <!--fig:bandfull.out_1mv.DT-->9, DTC <!--fig:bandfull.out_1mv.DTC-->10). **The acceptance's band does not hold at CM 0.8 V**; CI's points there stand on `spec/unmet.txt` as band rows. On 2026-12-17, on the grid's CMs from 1.3 V, 13 points were out, all at 100 mV |
 | `make sim-faults` | planted faults (`tests/cases/faults/`): quarter-width input pair, Mc1 removed; each must fail its rows where the sound cell meets them (`scripts/fault_judge.tcl`; Mc1 at the mid CM, since the sound cell misses delay at CM 0.8 V). Offset and noise are sampled figures: a fault counts as caught on them only when the figure's lower 95 % bound is over the limit, and the sound cell as meeting the row only when its upper bound is under it. A row a fault does not catch fails CI unless `spec/unmet.txt` lists it (a `fault` row) |
 | `make test-layout` | the DTC's layout sign-off on the committed `mag/` as committed: DRC (Magic, KLayout), LVS, the layout check, `layout-same` (the committed cells byte-identical to the generator's copy from the committed schematic, `scripts/layout_same.sh`) and the planted layout faults (`tests/cases/layout_faults/`, and the taken damage in `tests/fixtures/layout_faults/`: for the layout check, a fault per term that must fail on that term (its `# expect:` line), and cases on each side of its limits: the pair's centroid moved 4 nm passes and 6 nm fails on either axis, the n-well ring's band one grid step short fails; `tests/layout_terms.test` holds every message the check can fail with against a fault) and the LVS damage cases (`tests/cases/lvs_damage/`, the taken ones in `tests/fixtures/lvs_damage/`: copies of the schematic's LVS netlist with a device's W or L just past or inside the kit's 1 %, or ports swapped on the `.subckt` line, each must fail or pass as written). LVS holds the top cell's port order (netgen pairs pins by name); devices on the same four nets are compared by their summed W, as the kit's setup does, so one of the two all-VSS dummies 1.25 % wide passes. Each DRC deck is judged on its own on every DRC fault: it must report the rule the fault names, or 0 where the fault is drawn at a rule (one 5 nm grid step past and at the rule for both decks: diffusion-to-tap spacing (difftap.3) in an n-well and from the input pair's guard ring (where Magic's diff/tap.15b binds), met1 spacing; a floating metal2 for KLayout's floating-metal check, an untapped n-well for Magic's drc(full)). A layout file Magic would read as less than it is, a Magic style other than drc(full), or a KLayout run without its FEOL, BEOL or OFFGRID section is refused, never counted as 0 (`tests/cases/layout_faults/*.awk` garble the input). No case draws an off-grid vertex: Magic writes only the 5 nm grid, so the off-grid check is held only by its section's log line. CI then fails if the run changed any committed file (`scripts/tree_unchanged.sh`) |
 | `make full` | every bench, full sweeps, 5 corners × 0/27/85 °C, with the 500-seed MC, judged (long: outside CI); `FULL_CELLS=comparator_dtc` for one cell |

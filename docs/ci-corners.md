@@ -134,7 +134,7 @@ Measured outside CI and not on the list (the list holds CI's points only):
 | cell | row | point | measured | limit | note |
 | --- | --- | --- | --- | --- | --- |
 | DTC before the redesign (rcx) | delay, energy | tt/27 | 2.874 ns, 7.29 pJ | 1.5 ns, 1 pJ | R+C extraction, `docs/layout.md` |
-| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | 945 points | 13 out (2026-12-17, the redesigned DTC: ST 5, DT 1, DTC 7, every one at 100 mV overdrive, the model 15-19 % fast), measured with the grid's CMs from 1.3 V; at CM 0.8 V the model is slow (above) | ±15 % | `docs/sizer-derivation.md#edge` |
+| ST, DT, DTC | sizer band (delay, full grid, `make band-full`) | <!--fig:bandfull.points-->945 points | <!--fig:bandfull.out-->247 out on the CM grid 0.8 / 1.65 / 2.5 V (`docs/band-full.txt`, held by CI against its own points): ST <!--fig:bandfull.out.ST-->97, DT <!--fig:bandfull.out.DT-->66, DTC <!--fig:bandfull.out.DTC-->84; <!--fig:bandfull.out_cm.0.8-->238 at CM 0.8 V, where the model is slow (above), <!--fig:bandfull.out_1mv-->32 of them at 1 mV. On 2026-12-17, with the grid's CMs from 1.3 V: 13 out (ST 5, DT 1, DTC 7, every one at 100 mV overdrive, the model 15-19 % fast) | ±15 % | `docs/sizer-derivation.md#edge` |
 
 ## CI time
 

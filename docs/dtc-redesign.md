@@ -135,8 +135,10 @@ nMOS pair's threshold, where the cell does not decide within 1.5 ns (`docs/spec-
 cm_low misses, and the CM 0.8 V figures stand on `spec/unmet.txt`. Judged whole on 2026-12-17
 (`scripts/check_spec.tcl --subset`, 130 figures, CM from 1.3 V): 100 PASS; the other 30 are energy
 and kickback at each of the 15 corner points (4 of them CI's, listed). The sizer's delay against the full
-delay sweep (`make band-full`, all three cells): 932 of 945 points in the ±15 % band; the 13 out are
-at 100 mV overdrive (DTC 7, at fnsp and ff, the model 15-19 % fast), none at 1 mV.
+delay sweep (`make band-full`, all three cells), measured then with the CMs from 1.3 V: 932 of 945
+points in the ±15 % band; the 13 out were at 100 mV overdrive (DTC 7, at fnsp and ff, the model
+15-19 % fast), none at 1 mV. On the present CM grid (0.8 / 1.65 / 2.5 V; `docs/band-full.txt`)
+<!--fig:bandfull.out-->247 of <!--fig:bandfull.points-->945 are out, <!--fig:bandfull.out_cm.0.8-->238 of them at CM 0.8 V and <!--fig:bandfull.out_1mv-->32 at 1 mV (the DTC's <!--fig:bandfull.out_1mv.DTC-->10).
 
 Energy and kickback stay on `spec/unmet.txt`: the redesign roughly doubles both against the earlier
 DTC (3.19 pJ, 477 mV at tt/27), the price of the wider input stage the noise row needs with wiring

@@ -823,7 +823,8 @@ against 120.7 µV (+8.1 %).
 
 Delay, model against ngspice, over the whole grid (`make band-full`: the full sweep 1–100 mV,
 both polarities averaged, CM 1.3 / 1.9 / 2.5 V, every corner and temperature; schematic, the
-present cells; 945 points), min…max in %, points outside ±15 % of 21 in brackets:
+cells of 2026-12-16; 945 points), min…max in %, points outside ±15 % of 21 in brackets (the
+landed cells on the present CM grid from 0.8 V: `docs/band-full.txt`):
 
 | topology | tt/0 | tt/27 | tt/85 | ff/0 | ff/27 | ff/85 | ss/0 | ss/27 | ss/85 | fnsp/0 | fnsp/27 | fnsp/85 | snfp/0 | snfp/27 | snfp/85 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -891,7 +892,7 @@ fnsp/85: DTC 320 against 311 µV (+2.8 %).
 **The band** (acceptance 1): delay within ±15 % at every simulated overdrive, CM, corner and
 temperature; noise within ±20 %. `make band-ci` (in `make test`) checks tt/27 and ss/85 (delay at
 1 mV and three CMs, noise at CM 1.65 V) and snfp/85 (delay); `make band-full` the delay over the
-whole grid (outside CI: 26 of 945 points out on 2026-12-16, 29 after the ST re-size of the same day, so it fails; docs/ci-corners.md). A point outside fails
+whole grid (outside CI: 26 of 945 points out on 2026-12-16 with the CMs from 1.3 V, 29 after the ST re-size of the same day, so it fails; on the present CM grid from 0.8 V, <!--fig:bandfull.out-->247 of <!--fig:bandfull.points-->945, `docs/band-full.txt`; docs/ci-corners.md). A point outside fails
 the run.
 Calibration constants are re-fitted only with a new probe and this table updated.
 
