@@ -13,6 +13,7 @@
 # that moves a figure CI measures makes the report stale, and CI fails until it is run again. A
 # report that shares no point with CI's run cannot be checked, and fails.
 # Lines: "compare TOPO CORNER TEMP delay CM DVIN predicted simulated error% IN|OUT" (compare_predict.tcl).
+source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl]
 namespace eval band {
     variable topos {ST DT DTC}
     variable corners {tt ff ss fnsp snfp}
@@ -77,8 +78,8 @@ proc band::check_report {text where {closing 1}} {
     if {[dict size $per] != [llength $topos] * [llength $corners] * [llength $temps]} {
         error "$where: points outside the grid ([dict size $per] cell/corner/temperature groups)"
     }
-    set c [counts $pts]
     if {!$closing} { return $pts }
+    set c [counts $pts]
     if {![regexp -line {^band-full: (\d+) points in, (\d+) out$} $text -> nin nout]} { error "$where: no closing 'band-full: N points in, M out' line" }
     if {$nin != [dict get $c in] || $nout != [dict get $c out]} {
         error "$where: the closing line says $nin in, $nout out; the lines say [dict get $c in] in, [dict get $c out] out"
@@ -129,8 +130,8 @@ proc band::main {argv} {
                 lassign [dict get $pts $k] rp rs - rv
                 set off {}
                 foreach what {sizer ngspice} a [list $cp $cs] b [list $rp $rs] {
-                    # (NaN is a double to Tcl, and any expr on it fails: compared as text)
-                    if {[string is double -strict $a] && [string is double -strict $b] && ![string match -nocase *nan* "$a$b"]} {
+                    # (a NaN, or no number, is compared as text: any expr on a NaN fails)
+                    if {![spec::isnan $a] && ![spec::isnan $b]} {
                         if {abs($a - $b) > 1e-3 * max(abs($a), abs($b))} { lappend off "$what $a against the report's $b" }
                     } elseif {$a ne $b} { lappend off "$what $a against the report's $b" }
                 }

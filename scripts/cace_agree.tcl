@@ -90,10 +90,11 @@ proc agree::row {spec topo figs judged row} {
         if {[spec::isnan $j]} {
             return [list DISAGREE "$topo $row $corner/$temp: CACE $v $unit, judged NaN"]
         }
-        set tol [expr {$rel * abs($j / $scale) + 0.0005}]
-        set d [expr {$v - $j / $scale}]
+        set ju [expr {$j / $scale}]
+        set tol [expr {$rel * abs($ju) + 0.0005}]
+        set d [expr {$v - $ju}]
         # (if, not expr: expr would read "+0.00" back as the number 0.0)
-        if {$j == 0} { set pct - } else { set pct [format %+.2f [expr {100.0 * $d / ($j / $scale)}]] }
+        if {$j == 0} { set pct - } else { set pct [format %+.2f [expr {100.0 * $d / $ju}]] }
         if {abs($d) > $tol} {
             return [list DISAGREE "$topo $row $corner/$temp: CACE $v $unit, judged $shown $unit ($pct %)"]
         }
